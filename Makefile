@@ -1,0 +1,41 @@
+# mpclk build, tests and sign-off
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+PACKAGES := numpy scipy matplotlib pytest
+export TMPDIR := /tmp
+
+.PHONY: all venv model test pytest signoff lock clean
+
+all: venv model
+
+# Set up the Python environment
+venv: $(VENV)/.done
+$(VENV)/.done:
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet $(PACKAGES)
+	touch $@
+
+# Compile the Verilog-A oscillator
+model: build/model/vco.osdi
+build/model/vco.osdi: model/vco.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Unit tests, then the whole sign-off
+test: pytest signoff
+
+pytest: venv model
+	$(PY) -m pytest -v tests
+
+signoff: venv model
+	signoff run signoff/mpclk.toml
+
+# The main job: the all-transistor loop at typical, with its figures
+lock: venv model
+	signoff sim signoff/mpclk.toml lock --corner tt
+
+clean:
+	rm -rf build

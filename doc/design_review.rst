@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who worked only from the requirements and the plan. Each finding below was shown with a concrete failing case and recomputed by hand. The table keeps the failing case, its severity, the fix that the design carries and the test or run that covers it. A case whose test is not built yet says so, and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The first filter (C2 = 1.4 pF, C3 = 0.4 pF) with the 2 ns detector delay gave 47.9 degrees of phase margin at ss, N = 10, with R and C both 20% high. Kvco had no upper bound.
+     - high
+     - C2 = 0.7 pF and C3 = 0.2 pF. Icp is V/R from an ideal resistor, so Icp R1 stays constant. Kvco is bounded to 0.9 to 1.5 GHz/V. The worst case is then 59.7 degrees (57.5 with a 300 MHz vring pole).
+     - The linear loop model (``mpclk/loop.py``, ``tests/test_loop.py``) reproduces these margins. The model bench's ``pm_deg`` at every corner is not built yet (pending).
+   * - 2
+     - The late flag sampled up 100 ps after the ref edge, but in lock up stays high for the reset pulse plus clock-to-output. At ss every cycle set a flag, so lock was never declared.
+     - high
+     - late registers (up and not dn) Tw = 40 ps after the ref edge, early registers (dn and not up) Tw after the fb edge.
+     - The pfd bench at every corner, with the rows ``flag_window``, ``flag_false`` and ``flag_missed`` of ``signoff/mpclk.toml``.
+   * - 3
+     - The full-timing duty replay, a 30-minute transistor refit and 384 oscillator transients took CI over its time on 2 cores.
+     - high
+     - Short per-code runs, runs started in lock by ``.ic``, temperature only on the bands the search picks, and a CPU table near 205 CPU minutes.
+     - Every command bench prints ``cpu_min``, and the CI log records the wall time.
+   * - 4
+     - The binary search ends on the highest code that reads slow, so the residual is one-sided and biased by the divider's start offset. At 3.25 GHz warming from -40 to 125 C needed vctrl = 0.509 V.
+     - high
+     - A 7-bit band code with at most 1.5% a step, vmid at 0.30 V, and the budget taken one-sided.
+     - The drift bench's ``hold_margin_mv`` (row ``hold_lock``) at every corner, with bands chosen by the search's own rule.
+   * - 5
+     - vc_preset rose 16 ns before the first count with 58.6 pF to charge, and the first trial saw vctrl 250 mV low.
+     - high
+     - vc_preset rises with bias_en, and the preset path is at most 500 ohm, so the filter settles to 5 mV within 128 ns.
+     - ``benches/preset_ss.sp``, a bias and filter run at ss from bias_en to the first count.
+   * - 6
+     - A search that ends at code 0 or 127 set cal_fail although the fine range still reached the target.
+     - high
+     - The loop is closed at the end codes too. cal_fail follows only a lock timeout, with at most three retries under auto_relock.
+     - Logic bench cases at both end codes and beyond the top band. The logic is not built yet (pending).
+   * - 7
+     - A practical vring capacitor filters nothing from 8 to 125 MHz, and a band mirror of ratio M adds M times the tail device's noise.
+     - medium
+     - The band mirror's gate is filtered below 1 MHz and its branches switch at their drains. The tail line of the jitter budget is (1 + M) 4kT gamma gm plus flicker.
+     - The jitter bench's tail and bias line. The jitter bench is not built yet (pending).
+   * - 8
+     - With weak cross-coupling, outp = outn alternating from stage to stage is a DC solution of the ring, so it can power up stuck.
+     - medium
+     - The ring must oscillate from any state.
+     - ``benches/ring_start.sp``, ring, tail and bias from the latched state and from power-up.
+   * - 9
+     - A trim that moves the rising edge of ph0 moves the divider's clock edge.
+     - medium
+     - The trim moves only the falling edge.
+     - ``benches/trim_edges.sp``, ring and buffers with every trim code at both ends.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - The band mirror's gate filter (time constant at least 159 ns) is still charging when the first band decision is taken 272 ns after reset, so the first trial reads slow with band current tens of percent low.
+     - high
+     - Open.
+     - Open.
+   * - 11
+     - Writing N after the search has locked leaves the ring in the wrong band. Loss of lock is flagged, but no new search starts.
+     - high
+     - A write that changes N must clear lock and restart the sequencer from preset and band search.
+     - A logic bench case that steps N from 10 to 13 after lock. The logic is not built yet (pending).
+   * - 12
+     - A slow trial band whose phase has slipped by whole reference cycles can read as not slow, because the late edge falls in the detector's reset and neither flag is set.
+     - high
+     - Each bit is decided on the last flag set during the count, not on the final sample alone.
+     - Logic bench cases at lags of one and two reference periods. The logic is not built yet (pending).
+   * - 13
+     - 2 uA of pump leakage gives a static phase offset of 40 ps at tt and 48 ps at ss, so a flag is set every cycle and lock is never declared.
+     - medium
+     - The static phase offset in lock is limited to 20 ps over the vctrl window, fast and hot included, so pump leakage must stay under 1 uA at tt.
+     - Open.

@@ -1,0 +1,1 @@
+"""mpclk measurement, fitting and bench code"""

@@ -1,0 +1,161 @@
+"""Deck pieces shared by the whole-loop benches"""
+
+import numpy as np
+
+from mpclk import measure, spice
+
+PARENTS = ("analog/ring.sp", "analog/divider.sp", "analog/mpclk.sp")
+SPINE = 25e-15
+# Delay from div_rst falling to the first fb edge, less N VCO periods, from benches/divider_tt.sp at tt
+DIVIDER_LATENCY = 150e-12
+PHASES = " ".join(f"ph{k}" for k in range(8))
+TRIMS = " ".join(f"t{k}_{bit}" for k in range(8) for bit in range(4, -1, -1))
+
+
+def band_sources(code, vdd):
+    return "\n".join(f"Vband{bit} band{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(7))
+
+
+def spine_loads():
+    return "\n".join(f"Cspine{k} ph{k} 0 {{{SPINE * 1e15:g}f*cscale}}" for k in range(8))
+
+
+def operating_point(bench, code):
+    """Node voltages of bias, pump, filter, tail, ring and buffers at this band, filter preset, as .ic lines for the top.
+
+    The whole top's operating point does not converge (the gmin and source stepping both fail after minutes), so
+    the top starts by uic from this smaller circuit's point, which holds every slow node: the filter, the band
+    mirror's filtered gate and the buffers' self-biased inputs. The digital blocks start reset.
+    """
+    buffers = "\n".join(f"xbuf{k} r{k} vdd 0 0 0 0 ph{k} vdd 0 phbuf" for k in range(8))
+    deck = f"""
+Vdd vdd 0 {{vdd}}
+{band_sources(code, bench.vdd)}
+xbias vdd iref_band iref_cp vmid vdd 0 bias
+xcp 0 vdd 0 vdd vdd iref_cp vcp vdd 0 cp
+xlpf vcp vctrl vmid vdd vdd 0 lpf
+xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vring vdd 0 vcotail
+xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
+{buffers}
+{spine_loads()}
+.nodeset v(r0)=0 v(r4)=0.4
+.control
+op
+write {{raw}} all
+.endc
+"""
+    waves = bench.run(f"point{code}", deck, parents=PARENTS[:1]).waves
+    inner = ("xbias.", "xcp.", "xlpf.", "xtail.", "xring.", "xbuf")
+    nets = ("iref_band", "iref_cp", "vmid", "vcp", "vctrl", "vring", *(f"r{k}" for k in range(8)))
+    point = {}
+    for name, value in waves.items():
+        node = name[2:-1] if name.startswith("v(") else ""
+        if node.startswith(inner) or node in nets:
+            point[f"xdut.{node}"] = float(value[0])
+    if "xdut.vring" not in point or len(point) < 50:
+        raise spice.SimulationError(f"point{code}: the operating point holds {len(point)} nodes")
+
+    # Push the ring off its balance point
+    point["xdut.r0"], point["xdut.r4"] = point["xdut.r0"] - 0.1, point["xdut.r4"] + 0.1
+    items = sorted(point.items())
+    return "\n".join(".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in items[start:start + 8])
+                     for start in range(0, len(items), 8))
+
+
+def held_levels(bench, code, preset, cp_enable):
+    """The driven nets at their first level. Under uic a capacitor to a net that is not named here starts as if that net were at 0 V."""
+    high = ["vdd", "bias_en", "n1", "n0", "pfd_rst", "div_rst", *(f"t{k}_4" for k in range(8))]
+    high += [f"band{bit}" for bit in range(7) if code >> bit & 1] + ["vc_preset"] * preset + ["cp_en"] * cp_enable
+    return ".ic " + " ".join(f"v({net})={bench.vdd:g}" for net in high)
+
+
+def top_deck(bench, code, stop, preset, cp_enable, release=None, save=("v(ph0)",), step=2e-12, point=None):
+    """The top with the logic's outputs held as sources. release gives the times of pfd_rst and div_rst falling."""
+    vdd = bench.vdd
+
+    def level(high):
+        return "{vdd}" if high else "0"
+
+    def reset(at):
+        return f"pwl(0 {{vdd}} {at:.6g} {{vdd}} {at + 20e-12:.6g} 0)" if at is not None else "{vdd}"
+
+    release = release or {"pfd": None, "div": None}
+    trims = "\n".join(f"Vt{k}_{bit} t{k}_{bit} 0 {level(bit == 4)}" for k in range(8) for bit in range(5))
+    return f"""
+* supply and reference
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vsrc src 0 pulse(0 {{vdd}} 2n 30p 30p {2e-9 - 30e-12:.6g} 4n)
+Rsrc src ref_in 50
+
+* logic outputs, held
+{band_sources(code, vdd)}
+{trims}
+Ven bias_en 0 {{vdd}}
+Vpre vc_preset 0 {level(preset)}
+Vcpen cp_en 0 {level(cp_enable)}
+Vn1 n1 0 {{vdd}}
+Vn0 n0 0 {{vdd}}
+Vsel2 dd_sel2 0 0
+Vsel1 dd_sel1 0 0
+Vsel0 dd_sel0 0 0
+Vchop dd_chop 0 0
+Vprst pfd_rst 0 {reset(release['pfd'])}
+Vdrst div_rst 0 {reset(release['div'])}
+
+* the design
+xdut ref_in clk_ref {PHASES} band6 band5 band4 band3 band2 band1 band0 bias_en vc_preset cp_en pfd_rst div_rst n1 n0
++ {TRIMS} dd_sel2 dd_sel1 dd_sel0 dd_chop dd_out early late vdd vss mpclk
+
+* loads: lane clock spine, the logic's clock and flag inputs
+{spine_loads()}
+Cclk clk_ref 0 {{5f*cscale}}
+Cearly early 0 {{0.6f*cscale}}
+Clate late 0 {{0.6f*cscale}}
+Cdd dd_out 0 {{0.6f*cscale}}
+
+{point or operating_point(bench, code)}
+{held_levels(bench, code, preset, cp_enable)}
+
+.options method=trap reltol=1e-3
+.tran {step:.3g} {stop:.6g} 0 {step:.3g} uic
+.save {' '.join(save)}
+.control
+run
+write {{raw}} {' '.join(save)}
+.endc
+"""
+
+
+def frequency(bench, code, name, stop=6e-9):
+    """ph0's frequency at this band with the filter preset to vmid and the pump off."""
+    deck = top_deck(bench, code, stop, preset=True, cp_enable=False)
+    result = bench.run(name, deck, stop=stop, parents=PARENTS)
+    edges = measure.crossings(result.waves["time"], result.waves["v(ph0)"], bench.vdd / 2, "rise")
+    edges = edges[edges > stop / 2]
+    if len(edges) < 4:
+        raise spice.SimulationError(f"{name}: ph0 has {len(edges)} edges in the second half, the ring did not run")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def search_band(bench, target):
+    """Binary search from the MSB: a trial bit is kept when the ring reads slow."""
+    code = 0
+    for bit in reversed(range(7)):
+        trial = code | 1 << bit
+        found = frequency(bench, trial, f"search{trial}")
+        print(f"band {trial}: {found / 1e9:.4f} GHz, {'slow' if found < target else 'fast'}", flush=True)
+        if found < target:
+            code = trial
+    return code
+
+
+def settling_time(times, errors, tolerance):
+    """The time after which the error stays within tolerance of its final value."""
+    final = np.mean(errors[-8:])
+    outside = np.flatnonzero(np.abs(errors - final) > tolerance)
+    if len(outside) == 0:
+        return times[0]
+    if outside[-1] + 1 >= len(times):
+        raise spice.SimulationError("the phase error never settled within tolerance")
+    return times[outside[-1] + 1]

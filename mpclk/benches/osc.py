@@ -1,0 +1,134 @@
+"""Oscillator band map over all 128 bands at both ends of the vctrl window"""
+
+import numpy as np
+
+from mpclk import measure, spice
+
+BANDS = 128
+GROUP = 32
+WINDOW_LOW, WINDOW_HIGH = 0.15, 0.50
+START = 1.5e-9
+SETTLE = 0.3e-9
+SPAN = 0.5e-9
+SLOT = SETTLE + SPAN
+EDGE = 20e-12
+STEP = 4e-12
+SPINE = 25e-15
+
+
+def slots(first):
+    """Band code and vctrl of each slot of one run, vctrl turned once a band so every step is small."""
+    order = []
+    for code in range(first, first + GROUP):
+        ends = (WINDOW_LOW, WINDOW_HIGH) if code % 2 == 0 else (WINDOW_HIGH, WINDOW_LOW)
+        order += [(code, level) for level in ends]
+    return order
+
+
+def pwl(levels):
+    """PWL text holding each slot's level from the slot start, with EDGE transitions."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = START + index * SLOT
+            points += [(at, levels[index - 1]), (at + EDGE, levels[index])]
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def deck(bench, order, stop):
+    vdd = bench.vdd
+    lines = ["* supply and bias", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+             "xbias en iref_band iref_cp vmid vdd 0 bias",
+             "* stand-in for the pump's reference diode",
+             "Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4", ""]
+
+    # Step the band bits as the logic would
+    lines.append("* band bits and control voltage")
+    for bit in range(6, -1, -1):
+        levels = [vdd if code >> bit & 1 else 0.0 for code, _ in order]
+        lines.append(f"Vband{bit} band{bit} 0 {pwl(levels)}")
+    lines.append(f"Vctrl vctrl 0 {pwl([level for _, level in order])}")
+    lines.append("")
+
+    lines += ["* tail, ring and phase buffers at mid-scale trim",
+              "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vring vdd 0 vcotail",
+              "xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring"]
+    for phase in range(8):
+        lines.append(f"xbuf{phase} r{phase} vdd 0 0 0 0 ph{phase} vdd 0 phbuf")
+        lines.append(f"Cspine{phase} ph{phase} 0 {{{SPINE * 1e15:g}f*cscale}}")
+
+        # Load each output as the prescaler's clock input does (one 2-fin inverter)
+        lines.append(f"Ndummyn{phase} dummy{phase} ph{phase} 0 0 nmos_rvt l=20n nfin=2")
+        lines.append(f"Ndummyp{phase} dummy{phase} ph{phase} vdd vdd pmos_rvt l=20n nfin=2")
+        lines.append(f"Cwdummy{phase} dummy{phase} 0 {{cwire}}")
+    lines.append("")
+
+    # Lead the operating point off the ring's balance point
+    # A held .ic here sent the solver into gmin stepping with singular-matrix warnings at some codes.
+    lines.append(".nodeset v(r0)=0 v(r4)=0.4")
+    lines.append(".options method=trap")
+    lines.append(f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}")
+    lines.append(".control")
+    lines.append("run")
+    lines.append("write {raw} " + " ".join(f"v(r{phase})" for phase in range(8)) + " v(vring)")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def ring_edges(waves):
+    """Zero crossings of the four differential ring pairs, eight a period, equally spaced by the ring's symmetry.
+
+    The buffer outputs are not used for frequency because each buffer's self-biased input
+    drifts for nanoseconds after a step, which moves its edges.
+    """
+    time = waves["time"]
+    edges = [measure.crossings(time, waves[f"v(r{pair})"] - waves[f"v(r{pair + 4})"], 0.0, "both", least=3,
+                               name=f"r{pair} - r{pair + 4}") for pair in range(4)]
+    return np.sort(np.concatenate(edges))
+
+
+def slot_frequency(edges, start):
+    """Frequency from the ring edges inside one slot's measuring span."""
+    inside = edges[(edges > start + SETTLE) & (edges < start + SLOT)]
+    if inside.size < 3:
+        raise measure.MeasureError(f"{inside.size} ring edges in the slot at {start * 1e9:.2f} ns")
+    return (inside.size - 1) / (8 * (inside[-1] - inside[0]))
+
+
+def run(bench):
+    frequency = np.full((BANDS, 2), np.nan)
+    for first in range(0, BANDS, GROUP):
+        order = slots(first)
+        stop = START + len(order) * SLOT
+        print(f"bands {first} to {first + GROUP - 1}", flush=True)
+        waves = bench.run(f"osc_{first}", deck(bench, order, stop), stop=stop, parents=("analog/ring.sp",)).waves
+
+        edges = ring_edges(waves)
+        for index, (code, level) in enumerate(order):
+            frequency[code, 0 if level == WINDOW_LOW else 1] = slot_frequency(edges, START + index * SLOT)
+        print(f"  cpu so far {bench.cpu_min():.2f} min", flush=True)
+
+    # Report the map
+    for code in range(BANDS):
+        print(f"band {code:3d}: {frequency[code, 0] / 1e9:.4f} to {frequency[code, 1] / 1e9:.4f} GHz", flush=True)
+
+    # Reduce to the figures
+    low, high = frequency[:, 0], frequency[:, 1]
+    width = high - low
+    if np.any(width <= 0):
+        raise spice.SimulationError(f"vctrl does not raise the frequency at band {int(np.argmin(width))}")
+    overlap = (high[:-1] - low[1:]) / width[:-1] * 100
+    kvco = width / (WINDOW_HIGH - WINDOW_LOW) / 1e9
+    step = np.abs(np.diff(frequency, axis=0)) / frequency[:-1] * 100
+    print(f"largest band step {step.max():.2f} % (band {int(np.argmax(step.max(axis=1)))})", flush=True)
+    print(f"span at the window ends {high[-1] / low[0]:.2f}", flush=True)
+    print(f"least overlap at band {int(np.argmin(overlap))}", flush=True)
+    spice.figure("fmin_ghz", frequency.min() / 1e9)
+    spice.figure("fmax_ghz", frequency.max() / 1e9)
+    spice.figure("overlap_min_pct", overlap.min())
+    spice.figure("kvco_min_ghz_per_v", kvco.min())
+    spice.figure("kvco_max_ghz_per_v", kvco.max())
+
+
+if __name__ == "__main__":
+    spice.main(run)

@@ -1,0 +1,202 @@
+"""Detector flags and reset pulse in lock and at an offset"""
+
+import numpy as np
+
+from mpclk import measure, spice
+
+PERIOD = 4e-9
+FIRST_EDGE = 1e-9
+TW = 40e-12
+LOCK_CYCLES = 5
+OFFSET_CYCLES = 2
+SEARCH_STEPS = 4
+# Delay from the fb clock to fb, less the delay from the source to ref, at tt; the first run corrects it
+NOMINAL_SKEW = 39e-12
+SAVED = "v(ref) v(fb) v(up) v(dn) v(late) v(early)"
+
+
+def fixture(offsets, skew, step=5e-12):
+    """The detector between its reference path, its fb flip-flop and its loads, for one offset per cycle.
+
+    Cycle k has its ref edge at FIRST_EDGE + k PERIOD and its fb edge offsets[k] later (fb late for a
+    positive offset). The fb flip-flop toggles, so its clock has one edge at mid-cycle and one at the fb edge.
+    """
+    clock = ["0 0"]
+    for cycle, offset in enumerate(offsets):
+        edges = [FIRST_EDGE + cycle * PERIOD + offset - skew]
+        if cycle:
+            edges.insert(0, edges[0] - offset - PERIOD / 2)
+        for edge in edges:
+            clock += [f"{edge:.6e} 0", f"{edge + 20e-12:.6e} {{vdd}}",
+                      f"{edge + 500e-12:.6e} {{vdd}}", f"{edge + 520e-12:.6e} 0"]
+    return f"""
+* Newton at the default reltol stalls on the kit cells near some edges, so it is tightened here.
+.options klu reltol=1e-4
+
+* supply and the 50 ohm reference source with a 20 fF pad
+Vdd vdd 0 {{vdd}}
+Vsrc src 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} 30p 30p {PERIOD / 2 - 30e-12:.6e} {PERIOD:.6e})
+Rsrc src ref_in 50
+Cpad ref_in 0 20f
+Xrefbuf ref_in ref vdd 0 refbuf
+
+* fb from a toggling kit flip-flop, started with fb low
+Vclock fb_clock 0 pwl({" ".join(clock)})
+Vset fb_setn 0 pwl(0 0 300p 0 500p {{vdd}})
+Xfb_flop 0 vdd fb_clock fb vdd fb_setn fb DFFASRHQNx1_ASAP7_75t_R
+
+* detector
+Vrst rst 0 0
+Xpfd ref fb rst up upb dn dnb early late vdd 0 pfd
+
+* pump load, its reference sunk by an NMOS mirror of 20 uA/rscale
+Ibias vdd bias_gate {{20u/rscale}}
+Nbias_diode bias_gate bias_gate 0 0 nmos_lvt l=40n nfin=4
+Nbias_sink iref bias_gate 0 0 nmos_lvt l=40n nfin=4
+Vcp vcp 0 0.3
+Xcp up upb dn dnb vdd iref vcp vdd 0 cp
+
+* flag synchroniser, two more logic clock pins and 2 fF of routing on ref
+Cref_route ref 0 2f
+Xlate_sync 0 vdd ref late late_sync DFFHQNx1_ASAP7_75t_R
+Xearly_sync 0 vdd ref early early_sync DFFHQNx1_ASAP7_75t_R
+Xlogic1 0 vdd ref 0 logic1 DFFHQNx1_ASAP7_75t_R
+Xlogic2 0 vdd ref 0 logic2 DFFHQNx1_ASAP7_75t_R
+
+.tran {step:.3e} {stop(offsets):.6e} uic
+.control
+run
+write {{raw}} {SAVED}
+.endc
+"""
+
+
+def stop(offsets):
+    return FIRST_EDGE + (len(offsets) - 1) * PERIOD + PERIOD / 2
+
+
+def simulate(bench, name, offsets, skew):
+    # Retry a run that stalls with a 2 ps step, which gets the kit cells past the edge where Newton fails
+    try:
+        result = bench.run(name, fixture(offsets, skew), stop=stop(offsets))
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"{name}: the time step collapsed, so the run is repeated with a 2 ps step", flush=True)
+        result = bench.run(name, fixture(offsets, skew, step=2e-12), stop=stop(offsets))
+    half = bench.vdd / 2
+    waves = {key: result[f"v({key})"] for key in ("ref", "fb", "up", "dn", "late", "early")}
+    time = result["time"]
+
+    # Edges of each cycle at the detector's pins
+    ref = measure.crossings(time, waves["ref"], half, "rise", least=len(offsets), name="ref")
+    fb = measure.crossings(time, waves["fb"], half, "rise", least=len(offsets), name="fb")
+    if len(ref) != len(offsets) or len(fb) != len(offsets):
+        raise spice.SimulationError(f"{name}: {len(ref)} ref and {len(fb)} fb edges for {len(offsets)} cycles")
+
+    # Flags as the logic reads them, halfway to the next edge
+    cycles = []
+    for k, edge in enumerate(ref):
+        at = edge + PERIOD / 2
+        flags = {key: float(np.interp(at, time, waves[key])) > half for key in ("late", "early")}
+        cycles.append({"ref": edge, "offset": fb[k] - edge, **flags})
+    return cycles, time, waves
+
+
+def pulse_widths(time, wave, starts, half, name):
+    """Width of the first pulse after each start, at half supply."""
+    rises = measure.crossings(time, wave, half, "rise", name=name)
+    falls = measure.crossings(time, wave, half, "fall", name=name)
+    widths = []
+    for start in starts:
+        rise = rises[(rises > start - 100e-12) & (rises < start + PERIOD / 2)]
+        if not rise.size:
+            raise measure.MeasureError(f"{name}: no pulse after {start:.4e} s")
+        fall = falls[falls > rise[0]]
+        if not fall.size:
+            raise measure.MeasureError(f"{name}: pulse at {rise[0]:.4e} s does not end")
+        widths.append(fall[0] - rise[0])
+    return np.array(widths), rises
+
+
+def search(bench, skew, brackets):
+    """Least offset that sets each flag, by bisection between an offset that did not and one that did.
+
+    One run tries both flags, late in its second cycle and early in its third. A bracket whose upper end
+    was only a guess fails when no trial sets the flag.
+    """
+    confirmed = {flag: low == 0.0 for flag, (low, high) in brackets.items()}
+    for step in range(SEARCH_STEPS):
+        trials = {flag: (low + high) / 2 for flag, (low, high) in brackets.items()}
+        cycles, _, _ = simulate(bench, f"search{step}", [0.0, trials["late"], -trials["early"]], skew)
+        for flag, cycle, sign in (("late", cycles[1], 1), ("early", cycles[2], -1)):
+            measured = sign * cycle["offset"]
+            low, high = brackets[flag]
+            print(f"{flag} search: offset {measured * 1e12:.1f} ps, flag {'set' if cycle[flag] else 'clear'}",
+                  flush=True)
+            if cycle[flag]:
+                brackets[flag] = (low, measured)
+                confirmed[flag] = True
+            else:
+                brackets[flag] = (measured, high)
+    for flag, (low, high) in brackets.items():
+        if not confirmed[flag]:
+            raise measure.MeasureError(f"{flag} was never set up to {high * 1e12:.0f} ps")
+    return {flag: high for flag, (low, high) in brackets.items()}
+
+
+def pfd_bench(bench):
+    half = bench.vdd / 2
+
+    # Align fb with ref at the pins
+    print("calibrating the fb path", flush=True)
+    cycles, _, _ = simulate(bench, "calibrate", [0.0, 0.0], NOMINAL_SKEW)
+    skew = NOMINAL_SKEW + cycles[1]["offset"]
+    print(f"fb skew {skew * 1e12:.1f} ps", flush=True)
+
+    # Lock, then fb late and early by Tw + 10 ps
+    offset = TW + 10e-12
+    offsets = [0.0] * (1 + LOCK_CYCLES) + [offset] * OFFSET_CYCLES + [-offset] * OFFSET_CYCLES
+    print(f"lock for {LOCK_CYCLES} cycles, then fb {offset * 1e12:.0f} ps late and early", flush=True)
+    cycles, time, waves = simulate(bench, "lock", offsets, skew)
+    lock = cycles[1:1 + LOCK_CYCLES]
+    late = cycles[1 + LOCK_CYCLES:1 + LOCK_CYCLES + OFFSET_CYCLES]
+    early = cycles[1 + LOCK_CYCLES + OFFSET_CYCLES:]
+
+    false_flags = sum(cycle["late"] or cycle["early"] for cycle in lock)
+    missed_flags = sum(not cycle["late"] for cycle in late) + sum(not cycle["early"] for cycle in early)
+    wrong_flags = sum(cycle["early"] for cycle in late) + sum(cycle["late"] for cycle in early)
+    lock_offset = max(abs(cycle["offset"]) for cycle in lock)
+
+    # Reset overlap in lock
+    starts = [cycle["ref"] for cycle in lock]
+    up_widths, up_rises = pulse_widths(time, waves["up"], starts, half, "up")
+    dn_widths, dn_rises = pulse_widths(time, waves["dn"], starts, half, "dn")
+    skews = [abs(up_rises[up_rises > start - 100e-12][0] - dn_rises[dn_rises > start - 100e-12][0])
+             for start in starts]
+    pulse = max(up_widths.max(), dn_widths.max())
+
+    # Flag thresholds, each side between lock and the offset that set it
+    brackets = {}
+    for flag, sign, sided in (("late", 1, late), ("early", -1, early)):
+        if all(cycle[flag] for cycle in sided):
+            brackets[flag] = (0.0, min(sign * cycle["offset"] for cycle in sided))
+        else:
+            brackets[flag] = (max(sign * cycle["offset"] for cycle in sided), 2 * offset)
+    thresholds = search(bench, skew, brackets)
+    window = max(thresholds.values())
+
+    spice.figure("pulse_ps", pulse * 1e12)
+    spice.figure("pulse_min_ps", min(up_widths.min(), dn_widths.min()) * 1e12)
+    spice.figure("lock_skew_ps", max(skews) * 1e12)
+    spice.figure("lock_offset_ps", lock_offset * 1e12)
+    spice.figure("window_ps", window * 1e12)
+    spice.figure("window_late_ps", thresholds["late"] * 1e12)
+    spice.figure("window_early_ps", thresholds["early"] * 1e12)
+    spice.figure("false_flags", false_flags)
+    spice.figure("missed_flags", missed_flags)
+    spice.figure("wrong_flags", wrong_flags)
+
+
+if __name__ == "__main__":
+    spice.main(pfd_bench)

@@ -1,0 +1,369 @@
+"""Waveform measurements"""
+
+import math
+from collections.abc import Mapping
+from typing import NamedTuple
+
+import numpy as np
+
+MIN_POINTS = 3
+MIN_CYCLES = 2
+MIN_JITTER_EDGES = 8
+PERIOD_SPREAD = 0.5
+EDGES = ("rise", "fall", "both")
+SENSES = ("max", "min", "abs")
+
+
+class MeasureError(ValueError):
+    """A waveform or value set that cannot be measured."""
+
+
+class Periods(NamedTuple):
+    mean: float
+    rms: float
+    pp: float
+    count: int
+    values: np.ndarray
+
+
+class Spacing(NamedTuple):
+    period: float
+    spacings: np.ndarray
+    errors: np.ndarray
+    err_max: float
+    worst: str
+    per_cycle: np.ndarray
+
+
+class Duty(NamedTuple):
+    duties: np.ndarray
+    errors: np.ndarray
+    err_max: float
+    worst: str
+
+
+class Jitter(NamedTuple):
+    period: float
+    tie_rms: float
+    tie_pp: float
+    period_rms: float
+    period_pp: float
+    count: int
+    tie: np.ndarray
+
+
+# Input checks
+
+def check_waveform(t, v, name="waveform"):
+    """Return t and v as float arrays, or raise MeasureError."""
+    if t is None or v is None:
+        raise MeasureError(f"{name}: missing")
+    try:
+        t = np.asarray(t, dtype=float)
+        v = np.asarray(v, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not numeric ({error})") from None
+    if t.ndim != 1 or v.ndim != 1:
+        raise MeasureError(f"{name}: t and v must be one-dimensional")
+    if t.size == 0 or v.size == 0:
+        raise MeasureError(f"{name}: empty")
+    if t.size != v.size:
+        raise MeasureError(f"{name}: t has {t.size} points but v has {v.size}")
+    if t.size < MIN_POINTS:
+        raise MeasureError(f"{name}: only {t.size} points")
+
+    for label, values in (("t", t), ("v", v)):
+        bad = np.flatnonzero(~np.isfinite(values))
+        if bad.size:
+            raise MeasureError(f"{name}: {label} is not finite at index {bad[0]}")
+
+    # Allow repeated time points but never a step back
+    back = np.flatnonzero(np.diff(t) < 0)
+    if back.size:
+        i = back[0]
+        raise MeasureError(f"{name}: time goes backwards at index {i + 1} "
+                           f"({t[i]:.6g} to {t[i + 1]:.6g})")
+    if t[-1] <= t[0]:
+        raise MeasureError(f"{name}: no time span")
+    return t, v
+
+
+def check_edges(edges, least=2, name="edges"):
+    """Return edge times as a float array, or raise MeasureError."""
+    if edges is None:
+        raise MeasureError(f"{name}: missing")
+    try:
+        edges = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not numeric ({error})") from None
+    if edges.ndim != 1:
+        raise MeasureError(f"{name}: must be one-dimensional")
+    if edges.size < least:
+        raise MeasureError(f"{name}: {edges.size} edges, at least {least} needed")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name}: not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name}: edge times do not increase")
+    return edges
+
+
+def _check_level(level):
+    try:
+        level = float(level)
+    except (TypeError, ValueError):
+        raise MeasureError(f"level {level!r} is not a number") from None
+    if not math.isfinite(level):
+        raise MeasureError("level is not finite")
+    return level
+
+
+def _labelled(phases, name):
+    if phases is None:
+        raise MeasureError(f"{name}: missing")
+    if isinstance(phases, Mapping):
+        return list(phases.keys()), list(phases.values())
+    phases = list(phases)
+    return [f"ph{k}" for k in range(len(phases))], phases
+
+
+def _cycle_count(available, cycles, name):
+    if cycles is None:
+        if available < MIN_CYCLES:
+            raise MeasureError(f"{name}: {available} whole cycles, "
+                               f"at least {MIN_CYCLES} needed")
+        return available
+    cycles = int(cycles)
+    if cycles < 1:
+        raise ValueError(f"cycles must be at least 1, not {cycles}")
+    if available < cycles:
+        raise MeasureError(f"{name}: {available} whole cycles, {cycles} asked")
+    return cycles
+
+
+# Crossings
+
+def crossings(t, v, level, edge="rise", least=1, name="waveform"):
+    """Times where v crosses level, linearly interpolated between samples.
+
+    A sample at or above level counts as high. Raises MeasureError when
+    fewer than least crossings are found.
+    """
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}, not {edge!r}")
+    t, v = check_waveform(t, v, name)
+    level = _check_level(level)
+
+    high = v >= level
+    rising = np.flatnonzero(~high[:-1] & high[1:])
+    falling = np.flatnonzero(high[:-1] & ~high[1:])
+    if edge == "rise":
+        index = rising
+    elif edge == "fall":
+        index = falling
+    else:
+        index = np.sort(np.concatenate((rising, falling)))
+
+    # Interpolate inside each crossing segment
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+    if times.size < least:
+        raise MeasureError(f"{name}: {times.size} {edge} crossings of "
+                           f"{level:.6g}, at least {least} needed")
+    return times
+
+
+# Period and frequency
+
+def edge_periods(edges, cycles=None, name="edges"):
+    """Period statistics of the last cycles of a rising-edge list."""
+    edges = check_edges(edges, 2, name)
+    count = _cycle_count(edges.size - 1, cycles, name)
+    values = np.diff(edges[-count - 1:])
+
+    # Reject a missing or extra edge, which no real jitter explains
+    median = float(np.median(values))
+    odd = np.flatnonzero(np.abs(values - median) > PERIOD_SPREAD * median)
+    if odd.size:
+        i = odd[0]
+        raise MeasureError(f"{name}: garbled, period {values[i]:.6g} against "
+                           f"a median of {median:.6g}")
+
+    mean = float((edges[-1] - edges[-count - 1]) / count)
+    return Periods(mean=mean, rms=float(np.std(values)),
+                   pp=float(np.ptp(values)), count=count, values=values)
+
+
+def periods(t, v, level, cycles=None, name="waveform"):
+    """Period statistics over the last cycles (rising edges)."""
+    edges = crossings(t, v, level, "rise", 2, name)
+    return edge_periods(edges, cycles, name)
+
+
+def frequency(t, v, level, cycles=None, name="waveform"):
+    """Mean frequency over the last cycles, in the inverse unit of t."""
+    return 1.0 / periods(t, v, level, cycles, name).mean
+
+
+# Phase spacing
+
+def phase_spacing(t, phases, level, cycles=None, name="phases"):
+    """Adjacent rising-edge spacings of eight phases and their errors from T/8.
+
+    phases holds ph0 to ph7 in order of rising edge, as a sequence or a
+    mapping from label to waveform, all sampled on t. Spacing k runs from
+    phase k to phase k + 1, and the last one from ph7 to the next ph0 edge.
+    Errors and err_max are in the unit of t; err_max is the largest
+    absolute error of the spacings averaged over the cycles used.
+    """
+    labels, waves = _labelled(phases, name)
+    if len(waves) != 8:
+        raise MeasureError(f"{name}: {len(waves)} phases, eight needed")
+    edges = [crossings(t, v, level, "rise", 2, f"{name} {label}")
+             for label, v in zip(labels, waves)]
+
+    # Select the last whole cycles of the first phase
+    first = edges[0]
+    count = _cycle_count(first.size - 1, cycles, f"{name} {labels[0]}")
+    edge_periods(first[-count - 1:], count, f"{name} {labels[0]}")
+    starts = first[-count - 1:-1]
+    ends = first[-count:]
+
+    # Find one edge of every other phase in each cycle
+    table = np.empty((count, 9))
+    table[:, 0] = starts
+    table[:, 8] = ends
+    for k in range(1, 8):
+        low = np.searchsorted(edges[k], starts, side="left")
+        high = np.searchsorted(edges[k], ends, side="left")
+        found = high - low
+        bad = np.flatnonzero(found != 1)
+        if bad.size:
+            j = bad[0]
+            raise MeasureError(f"{name}: {labels[k]} has {found[j]} rising edges "
+                               f"in the cycle from {starts[j]:.6g} to {ends[j]:.6g}")
+        table[:, k] = edges[k][low]
+
+    per_cycle = np.diff(table, axis=1)
+    if np.any(per_cycle <= 0):
+        j, k = np.argwhere(per_cycle <= 0)[0]
+        raise MeasureError(f"{name}: {labels[(k + 1) % 8]} does not follow "
+                           f"{labels[k]} in the cycle from {starts[j]:.6g}")
+
+    period = float(np.mean(ends - starts))
+    spacings = per_cycle.mean(axis=0)
+    errors = spacings - period / 8
+    steps = [f"{labels[k]}->{labels[(k + 1) % 8]}" for k in range(8)]
+    err_max, worst_step = worst(zip(errors, steps), "abs")
+    return Spacing(period=period, spacings=spacings, errors=errors,
+                   err_max=err_max, worst=worst_step, per_cycle=per_cycle)
+
+
+# Duty cycle
+
+def duty_cycle(t, v, level, cycles=None, name="waveform"):
+    """High time over period of the last cycles, as a fraction of one."""
+    t, v = check_waveform(t, v, name)
+    rises = crossings(t, v, level, "rise", 2, name)
+    falls = crossings(t, v, level, "fall", 1, name)
+    count = _cycle_count(rises.size - 1, cycles, name)
+    edge_periods(rises[-count - 1:], count, name)
+    starts = rises[-count - 1:-1]
+    ends = rises[-count:]
+
+    # Take the one falling edge inside each cycle
+    low = np.searchsorted(falls, starts, side="right")
+    high = np.searchsorted(falls, ends, side="left")
+    if np.any(high - low != 1):
+        raise MeasureError(f"{name}: rising and falling edges do not alternate")
+    drops = falls[low]
+
+    # Check polarity so that swapped edges cannot pass as 1 - duty
+    level = _check_level(level)
+    if np.any(np.interp((starts + drops) / 2, t, v) < level):
+        raise MeasureError(f"{name}: rising and falling edges are swapped")
+
+    return float(np.sum(drops - starts) / np.sum(ends - starts))
+
+
+def duty_cycles(t, phases, level, cycles=None, name="phases"):
+    """Duty cycle of each phase and the worst distance from one half."""
+    labels, waves = _labelled(phases, name)
+    if not waves:
+        raise MeasureError(f"{name}: no phases")
+    duties = np.array([duty_cycle(t, v, level, cycles, f"{name} {label}")
+                       for label, v in zip(labels, waves)])
+    errors = duties - 0.5
+    err_max, worst_phase = worst(zip(errors, labels), "abs")
+    return Duty(duties=duties, errors=errors, err_max=err_max, worst=worst_phase)
+
+
+# Jitter
+
+def tie(edges, name="edges"):
+    """Time-interval error of edges against the best-fit ideal clock."""
+    edges = check_edges(edges, MIN_JITTER_EDGES, name)
+    times = edges - edges[0]
+    index = np.arange(edges.size) - (edges.size - 1) / 2
+    slope = np.dot(index, times - times.mean()) / np.dot(index, index)
+    return times - (times.mean() + slope * index)
+
+
+def edge_jitter(edges, cycles=None, name="edges"):
+    """TIE and period jitter of the last cycles of a rising-edge list.
+
+    This is the jitter present in the waveform. A transient whose devices are
+    silent shows only deterministic jitter, never random jitter.
+    """
+    edges = check_edges(edges, 2, name)
+    stats = edge_periods(edges, cycles, name)
+    used = edges[-stats.count - 1:]
+    error = tie(used, name)
+    return Jitter(period=stats.mean,
+                  tie_rms=float(np.sqrt(np.mean(error ** 2))),
+                  tie_pp=float(np.ptp(error)),
+                  period_rms=stats.rms, period_pp=stats.pp,
+                  count=used.size, tie=error)
+
+
+def jitter(t, v, level, cycles=None, name="waveform"):
+    """TIE and period jitter of the rising edges over the last cycles."""
+    edges = crossings(t, v, level, "rise", 2, name)
+    return edge_jitter(edges, cycles, name)
+
+
+# Worst-of pickers
+
+def worst(pairs, sense="max"):
+    """Worst (value, label) of a set: largest, smallest or largest absolute.
+
+    With sense "abs" the value returned is the absolute value, so that it
+    can be held to an upper limit directly. The first of equal values wins.
+    """
+    if sense not in SENSES:
+        raise ValueError(f"sense must be one of {SENSES}, not {sense!r}")
+    if pairs is None:
+        raise MeasureError("no values to pick from")
+
+    values, labels = [], []
+    for pair in pairs:
+        try:
+            value, label = pair
+            if isinstance(value, (str, bytes)):
+                raise TypeError
+            value = float(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"not a (value, label) pair: {pair!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"value {value} for {label!r} is not finite")
+        values.append(value)
+        labels.append(label)
+    if not values:
+        raise MeasureError("no values to pick from")
+
+    values = np.array(values)
+    if sense == "abs":
+        values = np.abs(values)
+    i = int(np.argmin(values) if sense == "min" else np.argmax(values))
+    return float(values[i]), labels[i]
