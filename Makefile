@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib pytest
 export TMPDIR := /tmp
 
-.PHONY: all venv model test pytest signoff lock clean
+.PHONY: all venv model test pytest signoff lock decks clean
 
 all: venv model
 
@@ -36,6 +36,15 @@ signoff: venv model
 # The main job: the all-transistor loop at typical, with its figures
 lock: venv model
 	signoff sim signoff/mpclk.toml lock --corner tt
+
+# Run every block deck under benches/ once, with its log in build/decks
+DECKS := $(wildcard benches/*.sp)
+decks: $(DECKS:benches/%.sp=build/decks/%.log)
+build/decks/%.log: benches/%.sp
+	mkdir -p build/decks
+	@echo "running $<"
+	SPICE_USERINIT_DIR=$(CURDIR) ngspice -b $< > $@ 2>&1
+	@! grep -E "^(Error|ERROR)|Timestep too small|simulation\(s\) aborted" $@
 
 clean:
 	rm -rf build

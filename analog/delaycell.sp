@@ -17,7 +17,8 @@ N7 outn outp vss vss nmos_slvt l=20n nfin=32
 N8 outn outp vring vring pmos_slvt l=20n nfin=32
 
 * node load
-C1 outp vss {60f*cscale}
-C2 outn vss {60f*cscale}
+* Keep this at 30 fF. With 60 fF the top band at ss needed vring within about 0.15 V of vdd and lost range.
+C1 outp vss {30f*cscale}
+C2 outn vss {30f*cscale}
 
 .ends delaycell

@@ -37,7 +37,7 @@ Nmode_n4 mode_stack2 n0 vss vss nmos_rvt l=20n nfin=2
 Nmode_out_n mc mcb vss vss nmos_rvt l=20n nfin=3    $ 3 fins: the kit AO22x1 output into the prescaler
 Nmode_out_p mc mcb vdd vdd pmos_rvt l=20n nfin=3
 
-* retime the end of count in state 011
+* retime the end of count (state 011) on the prescaler edge
 Nend_p1 endb bit1 vdd vdd pmos_rvt l=20n nfin=1
 Nend_p2 endb bit2 vdd vdd pmos_rvt l=20n nfin=1
 Nend_n1 endb bit1 end_stack vss nmos_rvt l=20n nfin=2

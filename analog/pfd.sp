@@ -35,6 +35,7 @@ Nclear_delay1_n clear_d1 clear_d0 vss vss nmos_rvt l=20n nfin=1  $ 1 fin: delay 
 Nclear_delay1_p clear_d1 clear_d0 vdd vdd pmos_rvt l=20n nfin=1
 Nclear_delay2_n clear clear_d1 vss vss nmos_rvt l=20n nfin=3  $ 3 fins: drives rn of both flip-flops
 Nclear_delay2_p clear clear_d1 vdd vdd pmos_rvt l=20n nfin=3
+Cclear_delay clear_d1 vss {4f*cscale}  $ sets the overlap of up and dn
 
 * complementary outputs
 Nup_pre_n upa upi vss vss nmos_rvt l=20n nfin=3
@@ -56,10 +57,10 @@ Ndnb_out_p dnb dnt vdd vdd pmos_rvt l=20n nfin=6
 
 * delay ref to the flag sampling edge
 * The sampling edge must follow the detector's own output and come Tw after the other input's output.
-Nref_delay1_n ref_delay1 ref_clk vss vss nmos_slvt l=40n nfin=1  $ long SLVT stages: fewer devices for the delay
-Nref_delay1_p ref_delay1 ref_clk vdd vdd pmos_slvt l=40n nfin=1
-Nref_delay2_n ref_delay2 ref_delay1 vss vss nmos_slvt l=40n nfin=1
-Nref_delay2_p ref_delay2 ref_delay1 vdd vdd pmos_slvt l=40n nfin=1
+Nref_delay1_n ref_delay1 ref_clk vss vss nmos_lvt l=40n nfin=1  $ two LVT stages trim the delay, the rest are long SLVT ones
+Nref_delay1_p ref_delay1 ref_clk vdd vdd pmos_lvt l=40n nfin=1
+Nref_delay2_n ref_delay2 ref_delay1 vss vss nmos_lvt l=40n nfin=1
+Nref_delay2_p ref_delay2 ref_delay1 vdd vdd pmos_lvt l=40n nfin=1
 Nref_delay3_n ref_delay3 ref_delay2 vss vss nmos_slvt l=40n nfin=1
 Nref_delay3_p ref_delay3 ref_delay2 vdd vdd pmos_slvt l=40n nfin=1
 Nref_delay4_n ref_delay4 ref_delay3 vss vss nmos_slvt l=40n nfin=1
@@ -78,10 +79,10 @@ Nref_delay10_n ref_delay10 ref_delay9 vss vss nmos_slvt l=40n nfin=1
 Nref_delay10_p ref_delay10 ref_delay9 vdd vdd pmos_slvt l=40n nfin=1
 
 * delay fb to the flag sampling edge
-Nfb_delay1_n fb_delay1 fb_clk vss vss nmos_slvt l=40n nfin=1
-Nfb_delay1_p fb_delay1 fb_clk vdd vdd pmos_slvt l=40n nfin=1
-Nfb_delay2_n fb_delay2 fb_delay1 vss vss nmos_slvt l=40n nfin=1
-Nfb_delay2_p fb_delay2 fb_delay1 vdd vdd pmos_slvt l=40n nfin=1
+Nfb_delay1_n fb_delay1 fb_clk vss vss nmos_lvt l=40n nfin=1  $ two LVT stages trim the delay, the rest are long SLVT ones
+Nfb_delay1_p fb_delay1 fb_clk vdd vdd pmos_lvt l=40n nfin=1
+Nfb_delay2_n fb_delay2 fb_delay1 vss vss nmos_lvt l=40n nfin=1
+Nfb_delay2_p fb_delay2 fb_delay1 vdd vdd pmos_lvt l=40n nfin=1
 Nfb_delay3_n fb_delay3 fb_delay2 vss vss nmos_slvt l=40n nfin=1
 Nfb_delay3_p fb_delay3 fb_delay2 vdd vdd pmos_slvt l=40n nfin=1
 Nfb_delay4_n fb_delay4 fb_delay3 vss vss nmos_slvt l=40n nfin=1
@@ -92,12 +93,12 @@ Nfb_delay6_n fb_delay6 fb_delay5 vss vss nmos_slvt l=40n nfin=1
 Nfb_delay6_p fb_delay6 fb_delay5 vdd vdd pmos_slvt l=40n nfin=1
 Nfb_delay7_n fb_delay7 fb_delay6 vss vss nmos_slvt l=40n nfin=1
 Nfb_delay7_p fb_delay7 fb_delay6 vdd vdd pmos_slvt l=40n nfin=1
-Nfb_delay8_n fb_delay8 fb_delay7 vss vss nmos_slvt l=40n nfin=2  $ 2 fins: evens out the slower fb edge
-Nfb_delay8_p fb_delay8 fb_delay7 vdd vdd pmos_slvt l=40n nfin=2
-Nfb_delay9_n fb_delay9 fb_delay8 vss vss nmos_slvt l=40n nfin=2
-Nfb_delay9_p fb_delay9 fb_delay8 vdd vdd pmos_slvt l=40n nfin=2
-Nfb_delay10_n fb_delay10 fb_delay9 vss vss nmos_slvt l=40n nfin=2
-Nfb_delay10_p fb_delay10 fb_delay9 vdd vdd pmos_slvt l=40n nfin=2
+Nfb_delay8_n fb_delay8 fb_delay7 vss vss nmos_slvt l=40n nfin=1
+Nfb_delay8_p fb_delay8 fb_delay7 vdd vdd pmos_slvt l=40n nfin=1
+Nfb_delay9_n fb_delay9 fb_delay8 vss vss nmos_slvt l=40n nfin=1
+Nfb_delay9_p fb_delay9 fb_delay8 vdd vdd pmos_slvt l=40n nfin=1
+Nfb_delay10_n fb_delay10 fb_delay9 vss vss nmos_slvt l=40n nfin=1
+Nfb_delay10_p fb_delay10 fb_delay9 vdd vdd pmos_slvt l=40n nfin=1
 
 * early and late flags
 Nlate_gate_p1 late_n upi vdd vdd pmos_rvt l=20n nfin=1

@@ -2,7 +2,7 @@
 .subckt prescaler clk mc out rst vdd vss
 
 * buffer the clock
-Nbuf1p clkb clk vdd vdd pmos_rvt l=20n nfin=2
+Nbuf1p clkb clk vdd vdd pmos_rvt l=20n nfin=2    $ 2 fins: 0.22 fF on ph0, the same in every state
 Nbuf1n clkb clk vss vss nmos_rvt l=20n nfin=2
 Nbuf2p ck clkb vdd vdd pmos_rvt l=20n nfin=4
 Nbuf2n ck clkb vss vss nmos_rvt l=20n nfin=4
@@ -21,6 +21,9 @@ Np1n p ck d1 vss nmos_rvt l=20n nfin=2
 Nd1n d1 y1 vss vss nmos_rvt l=20n nfin=2
 
 * second flip-flop, r = p and mc
+* mc high divides by 3. Reset holds r high through y2, so p stays low, and the
+* first clock edge after release clears r: the count then starts as after a
+* divide-by-3 decision, which puts the first fb edge N cycles after that edge.
 Na2p a2 mcb vdd vdd pmos_rvt l=20n nfin=3
 Nb2p b2 pb a2 vdd pmos_rvt l=20n nfin=3
 Nx2p x2 ck b2 vdd pmos_rvt l=20n nfin=3
@@ -41,8 +44,8 @@ Npbn pb p vss vss nmos_rvt l=20n nfin=1
 Nmcp mcb mc vdd vdd pmos_rvt l=20n nfin=1
 Nmcn mcb mc vss vss nmos_rvt l=20n nfin=1
 
-* drive the counter clock
-Noutp out p vdd vdd pmos_rvt l=20n nfin=3
+* drive the counter clock, rising on the mode decision edge
+Noutp out p vdd vdd pmos_rvt l=20n nfin=3    $ 3 fins: four flip-flop clocks
 Noutn out p vss vss nmos_rvt l=20n nfin=3
 
 * wire load

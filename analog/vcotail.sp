@@ -3,7 +3,7 @@
 .subckt vcotail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vring vdd vss
 
 * band reference
-Nref iref_band iref_band vdd vdd pmos_lvt l=40n nfin=5     $ 4 uA a fin at 20 uA
+Nref iref_band iref_band vdd vdd pmos_lvt l=40n nfin=4     $ 5 uA a fin at 20 uA
 
 * Filter the mirror gate
 * The pole sits near 0.5 MHz (0.8 MHz at ff), so the band mirror adds little noise.
@@ -11,57 +11,95 @@ Nref iref_band iref_band vdd vdd pmos_lvt l=40n nfin=5     $ 4 uA a fin at 20 uA
 Rgate iref_band bias {150k*rscale}
 Cgate bias vdd {2p*cscale}
 
+* Each branch pairs band fins on bias with as many fine fins on fine_gate behind one drain switch.
+* The fine current is then a vctrl-set fraction of the branch current and carries the band reference's coefficient.
+
 * offset branch, 32 units
-Noffset offset_drain bias vdd vdd pmos_lvt l=40n nfin=96
-Noffsetsw vring vss offset_drain vdd pmos_lvt l=20n nfin=96     $ always on, matches the band switches
+* Its band part follows a slvt gate-source voltage over Rctat instead of iref_band. That current falls as the die
+* warms, which holds the low bands still, because the ring there runs near threshold and speeds up with temperature.
+Noffset offset_drain ctat_gate vdd vdd pmos_lvt l=40n nfin=32
+Nfineoffset offset_drain fine_gate vdd vdd pmos_lvt l=40n nfin=32
+Noffsetsw vring vss offset_drain vdd pmos_lvt l=20n nfin=64     $ always on, matches the band switches
 
 * band bit 6, 64 units
-Nbank6 band6_drain bias vdd vdd pmos_lvt l=40n nfin=192
-Nswitch6 vring band6_off band6_drain vdd pmos_lvt l=20n nfin=192
+Nbank6 band6_drain bias vdd vdd pmos_lvt l=40n nfin=64
+Nfinebank6 band6_drain fine_gate vdd vdd pmos_lvt l=40n nfin=64
+Nswitch6 vring band6_off band6_drain vdd pmos_lvt l=20n nfin=128
 Ninvn6 band6_off band6 vss vss nmos_lvt l=20n nfin=2
 Ninvp6 band6_off band6 vdd vdd pmos_lvt l=20n nfin=2
 
 * band bit 5, 32 units
-Nbank5 band5_drain bias vdd vdd pmos_lvt l=40n nfin=96
-Nswitch5 vring band5_off band5_drain vdd pmos_lvt l=20n nfin=96
+Nbank5 band5_drain bias vdd vdd pmos_lvt l=40n nfin=32
+Nfinebank5 band5_drain fine_gate vdd vdd pmos_lvt l=40n nfin=32
+Nswitch5 vring band5_off band5_drain vdd pmos_lvt l=20n nfin=64
 Ninvn5 band5_off band5 vss vss nmos_lvt l=20n nfin=2
 Ninvp5 band5_off band5 vdd vdd pmos_lvt l=20n nfin=2
 
 * band bit 4, 16 units
-Nbank4 band4_drain bias vdd vdd pmos_lvt l=40n nfin=48
-Nswitch4 vring band4_off band4_drain vdd pmos_lvt l=20n nfin=48
+Nbank4 band4_drain bias vdd vdd pmos_lvt l=40n nfin=16
+Nfinebank4 band4_drain fine_gate vdd vdd pmos_lvt l=40n nfin=16
+Nswitch4 vring band4_off band4_drain vdd pmos_lvt l=20n nfin=32
 Ninvn4 band4_off band4 vss vss nmos_lvt l=20n nfin=2
 Ninvp4 band4_off band4 vdd vdd pmos_lvt l=20n nfin=2
 
 * band bit 3, 8 units
-Nbank3 band3_drain bias vdd vdd pmos_lvt l=40n nfin=24
-Nswitch3 vring band3_off band3_drain vdd pmos_lvt l=20n nfin=24
+Nbank3 band3_drain bias vdd vdd pmos_lvt l=40n nfin=8
+Nfinebank3 band3_drain fine_gate vdd vdd pmos_lvt l=40n nfin=8
+Nswitch3 vring band3_off band3_drain vdd pmos_lvt l=20n nfin=16
 Ninvn3 band3_off band3 vss vss nmos_lvt l=20n nfin=2
 Ninvp3 band3_off band3 vdd vdd pmos_lvt l=20n nfin=2
 
 * band bit 2, 4 units
-Nbank2 band2_drain bias vdd vdd pmos_lvt l=40n nfin=12
-Nswitch2 vring band2_off band2_drain vdd pmos_lvt l=20n nfin=12
+Nbank2 band2_drain bias vdd vdd pmos_lvt l=40n nfin=4
+Nfinebank2 band2_drain fine_gate vdd vdd pmos_lvt l=40n nfin=4
+Nswitch2 vring band2_off band2_drain vdd pmos_lvt l=20n nfin=8
 Ninvn2 band2_off band2 vss vss nmos_lvt l=20n nfin=2
 Ninvp2 band2_off band2 vdd vdd pmos_lvt l=20n nfin=2
 
 * band bit 1, 2 units
-Nbank1 band1_drain bias vdd vdd pmos_lvt l=40n nfin=6
-Nswitch1 vring band1_off band1_drain vdd pmos_lvt l=20n nfin=6
+Nbank1 band1_drain bias vdd vdd pmos_lvt l=40n nfin=2
+Nfinebank1 band1_drain fine_gate vdd vdd pmos_lvt l=40n nfin=2
+Nswitch1 vring band1_off band1_drain vdd pmos_lvt l=20n nfin=4
 Ninvn1 band1_off band1 vss vss nmos_lvt l=20n nfin=2
 Ninvp1 band1_off band1 vdd vdd pmos_lvt l=20n nfin=2
 
-* band bit 0, 1 units
-Nbank0 band0_drain bias vdd vdd pmos_lvt l=40n nfin=3
-Nswitch0 vring band0_off band0_drain vdd pmos_lvt l=20n nfin=3
+* band bit 0, 1 unit
+Nbank0 band0_drain bias vdd vdd pmos_lvt l=40n nfin=1
+Nfinebank0 band0_drain fine_gate vdd vdd pmos_lvt l=40n nfin=1
+Nswitch0 vring band0_off band0_drain vdd pmos_lvt l=20n nfin=2
 Ninvn0 band0_off band0 vss vss nmos_lvt l=20n nfin=2
 Ninvp0 band0_off band0 vdd vdd pmos_lvt l=20n nfin=2
 
-* fine path
-Nfine fine_gate vctrl fine_source vss nmos_slvt l=20n nfin=8
-Rfine fine_source vss {4k*rscale}
-Nfinediode fine_gate fine_gate vdd vdd pmos_lvt l=40n nfin=4
-Nfinecopy vring fine_gate vdd vdd pmos_lvt l=40n nfin=32
+* Copy a gate-source voltage onto Rctat
+Nctatpull ctat_d bias vdd vdd pmos_lvt l=40n nfin=1
+Nctatref ctat_d ctat_g vss vss nmos_slvt l=20n nfin=2     $ 5 uA: 0.23 V at 25 C, -10% at 125 C
+Nctatfollow ctat_m ctat_d ctat_g vss nmos_slvt l=20n nfin=8
+Rctat ctat_g vss {11.8k*rscale}     $ 19 uA at 25 C
+Nctatdiode ctat_m ctat_m vdd vdd pmos_lvt l=40n nfin=4
+Cctat ctat_d vss {20f*cscale}
+
+* Filter the offset gate as the band gate is filtered
+Rctatgate ctat_m ctat_gate {150k*rscale}
+Cctatgate ctat_gate vdd {2p*cscale}
+
+* Divide the supply for the steering reference
+* vref is 3/7 of vdd, as vmid is in the bias, so the steering pair balances at vmid.
+Rreftop vdd vref {160k*rscale}
+Rrefbottom vref vss {120k*rscale}
+
+* Copy the band reference for the steering tails
+Nsteercopy steer_n bias vdd vdd pmos_lvt l=40n nfin=2
+Nsteerdiode steer_n steer_n vss vss nmos_slvt l=40n nfin=4
+
+* Steer the fine reference with vctrl
+* Each side has its own 5 uA tail and Rdegen joins the sources, so the resistor carries only the difference and
+* costs no headroom at vmid. The vctrl side feeds fine_gate, which carries half the tail current at vmid.
+Ntailctrl ctrl_s steer_n vss vss nmos_slvt l=40n nfin=2
+Ntailref ref_s steer_n vss vss nmos_slvt l=40n nfin=2
+Npairctrl fine_gate vctrl ctrl_s vss nmos_slvt l=20n nfin=4
+Npairref vdd vref ref_s vss nmos_slvt l=20n nfin=4
+Rdegen ctrl_s ref_s {40k*rscale}     $ steers the whole tail over about 0.2 V either side of vmid
+Nfinediode fine_gate fine_gate vdd vdd pmos_lvt l=40n nfin=7     $ fine fin at 1.4 uA full scale, 0.29 of a band unit
 
 * wire loads
 Cwbias bias vss {cwire}
@@ -80,7 +118,14 @@ Cwband3_off band3_off vss {cwire}
 Cwband2_off band2_off vss {cwire}
 Cwband1_off band1_off vss {cwire}
 Cwband0_off band0_off vss {cwire}
+Cwctat_d ctat_d vss {cwire}
+Cwctat_g ctat_g vss {cwire}
+Cwctat_m ctat_m vss {cwire}
+Cwctat_gate ctat_gate vss {cwire}
+Cwvref vref vss {cwire}
+Cwsteer_n steer_n vss {cwire}
+Cwctrl_s ctrl_s vss {cwire}
+Cwref_s ref_s vss {cwire}
 Cwfine_gate fine_gate vss {cwire}
-Cwfine_source fine_source vss {cwire}
 
 .ends vcotail

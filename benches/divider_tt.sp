@@ -10,9 +10,8 @@
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 
-* The TSPC nodes float at DC with the clock stopped; without shunts the
-* operating point fails at the cold and fast corners.
-.option rshunt=1e10
+* Start from power-up with reset held, because the operating point of the
+* TSPC and flip-flop nodes does not converge at every corner.
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -48,26 +47,28 @@ Nn02_p n0 n0b vdd vdd pmos_rvt l=20n nfin=3
 Xdivider clk n1 n0 rst fb vdiv 0 divider
 Nload_n fb_n fb 0 0 nmos_rvt l=20n nfin=3
 Nload_p fb_n fb vdd vdd pmos_rvt l=20n nfin=3
+Cfb_n fb_n 0 {cwire}
 
-.tran 1p 80n
+.tran 1p 80n uic
 .save v(clk) v(rst) v(fb) v(xdivider.count) v(xdivider.mc) i(vdiv) i(vsense)
 
 * fb period for each N, from the second to the fifth edge
+* At N = 12 and 13 only four edges fit in a segment, so those take the second to the fourth.
 .meas tran a10 when v(fb)={vdd/2} rise=2 td=2n
 .meas tran b10 when v(fb)={vdd/2} rise=5 td=2n
 .meas tran a11 when v(fb)={vdd/2} rise=2 td=22n
 .meas tran b11 when v(fb)={vdd/2} rise=5 td=22n
 .meas tran a12 when v(fb)={vdd/2} rise=2 td=42n
-.meas tran b12 when v(fb)={vdd/2} rise=5 td=42n
+.meas tran b12 when v(fb)={vdd/2} rise=4 td=42n
 .meas tran a13 when v(fb)={vdd/2} rise=2 td=62n
 .meas tran b13 when v(fb)={vdd/2} rise=4 td=62n
 .meas tran period10_ps param='(b10-a10)/3*1e12'
 .meas tran period11_ps param='(b11-a11)/3*1e12'
-.meas tran period12_ps param='(b12-a12)/3*1e12'
+.meas tran period12_ps param='(b12-a12)/2*1e12'
 .meas tran period13_ps param='(b13-a13)/2*1e12'
 .meas tran ratio10 param='(b10-a10)/3/307.69p'
 .meas tran ratio11 param='(b11-a11)/3/307.69p'
-.meas tran ratio12 param='(b12-a12)/3/307.69p'
+.meas tran ratio12 param='(b12-a12)/2/307.69p'
 .meas tran ratio13 param='(b13-a13)/2/307.69p'
 
 * delay from reset release to the first fb edge
@@ -92,8 +93,8 @@ Nload_p fb_n fb vdd vdd pmos_rvt l=20n nfin=3
 .meas tran c13 when v(clk)={vdd/2} rise=1 td=62.1n
 .meas tran latency13_ps param='(f13-c13-13*307.69p)*1e12'
 
-* divider power at N = 13, 20 clock cycles
-.meas tran idiv avg i(vdiv) from=70n to=76.1538n
+* divider power at N = 13, over two fb periods
+.meas tran idiv avg i(vdiv) from=66n to=73.99994n
 .meas tran power_uw param='-idiv*vdd*1e6'
 
 * charge into clk over one rising edge, as a capacitance

@@ -29,10 +29,9 @@ Nbanddiode iref_band iref_band vdd vdd pmos_lvt l=40n nfin=4
 .ic v(vcp)=0 v(vctrl)=0 v(xlpf.vc1)=0
 
 .options method=trap
-.tran 10p 300n
 
 .control
-run
+tran 10p 300n
 
 * Settle to 5 mV of vmid's final value
 meas tran vmid_end find v(vmid) at=300n

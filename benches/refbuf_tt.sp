@@ -17,9 +17,8 @@ xrefbuf ref_in ref vdd 0 refbuf
 * The detector's ref pin, four kit flip-flop clock pins and 2 fF of routing are taken as 5 fF, an estimate.
 cload ref 0 5f
 
-.tran 1p 13n
 .control
-run
+tran 1p 13n
 let half = 0.35
 meas tran t_delay_rise trig v(ref_in) val=half rise=3 targ v(ref) val=half rise=3
 meas tran t_delay_fall trig v(ref_in) val=half fall=3 targ v(ref) val=half fall=3

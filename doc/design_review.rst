@@ -53,8 +53,8 @@ First review
    * - 8
      - With weak cross-coupling, outp = outn alternating from stage to stage is a DC solution of the ring, so it can power up stuck.
      - medium
-     - The ring must oscillate from any state.
-     - ``benches/ring_start.sp``, ring, tail and bias from the latched state and from power-up.
+     - The ring must oscillate from any state. The keepers are two thirds of the main inverters, so the latched pattern regenerates apart.
+     - ``benches/ring_start.sp`` at tt, ring, tail and bias from the latched state (starts at the top and bottom bands) and from power-up. The power-up case does not oscillate within its 20 ns run with the current tail, whose every branch follows a gate filtered near 0.5 MHz. It stays on the pending list with finding 10.
    * - 9
      - A trim that moves the rising edge of ph0 moves the divider's clock edge.
      - medium
@@ -76,8 +76,8 @@ Second review
    * - 10
      - The band mirror's gate filter (time constant at least 159 ns) is still charging when the first band decision is taken 272 ns after reset, so the first trial reads slow with band current tens of percent low.
      - high
-     - Open.
-     - Open.
+     - Open. The filter must be bypassed during the 48-cycle preset, which needs a control from the logic into vcotail that the block's ports do not have yet.
+     - Open, on the pending list. The whole-loop benches start the tail from its operating point, so they do not show it.
    * - 11
      - Writing N after the search has locked leaves the ring in the wrong band. Loss of lock is flagged, but no new search starts.
      - high
@@ -92,4 +92,9 @@ Second review
      - 2 uA of pump leakage gives a static phase offset of 40 ps at tt and 48 ps at ss, so a flag is set every cycle and lock is never declared.
      - medium
      - The static phase offset in lock is limited to 20 ps over the vctrl window, fast and hot included, so pump leakage must stay under 1 uA at tt.
-     - Open.
+     - ``benches/cp_tt.sp`` prints the leakage into vcp with both switches off. It is 0.11 nA at tt, and at most 19 nA (0.36 ps of offset) in the hand runs at ss, ff and fast and hot at both supplies. The fitted model does not carry leakage yet.
+
+Changes after the review
+------------------------
+
+The plan builds divctl from kit flip-flops, and the first pfd used them too. The kit's SPICE netlists for ASAP7 are post-layout extractions with about 2,000 parasitic elements per flip-flop, and with them the whole-loop transient of this pre-layout design ran past its 30-minute limit. Both blocks now use a hand-written flip-flop (``analog/dffr.sp``, a master-slave flip-flop with asynchronous set and reset, the function of DFFASRHQNx1) and inline transistor gates. The divider bench shows division by 10 to 13 at 3.25 GHz at tt, and the pfd bench passes its rows at tt, ss and ff with them. The whole-loop transient still takes most of its run limit, which the CPU line of finding 3 tracks.

@@ -15,6 +15,9 @@ ERRORS = re.compile(
     r"no such vector|^Undefined parameter|Unable to open|is not a valid .* line|Too (few|many) parameters|"
     r"could not find a valid modelname", re.M)
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+# In batch mode ngspice runs a dot analysis by itself after the .control block, so a run there repeats it.
+DOT_ANALYSIS = re.compile(r"^\s*\.(tran|op|ac|dc|noise|pz|tf)\b", re.M | re.I)
+CONTROL_RUN = re.compile(r"^\s*run\s*$", re.M | re.I)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", re.M)
 
 
@@ -114,6 +117,8 @@ class Bench:
 
     def run(self, name, body, stop=None, optional=(), parents=(), minutes=30):
         """Run one deck. body holds the circuit and its .control; {raw} in it becomes the raw file's path."""
+        if DOT_ANALYSIS.search(body) and CONTROL_RUN.search(body):
+            raise SimulationError(f"{name}: the deck has a dot analysis and a run command, so ngspice -b would simulate it twice")
         folder = self.folder
         folder.mkdir(parents=True, exist_ok=True)
         raw = folder / f"{name}.raw"

@@ -6,8 +6,10 @@ from mpclk import measure, spice
 
 PARENTS = ("analog/ring.sp", "analog/divider.sp", "analog/mpclk.sp")
 SPINE = 25e-15
-# Delay from div_rst falling to the first fb edge, less N VCO periods, from benches/divider_tt.sp at tt
-DIVIDER_LATENCY = 150e-12
+# Delay from div_rst falling to the first fb edge at the detector, less N VCO periods. The divider alone gives
+# 102 ps (benches/divider_tt.sp). In the whole loop at tt the first fb edge came about 190 ps later, once the
+# preset band's 1% frequency error is taken out.
+DIVIDER_LATENCY = 290e-12
 PHASES = " ".join(f"ph{k}" for k in range(8))
 TRIMS = " ".join(f"t{k}_{bit}" for k in range(8) for bit in range(4, -1, -1))
 
@@ -20,15 +22,10 @@ def spine_loads():
     return "\n".join(f"Cspine{k} ph{k} 0 {{{SPINE * 1e15:g}f*cscale}}" for k in range(8))
 
 
-def operating_point(bench, code):
-    """Node voltages of bias, pump, filter, tail, ring and buffers at this band, filter preset, as .ic lines for the top.
-
-    The whole top's operating point does not converge (the gmin and source stepping both fail after minutes), so
-    the top starts by uic from this smaller circuit's point, which holds every slow node: the filter, the band
-    mirror's filtered gate and the buffers' self-biased inputs. The digital blocks start reset.
-    """
-    buffers = "\n".join(f"xbuf{k} r{k} vdd 0 0 0 0 ph{k} vdd 0 phbuf" for k in range(8))
-    deck = f"""
+def core(bench, code, analysis):
+    """Bias, pump, filter at preset, tail, ring and buffers with their loads: the oscillator as the band search sees it."""
+    buffers = "\n".join(f"xbuf{k} r{k} vdd 0 0 0 0 ph{k} vdd 0 phbuf\nxtap{k} ph{k} vdd 0 divload" for k in range(8))
+    return f"""
 Vdd vdd 0 {{vdd}}
 {band_sources(code, bench.vdd)}
 xbias vdd iref_band iref_cp vmid vdd 0 bias
@@ -38,13 +35,23 @@ xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vring vdd 0 vcot
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
 {buffers}
 {spine_loads()}
-.nodeset v(r0)=0 v(r4)=0.4
+.nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0
+.options method=trap reltol=1e-3
 .control
-op
-write {{raw}} all
+{analysis}
 .endc
 """
-    waves = bench.run(f"point{code}", deck, parents=PARENTS[:1]).waves
+
+
+def operating_point(bench, code):
+    """Node voltages of the oscillator core at this band, filter preset, as .ic lines for the top.
+
+    The whole top's operating point does not converge (the gmin and source stepping both fail after minutes), so
+    the top starts by uic from this smaller circuit's point, which holds every slow node: the filter, the band
+    mirror's filtered gate and the buffers' self-biased inputs. The digital blocks start reset.
+    """
+    deck = core(bench, code, "op\nwrite {raw} all")
+    waves = bench.run(f"point{code}", deck, parents=PARENTS).waves
     inner = ("xbias.", "xcp.", "xlpf.", "xtail.", "xring.", "xbuf")
     nets = ("iref_band", "iref_cp", "vmid", "vcp", "vctrl", "vring", *(f"r{k}" for k in range(8)))
     point = {}
@@ -87,6 +94,7 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vsrc src 0 pulse(0 {{vdd}} 2n 30p 30p {2e-9 - 30e-12:.6g} 4n)
 Rsrc src ref_in 50
+Cpad ref_in 0 {{20f*cscale}}
 
 * logic outputs, held
 {band_sources(code, vdd)}
@@ -118,18 +126,17 @@ Cdd dd_out 0 {{0.6f*cscale}}
 {held_levels(bench, code, preset, cp_enable)}
 
 .options method=trap reltol=1e-3
-.tran {step:.3g} {stop:.6g} 0 {step:.3g} uic
 .save {' '.join(save)}
 .control
-run
+tran 1p {stop:.6g} 0 {step:.3g} uic
 write {{raw}} {' '.join(save)}
 .endc
 """
 
 
-def frequency(bench, code, name, stop=6e-9):
+def frequency(bench, code, name, stop=4e-9):
     """ph0's frequency at this band with the filter preset to vmid and the pump off."""
-    deck = top_deck(bench, code, stop, preset=True, cp_enable=False)
+    deck = core(bench, code, f"tran 2p {stop:.6g} 0 2p\nwrite {{raw}} v(ph0)")
     result = bench.run(name, deck, stop=stop, parents=PARENTS)
     edges = measure.crossings(result.waves["time"], result.waves["v(ph0)"], bench.vdd / 2, "rise")
     edges = edges[edges > stop / 2]

@@ -8,8 +8,10 @@ from mpclk.benches import common
 N = 13
 FREF = 250e6
 PHASE_ERROR = 100e-12
-STOP = 600e-9
+STOP = 500e-9
 TAIL = 40e-9
+# At 4 ps the start stalls (timestep too small); 3 ps runs through and keeps the run inside its time limit.
+STEP = 3e-12
 SAVE = ("v(clk_ref)", "v(xdut.fb)", "v(ph0)", "v(xdut.vctrl)", "i(vdd)")
 
 
@@ -36,7 +38,7 @@ def run(bench):
     # Release the detector just after a ref edge, the divider ahead of it by its latency less the phase error
     edge = 2e-9 + 15e-12 + 2 * 4e-9
     release = {"pfd": edge + 50e-12, "div": edge + 50e-12 - (common.DIVIDER_LATENCY - PHASE_ERROR)}
-    deck = common.top_deck(bench, code, STOP, preset=False, cp_enable=True, release=release, save=SAVE)
+    deck = common.top_deck(bench, code, STOP, preset=False, cp_enable=True, release=release, save=SAVE, step=STEP)
     waves = bench.run("lock", deck, stop=STOP, parents=common.PARENTS, minutes=28).waves
 
     # Judge the settling on the phase error and the output frequency

@@ -2,16 +2,13 @@
 
 import numpy as np
 
-from mpclk import measure, spice
+from mpclk import spice
+from mpclk.benches.slots import SLOT, pwl, ring_edges, slot_frequency
 
 BANDS = 128
 GROUP = 32
 WINDOW_LOW, WINDOW_HIGH = 0.15, 0.50
 START = 1.5e-9
-SETTLE = 0.3e-9
-SPAN = 0.5e-9
-SLOT = SETTLE + SPAN
-EDGE = 20e-12
 STEP = 4e-12
 SPINE = 25e-15
 
@@ -25,14 +22,7 @@ def slots(first):
     return order
 
 
-def pwl(levels):
-    """PWL text holding each slot's level from the slot start, with EDGE transitions."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            at = START + index * SLOT
-            points += [(at, levels[index - 1]), (at + EDGE, levels[index])]
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
 
 
 def deck(bench, order, stop):
@@ -46,8 +36,8 @@ def deck(bench, order, stop):
     lines.append("* band bits and control voltage")
     for bit in range(6, -1, -1):
         levels = [vdd if code >> bit & 1 else 0.0 for code, _ in order]
-        lines.append(f"Vband{bit} band{bit} 0 {pwl(levels)}")
-    lines.append(f"Vctrl vctrl 0 {pwl([level for _, level in order])}")
+        lines.append(f"Vband{bit} band{bit} 0 {pwl(levels, START)}")
+    lines.append(f"Vctrl vctrl 0 {pwl([level for _, level in order], START)}")
     lines.append("")
 
     lines += ["* tail, ring and phase buffers at mid-scale trim",
@@ -64,35 +54,21 @@ def deck(bench, order, stop):
     lines.append("")
 
     # Lead the operating point off the ring's balance point
-    # A held .ic here sent the solver into gmin stepping with singular-matrix warnings at some codes.
-    lines.append(".nodeset v(r0)=0 v(r4)=0.4")
+    # A held .ic here sent the solver into gmin stepping with singular-matrix warnings at some codes. At ff the
+    # operating point also failed at the bias enable node until it was given its level here.
+    lines.append(".nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0")
     lines.append(".options method=trap")
-    lines.append(f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}")
     lines.append(".control")
-    lines.append("run")
+    lines.append(f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}")
     lines.append("write {raw} " + " ".join(f"v(r{phase})" for phase in range(8)) + " v(vring)")
     lines.append(".endc")
     return "\n".join(lines)
 
 
-def ring_edges(waves):
-    """Zero crossings of the four differential ring pairs, eight a period, equally spaced by the ring's symmetry.
-
-    The buffer outputs are not used for frequency because each buffer's self-biased input
-    drifts for nanoseconds after a step, which moves its edges.
-    """
-    time = waves["time"]
-    edges = [measure.crossings(time, waves[f"v(r{pair})"] - waves[f"v(r{pair + 4})"], 0.0, "both", least=3,
-                               name=f"r{pair} - r{pair + 4}") for pair in range(4)]
-    return np.sort(np.concatenate(edges))
 
 
-def slot_frequency(edges, start):
-    """Frequency from the ring edges inside one slot's measuring span."""
-    inside = edges[(edges > start + SETTLE) & (edges < start + SLOT)]
-    if inside.size < 3:
-        raise measure.MeasureError(f"{inside.size} ring edges in the slot at {start * 1e9:.2f} ns")
-    return (inside.size - 1) / (8 * (inside[-1] - inside[0]))
+
+
 
 
 def run(bench):

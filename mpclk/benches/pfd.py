@@ -30,8 +30,7 @@ def fixture(offsets, skew, step=5e-12):
             clock += [f"{edge:.6e} 0", f"{edge + 20e-12:.6e} {{vdd}}",
                       f"{edge + 500e-12:.6e} {{vdd}}", f"{edge + 520e-12:.6e} 0"]
     return f"""
-* Newton at the default reltol stalls on the kit cells near some edges, so it is tightened here.
-.options klu reltol=1e-4
+.options klu
 
 * supply and the 50 ohm reference source with a 20 fF pad
 Vdd vdd 0 {{vdd}}
@@ -40,10 +39,10 @@ Rsrc src ref_in 50
 Cpad ref_in 0 20f
 Xrefbuf ref_in ref vdd 0 refbuf
 
-* fb from a toggling kit flip-flop, started with fb low
+* fb from a toggling flip-flop like the divider's retiming one, started with fb low
 Vclock fb_clock 0 pwl({" ".join(clock)})
 Vset fb_setn 0 pwl(0 0 300p 0 500p {{vdd}})
-Xfb_flop 0 vdd fb_clock fb vdd fb_setn fb DFFASRHQNx1_ASAP7_75t_R
+Xfb_flop fb_clock fb vdd fb_setn fb vdd 0 dffr
 
 * detector
 Vrst rst 0 0
@@ -57,15 +56,32 @@ Vcp vcp 0 0.3
 Xcp up upb dn dnb vdd iref vcp vdd 0 cp
 
 * flag synchroniser, two more logic clock pins and 2 fF of routing on ref
+* Each logic clock pin is the kit flip-flop's 2-fin clock inverter, and the flags load one 3-fin data pin each.
 Cref_route ref 0 2f
-Xlate_sync 0 vdd ref late late_sync DFFHQNx1_ASAP7_75t_R
-Xearly_sync 0 vdd ref early early_sync DFFHQNx1_ASAP7_75t_R
-Xlogic1 0 vdd ref 0 logic1 DFFHQNx1_ASAP7_75t_R
-Xlogic2 0 vdd ref 0 logic2 DFFHQNx1_ASAP7_75t_R
+Nlogic1_n logic1 ref 0 0 nmos_rvt l=20n nfin=2
+Nlogic1_p logic1 ref vdd vdd pmos_rvt l=20n nfin=2
+Nlogic2_n logic2 ref 0 0 nmos_rvt l=20n nfin=2
+Nlogic2_p logic2 ref vdd vdd pmos_rvt l=20n nfin=2
+Nlogic3_n logic3 ref 0 0 nmos_rvt l=20n nfin=2
+Nlogic3_p logic3 ref vdd vdd pmos_rvt l=20n nfin=2
+Nlogic4_n logic4 ref 0 0 nmos_rvt l=20n nfin=2
+Nlogic4_p logic4 ref vdd vdd pmos_rvt l=20n nfin=2
+Nlate_sync_n late_sync late 0 0 nmos_rvt l=20n nfin=3
+Nlate_sync_p late_sync late vdd vdd pmos_rvt l=20n nfin=3
+Nearly_sync_n early_sync early 0 0 nmos_rvt l=20n nfin=3
+Nearly_sync_p early_sync early vdd vdd pmos_rvt l=20n nfin=3
+* Load each of those outputs with wire: a bare drain node is so fast that the steps stall on it.
+Clogic1 logic1 0 {{cwire}}
+Clogic2 logic2 0 {{cwire}}
+Clogic3 logic3 0 {{cwire}}
+Clogic4 logic4 0 {{cwire}}
+Clate_sync late_sync 0 {{cwire}}
+Cearly_sync early_sync 0 {{cwire}}
 
-.tran {step:.3e} {stop(offsets):.6e} uic
+* End a third of a step past the stop. When every step is the largest one, ngspice otherwise reaches the stop
+* with a last step of rounding size and fails it as too small.
 .control
-run
+tran {step:.3e} {stop(offsets) + step / 3:.6e} uic
 write {{raw}} {SAVED}
 .endc
 """
@@ -76,21 +92,25 @@ def stop(offsets):
 
 
 def simulate(bench, name, offsets, skew):
-    # Retry a run that stalls with a 2 ps step, which gets the kit cells past the edge where Newton fails
-    try:
-        result = bench.run(name, fixture(offsets, skew), stop=stop(offsets))
-    except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        print(f"{name}: the time step collapsed, so the run is repeated with a 2 ps step", flush=True)
-        result = bench.run(name, fixture(offsets, skew, step=2e-12), stop=stop(offsets))
+    # Retry a run that stalls with a 2 ps and then a 1 ps step
+    # A flag flip-flop sampling right at its threshold during the search can stall Newton at one step size.
+    for step in (5e-12, 2e-12, 1e-12):
+        try:
+            result = bench.run(name, fixture(offsets, skew, step=step), stop=stop(offsets))
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == 1e-12:
+                raise
+            print(f"{name}: the time step collapsed, so the run is repeated with a smaller step", flush=True)
     half = bench.vdd / 2
     waves = {key: result[f"v({key})"] for key in ("ref", "fb", "up", "dn", "late", "early")}
     time = result["time"]
 
     # Edges of each cycle at the detector's pins
+    # Skip the first 500 ps, while the fb flip-flop is held set and the uic start can still cross half supply
     ref = measure.crossings(time, waves["ref"], half, "rise", least=len(offsets), name="ref")
     fb = measure.crossings(time, waves["fb"], half, "rise", least=len(offsets), name="fb")
+    ref, fb = ref[ref > 500e-12], fb[fb > 500e-12]
     if len(ref) != len(offsets) or len(fb) != len(offsets):
         raise spice.SimulationError(f"{name}: {len(ref)} ref and {len(fb)} fb edges for {len(offsets)} cycles")
 
