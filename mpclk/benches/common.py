@@ -6,10 +6,6 @@ from mpclk import measure, spice
 
 PARENTS = ("analog/ring.sp", "analog/divider.sp", "analog/mpclk.sp")
 SPINE = 25e-15
-# Delay from div_rst falling to the first fb edge at the detector, less N VCO periods. The divider alone gives
-# 102 ps (benches/divider_tt.sp). In the whole loop at tt the first fb edge came about 190 ps later, once the
-# preset band's 1% frequency error is taken out.
-DIVIDER_LATENCY = 290e-12
 PHASES = " ".join(f"ph{k}" for k in range(8))
 TRIMS = " ".join(f"t{k}_{bit}" for k in range(8) for bit in range(4, -1, -1))
 
@@ -76,7 +72,8 @@ def held_levels(bench, code, preset, cp_enable):
     return ".ic " + " ".join(f"v({net})={bench.vdd:g}" for net in high)
 
 
-def top_deck(bench, code, stop, preset, cp_enable, release=None, save=("v(ph0)",), step=2e-12, point=None):
+def top_deck(bench, code, stop, preset, cp_enable, release=None, save=("v(ph0)",), step=2e-12, point=None,
+             ref_delay=2e-9):
     """The top with the logic's outputs held as sources. release gives the times of pfd_rst and div_rst falling."""
     vdd = bench.vdd
 
@@ -92,7 +89,7 @@ def top_deck(bench, code, stop, preset, cp_enable, release=None, save=("v(ph0)",
 * supply and reference
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Vsrc src 0 pulse(0 {{vdd}} 2n 30p 30p {2e-9 - 30e-12:.6g} 4n)
+Vsrc src 0 pulse(0 {{vdd}} {ref_delay:.6g} 30p 30p {2e-9 - 30e-12:.6g} 4n)
 Rsrc src ref_in 50
 Cpad ref_in 0 {{20f*cscale}}
 

@@ -7,8 +7,8 @@ from mpclk.benches import common
 
 N = 13
 FREF = 250e6
-PHASE_ERROR = 100e-12
 STOP = 500e-9
+REF_SHIFT = 120e-12
 TAIL = 40e-9
 # At 4 ps the start stalls (timestep too small); 3 ps runs through and keeps the run inside its time limit.
 STEP = 3e-12
@@ -35,10 +35,13 @@ def run(bench):
     code = common.search_band(bench, N * FREF)
     print(f"preset band {code}", flush=True)
 
-    # Release the detector just after a ref edge, the divider ahead of it by its latency less the phase error
+    # Release the detector and the divider near the third ref edge, and set the phase error by the reference
+    # The first fb edge lands on a VCO edge, so the release time moves it only in steps of a VCO period. At tt the
+    # releases below put it 20 ps ahead of the unshifted ref edge, so the reference comes 120 ps early for a 100 ps error.
     edge = 2e-9 + 15e-12 + 2 * 4e-9
-    release = {"pfd": edge + 50e-12, "div": edge + 50e-12 - (common.DIVIDER_LATENCY - PHASE_ERROR)}
-    deck = common.top_deck(bench, code, STOP, preset=False, cp_enable=True, release=release, save=SAVE, step=STEP)
+    release = {"pfd": edge + 50e-12, "div": edge - 140e-12}
+    deck = common.top_deck(bench, code, STOP, preset=False, cp_enable=True, release=release, save=SAVE, step=STEP,
+                           ref_delay=2e-9 - REF_SHIFT)
     waves = bench.run("lock", deck, stop=STOP, parents=common.PARENTS, minutes=28).waves
 
     # Judge the settling on the phase error and the output frequency

@@ -27,3 +27,7 @@ The least overlap at tt and ss and the largest band step (3.25% at tt, 10.9% at 
 At ff the bench stopped at its second transient (bands 32 to 63) because the operating point failed with "Timestep too small" at xbias.enb and NaN node voltages. The same deck with the previous tail failed in the same way, so the tail change did not cause it. The ff figures in the table were taken from the first transient's waveforms (bands 0 to 31) with the bench's own edge and slot functions, and they are not the bench's figures.
 
 Kvco at ss sits just under the plan's 0.9 GHz/V near 3.25 GHz and lower at 2.5 GHz. A fine diode of 6 fins instead of 7 would raise it by about 15%, which would take tt near 3.25 GHz to about 1.4 GHz/V. This was not run.
+
+## Rerun
+
+With the bias enable node given its level in the bench's .nodeset, the ff operating point converges and the bench runs through. `signoff sim signoff/mpclk.toml osc` then gave fmin 1.552, 1.024 and 2.216 GHz, fmax 5.164, 3.488 and 7.798 GHz, and least overlap 79.3%, 51.0% and 82.0% at tt, ss and ff, with Kvco over all bands 0.70 to 1.56, 0.45 to 0.89 and 1.10 to 2.55 GHz/V.

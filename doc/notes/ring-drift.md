@@ -43,3 +43,15 @@ At ss the bench stopped in its first transient with 4 ring edges in the 0.5 ns s
 The low bands at ss still fall by about 3% at -40 C, and band 0 at ff by 2.0%. The ring's drift at band 0 is curved (it peaks near 25 C at every corner), and the offset's coefficient is curved the same way, so no single offset strength centres both band 0 and band 16. A reference device of 3 fins instead of 2 made the offset steeper and gave band 16 at ss -1.80% and +0.05%, but band 0 at tt fell by 2.73% at 125 C and band 0 at ff by 2.35%, so it was not kept. Raising the PTAT branch of the bias from 7 to 9 fins was tried only with that 3-fin offset.
 
 The drift bench reads band 0 from the first slot of each transient. Below about 1.25 GHz that slot holds too few settled edges, so the bench needs a longer first slot before its band 0 figures mean anything at ss.
+
+## Bench rerun with a settled first slot
+
+The drift bench now waits 3 ns before its first slot, so band 0 is read from a settled ring. The reruns with `signoff sim signoff/mpclk.toml drift` on the same circuits gave:
+
+| corner | largest rise | largest fall | hold margin (mV) | CPU (min) |
+|---|---|---|---|---|
+| tt | +1.73% | -1.74% | 78.1 | 5.5 |
+| ss | +1.82% | -3.82% | 63.2 | 3.7 |
+| ff | +1.96% | -2.01% | 66.8 | 5.8 |
+
+The drift_low row is therefore met at tt and missed at ss and ff, by the low bands as the steady runs above showed.
