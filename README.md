@@ -15,7 +15,23 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-RESULTS_TABLE
+All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of this tree (the sign-off run), on the transistor schematic with 0.15 fF of wire load a net. None comes from a layout or from the model. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+
+| row | limit | tt | ss | ff | bench | status |
+|---|---|---|---|---|---|---|
+| lowest frequency reached (range_low) | at most 2.5 GHz | 1.552 | 1.024 | 2.216 | osc | met |
+| highest frequency reached (range_high) | at least 3.25 GHz | 5.164 | 3.488 | 7.798 | osc | met |
+| least overlap of adjacent bands (band_overlap) | at least 20% | 79.3 | 51.0 | 82.0 | osc | met |
+| largest rise of frequency over temperature (drift_high) | at most 2% | 1.73 | 1.83 | 1.96 | drift | met |
+| largest fall of frequency over temperature (drift_low) | at least -2% | -1.74 | -3.79 | -2.01 | drift | missed at ss and ff, pending |
+| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 78.1 | 64.2 | 66.8 | drift | met |
+| all-transistor loop settles (lock_typical) | 1 | 1 | | | lock | met |
+| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.48 | | | lock | met |
+| detector flag window (flag_window, own row) | 25 to 60 ps | 34.5 | 47.7 | 28.2 | pfd | met |
+| flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
+| flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
+
+The lock bench presets band 48 by the search's own rule (3.22 GHz at vmid, 1% slow), starts with a 99.7 ps phase error at N = 13, and settles in 338 ns to a static offset of -11.1 ps with ph0 at 3.24997 GHz. It took 21.2 CPU minutes. Kvco over all bands is 0.70 to 1.56 GHz/V at tt, 0.45 to 0.89 at ss and 1.10 to 2.55 at ff (osc bench). The phase, duty, jitter, spur, model, loop, logic and flow rows have no bench yet and stand in `signoff/pending`.
 
 ## Using it
 
@@ -28,7 +44,9 @@ Two commands do all the set-up on a fresh machine:
 | `make lock` | builds the Python environment and the Verilog-A model, then runs the all-transistor loop at the typical corner and prints its figures (`settled`, `power_mw` and the rest) |
 | `make test` | the same set-up, the unit tests (`pytest`), then `signoff run signoff/mpclk.toml` over every bench and corner |
 
-`.ci/run` calls `make test`.
+`.ci/run` calls `make test`. On 8 cores it takes about 27 minutes, most of it the lock bench. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop (the model) runs with `python -m mpclk.behave --n 13`; `tests/test_loop.py` runs it at N = 12 and 13 and compares it with the linear model in mpclk/loop.py.
+
+Each design failure met on the way is kept as a short note under doc/notes/, and the design review of the plan, with the test that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md.
 
 ## Layout of the repository
 

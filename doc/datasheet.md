@@ -24,21 +24,39 @@ The ring is a multi-gain oscillator. A 7-bit band current and a 32-unit offset s
 
 ## Results
 
-Every figure below comes from one bench run, named in the table, on the transistor schematic (no layout exists). Figures of the model say so. A row that is not met, or whose bench is not built yet, is listed in `signoff/pending` with its reason.
+A row that is not met, or whose bench is not built yet, is listed in `signoff/pending` with its reason.
 
-RESULTS
+All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of this tree (the sign-off run), on the transistor schematic with 0.15 fF of wire load a net. None comes from a layout or from the model. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+
+| row | limit | tt | ss | ff | bench | status |
+|---|---|---|---|---|---|---|
+| lowest frequency reached (range_low) | at most 2.5 GHz | 1.552 | 1.024 | 2.216 | osc | met |
+| highest frequency reached (range_high) | at least 3.25 GHz | 5.164 | 3.488 | 7.798 | osc | met |
+| least overlap of adjacent bands (band_overlap) | at least 20% | 79.3 | 51.0 | 82.0 | osc | met |
+| largest rise of frequency over temperature (drift_high) | at most 2% | 1.73 | 1.83 | 1.96 | drift | met |
+| largest fall of frequency over temperature (drift_low) | at least -2% | -1.74 | -3.79 | -2.01 | drift | missed at ss and ff, pending |
+| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 78.1 | 64.2 | 66.8 | drift | met |
+| all-transistor loop settles (lock_typical) | 1 | 1 | | | lock | met |
+| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.48 | | | lock | met |
+| detector flag window (flag_window, own row) | 25 to 60 ps | 34.5 | 47.7 | 28.2 | pfd | met |
+| flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
+| flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
+
+The lock bench presets band 48 by the search's own rule (3.22 GHz at vmid, 1% slow), starts with a 99.7 ps phase error at N = 13, and settles in 338 ns to a static offset of -11.1 ps with ph0 at 3.24997 GHz. It took 21.2 CPU minutes. Kvco over all bands is 0.70 to 1.56 GHz/V at tt, 0.45 to 0.89 at ss and 1.10 to 2.55 at ff (osc bench). The phase, duty, jitter, spur, model, loop, logic and flow rows have no bench yet and stand in `signoff/pending`.
 
 ## Plots
 
 ![Tuning range by band](tuning.png)
 
-The tuning plot shows each band's range over the vctrl window at the three corners, from the osc bench runs named above (transistor schematic).
+The tuning plot shows each band's range over the vctrl window at the three corners, from the osc bench of the sign-off run (transistor schematic).
 
 ![Lock transient](lock.png)
 
-The lock plot shows vctrl and the phase error at the detector's inputs in the whole-loop run at tt (lock bench, transistor schematic). The plot of phase noise by source waits for the jitter bench.
+The lock plot shows vctrl and the phase error at the detector's inputs in the whole-loop run at tt (lock bench of the sign-off run, transistor schematic). The preset band runs 1% slow, so the phase error first grows to about 290 ps while vctrl rises, then settles. The ripple on vctrl is the pump current through R1. The plot of phase noise by source waits for the jitter bench.
 
-Both plots are written by `python -m mpclk.plots` from the runs' folders.
+Power in lock is 1.48 mW against the 13.8 mW budget of the plan. A hand run of the tail alone at tt near 3.25 GHz gave about 0.43 mA into vring, far below the ring and tail share of 4 mW, because of the 30 fF node load. Power by block has not been measured in a bench.
+
+Both plots are written by `python -m mpclk.plots` from the sign-off run's folders (build/signoff/mpclk/spec/osc and spec/lock).
 
 ## What is not covered yet
 
