@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked only from the requirements and the plan. Each finding below was shown with a concrete failing case and recomputed by hand. The table keeps the failing case, its severity, the fix that the design carries and the test or run that covers it. A case whose test is not built yet says so, and stands in ``signoff/pending``.
+The plan was reviewed before design work, from the requirements and the plan alone, and a second review of the same kind followed. Each finding below comes with a concrete failing case. The table keeps the failing case, its severity, the fix that the design carries and the test or run that covers it. A case whose test is not built yet says so, and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -63,6 +63,8 @@ First review
 
 Second review
 -------------
+
+These cases were found by reading the plan, without simulation. Each stands here with what the design does about it so far.
 
 .. list-table::
    :header-rows: 1
