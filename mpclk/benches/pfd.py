@@ -15,6 +15,21 @@ NOMINAL_SKEW = 39e-12
 SAVED = "v(ref) v(fb) v(up) v(dn) v(late) v(early)"
 
 
+def inverter_load(name, node, fins):
+    """A logic input pin as an inverter of that size, its output on a wire load.
+
+    A bare drain node is so fast that the time steps stall on it, so each output carries {cwire}.
+    """
+    return "\n".join([f"N{name}_n {name} {node} 0 0 nmos_rvt l=20n nfin={fins}",
+                      f"N{name}_p {name} {node} vdd vdd pmos_rvt l=20n nfin={fins}",
+                      f"C{name} {name} 0 {{cwire}}"])
+
+
+# Logic clock pins on ref, and the synchroniser's data pins on the flags
+LOGIC_LOADS = "\n".join([*(inverter_load(f"logic{k}", "ref", 2) for k in range(1, 5)),
+                         inverter_load("late_sync", "late", 3), inverter_load("early_sync", "early", 3)])
+
+
 def fixture(offsets, skew, step=5e-12):
     """The detector between its reference path, its fb flip-flop and its loads, for one offset per cycle.
 
@@ -55,28 +70,10 @@ Nbias_sink iref bias_gate 0 0 nmos_lvt l=40n nfin=4
 Vcp vcp 0 0.3
 Xcp up upb dn dnb vdd iref vcp vdd 0 cp
 
-* flag synchroniser, two more logic clock pins and 2 fF of routing on ref
-* Each logic clock pin is the kit flip-flop's 2-fin clock inverter, and the flags load one 3-fin data pin each.
+* logic clock pins, flag synchroniser inputs and 2 fF of routing on ref
+* Each clock pin is a flip-flop's 2-fin clock inverter, and each flag loads one 3-fin data pin.
 Cref_route ref 0 2f
-Nlogic1_n logic1 ref 0 0 nmos_rvt l=20n nfin=2
-Nlogic1_p logic1 ref vdd vdd pmos_rvt l=20n nfin=2
-Nlogic2_n logic2 ref 0 0 nmos_rvt l=20n nfin=2
-Nlogic2_p logic2 ref vdd vdd pmos_rvt l=20n nfin=2
-Nlogic3_n logic3 ref 0 0 nmos_rvt l=20n nfin=2
-Nlogic3_p logic3 ref vdd vdd pmos_rvt l=20n nfin=2
-Nlogic4_n logic4 ref 0 0 nmos_rvt l=20n nfin=2
-Nlogic4_p logic4 ref vdd vdd pmos_rvt l=20n nfin=2
-Nlate_sync_n late_sync late 0 0 nmos_rvt l=20n nfin=3
-Nlate_sync_p late_sync late vdd vdd pmos_rvt l=20n nfin=3
-Nearly_sync_n early_sync early 0 0 nmos_rvt l=20n nfin=3
-Nearly_sync_p early_sync early vdd vdd pmos_rvt l=20n nfin=3
-* Load each of those outputs with wire: a bare drain node is so fast that the steps stall on it.
-Clogic1 logic1 0 {{cwire}}
-Clogic2 logic2 0 {{cwire}}
-Clogic3 logic3 0 {{cwire}}
-Clogic4 logic4 0 {{cwire}}
-Clate_sync late_sync 0 {{cwire}}
-Cearly_sync early_sync 0 {{cwire}}
+{LOGIC_LOADS}
 
 * End a third of a step past the stop. When every step is the largest one, ngspice otherwise reaches the stop
 * with a last step of rounding size and fails it as too small.
