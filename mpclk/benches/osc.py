@@ -40,14 +40,17 @@ def deck(bench, order, stop):
     lines.append(f"Vctrl vctrl 0 {pwl([level for _, level in order], START)}")
     lines.append("")
 
-    lines += ["* tail, ring and phase buffers at mid-scale trim, each with the divider's clock-input load",
+    lines += ["* tail, ring and phase buffers at mid-scale trim",
               "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vring vdd 0 vcotail",
               "xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring"]
     for phase in range(8):
         lines.append(f"xbuf{phase} r{phase} vdd 0 0 0 0 ph{phase} vdd 0 phbuf")
         lines.append(f"Cspine{phase} ph{phase} 0 {{{SPINE * 1e15:g}f*cscale}}")
 
-        lines.append(f"xtap{phase} ph{phase} vdd 0 divload")
+        # Load each output as the prescaler's clock input does (one 2-fin inverter)
+        lines.append(f"Ndummyn{phase} dummy{phase} ph{phase} 0 0 nmos_rvt l=20n nfin=2")
+        lines.append(f"Ndummyp{phase} dummy{phase} ph{phase} vdd vdd pmos_rvt l=20n nfin=2")
+        lines.append(f"Cwdummy{phase} dummy{phase} 0 {{cwire}}")
     lines.append("")
 
     # Lead the operating point off the ring's balance point
@@ -74,7 +77,7 @@ def run(bench):
         order = slots(first)
         stop = START + len(order) * SLOT
         print(f"bands {first} to {first + GROUP - 1}", flush=True)
-        waves = bench.run(f"osc_{first}", deck(bench, order, stop), stop=stop, parents=("analog/ring.sp", "analog/divider.sp")).waves
+        waves = bench.run(f"osc_{first}", deck(bench, order, stop), stop=stop, parents=("analog/ring.sp",)).waves
 
         edges = ring_edges(waves)
         for index, (code, level) in enumerate(order):
