@@ -31,7 +31,7 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
 
-The lock bench presets band 48 by the search's own rule (3.22 GHz at vmid, 1% slow), starts with a 99.7 ps phase error at N = 13, and settles in 338 ns to a static offset of -11.1 ps with ph0 at 3.24997 GHz. It took 21.2 CPU minutes. Kvco over all bands is 0.70 to 1.56 GHz/V at tt, 0.45 to 0.89 at ss and 1.10 to 2.55 at ff (osc bench). The phase, duty, jitter, spur, model, loop, logic and flow rows have no bench yet and stand in `signoff/pending`.
+The lock bench presets band 48 by the search's own rule (3.22 GHz at vmid, 1% slow), starts with a 99.7 ps phase error at N = 13, and settles in 338 ns to a static offset of -11.1 ps with ph0 at 3.24997 GHz. It took 21.2 CPU minutes in one CI run and 27.1 in another with every core busy, which is close to its 30-minute limit. Kvco over all bands is 0.70 to 1.56 GHz/V at tt, 0.45 to 0.89 at ss and 1.10 to 2.55 at ff (osc bench). The phase, duty, jitter, spur, model, loop, logic and flow rows have no bench yet and stand in `signoff/pending`.
 
 ## Using it
 
@@ -44,7 +44,7 @@ Two commands do all the set-up on a fresh machine:
 | `make lock` | builds the Python environment and the Verilog-A model, then runs the all-transistor loop at the typical corner and prints its figures (`settled`, `power_mw` and the rest) |
 | `make test` | the same set-up, the unit tests (`pytest`), then `signoff run signoff/mpclk.toml` over every bench and corner |
 
-`.ci/run` calls `make test`. On 8 cores it takes about 27 minutes, most of it the lock bench. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop (the model) runs with `python -m mpclk.behave --n 13`; `tests/test_loop.py` runs it at N = 12 and 13 and compares it with the linear model in mpclk/loop.py.
+`.ci/run` calls `make test`. On 8 cores it took 26 to 33 minutes, most of it the lock bench. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop (the model) runs with `python -m mpclk.behave --n 13`; `tests/test_loop.py` runs it at N = 12 and 13 and compares it with the linear model in mpclk/loop.py.
 
 Each design failure met on the way is kept as a short note under doc/notes/, and the design review of the plan, with the test that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md.
 
