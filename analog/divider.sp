@@ -15,6 +15,8 @@ Nbuf1p clkb clk vdd vdd pmos_rvt l=20n nfin=2     $ as the prescaler's first clo
 Nbuf1n clkb clk vss vss nmos_rvt l=20n nfin=2
 Nbuf2p ck clkb vdd vdd pmos_rvt l=20n nfin=4      $ as its second, which loads the first
 Nbuf2n ck clkb vss vss nmos_rvt l=20n nfin=4
+Nckp vdd ck vdd vdd pmos_rvt l=20n nfin=10     $ the prescaler's clocked pmos gates, so that ck is no bare node
+Nckn vss ck vss vss nmos_rvt l=20n nfin=8      $ and its clocked nmos gates
 Cclkb clkb vss {cwire}
 Cck ck vss {cwire}
 .ends divload

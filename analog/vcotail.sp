@@ -1,15 +1,18 @@
 * VCO tail current
 
-.subckt vcotail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vring vdd vss
+.subckt vcotail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl preset vring vdd vss
 
 * band reference
 Nref iref_band iref_band vdd vdd pmos_lvt l=40n nfin=4     $ 5 uA a fin at 20 uA
 
 * Filter the mirror gate
 * The pole sits near 0.5 MHz (0.8 MHz at ff), so the band mirror adds little noise.
-* It settles in microseconds, so a bench starts from the operating point.
+* Alone it settles in microseconds, after the band search has decided, so preset shorts Rgate and Rctatgate
+* from reset until the loop closes. The band gate sits 0.4 V below vdd and 0.3 V above vss, so the switches
+* are nmos devices on preset and need no inverter. Opening them lifts the tail current by 0.03% (ss) to 0.1% (ff).
 Rgate iref_band bias {150k*rscale}
 Cgate bias vdd {2p*cscale}
+Ngatebypass iref_band preset bias vss nmos_slvt l=20n nfin=8     $ 1.3 kohm at ss against the diode's 8.1 kohm; more fins add injection
 
 * Each branch pairs band fins on bias with as many fine fins on fine_gate behind one drain switch.
 * The fine current is then a vctrl-set fraction of the branch current and carries the band reference's coefficient.
@@ -17,7 +20,7 @@ Cgate bias vdd {2p*cscale}
 * offset branch, 32 units
 * Its band part follows a slvt gate-source voltage over Rctat instead of iref_band. That current falls as the die
 * warms, which holds the low bands still, because the ring there runs near threshold and speeds up with temperature.
-Noffset offset_drain ctat_gate vdd vdd pmos_lvt l=40n nfin=32
+Noffset offset_drain ctat_gate vdd vdd pmos_lvt l=40n nfin=128     $ 32 units at the density of Nctatdiode
 Nfineoffset offset_drain fine_gate vdd vdd pmos_lvt l=40n nfin=32
 Noffsetsw vring vss offset_drain vdd pmos_lvt l=20n nfin=64     $ always on, matches the band switches
 
@@ -71,16 +74,19 @@ Ninvn0 band0_off band0 vss vss nmos_lvt l=20n nfin=2
 Ninvp0 band0_off band0 vdd vdd pmos_lvt l=20n nfin=2
 
 * Copy a gate-source voltage onto Rctat
-Nctatpull ctat_d bias vdd vdd pmos_lvt l=40n nfin=1
-Nctatref ctat_d ctat_g vss vss nmos_slvt l=20n nfin=2     $ 5 uA: 0.23 V at 25 C, -10% at 125 C
+* Keep Nctatdiode at a low density. With 4 fins its 0.42 V at ss and -40 C left the follower under 20 mV, and the
+* offset lost its rise at the cold end.
+Nctatpull ctat_d bias vdd vdd pmos_lvt l=40n nfin=4     $ 18 uA, so Nctatref runs at 2 uA a fin
+Nctatref ctat_d ctat_g vss vss nmos_slvt l=20n nfin=9     $ 0.22 V at 25 C, +6.6% at -40 C, -10.8% at 125 C
 Nctatfollow ctat_m ctat_d ctat_g vss nmos_slvt l=20n nfin=8
-Rctat ctat_g vss {11.8k*rscale}     $ 19 uA at 25 C
-Nctatdiode ctat_m ctat_m vdd vdd pmos_lvt l=40n nfin=4
+Rctat ctat_g vss {10.8k*rscale}     $ 20 uA at 25 C, sets the offset
+Nctatdiode ctat_m ctat_m vdd vdd pmos_lvt l=40n nfin=16     $ 1.3 uA a fin: 90 mV left for the follower at ss and -40 C
 Cctat ctat_d vss {20f*cscale}
 
 * Filter the offset gate as the band gate is filtered
 Rctatgate ctat_m ctat_gate {150k*rscale}
 Cctatgate ctat_gate vdd {2p*cscale}
+Nctatbypass ctat_m preset ctat_gate vss nmos_slvt l=20n nfin=8     $ as Ngatebypass, under the diode's 1/gm at ss
 
 * Divide the supply for the steering reference
 * vref is 3/7 of vdd, as vmid is in the bias, so the steering pair balances at vmid.

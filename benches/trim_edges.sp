@@ -28,7 +28,7 @@ Iref iref_band 0 20u
 Vtrim trim 0 {trim}
 
 * Tail, ring and buffers
-xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vring vdd 0 vcotail
+xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl 0 vring vdd 0 vcotail     $ preset low, as in lock
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
 xbuf0 r0 trim trim trim trim trim ph0 vdd 0 phbuf
 xbuf1 r1 trim trim trim trim trim ph1 vdd 0 phbuf

@@ -115,8 +115,12 @@ class Bench:
     def cpu_min(self):
         return (self._cpu() - self.started) / 60
 
-    def run(self, name, body, stop=None, optional=(), parents=(), minutes=30):
-        """Run one deck. body holds the circuit and its .control; {raw} in it becomes the raw file's path."""
+    def run(self, name, body, stop=None, optional=(), parents=()):
+        """Run one deck. body holds the circuit and its .control; {raw} in it becomes the raw file's path.
+
+        No run has a time-out of its own: the sign-off tool bounds each bench, so that a figure never depends on
+        how fast the machine is.
+        """
         if DOT_ANALYSIS.search(body) and CONTROL_RUN.search(body):
             raise SimulationError(f"{name}: the deck has a dot analysis and a run command, so ngspice -b would simulate it twice")
         folder = self.folder
@@ -130,11 +134,8 @@ class Bench:
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         environment.setdefault("SPICE_USERINIT_DIR", str(ROOT))
         print(f"{name}: ngspice at {self.corner}", flush=True)
-        try:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True,
-                                  text=True, errors="replace", timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True,
+                              text=True, errors="replace")
         log = done.stdout + done.stderr
         (folder / f"{name}.log").write_text(log)
         if errors := [match.group(0) for match in ERRORS.finditer(log)]:

@@ -27,7 +27,7 @@ Vdd vdd 0 {{vdd}}
 xbias vdd iref_band iref_cp vmid vdd 0 bias
 xcp 0 vdd 0 vdd vdd iref_cp vcp vdd 0 cp
 xlpf vcp vctrl vmid vdd vdd 0 lpf
-xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vring vdd 0 vcotail
+xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vdd vring vdd 0 vcotail
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
 {buffers}
 {spine_loads()}
@@ -73,8 +73,11 @@ def held_levels(bench, code, preset, cp_enable):
 
 
 def top_deck(bench, code, stop, preset, cp_enable, release=None, save=("v(ph0)",), step=2e-12, point=None,
-             ref_delay=2e-9):
-    """The top with the logic's outputs held as sources. release gives the times of pfd_rst and div_rst falling."""
+             ref_delay=2e-9, analysis=None):
+    """The top with the logic's outputs held as sources. release gives the times of pfd_rst and div_rst falling.
+
+    analysis replaces the plain transient, for a run that stops itself.
+    """
     vdd = bench.vdd
 
     def level(high):
@@ -125,7 +128,7 @@ Cdd dd_out 0 {{0.6f*cscale}}
 .options method=trap reltol=1e-3
 .save {' '.join(save)}
 .control
-tran 1p {stop:.6g} 0 {step:.3g} uic
+{analysis or f"tran 1p {stop:.6g} 0 {step:.3g} uic"}
 write {{raw}} {' '.join(save)}
 .endc
 """
@@ -133,7 +136,7 @@ write {{raw}} {' '.join(save)}
 
 def frequency(bench, code, name, stop=4e-9):
     """ph0's frequency at this band with the filter preset to vmid and the pump off."""
-    deck = core(bench, code, f"tran 2p {stop:.6g} 0 2p\nwrite {{raw}} v(ph0)")
+    deck = core(bench, code, f"tran 4p {stop:.6g} 0 4p\nwrite {{raw}} v(ph0)")
     result = bench.run(name, deck, stop=stop, parents=PARENTS)
     edges = measure.crossings(result.waves["time"], result.waves["v(ph0)"], bench.vdd / 2, "rise")
     edges = edges[edges > stop / 2]

@@ -13,14 +13,11 @@ TABLE = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 WINDOW_LOW, WINDOW_HIGH = 0.15, 0.50
 # The first slot waits for the ring to start and its tail to settle.
 START = 3.0e-9
-# With the eight phase buffers in, 4 ps steps stalled most runs (timestep too small). A run that stalls at 2 ps
-# is repeated at 1 ps, and one whose operating point fails is repeated with a looser voltage tolerance.
-ATTEMPTS = ((2e-12, ""), (1e-12, ""), (2e-12, " vntol=1e-4"))
+# A run that stalls (timestep too small) is repeated at half the step, and one whose operating point fails is
+# repeated with a looser voltage tolerance.
+ATTEMPTS = ((4e-12, ""), (2e-12, ""), (2e-12, " vntol=1e-4"))
 SPINE = 25e-15
 PARENTS = ("analog/ring.sp", "analog/divider.sp")
-
-
-
 
 
 def circuit(vdd):
@@ -31,7 +28,7 @@ def circuit(vdd):
              "Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4",
              "Cwvmid vmid 0 {cwire}", "Cwiref_cp iref_cp 0 {cwire}", "Cwiref_band iref_band 0 {cwire}", "",
              "* tail, ring and phase buffers at mid-scale trim",
-             "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vring vdd 0 vcotail",
+             "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl 0 vring vdd 0 vcotail",
              "xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring",
              "Cwvring vring 0 {cwire}"]
     for phase in range(8):
@@ -53,12 +50,6 @@ def slot_deck(vdd, temp, order, stop, step, options):
     lines += ["", ".nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0", f".temp {temp}", ".options method=trap" + options,
               ".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", "write {raw} " + " ".join(f"v(r{phase})" for phase in range(8)), ".endc"]
     return "\n".join(lines)
-
-
-
-
-
-
 
 
 class Table:

@@ -11,6 +11,7 @@ WINDOW_LOW, WINDOW_HIGH = 0.15, 0.50
 START = 1.5e-9
 STEP = 4e-12
 SPINE = 25e-15
+PARENTS = ("analog/ring.sp", "analog/divider.sp")
 
 
 def slots(first):
@@ -20,9 +21,6 @@ def slots(first):
         ends = (WINDOW_LOW, WINDOW_HIGH) if code % 2 == 0 else (WINDOW_HIGH, WINDOW_LOW)
         order += [(code, level) for level in ends]
     return order
-
-
-
 
 
 def deck(bench, order, stop):
@@ -40,17 +38,14 @@ def deck(bench, order, stop):
     lines.append(f"Vctrl vctrl 0 {pwl([level for _, level in order], START)}")
     lines.append("")
 
-    lines += ["* tail, ring and phase buffers at mid-scale trim",
-              "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vring vdd 0 vcotail",
+    lines += ["* tail, ring and phase buffers at mid-scale trim, each loaded by its spine and the divider's clock input",
+              "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl 0 vring vdd 0 vcotail",
               "xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring"]
     for phase in range(8):
         lines.append(f"xbuf{phase} r{phase} vdd 0 0 0 0 ph{phase} vdd 0 phbuf")
         lines.append(f"Cspine{phase} ph{phase} 0 {{{SPINE * 1e15:g}f*cscale}}")
 
-        # Load each output as the prescaler's clock input does (one 2-fin inverter)
-        lines.append(f"Ndummyn{phase} dummy{phase} ph{phase} 0 0 nmos_rvt l=20n nfin=2")
-        lines.append(f"Ndummyp{phase} dummy{phase} ph{phase} vdd vdd pmos_rvt l=20n nfin=2")
-        lines.append(f"Cwdummy{phase} dummy{phase} 0 {{cwire}}")
+        lines.append(f"xdivload{phase} ph{phase} vdd 0 divload")
     lines.append("")
 
     # Lead the operating point off the ring's balance point
@@ -65,19 +60,13 @@ def deck(bench, order, stop):
     return "\n".join(lines)
 
 
-
-
-
-
-
-
 def run(bench):
     frequency = np.full((BANDS, 2), np.nan)
     for first in range(0, BANDS, GROUP):
         order = slots(first)
         stop = START + len(order) * SLOT
         print(f"bands {first} to {first + GROUP - 1}", flush=True)
-        waves = bench.run(f"osc_{first}", deck(bench, order, stop), stop=stop, parents=("analog/ring.sp",)).waves
+        waves = bench.run(f"osc_{first}", deck(bench, order, stop), stop=stop, parents=PARENTS).waves
 
         edges = ring_edges(waves)
         for index, (code, level) in enumerate(order):

@@ -11,3 +11,7 @@ The bench runs every transient at a 2 ps step and repeats a run that stalls at 1
 ## Runs
 
 mpclk/benches/drift.py at tt, run drift0_m40 (bias, tail, ring, buffers, band codes every sixteenth at -40 C), with and without the buffers, and at 4 ps and 2 ps. The repeated deck was run by hand from the bench's own run folder.
+
+## Later
+
+The stalls came from the divider dummy on each buffer output, whose second clock inverter drove a bare node (note osc-bench-divider-dummy). With that node given the prescaler's clock-gate load, the bench runs at 4 ps again and keeps the 2 ps and looser-tolerance repeats for a run that still stalls.
