@@ -60,7 +60,7 @@ xtop a0 a1 a2 a3 a4 a5 a6 a7 vdd high high high high high high high vctrl 0 osci
 xbottom b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 0 0 0 0 0 0 vctrl 0 oscillator
 
 * power-up at band 64, supply and control ramped from zero
-* The band mirror gate takes microseconds to settle, so this ring runs slow for the whole run.
+* preset rises with the supply, so the tail's gate filters are shorted and the ring starts within tens of ns.
 xpower c0 c1 c2 c3 c4 c5 c6 c7 ramp ramp 0 0 0 0 0 0 rampctrl 0 oscillator
 
 * Hold outp = outn in every stage, alternating stage to stage
@@ -69,7 +69,7 @@ xpower c0 c1 c2 c3 c4 c5 c6 c7 ramp ramp 0 0 0 0 0 0 rampctrl 0 oscillator
 .ic v(b0)=0.35 v(b4)=0.35 v(b5)=0 v(b1)=0 v(b2)=0.35 v(b6)=0.35 v(b7)=0 v(b3)=0
 
 .options method=trap
-.tran 4p 20n 0 4p
+.tran 4p 40n 0 4p
 
 * Measure the frequency late in the run
 .meas tran top_start when v(a0)=0.15 rise=3
@@ -81,9 +81,9 @@ xpower c0 c1 c2 c3 c4 c5 c6 c7 ramp ramp 0 0 0 0 0 0 rampctrl 0 oscillator
 .meas tran bottom_t2 when v(b0)=0.15 rise=5 td=16n
 .meas tran bottom_ghz param='4/(bottom_t2-bottom_t1)/1e9'
 .meas tran power_start when v(c0)=0.15 rise=3
-.meas tran power_t1 when v(c0)=0.15 rise=1 td=16n
-.meas tran power_t2 when v(c0)=0.15 rise=2 td=16n
-.meas tran power_ghz param='1/(power_t2-power_t1)/1e9'
-.meas tran end_time find v(vdd) at=20n
+.meas tran power_t1 when v(c0)=0.15 rise=1 td=36n
+.meas tran power_t2 when v(c0)=0.15 rise=3 td=36n
+.meas tran power_ghz param='2/(power_t2-power_t1)/1e9'
+.meas tran end_time find v(vdd) at=40n
 
 .end

@@ -54,7 +54,7 @@ First review
      - With weak cross-coupling, outp = outn alternating from stage to stage is a DC solution of the ring, so it can power up stuck.
      - medium
      - The ring must oscillate from any state. The keepers are two thirds of the main inverters, so the latched pattern regenerates apart.
-     - ``benches/ring_start.sp`` at tt, ring, tail and bias from the latched state (starts at the top and bottom bands) and from power-up. The power-up case does not oscillate within its 20 ns run with the current tail, whose every branch follows a gate filtered near 0.5 MHz. It stays on the pending list with finding 10.
+     - ``benches/ring_start.sp`` at tt, ring, tail and bias from the latched state (starts at the top and bottom bands, 4.90 and 1.78 GHz) and from power-up. From power-up the ring starts once the tail's filters are shorted during preset (finding 10): its third rising edge comes 33.4 ns into the 40 ns run.
    * - 9
      - A trim that moves the rising edge of ph0 moves the divider's clock edge.
      - medium

@@ -8,7 +8,8 @@ from mpclk.benches import common
 N = 13
 FREF = 250e6
 STOP = 500e-9
-REF_SHIFT = 120e-12
+INITIAL_ERROR = 100e-12
+PROBE_STOP = 15e-9
 TAIL = 40e-9
 # Each run took 4.3 Newton iterations a time point at 3 ps. Larger steps took more iterations a point and
 # stalled later in the run, and 4 ps saved a tenth of the time over 40 ns, so the run keeps 3 ps.
@@ -17,7 +18,7 @@ SAVE = ("v(clk_ref)", "v(xdut.fb)", "v(ph0)", "v(xdut.vctrl)", "i(vdd)")
 
 # The run pauses every CHECK_EVERY from FIRST_CHECK on, and ends early once the last ten phase errors spread by
 # less than STOP_SPREAD around a mean under STOP_OFFSET. Python then judges the whole tail again.
-FIRST_CHECK = 260e-9
+FIRST_CHECK = 200e-9
 CHECK_EVERY = 20e-9
 CHECKED_EDGES = 10
 STOP_SPREAD = 2e-12
@@ -72,6 +73,17 @@ def phase_errors(waves, vdd):
     return feedback, feedback - nearest
 
 
+def first_error(waves, vdd, after):
+    """The first fb edge after the divider's release less the nearest clk_ref edge."""
+    time = waves["time"]
+    ref = measure.crossings(time, waves["v(clk_ref)"], vdd / 2, "rise")
+    feedback = measure.crossings(time, waves["v(xdut.fb)"], vdd / 2, "rise")
+    feedback = feedback[feedback > after]
+    if len(feedback) < 1 or len(ref) < 3:
+        raise spice.SimulationError(f"the probe run has {len(feedback)} feedback and {len(ref)} reference edges")
+    return feedback[0] - ref[np.argmin(np.abs(ref - feedback[0]))]
+
+
 def run(bench):
     vdd = bench.vdd
 
@@ -79,14 +91,23 @@ def run(bench):
     code = common.search_band(bench, N * FREF)
     print(f"preset band {code}", flush=True)
 
-    # Release the detector and the divider near the third ref edge, and set the phase error by the reference
-    # The first fb edge lands on a VCO edge, so the release time moves it only in steps of a VCO period. At tt the
-    # releases below put it 20 ps ahead of the unshifted ref edge, so the reference comes 120 ps early for a 100 ps error.
+    # Release the divider near the third ref edge and find where its first fb edge lands
+    # That edge falls on a VCO edge, whose phase at the release depends on the band and the corner, so a short run
+    # with the detector held finds it, and the reference is then moved to put the first error at INITIAL_ERROR.
+    point = common.operating_point(bench, code)
     edge = 2e-9 + 15e-12 + 2 * 4e-9
-    release = {"pfd": edge + 50e-12, "div": edge - 140e-12}
-    ref_delay = 2e-9 - REF_SHIFT
+    release = {"pfd": None, "div": edge - 140e-12}
+    probe = common.top_deck(bench, code, PROBE_STOP, preset=False, cp_enable=True, release=release,
+                            save=("v(clk_ref)", "v(xdut.fb)"), step=STEP, point=point)
+    waves = bench.run("probe", probe, stop=PROBE_STOP, parents=common.PARENTS).waves
+    shift = first_error(waves, vdd, release["div"]) - INITIAL_ERROR
+    print(f"reference moved by {shift * 1e12:.1f} ps for a first error of {INITIAL_ERROR * 1e12:.0f} ps", flush=True)
+
+    # Release the detector just after the moved ref edge before the first fb edge, and close the loop
+    ref_delay = 2e-9 + shift
+    release["pfd"] = edge + shift + 50e-12
     deck = common.top_deck(bench, code, STOP, preset=False, cp_enable=True, release=release, save=SAVE, step=STEP,
-                           ref_delay=ref_delay, analysis=stopping_transient(vdd, ref_delay))
+                           point=point, ref_delay=ref_delay, analysis=stopping_transient(vdd, ref_delay))
     waves = bench.run("lock", deck, stop=FIRST_CHECK, parents=common.PARENTS).waves
     end = waves["time"][-1]
     print(f"the transient ended at {end * 1e9:.1f} ns" + (" (settled early)" if end < STOP * (1 - 1e-6) else ""),
