@@ -19,19 +19,19 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency reached (range_low) | at most 2.5 GHz | 1.552 | 1.024 | 2.216 | osc | met |
-| highest frequency reached (range_high) | at least 3.25 GHz | 5.164 | 3.488 | 7.798 | osc | met |
-| least overlap of adjacent bands (band_overlap) | at least 20% | 79.3 | 51.0 | 82.0 | osc | met |
-| largest rise of frequency over temperature (drift_high) | at most 2% | 1.73 | 1.83 | 1.96 | drift | met |
-| largest fall of frequency over temperature (drift_low) | at least -2% | -1.74 | -3.79 | -2.01 | drift | missed at ss and ff, pending |
-| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 78.1 | 64.2 | 66.8 | drift | met |
+| lowest frequency reached (range_low) | at most 2.5 GHz | 1.660 | 1.134 | 2.371 | osc | met |
+| highest frequency reached (range_high) | at least 3.25 GHz | 5.171 | 3.520 | 7.766 | osc | met |
+| least overlap of adjacent bands (band_overlap) | at least 20% | 78.8 | 58.0 | 82.0 | osc | met |
+| largest rise of frequency over temperature (drift_high) | at most 2% | 1.61 | 1.54 | 1.51 | drift | met |
+| largest fall of frequency over temperature (drift_low) | at least -2% | -1.35 | -1.59 | -1.61 | drift | met |
+| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 74.2 | 66.3 | 74.5 | drift | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 | | | lock | met |
-| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.48 | | | lock | met |
+| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.50 | | | lock | met |
 | detector flag window (flag_window, own row) | 25 to 60 ps | 34.5 | 47.7 | 28.2 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
 
-The lock bench presets band 48 by the search's own rule (3.22 GHz at vmid, 1% slow), starts with a 99.7 ps phase error at N = 13, and settles in 338 ns to a static offset of -11.1 ps with ph0 at 3.24997 GHz. It took 21.2 CPU minutes in one CI run and 27.1 in another with every core busy, which is close to its 30-minute limit. Kvco over all bands is 0.70 to 1.56 GHz/V at tt, 0.45 to 0.89 at ss and 1.10 to 2.55 at ff (osc bench). The phase, duty, jitter, spur, model, loop, logic and flow rows have no bench yet and stand in `signoff/pending`.
+The lock bench presets band 47 by the search's own rule (3.2467 GHz at vmid in the search's smaller deck), finds the first fb edge in a 15 ns run with the detector held, and moves the reference so that the first phase error is 100 ps (99.9 ps measured). The whole loop then runs until the last ten phase errors spread by less than 2 ps, checked every 20 ns from 200 ns. It stopped at 480 ns with the error within 5 ps of its final value from 298 ns on, a spread of 1.43 ps over the last 40 ns, ph0 at 3.24987 GHz and an offset of -19.5 ps between the fb and clk_ref pins, close to the 20 ps that the bench's settling test allows (see `signoff/pending`, lock-offset). The run took 49.6 CPU minutes, over the 30 minutes that the plan allows a bench, so `signoff/mpclk.toml` doubles every time-out (patience = 2), and that stands on the pending list too. Kvco over all bands is 0.67 to 1.54 GHz/V at tt, 0.44 to 0.88 at ss and 1.05 to 2.52 at ff (osc bench). The phase, duty, jitter, spur, model, loop, logic and flow rows have no bench yet and stand in `signoff/pending`.
 
 ## Using it
 
@@ -44,7 +44,7 @@ Two commands do all the set-up on a fresh machine:
 | `make lock` | builds the Python environment and the Verilog-A model, then runs the all-transistor loop at the typical corner and prints its figures (`settled`, `power_mw` and the rest) |
 | `make test` | the same set-up, the unit tests (`pytest`), then `signoff run signoff/mpclk.toml` over every bench and corner |
 
-`.ci/run` calls `make test`. On 8 cores it took 26 to 33 minutes, most of it the lock bench. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop (the model) runs with `python -m mpclk.behave --n 13`; `tests/test_loop.py` runs it at N = 12 and 13 and compares it with the linear model in mpclk/loop.py.
+`.ci/run` calls `make test`. On 8 cores it took 56 minutes in the sign-off run, most of it the lock bench, which runs first. `signoff/mpclk.toml` doubles every time-out (patience = 2) because that bench takes 40 to 50 CPU minutes. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop (the model) runs with `python -m mpclk.behave --n 13`; `tests/test_loop.py` runs it at N = 12 and 13 and compares it with the linear model in mpclk/loop.py.
 
 Each design failure met on the way is kept as a short note under doc/notes/, and the design review of the plan, with the test that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md.
 
