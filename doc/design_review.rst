@@ -99,4 +99,4 @@ These cases were found by reading the plan, without simulation. Each stands here
 Changes after the review
 ------------------------
 
-The plan builds divctl from kit flip-flops, and the first pfd used them too. The kit's SPICE netlists for ASAP7 are post-layout extractions with about 2,000 parasitic elements per flip-flop, and with them the whole-loop transient of this pre-layout design ran past its 30-minute limit. Both blocks now use a hand-written flip-flop (``analog/dffr.sp``, a master-slave flip-flop with asynchronous set and reset, the function of DFFASRHQNx1) and inline transistor gates. The divider bench shows division by 10 to 13 at 3.25 GHz at tt, and the pfd bench passes its rows at tt, ss and ff with them. The whole-loop transient now takes 40 to 50 CPU minutes on this machine, over the 30 minutes of finding 3's plan even after it stops once settled, and stands on the pending list (lock-run-time).
+The plan builds divctl from kit flip-flops, and the first pfd used them too. The kit's SPICE netlists for ASAP7 are post-layout extractions with about 2,000 parasitic elements per flip-flop, and with them the whole-loop transient of this pre-layout design ran past its 30-minute limit. Both blocks now use a hand-written flip-flop (``analog/dffr.sp``, a master-slave flip-flop with asynchronous set and reset, the function of DFFASRHQNx1) and inline transistor gates. The divider bench shows division by 10 to 13 at 3.25 GHz at tt, and the pfd bench passes its rows at tt, ss and ff with them. The whole-loop transient now takes 40 to 60 CPU minutes on this machine, over the 30 minutes of finding 3's plan even after it stops once settled, and stands on the pending list (lock-run-time).

@@ -31,7 +31,7 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
 
-The lock bench presets band 47 by the search's own rule (3.2467 GHz at vmid in the search's smaller deck), finds the first fb edge in a 15 ns run with the detector held, and moves the reference so that the first phase error is 100 ps (99.9 ps measured). The whole loop then runs until the last ten phase errors spread by less than 2 ps, checked every 20 ns from 200 ns. It stopped at 480 ns with the error within 5 ps of its final value from 298 ns on, a spread of 1.43 ps over the last 40 ns, ph0 at 3.24987 GHz and an offset of -19.5 ps between the fb and clk_ref pins, close to the 20 ps that the bench's settling test allows (see `signoff/pending`, lock-offset). The run took 49.6 CPU minutes, over the 30 minutes that the plan allows a bench, so `signoff/mpclk.toml` doubles every time-out (patience = 2), and that stands on the pending list too. Kvco over all bands is 0.67 to 1.54 GHz/V at tt, 0.44 to 0.88 at ss and 1.05 to 2.52 at ff (osc bench). The phase, duty, jitter, spur, model, loop, logic and flow rows have no bench yet and stand in `signoff/pending`.
+The lock bench presets band 47 by the search's own rule (3.2467 GHz at vmid in the search's smaller deck), finds the first fb edge in a 15 ns run with the detector held, and moves the reference so that the first phase error is 100 ps (99.9 ps measured). The whole loop then runs until the last ten phase errors spread by less than 2 ps, checked every 20 ns from 200 ns. It stopped at 480 ns with the error within 5 ps of its final value from 298 ns on, a spread of 1.43 ps over the last 40 ns, ph0 at 3.24987 GHz and an offset of -19.5 ps between the fb and clk_ref pins, close to the 20 ps that the bench's settling test allows (see `signoff/pending`, lock-offset). The run took 49.6 CPU minutes (59.4 in a later clean-clone run of the same tree), over the 30 minutes that the plan allows a bench, so `signoff/mpclk.toml` triples every time-out (patience = 3), and that stands on the pending list too. Kvco over all bands is 0.67 to 1.54 GHz/V at tt, 0.44 to 0.88 at ss and 1.05 to 2.52 at ff (osc bench). The phase, duty, jitter, spur, model, loop, logic and flow rows have no bench yet and stand in `signoff/pending`.
 
 ## Using it
 
@@ -44,7 +44,7 @@ Two commands do all the set-up on a fresh machine:
 | `make lock` | builds the Python environment and the Verilog-A model, then runs the all-transistor loop at the typical corner and prints its figures (`settled`, `power_mw` and the rest) |
 | `make test` | the same set-up, the unit tests (`pytest`), then `signoff run signoff/mpclk.toml` over every bench and corner |
 
-`.ci/run` calls `make test`. On 8 cores it took 56 minutes in the sign-off run, most of it the lock bench, which runs first. `signoff/mpclk.toml` doubles every time-out (patience = 2) because that bench takes 40 to 50 CPU minutes. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop (the model) runs with `python -m mpclk.behave --n 13`; `tests/test_loop.py` runs it at N = 12 and 13 and compares it with the linear model in mpclk/loop.py.
+`.ci/run` calls `make test`. On 8 cores it took 56 minutes in the sign-off run, most of it the lock bench, which runs first. `signoff/mpclk.toml` triples every time-out (patience = 3) because that bench takes 40 to 60 CPU minutes. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop (the model) runs with `python -m mpclk.behave --n 13`; `tests/test_loop.py` runs it at N = 12 and 13 and compares it with the linear model in mpclk/loop.py.
 
 Each design failure met on the way is kept as a short note under doc/notes/, and the design review of the plan, with the test that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md.
 

@@ -42,7 +42,7 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
 
-The lock bench presets band 47 by the search's own rule (3.2467 GHz at vmid in the search's smaller deck), finds the first fb edge in a 15 ns run with the detector held, and moves the reference so that the first phase error is 100 ps (99.9 ps measured). The whole loop then runs until the last ten phase errors spread by less than 2 ps, checked every 20 ns from 200 ns. It stopped at 480 ns with the error within 5 ps of its final value from 298 ns on, a spread of 1.43 ps over the last 40 ns, ph0 at 3.24987 GHz and an offset of -19.5 ps between the fb and clk_ref pins, close to the 20 ps that the bench's settling test allows (see `signoff/pending`, lock-offset). The run took 49.6 CPU minutes, over the 30 minutes that the plan allows a bench, so `signoff/mpclk.toml` doubles every time-out (patience = 2), and that stands on the pending list too. Kvco over all bands is 0.67 to 1.54 GHz/V at tt, 0.44 to 0.88 at ss and 1.05 to 2.52 at ff (osc bench). The phase, duty, jitter, spur, model, loop, logic and flow rows have no bench yet and stand in `signoff/pending`.
+The lock bench presets band 47 by the search's own rule (3.2467 GHz at vmid in the search's smaller deck), finds the first fb edge in a 15 ns run with the detector held, and moves the reference so that the first phase error is 100 ps (99.9 ps measured). The whole loop then runs until the last ten phase errors spread by less than 2 ps, checked every 20 ns from 200 ns. It stopped at 480 ns with the error within 5 ps of its final value from 298 ns on, a spread of 1.43 ps over the last 40 ns, ph0 at 3.24987 GHz and an offset of -19.5 ps between the fb and clk_ref pins, close to the 20 ps that the bench's settling test allows (see `signoff/pending`, lock-offset). The run took 49.6 CPU minutes (59.4 in a later clean-clone run of the same tree), over the 30 minutes that the plan allows a bench, so `signoff/mpclk.toml` triples every time-out (patience = 3), and that stands on the pending list too. Kvco over all bands is 0.67 to 1.54 GHz/V at tt, 0.44 to 0.88 at ss and 1.05 to 2.52 at ff (osc bench). The phase, duty, jitter, spur, model, loop, logic and flow rows have no bench yet and stand in `signoff/pending`.
 
 ## Plots
 
