@@ -60,28 +60,18 @@ def stopping_transient(vdd, ref_delay):
     return "\n".join(lines)
 
 
-def phase_errors(waves, vdd):
-    """Each fb edge less the nearest clk_ref edge."""
+def phase_errors(waves, vdd, start=0.0, least=20):
+    """Each fb edge after time start less the nearest clk_ref edge."""
     time = waves["time"]
     ref = measure.crossings(time, waves["v(clk_ref)"], vdd / 2, "rise")
     feedback = measure.crossings(time, waves["v(xdut.fb)"], vdd / 2, "rise")
-    if len(feedback) < 20 or len(ref) < 20:
+    feedback = feedback[feedback > start]
+    if len(feedback) < least or len(ref) < max(least, 2):
         raise spice.SimulationError(f"only {len(feedback)} feedback and {len(ref)} reference edges")
     index = np.clip(np.searchsorted(ref, feedback), 1, len(ref) - 1)
     after, before = ref[index], ref[index - 1]
     nearest = np.where(feedback - before < after - feedback, before, after)
     return feedback, feedback - nearest
-
-
-def first_error(waves, vdd, after):
-    """The first fb edge after the divider's release less the nearest clk_ref edge."""
-    time = waves["time"]
-    ref = measure.crossings(time, waves["v(clk_ref)"], vdd / 2, "rise")
-    feedback = measure.crossings(time, waves["v(xdut.fb)"], vdd / 2, "rise")
-    feedback = feedback[feedback > after]
-    if len(feedback) < 1 or len(ref) < 3:
-        raise spice.SimulationError(f"the probe run has {len(feedback)} feedback and {len(ref)} reference edges")
-    return feedback[0] - ref[np.argmin(np.abs(ref - feedback[0]))]
 
 
 def run(bench):
@@ -100,7 +90,7 @@ def run(bench):
     probe = common.top_deck(bench, code, PROBE_STOP, preset=False, cp_enable=True, release=release,
                             save=("v(clk_ref)", "v(xdut.fb)"), step=STEP, point=point)
     waves = bench.run("probe", probe, stop=PROBE_STOP, parents=common.PARENTS).waves
-    shift = first_error(waves, vdd, release["div"]) - INITIAL_ERROR
+    shift = phase_errors(waves, vdd, start=release["div"], least=1)[1][0] - INITIAL_ERROR
     print(f"reference moved by {shift * 1e12:.1f} ps for a first error of {INITIAL_ERROR * 1e12:.0f} ps", flush=True)
 
     # Release the detector just after the moved ref edge before the first fb edge, and close the loop
