@@ -3,7 +3,7 @@
 import numpy as np
 
 from mpclk import measure, spice
-from mpclk.benches.slots import SLOT, pwl, ring_edges, slot_frequency
+from mpclk.benches.slots import SLOT, by_level, pwl, ring_edges, slot_frequency
 
 TEMPS = (-40, 25, 125)
 TARGETS = (2.5e9, 3.25e9)
@@ -61,8 +61,8 @@ class Table:
     def fill(self, wanted):
         """Simulate every (temp, band, vctrl) in wanted that is not known yet, one transient a temperature."""
         for temp in TEMPS:
-            order = sorted({(code, level) for at, code, level in wanted
-                            if at == temp and (at, code, level) not in self.known})
+            order = by_level({(code, level) for at, code, level in wanted
+                              if at == temp and (at, code, level) not in self.known})
             if not order:
                 continue
             stop = START + len(order) * SLOT
@@ -71,6 +71,7 @@ class Table:
             print(f"{name}: {len(order)} slots at {temp} C", flush=True)
             waves = self.transient(name, temp, order, stop)
             edges = ring_edges(waves)
+            # A repeated slot's later reading overwrites the first
             for index, (code, level) in enumerate(order):
                 self.known[(temp, code, level)] = slot_frequency(edges, START + index * SLOT)
             print(f"  cpu so far {self.bench.cpu_min():.2f} min", flush=True)

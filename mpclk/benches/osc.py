@@ -3,7 +3,7 @@
 import numpy as np
 
 from mpclk import spice
-from mpclk.benches.slots import SLOT, pwl, ring_edges, slot_frequency
+from mpclk.benches.slots import SLOT, by_level, pwl, ring_edges, slot_frequency
 
 BANDS = 128
 GROUP = 32
@@ -15,12 +15,8 @@ PARENTS = ("analog/ring.sp", "analog/divider.sp")
 
 
 def slots(first):
-    """Band code and vctrl of each slot of one run, vctrl turned once a band so every step is small."""
-    order = []
-    for code in range(first, first + GROUP):
-        ends = (WINDOW_LOW, WINDOW_HIGH) if code % 2 == 0 else (WINDOW_HIGH, WINDOW_LOW)
-        order += [(code, level) for level in ends]
-    return order
+    """Band code and vctrl of each slot of one run: every band at the low end, then every band at the high end."""
+    return by_level([(code, level) for code in range(first, first + GROUP) for level in (WINDOW_LOW, WINDOW_HIGH)])
 
 
 def deck(bench, order, stop):
@@ -68,6 +64,7 @@ def run(bench):
         print(f"bands {first} to {first + GROUP - 1}", flush=True)
         waves = bench.run(f"osc_{first}", deck(bench, order, stop), stop=stop, parents=PARENTS).waves
 
+        # A repeated slot's later reading overwrites the first
         edges = ring_edges(waves)
         for index, (code, level) in enumerate(order):
             frequency[code, 0 if level == WINDOW_LOW else 1] = slot_frequency(edges, START + index * SLOT)

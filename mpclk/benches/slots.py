@@ -38,3 +38,19 @@ def slot_frequency(edges, start):
     if inside.size < 3:
         raise measure.MeasureError(f"{inside.size} ring edges in the slot at {start * 1e9:.2f} ns")
     return (inside.size - 1) / (8 * (inside[-1] - inside[0]))
+
+
+def by_level(pairs):
+    """(code, level) slots grouped by level, the first slot after each change of level run twice.
+
+    After a step of vctrl the fine path is still moving through the next slot (0.2 to 0.5% between the halves of
+    its span), while a band step settles within the slot's settling time. So vctrl changes once a level, and the
+    slot after the change is repeated; the later reading is the one a bench keeps.
+    """
+    order = sorted(pairs, key=lambda pair: (pair[1], pair[0]))
+    slots = []
+    for index, pair in enumerate(order):
+        slots.append(pair)
+        if index and pair[1] != order[index - 1][1]:
+            slots.append(pair)
+    return slots
