@@ -79,7 +79,7 @@ These cases were found by reading the plan, without simulation. Each stands here
      - The band mirror's gate filter (time constant at least 159 ns) is still charging when the first band decision is taken 272 ns after reset, so the first trial reads slow with band current tens of percent low.
      - high
      - vcotail has an input preset, driven by vc_preset. While it is high, an nmos switch shorts each gate filter's resistor (Rgate and Rctatgate), so the tail follows the bias within tens of nanoseconds. When vc_preset falls after the last search bit, the filters take over, and the tail current steps by 0.03% (ss) to 0.1% (ff).
-     - ``benches/tail_start.sp``, bias, tail, ring and loaded buffers from a disabled bias at tt, ss and ff. With the switches the tail settles to 1% in 83 ns (tt), 128 ns (ss) and 48 ns (ff) after bias_en, inside the 192 ns preset. Without them it is 82% (ss) to 86% (tt) low at 210 ns. The whole-loop benches still start the tail from its operating point.
+     - ``benches/tail_start.sp``, bias, tail, ring and loaded buffers from a disabled bias at tt, ss and ff. With the switches the tail settles to 1% in 79 ns (tt), 128 ns (ss) and 48 ns (ff, before the offset branch was resized) after bias_en, inside the 192 ns preset. Without them it is 82% (ss) to 86% (tt) low at 210 ns. The whole-loop benches still start the tail from its operating point.
    * - 11
      - Writing N after the search has locked leaves the ring in the wrong band. Loss of lock is flagged, but no new search starts.
      - high

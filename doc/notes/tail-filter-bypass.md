@@ -34,6 +34,6 @@ benches/tail_start.sp holds bias, vcotail, the ring, its eight phase buffers wit
 
 With the bypass, the tail settles 109 ns (tt), 56 ns (ss) and 144 ns (ff) before the 192 ns preset ends, and its error at 210 ns is below 0.03%. The ring started in every run, the two without the bypass included (third rising edge of ph0 8 to 13 ns after bias_en), and kept its frequency through the preset fall.
 
-The table's runs used the offset branch before its resizing (ring drift note). With the resized branch (16-fin offset diode), the ss run gave 425.7 uA, settling in 128 ns, and a +0.033% step.
+The table's runs used the offset branch before its resizing (ring drift note). With the resized branch (16-fin offset diode), the ss run gave 425.7 uA, settling in 128 ns, and a +0.033% step, and benches/tail_start.sp as committed gave at tt 524.1 uA, settling in 79 ns, a +0.058% step and the ring at 3.66 GHz, 8.8 ns after bias_en. In that tt run the band gate follows the reference diode throughout the preset; the time to settle is the bias block's own start (iref_band settles near 60 ns), and the current rises without overshoot.
 
 These figures come from the transistor schematic, run by hand with ngspice in a scratch folder. The corners were tt (0.70 V, 25 C), ss (0.665 V, 125 C, rscale and cscale 1.2) and ff (0.735 V, -40 C, 0.8). The case without the bypass was run at tt and ss only. benches/ring_start.sp at tt, where preset now rises with the supply, still gave no oscillation within 20 ns in its power-up case, and 4.90 and 1.68 GHz in its latched-pattern cases as before.
