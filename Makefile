@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib pytest
 export TMPDIR := /tmp
 
-.PHONY: all venv model test pytest signoff lock decks clean
+.PHONY: all venv model test pytest signoff lock logic model-bench kit decks clean
 
 all: venv model
 
@@ -37,10 +37,22 @@ signoff: venv model
 lock: venv model
 	signoff sim signoff/mpclk.toml lock --corner tt
 
+# The fitted model at typical: linear loop, cold start with the logic, phase step
+model-bench: venv model
+	signoff sim signoff/mpclk.toml model --corner tt
+
+# The logic's Verilator bench and Icarus reset test
+logic:
+	bash tb/run_logic.sh
+
+# The decks and .spiceinit read the kit from $PDK_ROOT
+kit:
+	@test -d "$$PDK_ROOT/asap7/models/ngspice" || { echo "PDK_ROOT must name the folder that holds asap7"; exit 1; }
+
 # Run every block deck under benches/ once, with its log in build/decks
 DECKS := $(wildcard benches/*.sp)
 decks: $(DECKS:benches/%.sp=build/decks/%.log)
-build/decks/%.log: benches/%.sp
+build/decks/%.log: benches/%.sp | kit
 	mkdir -p build/decks
 	@echo "running $<"
 	SPICE_USERINIT_DIR=$(CURDIR) ngspice -b $< > $@ 2>&1

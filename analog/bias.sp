@@ -44,14 +44,14 @@ Notald2 ota_o ota_d vdd vdd pmos_lvt l=40n nfin=4
 Cota ota_o vdd {50f*cscale}
 Notaoff ota_o en vdd vdd pmos_rvt l=20n nfin=1
 Nflatpass flat_x ota_o vdd vdd pmos_lvt l=40n nfin=8
-Rflat flat_x vss {30.9k*rscale} $ 10 uA, so the pump reference is 20 uA after the 1:2 mirror
+Rflat flat_x vss {30.9k*rscale} $ 10 uA, which the band reference and the pump reference (Ncp) copy
 
 * Copy the flat current
 Nflatcopy flat_n ota_o vdd vdd pmos_lvt l=40n nfin=8
 Nflatdiode flat_n flat_n vss vss nmos_slvt l=40n nfin=8
 
 * Sink the pump reference
-Ncp iref_cp flat_n vss vss nmos_slvt l=40n nfin=16
+Ncp iref_cp flat_n vss vss nmos_slvt l=40n nfin=15 $ 15:8 from the 1:2 ratio, because the pump mirror gains 5.6% and Icp should be 200 uA at tt
 
 * Sink the band reference: flat part
 Nbandflat iref_band flat_n vss vss nmos_slvt l=40n nfin=13 $ 16.3 uA

@@ -1,5 +1,5 @@
 * Bias currents and start-up at tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include analog/wire.sp
 .include analog/bias.sp
 .temp 25

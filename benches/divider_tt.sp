@@ -1,7 +1,7 @@
 * Divider at 3.25 GHz, N = 10 to 13
 
 * Run from a folder whose .spiceinit adds the repository root to sourcepath.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include analog/wire.sp
 .include analog/dffr.sp
 .include analog/prescaler.sp

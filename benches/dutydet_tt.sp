@@ -1,6 +1,6 @@
 * Duty detector decisions and settling, tt
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include analog/wire.sp
 .include analog/dutydet.sp
 .temp 25

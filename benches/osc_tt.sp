@@ -1,6 +1,6 @@
 * Oscillator at a fixed band over temperature
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 .include analog/wire.sp

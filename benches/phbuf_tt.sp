@@ -1,6 +1,6 @@
 * Phase buffer duty against trim code, tt
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include analog/wire.sp
 .include analog/phbuf.sp
 .temp 25

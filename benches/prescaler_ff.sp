@@ -1,7 +1,7 @@
 * Prescaler at the fast corner, 1.5 to 5 GHz
 
 * Run from a folder whose .spiceinit adds the repository root to sourcepath.
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm
 .include analog/wire.sp
 .include analog/prescaler.sp
 .include analog/dffr.sp

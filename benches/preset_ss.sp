@@ -1,5 +1,5 @@
 * Filter preset at ss
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
 .include analog/wire.sp
 .include analog/bias.sp
 .include analog/lpf.sp

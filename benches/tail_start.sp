@@ -1,5 +1,5 @@
 * Tail current from bias enable at tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 .include analog/wire.sp

@@ -44,7 +44,7 @@ First review
      - A search that ends at code 0 or 127 set cal_fail although the fine range still reached the target.
      - high
      - The loop is closed at the end codes too. cal_fail follows only a lock timeout, with at most three retries under auto_relock.
-     - Logic bench cases at both end codes and beyond the top band. The logic is not built yet (pending).
+     - The logic bench (bench ``logic``, row ``logic_bench``, around the behavioural plant of ``tb/``): a 1.710 GHz target at N = 10 ends at code 0 and locks, and a 5.020 GHz target at N = 13 ends at code 127 and locks. A 5.40 GHz target sets cal_fail 256 cycles after the loop closes, retries three times under auto_relock (a 32-cycle preset and a search each) and stops. Without auto_relock it stops at once.
    * - 7
      - A practical vring capacitor filters nothing from 8 to 125 MHz, and a band mirror of ratio M adds M times the tail device's noise.
      - medium
@@ -84,19 +84,67 @@ These cases were found by reading the plan, without simulation. Each stands here
      - Writing N after the search has locked leaves the ring in the wrong band. Loss of lock is flagged, but no new search starts.
      - high
      - A write that changes N must clear lock and restart the sequencer from preset and band search.
-     - A logic bench case that steps N from 10 to 13 after lock. The logic is not built yet (pending).
+     - The logic bench locks at N = 10, then writes N = 13. The write clears locked, raises vc_preset and opens the loop on its own edge, the search starts 32 cycles later and the loop relocks at N = 13. A write of the same N leaves lock alone. In a hand run with a logic whose N write did not restart, this case failed 4 checks.
    * - 12
      - A slow trial band whose phase has slipped by whole reference cycles can read as not slow, because the late edge falls in the detector's reset and neither flag is set.
      - high
      - Each bit is decided on the last flag set during the count, not on the final sample alone.
-     - Logic bench cases at lags of one and two reference periods. The logic is not built yet (pending).
+     - The logic bench's two slip cases lead into a first trial that lags by one and by two reference periods, with late flags and no flag at the last comparison. Both keep the bit and lock. In every case each band bit is checked against the last flag fed to the logic during its count. In a hand run with the decision taken on the final sample alone, 12 checks failed, both slip cases among them.
    * - 13
      - 2 uA of pump leakage gives a static phase offset of 40 ps at tt and 48 ps at ss, so a flag is set every cycle and lock is never declared.
      - medium
      - The static phase offset in lock is limited to 20 ps over the vctrl window, fast and hot included, so pump leakage must stay under 1 uA at tt.
-     - ``benches/cp_tt.sp`` prints the leakage into vcp with both switches off. It is 0.11 nA at tt, and at most 19 nA (0.36 ps of offset) in the hand runs at ss, ff and fast and hot at both supplies. The fitted model does not carry leakage yet.
+     - ``benches/cp_tt.sp`` prints the leakage into vcp with both switches off. It is 0.11 nA at tt, and at most 19 nA (0.36 ps of offset) in the hand runs at ss, ff and fast and hot at both supplies. The model bench fits the leakage and the up and down mismatch over the vctrl window at each corner and prints the bound of the static offset that they give (``model.offset_ps``) against the fitted flag thresholds (``model.flag_margin_ps``): 0.24 ps against flags from 32.5 ps at tt (``signoff sim`` run of the model bench at tt, schematic blocks with the fitted model).
+
+Review of the sign-off runs
+---------------------------
+
+These cases were found by reading the waveforms and figures of a clean-clone sign-off run. Each was then checked by the run or bench named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The lock bench started the top by uic with vc_preset low. The transistors do not take their charges from .ic, so the start jolted the tail's filtered gates by 1.5 and 0.9 mV, which relaxed over 320 ns. The loop tracked the 1%/us drift with a -19.5 ps error and ran to 480 ns.
+     - medium
+     - The lock bench holds vc_preset for 30 ns as the sequencer does, places the reference from the first fb edges within the same run, and drops vc_preset, raises cp_en and releases the detector together.
+     - Core deck at band 47 with vctrl held, 600 ns with vc_preset low against 200 ns with it high (note on the lock run's slow start). Lock bench at tt (``signoff sim``, transistor schematic): vctrl flat (-0.02 mV/us over the last 40 ns), error falling from 98.2 ps to 9.7 ps. ``tests/test_slots.py`` replays the closing lines.
+   * - 15
+     - The search's deck, the osc bench and the drift bench lacked the top's wire loads on the ring nodes and read 0.32 to 0.39% fast against the top at band 47.
+     - medium
+     - The three decks take the top's own wire loads from ``analog/mpclk.sp`` (``wire_loads``), and fail on a net that the top does not declare.
+     - Top against core at band 47 and vmid, tt: 3.2340 GHz against 3.2347 (search reading) and 3.2344 (drift slot). ``tests/test_slots.py`` checks every ring wire in the search's deck.
+   * - 16
+     - The all-transistor lock run took 50 to 60 CPU minutes against the 30 that a bench may take.
+     - medium
+     - One transient without the probe run, closed from the preset, checked every 10 ns from 150 ns after the close and stopped once settled: 42.0 CPU minutes at tt.
+     - The lock bench's cpu_min at tt. The loop's own settling from band 47's 0.49% error keeps it over 30 minutes (pending, lock-run-time).
+   * - 17
+     - The osc bench gives Kvco of 0.44 to 0.88 GHz/V at ss and 1.05 to 2.52 at ff over all bands, outside the 0.9 to 1.5 GHz/V that finding 1's margin assumed.
+     - high
+     - The margin is taken at the gain of the band that the search picks for each N at each corner, with the fitted pump current and the detector and divider delays. The pump reference was trimmed from 16 to 15 fins, so Icp is 200 uA at tt and the bandwidth sits near the middle of its row.
+     - The model bench at every corner (rows ``bandwidth`` and ``phase_margin``). In the ``signoff sim`` runs (schematic blocks, fitted model) the picked bands have Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.03 at ss and 1.18 to 1.46 at ff, and the least margin is 65.4 degrees at tt, 66.4 at ss and 63.4 at ff. Bandwidth at N = 12 and tt is 8.15 MHz.
+   * - 18
+     - The benches under ``benches/`` and ``.spiceinit`` included the kit by an absolute path, so they broke where the kit sits elsewhere.
+     - low
+     - Every deck and ``.spiceinit`` include the kit through ``$PDK_ROOT``, which ngspice expands. ``make kit`` and ``.ci/run`` fail plainly when it is unset.
+     - ``make decks`` with the kit behind a link elsewhere, and with ``PDK_ROOT`` unset (ngspice stops with an error).
+
+   * - 19
+     - The whole loop on transistors takes 40 to 60 CPU minutes at tt, so it cannot settle at ss and ff within a bench's 30 minutes.
+     - high
+     - At every corner two runs stand in for it. The hybrid run (transistor reference buffer, detector, pump, filter and bias with the fitted oscillator and XSPICE divider) is started in lock by .ic with a 100 ps phase error and must settle. Ten reference cycles of the whole top are started in lock with fb 40 ps late and must show a divide count of 13 and a pump charge and vctrl change that cut the error.
+     - The loop bench at tt, ss and ff (row ``lock_corners``).
 
 Changes after the review
 ------------------------
 
 The plan builds divctl from kit flip-flops, and the first pfd used them too. The kit's SPICE netlists for ASAP7 are post-layout extractions with about 2,000 parasitic elements per flip-flop, and with them the whole-loop transient of this pre-layout design ran past its 30-minute limit. Both blocks now use a hand-written flip-flop (``analog/dffr.sp``, a master-slave flip-flop with asynchronous set and reset, the function of DFFASRHQNx1) and inline transistor gates. The divider bench shows division by 10 to 13 at 3.25 GHz at tt, and the pfd bench passes its rows at tt, ss and ff with them. The whole-loop transient now takes 40 to 60 CPU minutes on this machine, over the 30 minutes of finding 3's plan even after it stops once settled, and stands on the pending list (lock-run-time).
+
+The loop bench's hybrid run bounds its time step with breakpoints every 8 ps around each reference edge, because steps of 8 ps or more across a detector edge collapsed the run, and a 3 ps step throughout cost three times as much.

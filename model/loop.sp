@@ -1,13 +1,10 @@
 * Behavioural loop
 
-* Supplies and controls
+* Supplies
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {loop_vmid}
-Vpreset preset 0 pwl(0 {vdd} {loop_release} {vdd} {loop_release+1p} 0)
-Vrst rst 0 pwl(0 {vdd} {loop_release} {vdd} {loop_release+1p} 0)
-Vn1 n1 0 {vdd*floor((loop_n-10)/2)}
-Vn0 n0 0 {vdd*(loop_n-10-2*floor((loop_n-10)/2))}
-Arst [rst n1 n0] [drst dn1 dn0] bridge_in
+Vstart start 0 {vdd*div_start}
+Astart [start] [dstart] bridge_in
 
 * Reference input
 * The reference ramps in 1 ps, so the bridge sees each edge at the ramp's
@@ -15,16 +12,20 @@ Arst [rst n1 n0] [drst dn1 dn0] bridge_in
 Aref [ref] [dref] bridge_in
 
 * Oscillator
-Nvco vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 vco_model
+Nvco vctrl fband ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 vco_model
 Aclk [ph0] [dclk] bridge_in
 
 * Divider counter
 * A 4-bit counter clears at N - 1, and fb follows the terminal count by one
-* VCO cycle, so the first fb edge comes N cycles after rst falls.
-Acnt0 dd0 dclk NULL drst q0 NULL div_flop
-Acnt1 dd1 dclk NULL drst q1 NULL div_flop
-Acnt2 dd2 dclk NULL drst q2 NULL div_flop
-Acnt3 dd3 dclk NULL drst q3 NULL div_flop
+* VCO cycle, so the first fb edge comes N cycles after rst falls. With
+* div_start = 1 the reset sets the counter to 15 instead, one cycle more.
+Aclear [ddiv_rst dstartb] dclear div_and
+Aset [ddiv_rst dstart] dset div_and
+Astartb dstart dstartb div_inv
+Acnt0 dd0 dclk dset dclear q0 NULL div_flop
+Acnt1 dd1 dclk dset dclear q1 NULL div_flop
+Acnt2 dd2 dclk dset dclear q2 NULL div_flop
+Acnt3 dd3 dclk dset dclear q3 NULL div_flop
 Aq01 [q0 q1] q01 div_and
 Aq012 [q0 q1 q2] q012 div_and
 At1 [q1 q0] s1 div_xor
@@ -44,13 +45,13 @@ Ae0 [q0 b0] e0 div_xnor
 Ae1 [q1 b1] e1 div_xnor
 Ae2 [q2 b2] e2 div_xnor
 Atc [e0 e1 e2 q3] tc div_and
-Afb tc dclk NULL drst dfb NULL fb_flop
+Afb tc dclk NULL ddiv_rst dfb NULL fb_flop
 
 * Detector
 Aup one dref NULL pfdreset dup dupb pfd_flop
 Adn one dfb NULL pfdreset ddn ddnb pfd_flop
 Aboth [dup ddn] both pfd_resetgate
-Apfdrst [both drst] pfdreset div_or
+Apfdrst [both dpfd_rst] pfdreset div_or
 Aone one logic_one
 
 * Early and late flags
@@ -58,18 +59,25 @@ Alate_clk dref reflate flag_delay
 Aearly_clk dfb fblate flag_delay
 Alate_d [dup ddnb] lated div_and
 Aearly_d [ddn dupb] earlyd div_and
-Alate lated reflate NULL drst dlate NULL div_flop
-Aearly earlyd fblate NULL drst dearly NULL div_flop
+Alate lated reflate NULL NULL dlate NULL div_flop
+Aearly earlyd fblate NULL NULL dearly NULL div_flop
 
 * Charge pump
-Apump [dup ddn] [upa dna] pump_switch
-Bpump 0 vcp I={cp_icp/rscale}*(v(upa)-v(dna))
+* cp_en low steers both currents away from vcp.
+Aupen [dup dcp_en] dupen div_and
+Adnen [ddn dcp_en] ddnen div_and
+Apump [dupen ddnen] [upa dna] pump_switch
+Bpump 0 vcp I={cp_up}*v(upa)-{cp_dn}*v(dna)+{cp_leak}
 
 * Loop filter
 Xlpf vcp vctrl vmid preset vdd 0 lpf
 
 * Probes for the detector's inputs and flags
 Aprobe [dref dfb dlate dearly] [refm fbm latem earlym] probe_out
+
+* Start at vmid
+* The operating point needs vctrl at vmid, and preset may be low there.
+.ic v(vctrl)={loop_vmid} v(vcp)={loop_vmid} v(xlpf.vc1)={loop_vmid}
 
 * Models
 * Each bridge, gate and flop has its delay set, because XSPICE defaults to
@@ -86,7 +94,7 @@ Aprobe [dref dfb dlate dearly] [refm fbm latem earlym] probe_out
 + rise_delay=1p fall_delay=1p ic=0)
 .model pfd_resetgate d_and(rise_delay={pfd_treset-1p} fall_delay={pfd_treset-1p})
 .model flag_delay d_buffer(rise_delay={pfd_tw} fall_delay={pfd_tw})
-.model div_flop d_dff(clk_delay=4p set_delay=1p reset_delay=4p rise_delay=1p fall_delay=1p ic=0)
+.model div_flop d_dff(clk_delay=4p set_delay=4p reset_delay=4p rise_delay=1p fall_delay=1p ic=0)
 .model fb_flop d_dff(clk_delay={div_tcq-1p} set_delay=1p reset_delay=4p
 + rise_delay=1p fall_delay=1p ic=0)
 .model div_and d_and(rise_delay=1p fall_delay=1p)

@@ -3,11 +3,11 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module vco(vctrl, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vss);
-  input vctrl;
+module vco(vctrl, fband, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vss);
+  input vctrl, fband;
   output ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7;
   inout vss;
-  electrical vctrl, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vss;
+  electrical vctrl, fband, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vss;
   electrical fexcess, phase;
 
   parameter real f0 = 3.0e9 from (0:inf);
@@ -26,9 +26,10 @@ module vco(vctrl, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vss);
   real tau, fnow, theta, fraction, tnext;
 
   analog begin
-    // Excess frequency in GHz, with the optional vring pole
+    // Excess frequency over f0 in GHz, with the optional vring pole
+    // fband is the band's frequency at vmid, in GHz as volts.
     tau = (fpole > 0) ? 1.0 / (2.0 * `M_PI * fpole) : 0.0;
-    I(fexcess) <+ V(fexcess) - 1e-9 * kvco * (V(vctrl, vss) - vmid);
+    I(fexcess) <+ V(fexcess) - (V(fband, vss) - 1e-9 * f0) - 1e-9 * kvco * (V(vctrl, vss) - vmid);
     I(fexcess) <+ tau * ddt(V(fexcess));
 
     // Integrate excess phase

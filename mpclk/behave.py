@@ -35,6 +35,12 @@ class Settings:
     kvco: float = 1.2e9
     fpole: float = 0.0
     icp: float = 200e-6
+    # Fitted values replace the plan's: f0 in Hz, up and down currents in A at the corner
+    f0: float | None = None
+    icp_up: float | None = None
+    icp_dn: float | None = None
+    leak: float = 0.0
+    div_start: int = 0
     phase_s: float = 150e-12
     step_s: float = 100e-12
     acquire_s: float = 2.0e-6
@@ -51,6 +57,11 @@ class Settings:
     @property
     def target(self):
         return self.n * FREF
+
+    @property
+    def frequency(self):
+        """Free-running frequency at vmid."""
+        return self.f0 if self.f0 is not None else self.target * (1 + self.f0_offset_pct / 100)
 
     @property
     def step_time(self):
@@ -161,9 +172,9 @@ def reference_pwl(settings):
     clock-to-output delay.
     """
     period = 1 / FREF
-    f0 = settings.target * (1 + settings.f0_offset_pct / 100)
+    f0 = settings.frequency
     first_clock = math.ceil(settings.release_s * f0) / f0
-    first = first_clock + (settings.n - 1) / f0 + settings.div_tcq + settings.phase_s
+    first = first_clock + (settings.n - 1 + settings.div_start) / f0 + settings.div_tcq + settings.phase_s
     count = int((settings.stop_time - first) / period) + 1
     points = ["0 0"]
     for k in range(count):
@@ -178,25 +189,35 @@ def reference_pwl(settings):
 
 def header_text(settings):
     process, vdd, temp, rscale, cscale = CORNERS[settings.corner]
-    return (f".include /opt/pdk/asap7/models/ngspice/7nm_{process}.pm\n"
+    return (f".include $PDK_ROOT/asap7/models/ngspice/7nm_{process}.pm\n"
             f".temp {temp}\n"
             f".param vdd={vdd} rscale={rscale} cscale={cscale}\n"
             f".include {ROOT / 'analog/wire.sp'}\n")
 
 
-def deck_body(settings, osdi, reference):
-    """Parameters, reference, loop and analysis, to follow the run's header and netlist."""
+def loop_parameters(settings, rscale):
+    """The loop fragment's .param values. The plan's pump current scales as 1 / rscale; a fitted one is the corner's."""
     s = settings
-    parameters = {
+    return {
         "loop_n": s.n, "loop_vmid": 0.30, "loop_release": s.release_s,
-        "vco_f0": s.target * (1 + s.f0_offset_pct / 100), "vco_kvco": s.kvco,
+        "vco_f0": s.target, "vco_fband": s.frequency, "vco_kvco": s.kvco,
         "vco_fpole": s.fpole, "vco_tres": s.vco_tres,
-        "cp_icp": s.icp, "cp_tedge": s.cp_tedge,
+        "cp_up": s.icp_up if s.icp_up is not None else s.icp / rscale,
+        "cp_dn": s.icp_dn if s.icp_dn is not None else s.icp / rscale,
+        "cp_leak": s.leak, "cp_tedge": s.cp_tedge,
         "pfd_tcq": s.pfd_tcq, "pfd_treset": s.pfd_treset,
         "pfd_treset_q": s.pfd_treset_q, "pfd_tw": s.pfd_tw, "div_tcq": s.div_tcq,
+        "div_start": s.div_start,
     }
+
+
+def deck_body(settings, osdi, reference, rscale=1.0):
+    """Parameters, reference, loop and analysis, to follow the run's header and netlist."""
+    s = settings
+    parameters = loop_parameters(settings, rscale)
     lines = [f".param {name}={value:.9g}" for name, value in parameters.items()]
-    lines += [f'.include "{reference}"', f'.include "{ROOT / "model/loop.sp"}"']
+    lines += [f'.include "{reference}"', f'.include "{ROOT / "model/loop.sp"}"',
+              f'.include "{ROOT / "model/held.sp"}"']
     probes = "v(refm) v(fbm) v(latem) v(earlym) v(vctrl) v(vcp)"
     lines += [
         ".control",
@@ -210,10 +231,12 @@ def deck_body(settings, osdi, reference):
     return "\n".join(lines)
 
 
-def build_oscillator():
+def build_oscillator(target=None):
+    """Compile the oscillator, into build/model unless a target is given (always compiled there)."""
     source = ROOT / "model/vco.va"
-    target = ROOT / "build/model/vco.osdi"
-    if not target.exists() or target.stat().st_mtime < source.stat().st_mtime:
+    fresh = target is not None
+    target = Path(target) if fresh else ROOT / "build/model/vco.osdi"
+    if fresh or not target.exists() or target.stat().st_mtime < source.stat().st_mtime:
         report("compiling model/vco.va")
         target.parent.mkdir(parents=True, exist_ok=True)
         subprocess.run(["openvaf", str(source), "-o", str(target)], check=True,
@@ -241,7 +264,8 @@ def run(settings, bench):
     reference = bench.folder / "reference.pwl"
     reference.write_text(reference_pwl(settings))
     report(f"running to {settings.stop_time * 1e6:.2f} us in {bench.folder}")
-    result = bench.run("loop", deck_body(settings, osdi, reference), stop=settings.stop_time)
+    rscale = bench.params.get("rscale", 1.0)
+    result = bench.run("loop", deck_body(settings, osdi, reference, rscale), stop=settings.stop_time)
     return result.waves
 
 

@@ -99,6 +99,11 @@ def open_loop(loop, f):
     return gain
 
 
+def at_corner(icp, kvco, n, td, rscale=1.0, cscale=1.0, **components):
+    """A Loop from a pump current measured at the corner, which already carries the corner's 1 / rscale."""
+    return Loop(icp=icp * rscale, kvco=kvco, n=n, td=td, rscale=rscale, cscale=cscale, **components)
+
+
 def crossover(loop, fmin=1e3, fmax=1e10):
     """Unity-gain frequency in Hz."""
 

@@ -1,10 +1,13 @@
 """Deck pieces shared by the whole-loop benches"""
 
+import re
+
 import numpy as np
 
 from mpclk import measure, spice
 
 PARENTS = ("analog/ring.sp", "analog/divider.sp", "analog/mpclk.sp")
+CORE_NETS = ("iref_band", "iref_cp", "vmid", "vcp", "vctrl", "vring", *(f"r{k}" for k in range(8)))
 SPINE = 25e-15
 PHASES = " ".join(f"ph{k}" for k in range(8))
 TRIMS = " ".join(f"t{k}_{bit}" for k in range(8) for bit in range(4, -1, -1))
@@ -18,8 +21,20 @@ def spine_loads():
     return "\n".join(f"Cspine{k} ph{k} 0 {{{SPINE * 1e15:g}f*cscale}}" for k in range(8))
 
 
+def wire_loads(nets):
+    """The top's own wire capacitors on these nets, as the top declares them."""
+    text = (spice.ROOT / "analog/mpclk.sp").read_text()
+    found = {net: value for _, net, value in re.findall(r"^Cw_(\w+) (\w+) vss (\{\w+\})\s*$", text, re.M)}
+    if missing := [net for net in nets if net not in found]:
+        raise spice.SimulationError(f"analog/mpclk.sp declares no wire load on {', '.join(missing)}")
+    return "\n".join(f"Cw_{net} {net} 0 {found[net]}" for net in nets)
+
+
 def core(bench, code, analysis):
-    """Bias, pump, filter at preset, tail, ring and buffers with their loads: the oscillator as the band search sees it."""
+    """Bias, pump, filter at preset, tail, ring and buffers with their loads: the oscillator as the band search sees it.
+
+    The top's wire loads on these nets are part of it: without the 0.15 fF on each ring node the ring ran 0.32% fast.
+    """
     buffers = "\n".join(f"xbuf{k} r{k} vdd 0 0 0 0 ph{k} vdd 0 phbuf\nxtap{k} ph{k} vdd 0 divload" for k in range(8))
     return f"""
 Vdd vdd 0 {{vdd}}
@@ -31,6 +46,7 @@ xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vdd vring vdd 0 
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
 {buffers}
 {spine_loads()}
+{wire_loads(CORE_NETS)}
 .nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0
 .options method=trap reltol=1e-3
 .control
@@ -49,11 +65,10 @@ def operating_point(bench, code):
     deck = core(bench, code, "op\nwrite {raw} all")
     waves = bench.run(f"point{code}", deck, parents=PARENTS).waves
     inner = ("xbias.", "xcp.", "xlpf.", "xtail.", "xring.", "xbuf")
-    nets = ("iref_band", "iref_cp", "vmid", "vcp", "vctrl", "vring", *(f"r{k}" for k in range(8)))
     point = {}
     for name, value in waves.items():
         node = name[2:-1] if name.startswith("v(") else ""
-        if node.startswith(inner) or node in nets:
+        if node.startswith(inner) or node in CORE_NETS:
             point[f"xdut.{node}"] = float(value[0])
     if "xdut.vring" not in point or len(point) < 50:
         raise spice.SimulationError(f"point{code}: the operating point holds {len(point)} nodes")
@@ -73,10 +88,12 @@ def held_levels(bench, code, preset, cp_enable):
 
 
 def top_deck(bench, code, stop, preset, cp_enable, release=None, save=("v(ph0)",), step=2e-12, point=None,
-             ref_delay=2e-9, analysis=None):
+             ref_delay=2e-9, analysis=None, sequenced=False):
     """The top with the logic's outputs held as sources. release gives the times of pfd_rst and div_rst falling.
 
-    analysis replaces the plain transient, for a run that stops itself.
+    analysis replaces the plain transient, for a run that stops itself. With sequenced, the reference, pfd_rst,
+    vc_preset and cp_en are pulses parked a second away (the reference off, the rest at their first level), for
+    the analysis to move with alter once it has found the divider's edges. Only the divider's release is fixed.
     """
     vdd = bench.vdd
 
@@ -86,13 +103,19 @@ def top_deck(bench, code, stop, preset, cp_enable, release=None, save=("v(ph0)",
     def reset(at):
         return f"pwl(0 {{vdd}} {at:.6g} {{vdd}} {at + 20e-12:.6g} 0)" if at is not None else "{vdd}"
 
+    def parked(high):
+        return f"pulse({level(high)} {level(not high)} 1 20p 20p 1 2)"
+
     release = release or {"pfd": None, "div": None}
+    source = f"pulse(0 {{vdd}} {1 if sequenced else ref_delay:.6g} 30p 30p {2e-9 - 30e-12:.6g} 4n)"
+    preset_source, enable_source = (parked(preset), parked(cp_enable)) if sequenced else (level(preset), level(cp_enable))
+    pfd_source = parked(True) if sequenced else reset(release['pfd'])
     trims = "\n".join(f"Vt{k}_{bit} t{k}_{bit} 0 {level(bit == 4)}" for k in range(8) for bit in range(5))
     return f"""
 * supply and reference
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Vsrc src 0 pulse(0 {{vdd}} {ref_delay:.6g} 30p 30p {2e-9 - 30e-12:.6g} 4n)
+Vsrc src 0 {source}
 Rsrc src ref_in 50
 Cpad ref_in 0 {{20f*cscale}}
 
@@ -100,15 +123,15 @@ Cpad ref_in 0 {{20f*cscale}}
 {band_sources(code, vdd)}
 {trims}
 Ven bias_en 0 {{vdd}}
-Vpre vc_preset 0 {level(preset)}
-Vcpen cp_en 0 {level(cp_enable)}
+Vpre vc_preset 0 {preset_source}
+Vcpen cp_en 0 {enable_source}
 Vn1 n1 0 {{vdd}}
 Vn0 n0 0 {{vdd}}
 Vsel2 dd_sel2 0 0
 Vsel1 dd_sel1 0 0
 Vsel0 dd_sel0 0 0
 Vchop dd_chop 0 0
-Vprst pfd_rst 0 {reset(release['pfd'])}
+Vprst pfd_rst 0 {pfd_source}
 Vdrst div_rst 0 {reset(release['div'])}
 
 * the design

@@ -3,6 +3,7 @@
 import numpy as np
 
 from mpclk import measure, spice
+from mpclk.benches.common import wire_loads
 from mpclk.benches.slots import SLOT, by_level, pwl, ring_edges, slot_frequency
 
 TEMPS = (-40, 25, 125)
@@ -18,6 +19,8 @@ START = 3.0e-9
 ATTEMPTS = ((4e-12, ""), (2e-12, ""), (2e-12, " vntol=1e-4"))
 SPINE = 25e-15
 PARENTS = ("analog/ring.sp", "analog/divider.sp")
+# The top's own wire loads on the nets this deck shares with it, the ring nodes among them
+WIRED = ("iref_band", "iref_cp", "vmid", "vring", *(f"r{k}" for k in range(8)))
 
 
 def circuit(vdd):
@@ -25,12 +28,11 @@ def circuit(vdd):
     lines = ["* supply and bias", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
              "xbias en iref_band iref_cp vmid vdd 0 bias",
              "* stand-in for the pump's reference diode",
-             "Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4",
-             "Cwvmid vmid 0 {cwire}", "Cwiref_cp iref_cp 0 {cwire}", "Cwiref_band iref_band 0 {cwire}", "",
+             "Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4", "",
              "* tail, ring and phase buffers at mid-scale trim",
              "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl 0 vring vdd 0 vcotail",
              "xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring",
-             "Cwvring vring 0 {cwire}"]
+             "* wire loads of the top", wire_loads(WIRED)]
     for phase in range(8):
         lines.append(f"xbuf{phase} r{phase} vdd 0 0 0 0 ph{phase} vdd 0 phbuf")
         lines.append(f"Cspine{phase} ph{phase} 0 {{{SPINE * 1e15:g}f*cscale}}")

@@ -3,6 +3,7 @@
 import numpy as np
 
 from mpclk import spice
+from mpclk.benches.common import wire_loads
 from mpclk.benches.slots import SLOT, by_level, pwl, ring_edges, slot_frequency
 
 BANDS = 128
@@ -12,6 +13,8 @@ START = 1.5e-9
 STEP = 4e-12
 SPINE = 25e-15
 PARENTS = ("analog/ring.sp", "analog/divider.sp")
+# The top's own wire loads on the nets this deck shares with it, the ring nodes among them
+WIRED = ("iref_band", "iref_cp", "vmid", "vring", *(f"r{k}" for k in range(8)))
 
 
 def slots(first):
@@ -42,7 +45,7 @@ def deck(bench, order, stop):
         lines.append(f"Cspine{phase} ph{phase} 0 {{{SPINE * 1e15:g}f*cscale}}")
 
         lines.append(f"xdivload{phase} ph{phase} vdd 0 divload")
-    lines.append("")
+    lines += ["", "* wire loads of the top", wire_loads(WIRED), ""]
 
     # Lead the operating point off the ring's balance point
     # A held .ic here sent the solver into gmin stepping with singular-matrix warnings at some codes. At ff the

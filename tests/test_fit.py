@@ -1,0 +1,274 @@
+"""Fit measurements and the model bench's helpers"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mpclk import fit, loop, measure
+from mpclk.benches import model
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def show(label, value):
+    print(f"  {label} = {value:.6g}")
+
+
+# Band search replay
+
+def linear_table(low=2.0e9, step=20e6):
+    return {code: low + step * code for code in range(128)}
+
+
+def test_search_keeps_highest_slow_code():
+    table = linear_table()
+    code = fit.search(table, 3.25e9)
+    show("code", code)
+    assert table[code] < 3.25e9 <= table[code + 1]
+    assert fit.search(table, 1.0e9) == 0
+    assert fit.search(table, 9.0e9) == 127
+
+
+def test_first_trials_are_the_top_three_levels():
+    assert fit.trials(0, 6, 3) == [64, 32, 96, 16, 48, 80, 112]
+    assert fit.trials(40, 2, 2) == [44, 42, 46]
+
+
+@pytest.mark.parametrize("target", [2.5e9, 2.75e9, 3.0e9, 3.25e9, 2.0e9, 4.6e9])
+def test_batched_search_matches_whole_search(target):
+    table = linear_table()
+    table[64] += 5e6
+    code, bit = 0, 6
+    for depth in fit.DEPTHS:
+        measured = {trial: table[trial] for trial in fit.trials(code, bit, depth)}
+        code = fit.search_step(code, bit, depth, measured, target)
+        bit -= depth
+    assert code == fit.search(table, target)
+
+
+def test_search_step_refuses_unmeasured_trial():
+    with pytest.raises(KeyError):
+        fit.search_step(0, 6, 2, {64: 3e9}, 2.5e9)
+
+
+# Pump
+
+def test_pump_figures_known_answer():
+    vcp = np.linspace(0.15, 0.50, 36)
+    up = 200e-6 + 40e-6 * (vcp - 0.30)
+    down = 210e-6 - 20e-6 * (vcp - 0.30)
+    leak = np.where(vcp < 0.4, 1e-10, -3e-10)
+    found = fit.pump_figures(vcp, up, down, leak)
+    assert found[0] == pytest.approx(200e-6) and found[1] == pytest.approx(210e-6)
+    assert found[2] == pytest.approx(3e-10)
+    assert fit.pump_figures(vcp, up, down, -leak)[2] == pytest.approx(3e-10)
+
+
+@pytest.mark.parametrize("vcp", [np.linspace(0.50, 0.15, 36), np.linspace(0.35, 0.50, 36), np.linspace(0.15, 0.5, 35)])
+def test_pump_figures_refuse_garbled_sweep(vcp):
+    values = np.full(36, 1e-4)
+    with pytest.raises(ValueError):
+        fit.pump_figures(vcp, values, values, values)
+
+
+# Detector
+
+def test_flag_threshold_midpoint_in_any_order():
+    offsets = np.array([20, 25, 30, 35, 40]) * 1e-12
+    flags = offsets > 32e-12
+    assert fit.flag_threshold(offsets, flags) == pytest.approx(32.5e-12)
+    assert fit.flag_threshold(offsets[::-1], flags[::-1]) == pytest.approx(32.5e-12)
+
+
+@pytest.mark.parametrize("flags", [[False] * 5, [True] * 5, [False, True, False, True, True]])
+def test_flag_threshold_refuses_no_edge_or_a_gap(flags):
+    with pytest.raises(measure.MeasureError):
+        fit.flag_threshold(np.array([20, 25, 30, 35, 40]) * 1e-12, flags)
+
+
+def pulse(time, rise, fall, vdd=0.7):
+    return np.where((time >= rise) & (time < fall), vdd, 0.0)
+
+
+def test_detector_timing_known_answer():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    ref, fb = 1.0e-9, 1.02e-9
+    up_rise, dn_rise = ref + 50e-12, fb + 60e-12
+    clear_fall = dn_rise + 70e-12
+    end = clear_fall + 40e-12
+    waves = {"up": pulse(time, up_rise, end), "dn": pulse(time, dn_rise, end),
+             "clear": 0.7 - pulse(time, clear_fall, end + 30e-12)}
+    tcq, treset, treset_q = fit.detector_timing(time, waves, [ref], [fb], 0.35)
+    assert tcq == pytest.approx(55e-12, abs=1e-12)
+    assert treset == pytest.approx(70e-12, abs=1e-12)
+    assert treset_q == pytest.approx(40e-12, abs=1e-12)
+
+
+# Divider
+
+def divider_edges(delay, extra, n=13, release=2.3e-9):
+    period = 1 / (n * 250e6)
+    clock = 0.01e-9 + period * np.arange(60)
+    first_clock = clock[clock > release][0]
+    first = first_clock + (n - 1 + extra) * period + delay
+    return clock, np.array([first, first + n * period]), release, n, period
+
+
+@pytest.mark.parametrize("delay, extra", [(57e-12, 1), (120e-12, 0)])
+def test_divider_timing_known_answer(delay, extra):
+    clock, fb, release, n, period = divider_edges(delay, extra)
+    found = fit.divider_timing(clock, fb, release, n, period)
+    assert found[0] == pytest.approx(delay, abs=1e-15)
+    assert found[1] == extra
+
+
+def test_divider_timing_refuses_wrong_ratio_or_missing_edge():
+    clock, fb, release, n, period = divider_edges(57e-12, 0)
+    with pytest.raises(measure.MeasureError):
+        fit.divider_timing(clock, fb, release, n - 1, period)
+    with pytest.raises(measure.MeasureError):
+        fit.divider_timing(clock, fb[:1], release, n, period)
+
+
+# Filter values from the netlist
+
+def test_filter_values_from_lpf():
+    parts = fit.filter_values((ROOT / "analog/lpf.sp").read_text())
+    assert parts == pytest.approx({"r1": 2.5e3, "c1": 47e-12, "c2": 0.7e-12, "r3": 4e3, "c3": 0.2e-12})
+
+
+@pytest.mark.parametrize("change", [("R3 vcp vctrl {4k*rscale}", "R3 vcp vctrl 4k"),
+                                    ("C1 vc1 vss {47p*cscale}", "C1 vc1 vss {47p*rscale}"),
+                                    (".subckt lpf", ".subckt filter")])
+def test_filter_values_refuse_garbled_netlist(change):
+    text = (ROOT / "analog/lpf.sp").read_text()
+    assert change[0] in text
+    with pytest.raises(ValueError):
+        fit.filter_values(text.replace(*change))
+
+
+# Fit record
+
+def complete_fit():
+    result = fit.Fit("tt")
+    for n in fit.N_VALUES:
+        result.bands[n], result.f0_hz[n], result.kvco_hz_per_v[n] = 40, n * 250e6, 1.2e9
+    result.band_table = {40: 3.0e9}
+    result.icp_up_a, result.icp_dn_a, result.leak_a = 210e-6, 190e-6, 1e-10
+    result.pfd_tcq_s, result.pfd_treset_s, result.pfd_treset_q_s, result.pfd_tw_s = 50e-12, 70e-12, 40e-12, 85e-12
+    result.div_tcq_s = 60e-12
+    return result
+
+
+def test_fit_delay_and_current():
+    result = complete_fit().check()
+    assert result.td_s() == pytest.approx(2.11e-9)
+    assert result.icp_a == pytest.approx(200e-6)
+
+
+@pytest.mark.parametrize("change", [("kvco_hz_per_v", {10: 1e9}), ("icp_up_a", math.nan), ("div_tcq_s", -1e-12),
+                                    ("icp_dn_a", 0.0)])
+def test_fit_check_refuses_missing_or_bad_value(change):
+    result = complete_fit()
+    setattr(result, *change)
+    with pytest.raises(ValueError):
+        result.check()
+
+
+def test_loop_at_corner_keeps_measured_current():
+    # A resistive filter gives bandwidth = Icp R1 Kvco / (2 pi N), with R1 at the corner
+    case = loop.at_corner(240e-6, 1.2e9, 12, 0.0, rscale=1.2, cscale=1.2, c1=math.inf, c2=0.0, r3=0.0, c3=0.0)
+    expected = 240e-6 * 2.5e3 * 1.2 * 1.2e9 / (2 * math.pi * 12) / 1e6
+    assert loop.bw_mhz(case) == pytest.approx(expected, rel=1e-6)
+
+
+# Model bench helpers
+
+def test_visited_codes_at_mid_cycle():
+    time = np.linspace(0, 40e-9, 40001)
+    code = np.where(time < 12.05e-9, 64.0, np.where(time < 24.05e-9, 96.0, 80.0))
+    ref = 4e-9 * np.arange(9)
+    assert model.visited_codes(time, code, ref) == [64, 80, 96]
+
+
+def test_visited_codes_refuses_fractional_code():
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(measure.MeasureError):
+        model.visited_codes(time, np.full(401, 63.5), 4e-9 * np.arange(5))
+
+
+def test_band_source_holds_its_ends():
+    result = complete_fit()
+    result.band_table = {16: 2.3e9, 48: 3.3e9}
+    line = model.band_source(result)
+    assert line.startswith("Bfband fband 0 V=pwl(v(code), ")
+    numbers = [float(word) for word in line.split("(v(code), ")[1].rstrip(")").split(", ")]
+    assert numbers == pytest.approx([-1, 2.3, 16, 2.3, 48, 3.3, 128, 3.3])
+
+
+def cold_waves(vctrl=0.30, lock_at=1.3e-6):
+    """A locked cold start: fb at 250 MHz, the band table's code held, locked rising at lock_at."""
+    time = np.linspace(0, 1.4e-6, 140001)
+    fb = ((time * 250e6) % 1.0 < 0.5).astype(float)
+    return {"time": time, "v(lockm)": (time >= lock_at).astype(float), "v(calfailm)": np.zeros_like(time),
+            "v(code)": np.full_like(time, 22.0), "v(fbm)": fb, "v(vctrl)": np.full_like(time, vctrl)}
+
+
+@pytest.mark.parametrize("n", [10, 13])
+def test_lock_time_known_answer_and_ratio(n):
+    result = complete_fit()
+    result.band_table = {22: n * 250e6 - 0.05 * 1.2e9}
+    waves = cold_waves(vctrl=0.35)
+    assert model.lock_time(waves, n, result) == pytest.approx(1.3e-6 - model.RELEASE, abs=2e-11)
+    other = 23 - n
+    with pytest.raises(measure.MeasureError):
+        model.lock_time(waves, other, result)
+
+
+def test_lock_time_refuses_cal_fail_or_no_lock():
+    result = complete_fit()
+    result.band_table = {22: 2.5e9}
+    waves = cold_waves(lock_at=2e-6)
+    with pytest.raises(measure.MeasureError):
+        model.lock_time(waves, 10, result)
+    waves = cold_waves()
+    waves["v(calfailm)"][-10:] = 1.0
+    with pytest.raises(measure.MeasureError):
+        model.lock_time(waves, 10, result)
+
+
+def test_fit_settings_and_params_agree():
+    result = complete_fit()
+    result.f0_hz[13] = 3.24e9
+    result.div_start_cycles = 1
+    settings = result.to_settings(13)
+    params = result.params(13)
+    assert settings.frequency == params["vco_fband"] == 3.24e9
+    assert settings.icp_up == params["cp_up"] and settings.icp_dn == params["cp_dn"]
+    assert settings.div_start == params["div_start"] == 1
+    assert params["vco_f0"] == pytest.approx(3.25e9)
+
+
+def test_pump_mismatch_known_answer():
+    print("pump mismatch: the worst difference anywhere in the sweep, either sign")
+    vcp = np.linspace(0.15, 0.5, 8)
+    up = np.full(8, 200e-6)
+    down = up.copy()
+    down[2], down[6] = 190e-6, 203e-6
+    assert fit.pump_mismatch(vcp, up, down) == pytest.approx(10e-6)
+    assert fit.pump_mismatch(vcp, down, up) == pytest.approx(10e-6)
+    with pytest.raises(ValueError):
+        fit.pump_mismatch(vcp, up[:5], down)
+
+
+def test_static_offset_known_answer():
+    print("static offset: 10 uA over 100 ps of overlap and 2 uA over 4 ns, on 200 uA")
+    offset = fit.static_offset_s(10e-6, 2e-6, 200e-6, 100e-12)
+    assert offset == pytest.approx(5e-12 + 40e-12)
+    assert fit.static_offset_s(10e-6, 0, 100e-6, 100e-12) == pytest.approx(10e-12)
+    with pytest.raises(ValueError):
+        fit.static_offset_s(10e-6, 2e-6, 0, 100e-12)
+    with pytest.raises(ValueError):
+        fit.static_offset_s(-1e-6, 2e-6, 200e-6, 100e-12)

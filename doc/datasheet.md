@@ -22,6 +22,50 @@ The ring is a multi-gain oscillator. A 7-bit band current and a 32-unit offset s
 | dd_out | out | high when the selected phase's duty is above 50% (with dd_chop low) |
 | early, late | out | registered detector flags for the band search and lock detection |
 
+## Logic and registers
+
+The logic (rtl/, top module mpclk_logic) runs on clk_ref alone and drives every logic input of the analog top. At reset release it raises bias_en and vc_preset for 48 cycles, searches the band code bit by bit from the most significant (each trial holds pfd_rst and div_rst for 4 cycles, counts 16 reference cycles and decides on the last early or late flag registered during the count), then drops vc_preset and raises cp_en. Lock is declared after 32 cycles without a flag and lost when 4 of any 16 cycles set one. Once locked it trims the duty cycle of each phase through dd_sel, dd_chop and dd_out. rtl/README.md describes the sequence, the retries and the duty calibration in full.
+
+| port | direction | function |
+|---|---|---|
+| clk_ref | in | squared reference from the analog top |
+| rst_n | in | asynchronous reset, active low |
+| early, late, dd_out | in | detector flags and duty detector output, each through a two-flop synchroniser |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register bus |
+| reg_rdata[7:0] | out | register read data |
+| band[6:0], bias_en, vc_preset, cp_en, pfd_rst, div_rst | out | to the analog top's pins of the same names |
+| div_n[1:0] | out | N - 10, to n1 and n0 |
+| trim[39:0] | out | trim code of phase k on trim[5k+4:5k], to tk_4 to tk_0 |
+| dd_sel[2:0], dd_chop | out | duty detector phase select and input swap |
+| locked, cal_fail | out | lock declared, and lock not declared within 256 cycles of closing the loop |
+
+Writes take effect on the rising edge of clk_ref with reg_we high. reg_rdata follows reg_addr without a clock. Bits not listed read 0 and ignore writes.
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0x0 | DIVIDE | [1:0] n_minus_10 | read/write | 3 | N - 10, driven on div_n; a write that changes it restarts the search |
+| 0x1 | CONTROL | [0] auto_relock | read/write | 1 | retry after a lock time-out (at most three times) and search again after loss of lock |
+| | | [1] duty_enable | read/write | 1 | run the duty calibration after each lock |
+| | | [2] restart | write 1 | 0 | restart from the preset and the band search; reads 0 |
+| 0x2 | STATUS | [0] locked | read | 0 | lock declared (as the locked pin) |
+| | | [1] cal_fail | read | 0 | lock not declared within 256 cycles of closing the loop (as the cal_fail pin) |
+| | | [2] lost_lock | read, write 1 to clear | 0 | lock was lost since the last clear |
+| | | [3] duty_done | read | 0 | the duty calibration finished after the last lock |
+| | | [5:4] retries | read | 0 | retries after a time-out in this acquisition, cleared by a restart or a loss of lock |
+| | | [6] loop_closed | read | 0 | cp_en |
+| | | [7] searching | read | 0 | band search running |
+| 0x3 | STATE | [2:0] state | read | 0 | 0 off (in reset), 1 preset, 2 search, 3 loop closed waiting for lock, 4 locked, 5 stopped with cal_fail |
+| | | [3] duty_busy | read | 0 | duty calibration running |
+| | | [6:4] duty_phase | read | 0 | phase under calibration (dd_sel) |
+| | | [7] duty_chop | read | 0 | dd_chop |
+| 0x4 | BAND | [6:0] band | read | 64 | band code on the band pins, the search's result once it ends |
+| 0x5 | LOSSES | [7:0] losses | read, any write clears | 0 | losses of lock, saturating at 255 |
+| 0x6 | FLAGS | [0] early, [1] late, [2] dd_out | read | 0 | inputs after the synchroniser |
+| 0x7 | LOCK_TIME | [7:0] cycles | read | 0 | cycles from closing the loop to the last lock, saturating at 255 |
+| 0x8 to 0xF | TRIM0 to TRIM7 | [4:0] trim | read/write | 16 | trim code of phase 0 to 7 (trim[5k+4:5k]); writes are taken while the duty calibration is idle |
+
+A write to CONTROL sets auto_relock and duty_enable from bits 0 and 1 as well, so write them with the restart bit.
+
 ## Results
 
 A row that is not met, or whose bench is not built yet, is listed in `signoff/pending` with its reason.

@@ -27,3 +27,18 @@ The first CI run after these changes kept band 47 (the resized tail moved the ba
 - 5 to 40 ns cuts of the lock deck run by hand with ngspice's rusage, at 3, 4, 5 and 6 ps and with looser tolerances.
 - The sign-off run of the probe version (`signoff run signoff/mpclk.toml` on a clean clone): band 47, first error 99.9 ps, stopped at 480 ns, settled = 1, offset -19.5 ps, ph0 at 3.24987 GHz, power 1.50 mW, 49.6 CPU minutes.
 - A second clean-clone run of the same tree gave the same figures in 59.4 CPU minutes, a minute under the doubled limit, so the time-outs are now tripled.
+
+## Start held in preset
+
+The lock run of the sign-off run spent its last 200 ns tracking the slow relaxation of its own start (see the note on the lock run's slow start), so it ran to 480 ns. The bench now holds vc_preset through a short stretch of the top before it closes the loop, and places the reference within the same transient, so the 15 ns probe run is gone. With a consistent start the error falls away from 100 ps with a time constant of 143 to 161 ns and no ramp of vctrl. What remains is the loop's own settling. Band 47 starts 0.49% slow at vmid, and in the linear model (mpclk/loop.py, N = 13, 1.2 GHz/V) a 100 ps step with a 0.49% frequency error settles to 5 ps in about 350 ns.
+
+The CPU time of the same transient also depends on the load of the machine. The sign-off run's lock transient cost 6.2 CPU seconds a nanosecond, and run 1 below, made while three other benches ran beside it, cost 8.4.
+
+| attempt | preset hold, stop rule | loop closed | stopped | settled, offset | CPU minutes |
+|---|---|---|---|---|---|
+| sign-off run, before | 15 ns probe, preset low from the start, spread 2 ps | 10 ns | 480 ns | 1, -19.5 ps (a ramp) | 49.6 and 59.4 |
+| run 1 | 40 ns, checks from 150 ns after the close every 10 ns, spread 2 ps | 52.7 ns | 362.7 ns | 1, +9.5 ps (still falling) | 52.6 |
+| run 2 (this tree) | 30 ns, checks as run 1, spread 2.5 ps | 42.8 ns | 352.8 ns | 1, +9.7 ps (still falling) | 42.0 |
+| the top's operating point from the .ic nodes without uic | | | | gmin and source stepping failed after 155 s | |
+
+Run 2 ran while one other bench ran beside it, at 6.8 CPU seconds a nanosecond, and with the pump reference sink of analog/bias.sp at 15 fins instead of 16 (Icp 200 uA at tt). The stop rule's wider spread (2.5 ps, with the bench's test at 3 ps) gained nothing: both runs stopped at the check 310 ns after the close. Each run stays over the 30-minute limit (run 1 would have taken about 39 CPU minutes at the sign-off run's rate, run 2 about 38), so lock-run-time stays on the pending list and signoff/mpclk.toml keeps patience = 3. Most of what remains is the loop's own settling from the band's 0.49% frequency error, which the loop filter's zero (R1 C1 = 118 ns) sets, not the bench.
