@@ -54,6 +54,10 @@ def lock(folder, target, vdd=0.70):
     feedback = measure.crossings(time, waves["v(xdut.fb)"], vdd / 2, "rise")
     index = np.clip(np.searchsorted(ref, feedback), 1, len(ref) - 1)
     nearest = np.where(feedback - ref[index - 1] < ref[index] - feedback, ref[index - 1], ref[index])
+
+    # Drop the fb edges before the reference starts, which have no ref edge within half a period
+    paired = np.abs(feedback - nearest) < 2e-9
+    feedback, nearest = feedback[paired], nearest[paired]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=110, sharex=True)
     upper.plot(time * 1e9, waves["v(xdut.vctrl)"] * 1e3, lw=0.8)
     upper.set_ylabel("vctrl (mV)")

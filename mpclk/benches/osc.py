@@ -47,10 +47,10 @@ def deck(bench, order, stop):
         lines.append(f"xdivload{phase} ph{phase} vdd 0 divload")
     lines += ["", "* wire loads of the top", wire_loads(WIRED), ""]
 
-    # Lead the operating point off the ring's balance point
-    # A held .ic here sent the solver into gmin stepping with singular-matrix warnings at some codes. At ff the
-    # operating point also failed at the bias enable node until it was given its level here.
-    lines.append(".nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0")
+    # Give the bias enable node its level
+    # At ff the operating point failed at this node until it was given its level here. A held .ic sent the solver
+    # into gmin stepping at some codes, and a nodeset of the ring nodes made the point fail at bands 96 to 127 at ff.
+    lines.append(".nodeset v(xbias.enb)=0")
     lines.append(".options method=trap")
     lines.append(".control")
     lines.append(f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}")

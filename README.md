@@ -35,27 +35,30 @@ The lock bench presets band 47 by the search's own rule (3.2467 GHz at vmid in t
 
 ## Using it
 
-You need the tools of this machine kind on the PATH: ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`, OpenVAF, Python 3.11, and `signoff`, the project's sign-off command. Only a last line `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
+You need the tools of this machine kind on the PATH: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, OpenVAF, Verilator, Icarus Verilog, Python 3.11, and `signoff`, the project's sign-off command. `PDK_ROOT` must name the folder that holds `asap7`, because every deck and `.spiceinit` read the kit through it. Only a last line `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
-Two commands do all the set-up on a fresh machine:
+These commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
 | `make lock` | builds the Python environment and the Verilog-A model, then runs the all-transistor loop at the typical corner and prints its figures (`settled`, `power_mw` and the rest) |
+| `make model-bench` | the fitted model at the typical corner: the fit, the linear loop, the cold start with the logic through d_cosim and a phase step |
+| `make logic` | the logic's Verilator bench and Icarus reset test |
 | `make test` | the same set-up, the unit tests (`pytest`), then `signoff run signoff/mpclk.toml` over every bench and corner |
 
-`.ci/run` calls `make test`. On 8 cores it took 56 minutes in the sign-off run, most of it the lock bench, which runs first. `signoff/mpclk.toml` triples every time-out (patience = 3) because that bench takes 40 to 60 CPU minutes. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop (the model) runs with `python -m mpclk.behave --n 13`; `tests/test_loop.py` runs it at N = 12 and 13 and compares it with the linear model in mpclk/loop.py.
+`.ci/run` calls `make test`. CI_TIME_SENTENCE `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
 
-Each design failure met on the way is kept as a short note under doc/notes/, and the design review of the plan, with the test that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md.
+Each design failure met on the way is kept as a short note under doc/notes/, and the design review, with the test or run that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md, and the logic is described in rtl/README.md.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | analog/ | one SPICE subcircuit a file, and the parents ring.sp, divider.sp and mpclk.sp |
-| benches/ | plain ngspice decks, one short bench a block at the typical corner |
-| model/ | the Verilog-A oscillator and the behavioural loop deck |
-| mpclk/ | the Python package: measurements, the ngspice runner, the linear loop model and the command benches |
+| rtl/, tb/ | the logic in SystemVerilog, its Verilator bench with the loop's plant, and the Icarus reset test |
+| benches/ | plain ngspice decks, one short bench a block |
+| model/ | the Verilog-A oscillator, the behavioural loop deck and the logic's d_cosim wrapper |
+| mpclk/ | the Python package: measurements, the fit, the ngspice runner, the linear loop model and the command benches |
 | signoff/ | mpclk.toml, the locked limits and the pending list |
-| tests/ | pytest tests, tests/cases/ and tests/faults/ |
+| tests/ | pytest tests and the planted faults (tests/faults/) |
 | doc/ | the datasheet, the design review table and notes on design failures |
