@@ -123,13 +123,13 @@ These cases were found by reading the waveforms and figures of a clean-clone sig
    * - 16
      - The all-transistor lock run took 50 to 60 CPU minutes against the 30 that a bench may take.
      - medium
-     - One transient without the probe run, closed from the preset, checked every 10 ns from 150 ns after the close and stopped once settled: 42.0 CPU minutes at tt.
+     - One transient without the probe run, closed from the preset, checked every 10 ns from 150 ns after the close and stopped once settled: 42.0 CPU minutes at tt in a ``signoff sim`` run and 40.9 in the clean-clone sign-off run of commit 4077f8e.
      - The lock bench's cpu_min at tt. The loop's own settling from band 47's 0.49% error keeps it over 30 minutes (pending, lock-run-time).
    * - 17
      - The osc bench gives Kvco of 0.44 to 0.88 GHz/V at ss and 1.05 to 2.52 at ff over all bands, outside the 0.9 to 1.5 GHz/V that finding 1's margin assumed.
      - high
      - The margin is taken at the gain of the band that the search picks for each N at each corner, with the fitted pump current and the detector and divider delays. The pump reference was trimmed from 16 to 15 fins, so Icp is 200 uA at tt and the bandwidth sits near the middle of its row.
-     - The model bench at every corner (rows ``bandwidth`` and ``phase_margin``). In the ``signoff sim`` runs (schematic blocks, fitted model) the picked bands have Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.03 at ss and 1.18 to 1.46 at ff, and the least margin is 65.4 degrees at tt, 66.4 at ss and 63.4 at ff. Bandwidth at N = 12 and tt is 8.15 MHz.
+     - The model bench at every corner (rows ``bandwidth`` and ``phase_margin``). In the sign-off run (fitted model of the transistor schematic) the picked bands have Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.02 at ss and 1.18 to 1.46 at ff, and the least margin is 65.4 degrees at tt, 66.8 at ss and 63.6 at ff. Bandwidth at N = 12 and tt is 8.15 MHz.
    * - 18
      - The benches under ``benches/`` and ``.spiceinit`` included the kit by an absolute path, so they broke where the kit sits elsewhere.
      - low

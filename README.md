@@ -15,23 +15,33 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of this tree (the sign-off run), on the transistor schematic with 0.15 fF of wire load a net. None comes from a layout or from the model. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 4077f8e (the sign-off run). The osc, drift, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. None comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency reached (range_low) | at most 2.5 GHz | 1.660 | 1.134 | 2.371 | osc | met |
-| highest frequency reached (range_high) | at least 3.25 GHz | 5.171 | 3.520 | 7.766 | osc | met |
-| least overlap of adjacent bands (band_overlap) | at least 20% | 78.8 | 58.0 | 82.0 | osc | met |
-| largest rise of frequency over temperature (drift_high) | at most 2% | 1.61 | 1.54 | 1.51 | drift | met |
-| largest fall of frequency over temperature (drift_low) | at least -2% | -1.35 | -1.59 | -1.61 | drift | met |
-| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 74.2 | 66.3 | 74.5 | drift | met |
-| all-transistor loop settles (lock_typical) | 1 | 1 | | | lock | met |
-| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.50 | | | lock | met |
+| lowest frequency reached (range_low) | at most 2.5 GHz | 1.654 | 1.158 | 2.361 | osc | met |
+| highest frequency reached (range_high) | at least 3.25 GHz | 5.153 | 3.509 | 7.736 | osc | met |
+| least overlap of adjacent bands (band_overlap) | at least 20% | 85.7 | 77.2 | 86.0 | osc | met |
+| largest rise of frequency over temperature (drift_high) | at most 2% | 1.48 | 1.54 | 1.49 | drift | met |
+| largest fall of frequency over temperature (drift_low) | at least -2% | -1.30 | -1.58 | -1.53 | drift | met |
+| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 89.5 | 72.2 | 83.4 | drift | met |
+| all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
+| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.48 |  |  | lock | met |
+| loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
+| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 6.1 | 16.0 | 4.9 | loop | met |
+| model against transistors, settling after a phase step (agree_settle) | at most 20% | 4.9 | 6.5 | 1.4 | loop | met |
+| lock time from reset release, search included (lock_time, model) | at most 2 us | 1.29 | 1.43 | 1.19 | model | met |
+| bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 8.15 |  |  | model | met |
+| least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.4 | 66.8 | 63.6 | model | met |
+| failed checks of the logic bench (logic_bench) | 0 | 0 |  |  | logic | met |
+| outputs unknown after reset (logic_reset) | 0 | 0 |  |  | logic | met |
 | detector flag window (flag_window, own row) | 25 to 60 ps | 34.5 | 47.7 | 28.2 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
 
-The lock bench presets band 47 by the search's own rule (3.2467 GHz at vmid in the search's smaller deck), finds the first fb edge in a 15 ns run with the detector held, and moves the reference so that the first phase error is 100 ps (99.9 ps measured). The whole loop then runs until the last ten phase errors spread by less than 2 ps, checked every 20 ns from 200 ns. It stopped at 480 ns with the error within 5 ps of its final value from 298 ns on, a spread of 1.43 ps over the last 40 ns, ph0 at 3.24987 GHz and an offset of -19.5 ps between the fb and clk_ref pins, close to the 20 ps that the bench's settling test allows (see `signoff/pending`, lock-offset). The run took 49.6 CPU minutes (59.4 in a later clean-clone run of the same tree), over the 30 minutes that the plan allows a bench, so `signoff/mpclk.toml` triples every time-out (patience = 3), and that stands on the pending list too. Kvco over all bands is 0.67 to 1.54 GHz/V at tt, 0.44 to 0.88 at ss and 1.05 to 2.52 at ff (osc bench). The phase, duty, jitter, spur, model, loop, logic and flow rows have no bench yet and stand in `signoff/pending`.
+The lock bench presets band 47 by the search's own rule, holds vc_preset for 30 ns of the top as the sequencer does, releases the divider, starts the reference from the first fb edges so that the first compared error is 100 ps (98.2 ps measured), and closes the loop at 42.8 ns with vc_preset, cp_en and pfd_rst together. The error then falls with the filter zero's slow tail. The run stopped settled at 352.8 ns, 240 ns after the close to within 5 ps of its final value, with an offset of +9.7 ps between the fb and clk_ref pins, a spread of 1.96 ps over the last 40 ns, vctrl at 313.0 mV moving -0.02 mV/us and ph0 at 3.25019 GHz. It took 40.9 CPU minutes, over the 30 minutes that a bench may take, so `signoff/mpclk.toml` triples every time-out (patience = 3) and lock-run-time stays in `signoff/pending`. Kvco over all bands is 0.70 to 1.55 GHz/V at tt, 0.49 to 0.90 at ss and 1.06 to 2.52 at ff (osc bench), and the model bench takes the phase margin at the bands that the search picks.
+
+The model and loop rows come from the model and loop benches of the same run. The model bench fits the oscillator at the bands that the search picks for N = 10 to 13 (Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.02 at ss, 1.18 to 1.46 at ff), the pump (199.6, 152.4 and 268.8 uA up), the detector and the divider from short transistor runs, then runs the linear model and the behavioural loop with the logic through d_cosim from reset release. The bound of the static phase offset from the fitted leakage and mismatch is 0.24, 1.35 and 0.07 ps, against flags that start at least 32.5, 42.5 and 22.5 ps away, so the offset in lock stays far inside the window that sets a flag. The loop bench starts ten cycles of the whole transistor top in lock with fb late (count and correction sign both right at every corner) and runs a hybrid of the transistor detector, pump, filter and bias with the fitted oscillator and divider through a 100 ps phase step, against the fitted behavioural loop. Bandwidth is a row at tt only, and at ss and ff the model gives 5.90 and 9.64 MHz. The logic rows come from the Verilator bench around a behavioural plant with typical parameters and from the Icarus reset test. The phase, duty, jitter, spur and flow rows have no bench yet and stand in `signoff/pending`.
 
 ## Using it
 
@@ -46,7 +56,7 @@ These commands do all the set-up on a fresh machine:
 | `make logic` | the logic's Verilator bench and Icarus reset test |
 | `make test` | the same set-up, the unit tests (`pytest`), then `signoff run signoff/mpclk.toml` over every bench and corner |
 
-`.ci/run` calls `make test`. CI_TIME_SENTENCE `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
+`.ci/run` calls `make test`. On 8 cores it took 56 min 26 s in the sign-off run, most of it the lock bench, which runs first. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
 
 Each design failure met on the way is kept as a short note under doc/notes/, and the design review, with the test or run that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md, and the logic is described in rtl/README.md.
 
