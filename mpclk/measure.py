@@ -107,6 +107,16 @@ def check_edges(edges, least=2, name="edges"):
     return edges
 
 
+def pair_edges(ref_edges, fb_edges):
+    """Each fb edge's nearest reference edge, and the fb edge less it."""
+    ref_edges = check_edges(ref_edges, least=2, name="reference edges")
+    fb_edges = check_edges(fb_edges, least=1, name="fb edges")
+    index = np.clip(np.searchsorted(ref_edges, fb_edges), 1, len(ref_edges) - 1)
+    after, before = ref_edges[index], ref_edges[index - 1]
+    nearest = np.where(fb_edges - before < after - fb_edges, before, after)
+    return nearest, fb_edges - nearest
+
+
 def _check_level(level):
     try:
         level = float(level)

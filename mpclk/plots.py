@@ -52,8 +52,7 @@ def lock(folder, target, vdd=0.70):
     time = waves["time"]
     ref = measure.crossings(time, waves["v(clk_ref)"], vdd / 2, "rise")
     feedback = measure.crossings(time, waves["v(xdut.fb)"], vdd / 2, "rise")
-    index = np.clip(np.searchsorted(ref, feedback), 1, len(ref) - 1)
-    nearest = np.where(feedback - ref[index - 1] < ref[index] - feedback, ref[index - 1], ref[index])
+    nearest, _ = measure.pair_edges(ref, feedback)
 
     # Drop the fb edges before the reference starts, which have no ref edge within half a period
     paired = np.abs(feedback - nearest) < 2e-9

@@ -28,7 +28,7 @@ def decaying_loop(step=100e-12, tau=40e-9, offset=0.0, cycles=150, start=10e-9):
 def test_pairing_takes_the_nearest_reference_edge():
     ref = PERIOD * np.arange(5)
     fb = np.array([0.3e-9, 4.0e-9 - 0.2e-9, 12.1e-9])
-    nearest, errors = loop.pair_edges(ref, fb)
+    nearest, errors = measure.pair_edges(ref, fb)
     show("errors_ps", errors[1] * 1e12)
     assert np.allclose(nearest, [0.0, 4e-9, 12e-9])
     assert np.allclose(errors, [0.3e-9, -0.2e-9, 0.1e-9])
@@ -36,9 +36,9 @@ def test_pairing_takes_the_nearest_reference_edge():
 
 def test_pairing_refuses_garbled_edges():
     with pytest.raises(measure.MeasureError):
-        loop.pair_edges([4e-9, 0.0], [1e-9])
+        measure.pair_edges([4e-9, 0.0], [1e-9])
     with pytest.raises(measure.MeasureError):
-        loop.pair_edges([0.0, 4e-9], [])
+        measure.pair_edges([0.0, 4e-9], [])
 
 
 # Divide count

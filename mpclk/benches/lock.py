@@ -108,10 +108,7 @@ def phase_errors(waves, vdd, start=0.0, least=20):
     feedback = feedback[feedback > start]
     if len(feedback) < least or len(ref) < max(least, 2):
         raise spice.SimulationError(f"only {len(feedback)} feedback and {len(ref)} reference edges")
-    index = np.clip(np.searchsorted(ref, feedback), 1, len(ref) - 1)
-    after, before = ref[index], ref[index - 1]
-    nearest = np.where(feedback - before < after - feedback, before, after)
-    return feedback, feedback - nearest
+    return feedback, measure.pair_edges(ref, feedback)[1]
 
 
 def slope(time, values):

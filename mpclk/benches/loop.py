@@ -70,16 +70,6 @@ def report(message):
 
 # Measurements
 
-def pair_edges(ref_edges, fb_edges):
-    """Each fb edge's nearest reference edge, and the fb edge less it."""
-    ref_edges = measure.check_edges(ref_edges, least=2, name="reference edges")
-    fb_edges = measure.check_edges(fb_edges, least=1, name="fb edges")
-    index = np.clip(np.searchsorted(ref_edges, fb_edges), 1, len(ref_edges) - 1)
-    after, before = ref_edges[index], ref_edges[index - 1]
-    nearest = np.where(fb_edges - before < after - fb_edges, before, after)
-    return nearest, fb_edges - nearest
-
-
 def divide_counts(clock_edges, fb_edges):
     """Oscillator edges in each interval from one fb edge to the next."""
     clock_edges = measure.check_edges(clock_edges, least=2, name="oscillator edges")
@@ -159,7 +149,7 @@ def step_response(ref_edges, fb_edges, n, step_at, final, tolerance=TOLERANCE, f
     within tolerance of final, interpolated between cycles, and the error must stay there for the last
     final_cycles cycles of the record.
     """
-    nearest, errors = pair_edges(ref_edges, fb_edges)
+    nearest, errors = measure.pair_edges(ref_edges, fb_edges)
     after = nearest >= step_at
     if np.count_nonzero(after) < 2 * final_cycles:
         raise measure.MeasureError(f"{np.count_nonzero(after)} fb edges after the step, {2 * final_cycles} needed")
@@ -191,7 +181,7 @@ def settled(ref_edges, fb_edges, clock_edges, n, until, window=SETTLED_WINDOW, f
     """The lock bench's test over the window before until: phase errors spread by less than SETTLED_SPREAD
     around a mean under SETTLED_OFFSET, and the oscillator at n fref within SETTLED_FREQUENCY.
     """
-    nearest, errors = pair_edges(ref_edges, fb_edges)
+    nearest, errors = measure.pair_edges(ref_edges, fb_edges)
     inside = (nearest > until - window) & (nearest <= until)
     clock_edges = np.asarray(clock_edges, dtype=float)
     clock = clock_edges[(clock_edges > until - window) & (clock_edges <= until)]
@@ -307,7 +297,7 @@ def top_cycles(bench, code, point, vlock, fitted, capacitance):
 
     # Count and correction
     counts = divide_counts(clock, fb)
-    nearest, errors = pair_edges(ref, fb)
+    nearest, errors = measure.pair_edges(ref, fb)
     if errors[0] < LEAST_FIRST_ERROR:
         raise measure.MeasureError(f"cycles: the first fb edge is {errors[0] * 1e12:.1f} ps from its reference "
                                    f"edge, not late by at least {LEAST_FIRST_ERROR * 1e12:.0f} ps")
@@ -501,7 +491,7 @@ def hybrid(bench, settings, vmid, vlock, capacitance, point):
     ref, fb, clock = (edges_of(waves, name, vdd, least=HYBRID_CYCLES // 2)
                       for name in ("v(clk_ref)", "v(fb)", "v(ph0)"))
     fb = fb[fb > HYBRID_RELEASE]
-    nearest, errors = pair_edges(ref, fb)
+    nearest, errors = measure.pair_edges(ref, fb)
     step_ref = ref[ref > step_at][0]
     if nearest[0] != step_ref:
         raise measure.MeasureError(f"hybrid: the first fb edge pairs with the reference edge at "
@@ -543,7 +533,7 @@ def model_step(bench, settings, step):
         ref = edges_of(waves, "v(refm)", 1.0, level=0.5, least=HYBRID_CYCLES // 2)
         fb = edges_of(waves, "v(fbm)", 1.0, level=0.5, least=HYBRID_CYCLES // 2)
         fb = fb[fb > trial.release_s]
-        _, errors = pair_edges(ref, fb)
+        _, errors = measure.pair_edges(ref, fb)
         if abs(errors[0] - step - final) < MATCH:
             break
         phase += errors[0] - step - final
