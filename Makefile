@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib pytest
 export TMPDIR := /tmp
 
-.PHONY: all venv model test pytest signoff lock logic model-bench kit decks clean
+.PHONY: all venv model test pytest signoff lock logic model-bench kit decks doubled area phase-noise clean
 
 all: venv model
 
@@ -40,6 +40,20 @@ lock: venv model
 # The fitted model at typical: linear loop, cold start with the logic, phase step
 model-bench: venv model
 	signoff sim signoff/mpclk.toml model --corner tt
+
+# The post-layout estimate: every bench with the wire loads doubled (analog/wire_doubled.sp), table in
+# build/signoff/mpclk-doubled/spec/table.md
+doubled: venv model
+	signoff run signoff/mpclk.toml --only spec -D wires=wire_doubled -D suffix=-doubled
+
+# Random jitter by source at typical, and the plot doc/phase_noise.png from that run
+phase-noise: venv model
+	signoff sim signoff/mpclk.toml jitter --corner tt
+	$(PY) -m mpclk.plots --phase-noise build/signoff/mpclk.sim.jitter/spec/jitter/tt
+
+# Area estimate of the analog blocks from device counts and assumed densities
+area: venv
+	$(PY) -m mpclk.area
 
 # The logic's Verilator bench and Icarus reset test
 logic:

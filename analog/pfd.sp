@@ -57,60 +57,45 @@ Ndnb_out_p dnb dnt vdd vdd pmos_rvt l=20n nfin=6
 
 * delay ref to the flag sampling edge
 * The sampling edge must follow the detector's own output and come Tw after the other input's output.
-Nref_delay1_n ref_delay1 ref_clk vss vss nmos_lvt l=40n nfin=1  $ two LVT stages trim the delay, the rest are long SLVT ones
-Nref_delay1_p ref_delay1 ref_clk vdd vdd pmos_lvt l=40n nfin=1
-Nref_delay2_n ref_delay2 ref_delay1 vss vss nmos_lvt l=40n nfin=1
-Nref_delay2_p ref_delay2 ref_delay1 vdd vdd pmos_lvt l=40n nfin=1
-Nref_delay3_n ref_delay3 ref_delay2 vss vss nmos_slvt l=40n nfin=1
-Nref_delay3_p ref_delay3 ref_delay2 vdd vdd pmos_slvt l=40n nfin=1
-Nref_delay4_n ref_delay4 ref_delay3 vss vss nmos_slvt l=40n nfin=1
-Nref_delay4_p ref_delay4 ref_delay3 vdd vdd pmos_slvt l=40n nfin=1
-Nref_delay5_n ref_delay5 ref_delay4 vss vss nmos_slvt l=40n nfin=1
-Nref_delay5_p ref_delay5 ref_delay4 vdd vdd pmos_slvt l=40n nfin=1
-Nref_delay6_n ref_delay6 ref_delay5 vss vss nmos_slvt l=40n nfin=1
-Nref_delay6_p ref_delay6 ref_delay5 vdd vdd pmos_slvt l=40n nfin=1
-Nref_delay7_n ref_delay7 ref_delay6 vss vss nmos_slvt l=40n nfin=1
-Nref_delay7_p ref_delay7 ref_delay6 vdd vdd pmos_slvt l=40n nfin=1
-Nref_delay8_n ref_delay8 ref_delay7 vss vss nmos_slvt l=40n nfin=1
-Nref_delay8_p ref_delay8 ref_delay7 vdd vdd pmos_slvt l=40n nfin=1
-Nref_delay9_n ref_delay9 ref_delay8 vss vss nmos_slvt l=40n nfin=1
-Nref_delay9_p ref_delay9 ref_delay8 vdd vdd pmos_slvt l=40n nfin=1
-Nref_delay10_n ref_delay10 ref_delay9 vss vss nmos_slvt l=40n nfin=1
-Nref_delay10_p ref_delay10 ref_delay9 vdd vdd pmos_slvt l=40n nfin=1
+* Two weak stages into large gate loads set the delay, so that wire load moves it little.
+Nref_delay1_n ref_delay1 ref_clk vss vss nmos_lvt l=40n nfin=4  $ 4 fins into 40 fins of gate: the wire is a small part of the load
+Nref_delay1_p ref_delay1 ref_clk vdd vdd pmos_lvt l=40n nfin=4
+Nref_load1_n vss ref_delay1 vss vss nmos_lvt l=40n nfin=40  $ gate load that sets the delay
+Nref_load1_p vdd ref_delay1 vdd vdd pmos_lvt l=40n nfin=40
+Nref_delay2_n ref_delay2 ref_delay1 vss vss nmos_lvt l=40n nfin=4
+Nref_delay2_p ref_delay2 ref_delay1 vdd vdd pmos_lvt l=40n nfin=4
+Nref_load2_n vss ref_delay2 vss vss nmos_lvt l=40n nfin=40
+Nref_load2_p vdd ref_delay2 vdd vdd pmos_lvt l=40n nfin=40
+Nref_delay3_n ref_delay3 ref_delay2 vss vss nmos_rvt l=20n nfin=4  $ 4 fins: sharpen the slow edge
+Nref_delay3_p ref_delay3 ref_delay2 vdd vdd pmos_rvt l=20n nfin=4
+Nref_delay4_n ref_delay4 ref_delay3 vss vss nmos_rvt l=20n nfin=4  $ drives the flag flip-flop's clock
+Nref_delay4_p ref_delay4 ref_delay3 vdd vdd pmos_rvt l=20n nfin=4
 
 * delay fb to the flag sampling edge
-Nfb_delay1_n fb_delay1 fb_clk vss vss nmos_lvt l=40n nfin=1  $ two LVT stages trim the delay, the rest are long SLVT ones
-Nfb_delay1_p fb_delay1 fb_clk vdd vdd pmos_lvt l=40n nfin=1
-Nfb_delay2_n fb_delay2 fb_delay1 vss vss nmos_lvt l=40n nfin=1
-Nfb_delay2_p fb_delay2 fb_delay1 vdd vdd pmos_lvt l=40n nfin=1
-Nfb_delay3_n fb_delay3 fb_delay2 vss vss nmos_slvt l=40n nfin=1
-Nfb_delay3_p fb_delay3 fb_delay2 vdd vdd pmos_slvt l=40n nfin=1
-Nfb_delay4_n fb_delay4 fb_delay3 vss vss nmos_slvt l=40n nfin=1
-Nfb_delay4_p fb_delay4 fb_delay3 vdd vdd pmos_slvt l=40n nfin=1
-Nfb_delay5_n fb_delay5 fb_delay4 vss vss nmos_slvt l=40n nfin=1
-Nfb_delay5_p fb_delay5 fb_delay4 vdd vdd pmos_slvt l=40n nfin=1
-Nfb_delay6_n fb_delay6 fb_delay5 vss vss nmos_slvt l=40n nfin=1
-Nfb_delay6_p fb_delay6 fb_delay5 vdd vdd pmos_slvt l=40n nfin=1
-Nfb_delay7_n fb_delay7 fb_delay6 vss vss nmos_slvt l=40n nfin=1
-Nfb_delay7_p fb_delay7 fb_delay6 vdd vdd pmos_slvt l=40n nfin=1
-Nfb_delay8_n fb_delay8 fb_delay7 vss vss nmos_slvt l=40n nfin=1
-Nfb_delay8_p fb_delay8 fb_delay7 vdd vdd pmos_slvt l=40n nfin=1
-Nfb_delay9_n fb_delay9 fb_delay8 vss vss nmos_slvt l=40n nfin=1
-Nfb_delay9_p fb_delay9 fb_delay8 vdd vdd pmos_slvt l=40n nfin=1
-Nfb_delay10_n fb_delay10 fb_delay9 vss vss nmos_slvt l=40n nfin=1
-Nfb_delay10_p fb_delay10 fb_delay9 vdd vdd pmos_slvt l=40n nfin=1
+Nfb_delay1_n fb_delay1 fb_clk vss vss nmos_lvt l=40n nfin=4  $ 4 fins into 40 fins of gate: the wire is a small part of the load
+Nfb_delay1_p fb_delay1 fb_clk vdd vdd pmos_lvt l=40n nfin=4
+Nfb_load1_n vss fb_delay1 vss vss nmos_lvt l=40n nfin=40  $ gate load that sets the delay
+Nfb_load1_p vdd fb_delay1 vdd vdd pmos_lvt l=40n nfin=40
+Nfb_delay2_n fb_delay2 fb_delay1 vss vss nmos_lvt l=40n nfin=4
+Nfb_delay2_p fb_delay2 fb_delay1 vdd vdd pmos_lvt l=40n nfin=4
+Nfb_load2_n vss fb_delay2 vss vss nmos_lvt l=40n nfin=40
+Nfb_load2_p vdd fb_delay2 vdd vdd pmos_lvt l=40n nfin=40
+Nfb_delay3_n fb_delay3 fb_delay2 vss vss nmos_rvt l=20n nfin=4  $ 4 fins: sharpen the slow edge
+Nfb_delay3_p fb_delay3 fb_delay2 vdd vdd pmos_rvt l=20n nfin=4
+Nfb_delay4_n fb_delay4 fb_delay3 vss vss nmos_rvt l=20n nfin=4  $ drives the flag flip-flop's clock
+Nfb_delay4_p fb_delay4 fb_delay3 vdd vdd pmos_rvt l=20n nfin=4
 
 * early and late flags
 Nlate_gate_p1 late_n upi vdd vdd pmos_rvt l=20n nfin=1
 Nlate_gate_p2 late_n dnq vdd vdd pmos_rvt l=20n nfin=1
 Nlate_gate_n1 late_n upi late_stack vss nmos_rvt l=20n nfin=2
 Nlate_gate_n2 late_stack dnq vss vss nmos_rvt l=20n nfin=2
-Xlate_flop ref_delay10 late_n vdd vdd late vdd vss dffr
+Xlate_flop ref_delay4 late_n vdd vdd late vdd vss dffr
 Nearly_gate_p1 early_n dni vdd vdd pmos_rvt l=20n nfin=1
 Nearly_gate_p2 early_n upq vdd vdd pmos_rvt l=20n nfin=1
 Nearly_gate_n1 early_n dni early_stack vss nmos_rvt l=20n nfin=2
 Nearly_gate_n2 early_stack upq vss vss nmos_rvt l=20n nfin=2
-Xearly_flop fb_delay10 early_n vdd vdd early vdd vss dffr
+Xearly_flop fb_delay4 early_n vdd vdd early vdd vss dffr
 
 * wire load
 Cref_n ref_n vss {cwire}
@@ -134,22 +119,10 @@ Cref_delay1 ref_delay1 vss {cwire}
 Cref_delay2 ref_delay2 vss {cwire}
 Cref_delay3 ref_delay3 vss {cwire}
 Cref_delay4 ref_delay4 vss {cwire}
-Cref_delay5 ref_delay5 vss {cwire}
-Cref_delay6 ref_delay6 vss {cwire}
-Cref_delay7 ref_delay7 vss {cwire}
-Cref_delay8 ref_delay8 vss {cwire}
-Cref_delay9 ref_delay9 vss {cwire}
-Cref_delay10 ref_delay10 vss {cwire}
 Cfb_delay1 fb_delay1 vss {cwire}
 Cfb_delay2 fb_delay2 vss {cwire}
 Cfb_delay3 fb_delay3 vss {cwire}
 Cfb_delay4 fb_delay4 vss {cwire}
-Cfb_delay5 fb_delay5 vss {cwire}
-Cfb_delay6 fb_delay6 vss {cwire}
-Cfb_delay7 fb_delay7 vss {cwire}
-Cfb_delay8 fb_delay8 vss {cwire}
-Cfb_delay9 fb_delay9 vss {cwire}
-Cfb_delay10 fb_delay10 vss {cwire}
 Clate_n late_n vss {cwire}
 Clate_stack late_stack vss {cwire}
 Cearly_n early_n vss {cwire}

@@ -49,7 +49,7 @@ First review
      - A practical vring capacitor filters nothing from 8 to 125 MHz, and a band mirror of ratio M adds M times the tail device's noise.
      - medium
      - The band mirror's gate is filtered below 1 MHz and its branches switch at their drains. The tail line of the jitter budget is (1 + M) 4kT gamma gm plus flicker.
-     - The jitter bench's tail and bias line. The jitter bench is not built yet (pending).
+     - The jitter bench (bench ``jitter``, row ``jitter``) prints the tail line at every corner as ``jitter.tail_ps`` (all noise current into vring through the measured frequency per tail current, through the loop) and ``jitter.bias_ps``, with each device's share in its log. In ``signoff sim`` runs of the transistor schematic the tail line is 3.49 ps (tt), 3.05 (ss) and 4.64 (ff) against 0.8 in the budget. The 150 kohm gate-filter resistors give 2.4, 1.6 and 3.9 ps of it, and the unfiltered fine path 2.2, 2.3 and 2.0 (note jitter-tail-noise), so the row stands in ``signoff/pending``. A 20 pF gate capacitor cut the tail line at ff to 2.4 ps but made the tail miss its preset at ss (note jitter-tail-gate-capacitor).
    * - 8
      - With weak cross-coupling, outp = outn alternating from stage to stage is a DC solution of the ring, so it can power up stuck.
      - medium
@@ -59,7 +59,7 @@ First review
      - A trim that moves the rising edge of ph0 moves the divider's clock edge.
      - medium
      - The trim moves only the falling edge.
-     - ``benches/trim_edges.sp``, ring and buffers with every trim code at both ends.
+     - The phase bench runs ring and buffers at 3.25 GHz with every trim code at 0 and at 31 and prints the largest move of any rising-edge spacing (``phase.trim_shift_ps``): 0.006 ps at tt, 0.017 at ss and 0.075 at ff (``signoff sim`` runs of the phase bench, transistor schematic). ``benches/trim_edges.sp`` is the earlier hand check.
 
 Second review
 -------------
@@ -141,6 +141,52 @@ These cases were found by reading the waveforms and figures of a clean-clone sig
      - high
      - At every corner two runs stand in for it. The hybrid run (transistor reference buffer, detector, pump, filter and bias with the fitted oscillator and XSPICE divider) is started in lock by .ic with a 100 ps phase error and must settle. Ten reference cycles of the whole top are started in lock with fb 40 ps late and must show a divide count of 13 and a pump charge and vctrl change that cut the error.
      - The loop bench at tt, ss and ff (row ``lock_corners``).
+
+Review of the post-layout estimate and the new benches
+-----------------------------------------------------
+
+These cases were found by the phase, duty, jitter and spur benches and by the runs with every wire load doubled (``-D wires=wire_doubled``, the post-layout estimate).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - With the wire loads doubled, the detector's flag window grew from 34.5 to 49.7 ps at tt and to 69.1 ps at ss, past the 60 ps row and the 50 ps test offset, and four flags were missed. The ten minimum inverters that delay the sampling edge carried 0.15 fF of wire on 0.45 fF of their own load.
+     - high
+     - Two 4-fin inverters into 40 fins of gate load each, then two 4-fin inverters that sharpen the edge, so the wire is a few percent of each node's load (note pfd-flag-delay-wire-load).
+     - pfd bench at tt, ss and ff with 0.15 and 0.30 fF (``signoff sim``, transistor schematic): window 35.7, 44.4 and 31.3 ps, and 37.2, 47.5 and 28.2 ps doubled, with no false or missed flag.
+   * - 21
+     - One phase buffer's rising edge spreads by 0.64 ps one sigma under threshold mismatch, against 0.25 ps of the spacing budget, because its 2-fin first stage switches on the ring's slow slope.
+     - high
+     - Not fixed. A 16-fin first stage (12 fF coupling, 50 kohm bias, the rising-edge devices after it doubled, the ring's node capacitors at 27 fF) met the row at every corner, but moved the drift at ff to -2.23% and Kvco up by 7%, and was taken back (note phbuf-first-stage-mismatch).
+     - The phase bench at every corner (row ``phase_spacing``, in ``signoff/pending``), ten seeds of 10 mV / sqrt(nfin) on every device of the ring, buffers and divider dummies.
+   * - 22
+     - The oscillator's frequency moves 2.2 to 3.3 GHz/V with the supply at fixed band and vctrl, so 10 mV of ripple at 1 MHz gives 33 to 152 ps rms of periodic jitter. The bias's reference currents and vmid follow the supply by design.
+     - high
+     - Not built yet: a supply-independent reference for the band and fine currents, or a regulated ring supply (note jitter-supply-sensitivity).
+     - The jitter bench prints ``jitter.supply_mhz_per_v`` and ``jitter.supply_ps`` at every corner; the item supply-jitter stands in ``signoff/pending``.
+
+   * - 23
+     - The duty detector's reference (500 kohm, 100 fF) and averages (400 kohm) take a net kick charge that depends on the comparator's decision, so in a 128-cycle trial the threshold moves with the previous decisions: 6.4 mV of hysteresis (0.9% duty) centred 10 mV from zero at tt, seed 3, the same in both chop states, so the chop does not cancel it.
+     - high
+     - Not built yet: a tenfold lower source impedance for the reference and the averages' second section, or inputs isolated from the latch's kick (note dutydet-reference-kick).
+     - Hand runs of the duty bench's detector deck with one phase and chop held (tt, seed 3); the duty bench prints detector_residual_max_pct and detector_unresolved. Listed in ``signoff/pending`` (dutydet-kick).
+   * - 24
+     - mpclk_dutycal formed the mean of its two chop results in a six-bit sum, so two results of 31 gave code 0 instead of 31: a phase whose duty lies low past the trim's reach got the far end of the trim.
+     - medium
+     - The sum is formed at seven bits and the cap at 31 stays (note dutycal-mean-wrap).
+     - ``tests/test_duty.py`` runs ``mpclk_dutycal`` in Icarus (``tests/cases/duty_search_tb.sv``) against the duty bench's replay, with a case whose crossing lies past code 31 at every phase; ``mean_code(31, 31)`` is 31. The logic bench passes (0 failures of 274 checks).
+   * - 25
+     - The phase buffer's trim sits above 50%: code 16 gives 53 to 54% and code 0 no lower than 48.5% at any corner. The carry steps reach 0.39 to 0.53% (0.68% with doubled wires), and the step changes 1.6 times from ff to ss.
+     - high
+     - Not built yet: shift the falling edge about 13 ps earlier so code 16 gives 50%, trim bit 4's and bit 3's capacitors by about 5 and 4%, and add a sixth bit of about 0.2% at ss (note phbuf-trim-range-tt).
+     - The duty bench at tt and its full mode at tt, ss, ff and doubled wires (figures from the resized buffer of the phase attempt). Listed in ``signoff/pending`` (trim-range-corners).
 
 Changes after the review
 ------------------------

@@ -377,3 +377,75 @@ def worst(pairs, sense="max"):
         values = np.abs(values)
     i = int(np.argmin(values) if sense == "min" else np.argmax(values))
     return float(values[i]), labels[i]
+
+
+# Duty in a window and comparator flips
+
+class WindowDuty(NamedTuple):
+    duty: float
+    mean: float
+    cycles: int
+
+
+class Flip(NamedTuple):
+    level: float
+    low: float
+    high: float
+
+
+def window_duty(t, v, level, start, stop, name="waveform"):
+    """Duty and mean of v over the whole cycles whose rising edges lie between start and stop.
+
+    The mean is the level that a resistor-capacitor average of v settles to.
+    """
+    t, v = check_waveform(t, v, name)
+    level = _check_level(level)
+    rises = crossings(t, v, level, "rise", 2, name)
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"{name}: {inside.size} rising edges between {start:.6g} and {stop:.6g}, two needed")
+    edge_periods(inside, inside.size - 1, name)
+    starts, ends = inside[:-1], inside[1:]
+
+    # Take the one falling edge inside each cycle
+    falls = crossings(t, v, level, "fall", 1, name)
+    low = np.searchsorted(falls, starts, side="right")
+    high = np.searchsorted(falls, ends, side="left")
+    if np.any(high - low != 1):
+        raise MeasureError(f"{name}: rising and falling edges do not alternate")
+    drops = falls[low]
+    if np.any(np.interp((starts + drops) / 2, t, v) < level):
+        raise MeasureError(f"{name}: rising and falling edges are swapped")
+
+    # Integrate v over the same whole cycles
+    inner = (t > inside[0]) & (t < inside[-1])
+    times = np.concatenate(([inside[0]], t[inner], [inside[-1]]))
+    values = np.interp(times, t, v)
+    mean = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (inside[-1] - inside[0]))
+    return WindowDuty(duty=float(np.sum(drops - starts) / np.sum(ends - starts)), mean=mean,
+                      cycles=int(inside.size - 1))
+
+
+def flip_level(levels, decisions, name="decisions"):
+    """Where decisions change from 0 to 1 along a sweep of rising levels: the midpoint of the last 0 and the first 1."""
+    if levels is None or decisions is None:
+        raise MeasureError(f"{name}: missing")
+    try:
+        levels = np.asarray(levels, dtype=float)
+        decisions = np.asarray(decisions, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: not numeric") from None
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 2:
+        raise MeasureError(f"{name}: {levels.size} levels against {decisions.size} decisions")
+    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise MeasureError(f"{name}: levels do not rise")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError(f"{name}: decisions other than 0 and 1")
+    changes = np.flatnonzero(np.diff(decisions))
+    if changes.size == 0:
+        raise MeasureError(f"{name}: no flip between {levels[0]:.6g} and {levels[-1]:.6g}")
+    if changes.size > 1 or decisions[changes[0]] != 0:
+        raise MeasureError(f"{name}: {changes.size} changes, or a fall, where one rise from 0 to 1 is expected")
+    index = int(changes[0])
+    return Flip(level=float((levels[index] + levels[index + 1]) / 2), low=float(levels[index]),
+                high=float(levels[index + 1]))

@@ -71,15 +71,53 @@ def lock(folder, target, vdd=0.70):
     print(f"wrote {target}")
 
 
+def phase_noise_table(folder):
+    """Offset (Hz) and each source's phase noise (dBc/Hz) from the jitter bench's phase_noise.csv, with its run line."""
+    path = Path(folder) / "phase_noise.csv"
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("#") or not lines[1].startswith("offset_hz,"):
+        raise ValueError(f"{path}: not a phase noise table of the jitter bench")
+    names = lines[1].split(",")
+    rows = np.array([[float(word) for word in line.split(",")] for line in lines[2:]])
+    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: garbled rows")
+    return lines[0].lstrip("# "), rows[:, 0], {name.removesuffix("_dbc_hz"): rows[:, index]
+                                              for index, name in enumerate(names) if index}
+
+
+def phase_noise(folder, target):
+    run, offset, sources = phase_noise_table(folder)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=110)
+    for name, values in sources.items():
+        axes.semilogx(offset, values, lw=2.0 if name == "total" else 1.0, color="k" if name == "total" else None,
+                      label=name)
+    axes.axvspan(1e6, 125e6, color="0.9", zorder=0, label="1 to 125 MHz")
+    axes.set_xlim(1e3, 1e9)
+    axes.set_ylim(-170, -60)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title("Phase noise by source at 3.25 GHz", fontsize=10)
+    figure.text(0.01, 0.01, f"{run.split(':')[0]}\nmodel-shaped estimate from transistor sensitivities and device noise",
+                fontsize=7)
+    axes.legend(loc="upper right", fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.savefig(target)
+    print(f"wrote {target}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--osc", action="append", default=[], metavar="CORNER=FOLDER")
     parser.add_argument("--lock", metavar="FOLDER")
+    parser.add_argument("--phase-noise", metavar="FOLDER")
     args = parser.parse_args()
     if args.osc:
         tuning({pair.split("=", 1)[0]: band_map(pair.split("=", 1)[1]) for pair in args.osc}, ROOT / "doc/tuning.png")
     if args.lock:
         lock(args.lock, ROOT / "doc/lock.png")
+    if args.phase_noise:
+        phase_noise(args.phase_noise, ROOT / "doc/phase_noise.png")
 
 
 if __name__ == "__main__":

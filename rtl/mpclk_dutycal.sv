@@ -37,7 +37,8 @@ module mpclk_dutycal (
 
   // Mean of both chop results
   // Each result lies up to one code below its crossing, so half a code is added and a tie rounds up.
-  assign rounded = ({1'b0, first_result} + {1'b0, kept} + 6'd2) >> 1;
+  // The sum takes seven bits, so two results of 31 reach the cap instead of wrapping to 0.
+  assign rounded = 6'(({2'b0, first_result} + {2'b0, kept} + 7'd2) >> 1);
   assign mean    = rounded[5] ? 5'd31 : rounded[4:0];
 
   always_ff @(posedge clk or negedge rst_n) begin

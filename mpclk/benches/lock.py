@@ -154,7 +154,8 @@ def run(bench):
     end = waves["time"][-1]
     print(f"loop closed at {close * 1e9:.2f} ns, the transient ended at {end * 1e9:.1f} ns"
           + (" (settled early)" if end < STOP * (1 - 1e-6) else ""), flush=True)
-    if end < close + FIRST_CHECK:
+    # close comes back from the log rounded, and a run that settles at its first check stops one step past it
+    if end < close + FIRST_CHECK - STEP:
         raise spice.SimulationError(f"the transient ended at {end * 1e9:.1f} ns, before its first check")
 
     # Judge the settling on the phase error and the output frequency

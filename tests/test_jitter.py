@@ -1,0 +1,343 @@
+"""Jitter bench measurements on known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from mpclk import loop, noise, spice
+from mpclk.benches import jitter
+
+KT = noise.BOLTZMANN * 300.15
+CARRIER = 3.25e9
+PERIOD = 1 / CARRIER
+
+
+def show(label, value):
+    print(f"  {label} = {value:.6g}")
+
+
+# Kicks
+
+def synthetic_runs(kicks, steps, slows, settle, slow_time=0.2e-9, count=600):
+    """A quiet run of eight edges a period with fixed slot offsets and a slow drift, and the same run kicked.
+
+    Each kick moves the later edges by its step and by a slow part that grows with slow_time. Edges inside a
+    kick's settling window are spoiled, as a kick's own transient spoils them.
+    """
+    offsets = np.arange(8) / 8 * PERIOD + np.array([0, 1, -2, 0.5, 3, -1, 0, 2]) * 1e-13
+    index = np.arange(count)
+    quiet = 1e-9 + (index // 8) * PERIOD + offsets[index % 8] + 1e-18 * (index // 8) ** 2
+    kicked = quiet.copy()
+    spoiled = np.zeros(count, dtype=bool)
+    for at, step, slow in zip(kicks, steps, slows):
+        after = quiet >= at + settle
+        kicked += np.where(after, step + slow * (1 - np.exp(-(quiet - at) / slow_time)), 0.0)
+        spoiled |= (quiet > at) & (quiet < at + settle)
+    return kicked + np.where(spoiled, 0.3e-12, 0.0), quiet
+
+
+KICKS = 1e-9 + PERIOD * (3 + np.arange(12) * 2.05)
+STEPS = np.array([1.2, -0.8, 0.3, -1.5, 0.0, 0.6, -0.05, 0.9, -0.4, 1.0, -1.1, 0.2]) * 1e-12
+SLOWS = np.array([0.1, -0.2, 0.05, 0.3, -0.1, 0.0, 0.02, -0.15, 0.1, 0.2, -0.05, 0.1]) * 1e-12
+
+
+def test_kick_shifts_recovers_both_signs():
+    kicked, quiet = synthetic_runs(KICKS, STEPS, SLOWS, 0.5 * PERIOD)
+    found, slow, slow_time, residual = noise.kick_shifts(kicked, quiet, KICKS, 0.5 * PERIOD,
+                                                         slow_times=(0.05e-9, 0.2e-9, 0.5e-9))
+    show("largest error (fs)", np.max(np.abs(found - STEPS - SLOWS)) * 1e15)
+    assert slow_time == 0.2e-9
+    assert np.allclose(found, STEPS + SLOWS, atol=1e-17)
+    assert np.allclose(slow, SLOWS, atol=1e-17)
+    assert residual < 1e-17
+
+
+def test_kick_shifts_on_the_default_slow_times():
+    kicked, quiet = synthetic_runs(KICKS, STEPS, SLOWS, 0.5 * PERIOD)
+    found, _, slow_time, _ = noise.kick_shifts(kicked, quiet, KICKS, 0.5 * PERIOD)
+    show("slow time (ns)", slow_time * 1e9)
+    assert 0.15e-9 < slow_time < 0.25e-9
+    assert np.max(np.abs(found - STEPS - SLOWS)) < 0.02e-12
+    kicked, quiet = synthetic_runs(KICKS, STEPS, np.zeros(KICKS.size), 0.5 * PERIOD)
+    steps_only, slow, slow_time, _ = noise.kick_shifts(kicked, quiet, KICKS, 0.5 * PERIOD, slow_times=())
+    assert slow_time == 0 and not np.any(slow)
+    assert np.allclose(steps_only, STEPS, atol=1e-17)
+
+
+def test_kick_shifts_refuses_garbled_edges():
+    kicked, quiet = synthetic_runs(KICKS[:4], STEPS[:4], SLOWS[:4], 0.5 * PERIOD)
+    bad = kicked.copy()
+    bad[40] = np.nan
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(bad, quiet, KICKS[:4], 0.5 * PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(kicked[:100], quiet, KICKS[:4], 0.5 * PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(kicked[::-1], quiet[::-1], KICKS[:4], 0.5 * PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(kicked, quiet, np.append(KICKS[:4], quiet[-1] + 1e-9), 0.5 * PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(np.roll(kicked, 1), quiet, KICKS[:4], 0.5 * PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts([], quiet, KICKS[:4], 0.5 * PERIOD)
+
+
+def test_kick_phases_from_rising_edges():
+    rises = 1e-9 + np.arange(10) * PERIOD
+    kicks = rises[[2, 5]] + np.array([0.25, 0.75]) * PERIOD - 2e-12
+    phases = noise.kick_phases(rises, kicks, 4e-12)
+    assert np.allclose(phases, [0.25, 0.75])
+    with pytest.raises(noise.NoiseError):
+        noise.kick_phases(rises, [rises[-1] + 1e-12], 4e-12)
+
+
+def test_kick_pwl_carries_the_charge():
+    text = noise.kick_pwl([1e-9, 2e-9], 0.5e-15, 4e-12)
+    numbers = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
+    charge = np.trapezoid(numbers[:, 1], numbers[:, 0])
+    show("charge (fC)", charge * 1e15)
+    assert charge == pytest.approx(1.0e-15, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_pwl([1e-9, 1e-9 + 2e-12], 0.5e-15, 4e-12)
+
+
+# Impulse sensitivity
+
+def test_sensitivity_from_a_synthetic_shift_set():
+    phases = np.arange(32) / 32
+    known = 2e13 * np.cos(2 * np.pi * phases) - 0.5e13
+    charge = 0.5e-15
+    # A positive sensitivity advances the edges: a negative time shift
+    shifts = -known * charge * PERIOD / (2 * np.pi)
+    found = noise.sensitivity(shifts, charge, PERIOD)
+    assert np.allclose(found, known)
+    assert noise.sensitivity([1e-12], 1e-15, PERIOD)[0] < 0
+
+
+def test_linearity_picks_the_worst_in_either_order():
+    small = np.array([1.0, -2.0, 0.5, 4.0])
+    exact = 2 * small
+    assert noise.linearity(small, exact) == 0
+    spoiled_first = exact + np.array([0.4, 0.0, 0.0, 0.1])
+    spoiled_last = exact + np.array([0.1, 0.0, 0.0, 0.4])
+    assert noise.linearity(small, spoiled_first) == pytest.approx(0.2 / 4)
+    assert noise.linearity(small, spoiled_last) == pytest.approx(0.2 / 4)
+    with pytest.raises(noise.NoiseError):
+        noise.linearity(small, exact[:3])
+    with pytest.raises(noise.NoiseError):
+        noise.linearity(np.zeros(4), exact)
+
+
+def test_periodic_grid_wraps():
+    phases = (np.arange(16) / 16 + 0.03) % 1
+    values = np.cos(2 * np.pi * phases)
+    grid, found = noise.on_grid(phases, values, 64)
+    assert np.max(np.abs(found - np.cos(2 * np.pi * grid))) < 0.03
+    table = np.column_stack([values, 2 * values])
+    _, both = noise.on_grid(phases, table, 64)
+    assert np.allclose(both[:, 1], 2 * both[:, 0])
+    with pytest.raises(noise.NoiseError):
+        noise.on_grid([0.1, 0.1], [1, 2])
+
+
+# Phase noise
+
+def test_ring_white_noise_matches_hajimiri_lee():
+    frequency = np.array([1e6, 1e7])
+    gamma_rms, qmax, current = 0.5, 20e-15, 2e-22
+    isf = np.full(64, gamma_rms / qmax)
+    psd = noise.ring_phase_psd(frequency, isf, np.full(64, current), {}, nodes=1)
+    # L = Gamma_rms^2 in^2 / (2 qmax^2 dw^2)
+    expected = 10 * np.log10(gamma_rms ** 2 * current / (2 * qmax ** 2 * (2 * np.pi * frequency) ** 2))
+    assert np.allclose(noise.dbc(psd), expected)
+    eight = noise.ring_phase_psd(frequency, isf, np.full(64, current), {}, nodes=8)
+    assert np.allclose(eight, 8 * psd)
+
+
+def test_ring_flicker_goes_through_the_mean():
+    frequency = np.array([1e5, 1e6])
+    grid = np.arange(64) / 64
+    odd = 1e13 * np.sin(2 * np.pi * grid)
+    flicker = {"n1": np.outer(np.ones(64), 1e-18 / frequency)}
+    none = noise.ring_phase_psd(frequency, odd, np.zeros(64), flicker, nodes=1)
+    assert np.max(none) < 1e-20
+    offset = odd + 3e12
+    some = noise.ring_phase_psd(frequency, offset, np.zeros(64), flicker, nodes=1)
+    assert np.allclose(some, (3e12) ** 2 * 1e-18 / frequency / (2 * np.pi * frequency) ** 2)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_psd(frequency, odd, np.zeros(64), {"n1": np.ones((64, 3))})
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_psd(frequency, odd, np.zeros(32), {})
+
+
+def test_current_noise_through_the_tail_gain():
+    psd = noise.current_phase_psd([1e6], [1e-22], 1e12)
+    assert psd[0] == pytest.approx((1e12 / 1e6) ** 2 * 1e-22)
+
+
+# Integration
+
+def test_integration_of_a_flat_spectrum():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    level = 1e-14
+    found = noise.integrate_jitter(frequency, np.full(61, level), CARRIER)
+    expected = math.sqrt(level * (125e6 - 1e6)) / (2 * math.pi * CARRIER)
+    show("flat (fs)", found * 1e15)
+    assert found == pytest.approx(expected, rel=1e-4)
+
+
+def test_integration_of_a_falling_spectrum():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    # -100 dBc/Hz at 1 MHz, falling 20 dB a decade
+    psd = 2 * 10 ** (-100 / 10) * (1e6 / frequency) ** 2
+    found = noise.integrate_jitter(frequency, psd, CARRIER)
+    expected = math.sqrt(2e-10 * 1e12 * (1 / 1e6 - 1 / 125e6)) / (2 * math.pi * CARRIER)
+    show("falling (fs)", found * 1e15)
+    assert found == pytest.approx(expected, rel=1e-4)
+
+
+def test_integration_refuses_bad_grids():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_jitter(frequency[:30], np.ones(30), CARRIER)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_jitter(frequency, -np.ones(61), CARRIER)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_jitter(frequency, np.full(61, np.nan), CARRIER)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_jitter(frequency[::-1], np.ones(61), CARRIER)
+
+
+def test_reference_density_holds_the_edge_variance():
+    sigma, fref = 0.3e-12, 250e6
+    psd = noise.reference_phase_psd(sigma, fref)
+    assert psd * fref / 2 == pytest.approx((2 * math.pi * fref * sigma) ** 2)
+
+
+def test_edge_jitter_from_a_flat_window():
+    step, sensitivity, density = 1e-12, 1e3, 1e-22
+    rows = np.full((2, 50), sensitivity)
+    found = noise.edge_jitter(rows, np.full((2, 50), density), step)
+    assert found == pytest.approx(math.sqrt(2 * 50 * step * sensitivity ** 2 * density / 2))
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(rows, np.full((2, 49), density), step)
+
+
+# Loop shaping
+
+def test_transfers_at_the_ends():
+    case = loop.Loop(n=13, kvco=1.3e9)
+    assert abs(complex(noise.reference_transfer(case, 1e3))) == pytest.approx(13, rel=1e-3)
+    assert abs(complex(noise.vco_transfer(case, 1e3))) < 1e-3
+    assert abs(complex(noise.vco_transfer(case, 1e9))) == pytest.approx(1, rel=0.02)
+    pump = noise.pump_phase_psd(case, np.array([1e3]), np.array([1e-22]), 200e-6)
+    assert pump[0] == pytest.approx(13 ** 2 * (2 * math.pi / 200e-6) ** 2 * 1e-22, rel=1e-3)
+
+
+def test_filter_noise_integrates_to_kt_over_c():
+    case = loop.Loop(r3=0.0, c3=1e-21)
+    frequency = np.geomspace(1e-2, 1e15, 20001)
+    psd = noise.filter_vctrl_psd(case, frequency, 27.0)
+    total = np.trapezoid(psd * frequency, np.log(frequency))
+    series = case.c1 * case.c2 / (case.c1 + case.c2)
+    expected = KT * series / case.c2 ** 2
+    show("integrated (uV^2)", total * 1e12)
+    assert total == pytest.approx(expected, rel=0.01)
+
+
+def test_supply_jitter_of_a_known_sine():
+    case = loop.Loop(n=13, kvco=1.3e9)
+    shaping = abs(complex(noise.vco_transfer(case, 1e6)))
+    # 100 MHz/V and 10 mV give 1 MHz peak at 1 MHz: 1 rad peak
+    time = np.linspace(0, 1e-6, 100001)
+    phase = 1e8 * 0.01 / 1e6 * np.sin(2 * np.pi * 1e6 * time)
+    direct = np.sqrt(np.mean(phase ** 2)) / (2 * math.pi * CARRIER) * shaping
+    found = noise.supply_jitter(1e8, 0.01, 1e6, case, CARRIER)
+    assert found == pytest.approx(direct, rel=1e-3)
+    with pytest.raises(noise.NoiseError):
+        noise.supply_jitter(1e8, 0.01, 0, case, CARRIER)
+
+
+# Bench helpers
+
+REFBUF = """* buffer
+.subckt refbuf in out vdd vss
+N1 mid in vss vss nmos_rvt l=20n nfin=3
+N2 mid in vdd vdd pmos_rvt l=20n nfin=3
+N3 out mid vss vss nmos_rvt l=20n nfin=8
+N4 out mid vdd vdd pmos_rvt l=20n nfin=8
+Cmid mid vss {cwire}
+.ends refbuf
+"""
+
+
+def test_opened_cell_exposes_internal_nets():
+    text, ports, internal = jitter.opened(REFBUF, "refbuf")
+    assert ports == ["in", "out", "vdd", "vss"] and internal == ["mid"]
+    assert text.startswith(".subckt refbuf_open in out vdd vss mid\n")
+    with pytest.raises(spice.SimulationError):
+        jitter.opened(REFBUF.replace("refbuf", "other"), "refbuf")
+    with pytest.raises(spice.SimulationError):
+        jitter.opened(REFBUF.replace("Cmid", "Ymid"), "refbuf")
+
+
+def write_noise_raw(path, names, table):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for row, values in enumerate(table):
+        lines.append(f" {row}\t{values[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_densities_split_devices_and_flicker(tmp_path):
+    names = ["frequency", "onoise_spectrum", "onoise_n.xring.x1.n1", "onoise_n.xring.x1.n1_1overf",
+             "onoise_n.xring.x1.n1_id", "onoise_n.xcp.nup_src"]
+    table = np.array([[1e6, 2e-12, 1e-12, 0.5e-12, 0.8e-12, 1.5e-12], [1e7, 1.5e-12, 0.9e-12, 0.2e-12, 0.8e-12, 1e-12]])
+    raw = tmp_path / "noise.raw"
+    write_noise_raw(raw, names, table)
+    frequency, total, devices, flicker = jitter.densities(raw)
+    assert np.allclose(frequency, [1e6, 1e7])
+    assert np.allclose(total, table[:, 1] ** 2)
+    assert set(devices) == {"n.xring.x1.n1", "n.xcp.nup_src"}
+    assert np.allclose(flicker["n.xring.x1.n1"], table[:, 3] ** 2)
+    with pytest.raises(spice.SimulationError):
+        jitter.densities(tmp_path / "missing.raw")
+    raw.write_text(raw.read_text()[:200])
+    with pytest.raises(spice.SimulationError):
+        jitter.densities(raw)
+
+
+def test_wire_load_is_read_from_the_included_file(tmp_path):
+    wires = tmp_path / "wire_doubled.sp"
+    wires.write_text("* Wire load estimate\n.param cwire=0.30f\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f'* tt\n.param vdd=0.7\n.include "{wires}"\n')
+    bench = spice.Bench(header, tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25, {})
+    assert jitter.wire_load(bench) == "0.30f"
+    wires.write_text("* no value\n")
+    with pytest.raises(spice.SimulationError):
+        jitter.wire_load(bench)
+    header.write_text("* tt\n")
+    with pytest.raises(spice.SimulationError):
+        jitter.wire_load(bench)
+
+
+def test_phase_noise_table_reads_and_refuses(tmp_path):
+    from mpclk import plots
+
+    lines = ["# jitter bench at tt, transistor schematic with cwire = 0.15f: model-shaped estimate",
+             "offset_hz,ring_dbc_hz,total_dbc_hz", "1000,-140.0,-100.0", "1e+06,-105.5,-91.6"]
+    (tmp_path / "phase_noise.csv").write_text("\n".join(lines) + "\n")
+    run, offset, sources = plots.phase_noise_table(tmp_path)
+    assert run.startswith("jitter bench at tt")
+    assert np.allclose(offset, [1e3, 1e6]) and np.allclose(sources["total"], [-100.0, -91.6])
+    (tmp_path / "phase_noise.csv").write_text("\n".join(lines[:3] + ["1e+06,-105.5"]) + "\n")
+    with pytest.raises(ValueError):
+        plots.phase_noise_table(tmp_path)
+    (tmp_path / "phase_noise.csv").unlink()
+    with pytest.raises(FileNotFoundError):
+        plots.phase_noise_table(tmp_path)
