@@ -49,7 +49,7 @@ First review
      - A practical vring capacitor filters nothing from 8 to 125 MHz, and a band mirror of ratio M adds M times the tail device's noise.
      - medium
      - The band mirror's gate is filtered below 1 MHz and its branches switch at their drains. The tail line of the jitter budget is (1 + M) 4kT gamma gm plus flicker.
-     - The jitter bench (bench ``jitter``, row ``jitter``) prints the tail line at every corner as ``jitter.tail_ps`` (all noise current into vring through the measured frequency per tail current, through the loop) and ``jitter.bias_ps``, with each device's share in its log. In ``signoff sim`` runs of the transistor schematic the tail line is 3.49 ps (tt), 3.05 (ss) and 4.64 (ff) against 0.8 in the budget. The 150 kohm gate-filter resistors give 2.4, 1.6 and 3.9 ps of it, and the unfiltered fine path 2.2, 2.3 and 2.0 (note jitter-tail-noise), so the row stands in ``signoff/pending``. A 20 pF gate capacitor cut the tail line at ff to 2.4 ps but made the tail miss its preset at ss (note jitter-tail-gate-capacitor).
+     - The jitter bench (bench ``jitter``, row ``jitter``) prints the tail line at every corner as ``jitter.tail_ps`` (all noise current into vring through the measured frequency per tail current, through the loop) and ``jitter.bias_ps``, with each device's share in its log. In the sign-off run of commit 7d8013d (transistor schematic) the tail line is 3.44 ps (tt), 2.98 (ss) and 4.71 (ff) against 0.8 in the budget. In ``signoff sim`` runs with the resized buffer of the phase attempt, the 150 kohm gate-filter resistors gave 2.4, 1.6 and 3.9 ps of it, and the unfiltered fine path 2.2, 2.3 and 2.0 (note jitter-tail-noise), so the row stands in ``signoff/pending``. A 20 pF gate capacitor cut the tail line at ff to 2.4 ps but made the tail miss its preset at ss (note jitter-tail-gate-capacitor).
    * - 8
      - With weak cross-coupling, outp = outn alternating from stage to stage is a DC solution of the ring, so it can power up stuck.
      - medium
@@ -59,7 +59,7 @@ First review
      - A trim that moves the rising edge of ph0 moves the divider's clock edge.
      - medium
      - The trim moves only the falling edge.
-     - The phase bench runs ring and buffers at 3.25 GHz with every trim code at 0 and at 31 and prints the largest move of any rising-edge spacing (``phase.trim_shift_ps``): 0.006 ps at tt, 0.017 at ss and 0.075 at ff (``signoff sim`` runs of the phase bench, transistor schematic). ``benches/trim_edges.sp`` is the earlier hand check.
+     - The phase bench runs ring and buffers at 3.25 GHz with every trim code at 0 and at 31 and prints the largest move of any rising-edge spacing (``phase.trim_shift_ps``): 0.14 ps at tt and 0.19 ps at ss in the sign-off run of commit 7d8013d (transistor schematic; the ff run failed), and 0.006 to 0.075 ps with the resized buffer of the phase attempt. ``benches/trim_edges.sp`` is the earlier hand check.
 
 Second review
 -------------
@@ -167,7 +167,7 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
      - Not fixed. A 16-fin first stage (12 fF coupling, 50 kohm bias, the rising-edge devices after it doubled, the ring's node capacitors at 27 fF) met the row at every corner, but moved the drift at ff to -2.23% and Kvco up by 7%, and was taken back (note phbuf-first-stage-mismatch).
      - The phase bench at every corner (row ``phase_spacing``, in ``signoff/pending``), ten seeds of 10 mV / sqrt(nfin) on every device of the ring, buffers and divider dummies.
    * - 22
-     - The oscillator's frequency moves 2.2 to 3.3 GHz/V with the supply at fixed band and vctrl, so 10 mV of ripple at 1 MHz gives 33 to 152 ps rms of periodic jitter. The bias's reference currents and vmid follow the supply by design.
+     - The oscillator's frequency moves 2.1 to 3.4 GHz/V with the supply at fixed band and vctrl, so 10 mV of ripple at 1 MHz gives 34 to 164 ps rms of periodic jitter (jitter bench, sign-off run of commit 7d8013d). The bias's reference currents and vmid follow the supply by design.
      - high
      - Not built yet: a supply-independent reference for the band and fine currents, or a regulated ring supply (note jitter-supply-sensitivity).
      - The jitter bench prints ``jitter.supply_mhz_per_v`` and ``jitter.supply_ps`` at every corner; the item supply-jitter stands in ``signoff/pending``.

@@ -17,16 +17,26 @@ class MarginError(ValueError):
     """A run or limits file that can't be read."""
 
 
-def limits(path):
+def limits(path, own=False):
+    """The [[spec]] rows of a file; a project file (own) may hold none."""
     data = tomllib.loads(Path(path).read_text())
     rows = {}
     for row in data.get("spec", []):
         if "min" not in row and "max" not in row:
             raise MarginError(f"row {row.get('name')} has no limit")
         rows[row["name"]] = row
-    if not rows:
+    if not rows and not own:
         raise MarginError(f"{path}: no rows")
     return rows
+
+
+def merged(paths):
+    """row -> corner -> value over several values.csv files (one bench's run each); a later file wins."""
+    table = {}
+    for path in paths:
+        for row, corners in values(path).items():
+            table.setdefault(row, {}).update(corners)
+    return table
 
 
 def values(path):
@@ -90,12 +100,16 @@ def table(rows, first, second, corners=("tt", "ss", "ff")):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("base", help="values.csv of the run at 0.15 fF")
-    parser.add_argument("doubled", help="values.csv of the run at 0.30 fF")
-    parser.add_argument("--limits", default="signoff/mpclk.limits.toml")
+    parser.add_argument("--base", nargs="+", required=True, help="values.csv of the runs at 0.15 fF")
+    parser.add_argument("--doubled", nargs="+", required=True, help="values.csv of the runs at 0.30 fF")
+    parser.add_argument("--limits", nargs="+", default=["signoff/mpclk.limits.toml", "signoff/mpclk.toml"],
+                        help="files whose [[spec]] rows are judged: the specification's and the project's own")
     args = parser.parse_args(argv)
     try:
-        lines = table(limits(args.limits), values(args.base), values(args.doubled))
+        rows = {}
+        for path in args.limits:
+            rows.update(limits(path, own=path != args.limits[0]))
+        lines = table(rows, merged(args.base), merged(args.doubled))
     except MarginError as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1

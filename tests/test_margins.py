@@ -66,3 +66,12 @@ def test_unreadable_inputs_fail(tmp_path):
     (tmp_path / "l.toml").write_text('[[spec]]\nname = "x"\nfigure = "a.b"\n')
     with pytest.raises(margins.MarginError):
         margins.limits(tmp_path / "l.toml")
+
+
+def test_merged_runs_take_the_later_figure(tmp_path):
+    first = write(tmp_path / "a.csv", [("low", "tt", 1.0), ("low", "ss", 1.9)])
+    second = write(tmp_path / "b.csv", [("low", "tt", 1.4), ("band", "tt", 8.0)])
+    table = margins.merged([first, second])
+    assert table == {"low": {"tt": 1.4, "ss": 1.9}, "band": {"tt": 8.0}}
+    with pytest.raises(margins.MarginError):
+        margins.merged([first, tmp_path / "missing.csv"])

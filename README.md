@@ -15,7 +15,7 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 4077f8e (the sign-off run). The osc, drift, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. None comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 7d8013d (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. None comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
@@ -25,23 +25,26 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | largest rise of frequency over temperature (drift_high) | at most 2% | 1.48 | 1.54 | 1.49 | drift | met |
 | largest fall of frequency over temperature (drift_low) | at least -2% | -1.30 | -1.58 | -1.53 | drift | met |
 | vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 89.5 | 72.2 | 83.4 | drift | met |
+| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 5.793 | 7.966 |  | phase | missed, in pending; the ff run failed |
+| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 4.095 | 4.919 |  | duty | missed, in pending; the ff run failed |
+| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 4.21 | 3.68 | 5.52 | jitter | missed, in pending |
+| reference spur (ref_spur) | at most -32 dBc | -77.7 | -80.5 | -77.2 | spur | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
-| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.48 |  |  | lock | met |
+| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.49 |  |  | lock | met |
 | loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
-| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 6.1 | 16.0 | 4.9 | loop | met |
-| model against transistors, settling after a phase step (agree_settle) | at most 20% | 4.9 | 6.5 | 1.4 | loop | met |
-| lock time from reset release, search included (lock_time, model) | at most 2 us | 1.29 | 1.43 | 1.19 | model | met |
+| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 6.4 | 17.8 | 3.2 | loop | met |
+| model against transistors, settling after a phase step (agree_settle) | at most 20% | 12.3 | 12.4 | 0.8 | loop | met |
+| lock time from reset release, search included (lock_time, model) | at most 2 us | 1.29 | 1.43 | 1.18 | model | met |
 | bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 8.15 |  |  | model | met |
 | least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.4 | 66.8 | 63.6 | model | met |
 | failed checks of the logic bench (logic_bench) | 0 | 0 |  |  | logic | met |
 | outputs unknown after reset (logic_reset) | 0 | 0 |  |  | logic | met |
-| detector flag window (flag_window, own row) | 25 to 60 ps | 34.5 | 47.7 | 28.2 | pfd | met |
+| detector flag window (flag_window, own row) | 25 to 60 ps | 35.7 | 44.4 | 31.3 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
+| routed logic slack and violations (flow_setup, flow_hold, flow_violations) | at least 0 ns, 0 | | | | flow | not built, in pending |
 
-The lock bench presets band 47 by the search's own rule, holds vc_preset for 30 ns of the top as the sequencer does, releases the divider, starts the reference from the first fb edges so that the first compared error is 100 ps (98.2 ps measured), and closes the loop at 42.8 ns with vc_preset, cp_en and pfd_rst together. The error then falls with the filter zero's slow tail. The run stopped settled at 352.8 ns, 240 ns after the close to within 5 ps of its final value, with an offset of +9.7 ps between the fb and clk_ref pins, a spread of 1.96 ps over the last 40 ns, vctrl at 313.0 mV moving -0.02 mV/us and ph0 at 3.25019 GHz. It took 40.9 CPU minutes, over the 30 minutes that a bench may take, so `signoff/mpclk.toml` triples every time-out (patience = 3) and lock-run-time stays in `signoff/pending`. Kvco over all bands is 0.70 to 1.55 GHz/V at tt, 0.49 to 0.90 at ss and 1.06 to 2.52 at ff (osc bench), and the model bench takes the phase margin at the bands that the search picks.
-
-The model and loop rows come from the model and loop benches of the same run. The model bench fits the oscillator at the bands that the search picks for N = 10 to 13 (Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.02 at ss, 1.18 to 1.46 at ff), the pump (199.6, 152.4 and 268.8 uA up), the detector and the divider from short transistor runs, then runs the linear model and the behavioural loop with the logic through d_cosim from reset release. The bound of the static phase offset from the fitted leakage and mismatch is 0.24, 1.35 and 0.07 ps, against flags that start at least 32.5, 42.5 and 22.5 ps away, so the offset in lock stays far inside the window that sets a flag. The loop bench starts ten cycles of the whole transistor top in lock with fb late (count and correction sign both right at every corner) and runs a hybrid of the transistor detector, pump, filter and bias with the fitted oscillator and divider through a 100 ps phase step, against the fitted behavioural loop. Bandwidth is a row at tt only, and at ss and ff the model gives 5.90 and 9.64 MHz. The logic rows come from the Verilator bench around a behavioural plant with typical parameters and from the Icarus reset test. The phase, duty, jitter, spur and flow rows have no bench yet and stand in `signoff/pending`.
+Phase spacing, duty after trim and random jitter miss their rows and stand in `signoff/pending` with their best figures and attempts; the flow rows wait for the logic's flow. The datasheet (doc/datasheet.md) gives each bench's figures, the jitter and phase spacing by source, the supply-induced jitter, the area estimate, and every margin side by side with the wire loads doubled (the post-layout estimate).
 
 ## Using it
 
@@ -55,8 +58,11 @@ These commands do all the set-up on a fresh machine:
 | `make model-bench` | the fitted model at the typical corner: the fit, the linear loop, the cold start with the logic through d_cosim and a phase step |
 | `make logic` | the logic's Verilator bench and Icarus reset test |
 | `make test` | the same set-up, the unit tests (`pytest`), then `signoff run signoff/mpclk.toml` over every bench and corner |
+| `make doubled` | the post-layout estimate: every bench with each wire load doubled (`-D wires=wire_doubled`, analog/wire_doubled.sp), its table in build/signoff/mpclk-doubled/spec/table.md |
+| `make phase-noise` | the jitter bench at the typical corner and the plot of phase noise by source, doc/phase_noise.png |
+| `make area` | the area estimate of the analog blocks from their devices and passives |
 
-`.ci/run` calls `make test`. On 8 cores it took 56 min 26 s in the sign-off run, most of it the lock bench, which runs first. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
+`.ci/run` calls `make test`. On 8 cores it took 65 min 26 s in the sign-off run, most of it the lock bench, which runs first, and the duty bench (about 26 CPU minutes a corner). `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
 
 Each design failure met on the way is kept as a short note under doc/notes/, and the design review, with the test or run that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md, and the logic is described in rtl/README.md.
 

@@ -70,7 +70,7 @@ A write to CONTROL sets auto_relock and duty_enable from bits 0 and 1 as well, s
 
 A row that is not met, or whose bench is not built yet, is listed in `signoff/pending` with its reason.
 
-All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 4077f8e (the sign-off run). The osc, drift, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. None comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 7d8013d (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. None comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
@@ -80,38 +80,201 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | largest rise of frequency over temperature (drift_high) | at most 2% | 1.48 | 1.54 | 1.49 | drift | met |
 | largest fall of frequency over temperature (drift_low) | at least -2% | -1.30 | -1.58 | -1.53 | drift | met |
 | vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 89.5 | 72.2 | 83.4 | drift | met |
+| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 5.793 | 7.966 |  | phase | missed, in pending; the ff run failed |
+| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 4.095 | 4.919 |  | duty | missed, in pending; the ff run failed |
+| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 4.21 | 3.68 | 5.52 | jitter | missed, in pending |
+| reference spur (ref_spur) | at most -32 dBc | -77.7 | -80.5 | -77.2 | spur | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
-| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.48 |  |  | lock | met |
+| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.49 |  |  | lock | met |
 | loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
-| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 6.1 | 16.0 | 4.9 | loop | met |
-| model against transistors, settling after a phase step (agree_settle) | at most 20% | 4.9 | 6.5 | 1.4 | loop | met |
-| lock time from reset release, search included (lock_time, model) | at most 2 us | 1.29 | 1.43 | 1.19 | model | met |
+| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 6.4 | 17.8 | 3.2 | loop | met |
+| model against transistors, settling after a phase step (agree_settle) | at most 20% | 12.3 | 12.4 | 0.8 | loop | met |
+| lock time from reset release, search included (lock_time, model) | at most 2 us | 1.29 | 1.43 | 1.18 | model | met |
 | bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 8.15 |  |  | model | met |
 | least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.4 | 66.8 | 63.6 | model | met |
 | failed checks of the logic bench (logic_bench) | 0 | 0 |  |  | logic | met |
 | outputs unknown after reset (logic_reset) | 0 | 0 |  |  | logic | met |
-| detector flag window (flag_window, own row) | 25 to 60 ps | 34.5 | 47.7 | 28.2 | pfd | met |
+| detector flag window (flag_window, own row) | 25 to 60 ps | 35.7 | 44.4 | 31.3 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
+| routed logic slack and violations (flow_setup, flow_hold, flow_violations) | at least 0 ns, 0 | | | | flow | not built, in pending |
 
-The lock bench presets band 47 by the search's own rule, holds vc_preset for 30 ns of the top as the sequencer does, releases the divider, starts the reference from the first fb edges so that the first compared error is 100 ps (98.2 ps measured), and closes the loop at 42.8 ns with vc_preset, cp_en and pfd_rst together. The error then falls with the filter zero's slow tail. The run stopped settled at 352.8 ns, 240 ns after the close to within 5 ps of its final value, with an offset of +9.7 ps between the fb and clk_ref pins, a spread of 1.96 ps over the last 40 ns, vctrl at 313.0 mV moving -0.02 mV/us and ph0 at 3.25019 GHz. It took 40.9 CPU minutes, over the 30 minutes that a bench may take, so `signoff/mpclk.toml` triples every time-out (patience = 3) and lock-run-time stays in `signoff/pending`. Kvco over all bands is 0.70 to 1.55 GHz/V at tt, 0.49 to 0.90 at ss and 1.06 to 2.52 at ff (osc bench), and the model bench takes the phase margin at the bands that the search picks.
+The lock bench presets band 47 by the search's own rule, holds vc_preset for 30 ns of the top as the sequencer does, releases the divider, starts the reference from the first fb edges so that the first compared error is 100 ps (98.2 ps measured), and closes the loop at 42.76 ns with vc_preset, cp_en and pfd_rst together. The error then falls with the filter zero's slow tail. The run stopped settled at 342.8 ns, within 5 ps of its final value 231.5 ns after the close, with an offset of +10.3 ps between the fb and clk_ref pins, a spread of 2.28 ps over the last 40 ns, vctrl at 313.0 mV moving -0.03 mV/us and ph0 at 3.25021 GHz. It took 40.5 CPU minutes, over the 30 minutes that a bench may take, so `signoff/mpclk.toml` triples every time-out (patience = 3) and lock-run-time stays in `signoff/pending`. Kvco over all bands is 0.70 to 1.55 GHz/V at tt, 0.49 to 0.90 at ss and 1.06 to 2.52 at ff (osc bench), and the model bench takes the phase margin at the bands that the search picks.
 
-The model and loop rows come from the model and loop benches of the same run. The model bench fits the oscillator at the bands that the search picks for N = 10 to 13 (Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.02 at ss, 1.18 to 1.46 at ff), the pump (199.6, 152.4 and 268.8 uA up), the detector and the divider from short transistor runs, then runs the linear model and the behavioural loop with the logic through d_cosim from reset release. The bound of the static phase offset from the fitted leakage and mismatch is 0.24, 1.35 and 0.07 ps, against flags that start at least 32.5, 42.5 and 22.5 ps away, so the offset in lock stays far inside the window that sets a flag. The loop bench starts ten cycles of the whole transistor top in lock with fb late (count and correction sign both right at every corner) and runs a hybrid of the transistor detector, pump, filter and bias with the fitted oscillator and divider through a 100 ps phase step, against the fitted behavioural loop. Bandwidth is a row at tt only, and at ss and ff the model gives 5.90 and 9.64 MHz. The logic rows come from the Verilator bench around a behavioural plant with typical parameters and from the Icarus reset test. The phase, duty, jitter, spur and flow rows have no bench yet and stand in `signoff/pending`.
+The model and loop rows come from the model and loop benches of the same run. The model bench fits the oscillator at the bands that the search picks for N = 10 to 13 (Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.02 at ss, 1.18 to 1.46 at ff), the pump (199.6, 152.4 and 268.8 uA up), the detector and the divider from short transistor runs, then runs the linear model and the behavioural loop with the logic through d_cosim from reset release. The bound of the static phase offset from the fitted leakage and mismatch is 0.24, 1.35 and 0.07 ps, against flags that start at least 32.3, 41.1 and 27.4 ps away, so the offset in lock stays far inside the window that sets a flag. The loop bench starts ten cycles of the whole transistor top in lock with fb late (count and correction sign both right at every corner) and runs a hybrid of the transistor detector, pump, filter and bias with the fitted oscillator and divider through a 100 ps phase step, against the fitted behavioural loop. Bandwidth is a row at tt only, and at ss and ff the model gives 5.90 and 9.64 MHz. The logic rows come from the Verilator bench around a behavioural plant with typical parameters and from the Icarus reset test.
+
+## Phase spacing
+
+The phase bench runs the tail, ring and eight loaded buffers at the band that the search picks for 3.25 GHz, with vctrl tuned to 3.25 GHz and the trim at its reset code 16. It puts threshold mismatch of 10 mV / sqrt(nfin) from ten fixed seeds on every device of the ring, the buffers and the divider dummies (mpclk/mismatch.py: each device's shift is keyed by the seed and its instance path, so the duty bench sees the same devices shifted). The bias and tail are left without mismatch, because they move only the frequency, which the search and the loop restore (note phase-bench-bias-mismatch).
+
+In the sign-off run of commit 7d8013d the worst of the eight adjacent rising-edge spacing errors is 5.79 ps at tt and 7.97 ps at ss (at ff its operating point failed at seed 6, so the bench gave no figure there), against 1.5 ps, so the row stands in `signoff/pending`. The errors alternate in sign from one spacing to the next (3 to 6 ps), while without mismatch they stay at 0.12 to 0.15 ps. One buffer's rising edge spreads by 0.64 ps one sigma under mismatch (hand deck at tt), against 0.25 ps in the plan's budget. A buffer with a 16-fin first stage met the row at every corner and was taken back for its effect on drift and Kvco:
+
+| phase spacing at 3.25 GHz | budget, ps one sigma | 16-fin first stage, sigma (ps) | 16-fin, worst of 80 (ps) |
+|---|---|---|---|
+| ring stage delay mismatch | 0.30 | 0.26 | 0.74 |
+| buffer delay mismatch, two buffers per spacing | 0.35 | 0.33 | 1.05 |
+| total for one spacing | 0.46 | 0.43 | 1.15 |
+
+The 16-fin figures are from `signoff sim` runs of the phase bench at tt and hand runs of its functions with mismatch on the ring only and on the buffers only (transistor schematic; note phbuf-first-stage-mismatch). Moving every trim code from 0 to 31 moves no rising-edge spacing by more than 0.19 ps in the sign-off run (design review row 9).
+
+## Duty cycle after trim
+
+The duty bench (transistor schematic, 3.25 GHz, the same ten seeds on the ring, buffers, divider dummies and duty detector) measures each phase's duty against its trim code in short runs (codes 16, 0, 8, 15, 24 and 31, interpolated between), the detector's threshold in each chop state with its averages started settled, replays the logic's search exactly as `mpclk_dutycal` does it, and confirms the codes found in one transistor run. In the sign-off run of commit 7d8013d the worst phase sits 4.09% from 50% after trim at tt (4.92% at ss; at ff the detector's run at seed 1 failed, so the bench gave no figure), against 1%; at the reset code the worst is 3.52% at tt and 3.83% at ss. The row stands in `signoff/pending`, with three faults behind it: the trim's range sits above 50% (code 16 gives 53 to 54%, code 0 no lower than 48.5%), the detector's reference and averages take a decision-dependent kick (6.4 mV of hysteresis at tt in hand runs, which the chop does not cancel), and the bench's detector sweep covers only about +-14 mV of mean level, so some thresholds are left unresolved (design review rows 23 and 25). The logic's mean of its two chop results wrapped to code 0 when both were 31; it is mended (row 24).
+
+Trim range and step from every code of seed 1 (duty bench, full mode, transistor schematic, on the 16-fin buffer of the phase attempt):
+
+| corner | code 0 | code 16 | code 31 | largest step |
+|---|---|---|---|---|
+| tt | 49.45 to 49.81% | 53.54 to 54.07% | 57.52 to 58.18% | 0.52% |
+| ss | 48.53 to 48.85% | 53.51 to 54.08% | 58.09 to 58.88% | 0.53% |
+| ff | 49.64 to 50.10% | 52.74 to 53.27% | 55.67 to 56.22% | 0.39% |
+| tt, wire loads doubled | 49.93 to 50.26% | 55.26 to 55.85% | 60.41 to 61.19% | 0.68% |
+
+With the buffer as it is, the sign-off run of commit 7d8013d (ten seeds) gives code 0 no lower than 49.47% at tt and 49.54% at ss, code 31 up to 56.35% and 56.98%, and steps up to 0.65% and 0.93% (duty bench figures trim_low_pct, trim_high_pct and trim_step_max_pct), against at least +-4% in steps of at most 0.3% (trim-range-corners in `signoff/pending`).
+
+## Random jitter and phase noise
+
+The jitter bench estimates random jitter from simulated sensitivities and device noise; ngspice has no periodic noise analysis, and no figure here is the jitter of a noiseless transient. The ring's impulse sensitivity comes from 20 charge kicks of 0.25 fC in one transient (checked linear within 4% at twice the charge), its devices' noise from .noise at 16 bias points of the cycle, and the pump, tail, band mirror, bias and reference buffer from .noise in lock (sparse solver). The fitted loop at the corner shapes each source, and the sum is integrated from 1 to 125 MHz at 3.25 GHz.
+
+In the sign-off run of commit 7d8013d (ps rms, 1 to 125 MHz at 3.25 GHz, transistor sensitivities and device noise in the fitted loop):
+
+| source | budget | tt | ss | ff |
+|---|---|---|---|---|
+| ring, thermal and flicker | 1.6 | 2.39 | 2.11 | 2.85 |
+| tail and band mirror, bias included | 0.8 | 3.44 | 2.98 | 4.71 |
+| of which bias | | 0.82 | 0.87 | 0.53 |
+| charge pump | 1.0 | 0.24 | 0.31 | 0.18 |
+| filter resistors | 0.3 | 0.33 | 0.37 | 0.26 |
+| reference buffer into the loop | 0.5 | 0.03 | 0.03 | 0.02 |
+| total, against 3.0 (stretch 2.5) | 2.2 | 4.21 | 3.68 | 5.52 |
+
+The reference buffer adds 0.08, 0.12 and 0.06 ps to its own edge, against 0.3 ps. The plot shows phase noise by source at tt from the same run (`make phase-noise`, or `python -m mpclk.plots --phase-noise` on the run's jitter/tt folder).
+
+The tail line is far over its 0.8 ps budget: the band mirror's and offset branch's 150 kohm gate-filter resistors, whose noise above the 0.5 MHz pole falls only 20 dB a decade, and the unfiltered fine path (note jitter-tail-noise). A 20 pF gate capacitor cut the total at ff to 3.65 ps but made the tail miss its preset at ss (note jitter-tail-gate-capacitor). The row stands in `signoff/pending`. Not included: the phase buffers' and the divider's own noise, the detector's timing noise, and the reference source.
+
+![Phase noise by source](phase_noise.png)
+
+## Supply-induced jitter
+
+With band and vctrl held, the oscillator moves 2.83 GHz/V at tt, 3.36 at ss and 2.11 at ff with vdd (jitter bench, two runs at vdd +-10 mV, each from its own operating point, transistors). Through the loop's transfer at 1 MHz, 10 mV peak of ripple at 1 MHz gives 78 ps at tt, 164 ps at ss and 34 ps at ff rms of periodic jitter. With the supply stepped inside one run, before the mirrors' gate filters follow, the sensitivity is lower (0.60, 1.47 and 0.40 GHz/V, or 16, 72 and 6.5 ps), so the figure at 1 MHz lies between the two. The bias's reference currents and the tail's vref follow vdd by design, and a supply-independent reference is not built yet (design review row 22, `signoff/pending` supply-jitter).
+
+## Reference spur
+
+The spur bench runs the transistor reference buffer, detector, pump, filter and bias in lock at N = 13 around the fitted oscillator and divider, with the oscillator gain fitted at the corner, from the phase error at which the pump's charge a cycle is zero. It reads the control voltage's ripple at fref over eight whole periods once two successive groups of eight agree within 1 dB, and gives the sideband by narrow-band FM, 20 log10(Kvco A / (2 fref)). In the sign-off run of commit 7d8013d the spur is -77.7 dBc at tt, -80.5 at ss and -77.2 at ff (ripple 49, 46 and 47 uV at fref; static offset 3.0, 3.7 and 1.7 ps), against -32 dBc. The ripple comes from the skew between the up and dn current edges; leakage alone would give below -96 dBc. At fast, hot and low supply (ff, 125 °C, 0.665 V, hand runs) the spur is at worst -69.6 dBc at vctrl 0.15 V, and the static offset stays at least 36 ps inside the flag window (note spur-leakage-crossing).
+
+## Area
+
+An estimate from the devices and passives of every block (`make area`, mpclk/area.py), since ASAP7 here has no layout of these blocks and no resistor or capacitor device: each fin at 27 nm pitch by two 54 nm gate pitches, times 4 for wells, contacts and local routing; capacitors at an assumed 2 fF/um2 (a stacked-metal finger capacitor); resistors at an assumed 200 ohm/sq, 0.1 um wide at 0.2 um pitch; wire loads not counted. The logic's area comes from the flow, which is not built yet.
+
+| block | instances | fins | capacitors (pF) | resistors (kohm) | area (um2) |
+|---|---|---|---|---|---|
+| refbuf | 1 | 22 | 0 | 0 | 0.3 |
+| pfd | 1 | 719 | 0.004 | 0 | 10.4 |
+| cp | 1 | 515 | 2.5 | 0 | 1256 |
+| lpf | 1 | 224 | 47.9 | 6.5 | 23953 |
+| bias | 1 | 497 | 0.05 | 670 | 98 |
+| vcotail | 1 | 842 | 4.02 | 631 | 2083 |
+| ring | 1 | 1280 | 0.24 | 0 | 135 |
+| phbuf | 8 | 2040 | 0.067 | 16000 | 1657 |
+| divider | 1 | 311 | 0 | 0 | 3.6 |
+| divider dummies | 7 | 210 | 0 | 0 | 2.4 |
+| dutydet | 1 | 220 | 1.8 | 5200 | 1423 |
+| total | | 6880 | 56.6 | 22507 | 30621 (0.031 mm2) |
+
+The filter's 47 pF is four fifths of it. Devices alone take 80 um2, capacitors 28290 um2 and resistors 2251 um2.
+
+
+## Post-layout estimate: wire loads doubled
+
+ASAP7 has no analog layout here, so the post-layout estimate is the schematic with every wire load doubled (0.30 fF a net, analog/wire_doubled.sp, selected by `-D wires=wire_doubled -D suffix=-doubled`, so that the same locked limits apply). The 0.15 fF column is the sign-off run of commit 7d8013d. The 0.30 fF column comes from `signoff sim signoff/mpclk.toml BENCH --corner tt,ss,ff -j 1 -D wires=wire_doubled -D suffix=-doubled` for each bench, run on a copy of the tree with the circuits and benches of commit 7d8013d (transistor schematic; `make doubled` runs the same in one command). The table is written by `python -m mpclk.margins --base ... --doubled ...` from the runs' values; the margin in brackets is the distance to the nearest limit, positive when met. "not run" means no figure: the phase bench's ff runs failed at both loads (operating point at seed 6, and at 0.30 fF in its tuning run), the duty bench's ff runs failed in the detector deck and its 0.30 fF runs were not finished, the logic does not depend on wire load, and the flow is not built.
+
+| row | limit | corner | 0.15 fF (margin) | 0.30 fF (margin) |
+|---|---|---|---|---|
+| range_low | at most 2.5 GHz | tt | 1.654 (+0.846) | 1.645 (+0.855) |
+| range_low | at most 2.5 GHz | ss | 1.158 (+1.34) | 1.15 (+1.35) |
+| range_low | at most 2.5 GHz | ff | 2.361 (+0.139) | 2.347 (+0.153) |
+| range_high | at least 3.25 GHz | tt | 5.153 (+1.9) | 5.125 (+1.87) |
+| range_high | at least 3.25 GHz | ss | 3.509 (+0.259) | 3.491 (+0.241) |
+| range_high | at least 3.25 GHz | ff | 7.736 (+4.49) | 7.683 (+4.43) |
+| band_overlap | at least 20 % | tt | 85.65 (+65.7) | 85.63 (+65.6) |
+| band_overlap | at least 20 % | ss | 77.23 (+57.2) | 76.36 (+56.4) |
+| band_overlap | at least 20 % | ff | 86.02 (+66) | 86 (+66) |
+| drift_high | at most 2 % | tt | 1.481 (+0.519) | 1.498 (+0.502) |
+| drift_high | at most 2 % | ss | 1.54 (+0.46) | 1.529 (+0.471) |
+| drift_high | at most 2 % | ff | 1.485 (+0.515) | 1.608 (+0.392) |
+| drift_low | at least -2 % | tt | -1.3 (+0.7) | -1.307 (+0.693) |
+| drift_low | at least -2 % | ss | -1.581 (+0.419) | -1.574 (+0.426) |
+| drift_low | at least -2 % | ff | -1.534 (+0.466) | -1.545 (+0.455) |
+| hold_lock | at least 0 mV | tt | 89.51 (+89.5) | 74.65 (+74.6) |
+| hold_lock | at least 0 mV | ss | 72.22 (+72.2) | 67.33 (+67.3) |
+| hold_lock | at least 0 mV | ff | 83.39 (+83.4) | 81.99 (+82) |
+| phase_spacing | at most 1.5 ps | tt | 5.793 (-4.29) | 6.084 (-4.58) |
+| phase_spacing | at most 1.5 ps | ss | 7.966 (-6.47) | 8.042 (-6.54) |
+| phase_spacing | at most 1.5 ps | ff | not run | not run |
+| phase_spacing_stretch (stretch) | at most 1 ps | tt | 5.793 (-4.79) | 6.084 (-5.08) |
+| phase_spacing_stretch (stretch) | at most 1 ps | ss | 7.966 (-6.97) | 8.042 (-7.04) |
+| phase_spacing_stretch (stretch) | at most 1 ps | ff | not run | not run |
+| duty | at most 1 % | tt | 4.095 (-3.09) | not run |
+| duty | at most 1 % | ss | 4.919 (-3.92) | not run |
+| duty | at most 1 % | ff | not run | not run |
+| jitter | at most 3 ps rms | tt | 4.206 (-1.21) | 4.181 (-1.18) |
+| jitter | at most 3 ps rms | ss | 3.683 (-0.683) | 3.66 (-0.66) |
+| jitter | at most 3 ps rms | ff | 5.518 (-2.52) | 5.46 (-2.46) |
+| jitter_stretch (stretch) | at most 2.5 ps rms | tt | 4.206 (-1.71) | 4.181 (-1.68) |
+| jitter_stretch (stretch) | at most 2.5 ps rms | ss | 3.683 (-1.18) | 3.66 (-1.16) |
+| jitter_stretch (stretch) | at most 2.5 ps rms | ff | 5.518 (-3.02) | 5.46 (-2.96) |
+| ref_spur | at most -32 dBc | tt | -77.68 (+45.7) | -74.99 (+43) |
+| ref_spur | at most -32 dBc | ss | -80.53 (+48.5) | -77.51 (+45.5) |
+| ref_spur | at most -32 dBc | ff | -77.22 (+45.2) | -72.95 (+41) |
+| lock_time | at most 2 us | tt | 1.29 (+0.71) | 1.29 (+0.71) |
+| lock_time | at most 2 us | ss | 1.434 (+0.566) | 1.438 (+0.562) |
+| lock_time | at most 2 us | ff | 1.178 (+0.822) | 1.174 (+0.826) |
+| bandwidth | at least 7.2 and at most 8.8 MHz | tt | 8.146 (+0.654) | 8.105 (+0.695) |
+| phase_margin | at least 55 degrees | tt | 65.4 (+10.4) | 65.36 (+10.4) |
+| phase_margin | at least 55 degrees | ss | 66.76 (+11.8) | 66.72 (+11.7) |
+| phase_margin | at least 55 degrees | ff | 63.6 (+8.6) | 63.56 (+8.56) |
+| lock_typical | at least 1 | tt | 1 (+0) | 1 (+0) |
+| lock_corners | at least 1 | tt | 1 (+0) | 1 (+0) |
+| lock_corners | at least 1 | ss | 1 (+0) | 1 (+0) |
+| lock_corners | at least 1 | ff | 1 (+0) | 1 (+0) |
+| agree_peak | at most 20 % | tt | 6.435 (+13.6) | 0.03474 (+20) |
+| agree_peak | at most 20 % | ss | 17.76 (+2.24) | 12.67 (+7.33) |
+| agree_peak | at most 20 % | ff | 3.246 (+16.8) | 5.775 (+14.2) |
+| agree_settle | at most 20 % | tt | 12.26 (+7.74) | 0.04872 (+20) |
+| agree_settle | at most 20 % | ss | 12.41 (+7.59) | 9.739 (+10.3) |
+| agree_settle | at most 20 % | ff | 0.8077 (+19.2) | 11.15 (+8.85) |
+| power | at most 35 mW | tt | 1.485 (+33.5) | 1.531 (+33.5) |
+| logic_bench | at most 0 | tt | 0 (+0) | not run |
+| logic_reset | at most 0 | tt | 0 (+0) | not run |
+| flow_setup | at least 0 ns | tt | not run | not run |
+| flow_hold | at least 0 ns | tt | not run | not run |
+| flow_violations | at most 0 | tt | not run | not run |
+| flag_window | at least 25 and at most 60 ps | tt | 35.69 (+10.7) | 37.16 (+12.2) |
+| flag_window | at least 25 and at most 60 ps | ss | 44.4 (+15.6) | 47.45 (+12.5) |
+| flag_window | at least 25 and at most 60 ps | ff | 31.35 (+6.35) | 28.15 (+3.15) |
+| flag_false | at most 0 | tt | 0 (+0) | 0 (+0) |
+| flag_false | at most 0 | ss | 0 (+0) | 0 (+0) |
+| flag_false | at most 0 | ff | 0 (+0) | 0 (+0) |
+| flag_missed | at most 0 | tt | 0 (+0) | 0 (+0) |
+| flag_missed | at most 0 | ss | 0 (+0) | 0 (+0) |
+| flag_missed | at most 0 | ff | 0 (+0) | 0 (+0) |
+
+Doubling the wire loads moved the detector's flag window most before the flag delay was rebuilt: the ten minimum inverters that set it gave 49.7 ps at tt and 69.1 ps at ss (four missed flags) at 0.30 fF, and the two loaded stages that replaced them give 37.2 and 47.5 ps (design review row 20). The all-transistor lock run at 0.30 fF picked band 48, settled with an offset of +10.4 ps and drew 1.53 mW (lock bench, 30.7 CPU minutes).
 
 ## Plots
 
 ![Tuning range by band](tuning.png)
 
-The tuning plot shows each band's range over the vctrl window at the three corners, from the osc bench of the sign-off run (transistor schematic).
+The tuning plot shows each band's range over the vctrl window at the three corners, from the osc bench of the sign-off run of commit 7d8013d (transistor schematic).
 
 ![Lock transient](lock.png)
 
-The lock plot shows vctrl and the phase error at the detector's input pins in the whole-loop run at tt (lock bench of the sign-off run, transistor schematic). vc_preset holds vctrl at vmid until the loop closes at about 43 ns with a 100 ps error. The band preset by the search sits about 0.5% below 3.25 GHz at vmid, so vctrl rises by about 13 mV, and the error decays with the slow tail of the filter's zero. The ripple on vctrl is the pump current through R1. The plot of phase noise by source waits for the jitter bench.
+The lock plot shows vctrl and the phase error at the detector's input pins in the whole-loop run at tt (lock bench of the sign-off run of commit 7d8013d, transistor schematic). vc_preset holds vctrl at vmid until the loop closes at about 43 ns with a 100 ps error. The band preset by the search sits about 0.5% below 3.25 GHz at vmid, so vctrl rises by about 13 mV, and the error decays with the slow tail of the filter's zero. The ripple on vctrl is the pump current through R1. The phase noise plot above comes from the jitter bench of the sign-off run of commit 7d8013d.
 
-Power in lock is 1.50 mW against the 13.8 mW budget of the plan. A hand run of the tail alone at tt near 3.25 GHz gave about 0.43 mA into vring, far below the ring and tail share of 4 mW, because of the 30 fF node load. Power by block has not been measured in a bench.
+Power in lock is 1.49 mW against the 13.8 mW budget of the plan. A hand run of the tail alone at tt near 3.25 GHz gave about 0.43 mA into vring, far below the ring and tail share of 4 mW, because of the 30 fF node load. Power by block has not been measured in a bench.
 
-Both plots are written by `python -m mpclk.plots` from the sign-off run's folders (build/signoff/mpclk/spec/osc and spec/lock).
+The plots are written by `python -m mpclk.plots` from the sign-off run's folders (build/signoff/mpclk/spec/osc, spec/lock and spec/jitter/tt).
 
 ## What is not covered yet
 
-Phase spacing under mismatch, duty after trim, random jitter, the reference spur and the logic's flow are not built yet, and their rows stand in `signoff/pending`. The logic bench's plant takes its parameters from the plan and the osc bench's typical figures, not from the fit. The datasheet figures of supply-induced jitter and area, and the margins with doubled wire loads, are not computed.
+Phase spacing under mismatch, duty after trim and random jitter miss their rows, and the logic's flow is not built; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant takes its parameters from the plan and the osc bench's typical figures, not from the fit. The crossings were run only for the pump, the divider and the spur bench's leakage and offset at fast, hot and low supply. Not run: the phase and duty benches at ff (both failed), the duty bench with doubled wires, and any layout.

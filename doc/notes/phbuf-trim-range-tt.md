@@ -2,7 +2,7 @@
 
 ## Cause
 
-After the first stage of the phase buffer was widened (16 fins, Rbias 50 kohm, Ccouple 12 fF), the drive stages kept their skew toward the falling edge. In the duty bench at tt (3.25 GHz, band 47, vctrl 0.325 V, ten mismatch seeds, transistors) the reset code 16 gives 53.5% to 54.2%, code 0 gives 49.4% to 49.9% and code 31 gives 57.4% or more. The trim spans about 8% as the plan asks, but only about 0.5% of it lies below 50%, so a phase that runs long or a detector that reads low cannot be trimmed down, and the logic's first chop result then ends at code 0.
+With the first stage of the phase buffer widened (16 fins, Rbias 50 kohm, Ccouple 12 fF; the attempt in note phbuf-first-stage-mismatch, since taken back), the drive stages kept their skew toward the falling edge. The buffer as it is gives 53.4% at mid code in the same hand deck (54.3% widened), so its range sits above 50% as well. In the duty bench at tt (3.25 GHz, band 47, vctrl 0.325 V, ten mismatch seeds, transistors) the reset code 16 gives 53.5% to 54.2%, code 0 gives 49.4% to 49.9% and code 31 gives 57.4% or more. The trim spans about 8% as the plan asks, but only about 0.5% of it lies below 50%, so a phase that runs long or a detector that reads low cannot be trimmed down, and the logic's first chop result then ends at code 0.
 
 ## Fix
 
