@@ -188,6 +188,12 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
      - Not built yet: shift the falling edge about 13 ps earlier so code 16 gives 50%, trim bit 4's and bit 3's capacitors by about 5 and 4%, and add a sixth bit of about 0.2% at ss (note phbuf-trim-range-tt).
      - The duty bench at tt and its full mode at tt, ss, ff and doubled wires (figures from the resized buffer of the phase attempt). Listed in ``signoff/pending`` (trim-range-corners).
 
+   * - 26
+     - The loop bench's hybrid puts a reference edge one period before the first fb edge. At ss it reaches clk_ref at 1.548 ns, 28 ps after the detector's reset release ends (1.52 ns), and only the flip-flop's recovery time keeps it out. With the reference 0 to 10 ps from fb (the spur bench's start) it lands 60 to 80 ps after the release at tt, up stays high for 4 ns and the time step collapses.
+     - medium
+     - The spur bench starts its copy of the hybrid's reference at the first fb edge. The loop bench's own hybrid is not changed yet (``signoff/pending``, loop-hybrid-first-edge).
+     - The loop bench at ss (passes, by the recovery margin above); the spur bench at tt, ss and ff (note spur-bench-start).
+
 Changes after the review
 ------------------------
 

@@ -186,7 +186,7 @@ The filter's 47 pF is four fifths of it. Devices alone take 80 um2, capacitors 2
 
 ## Post-layout estimate: wire loads doubled
 
-ASAP7 has no analog layout here, so the post-layout estimate is the schematic with every wire load doubled (0.30 fF a net, analog/wire_doubled.sp, selected by `-D wires=wire_doubled -D suffix=-doubled`, so that the same locked limits apply). The 0.15 fF column is the sign-off run of commit 7d8013d. The 0.30 fF column comes from `signoff sim signoff/mpclk.toml BENCH --corner tt,ss,ff -j 1 -D wires=wire_doubled -D suffix=-doubled` for each bench, run on a copy of the tree with the circuits and benches of commit 7d8013d (transistor schematic; `make doubled` runs the same in one command). The table is written by `python -m mpclk.margins --base ... --doubled ...` from the runs' values; the margin in brackets is the distance to the nearest limit, positive when met. "not run" means no figure: the phase bench's ff runs failed at both loads (operating point at seed 6, and at 0.30 fF in its tuning run), the duty bench's ff runs failed in the detector deck and its 0.30 fF runs were not finished, the logic does not depend on wire load, and the flow is not built.
+ASAP7 has no analog layout here, so the post-layout estimate is the schematic with every wire load doubled (0.30 fF a net, analog/wire_doubled.sp, selected by `-D wires=wire_doubled -D suffix=-doubled`, so that the same locked limits apply). The 0.15 fF column is the sign-off run of commit 7d8013d. The 0.30 fF column comes from `signoff sim signoff/mpclk.toml BENCH --corner tt,ss,ff -j 1 -D wires=wire_doubled -D suffix=-doubled` for each bench, run on a copy of the tree with the circuits and benches of commit 7d8013d (transistor schematic; `make doubled` runs the same in one command). The table is written by `python -m mpclk.margins --base ... --doubled ...` from the runs' values; the margin in brackets is the distance to the nearest limit, positive when met. "not run" means no figure: the phase bench's ff runs failed at both loads (operating point at seed 6, and at 0.30 fF in its tuning run), the duty bench's ff run failed in the detector deck and was not repeated at 0.30 fF, the logic does not depend on wire load, and the flow is not built.
 
 | row | limit | corner | 0.15 fF (margin) | 0.30 fF (margin) |
 |---|---|---|---|---|
@@ -214,8 +214,8 @@ ASAP7 has no analog layout here, so the post-layout estimate is the schematic wi
 | phase_spacing_stretch (stretch) | at most 1 ps | tt | 5.793 (-4.79) | 6.084 (-5.08) |
 | phase_spacing_stretch (stretch) | at most 1 ps | ss | 7.966 (-6.97) | 8.042 (-7.04) |
 | phase_spacing_stretch (stretch) | at most 1 ps | ff | not run | not run |
-| duty | at most 1 % | tt | 4.095 (-3.09) | not run |
-| duty | at most 1 % | ss | 4.919 (-3.92) | not run |
+| duty | at most 1 % | tt | 4.095 (-3.09) | 5.013 (-4.01) |
+| duty | at most 1 % | ss | 4.919 (-3.92) | 5.769 (-4.77) |
 | duty | at most 1 % | ff | not run | not run |
 | jitter | at most 3 ps rms | tt | 4.206 (-1.21) | 4.181 (-1.18) |
 | jitter | at most 3 ps rms | ss | 3.683 (-0.683) | 3.66 (-0.66) |
@@ -259,7 +259,7 @@ ASAP7 has no analog layout here, so the post-layout estimate is the schematic wi
 | flag_missed | at most 0 | ss | 0 (+0) | 0 (+0) |
 | flag_missed | at most 0 | ff | 0 (+0) | 0 (+0) |
 
-Doubling the wire loads moved the detector's flag window most before the flag delay was rebuilt: the ten minimum inverters that set it gave 49.7 ps at tt and 69.1 ps at ss (four missed flags) at 0.30 fF, and the two loaded stages that replaced them give 37.2 and 47.5 ps (design review row 20). The all-transistor lock run at 0.30 fF picked band 48, settled with an offset of +10.4 ps and drew 1.53 mW (lock bench, 30.7 CPU minutes).
+Doubling the wire loads moved the detector's flag window most before the flag delay was rebuilt: the ten minimum inverters that set it gave 49.7 ps at tt and 69.1 ps at ss (four missed flags) at 0.30 fF, and the two loaded stages that replaced them give 37.2 and 47.5 ps (design review row 20). The all-transistor lock run at 0.30 fF picked band 48, settled with an offset of +10.4 ps and drew 1.53 mW (lock bench, 30.7 CPU minutes). With doubled wires the trim's range moves up further (code 0 no lower than 50.12% at tt and 50.06% at ss over ten seeds) and its largest step grows to 0.90 and 1.10% (duty bench at 0.30 fF).
 
 ## Plots
 
@@ -277,4 +277,4 @@ The plots are written by `python -m mpclk.plots` from the sign-off run's folders
 
 ## What is not covered yet
 
-Phase spacing under mismatch, duty after trim and random jitter miss their rows, and the logic's flow is not built; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant takes its parameters from the plan and the osc bench's typical figures, not from the fit. The crossings were run only for the pump, the divider and the spur bench's leakage and offset at fast, hot and low supply. Not run: the phase and duty benches at ff (both failed), the duty bench with doubled wires, and any layout.
+Phase spacing under mismatch, duty after trim and random jitter miss their rows, and the logic's flow is not built; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant takes its parameters from the plan and the osc bench's typical figures, not from the fit. The crossings were run only for the pump, the divider and the spur bench's leakage and offset at fast, hot and low supply. Not run: the phase and duty benches at ff (both failed), the duty bench at ff with doubled wires, and any layout.
