@@ -461,25 +461,10 @@ def ring_density(kicked, spectra):
 
 
 def oscillator_fit(bench):
-    """The fit's band search and gain for N = 13, repeated with this bench's step where the time step collapses.
-
-    At ff the fit's 4 ps band runs stopped with the step collapsed at the bias's enable node, and a 3 ps step ran.
-    """
-    try:
-        fitted = fit.Fit(corner=bench.corner)
-        fit.fit_oscillator(bench, fitted, {N: CARRIER})
-        return fitted
-    except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-    print(f"oscillator: the time step collapsed, so the band runs are repeated at {STEP * 1e12:g} ps", flush=True)
-    saved, fit.STEP = fit.STEP, STEP
-    try:
-        fitted = fit.Fit(corner=bench.corner)
-        fit.fit_oscillator(bench, fitted, {N: CARRIER})
-        return fitted
-    finally:
-        fit.STEP = saved
+    """The fit's band search and gain for N = 13."""
+    fitted = fit.Fit(corner=bench.corner)
+    fit.fit_oscillator(bench, fitted, {N: CARRIER})
+    return fitted
 
 
 def run(bench):

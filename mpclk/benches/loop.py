@@ -373,34 +373,19 @@ def model_parts():
     return "\n".join(parts + [cards[card] for card in used])
 
 
-def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic):
-    """Transistor reference buffer, detector, pump, filter and bias around the fitted oscillator and the XSPICE
-    divider, started in lock by .ic, with the reference PHASE_STEP early at the first fb edge.
-
-    The run starts from its own operating point, or with uic from the top's operating point of the bias, pump
-    and filter, every driven net at its level and the detector's nodes at 0 V while it is held in reset.
-    """
-    frequency = settings.target
-    first_clock = math.ceil(HYBRID_RELEASE * frequency) / frequency
-    first_fb = first_clock + (N - 1 + settings.div_start) / frequency + settings.div_tcq
-    first = first_fb - PHASE_STEP - REFBUF_DELAY
-    edges = first - PERIOD + PERIOD * np.arange(HYBRID_CYCLES + 2)
-    stop = edges[-1] - PERIOD / 2
+def hybrid_windows(edges, stop, uic):
+    """Where the hybrid's time step is bounded: the release, the uic start and each reference edge's rise and fall."""
     windows = [(HYBRID_RELEASE - 0.1e-9, HYBRID_RELEASE + 0.4e-9)] + [(0.0, START_WINDOW)] * uic
     windows += [(edge + RISE_WINDOW[0], edge + RISE_WINDOW[1]) for edge in edges if edge < stop]
     windows += [(edge + PERIOD / 2 + FALL_WINDOW[0], edge + PERIOD / 2 + FALL_WINDOW[1]) for edge in edges
                 if edge + PERIOD / 2 < stop]
-    parameters = behave.loop_parameters(replace(settings, f0=settings.frequency), bench.params.get("rscale", 1.0))
-    parameters.update(loop_vmid=vmid, loop_release=HYBRID_RELEASE)
-    release = f"pwl(0 {{vdd}} {HYBRID_RELEASE:.6g} {{vdd}} {HYBRID_RELEASE + 20e-12:.6g} 0)"
-    filter_nodes = f".ic v(vctrl)={vlock:.6g} v(vcp)={vlock:.6g} v(xlpf.vc1)={vlock:.6g}"
-    if uic:
-        held = " ".join(f"v({net})={bench.vdd:g}" for net in ("vdd", "bias_en", "cp_en", "pfd_rst", "rst", "n1", "n0"))
-        start = "\n".join([hybrid_start(point, ".ic"), filter_nodes, f".ic {held} v(preset)=0"])
-    else:
-        start = "\n".join([".nodeset v(xbias.enb)=0", filter_nodes])
-    saved = "v(clk_ref) v(fb) v(ph0) v(vctrl) v(vcp) v(xlpf.vc1)"
-    body = f"""
+    return windows
+
+
+def hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic, enable="{vdd}"):
+    """The hybrid's circuit and transient: transistor reference buffer, detector, pump, filter and bias around the
+    fitted oscillator and the XSPICE divider, with the reference's edges, the release and the start given."""
+    return f"""
 * supply and reference through 50 ohm and a pad
 Vdd vdd 0 {{vdd}}
 {reference_source(edges[edges < stop])}
@@ -411,7 +396,7 @@ Cclk clk_ref 0 {{5f*cscale}}
 
 * logic outputs, the detector and divider released together
 Ven bias_en 0 {{vdd}}
-Vcpen cp_en 0 {{vdd}}
+Vcpen cp_en 0 {enable}
 Vpreset preset 0 0
 Vprst pfd_rst 0 {release}
 Vrst rst 0 {release}
@@ -455,6 +440,33 @@ tran 1p {stop:.9g} 0 50p{" uic" * uic}
 write {{raw}} {saved}
 .endc
 """
+
+
+def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic):
+    """Transistor reference buffer, detector, pump, filter and bias around the fitted oscillator and the XSPICE
+    divider, started in lock by .ic, with the reference PHASE_STEP early at the first fb edge.
+
+    The run starts from its own operating point, or with uic from the top's operating point of the bias, pump
+    and filter, every driven net at its level and the detector's nodes at 0 V while it is held in reset.
+    """
+    frequency = settings.target
+    first_clock = math.ceil(HYBRID_RELEASE * frequency) / frequency
+    first_fb = first_clock + (N - 1 + settings.div_start) / frequency + settings.div_tcq
+    first = first_fb - PHASE_STEP - REFBUF_DELAY
+    edges = first - PERIOD + PERIOD * np.arange(HYBRID_CYCLES + 2)
+    stop = edges[-1] - PERIOD / 2
+    windows = hybrid_windows(edges, stop, uic)
+    parameters = behave.loop_parameters(replace(settings, f0=settings.frequency), bench.params.get("rscale", 1.0))
+    parameters.update(loop_vmid=vmid, loop_release=HYBRID_RELEASE)
+    release = f"pwl(0 {{vdd}} {HYBRID_RELEASE:.6g} {{vdd}} {HYBRID_RELEASE + 20e-12:.6g} 0)"
+    filter_nodes = f".ic v(vctrl)={vlock:.6g} v(vcp)={vlock:.6g} v(xlpf.vc1)={vlock:.6g}"
+    if uic:
+        held = " ".join(f"v({net})={bench.vdd:g}" for net in ("vdd", "bias_en", "cp_en", "pfd_rst", "rst", "n1", "n0"))
+        start = "\n".join([hybrid_start(point, ".ic"), filter_nodes, f".ic {held} v(preset)=0"])
+    else:
+        start = "\n".join([".nodeset v(xbias.enb)=0", filter_nodes])
+    saved = "v(clk_ref) v(fb) v(ph0) v(vctrl) v(vcp) v(xlpf.vc1)"
+    body = hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic)
     return body, stop, edges[1]
 
 

@@ -156,7 +156,7 @@ def leakage_ripple(leak, impedance):
 def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, step, cycles):
     """The loop bench's hybrid at N, started in lock by .ic with fb late by step at the first reference edge.
 
-    The circuit is the loop bench's (mpclk.benches.loop.hybrid_deck). Its reference has no edge before the
+    The circuit is the loop bench's (mpclk.benches.loop.hybrid_circuit). Its reference has no edge before the
     first fb edge, which the detector would otherwise catch whenever it falls after the release.
     """
     frequency = settings.target
@@ -165,10 +165,7 @@ def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, step, c
     first_fb = first_clock + (N - 1 + settings.div_start) / frequency + settings.div_tcq
     edges = first_fb - step - loop_bench.REFBUF_DELAY + PERIOD * np.arange(cycles + 1)
     stop = edges[-1] - PERIOD / 2
-    windows = [(release_time - 0.1e-9, release_time + 0.4e-9)] + [(0.0, loop_bench.START_WINDOW)] * uic
-    windows += [(edge + loop_bench.RISE_WINDOW[0], edge + loop_bench.RISE_WINDOW[1]) for edge in edges if edge < stop]
-    windows += [(edge + PERIOD / 2 + loop_bench.FALL_WINDOW[0], edge + PERIOD / 2 + loop_bench.FALL_WINDOW[1])
-                for edge in edges if edge + PERIOD / 2 < stop]
+    windows = loop_bench.hybrid_windows(edges, stop, uic)
     parameters = behave.loop_parameters(settings, bench.params.get("rscale", 1.0))
     parameters.update(loop_vmid=vmid, loop_release=release_time)
     release = f"pwl(0 {{vdd}} {release_time:.6g} {{vdd}} {release_time + 20e-12:.6g} 0)"
@@ -181,61 +178,8 @@ def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, step, c
         start = "\n".join([loop_bench.hybrid_start(point, ".ic"), filter_nodes, f".ic {held} v(preset)=0 v(cp_en)=0"])
     else:
         start = "\n".join([".nodeset v(xbias.enb)=0", filter_nodes])
-    body = f"""
-* supply and reference through 50 ohm and a pad
-Vdd vdd 0 {{vdd}}
-{loop_bench.reference_source(edges[edges < stop])}
-Rsrc src ref_in 50
-Cpad ref_in 0 {{20f*cscale}}
-xref ref_in clk_ref vdd 0 refbuf
-Cclk clk_ref 0 {{5f*cscale}}
-
-* logic outputs, the detector and divider released together
-Ven bias_en 0 {{vdd}}
-Vcpen cp_en 0 {enable}
-Vpreset preset 0 0
-Vprst pfd_rst 0 {release}
-Vrst rst 0 {release}
-Vn1 n1 0 {{vdd*floor((loop_n-10)/2)}}
-Vn0 n0 0 {{vdd*(loop_n-10-2*floor((loop_n-10)/2))}}
-Arst [rst n1 n0] [ddiv_rst dn1 dn0] bridge_in
-Vfband fband 0 {{vco_fband*1e-9}}
-
-* detector, pump, filter and bias on transistors
-xpfd clk_ref fb pfd_rst up upb dn dnb early late vdd 0 pfd
-xcp up upb dn dnb cp_en iref_cp vcp vdd 0 cp
-xlpf vcp vctrl vmid preset vdd 0 lpf
-xbias bias_en iref_band iref_cp vmid vdd 0 bias
-Nband iref_band iref_band vdd vdd pmos_lvt l=40n nfin=4 $ the tail's band mirror diode
-Cearly early 0 {{0.6f*cscale}}
-Clate late 0 {{0.6f*cscale}}
-{common.wire_loads(loop_bench.HYBRID_NETS)}
-{start}
-
-* fitted oscillator and divider
-{chr(10).join(f".param {key}={value:.9g}" for key, value in parameters.items())}
-{loop_bench.model_parts()}
-
-* fb through the divider's output drive
-Afbout [dfb] [fb_ideal] fb_bridge
-.model fb_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p)
-Nfb1_n fbb fb_ideal 0 0 nmos_rvt l=20n nfin=2
-Nfb1_p fbb fb_ideal vdd vdd pmos_rvt l=20n nfin=2
-Nfb2_n fb fbb 0 0 nmos_rvt l=20n nfin=3 $ the divider's 3-fin output
-Nfb2_p fb fbb vdd vdd pmos_rvt l=20n nfin=3
-Cw_fbb fbb 0 {{cwire}}
-
-* step bounds
-{loop_bench.comb_source(windows, spacing)}
-
-.options method=gear reltol=1e-3
-.control
-pre_osdi {osdi}
-save {SAVED}
-tran 1p {stop:.9g} 0 50p{" uic" * uic}
-write {{raw}} {SAVED}
-.endc
-"""
+    body = loop_bench.hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, SAVED, uic,
+                                     enable)
     return body, stop
 
 
