@@ -194,6 +194,12 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
      - The spur bench starts its copy of the hybrid's reference at the first fb edge. The loop bench's own hybrid is not changed yet (``signoff/pending``, loop-hybrid-first-edge).
      - The loop bench at ss (passes, by the recovery margin above); the spur bench at tt, ss and ff (note spur-bench-start).
 
+   * - 27
+     - The phase and duty benches measure the phase buffer as it is before its self-bias settles. In the phase bench's seed 2 run at tt (0.30 fF) the alternate spacing errors fall from 20 ps at 1.4 ns to 3.6 ps at 5.7 ns, a time constant of about 2.5 ns from the 2 Mohm bias resistor, and the duty bench's code 16 reads 0.45 to 1.16% apart at the first and last slot of its trim run. The runs were sized for the 50 kohm bias of the taken-back 16-fin buffer.
+     - high
+     - Not built yet: runs long enough for the bias, with a check that the last cycles agree before a figure is taken, or a faster self-bias in the buffer.
+     - Reading the phase bench's seed runs cycle by cycle and the duty bench's log. Listed in ``signoff/pending`` (phase-bench-settling, duty-bench-settling).
+
 Changes after the review
 ------------------------
 

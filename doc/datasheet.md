@@ -107,7 +107,7 @@ The model and loop rows come from the model and loop benches of the same run. Th
 
 The phase bench runs the tail, ring and eight loaded buffers at the band that the search picks for 3.25 GHz, with vctrl tuned to 3.25 GHz and the trim at its reset code 16. It puts threshold mismatch of 10 mV / sqrt(nfin) from ten fixed seeds on every device of the ring, the buffers and the divider dummies (mpclk/mismatch.py: each device's shift is keyed by the seed and its instance path, so the duty bench sees the same devices shifted). The bias and tail are left without mismatch, because they move only the frequency, which the search and the loop restore (note phase-bench-bias-mismatch).
 
-In the sign-off run of commit 7d8013d the worst of the eight adjacent rising-edge spacing errors is 5.79 ps at tt and 7.97 ps at ss (at ff its operating point failed at seed 6, so the bench gave no figure there), against 1.5 ps, so the row stands in `signoff/pending`. The errors alternate in sign from one spacing to the next (3 to 6 ps), while without mismatch they stay at 0.12 to 0.15 ps. One buffer's rising edge spreads by 0.64 ps one sigma under mismatch (hand deck at tt), against 0.25 ps in the plan's budget. A buffer with a 16-fin first stage met the row at every corner and was taken back for its effect on drift and Kvco:
+In the sign-off run of commit 7d8013d the worst of the eight adjacent rising-edge spacing errors is 5.79 ps at tt and 7.97 ps at ss (at ff its operating point failed at seed 6, so the bench gave no figure there), against 1.5 ps, so the row stands in `signoff/pending`. The errors alternate in sign from one spacing to the next (3 to 6 ps), while without mismatch they stay at 0.12 to 0.15 ps. These figures overstate the mismatch: read cycle by cycle, the alternate errors of seed 2 at tt (0.30 fF run) fall from 20 ps at 1.4 ns to 3.6 ps at 5.7 ns, so the buffer's 2 Mohm self-bias has not settled within the bench's 6.5 ns run, which was sized for the 50 kohm bias of the 16-fin attempt (design review row 27). The duty bench's trim table drifts in the same way (code 16 reads 0.45 to 1.16% apart at its first and last slot). One buffer's rising edge spreads by 0.64 ps one sigma under mismatch (hand deck at tt), against 0.25 ps in the plan's budget. A buffer with a 16-fin first stage met the row at every corner and was taken back for its effect on drift and Kvco:
 
 | phase spacing at 3.25 GHz | budget, ps one sigma | 16-fin first stage, sigma (ps) | 16-fin, worst of 80 (ps) |
 |---|---|---|---|
