@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib pytest
 export TMPDIR := /tmp
 
-.PHONY: all venv model test pytest signoff lock logic model-bench kit decks doubled area phase-noise clean
+.PHONY: all venv model test pytest signoff lock logic flow model-bench kit decks doubled area phase-noise clean
 
 all: venv model
 
@@ -58,6 +58,10 @@ area: venv
 # The logic's Verilator bench and Icarus reset test
 logic:
 	bash tb/run_logic.sh
+
+# The logic through the stock OpenROAD flow, routed and timed at slow and fast (build/flow)
+flow:
+	bash flow/run.sh
 
 # The decks and .spiceinit read the kit from $PDK_ROOT
 kit:
