@@ -6,7 +6,7 @@ flow bench's run through `signoff sim signoff/mpclk.toml flow` on the files of t
 
 | where | rules | items |
 |---|---|---|
-| routing, top cell | M4.S.5 (44 nm least parallel run of two M4 wires on adjacent tracks), an unnamed M1 check, M1.S.6, V1.S.4, M4.S.3, M4.S.4 | 85 |
+| routing, top cell | M4.S.5 (44 nm least parallel run of two M4 wires on adjacent tracks), a check with no name (32 small polygons), M1.S.6, V1.S.4, M4.S.3, M4.S.4 | 85 |
 | inside the kit's cells and the flow's via definitions | LIG.LISD.S.7 and V0.S.1 in TIEHIx1, LIG.SDT.S.8, V0.S.1 and V1.S.4 in DFFASRHQNx1, GATE.ACTIVE.S.4 in AO211x2, V2.M3, V4.M5 and V5.M6 via widths | 26 |
 
 Cause: the router works from the platform's LEF rules, which do not carry the deck's parallel-run and
