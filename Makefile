@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib pytest
 export TMPDIR := /tmp
 
-.PHONY: all venv model test pytest signoff lock logic flow model-bench kit decks doubled area phase-noise clean
+.PHONY: all venv model test pytest signoff lock logic flow plant model-bench kit decks doubled area phase-noise clean
 
 all: venv model
 
@@ -54,6 +54,11 @@ phase-noise: venv model
 # Area estimate of the analog blocks from device counts and assumed densities
 area: venv
 	$(PY) -m mpclk.area
+
+# The logic bench's plant (tb/plant_tt.h) from the model bench's fit at typical, every band at five vctrl points
+plant: venv model
+	signoff sim signoff/mpclk.toml model --corner tt --out build/plant/signoff
+	$(PY) -m mpclk.plant --run build/plant/signoff --out tb/plant_tt.h
 
 # The logic's Verilator bench and Icarus reset test
 logic:

@@ -49,4 +49,4 @@ The register map is in the datasheet (doc/datasheet.md, Logic and registers).
 
 ## Benches
 
-`tb/run_logic.sh` lints the logic, builds and runs the Verilator bench (`tb/logic_bench.cpp` around the plant of `tb/plant.h` with the parameters of `tb/plant_tt.h`) and the Icarus reset test (`tb/reset_test.sv`). It prints `failures` and `unknown_outputs`, which the sign-off tool reads as logic.failures and logic.unknown_outputs. Run it with `signoff sim signoff/mpclk.toml logic --corner tt`, or directly from the repository root (it builds into `$SIGNOFF_DIR`, or `build/logic`).
+`tb/run_logic.sh` lints the logic, builds and runs the Verilator bench (`tb/logic_bench.cpp` around the plant of `tb/plant.h` with the parameters of `tb/plant_tt.h`, which `make plant` generates from the model bench's fit at tt) and the Icarus reset test (`tb/reset_test.sv`). It prints `failures` and `unknown_outputs`, which the sign-off tool reads as logic.failures and logic.unknown_outputs. Run it with `signoff sim signoff/mpclk.toml logic --corner tt`, or directly from the repository root (it builds into `$SIGNOFF_DIR`, or `build/logic`).
