@@ -66,6 +66,22 @@ Writes take effect on the rising edge of clk_ref with reg_we high. reg_rdata fol
 
 A write to CONTROL sets auto_relock and duty_enable from bits 0 and 1 as well, so write them with the restart bit.
 
+### Routed logic
+
+`make flow` (flow/run.sh) takes rtl/ through the stock OpenROAD flow with the ASAP7 cells: synthesis at the slow corner, placement, clock tree, routing and repair at both Liberty corners, then the kit's KLayout rule deck on the merged layout. The flow's own `make lvs` fails as installed and is not run, so the routed logic has no layout-against-netlist check. flow/constraint.sdc sets clk_ref to 4 ns with 50 ps of setup and 20 ps of hold uncertainty, the register bus and rst_n to 20% of the period on either side, early, late and dd_out to a 4 ns bound into their synchronisers with no hold check, 2 fF on every output, and 5% derates early and late on cells and nets. The bench then reads the routed database with the extracted parasitics, one Liberty corner at a time: slow is the kit's SS library (0.63 V, 100 °C) and fast its FF library (0.77 V, 0 °C).
+
+Figures from the flow bench's run by `signoff sim signoff/mpclk.toml flow` on the flow files of commit 58c3c4f (routed layout, extracted wires):
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 1.854 ns | 2.114 ns |
+| worst hold slack | 0.064 ns | 0.020 ns |
+| slew, capacitance and fanout violations | 0 | 0 |
+| power at 250 MHz, OpenSTA's default activity | 163.4 uW | 268.6 uW |
+| leakage | 2.73 uW | 0.14 uW |
+
+The routed logic has 1,886 cells (taps and fill aside) with 227.5 um2 of cell area in a core of 516.8 um2 (0.0005 mm2). The detailed router leaves no marker and the antenna check finds nothing, but the kit's rule deck finds 111 items: 85 in the routing, most of them M4.S.5 (a parallel run under 44 nm between M4 wires on adjacent tracks, a rule that the router's LEF does not hold), and 26 inside the kit's own cells and via definitions. The bench counts them all, so flow_violations is not met and stands in `signoff/pending` (note flow-kit-deck-items).
+
 ## Results
 
 A row that is not met, or whose bench is not built yet, is listed in `signoff/pending` with its reason.
@@ -101,7 +117,7 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 
 The lock bench presets band 47 by the search's own rule, holds vc_preset for 30 ns of the top as the sequencer does, releases the divider, starts the reference from the first fb edges so that the first compared error is 100 ps (98.2 ps measured), and closes the loop at 42.76 ns with vc_preset, cp_en and pfd_rst together. The error then falls with the filter zero's slow tail. The run stopped settled at 342.8 ns, within 5 ps of its final value 231.5 ns after the close, with an offset of +10.3 ps between the fb and clk_ref pins, a spread of 2.28 ps over the last 40 ns, vctrl at 313.0 mV moving -0.03 mV/us and ph0 at 3.25021 GHz. It took 40.5 CPU minutes, over the 30 minutes that a bench may take, so `signoff/mpclk.toml` triples every time-out (patience = 3) and lock-run-time stays in `signoff/pending`. Kvco over all bands is 0.70 to 1.55 GHz/V at tt, 0.49 to 0.90 at ss and 1.06 to 2.52 at ff (osc bench), and the model bench takes the phase margin at the bands that the search picks.
 
-The model and loop rows come from the model and loop benches of the same run. The model bench fits the oscillator at the bands that the search picks for N = 10 to 13 (Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.02 at ss, 1.18 to 1.46 at ff), the pump (199.6, 152.4 and 268.8 uA up), the detector and the divider from short transistor runs, then runs the linear model and the behavioural loop with the logic through d_cosim from reset release. The bound of the static phase offset from the fitted leakage and mismatch is 0.24, 1.35 and 0.07 ps, against flags that start at least 32.3, 41.1 and 27.4 ps away, so the offset in lock stays far inside the window that sets a flag. The loop bench starts ten cycles of the whole transistor top in lock with fb late (count and correction sign both right at every corner) and runs a hybrid of the transistor detector, pump, filter and bias with the fitted oscillator and divider through a 100 ps phase step, against the fitted behavioural loop. Bandwidth is a row at tt only, and at ss and ff the model gives 5.90 and 9.64 MHz. The logic rows come from the Verilator bench around a behavioural plant with typical parameters and from the Icarus reset test.
+The model and loop rows come from the model and loop benches of the same run. The model bench fits the oscillator at the bands that the search picks for N = 10 to 13 (Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.02 at ss, 1.18 to 1.46 at ff), the pump (199.6, 152.4 and 268.8 uA up), the detector and the divider from short transistor runs, then runs the linear model and the behavioural loop with the logic through d_cosim from reset release. The bound of the static phase offset from the fitted leakage and mismatch is 0.24, 1.35 and 0.07 ps, against flags that start at least 32.3, 41.1 and 27.4 ps away, so the offset in lock stays far inside the window that sets a flag. The loop bench starts ten cycles of the whole transistor top in lock with fb late (count and correction sign both right at every corner) and runs a hybrid of the transistor detector, pump, filter and bias with the fitted oscillator and divider through a 100 ps phase step, against the fitted behavioural loop. Bandwidth is a row at tt only, and at ss and ff the model gives 5.90 and 9.64 MHz. The logic rows come from the Verilator bench around a behavioural plant generated by `make plant` from the model bench's fit at tt, with every band measured at five control voltages in the fit's own deck and from the Icarus reset test.
 
 ## Phase spacing
 
@@ -183,6 +199,10 @@ An estimate from the devices and passives of every block (`make area`, mpclk/are
 
 The filter's 47 pF is four fifths of it. Devices alone take 80 um2, capacitors 28290 um2 and resistors 2251 um2.
 
+
+## Crossings of the corners
+
+The pfd, osc, model and duty benches were also run once outside CI at the crossings of the corners: slow and cold (ss, -40 °C), fast and hot at low supply (ff, 125 °C, 0.665 V), and ss and ff with the passives crossed (0.8 and 1.2). These are hand runs by `signoff sim ... --at` on the transistor schematic after commit 315f93a with 0.15 fF wire loads (note crossings). Every figure given meets its row: flag window 31.3 to 44.4 ps, lowest frequency 1.19 to 2.29 GHz, highest 3.67 to 6.95 GHz, lock time 1.16 to 1.42 us (model), phase margin 61.6 to 63.4 degrees (model). The fitted bandwidth spreads from 5.98 to 9.32 MHz (its row binds at tt). At slow and cold the model and duty benches stop at starting points that do not solve, and the duty bench gives 2.05% at fast, hot and low supply (rows crossings-* in `signoff/pending`).
 
 ## Post-layout estimate: wire loads doubled
 
@@ -277,4 +297,4 @@ The plots are written by `python -m mpclk.plots` from the sign-off run's folders
 
 ## What is not covered yet
 
-Phase spacing under mismatch, duty after trim and random jitter miss their rows, and the logic's flow is not built; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant takes its parameters from the plan and the osc bench's typical figures, not from the fit. The crossings were run only for the pump, the divider and the spur bench's leakage and offset at fast, hot and low supply. Not run: the phase and duty benches at ff (both failed), the duty bench at ff with doubled wires, and any layout.
+Phase spacing under mismatch, duty after trim and random jitter miss their rows, and the logic's flow is not built; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant is the fit at tt; its preset path, logic delay, duty trim step and duty average are the plan's values, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply. At slow and cold the model and duty benches gave no figure. Not run: the phase and duty benches at ff (both failed), the duty bench at ff with doubled wires, and any layout.
