@@ -42,13 +42,15 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | detector flag window (flag_window, own row) | 25 to 60 ps | 35.7 | 44.4 | 31.3 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
-| routed logic slack and violations (flow_setup, flow_hold, flow_violations) | at least 0 ns, 0 | | | | flow | not built, in pending |
+| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.854 |  |  | flow | met |
+| worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
+| routing and rule violations of the routed logic (flow_violations) | 0 | 111 |  |  | flow | missed, in pending |
 
-Phase spacing, duty after trim and random jitter miss their rows and stand in `signoff/pending` with their best figures and attempts; the flow rows wait for the logic's flow. The datasheet (doc/datasheet.md) gives each bench's figures, the jitter and phase spacing by source, the supply-induced jitter, the area estimate, and every margin side by side with the wire loads doubled (the post-layout estimate).
+Phase spacing, duty after trim and random jitter miss their rows and stand in `signoff/pending` with their best figures and attempts. The flow rows come from the flow bench's run by `signoff sim signoff/mpclk.toml flow` on the flow inputs of commit 58c3c4f (routed layout with extracted wires); it times the routed logic at the kit's slow and fast Liberty corners and prints the worst of the two in the tt column; the router leaves no violation, but the kit's KLayout rule deck finds 111 items on the routed layout (85 in the routing, 26 inside the kit's own cells), so flow_violations stands in `signoff/pending` too. The datasheet (doc/datasheet.md) gives each bench's figures, the jitter and phase spacing by source, the supply-induced jitter, the area estimate, and every margin side by side with the wire loads doubled (the post-layout estimate).
 
 ## Using it
 
-You need the tools of this machine kind on the PATH: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, OpenVAF, Verilator, Icarus Verilog, Python 3.11, and `signoff`, the project's sign-off command. `PDK_ROOT` must name the folder that holds `asap7`, because every deck and `.spiceinit` read the kit through it. Only a last line `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
+You need the tools of this machine kind on the PATH: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, OpenVAF, Verilator, Icarus Verilog, Python 3.11, OpenROAD, Yosys with read_slang, KLayout, and `signoff`, the project's sign-off command, which this project needs and does not build. `FLOW_HOME` must name the stock OpenROAD flow with its asap7 platform. `PDK_ROOT` must name the folder that holds `asap7`, because every deck and `.spiceinit` read the kit through it. Only a last line `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
 These commands do all the set-up on a fresh machine:
 
@@ -57,6 +59,8 @@ These commands do all the set-up on a fresh machine:
 | `make lock` | builds the Python environment and the Verilog-A model, then runs the all-transistor loop at the typical corner and prints its figures (`settled`, `power_mw` and the rest) |
 | `make model-bench` | the fitted model at the typical corner: the fit, the linear loop, the cold start with the logic through d_cosim and a phase step |
 | `make logic` | the logic's Verilator bench and Icarus reset test |
+| `make flow` | the logic through the stock OpenROAD flow (flow/run.sh): routed, the kit's rule deck, and timing, checks, area and power at the slow and fast Liberty corners, in build/flow (about 15 CPU minutes) |
+| `make plant` | the logic bench's plant, tb/plant_tt.h, from the model bench's fit at the typical corner with every band measured at five control voltages (about 29 CPU minutes) |
 | `make test` | the same set-up, the unit tests (`pytest`), then `signoff run signoff/mpclk.toml` over every bench and corner |
 | `make doubled` | the post-layout estimate: every bench with each wire load doubled (`-D wires=wire_doubled`, analog/wire_doubled.sp), its table in build/signoff/mpclk-doubled/spec/table.md |
 | `make phase-noise` | the jitter bench at the typical corner and the plot of phase noise by source, doc/phase_noise.png |
@@ -75,6 +79,7 @@ Each design failure met on the way is kept as a short note under doc/notes/, and
 | benches/ | plain ngspice decks, one short bench a block |
 | model/ | the Verilog-A oscillator, the behavioural loop deck and the logic's d_cosim wrapper |
 | mpclk/ | the Python package: measurements, the fit, the ngspice runner, the linear loop model and the command benches |
+| flow/ | the logic's OpenROAD flow script, its settings and constraints, and the timing report |
 | signoff/ | mpclk.toml, the locked limits and the pending list |
 | tests/ | pytest tests and the planted faults (tests/faults/) |
 | doc/ | the datasheet, the design review table and notes on design failures |
