@@ -113,7 +113,9 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | detector flag window (flag_window, own row) | 25 to 60 ps | 35.7 | 44.4 | 31.3 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
-| routed logic slack and violations (flow_setup, flow_hold, flow_violations) | at least 0 ns, 0 | | | | flow | not built, in pending |
+| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.854 |  |  | flow | met |
+| worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
+| routing and rule violations of the routed logic (flow_violations) | 0 | 111 |  |  | flow | missed, in pending |
 
 The lock bench presets band 47 by the search's own rule, holds vc_preset for 30 ns of the top as the sequencer does, releases the divider, starts the reference from the first fb edges so that the first compared error is 100 ps (98.2 ps measured), and closes the loop at 42.76 ns with vc_preset, cp_en and pfd_rst together. The error then falls with the filter zero's slow tail. The run stopped settled at 342.8 ns, within 5 ps of its final value 231.5 ns after the close, with an offset of +10.3 ps between the fb and clk_ref pins, a spread of 2.28 ps over the last 40 ns, vctrl at 313.0 mV moving -0.03 mV/us and ph0 at 3.25021 GHz. It took 40.5 CPU minutes, over the 30 minutes that a bench may take, so `signoff/mpclk.toml` triples every time-out (patience = 3) and lock-run-time stays in `signoff/pending`. Kvco over all bands is 0.70 to 1.55 GHz/V at tt, 0.49 to 0.90 at ss and 1.06 to 2.52 at ff (osc bench), and the model bench takes the phase margin at the bands that the search picks.
 
@@ -180,7 +182,7 @@ The spur bench runs the transistor reference buffer, detector, pump, filter and 
 
 ## Area
 
-An estimate from the devices and passives of every block (`make area`, mpclk/area.py), since ASAP7 here has no layout of these blocks and no resistor or capacitor device: each fin at 27 nm pitch by two 54 nm gate pitches, times 4 for wells, contacts and local routing; capacitors at an assumed 2 fF/um2 (a stacked-metal finger capacitor); resistors at an assumed 200 ohm/sq, 0.1 um wide at 0.2 um pitch; wire loads not counted. The logic's area comes from the flow, which is not built yet.
+An estimate from the devices and passives of every block (`make area`, mpclk/area.py), since ASAP7 here has no layout of these blocks and no resistor or capacitor device: each fin at 27 nm pitch by two 54 nm gate pitches, times 4 for wells, contacts and local routing; capacitors at an assumed 2 fF/um2 (a stacked-metal finger capacitor); resistors at an assumed 200 ohm/sq, 0.1 um wide at 0.2 um pitch; wire loads not counted. The routed logic adds 516.8 um2 of core (section Routed logic).
 
 | block | instances | fins | capacitors (pF) | resistors (kohm) | area (um2) |
 |---|---|---|---|---|---|
@@ -206,7 +208,7 @@ The pfd, osc, model and duty benches were also run once outside CI at the crossi
 
 ## Post-layout estimate: wire loads doubled
 
-ASAP7 has no analog layout here, so the post-layout estimate is the schematic with every wire load doubled (0.30 fF a net, analog/wire_doubled.sp, selected by `-D wires=wire_doubled -D suffix=-doubled`, so that the same locked limits apply). The 0.15 fF column is the sign-off run of commit 7d8013d. The 0.30 fF column comes from `signoff sim signoff/mpclk.toml BENCH --corner tt,ss,ff -j 1 -D wires=wire_doubled -D suffix=-doubled` for each bench, run on a copy of the tree with the circuits and benches of commit 7d8013d (transistor schematic; `make doubled` runs the same in one command). The table is written by `python -m mpclk.margins --base ... --doubled ...` from the runs' values; the margin in brackets is the distance to the nearest limit, positive when met. "not run" means no figure: the phase bench's ff runs failed at both loads (operating point at seed 6, and at 0.30 fF in its tuning run), the duty bench's ff run failed in the detector deck and was not repeated at 0.30 fF, the logic does not depend on wire load, and the flow is not built.
+ASAP7 has no analog layout here, so the post-layout estimate is the schematic with every wire load doubled (0.30 fF a net, analog/wire_doubled.sp, selected by `-D wires=wire_doubled -D suffix=-doubled`, so that the same locked limits apply). The 0.15 fF column is the sign-off run of commit 7d8013d. The 0.30 fF column comes from `signoff sim signoff/mpclk.toml BENCH --corner tt,ss,ff -j 1 -D wires=wire_doubled -D suffix=-doubled` for each bench, run on a copy of the tree with the circuits and benches of commit 7d8013d (transistor schematic; `make doubled` runs the same in one command). The table is written by `python -m mpclk.margins --base ... --doubled ...` from the runs' values; the margin in brackets is the distance to the nearest limit, positive when met. "not run" means no figure: the phase bench's ff runs failed at both loads (operating point at seed 6, and at 0.30 fF in its tuning run), the duty bench's ff run failed in the detector deck and was not repeated at 0.30 fF, and the logic and its routed flow do not depend on the analog wire loads. The flow rows' 0.15 fF column is the flow bench's run of section Routed logic.
 
 | row | limit | corner | 0.15 fF (margin) | 0.30 fF (margin) |
 |---|---|---|---|---|
@@ -266,9 +268,9 @@ ASAP7 has no analog layout here, so the post-layout estimate is the schematic wi
 | power | at most 35 mW | tt | 1.485 (+33.5) | 1.531 (+33.5) |
 | logic_bench | at most 0 | tt | 0 (+0) | not run |
 | logic_reset | at most 0 | tt | 0 (+0) | not run |
-| flow_setup | at least 0 ns | tt | not run | not run |
-| flow_hold | at least 0 ns | tt | not run | not run |
-| flow_violations | at most 0 | tt | not run | not run |
+| flow_setup | at least 0 ns | tt | 1.854 (+1.854) | not run |
+| flow_hold | at least 0 ns | tt | 0.020 (+0.020) | not run |
+| flow_violations | at most 0 | tt | 111 (-111) | not run |
 | flag_window | at least 25 and at most 60 ps | tt | 35.69 (+10.7) | 37.16 (+12.2) |
 | flag_window | at least 25 and at most 60 ps | ss | 44.4 (+15.6) | 47.45 (+12.5) |
 | flag_window | at least 25 and at most 60 ps | ff | 31.35 (+6.35) | 28.15 (+3.15) |
@@ -297,4 +299,4 @@ The plots are written by `python -m mpclk.plots` from the sign-off run's folders
 
 ## What is not covered yet
 
-Phase spacing under mismatch, duty after trim and random jitter miss their rows, and the logic's flow is not built; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant is the fit at tt; its preset path, logic delay, duty trim step and duty average are the plan's values, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply. At slow and cold the model and duty benches gave no figure. Not run: the phase and duty benches at ff (both failed), the duty bench at ff with doubled wires, and any layout.
+Phase spacing under mismatch, duty after trim, random jitter and the rule deck's items on the routed logic miss their rows; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant is the fit at tt; its preset path, logic delay, duty trim step and duty average are the plan's values, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply. At slow and cold the model and duty benches gave no figure. Not run: the phase and duty benches at ff (both failed), the duty bench at ff with doubled wires, any layout of the analog blocks, and a layout-against-netlist check of the routed logic (the flow's make lvs fails as installed).
