@@ -86,7 +86,7 @@ The routed logic has 1,886 cells (taps and fill aside) with 227.5 um2 of cell ar
 
 A row that is not met, or whose bench is not built yet, is listed in `signoff/pending` with its reason.
 
-All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 7d8013d (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. None comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 7d8013d (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the flow bench's run of section Routed logic, on the routed layout of the logic; no other figure comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
