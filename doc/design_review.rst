@@ -200,6 +200,17 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
      - Not built yet: runs long enough for the bias, with a check that the last cycles agree before a figure is taken, or a faster self-bias in the buffer.
      - Reading the phase bench's seed runs cycle by cycle and the duty bench's log. Listed in ``signoff/pending`` (phase-bench-settling, duty-bench-settling).
 
+   * - 28
+     - The kit's KLayout rule deck finds 111 items on the routed logic, where the detailed router reports none: 85 in the routing (62 of them M4.S.5, a parallel run under 44 nm of two M4 wires on adjacent tracks, which the platform's LEF rules do not hold) and 26 inside the kit's own cells and via definitions (TIEHIx1, DFFASRHQNx1, AO211x2).
+     - medium
+     - Not fixed yet: the missing rules as router constraints or blockages at M4 wire ends, and cells free of the deck's items (note flow-kit-deck-items).
+     - The flow bench counts every item of the deck in ``flow.violations`` beside the router's markers, the antenna check and the slew, capacitance and fanout checks at slow and fast. Listed in ``signoff/pending`` (mpclk:spec:flow_violations).
+   * - 29
+     - The detector's flag window is centred at 35.7 ps at tt, not at the plan's Tw = 40 ps. A window of 40 ps at tt grows to about 50 ps at ss with the wire loads doubled, the offset at which flag_missed expects a flag.
+     - low
+     - Kept as designed: 35.7, 44.4 and 31.3 ps at tt, ss and ff (37.2, 47.5 and 28.2 ps with doubled wires) sit inside the 25 to 60 ps row, under the 50 ps test offset and above the up and dn skew in lock.
+     - pfd bench at every corner at 0.15 and 0.30 fF, and at the four crossings of note crossings (31.3 to 44.4 ps), with no false or missed flag.
+
 Changes after the review
 ------------------------
 
