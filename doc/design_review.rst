@@ -189,10 +189,10 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
      - The duty bench at tt and its full mode at tt, ss, ff and doubled wires (figures from the resized buffer of the phase attempt). Listed in ``signoff/pending`` (trim-range-corners).
 
    * - 26
-     - The loop bench's hybrid puts a reference edge one period before the first fb edge. At ss it reaches clk_ref at 1.548 ns, 28 ps after the detector's reset release ends (1.52 ns), and only the flip-flop's recovery time keeps it out. With the reference 0 to 10 ps from fb (the spur bench's start) it lands 60 to 80 ps after the release at tt, up stays high for 4 ns and the time step collapses.
+     - The loop bench's hybrid put a reference edge one period before the first fb edge. At ss it reached clk_ref at 1.548 ns, 28 ps after pfd_rst's release ends (1.52 ns). At the detector's flip-flops it came 52 ps (tt), 55 ps (ss) and 48 ps (ff) before their clear lifted, so only the clear's delay kept it out. With the reference 0 to 10 ps from fb (the spur bench's start) it lands 60 to 80 ps after the release at tt, up stays high for 4 ns and the time step collapses.
      - medium
-     - The spur bench starts its copy of the hybrid's reference at the first fb edge. The loop bench's own hybrid is not changed yet (``signoff/pending``, loop-hybrid-first-edge).
-     - The loop bench at ss (passes, by the recovery margin above); the spur bench at tt, ss and ff (note spur-bench-start).
+     - Fixed. The loop and spur benches build their reference through mpclk.benches.loop.hybrid_edges, which places no edge before the one paired with the first fb edge, as the logic does when it releases pfd_rst on a reference edge. It refuses a first edge less than 1 ns after the release. The first edge now reaches clk_ref 3.93 to 3.94 ns after the clear lifts (note hybrid-first-reference-edge).
+     - The loop bench at tt, ss and ff, at 0.15 and 0.30 fF, after the fix, and hand reruns to 7 ns of the hybrid decks with the detector's clear saved, before and after. The spur bench at tt gave unchanged decks and figures.
 
    * - 27
      - The phase and duty benches measure the phase buffer as it is before its self-bias settles. In the phase bench's seed 2 run at tt (0.30 fF) the alternate spacing errors fall from 20 ps at 1.4 ns to 3.6 ps at 5.7 ns, a time constant of about 2.5 ns from the 2 Mohm bias resistor, and the duty bench's code 16 reads 0.45 to 1.16% apart at the first and last slot of its trim run. The runs were sized for the 50 kohm bias of the taken-back 16-fin buffer.

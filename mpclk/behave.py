@@ -20,6 +20,11 @@ LOCK_CYCLES = 50
 LOCK_PHASE_S = 5e-12
 LOCK_FREQUENCY = 1e-3
 
+# The divider's reset takes 1.5 ps from the release to its flip-flops: the
+# reset's 1 ps fall to half supply, its bridge and gate. Hand runs at tt put
+# the first counted edge between 1.45 and 1.5 ps after the release.
+DIVIDER_LAG = 1.5e-12
+
 CORNERS = {
     "tt": ("TT", 0.70, 25, 1.0, 1.0),
     "ss": ("SS", 0.665, 125, 1.2, 1.2),
@@ -163,17 +168,29 @@ def peak_deviation(fb_edges, n, start, fref=FREF):
 
 # Deck
 
+def first_counted_edge(release_s, f0, lag=DIVIDER_LAG):
+    """The first oscillator edge that the divider counts after its reset falls at release_s.
+
+    The oscillator starts at phase zero, so its edges fall on whole cycles of
+    f0. An edge earlier than lag after the release still meets the reset at
+    the counter's flip-flops and is not counted. An edge exactly at the
+    release (20 ns at 3.25 GHz) is therefore the one before the first count.
+    """
+    if not (math.isfinite(release_s) and math.isfinite(f0) and f0 > 0 and lag >= 0):
+        raise ValueError("the release, frequency and lag must be finite, the frequency positive")
+    return math.ceil((release_s + lag) * f0) / f0
+
+
 def reference_pwl(settings):
     """Reference source, 1 ps edges, delayed by step_s from step_time on.
 
-    The first edge trails the divider's first fb edge by phase_s. The
-    oscillator starts at phase zero, so that edge is N - 1 free-running
-    cycles after the first oscillator edge past release, plus the divider's
-    clock-to-output delay.
+    The first edge trails the divider's first fb edge by phase_s. That edge
+    is N - 1 free-running cycles after the first counted oscillator edge,
+    plus the divider's clock-to-output delay.
     """
     period = 1 / FREF
     f0 = settings.frequency
-    first_clock = math.ceil(settings.release_s * f0) / f0
+    first_clock = first_counted_edge(settings.release_s, f0)
     first = first_clock + (settings.n - 1 + settings.div_start) / f0 + settings.div_tcq + settings.phase_s
     count = int((settings.stop_time - first) / period) + 1
     points = ["0 0"]

@@ -33,6 +33,8 @@ TOP_SAVE = ("v(clk_ref)", "v(xdut.fb)", "v(ph0)", "v(xdut.vctrl)", "v(xdut.vcp)"
 HYBRID_NETS = ("fb", "up", "upb", "dn", "dnb", "iref_cp", "vcp", "vctrl", "vmid", "iref_band")
 PHASE_STEP = 100e-12
 HYBRID_RELEASE = 1.5e-9
+RELEASE_RAMP = 20e-12
+RELEASE_MARGIN = 1e-9
 HYBRID_CYCLES = 84
 TOLERANCE = 5e-12
 FINAL_CYCLES = 10
@@ -442,6 +444,25 @@ write {{raw}} {saved}
 """
 
 
+def hybrid_edges(settings, step, cycles):
+    """The hybrid's reference edges at the source: the first reaches the detector step ahead of the first fb edge,
+    and cycles more follow a period apart.
+
+    The logic releases pfd_rst on a reference edge, so the detector's first edge comes about a period after the
+    release. The hybrid likewise places no edge before the first fb edge's own, which lands about 4 ns after the
+    release. An edge a period earlier reaches the detector's flip-flops only about 50 ps before their clear lifts,
+    so only the clear's delay keeps the detector from taking it.
+    """
+    frequency = settings.target
+    first_clock = behave.first_counted_edge(HYBRID_RELEASE, frequency, RELEASE_RAMP / 2 + behave.DIVIDER_LAG)
+    first_fb = first_clock + (N - 1 + settings.div_start) / frequency + settings.div_tcq
+    edges = first_fb - step - REFBUF_DELAY + PERIOD * np.arange(cycles + 1)
+    if edges[0] < HYBRID_RELEASE + RELEASE_RAMP + RELEASE_MARGIN:
+        raise measure.MeasureError(f"the first reference edge at {edges[0] * 1e9:.3f} ns lies within "
+                                   f"{RELEASE_MARGIN * 1e9:.1f} ns of the detector's release")
+    return edges
+
+
 def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic):
     """Transistor reference buffer, detector, pump, filter and bias around the fitted oscillator and the XSPICE
     divider, started in lock by .ic, with the reference PHASE_STEP early at the first fb edge.
@@ -449,16 +470,12 @@ def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic):
     The run starts from its own operating point, or with uic from the top's operating point of the bias, pump
     and filter, every driven net at its level and the detector's nodes at 0 V while it is held in reset.
     """
-    frequency = settings.target
-    first_clock = math.ceil(HYBRID_RELEASE * frequency) / frequency
-    first_fb = first_clock + (N - 1 + settings.div_start) / frequency + settings.div_tcq
-    first = first_fb - PHASE_STEP - REFBUF_DELAY
-    edges = first - PERIOD + PERIOD * np.arange(HYBRID_CYCLES + 2)
+    edges = hybrid_edges(settings, PHASE_STEP, HYBRID_CYCLES)
     stop = edges[-1] - PERIOD / 2
     windows = hybrid_windows(edges, stop, uic)
     parameters = behave.loop_parameters(replace(settings, f0=settings.frequency), bench.params.get("rscale", 1.0))
     parameters.update(loop_vmid=vmid, loop_release=HYBRID_RELEASE)
-    release = f"pwl(0 {{vdd}} {HYBRID_RELEASE:.6g} {{vdd}} {HYBRID_RELEASE + 20e-12:.6g} 0)"
+    release = f"pwl(0 {{vdd}} {HYBRID_RELEASE:.6g} {{vdd}} {HYBRID_RELEASE + RELEASE_RAMP:.6g} 0)"
     filter_nodes = f".ic v(vctrl)={vlock:.6g} v(vcp)={vlock:.6g} v(xlpf.vc1)={vlock:.6g}"
     if uic:
         held = " ".join(f"v({net})={bench.vdd:g}" for net in ("vdd", "bias_en", "cp_en", "pfd_rst", "rst", "n1", "n0"))
@@ -467,7 +484,7 @@ def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic):
         start = "\n".join([".nodeset v(xbias.enb)=0", filter_nodes])
     saved = "v(clk_ref) v(fb) v(ph0) v(vctrl) v(vcp) v(xlpf.vc1)"
     body = hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic)
-    return body, stop, edges[1]
+    return body, stop, edges[0]
 
 
 def hybrid(bench, settings, vmid, vlock, capacitance, point):

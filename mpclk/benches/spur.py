@@ -156,14 +156,12 @@ def leakage_ripple(leak, impedance):
 def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, step, cycles):
     """The loop bench's hybrid at N, started in lock by .ic with fb late by step at the first reference edge.
 
-    The circuit is the loop bench's (mpclk.benches.loop.hybrid_circuit). Its reference has no edge before the
-    first fb edge, which the detector would otherwise catch whenever it falls after the release.
+    The circuit and the reference's edges are the loop bench's (mpclk.benches.loop.hybrid_circuit and
+    hybrid_edges). Its reference has no edge before the first fb edge, which the detector would otherwise catch
+    whenever it falls after the release.
     """
-    frequency = settings.target
     release_time = loop_bench.HYBRID_RELEASE
-    first_clock = math.ceil(release_time * frequency) / frequency
-    first_fb = first_clock + (N - 1 + settings.div_start) / frequency + settings.div_tcq
-    edges = first_fb - step - loop_bench.REFBUF_DELAY + PERIOD * np.arange(cycles + 1)
+    edges = loop_bench.hybrid_edges(settings, step, cycles)
     stop = edges[-1] - PERIOD / 2
     windows = loop_bench.hybrid_windows(edges, stop, uic)
     parameters = behave.loop_parameters(settings, bench.params.get("rscale", 1.0))
