@@ -211,6 +211,12 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
      - Kept as designed: 35.7, 44.4 and 31.3 ps at tt, ss and ff (37.2, 47.5 and 28.2 ps with doubled wires) sit inside the 25 to 60 ps row, under the 50 ps test offset and above the up and dn skew in lock.
      - pfd bench at every corner at 0.15 and 0.30 fF, and at the four crossings of note crossings (31.3 to 44.4 ps), with no false or missed flag.
 
+   * - 30
+     - At ss and -40 °C the model bench's phase-step deck started from a false operating point: the filter's preset inverter output sat 50 mV above its input with an unphysical current from vdd, the PMOS preset switches stayed half on (about 330 ohm to vmid), and the fitted loop settled 117 ps late, so the bench stopped.
+     - medium
+     - model/held.sp gives the node a nodeset at its level while preset is held high (note crossings).
+     - The model bench at ss and -40 °C after the mend (lock_time 1.402 us, phase margin 62.6 degrees) and at tt (figures unchanged).
+
 Changes after the review
 ------------------------
 

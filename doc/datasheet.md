@@ -204,7 +204,7 @@ The filter's 47 pF is four fifths of it. Devices alone take 80 um2, capacitors 2
 
 ## Crossings of the corners
 
-The pfd, osc, model and duty benches were also run once outside CI at the crossings of the corners: slow and cold (ss, -40 °C), fast and hot at low supply (ff, 125 °C, 0.665 V), and ss and ff with the passives crossed (0.8 and 1.2). These are hand runs by `signoff sim ... --at` on the transistor schematic after commit 315f93a with 0.15 fF wire loads (note crossings). Every figure given meets its row: flag window 31.3 to 44.4 ps, lowest frequency 1.19 to 2.29 GHz, highest 3.67 to 6.95 GHz, lock time 1.16 to 1.42 us (model), phase margin 61.6 to 63.4 degrees (model). The fitted bandwidth spreads from 5.98 to 9.32 MHz (its row binds at tt). At slow and cold the model and duty benches stop at starting points that do not solve, and the duty bench gives 2.05% at fast, hot and low supply (rows crossings-* in `signoff/pending`).
+The pfd, osc, model and duty benches were also run once outside CI at the crossings of the corners: slow and cold (ss, -40 °C), fast and hot at low supply (ff, 125 °C, 0.665 V), and ss and ff with the passives crossed (0.8 and 1.2). These are hand runs by `signoff sim ... --at` on the transistor schematic after commit 315f93a with 0.15 fF wire loads (note crossings). Every figure given meets its row: flag window 31.3 to 44.4 ps, lowest frequency 1.19 to 2.29 GHz, highest 3.67 to 6.95 GHz, lock time 1.16 to 1.42 us (model), phase margin 61.6 to 63.4 degrees (model). The fitted bandwidth spreads from 5.98 to 9.32 MHz (its row binds at tt). At slow and cold the model bench stopped at a false starting point of its phase-step deck, mended since (lock time 1.40 us and phase margin 62.6 degrees in the rerun), and the duty bench stops at starting points that do not solve; at fast, hot and low supply the duty bench gives 2.05% (rows crossings-* in `signoff/pending`).
 
 ## Post-layout estimate: wire loads doubled
 
@@ -299,4 +299,4 @@ The plots are written by `python -m mpclk.plots` from the sign-off run's folders
 
 ## What is not covered yet
 
-Phase spacing under mismatch, duty after trim, random jitter and the rule deck's items on the routed logic miss their rows; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant is the fit at tt; its preset path, logic delay, duty trim step and duty average are the plan's values, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply. At slow and cold the model and duty benches gave no figure. Not run: the phase and duty benches at ff (both failed), the duty bench at ff with doubled wires, any layout of the analog blocks, and a layout-against-netlist check of the routed logic (the flow's make lvs fails as installed).
+Phase spacing under mismatch, duty after trim, random jitter and the rule deck's items on the routed logic miss their rows; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant is the fit at tt; its preset path, logic delay, duty trim step and duty average are the plan's values, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply. At slow and cold the duty bench gave no figure. Not run: the phase and duty benches at ff (both failed), the duty bench at ff with doubled wires, any layout of the analog blocks, and a layout-against-netlist check of the routed logic (the flow's make lvs fails as installed).

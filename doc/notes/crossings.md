@@ -73,3 +73,7 @@ With both starts changed on a copy (the search's nodeset and the shunt in the th
 ## Not run
 
 The duty bench was not run with the passives crossed, and gave no figure at slow and cold. The phase, drift, jitter, spur, loop and lock benches were not run at these crossings, except the spur and pfd benches at fast, hot and low supply (note "Pump leakage and phase offset at fast, hot and low supply"). Because the phase and lock benches use the same band search as the duty bench, they will likely stop at slow and cold in the same way. No crossing was run with the wire loads doubled.
+
+## Mended after these runs
+
+The model bench's phase-step deck now starts the filter's preset inverter low (`.nodeset v(xlpf.presetb)=0` in model/held.sp, where preset is held high until the release). Rerun at slow and cold by `signoff sim signoff/mpclk.toml model -j 1 --corner ss --at temp=-40` on the tree of commit 404bde6 with that line, the bench runs through: lock_time 1.402 us, phase margin 62.6 degrees, bandwidth 9.09 MHz (a tt-only row). At tt the same bench gives the figures it gave before (lock_time 1.29 us, bandwidth 8.15 MHz, phase margin 65.4 degrees).
