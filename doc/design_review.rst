@@ -59,7 +59,7 @@ First review
      - A trim that moves the rising edge of ph0 moves the divider's clock edge.
      - medium
      - The trim moves only the falling edge.
-     - The phase bench runs ring and buffers at 3.25 GHz with every trim code at 0 and at 31 and prints the largest move of any rising-edge spacing (``phase.trim_shift_ps``): 0.14 ps at tt and 0.19 ps at ss in the sign-off run of commit 7d8013d (transistor schematic; the ff run failed), and 0.006 to 0.075 ps with the resized buffer of the phase attempt. ``benches/trim_edges.sp`` is the earlier hand check.
+     - The phase bench runs ring and buffers at 3.25 GHz with every trim code at 0 and at 31 and prints the largest move of any rising-edge spacing (``phase.trim_shift_ps``): 0.039 ps at tt, 0.062 at ss and 0.008 at ff with settled runs (signoff sim runs of the phase bench, transistor schematic, note phase-bench-settling); the sign-off run of commit 7d8013d, read before the buffers settled, gave 0.14 and 0.19 ps. ``benches/trim_edges.sp`` is the earlier hand check.
 
 Second review
 -------------
@@ -195,10 +195,10 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
      - The loop bench at tt, ss and ff, at 0.15 and 0.30 fF, after the fix, and hand reruns to 7 ns of the hybrid decks with the detector's clear saved, before and after. The spur bench at tt gave unchanged decks and figures.
 
    * - 27
-     - The phase and duty benches measure the phase buffer as it is before its self-bias settles. In the phase bench's seed 2 run at tt (0.30 fF) the alternate spacing errors fall from 20 ps at 1.4 ns to 3.6 ps at 5.7 ns, a time constant of about 2.5 ns from the 2 Mohm bias resistor, and the duty bench's code 16 reads 0.45 to 1.16% apart at the first and last slot of its trim run. The runs were sized for the 50 kohm bias of the taken-back 16-fin buffer.
+     - The phase and duty benches measured the phase buffer as it is before its self-bias settled. The phase bench's mismatched decks found an operating point with the ring latched (the two outputs of each stage alike, alternating from stage to stage), so the ring's start put steps of 90 to 150 mV, opposite in sign, on the even and odd buffers' inputs, which the 2 Mohm bias removes with a time constant of about 1.8 ns (tt) to 2.7 ns (ss); in seed 2 at tt the alternate spacing errors fell from 20 ps at 1.4 ns to 3.6 ps at 5.7 ns. The duty bench's code 16 reads 0.45 to 1.16% apart at the first and last slot of its trim run.
      - high
-     - Not built yet: runs long enough for the bias, with a check that the last cycles agree before a figure is taken, or a faster self-bias in the buffer.
-     - Reading the phase bench's seed runs cycle by cycle and the duty bench's log. Listed in ``signoff/pending`` (phase-bench-settling, duty-bench-settling).
+     - The phase bench holds the ring at its running level while each operating point is found, starts every deck from the nominal operating point at its trim code, runs each seed for 36 cycles, and fails a run whose spacing errors over the last 8 cycles moved by more than 0.1 ps from the 8 before (note phase-bench-settling). The duty bench is not changed yet.
+     - The phase bench at tt, ss and ff prints phase.settle_move_max_ps (0.042, 0.081 and 0.071 ps, transistor schematic), and seed 6 at tt and ss and seed 2 at ff were read four cycles at a time. Listed in ``signoff/pending`` (duty-bench-settling).
 
    * - 28
      - The kit's KLayout rule deck finds 111 items on the routed logic, where the detailed router reports none: 85 in the routing (62 of them M4.S.5, a parallel run under 44 nm of two M4 wires on adjacent tracks, which the platform's LEF rules do not hold) and 26 inside the kit's own cells and via definitions (TIEHIx1, DFFASRHQNx1, AO211x2).

@@ -449,3 +449,42 @@ def flip_level(levels, decisions, name="decisions"):
     index = int(changes[0])
     return Flip(level=float((levels[index] + levels[index + 1]) / 2), low=float(levels[index]),
                 high=float(levels[index + 1]))
+
+
+# Settled phase spacing
+
+class SettledSpacing(NamedTuple):
+    late: Spacing
+    early_errors: np.ndarray
+    drift: float
+    moved: str
+
+
+def settled_spacing(t, phases, level, cycles, tolerance, name="phases"):
+    """Spacing errors of the last cycles, checked against the same number of cycles just before them.
+
+    drift is the largest change of any spacing error between the two windows, and moved names that
+    spacing. A drift above tolerance raises MeasureError, because the circuit was still settling.
+    """
+    try:
+        tolerance = float(tolerance)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: tolerance {tolerance!r} is not a number") from None
+    if not math.isfinite(tolerance) or tolerance <= 0:
+        raise MeasureError(f"{name}: tolerance {tolerance} must be positive")
+    cycles = int(cycles)
+    if cycles < 1:
+        raise ValueError(f"cycles must be at least 1, not {cycles}")
+    labels, _ = _labelled(phases, name)
+    both = phase_spacing(t, phases, level, 2 * cycles, name)
+    late = phase_spacing(t, phases, level, cycles, name)
+
+    # Take each window's errors from its own T/8
+    rows = both.per_cycle[:cycles]
+    early = rows.mean(axis=0) - rows.sum(axis=1).mean() / 8
+    steps = [f"{labels[k]}->{labels[(k + 1) % 8]}" for k in range(8)]
+    drift, moved = worst(zip(late.errors - early, steps), "abs")
+    if drift > tolerance:
+        raise MeasureError(f"{name}: not settled, {moved} moved by {drift:.4g} between the last {cycles} cycles "
+                           f"and the {cycles} before them (at most {tolerance:.4g})")
+    return SettledSpacing(late=late, early_errors=early, drift=drift, moved=moved)
