@@ -48,6 +48,10 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 
 Phase spacing, duty after trim and random jitter miss their rows and stand in `signoff/pending` with their best figures and attempts. The flow rows come from the flow bench's run by `signoff sim signoff/mpclk.toml flow` on the flow inputs of commit 58c3c4f (routed layout with extracted wires); it times the routed logic at the kit's slow and fast Liberty corners and prints the worst of the two in the tt column; the router leaves no violation, but the kit's KLayout rule deck finds 111 items on the routed layout (85 in the routing, 26 inside the kit's own cells), so flow_violations stands in `signoff/pending` too. The datasheet (doc/datasheet.md) gives each bench's figures, the jitter and phase spacing by source, the supply-induced jitter, the area estimate, and every margin side by side with the wire loads doubled (the post-layout estimate).
 
+## Release check
+
+`signoff run signoff/mpclk.toml --release -j 4` was run on a clean clone of commit 43c6c8a, with an empty HOME, in 2 h 15 min on this 8-core machine while other runs shared it. Its last line is `SIGNOFF FAIL mpclk (not signed off)`. The spec check passed 22 of its 26 items, and the four that failed are the rows listed in `signoff/pending`: phase_spacing and duty (the ff runs of the phase and duty benches of that commit failed), jitter (3.68 to 5.52 ps rms against 3.0) and flow_violations (111 items of the kit's rule deck). The four planted faults were caught. Under `--release` an open item fails, and none of these rows has three recorded attempts yet, so mpclk is not ready for release.
+
 ## Using it
 
 You need the tools of this machine kind on the PATH: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, OpenVAF, Verilator, Icarus Verilog, Python 3.11, OpenROAD, Yosys with read_slang, KLayout, and `signoff`, the project's sign-off command, which this project needs and does not build. `FLOW_HOME` must name the stock OpenROAD flow with its asap7 platform. `PDK_ROOT` must name the folder that holds `asap7`, because every deck and `.spiceinit` read the kit through it. Only a last line `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
