@@ -59,7 +59,7 @@ First review
      - A trim that moves the rising edge of ph0 moves the divider's clock edge.
      - medium
      - The trim moves only the falling edge.
-     - The phase bench runs ring and buffers at 3.25 GHz with every trim code at 0 and at 31 and prints the largest move of any rising-edge spacing (``phase.trim_shift_ps``): 0.039 ps at tt, 0.062 at ss and 0.008 at ff with settled runs (signoff sim runs of the phase bench, transistor schematic, note phase-bench-settling); the sign-off run of commit 7d8013d, read before the buffers settled, gave 0.14 and 0.19 ps. ``benches/trim_edges.sp`` is the earlier hand check.
+     - The phase bench runs ring and buffers at 3.25 GHz with every trim code at 0 and at 31 and prints the largest move of any rising-edge spacing (``phase.trim_shift_ps``): 0.039 ps at tt and 0.053 at ss with settled runs in the sign-off run of commit d91e484, and 0.008 ps at ff in a hand run (transistor schematic, note phase-bench-settling); the sign-off run of commit 7d8013d, read before the buffers settled, gave 0.14 and 0.19 ps. ``benches/trim_edges.sp`` is the earlier hand check.
 
 Second review
 -------------
@@ -198,7 +198,7 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
      - The phase and duty benches measured the phase buffer as it is before its self-bias settled. The phase bench's mismatched decks found an operating point with the ring latched (the two outputs of each stage alike, alternating from stage to stage), so the ring's start put steps of 90 to 150 mV, opposite in sign, on the even and odd buffers' inputs, which the 2 Mohm bias removes with a time constant of about 1.8 ns (tt) to 2.7 ns (ss); in seed 2 at tt the alternate spacing errors fell from 20 ps at 1.4 ns to 3.6 ps at 5.7 ns. The duty bench's code 16 reads 0.45 to 1.16% apart at the first and last slot of its trim run.
      - high
      - The phase bench holds the ring at its running level while each operating point is found, starts every deck from the nominal operating point at its trim code, runs each seed for 36 cycles, and fails a run whose spacing errors over the last 8 cycles moved by more than 0.1 ps from the 8 before (note phase-bench-settling). The duty bench is not changed yet.
-     - The phase bench at tt, ss and ff prints phase.settle_move_max_ps (0.042, 0.081 and 0.071 ps, transistor schematic), and seed 6 at tt and ss and seed 2 at ff were read four cycles at a time. Listed in ``signoff/pending`` (duty-bench-settling).
+     - The phase bench prints phase.settle_move_max_ps: 0.042 and 0.075 ps at tt and ss in the sign-off run of commit d91e484 (transistor schematic), where its ff run failed at a tuning point, and 0.071 ps at ff in a hand run. Seed 6 at tt and ss and seed 2 at ff were read four cycles at a time. Listed in ``signoff/pending`` (duty-bench-settling).
 
    * - 28
      - The kit's KLayout rule deck finds 111 items on the routed logic, where the detailed router reports none: 85 in the routing (62 of them M4.S.5, a parallel run under 44 nm of two M4 wires on adjacent tracks, which the platform's LEF rules do not hold) and 26 inside the kit's own cells and via definitions (TIEHIx1, DFFASRHQNx1, AO211x2).

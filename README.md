@@ -15,7 +15,7 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 7d8013d (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. None comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit d91e484 (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires; none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
@@ -25,15 +25,15 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | largest rise of frequency over temperature (drift_high) | at most 2% | 1.48 | 1.54 | 1.49 | drift | met |
 | largest fall of frequency over temperature (drift_low) | at least -2% | -1.30 | -1.58 | -1.53 | drift | met |
 | vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 89.5 | 72.2 | 83.4 | drift | met |
-| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 5.793 | 7.966 |  | phase | missed, in pending; the ff run failed |
+| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 1.851 | 2.212 |  | phase | missed, in pending; the ff run failed |
 | worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 4.095 | 4.919 |  | duty | missed, in pending; the ff run failed |
 | random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 4.21 | 3.68 | 5.52 | jitter | missed, in pending |
 | reference spur (ref_spur) | at most -32 dBc | -77.7 | -80.5 | -77.2 | spur | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
 | supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.49 |  |  | lock | met |
 | loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
-| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 6.4 | 17.8 | 3.2 | loop | met |
-| model against transistors, settling after a phase step (agree_settle) | at most 20% | 12.3 | 12.4 | 0.8 | loop | met |
+| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 4.2 | 18.3 | 3.4 | loop | met |
+| model against transistors, settling after a phase step (agree_settle) | at most 20% | 13.1 | 12.5 | 0.2 | loop | met |
 | lock time from reset release, search included (lock_time, model) | at most 2 us | 1.29 | 1.43 | 1.18 | model | met |
 | bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 8.15 |  |  | model | met |
 | least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.4 | 66.8 | 63.6 | model | met |
@@ -42,11 +42,11 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | detector flag window (flag_window, own row) | 25 to 60 ps | 35.7 | 44.4 | 31.3 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
-| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.854 |  |  | flow | met |
+| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.853 |  |  | flow | met |
 | worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
 | routing and rule violations of the routed logic (flow_violations) | 0 | 111 |  |  | flow | missed, in pending |
 
-Phase spacing, duty after trim and random jitter miss their rows and stand in `signoff/pending` with their best figures and attempts. The flow rows come from the flow bench's run by `signoff sim signoff/mpclk.toml flow` on the flow inputs of commit 58c3c4f (routed layout with extracted wires); it times the routed logic at the kit's slow and fast Liberty corners and prints the worst of the two in the tt column; the router leaves no violation, but the kit's KLayout rule deck finds 111 items on the routed layout (85 in the routing, 26 inside the kit's own cells), so flow_violations stands in `signoff/pending` too. The datasheet (doc/datasheet.md) gives each bench's figures, the jitter and phase spacing by source, the supply-induced jitter, the area estimate, and every margin side by side with the wire loads doubled (the post-layout estimate).
+Phase spacing, duty after trim and random jitter miss their rows and stand in `signoff/pending` with their best figures and attempts. The flow bench times the routed logic at the kit's slow and fast Liberty corners and prints the worst of the two in the tt column; the router leaves no violation, but the kit's KLayout rule deck finds 111 items on the routed layout (85 in the routing, 26 inside the kit's own cells), so flow_violations stands in `signoff/pending` too. The datasheet (doc/datasheet.md) gives each bench's figures, the jitter and phase spacing by source, the supply-induced jitter, the area estimate, and every margin side by side with the wire loads doubled (the post-layout estimate).
 
 ## Release check
 
@@ -70,7 +70,9 @@ These commands do all the set-up on a fresh machine:
 | `make phase-noise` | the jitter bench at the typical corner and the plot of phase noise by source, doc/phase_noise.png |
 | `make area` | the area estimate of the analog blocks from their devices and passives |
 
-`.ci/run` calls `make test`. On 8 cores it took 65 min 26 s in the sign-off run, most of it the lock bench, which runs first, and the duty bench (about 26 CPU minutes a corner). `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
+The commands were checked on a clean clone of commit 53473af with an empty HOME: `make logic`, `make area`, `make decks`, `make model-bench` and `make flow` ran through. `make phase-noise` stopped after its bench, because `signoff sim` exits non-zero while the jitter row is missed; commit a75a760 lets the plot step run after it, and that step was run by hand on the clone's jitter run. `make lock`, `make plant` and `make doubled` were not run in that check (40, 29 and several hundred CPU minutes), and `make test` is what CI runs.
+
+`.ci/run` calls `make test`. On 8 cores it took 87 min 15 s in the sign-off run, while a release check and other runs shared the machine; most of it is the lock bench (45 CPU minutes) and the duty bench (about 30 CPU minutes a corner), and the flow bench and its fault take about 18 CPU minutes each. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
 
 Each design failure met on the way is kept as a short note under doc/notes/, and the design review, with the test or run that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md, and the logic is described in rtl/README.md.
 

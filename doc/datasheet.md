@@ -70,11 +70,11 @@ A write to CONTROL sets auto_relock and duty_enable from bits 0 and 1 as well, s
 
 `make flow` (flow/run.sh) takes rtl/ through the stock OpenROAD flow with the ASAP7 cells: synthesis at the slow corner, placement, clock tree, routing and repair at both Liberty corners, then the kit's KLayout rule deck on the merged layout. The flow's own `make lvs` fails as installed and is not run, so the routed logic has no layout-against-netlist check. flow/constraint.sdc sets clk_ref to 4 ns with 50 ps of setup and 20 ps of hold uncertainty, the register bus and rst_n to 20% of the period on either side, early, late and dd_out to a 4 ns bound into their synchronisers with no hold check, 2 fF on every output, and 5% derates early and late on cells and nets. The bench then reads the routed database with the extracted parasitics, one Liberty corner at a time: slow is the kit's SS library (0.63 V, 100 °C) and fast its FF library (0.77 V, 0 °C).
 
-Figures from the flow bench's run by `signoff sim signoff/mpclk.toml flow` on the flow files of commit 58c3c4f (routed layout, extracted wires):
+Figures from the flow bench in the sign-off run of commit d91e484 (routed layout, extracted wires; a `signoff sim` run of the same inputs gave the same figures):
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack | 1.854 ns | 2.114 ns |
+| worst setup slack | 1.853 ns | 2.114 ns |
 | worst hold slack | 0.064 ns | 0.020 ns |
 | slew, capacitance and fanout violations | 0 | 0 |
 | power at 250 MHz, OpenSTA's default activity | 163.4 uW | 268.6 uW |
@@ -86,7 +86,7 @@ The routed logic has 1,886 cells (taps and fill aside) with 227.5 um2 of cell ar
 
 A row that is not met, or whose bench is not built yet, is listed in `signoff/pending` with its reason.
 
-All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 7d8013d (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the flow bench's run of section Routed logic, on the routed layout of the logic; no other figure comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit d91e484 (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the flow bench's run of section Routed logic, on the routed layout of the logic; no other figure comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
@@ -96,15 +96,15 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | largest rise of frequency over temperature (drift_high) | at most 2% | 1.48 | 1.54 | 1.49 | drift | met |
 | largest fall of frequency over temperature (drift_low) | at least -2% | -1.30 | -1.58 | -1.53 | drift | met |
 | vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 89.5 | 72.2 | 83.4 | drift | met |
-| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 5.793 | 7.966 |  | phase | missed, in pending; the ff run failed |
+| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 1.851 | 2.212 |  | phase | missed, in pending; the ff run failed |
 | worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 4.095 | 4.919 |  | duty | missed, in pending; the ff run failed |
 | random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 4.21 | 3.68 | 5.52 | jitter | missed, in pending |
 | reference spur (ref_spur) | at most -32 dBc | -77.7 | -80.5 | -77.2 | spur | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
 | supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.49 |  |  | lock | met |
 | loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
-| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 6.4 | 17.8 | 3.2 | loop | met |
-| model against transistors, settling after a phase step (agree_settle) | at most 20% | 12.3 | 12.4 | 0.8 | loop | met |
+| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 4.2 | 18.3 | 3.4 | loop | met |
+| model against transistors, settling after a phase step (agree_settle) | at most 20% | 13.1 | 12.5 | 0.2 | loop | met |
 | lock time from reset release, search included (lock_time, model) | at most 2 us | 1.29 | 1.43 | 1.18 | model | met |
 | bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 8.15 |  |  | model | met |
 | least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.4 | 66.8 | 63.6 | model | met |
@@ -113,7 +113,7 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | detector flag window (flag_window, own row) | 25 to 60 ps | 35.7 | 44.4 | 31.3 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
-| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.854 |  |  | flow | met |
+| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.853 |  |  | flow | met |
 | worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
 | routing and rule violations of the routed logic (flow_violations) | 0 | 111 |  |  | flow | missed, in pending |
 
@@ -125,7 +125,7 @@ The model and loop rows come from the model and loop benches of the same run. Th
 
 The phase bench runs the tail, ring and eight loaded buffers at the band that the search picks for 3.25 GHz, with vctrl tuned to 3.25 GHz and the trim at its reset code 16. It puts threshold mismatch of 10 mV / sqrt(nfin) from ten fixed seeds on every device of the ring, the buffers and the divider dummies (mpclk/mismatch.py: each device's shift is keyed by the seed and its instance path, so the duty bench sees the same devices shifted). The bias and tail are left without mismatch, because they move only the frequency, which the search and the loop restore (note phase-bench-bias-mismatch).
 
-In the sign-off run of commit 7d8013d the worst of the eight adjacent rising-edge spacing errors is 5.79 ps at tt and 7.97 ps at ss (at ff its operating point failed at seed 6, so the bench gave no figure there), against 1.5 ps, so the row stands in `signoff/pending`. The errors alternate in sign from one spacing to the next (3 to 6 ps), while without mismatch they stay at 0.12 to 0.15 ps. These figures overstate the mismatch: read cycle by cycle, the alternate errors of seed 2 at tt (0.30 fF run) fall from 20 ps at 1.4 ns to 3.6 ps at 5.7 ns, so the buffer's 2 Mohm self-bias has not settled within the bench's 6.5 ns run, which was sized for the 50 kohm bias of the 16-fin attempt (design review row 27). The duty bench's trim table drifts in the same way (code 16 reads 0.45 to 1.16% apart at its first and last slot). One buffer's rising edge spreads by 0.64 ps one sigma under mismatch (hand deck at tt), against 0.25 ps in the plan's budget. A buffer with a 16-fin first stage met the row at every corner and was taken back for its effect on drift and Kvco:
+In the sign-off run of commit d91e484 the worst of the eight adjacent rising-edge spacing errors, read from settled buffers, is 1.85 ps at tt and 2.21 ps at ss, against 1.5 ps, so the row stands in `signoff/pending`. At ff the bench gave no figure: the operating point of its first tuning run failed (tune0, xbias.enb). Without mismatch the errors stay at 0.018 ps (tt) and 0.035 ps (ss), and moving every trim code from 0 to 31 shifts a spacing by at most 0.039 and 0.053 ps (finding 9). The bench holds the ring at its running level while each operating point is found, starts every deck from the nominal point at its trim code, and reads the last 8 of 36 cycles once no spacing error moved by more than 0.1 ps from the 8 before (largest move 0.042 ps at tt, 0.075 ps at ss; note phase-bench-settling). The earlier bench read the buffers before their 2 Mohm self-bias settled from a latched start and gave 5.79 and 7.97 ps (sign-off run of commit 7d8013d). With the wires doubled, hand runs of the phase bench while its start was being changed gave 1.93 (tt), 2.32 (ss) and 1.90 ps (ff). One buffer's rising edge spreads by 0.64 ps one sigma under mismatch (hand deck at tt), against 0.25 ps in the plan's budget. A buffer with a 16-fin first stage met the row at every corner and was taken back for its effect on drift and Kvco:
 
 | phase spacing at 3.25 GHz | budget, ps one sigma | 16-fin first stage, sigma (ps) | 16-fin, worst of 80 (ps) |
 |---|---|---|---|
@@ -268,9 +268,11 @@ ASAP7 has no analog layout here, so the post-layout estimate is the schematic wi
 | power | at most 35 mW | tt | 1.485 (+33.5) | 1.531 (+33.5) |
 | logic_bench | at most 0 | tt | 0 (+0) | not run |
 | logic_reset | at most 0 | tt | 0 (+0) | not run |
-| flow_setup | at least 0 ns | tt | 1.854 (+1.854) | not run |
+| flow_setup | at least 0 ns | tt | 1.853 (+1.853) | not run |
 | flow_hold | at least 0 ns | tt | 0.020 (+0.020) | not run |
 | flow_violations | at most 0 | tt | 111 (-111) | not run |
+
+Two benches changed after these runs. The phase bench now reads settled buffers: 1.851 (tt) and 2.212 ps (ss) at 0.15 fF in the sign-off run of commit d91e484, and 1.93, 2.32 and 1.90 ps at 0.30 fF in hand runs. The loop bench's hybrid now starts its reference at the first fb edge: agree_peak is 4.2, 18.3 and 3.4% and agree_settle 13.1, 12.5 and 0.2% at 0.15 fF (sign-off run of commit d91e484), and 2.0, 14.5 and 2.5% and 0.4, 8.9 and 4.9% at 0.30 fF (hand runs of the loop bench of commit 404bde6, transistor schematic). Every one of these rows keeps the verdict of the table above.
 | flag_window | at least 25 and at most 60 ps | tt | 35.69 (+10.7) | 37.16 (+12.2) |
 | flag_window | at least 25 and at most 60 ps | ss | 44.4 (+15.6) | 47.45 (+12.5) |
 | flag_window | at least 25 and at most 60 ps | ff | 31.35 (+6.35) | 28.15 (+3.15) |

@@ -35,3 +35,7 @@ Transistor schematic, `signoff sim signoff/mpclk.toml phase --corner C`, and the
 The ss and ff runs at 0.15 fF and the tt and ss runs at 0.30 fF still gave the tuning runs and nominal points the ring's nodeset. A tt run at 0.15 fF with that nodeset gave the same worst error within 0.001 ps.
 
 Read four cycles at a time, seed 6 at tt held ph2 to ph3 at -1.85 ps from its first cycles, while ph3 to ph4 went from +0.56 ps (cycles 1 to 4) to +1.26 (13 to 16) and +1.36 ps (29 to 32). All eight phases ran at 3.2413 GHz with full swing. At ss the slowest spacing of seed 1 still moved 0.04 ps every four cycles at the end, so its figure may be up to about 0.1 ps short of its final value. At ff the errors of seed 9 wander by about 0.05 ps around their values after cycle 12. A 14 ns hand run of seed 2 at tt from the latched start came to within 0.04 ps of the held start's 1.81 ps. The row is still missed at every corner, because one buffer's rising edge spreads by more than its budget (design review row 21).
+
+## Still failing at ff
+
+In the sign-off run of commit d91e484 the bench at ff stopped at the operating point of its first tuning run (tune0, no figure). A hand run that repeated a failed tuning point with the ring's old nodeset (r0 at 0, r4 at 0.4 V) converged, but its readings at 330 and 340.6 mV were 3.2307 and 3.2308 GHz, so the secant step left the control range and a later point failed as well. The tuning runs read 12 cycles of a 16-cycle run from an unsettled start, which is the likely cause of the flat reading. That retry was not kept.
