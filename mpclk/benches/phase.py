@@ -145,15 +145,13 @@ def ring_level(t, ring, start, stop):
     """Mean of the ring's eight nodes from start to stop."""
     if ring is None or len(ring) != 8:
         raise measure.MeasureError("eight ring nodes needed")
-    t = np.asarray(t, dtype=float)
-    if not t[0] <= start < stop <= t[-1]:
-        raise measure.MeasureError(f"window {start:.6g} to {stop:.6g} is not inside the run")
-    inner = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inner], [stop]))
     means = []
     for node in ring:
-        t, node = measure.check_waveform(t, node, "ring node")
-        values = np.interp(times, t, node)
+        time, volts = measure.check_waveform(t, node, "ring node")
+        if not time[0] <= start < stop <= time[-1]:
+            raise measure.MeasureError(f"window {start:.6g} to {stop:.6g} is not inside the run")
+        times = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+        values = np.interp(times, time, volts)
         means.append(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))
     return float(np.mean(means))
 
