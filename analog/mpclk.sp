@@ -16,7 +16,7 @@ xlpf vcp vctrl vmid vc_preset vdd vss lpf
 xbias bias_en iref_band iref_cp vmid vdd vss bias
 
 * oscillator
-xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vc_preset vring vdd vss vcotail
+xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid vc_preset vring vdd vss vcotail
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring vss ring
 
 * phase buffers

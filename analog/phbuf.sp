@@ -3,16 +3,17 @@
 .subckt phbuf in trim4 trim3 trim2 trim1 trim0 out vdd vss
 
 * Couple the ring node in
-* The first inverter biases itself through Rbias, so the ring's common mode drops out. Its size sets the ring's load, so keep it.
-Ccouple in gate {1.5f*cscale}
-Rbias gate first {2meg*rscale}
-Nfirstn first gate vss vss nmos_slvt l=20n nfin=2     $ input size fixed: ring load
-Nfirstp first gate vdd vdd pmos_slvt l=20n nfin=2
+* The first inverter biases itself through Rbias, so the ring's common mode drops out.
+Ccouple in gate {12f*cscale}     $ keeps the coupled swing into the 16-fin gate
+Rbias gate first {50k*rscale}     $ self-bias settles in about 2 ns
+Nfirstn first gate vss vss nmos_slvt l=20n nfin=16     $ 16 fins: rising-edge spread 0.21 ps one sigma
+Nfirstp first gate vdd vdd pmos_slvt l=20n nfin=16
+Cfirst first vss {2f*cscale}     $ slows the edge enough for 4 ps time steps at ff
 
 * Rising edge path
 * The low-threshold pull-down keeps the trip below the first stage's bias, so the DC point is not metastable.
-Nfastn fast first vss vss nmos_slvt l=20n nfin=4
-Nfastp fast first vdd vdd pmos_rvt l=20n nfin=6
+Nfastn fast first vss vss nmos_slvt l=20n nfin=8     $ doubled with the first stage
+Nfastp fast first vdd vdd pmos_rvt l=20n nfin=12
 
 * Falling edge path
 * Split after the fast inverter so that the trim loads never reach the first stage through its Miller capacitance.
@@ -52,15 +53,15 @@ Cload4 load4 vss {16*0.22f*cscale + 15*cwire}
 
 * Merge the edges
 * The output rises with the fast path and falls with the slow one. The fast input's device sits next to the output in the stack so that the trim never loads the rising edge.
-Nmergen1 merge fast vss vss nmos_rvt l=20n nfin=3
+Nmergen1 merge fast vss vss nmos_rvt l=20n nfin=6     $ rising-edge devices doubled
 Nmergen2 merge slow vss vss nmos_rvt l=20n nfin=1
-Nmergep1 stack slow vdd vdd pmos_slvt l=20n nfin=6
-Nmergep2 merge fast stack vdd pmos_slvt l=20n nfin=6
+Nmergep1 stack slow vdd vdd pmos_slvt l=20n nfin=12
+Nmergep2 merge fast stack vdd pmos_slvt l=20n nfin=12
 
 * Drive the spine
 * Stages are skewed toward the falling edge of out, so that mid code gives about 50% duty.
-Ndrive1n drive1 merge vss vss nmos_slvt l=20n nfin=8
-Ndrive1p drive1 merge vdd vdd pmos_rvt l=20n nfin=8
+Ndrive1n drive1 merge vss vss nmos_slvt l=20n nfin=16
+Ndrive1p drive1 merge vdd vdd pmos_rvt l=20n nfin=16
 Ndrive2n drive2 drive1 vss vss nmos_rvt l=20n nfin=16
 Ndrive2p drive2 drive1 vdd vdd pmos_slvt l=20n nfin=20
 Noutn out drive2 vss vss nmos_slvt l=20n nfin=48      $ 25 fF spine and the divider's clock

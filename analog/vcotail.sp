@@ -1,6 +1,6 @@
 * VCO tail current
 
-.subckt vcotail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl preset vring vdd vss
+.subckt vcotail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vref preset vring vdd vss
 
 * band reference
 Nref iref_band iref_band vdd vdd pmos_lvt l=40n nfin=4     $ 5 uA a fin at 20 uA
@@ -88,11 +88,6 @@ Rctatgate ctat_m ctat_gate {150k*rscale}
 Cctatgate ctat_gate vdd {2p*cscale}
 Nctatbypass ctat_m preset ctat_gate vss nmos_slvt l=20n nfin=8     $ as Ngatebypass, under the diode's 1/gm at ss
 
-* Divide the supply for the steering reference
-* vref is 3/7 of vdd, as vmid is in the bias, so the steering pair balances at vmid.
-Rreftop vdd vref {160k*rscale}
-Rrefbottom vref vss {120k*rscale}
-
 * Copy the band reference for the steering tails
 Nsteercopy steer_n bias vdd vdd pmos_lvt l=40n nfin=2
 Nsteerdiode steer_n steer_n vss vss nmos_slvt l=40n nfin=4
@@ -128,7 +123,6 @@ Cwctat_d ctat_d vss {cwire}
 Cwctat_g ctat_g vss {cwire}
 Cwctat_m ctat_m vss {cwire}
 Cwctat_gate ctat_gate vss {cwire}
-Cwvref vref vss {cwire}
 Cwsteer_n steer_n vss {cwire}
 Cwctrl_s ctrl_s vss {cwire}
 Cwref_s ref_s vss {cwire}

@@ -12,6 +12,7 @@
 * supply and controls at band 56, vctrl at vmid
 Vdd vdd 0 {vdd}
 Vctrl vctrl 0 0.30
+Vmid vmid 0 0.30
 Vband6 band6 0 0
 Vband5 band5 0 {vdd}
 Vband4 band4 0 {vdd}
@@ -26,7 +27,7 @@ Nrefload iref_band iref_band vdd vdd pmos_lvt l=40n nfin=1
 Iref iref_band 0 20u
 
 * tail, ring and buffers
-xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl 0 vring vdd 0 vcotail     $ preset low, as in lock
+xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid 0 vring vdd 0 vcotail     $ preset low, as in lock
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
 xbuf0 r0 vdd 0 0 0 0 ph0 vdd 0 phbuf
 xbuf1 r1 vdd 0 0 0 0 ph1 vdd 0 phbuf

@@ -14,7 +14,7 @@
 .subckt oscillator r0 r1 r2 r3 r4 r5 r6 r7 supply band6 band5 band4 band3 band2 band1 band0 vctrl vss
 xbias supply iref_band iref_cp vmid supply vss bias
 Ncpdiode iref_cp iref_cp supply supply pmos_lvt l=40n nfin=4
-xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl supply vring supply vss vcotail     $ preset with bias_en, as from reset
+xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid supply vring supply vss vcotail     $ preset with bias_en, as from reset
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring vss ring
 xbuf0 r0 supply vss vss vss vss ph0 supply vss phbuf
 xbuf1 r1 supply vss vss vss vss ph1 supply vss phbuf

@@ -18,7 +18,7 @@ Cwiref_band iref_band 0 {cwire}
 * vring is held where the ring sits at band 0, so the offset branch carries nearly all of the current.
 Vctrl vctrl 0 0.2861
 Vband band 0 0
-xtail band band band band band band band iref_band vctrl 0 vring vdd 0 vcotail     $ preset low, as in lock
+xtail band band band band band band band iref_band vctrl vmid 0 vring vdd 0 vcotail     $ preset low, as in lock
 Vring vring 0 0.27
 
 .control

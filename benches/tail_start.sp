@@ -27,7 +27,7 @@ xbias bias_en iref_band iref_cp vmid vdd 0 bias
 Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4
 
 * Tail at band 64, vctrl at vmid, current metered into the ring
-xtail vdd 0 0 0 0 0 0 iref_band vmid preset tail vdd 0 vcotail
+xtail vdd 0 0 0 0 0 0 iref_band vmid vmid preset tail vdd 0 vcotail
 Vmeter tail vring 0
 
 * Ring, phase buffers at mid-scale trim, spines and divider dummies

@@ -12,6 +12,7 @@
 * Supply and band 60, near 3.25 GHz
 Vdd vdd 0 {vdd}
 Vctrl vctrl 0 0.30
+Vmid vmid 0 0.30
 Vband6 band6 0 0
 Vband5 band5 0 {vdd}
 Vband4 band4 0 {vdd}
@@ -28,7 +29,7 @@ Iref iref_band 0 20u
 Vtrim trim 0 {trim}
 
 * Tail, ring and buffers
-xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl 0 vring vdd 0 vcotail     $ preset low, as in lock
+xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid 0 vring vdd 0 vcotail     $ preset low, as in lock
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
 xbuf0 r0 trim trim trim trim trim ph0 vdd 0 phbuf
 xbuf1 r1 trim trim trim trim trim ph1 vdd 0 phbuf

@@ -42,7 +42,7 @@ Vdd vdd 0 {{vdd}}
 xbias vdd iref_band iref_cp vmid vdd 0 bias
 xcp 0 vdd 0 vdd vdd iref_cp vcp vdd 0 cp
 xlpf vcp vctrl vmid vdd vdd 0 lpf
-xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vdd vring vdd 0 vcotail
+xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid vdd vring vdd 0 vcotail
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
 {buffers}
 {spine_loads()}

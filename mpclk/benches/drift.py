@@ -30,7 +30,7 @@ def circuit(vdd):
              "* stand-in for the pump's reference diode",
              "Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4", "",
              "* tail, ring and phase buffers at mid-scale trim",
-             "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl 0 vring vdd 0 vcotail",
+             "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid 0 vring vdd 0 vcotail",
              "xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring",
              "* wire loads of the top", wire_loads(WIRED)]
     for phase in range(8):

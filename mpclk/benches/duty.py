@@ -83,7 +83,7 @@ def oscillator(bench, band, vctrl, names, trims):
              "Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4",
              band_sources(band, bench.vdd), f"Vctrl vctrl 0 {vctrl:.6g}",
              "* tail with its gate filter bypassed, as from reset until the loop closes",
-             "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vdd vring vdd 0 vcotail",
+             "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid vdd vring vdd 0 vcotail",
              f"xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 {names['xring']}", "* buffers, divider taps and spine"]
     for k in range(PHASES):
         lines.append(f"xbuf{k} r{k} {' '.join(trims[k])} ph{k} vdd 0 {names[f'xbuf{k}']}")

@@ -56,7 +56,7 @@ def oscillator(bench, code, vctrl, analysis, extra="", supply="{vdd}"):
     deck = common.core(bench, code, analysis)
     changes = {
         "xlpf vcp vctrl vmid ": f"Vhold vhold 0 {vctrl:.6g}\nxlpf vcp vctrl vhold ",
-        "iref_band vctrl vdd vring vdd 0 vcotail": "iref_band vctrl 0 vring vdd 0 vcotail",
+        "iref_band vctrl vmid vdd vring vdd 0 vcotail": "iref_band vctrl vmid 0 vring vdd 0 vcotail",
         "Vdd vdd 0 {vdd}\n": f"Vdd vdd 0 {supply}\n",
         ".control\n": f"{extra}\n.control\n",
     }
@@ -242,7 +242,7 @@ Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4
 {common.band_sources(code, bench.vdd)}
 Vctrl vctrl 0 dc {vctrl:.6g}
 Vhold_vring vring 0 dc {vring:.6g} ac 1
-xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl 0 vring vdd 0 vcotail
+xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid 0 vring vdd 0 vcotail
 Hprobe probe 0 Vhold_vring 1
 .options sparse
 .control

@@ -38,7 +38,7 @@ def deck(bench, order, stop):
     lines.append("")
 
     lines += ["* tail, ring and phase buffers at mid-scale trim, each loaded by its spine and the divider's clock input",
-              "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl 0 vring vdd 0 vcotail",
+              "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid 0 vring vdd 0 vcotail",
               "xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring"]
     for phase in range(8):
         lines.append(f"xbuf{phase} r{phase} vdd 0 0 0 0 ph{phase} vdd 0 phbuf")

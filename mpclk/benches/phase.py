@@ -91,7 +91,7 @@ xbias en iref_band iref_cp vmid vdd 0 {name('xbias', 'bias')}
 Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4
 
 * tail, ring and buffers, each phase with its spine and divider dummy
-xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl 0 vring vdd 0 {name('xtail', 'vcotail')}
+xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid 0 vring vdd 0 {name('xtail', 'vcotail')}
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 {name('xring', 'ring')}
 {buffers}
 {spine_loads()}
