@@ -87,8 +87,66 @@ def held_levels(bench, code, preset, cp_enable):
     return ".ic " + " ".join(f"v({net})={bench.vdd:g}" for net in high)
 
 
+# Supply meters of the top, by block: each group's instances take vdd through their own zero-volt source
+METER_GROUPS = {
+    "refbuf": ("xref",), "pfd": ("xpfd",), "cp": ("xcp",), "lpf": ("xlpf",), "bias": ("xbias",),
+    "tail_and_ring": ("xtail",), "buffers": tuple(f"xbuf{k}" for k in range(8)),
+    "divider": ("xdiv", *(f"xdivdummy{k}" for k in range(1, 8))), "dutydet": ("xdd",),
+}
+
+
+def metered_top():
+    """The top as mpclk_metered, with a zero-volt source in the supply of every instance, and the meters' names.
+
+    Every instance of the top with a vdd pin must belong to a group of METER_GROUPS, so that no block's power is
+    left out.
+    """
+    text = (spice.ROOT / "analog/mpclk.sp").read_text()
+    body = re.search(r"^\.subckt mpclk\b(.*?)^\.ends\b", text, re.M | re.S)
+    if not body:
+        raise spice.SimulationError("analog/mpclk.sp has no mpclk subcircuit")
+    group_of = {instance: group for group, instances in METER_GROUPS.items() for instance in instances}
+    lines, meters, seen = [], {}, set()
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            instance = words[0].lower()
+            if "vdd" not in words and instance not in group_of:
+                # Draws through another block's pins (the ring from the tail's vring)
+                lines.append(line)
+                continue
+            if instance not in group_of or words.count("vdd") != 1:
+                raise spice.SimulationError(f"the top's instance {words[0]} has no meter group or no single vdd pin")
+            seen.add(instance)
+            lines.append(f"Vmeter_{instance} vdd vdd_{instance} 0")
+            line = " ".join(f"vdd_{instance}" if word == "vdd" else word for word in words)
+            meters[instance] = f"i(v.xdut.vmeter_{instance})"
+        lines.append(line)
+    if missing := sorted(set(group_of) - seen):
+        raise spice.SimulationError(f"the top has no instance {', '.join(missing)}")
+    return f".subckt mpclk_metered{chr(10).join(lines)}\n.ends mpclk_metered\n", meters
+
+
+def block_power(waves, meters, vdd, window):
+    """Supply power of each meter group (W), averaged over the time window (start, stop)."""
+    time = waves["time"]
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 3:
+        raise spice.SimulationError("fewer than three time points in the power window")
+    span = time[inside][-1] - time[inside][0]
+    power = {}
+    for group, instances in METER_GROUPS.items():
+        total = 0.0
+        for instance in instances:
+            if meters[instance] not in waves:
+                raise spice.SimulationError(f"no current {meters[instance]} in the run")
+            total += vdd * np.trapezoid(waves[meters[instance]][inside], time[inside]) / span
+        power[group] = total
+    return power
+
+
 def top_deck(bench, code, stop, preset, cp_enable, release=None, save=("v(ph0)",), step=2e-12, point=None,
-             ref_delay=2e-9, analysis=None, sequenced=False):
+             ref_delay=2e-9, analysis=None, sequenced=False, metered=False):
     """The top with the logic's outputs held as sources. release gives the times of pfd_rst and div_rst falling.
 
     analysis replaces the plain transient, for a run that stops itself. With sequenced, the reference, pfd_rst,
@@ -111,7 +169,11 @@ def top_deck(bench, code, stop, preset, cp_enable, release=None, save=("v(ph0)",
     preset_source, enable_source = (parked(preset), parked(cp_enable)) if sequenced else (level(preset), level(cp_enable))
     pfd_source = parked(True) if sequenced else reset(release['pfd'])
     trims = "\n".join(f"Vt{k}_{bit} t{k}_{bit} 0 {level(bit == 4)}" for k in range(8) for bit in range(5))
-    return f"""
+    top, cell = ("", "mpclk")
+    if metered:
+        top, meters = metered_top()
+        cell, save = "mpclk_metered", (*save, *meters.values())
+    return f"""{top}
 * supply and reference
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -136,7 +198,7 @@ Vdrst div_rst 0 {reset(release['div'])}
 
 * the design
 xdut ref_in clk_ref {PHASES} band6 band5 band4 band3 band2 band1 band0 bias_en vc_preset cp_en pfd_rst div_rst n1 n0
-+ {TRIMS} dd_sel2 dd_sel1 dd_sel0 dd_chop dd_out early late vdd vss mpclk
++ {TRIMS} dd_sel2 dd_sel1 dd_sel0 dd_chop dd_out early late vdd vss {cell}
 
 * loads: lane clock spine, the logic's clock and flag inputs
 {spine_loads()}

@@ -145,7 +145,7 @@ def run(bench):
     point = common.operating_point(bench, code)
     release = PRESET_HOLD
     deck = common.top_deck(bench, code, STOP, preset=True, cp_enable=False, release={"pfd": None, "div": release},
-                           save=SAVE, step=STEP, point=point, sequenced=True,
+                           save=SAVE, step=STEP, point=point, sequenced=True, metered=True,
                            analysis=sequenced_transient(vdd, release))
     result = bench.run("lock", deck, stop=release + FIRST_PAUSE, parents=common.PARENTS)
     waves, close = result.waves, result.meas.get("close")
@@ -181,6 +181,13 @@ def run(bench):
 
     # Measure supply power over the settled tail
     power = -vdd * np.trapezoid(waves["i(vdd)"][window], time) / np.ptp(time)
+    _, meters = common.metered_top()
+    blocks = common.block_power(waves, meters, vdd, (time[0], time[-1]))
+    print(f"supply power over the last {TAIL * 1e9:.0f} ns: {power * 1e3:.3f} mW; by block " + ", ".join(
+        f"{group} {value * 1e3:.3f}" for group, value in blocks.items()) + " mW", flush=True)
+    if abs(sum(blocks.values()) - power) > 0.01 * power:
+        raise measure.MeasureError(f"the blocks' meters add to {sum(blocks.values()) * 1e3:.3f} mW against "
+                                   f"{power * 1e3:.3f} mW from the supply")
 
     spice.figure("settled", settled)
     spice.figure("band", code)
@@ -191,6 +198,8 @@ def run(bench):
     spice.figure("fout_ghz", frequency / 1e9)
     spice.figure("vctrl_drift_mv_per_us", drift * 1e-3)
     spice.figure("power_mw", power * 1e3)
+    for group, value in blocks.items():
+        spice.figure(f"power_{group}_mw", value * 1e3)
 
 
 if __name__ == "__main__":
