@@ -46,7 +46,7 @@ def kick_shifts(edges, reference, kicks, settle, slow_times=tuple(np.geomspace(0
 
     edges and reference are the ring's zero crossings of the two runs, one to one. Each kick moves the later edges
     by a step and by a slow part that grows as 1 - exp(-t / slow_time) (a bias node that the kick disturbs and
-    that relaxes); edges within settle after a kick are left out. The slow time that fits best is kept; longer ones
+    that relaxes); edges within settle after a kick in either run are left out. The slow time that fits best is kept; longer ones
     than the kicks' spacing trade places with the later kicks' steps, so the default stops at 0.5 ns, and shorter
     ones than settle are skipped. With none left the model is the steps alone. Returns the
     whole shifts (step plus slow part, s), their slow parts (s), the slow time (s) and the fit's residual rms (s).
@@ -65,7 +65,8 @@ def kick_shifts(edges, reference, kicks, settle, slow_times=tuple(np.geomspace(0
         raise NoiseError("an edge moved by more than half the edge spacing, so the runs can't be paired")
     unsettled = np.zeros(reference.size, dtype=bool)
     for at in kicks:
-        unsettled |= (reference > at) & (reference < at + settle)
+        # The earlier kicks may have moved an edge across this one's start, so test both runs' times
+        unsettled |= (np.maximum(edges, reference) > at) & (np.minimum(edges, reference) < at + settle)
     keep = ~unsettled
     for number, at in enumerate(kicks):
         following = kicks[number + 1] if number + 1 < kicks.size else np.inf
@@ -147,26 +148,54 @@ def on_grid(phases, values, points=256):
 
 # Oscillator phase noise
 
-def ring_phase_psd(frequency, isf, thermal, flicker, nodes=8):
-    """One-sided phase noise (rad^2/Hz) of the free-running ring.
+def source_sensitivity(sensitivities, source, sink):
+    """Phase change per charge (rad/C) of a noise current that carries charge out of node source into node sink.
 
-    isf (rad/C) and thermal (A^2/Hz, one-sided, into the node) are on one phase grid of one node; flicker maps each
-    device to its one-sided flicker density on that grid at each frequency (phase x frequency). White noise enters
-    through the mean square of isf x density, each device's flicker through the square of the mean of isf x its
-    amplitude. Every node of the ring carries the same, shifted in phase.
+    sensitivities maps each node to its impulse sensitivity on one phase grid. Ground ("0") moves no phase; any
+    other node that is not in the map raises, since a node held in the noise run is not a quiet node in the ring.
+    """
+    def of(node):
+        if node == "0":
+            return None
+        if node not in sensitivities:
+            raise NoiseError(f"no impulse sensitivity was measured at {node}")
+        return _finite(sensitivities[node], f"sensitivity at {node}", least=2)
+
+    into, out = of(sink), of(source)
+    if into is None and out is None:
+        raise NoiseError(f"a source from {source} to {sink} moves no node")
+    if into is not None and out is not None and into.shape != out.shape:
+        raise NoiseError(f"the sensitivities at {source} and {sink} are not on one grid")
+    if out is None:
+        return into
+    return -out if into is None else into - out
+
+
+def phase_psd(frequency, white, flicker):
+    """One-sided phase noise (rad^2/Hz) of a free-running oscillator from its noise sources.
+
+    white holds (isf, density) pairs on one phase grid: a source's sensitivity (rad/C) and its white density
+    (A^2/Hz, one-sided); each enters through the mean of isf^2 x density. flicker holds (isf, table) pairs, the
+    table phase x frequency; each enters through the square of the mean of isf x its amplitude.
     """
     frequency = _finite(frequency, "frequency")
-    isf, thermal = _finite(isf, "isf", least=2), _finite(thermal, "thermal")
-    if isf.shape != thermal.shape or np.any(thermal < 0) or np.any(frequency <= 0):
-        raise NoiseError("isf and thermal must share a grid, densities non-negative, frequencies positive")
-    white = np.mean(isf ** 2 * thermal)
+    if np.any(frequency <= 0):
+        raise NoiseError("frequencies must be positive")
+    if not white and not flicker:
+        raise NoiseError("no noise source")
+    fast = 0.0
+    for isf, density in white:
+        isf, density = _finite(isf, "isf", least=2), _finite(density, "white density")
+        if isf.shape != density.shape or np.any(density < 0):
+            raise NoiseError("isf and white density must share a grid, the density non-negative")
+        fast += np.mean(isf ** 2 * density)
     slow = np.zeros(frequency.size)
-    for name, density in flicker.items():
-        density = np.asarray(density, dtype=float)
-        if density.shape != (isf.size, frequency.size) or np.any(density < 0) or not np.all(np.isfinite(density)):
-            raise NoiseError(f"flicker of {name} is not a non-negative phase x frequency table")
-        slow += np.mean(isf[:, None] * np.sqrt(density), axis=0) ** 2
-    return nodes * (white + slow) / (2 * np.pi * frequency) ** 2
+    for isf, table in flicker:
+        isf, table = _finite(isf, "isf", least=2), np.asarray(table, dtype=float)
+        if table.shape != (isf.size, frequency.size) or np.any(table < 0) or not np.all(np.isfinite(table)):
+            raise NoiseError("a flicker density is not a non-negative phase x frequency table")
+        slow += np.mean(isf[:, None] * np.sqrt(table), axis=0) ** 2
+    return (fast + slow) / (2 * np.pi * frequency) ** 2
 
 
 def current_phase_psd(frequency, current_psd, hz_per_amp):

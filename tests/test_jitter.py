@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from mpclk import loop, noise, spice
+from mpclk import loop, measure, noise, spice
 from mpclk.benches import jitter
 
 KT = noise.BOLTZMANN * 300.15
@@ -63,6 +63,22 @@ def test_kick_shifts_on_the_default_slow_times():
     steps_only, slow, slow_time, _ = noise.kick_shifts(kicked, quiet, KICKS, 0.5 * PERIOD, slow_times=())
     assert slow_time == 0 and not np.any(slow)
     assert np.allclose(steps_only, STEPS, atol=1e-17)
+
+
+def test_kick_shifts_leave_out_an_edge_moved_past_a_kick():
+    # Earlier kicks delay the edges by 4 ps, so the quiet edge 2 ps before the last kick comes after it when
+    # kicked, and that kick's own transient spoils it
+    quiet = 1e-9 + np.arange(400) * PERIOD / 8
+    kicks = np.array([quiet[40] + 0.3 * PERIOD, quiet[100] + 0.3 * PERIOD, quiet[200] + 2e-12])
+    steps = np.array([2e-12, 2e-12, -1e-12])
+    kicked = quiet + sum(np.where(quiet >= at + 0.5 * PERIOD, step, 0.0) for at, step in zip(kicks, steps))
+    kicked[200] = quiet[200] + 4e-12 + 0.3e-12
+    for at in kicks:
+        kicked[(quiet > at) & (quiet < at + 0.5 * PERIOD)] += 0.3e-12
+    assert quiet[200] < kicks[2] < kicked[200]
+    found, _, _, residual = noise.kick_shifts(kicked, quiet, kicks, 0.5 * PERIOD, slow_times=())
+    show("largest error (fs)", np.max(np.abs(found - steps)) * 1e15)
+    assert np.allclose(found, steps, atol=1e-17) and residual < 1e-17
 
 
 def test_kick_shifts_refuses_garbled_edges():
@@ -143,32 +159,51 @@ def test_periodic_grid_wraps():
 
 # Phase noise
 
-def test_ring_white_noise_matches_hajimiri_lee():
+def test_white_noise_matches_hajimiri_lee():
     frequency = np.array([1e6, 1e7])
     gamma_rms, qmax, current = 0.5, 20e-15, 2e-22
     isf = np.full(64, gamma_rms / qmax)
-    psd = noise.ring_phase_psd(frequency, isf, np.full(64, current), {}, nodes=1)
+    psd = noise.phase_psd(frequency, [(isf, np.full(64, current))], [])
     # L = Gamma_rms^2 in^2 / (2 qmax^2 dw^2)
     expected = 10 * np.log10(gamma_rms ** 2 * current / (2 * qmax ** 2 * (2 * np.pi * frequency) ** 2))
     assert np.allclose(noise.dbc(psd), expected)
-    eight = noise.ring_phase_psd(frequency, isf, np.full(64, current), {}, nodes=8)
+    eight = noise.phase_psd(frequency, [(isf, np.full(64, current))] * 8, [])
     assert np.allclose(eight, 8 * psd)
 
 
-def test_ring_flicker_goes_through_the_mean():
+def test_flicker_goes_through_the_mean():
     frequency = np.array([1e5, 1e6])
     grid = np.arange(64) / 64
     odd = 1e13 * np.sin(2 * np.pi * grid)
-    flicker = {"n1": np.outer(np.ones(64), 1e-18 / frequency)}
-    none = noise.ring_phase_psd(frequency, odd, np.zeros(64), flicker, nodes=1)
+    table = np.outer(np.ones(64), 1e-18 / frequency)
+    none = noise.phase_psd(frequency, [], [(odd, table)])
     assert np.max(none) < 1e-20
     offset = odd + 3e12
-    some = noise.ring_phase_psd(frequency, offset, np.zeros(64), flicker, nodes=1)
+    some = noise.phase_psd(frequency, [], [(offset, table)])
     assert np.allclose(some, (3e12) ** 2 * 1e-18 / frequency / (2 * np.pi * frequency) ** 2)
     with pytest.raises(noise.NoiseError):
-        noise.ring_phase_psd(frequency, odd, np.zeros(64), {"n1": np.ones((64, 3))})
+        noise.phase_psd(frequency, [], [(odd, np.ones((64, 3)))])
     with pytest.raises(noise.NoiseError):
-        noise.ring_phase_psd(frequency, odd, np.zeros(32), {})
+        noise.phase_psd(frequency, [(odd, np.zeros(32))], [])
+    with pytest.raises(noise.NoiseError):
+        noise.phase_psd(frequency, [], [])
+
+
+def test_source_sensitivity_is_the_difference_of_its_nodes():
+    first, supply = np.array([2.0, -1.0, 0.5]), np.array([0.5, 0.5, 0.25])
+    nodes = {"r0": first, "vring": supply}
+    assert np.allclose(noise.source_sensitivity(nodes, "vring", "r0"), [1.5, -1.5, 0.25])
+    assert np.allclose(noise.source_sensitivity(nodes, "r0", "vring"), [-1.5, 1.5, -0.25])
+    assert np.allclose(noise.source_sensitivity(nodes, "0", "r0"), first)
+    assert np.allclose(noise.source_sensitivity(nodes, "r0", "0"), -first)
+    with pytest.raises(noise.NoiseError):
+        noise.source_sensitivity(nodes, "r0", "r5")
+    with pytest.raises(noise.NoiseError):
+        noise.source_sensitivity(nodes, "vss", "r0")
+    with pytest.raises(noise.NoiseError):
+        noise.source_sensitivity(nodes, "0", "0")
+    with pytest.raises(noise.NoiseError):
+        noise.source_sensitivity({"r0": first, "vring": supply[:2]}, "vring", "r0")
 
 
 def test_current_noise_through_the_tail_gain():
@@ -341,3 +376,233 @@ def test_phase_noise_table_reads_and_refuses(tmp_path):
     (tmp_path / "phase_noise.csv").unlink()
     with pytest.raises(FileNotFoundError):
         plots.phase_noise_table(tmp_path)
+
+
+# Ring sources
+
+RING = """.subckt ring r0 r1 r2 r3 r4 r5 r6 r7 vring vss
+X1 r3 r7 r0 r4 vring vss cell
+X2 r0 r4 r5 r1 vring vss cell
+X3 r5 r1 r2 r6 vring vss cell
+X4 r2 r6 r7 r3 vring vss cell
+.ends ring
+"""
+CELL = """.subckt cell inp inn outp outn vring vss
+N1 outp inp vss vss nmos_slvt l=20n nfin=4     $ 4 fins
+N2 outp inp vring vring pmos_slvt
++ l=20n nfin=4
+N3 outn inn vss vss nmos_slvt l=20n nfin=4
+N4 outn inn vring vring pmos_slvt l=20n nfin=4
+C1 outp vss {30f*cscale}
+.ends cell
+"""
+
+
+def test_terminals_follow_the_netlist():
+    nets = jitter.terminals(RING + CELL)
+    print(f"  {len(nets)} devices")
+    assert len(nets) == 16
+    assert nets["n.xring.x1.n1"] == {"d": "r0", "g": "r3", "s": "0", "b": "0"}
+    assert nets["n.xring.x1.n2"] == {"d": "r0", "g": "r3", "s": "vring", "b": "vring"}
+    assert nets["n.xring.x2.n4"] == {"d": "r1", "g": "r4", "s": "vring", "b": "vring"}
+    # A cascode node inside the cell keeps its own name, so it has no sensitivity
+    cascode = CELL.replace("N2 outp inp vring vring", "N2 outp inp mid vring").replace(
+        ".ends cell", "N9 mid inp vring vring pmos_slvt l=20n nfin=4\nR1 mid vss 1k\n.ends cell")
+    nets = jitter.terminals(RING + cascode)
+    assert nets["n.xring.x1.n2"]["s"] == "xring.x1.mid" and nets["r.xring.x1.r1"] == {"1": "xring.x1.mid", "2": "0"}
+    with pytest.raises(spice.SimulationError):
+        jitter.terminals(RING + CELL.replace("C1 outp", "L1 outp"))
+    with pytest.raises(spice.SimulationError):
+        jitter.terminals(RING.replace("X2 r0 r4 r5", "X2 r0 r5") + CELL)
+    with pytest.raises(spice.SimulationError):
+        jitter.terminals(CELL)
+
+
+def ring_spectra(devices, points=16, frequency=(1e6, 1e8)):
+    """Noise runs at each bias point: each (device, generator) carries its density at every frequency."""
+    frequency = np.array(frequency)
+    spectra = []
+    for _ in range(points):
+        found = {key: np.full(frequency.size, density) for key, density in devices.items()}
+        spectra.append((frequency, sum(found.values()), found))
+    return spectra
+
+
+GRID_POINTS = 256
+FLAT_R0, FLAT_VRING = 2e13, 1e13
+
+
+def flat(pair, copy):
+    nodes = jitter.ring_sensitivities(np.full(GRID_POINTS, FLAT_R0), np.full(GRID_POINTS, FLAT_VRING), copy)
+    return noise.source_sensitivity(nodes, *pair)
+
+
+def white_total(listed, frequency):
+    white = [source for _, _, _, _, sources, _ in listed for source in sources]
+    return noise.phase_psd(frequency, white, [])
+
+
+def test_ring_sources_take_the_difference_of_their_nodes():
+    nets = jitter.terminals(RING + CELL)
+    pmos, nmos = 3e-22, 1e-22
+    spectra = ring_spectra({("n.xring.x1.n2", "id"): pmos, ("n.xring.x1.n1", "id"): nmos})
+    frequency = spectra[0][0]
+    listed = jitter.ring_sources(spectra, nets, flat)
+    found = white_total(listed, frequency)
+    # Eight copies of each: the pmos between r0 and vring, the nmos between r0 and ground
+    expected = 8 * (pmos * (FLAT_R0 - FLAT_VRING) ** 2 + nmos * FLAT_R0 ** 2) / (2 * np.pi * frequency) ** 2
+    show("ring white at 1 MHz (dBc/Hz)", noise.dbc(found[0]))
+    assert np.allclose(found, expected)
+    assert {(device, pair) for device, _, pair, _, _, _ in listed} == {("n.xring.x1.n2", ("r0", "vring")),
+                                                                       ("n.xring.x1.n1", ("r0", "0"))}
+
+    # The pmos turned round (source at r0) gives the same noise
+    turned = {**nets, "n.xring.x1.n2": {"d": "vring", "g": "r3", "s": "r0", "b": "vring"}}
+    assert np.allclose(white_total(jitter.ring_sources(spectra, turned, flat), frequency), expected)
+
+    # vring's sensitivity larger than r0's, in the other order, gives its own difference
+    def swapped(pair, copy):
+        nodes = jitter.ring_sensitivities(np.full(GRID_POINTS, FLAT_VRING), np.full(GRID_POINTS, 3 * FLAT_R0), copy)
+        return noise.source_sensitivity(nodes, *pair)
+    other = white_total(jitter.ring_sources(spectra, nets, swapped), frequency)
+    assert np.allclose(other, 8 * (pmos * (FLAT_VRING - 3 * FLAT_R0) ** 2 + nmos * FLAT_VRING ** 2)
+                       / (2 * np.pi * frequency) ** 2)
+
+
+def test_ring_sources_refuse_unmeasured_nodes():
+    cascode = CELL.replace("N2 outp inp vring vring", "N2 outp inp mid vring")
+    nets = jitter.terminals(RING + cascode)
+    spectra = ring_spectra({("n.xring.x1.n2", "id"): 3e-22, ("n.xring.x1.n1", "id"): 1e-22})
+    with pytest.raises(noise.NoiseError):
+        jitter.ring_sources(spectra, nets, flat)
+    nets = jitter.terminals(RING + CELL)
+    # A generator away from r0 that still reaches the probe, or one with no rule, can't be placed
+    with pytest.raises(spice.SimulationError):
+        jitter.ring_sources(ring_spectra({("n.xring.x1.n3", "id"): 1e-22}), nets, flat)
+    with pytest.raises(spice.SimulationError):
+        jitter.ring_sources(ring_spectra({("n.xring.x1.n1", "corl"): 1e-22}), nets, flat)
+    with pytest.raises(spice.SimulationError):
+        jitter.ring_sources(ring_spectra({("n.xtail.n1", "id"): 1e-22}), nets, flat)
+    # A trace far under the probe's density is left out
+    listed = jitter.ring_sources(ring_spectra({("n.xring.x1.n1", "id"): 1e-22, ("n.xring.x1.n3", "id"): 1e-30}),
+                                 nets, flat)
+    assert [device for device, *_ in listed] == ["n.xring.x1.n1"]
+
+
+def test_ring_sources_count_a_source_between_ring_nodes_once():
+    nets = jitter.terminals(RING + CELL)
+    gate = 1e-22
+    spectra = ring_spectra({("n.xring.x2.n1", "igd"): gate})
+    listed = jitter.ring_sources(spectra, nets, flat)
+    assert listed[0][2] == ("r0", "r5") and listed[0][3] == 0.5
+    # r0 and r5 share r0's flat sensitivity, so the gate current moves nothing
+    assert np.max(white_total(listed, spectra[0][0])) < 1e-30
+
+    def r0_alone(pair, copy):
+        nodes = jitter.ring_sensitivities(np.where(np.arange(GRID_POINTS) < 32, FLAT_R0, 0.0),
+                                          np.zeros(GRID_POINTS), copy)
+        return noise.source_sensitivity(nodes, *pair)
+    found = white_total(jitter.ring_sources(spectra, nets, r0_alone), spectra[0][0])
+    # r0 sees FLAT_R0 for an eighth of the cycle, r5 for another eighth: half of eight copies of two eighths
+    expected = 0.5 * 8 * gate * FLAT_R0 ** 2 * (2 / 8) / (2 * np.pi * spectra[0][0]) ** 2
+    assert np.allclose(found, expected)
+
+
+def test_ring_sensitivities_rotate_vring_against_the_copies():
+    grid = np.arange(GRID_POINTS) / GRID_POINTS
+    first, supply = np.zeros(GRID_POINTS), np.sin(2 * np.pi * grid)
+    density = np.zeros(GRID_POINTS)
+    density[0] = 1.0
+    total = sum(np.mean(noise.source_sensitivity(jitter.ring_sensitivities(first, supply, copy), "vring", "r0") ** 2
+                        * density) for copy in range(8))
+    # Copy k meets vring at k eighths of a cycle: the sum of sin^2 over eight eighths is 4
+    assert total == pytest.approx(4 / GRID_POINTS)
+    nodes = jitter.ring_sensitivities(np.sin(2 * np.pi * grid), supply, 0)
+    assert nodes["r2"][64] == pytest.approx(nodes["r0"][0], abs=1e-12)
+    assert nodes["r4"][128 + 10] == pytest.approx(nodes["r0"][10])
+    with pytest.raises(noise.NoiseError):
+        jitter.ring_sensitivities(np.zeros(250), np.zeros(250), 0)
+
+
+def test_generators_are_split_by_device(tmp_path):
+    names = ["frequency", "onoise_spectrum", "onoise_n.xring.x1.n1", "onoise_n.xring.x1.n1_1overf",
+             "onoise_n.xring.x1.n1_id", "onoise_r.xring.x1.r_top_thermal"]
+    table = np.array([[1e6, 2e-12, 1e-12, 0.5e-12, 0.8e-12, 1.5e-12], [1e7, 1.5e-12, 0.9e-12, 0.2e-12, 0.8e-12, 1e-12]])
+    raw = tmp_path / "noise.raw"
+    write_noise_raw(raw, names, table)
+    frequency, total, found = jitter.generators(raw)
+    assert set(found) == {("n.xring.x1.n1", "1overf"), ("n.xring.x1.n1", "id"), ("r.xring.x1.r_top", "thermal")}
+    assert np.allclose(found["n.xring.x1.n1", "1overf"], table[:, 3] ** 2)
+    assert np.allclose(total, table[:, 1] ** 2)
+    write_noise_raw(raw, names[:3], table[:, :3])
+    with pytest.raises(spice.SimulationError):
+        jitter.generators(raw)
+
+
+# Supply sensitivity
+
+def test_ripple_fit_recovers_amplitude_and_phase():
+    phases = np.array([0.0, 120.0, 240.0])
+    values = 3.25e9 + 12e6 * np.sin(np.radians(phases - 40))
+    mean, amplitude, shift = jitter.ripple_fit(phases, values)
+    show("amplitude (MHz)", amplitude / 1e6)
+    assert mean == pytest.approx(3.25e9) and amplitude == pytest.approx(12e6) and shift == pytest.approx(-40)
+    _, amplitude, shift = jitter.ripple_fit([10, 100, 190, 280], 5 - 2 * np.sin(np.radians([10, 100, 190, 280])))
+    assert amplitude == pytest.approx(2) and abs(shift) == pytest.approx(180)
+    with pytest.raises(measure.MeasureError):
+        jitter.ripple_fit([0, 360, 120], [1, 2, 3])
+    with pytest.raises(measure.MeasureError):
+        jitter.ripple_fit([0, 120, 240], [1, np.nan, 3])
+
+
+def test_ripple_agreement_in_both_orders():
+    assert jitter.ripple_agreement(1.0e9, 1.2e9) == pytest.approx(0.2)
+    assert jitter.ripple_agreement(1.0e9, 0.8e9) == pytest.approx(0.2)
+    with pytest.raises(measure.MeasureError):
+        jitter.ripple_agreement(1.0e9, 1.3e9)
+    with pytest.raises(measure.MeasureError):
+        jitter.ripple_agreement(1.3e9, 0.9e9)
+    with pytest.raises(measure.MeasureError):
+        jitter.ripple_agreement(1.0e9, np.nan)
+
+
+def test_ac_table_reads_and_refuses(tmp_path):
+    path = tmp_path / "supply_ac.txt"
+    path.write_text(" frequency current_re current_im\n 1e3 6e-4 -1e-6\n 1e6 2.4e-4 -2.1e-4\n")
+    frequency, current = jitter.read_ac(path)
+    assert np.allclose(frequency, [1e3, 1e6]) and current[1] == pytest.approx(2.4e-4 - 2.1e-4j)
+    path.write_text(" frequency current_re\n 1e3 6e-4\n 1e6 2.4e-4\n")
+    with pytest.raises(spice.SimulationError):
+        jitter.read_ac(path)
+    path.write_text(" frequency current_re current_im\n 1e3 6e-4 x\n 1e6 2.4e-4 1\n")
+    with pytest.raises(spice.SimulationError):
+        jitter.read_ac(path)
+    with pytest.raises(spice.SimulationError):
+        jitter.read_ac(tmp_path / "missing.txt")
+
+
+DECK = """
+Vdd vdd 0 {vdd}
+xtail band6 iref_band vctrl vmid vdd vring vdd 0 vcotail
+xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
+xbuf0 r0 vdd 0 0 0 0 ph0 vdd 0 phbuf
+xtap0 ph0 vdd 0 divload
+Cspine0 ph0 0 {25f*cscale}
+Cw_vring vring 0 {cwire}
+Cw_r0 r0 0 {cwire}
+.nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0
+.control
+op
+.endc
+"""
+
+
+def test_tail_deck_holds_vring_without_the_ring():
+    deck = jitter.without_ring(DECK, 0.33)
+    assert "xring" not in deck and "xbuf0" not in deck and "Cspine0" not in deck and "Cw_r0" not in deck
+    assert ".nodeset v(xbias.enb)=0\n" in deck and "Cw_vring vring 0" in deck
+    assert "Vhold_vring vring 0 dc 0.33\n.control" in deck
+    with pytest.raises(spice.SimulationError):
+        jitter.without_ring(DECK.replace("xring", "xcore"), 0.33)
+    with pytest.raises(spice.SimulationError):
+        jitter.without_ring(DECK + "Cextra r3 0 1f\n", 0.33)

@@ -7,7 +7,7 @@ import numpy as np
 
 from mpclk import fit, loop, measure, noise, spice
 from mpclk.benches import common, pfd
-from mpclk.benches.slots import SLOT, pwl, ring_edges, slot_frequency
+from mpclk.benches.slots import SETTLE, SLOT, SPAN, pwl, ring_edges, slot_frequency
 
 FREF = 250e6
 N = 13
@@ -30,6 +30,12 @@ THERMAL_AT = 1e8
 TAIL_STEP = 20e-6
 RIPPLE = 0.01
 RIPPLE_HZ = 1e6
+SUPPLY_SWEEP = "dec 4 1e3 1e8"
+# Ripple transient: the tail and bias over three ripple periods at this step, then the oscillator at these phases
+RIPPLE_PERIODS = 3
+RIPPLE_STEP = 2e-9
+WINDOWS = (0.0, 120.0, 240.0)
+AGREEMENT = 0.25
 BAND = (1e6, 125e6)
 GRID = np.geomspace(1e3, 1e9, 601)
 # Reference buffer: a 1 ns period keeps the 250 MHz source's 30 ps edges, and 24 kicks a node sweep its edge
@@ -43,6 +49,18 @@ REF_STEP = 1e-12
 SOURCES = ("ring", "tail", "pump", "filter", "ref")
 # Noise generators that ngspice lists under each device, beside the device's total
 GENERATORS = ("1overf", "id", "igd", "igs", "igb", "igbd", "igbs", "rd", "rs", "rg", "corl")
+# Kicked runs of the ring: the charge leaves the first net and enters the second
+KICKED = {"kicks": ("0", "r0"), "kicks_vring": ("0", "vring"), "kicks_vring_r0": ("vring", "r0")}
+RING_NODES = tuple(f"r{k}" for k in range(8))
+RING_INSTANCE = "xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring"
+# The two terminals between which each generator flows, by element kind
+TERMINALS = {
+    "n": {"id": ("d", "s"), "1overf": ("d", "s"), "rd": ("d", "s"), "rs": ("d", "s"), "igd": ("g", "d"),
+          "igs": ("g", "s"), "igb": ("g", "b")},
+    "r": {"thermal": ("1", "2"), "1overf": ("1", "2")},
+}
+# Generators under this fraction of the probe's density are left out
+NEGLIGIBLE = 1e-6
 
 
 # Oscillator decks
@@ -106,9 +124,9 @@ def kick_times(count, period, spacing=KICK_SPACING, start=WARM):
     return start + np.arange(count) * (spacing + 1 / count) * period
 
 
-def kick_run(bench, code, vctrl, kicks, charge, name, stop):
+def kick_run(bench, code, vctrl, kicks, charge, name, stop, source="0", sink="r0"):
     deck = oscillator(bench, code, vctrl, f"tran {STEP:.3g} {stop:.9g} 0 {STEP:.3g}\nwrite {{raw}} {ring_saves()}",
-                      extra=f"Ikick 0 r0 {noise.kick_pwl(kicks, charge, KICK_WIDTH)}")
+                      extra=f"Ikick {source} {sink} {noise.kick_pwl(kicks, charge, KICK_WIDTH)}")
     waves = bench.run(name, deck, stop=stop, parents=common.PARENTS).waves
     time = waves["time"]
     rises = measure.crossings(time, waves["v(r0)"] - waves["v(r4)"], 0.0, "rise", least=4, name="r0 - r4")
@@ -124,53 +142,198 @@ def paired(edges, reference):
 
 
 def isf(bench, code, vctrl, period):
-    """Phase change per charge at r0 over the cycle, its linearity check, and the cycle's bias points.
+    """Phase change per charge at r0 and at vring over the cycle, a check of their difference, the linearity of r0's
+    kicks, and the cycle's bias points.
 
-    A run without kicks, with the same source and time points, is the reference for both kicked runs, so the
-    ring's slow settling after the start drops out.
+    The three kicked runs share the deck, kick times and time points, and a run without kicks is the reference for
+    each and for the repeats at twice the charge, so the ring's slow settling after the start drops out.
     """
     kicks = kick_times(KICKS, period)
     stop = float(f"{kicks[-1] + AFTER:.9g}")
     waves, quiet_rises, quiet = kick_run(bench, code, vctrl, kicks, 0.0, "quiet", stop)
-    _, rises, edges = kick_run(bench, code, vctrl, kicks, KICK_CHARGE, "kicks", stop)
-    shifts, slow, slow_time, residual = noise.kick_shifts(*paired(edges, quiet), kicks, 0.5 * period)
-    phases = noise.kick_phases(rises, kicks, KICK_WIDTH)
     measured = np.mean(np.diff(quiet_rises[(quiet_rises > WARM / 2) & (quiet_rises < kicks[0])]))
-    print(f"kicks: ring at {1 / measured / 1e9:.4f} GHz before the first kick; fit residual {residual * 1e15:.2f} fs, "
-          f"slow part {slow_time * 1e9:.2f} ns, {np.sum(np.abs(slow)) / np.sum(np.abs(shifts)) * 100:.0f}% of the shifts",
-          flush=True)
-    for phase, shift, part in sorted(zip(phases, shifts, slow)):
-        print(f"  kick at {phase * 360:6.1f} degrees after r0 - r4 rises: edges move {shift * 1e12:+.4f} ps "
-              f"({part * 1e12:+.4f} of it slowly)", flush=True)
+    print(f"kicks: ring at {1 / measured / 1e9:.4f} GHz before the first kick", flush=True)
+    runs = {}
+    for name, (source, sink) in KICKED.items():
+        _, rises, edges = kick_run(bench, code, vctrl, kicks, KICK_CHARGE, name, stop, source, sink)
+        shifts, slow, slow_time, residual = noise.kick_shifts(*paired(edges, quiet), kicks, 0.5 * period)
+        runs[name] = {"shifts": shifts, "slow": slow, "slow_time": slow_time, "residual": residual, "rises": rises,
+                      "phases": noise.kick_phases(rises, kicks, KICK_WIDTH)}
+        print(f"{name}: {KICK_CHARGE * 1e15:.2f} fC from {source} into {sink}; fit residual {residual * 1e15:.2f} fs, "
+              f"slow part {slow_time * 1e9:.2f} ns, {np.sum(np.abs(slow)) / np.sum(np.abs(shifts)) * 100:.0f}% "
+              "of the shifts", flush=True)
 
-    # Repeat the largest kicks at twice the charge
-    # Each repeat is moved by the difference of the shifts that the earlier kicks of each run left, so it meets
-    # the ring at the same phase as its original.
-    chosen = np.sort(np.argsort(-np.abs(shifts))[:CHECKS])
-    before_original = np.concatenate(([0.0], np.cumsum(shifts)))[chosen]
-    before_repeat = np.concatenate(([0.0], np.cumsum(2 * shifts[chosen])))[:-1]
-    checks = kicks[chosen] + before_repeat - before_original
+    # Print each kick's shift in every run, and check the kicks from vring into r0 against r0 less vring
+    # The earlier kicks of each run move its later kicks against the ring by up to a few degrees, so each run is
+    # compared on the phase grid through its own phases.
+    print("kicks: phase after r0 - r4 rises (degrees) and edge shift (ps, slow part in brackets) of each kick",
+          flush=True)
+    print("  " + "".join(f"{name:>33}" for name in runs), flush=True)
+    for index in np.argsort(runs["kicks"]["phases"]):
+        print("  " + "".join(f"{run['phases'][index] * 360:9.1f} {run['shifts'][index] * 1e12:+9.4f} "
+                             f"({run['slow'][index] * 1e12:+.4f})" for run in runs.values()), flush=True)
+    sensitivity = {name: noise.sensitivity(run["shifts"], KICK_CHARGE, measured) for name, run in runs.items()}
+    grids = {name: noise.on_grid(runs[name]["phases"], sensitivity[name])[1] for name in runs}
+    deviation = grids["kicks_vring_r0"] - (grids["kicks"] - grids["kicks_vring"])
+    print(f"check: kicks from vring into r0 differ from r0's sensitivity less vring's by at most "
+          f"{np.max(np.abs(deviation)) * 1e-15:.4f} rad/fC (rms {np.sqrt(np.mean(deviation ** 2)) * 1e-15:.4f}) "
+          f"over the cycle, against an rms of {np.sqrt(np.mean(grids['kicks'] ** 2)) * 1e-15:.4f} rad/fC at r0",
+          flush=True)
+
+    # Repeat the largest kicks into r0 at twice the charge, three periods apart
+    # Each repeat goes at its original's phase after a quiet rising edge, moved by the shifts that the repeats
+    # before it left, so the run ends long before the original one.
+    first = runs["kicks"]
+    shifts, phases = first["shifts"], first["phases"]
+    chosen = np.argsort(-np.abs(shifts))[:CHECKS]
+    rises = quiet_rises[quiet_rises >= kicks[0]][::KICK_SPACING + 1][:CHECKS]
+    if rises.size < CHECKS:
+        raise measure.MeasureError(f"quiet: {rises.size} rising edges for {CHECKS} repeats")
+    before = np.concatenate(([0.0], np.cumsum(2 * shifts[chosen])))[:-1]
+    checks = rises + phases[chosen] * measured - KICK_WIDTH / 2 + before
     check_stop = float(f"{checks[-1] + AFTER:.9g}")
     _, check_rises, check_edges = kick_run(bench, code, vctrl, checks, 2 * KICK_CHARGE, "kicks_double", check_stop)
     doubled = noise.kick_shifts(*paired(check_edges, quiet), checks, 0.5 * period)[0]
     slip = (noise.kick_phases(check_rises, checks, KICK_WIDTH) - phases[chosen] + 0.5) % 1 - 0.5
     print(f"linearity: repeats meet the ring within {np.max(np.abs(slip)) * 360:.2f} degrees of the originals", flush=True)
-    deviation = noise.linearity(shifts[chosen], doubled)
+    linear = noise.linearity(shifts[chosen], doubled)
     print(f"linearity: {len(chosen)} kicks at {2 * KICK_CHARGE * 1e15:.2f} fC move the edges "
           f"{', '.join(f'{value * 1e12:+.4f}' for value in doubled)} ps against twice "
           f"{', '.join(f'{value * 1e12:+.4f}' for value in shifts[chosen])} ps; largest deviation "
-          f"{deviation * 100:.2f}% of the largest shift", flush=True)
-    if deviation > LINEARITY_LIMIT:
-        raise measure.MeasureError(f"kicks are not linear: {deviation * 100:.1f}% deviation at twice the charge")
+          f"{linear * 100:.2f}% of the largest shift", flush=True)
+    if linear > LINEARITY_LIMIT:
+        raise measure.MeasureError(f"kicks are not linear: {linear * 100:.1f}% deviation at twice the charge")
 
     # Sample the last whole cycle before the kicks
     start = quiet_rises[quiet_rises < kicks[0] - measured][-1]
     times = start + np.arange(BIAS_POINTS) / BIAS_POINTS * measured
-    points = [{node: float(np.interp(at, waves["time"], waves[f"v({node})"]))
-               for node in [*(f"r{k}" for k in range(8)), "vring"]} for at in times]
-    return {"phases": phases, "sensitivity": noise.sensitivity(shifts, KICK_CHARGE, measured), "period": measured,
-            "points": points, "deviation": deviation, "residual": residual, "slow_time": slow_time,
-            "vring": float(np.mean(waves["v(vring)"][(waves["time"] > start) & (waves["time"] < start + measured)]))}
+    points = [{node: float(np.interp(at, waves["time"], waves[f"v({node})"])) for node in [*RING_NODES, "vring"]}
+              for at in times]
+    cycle = (waves["time"] > start) & (waves["time"] < start + measured)
+    return {"phases": {name: run["phases"] for name, run in runs.items()}, "sensitivity": sensitivity,
+            "period": measured, "points": points, "deviation": linear, "residual": first["residual"],
+            "slow_time": first["slow_time"], "vring": float(np.mean(waves["v(vring)"][cycle]))}
+
+
+# Supply sensitivity at the ripple's frequency
+
+RING_PARTS = re.compile(r"^(xring|xbuf\d|xtap\d|cspine\d|cw_r\d)\s", re.I)
+
+
+def without_ring(deck, vring):
+    """The oscillator deck with the ring, its buffers and their loads taken out, and vring held at a level."""
+    lines = deck.splitlines()
+    kept = [line for line in lines if not RING_PARTS.match(line)]
+    if sum(1 for line in lines if line.lower().startswith("xring ")) != 1:
+        raise spice.SimulationError("the oscillator deck has no single ring instance")
+    kept = [re.sub(r"\s+v\(r\d\)=\S+", "", line) if line.startswith(".nodeset") else line for line in kept]
+    if left := [line for line in kept if re.search(r"\br[0-7]\b", line)]:
+        raise spice.SimulationError(f"a ring node is left in the tail deck: '{left[0]}'")
+    control = kept.index(".control")
+    return "\n".join([*kept[:control], f"Vhold_vring vring 0 dc {vring:.6g}", *kept[control:]])
+
+
+def read_ac(path):
+    """frequency and complex current from wrdata columns frequency, current_re, current_im."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"no ac table {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if names != ["frequency", "current_re", "current_im"]:
+        raise spice.SimulationError(f"{path}: columns {names}, not frequency, current_re, current_im")
+    try:
+        table = np.array([line.split() for line in lines[1:] if line.strip()], dtype=float)
+    except ValueError:
+        raise spice.SimulationError(f"{path}: garbled values") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 3 or not np.all(np.isfinite(table)):
+        raise spice.SimulationError(f"{path}: no table of three columns")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def supply_ac(bench, code, vctrl, vring):
+    """Tail current into vring, held at its lock level, per volt of vdd (A/V, complex) over SUPPLY_SWEEP."""
+    table = bench.folder / "supply_ac.txt"
+    table.unlink(missing_ok=True)
+    analysis = f"""op
+let tail = i(vhold_vring)
+print tail
+ac {SUPPLY_SWEEP}
+set wr_singlescale
+set wr_vecnames
+let current_re = real(i(vhold_vring))
+let current_im = imag(i(vhold_vring))
+wrdata {table} current_re current_im"""
+    deck = without_ring(oscillator(bench, code, vctrl, analysis, supply="dc {vdd} ac 1"), vring)
+    result = bench.run("supply_ac", deck)
+    if not result.meas.get("tail", 0) > 0:
+        raise measure.MeasureError(f"supply_ac: the tail gives {result.meas.get('tail')} A into vring")
+    frequency, current = read_ac(table)
+    return result.meas["tail"], frequency, current
+
+
+def ripple_fit(phases, values):
+    """Mean, amplitude and phase (degrees) of values = mean + amplitude sin(phase + shift) at phases in degrees."""
+    phases, values = np.radians(np.asarray(phases, dtype=float)), np.asarray(values, dtype=float)
+    if phases.shape != values.shape or np.unique(np.round(phases % (2 * np.pi), 9)).size < 3:
+        raise measure.MeasureError("a ripple fit needs values at three different phases")
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a ripple fit needs finite values")
+    matrix = np.column_stack([np.ones(phases.size), np.sin(phases), np.cos(phases)])
+    mean, along, across = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    return mean, float(np.hypot(along, across)), float(np.degrees(np.arctan2(across, along)))
+
+
+def ripple_agreement(by_ac, by_transient, limit=AGREEMENT):
+    """Raise where the transient's supply sensitivity differs from the .ac one by more than limit of it."""
+    if not (np.isfinite(by_ac) and np.isfinite(by_transient) and by_ac != 0):
+        raise measure.MeasureError("the supply sensitivity needs two finite figures")
+    difference = abs(by_transient - by_ac) / abs(by_ac)
+    if difference > limit:
+        raise measure.MeasureError(
+            f"supply sensitivity at {RIPPLE_HZ / 1e6:g} MHz: .ac gives {by_ac / 1e6:.1f} MHz/V, the ripple "
+            f"transient {by_transient / 1e6:.1f} MHz/V, {difference * 100:.0f}% apart, over {limit * 100:.0f}%")
+    return difference
+
+
+def supply_ripple(bench, code, vctrl, vring):
+    """Frequency over one ripple period with RIPPLE peak at RIPPLE_HZ on vdd, from transients.
+
+    Only the tail's gate filters and the bias hold states slower than a few nanoseconds, and vring reaches them
+    only through tiny overlap capacitance, so the tail and bias run alone over RIPPLE_PERIODS periods with vring
+    held. The whole oscillator then runs at each of WINDOWS phases of the last period, started with the tail's and
+    the bias's nodes at their states there and the ripple going on. Returns the phases at the middle of each
+    measuring span (degrees) and the frequencies there.
+    """
+    sine = f"sin({{vdd}} {RIPPLE:g} {RIPPLE_HZ:g} 0 0 {{phase}})"
+    stop = RIPPLE_PERIODS / RIPPLE_HZ
+    analysis = f"tran {RIPPLE_STEP:.3g} {stop:.6g} 0 {RIPPLE_STEP:.3g}\nwrite {{raw}} all"
+    deck = without_ring(oscillator(bench, code, vctrl, analysis, supply=sine.replace("{phase}", "0")), vring)
+    waves = bench.run("supply_slow", deck, stop=stop).waves
+    held = [name for name in waves if name.startswith(("v(xtail.", "v(xbias.")) or name in ("v(iref_band)", "v(vmid)")]
+    if len(held) < 20:
+        raise spice.SimulationError(f"supply_slow: {len(held)} tail and bias nodes saved")
+    lead = 360 * RIPPLE_HZ * (WARM + SETTLE + SPAN / 2)
+    phases, found = [], []
+    for index, middle in enumerate(WINDOWS):
+        start = (middle - lead) % 360
+        at = (RIPPLE_PERIODS - 1 + start / 360) / RIPPLE_HZ
+        states = [f"{name}={np.interp(at, waves['time'], waves[name]):.6g}" for name in held]
+        lines = "\n".join(".ic " + " ".join(states[first:first + 8]) for first in range(0, len(states), 8))
+        window_stop = WARM + SLOT
+        deck = oscillator(bench, code, vctrl,
+                          f"tran {STEP:.3g} {window_stop:.6g} 0 {STEP:.3g}\nwrite {{raw}} {ring_saves()} v(vdd)",
+                          extra=lines, supply=sine.replace("{phase}", f"{start:.6g}"))
+        window = bench.run(f"supply_window{index}", deck, stop=window_stop, parents=common.PARENTS).waves
+        supply_now = float(np.interp(WARM + SETTLE + SPAN / 2, window["time"], window["v(vdd)"]))
+        expected = bench.vdd + RIPPLE * np.sin(np.radians(middle))
+        if abs(supply_now - expected) > 0.02 * RIPPLE:
+            raise measure.MeasureError(f"supply_window{index}: vdd {supply_now:.5f} V at the span, not {expected:.5f} V")
+        phases.append(middle)
+        found.append(slot_frequency(ring_edges(window), WARM))
+        print(f"  ripple at {middle:5.1f} degrees: vdd {supply_now:.4f} V, ring at {found[-1] / 1e9:.5f} GHz",
+              flush=True)
+    return np.array(phases), np.array(found)
 
 
 # Noise runs
@@ -210,14 +373,14 @@ def densities(raw):
 
 def ring_noise(bench, points):
     """Noise current into r0 with every ring node and vring held at each bias point."""
-    nodes = [*(f"r{k}" for k in range(8)), "vring"]
+    nodes = [*RING_NODES, "vring"]
     first = points[0]
     held = "\n".join(f"Vhold_{node} {node} 0 dc {first[node]:.6g}" + (" ac 1" if node == "r0" else "") for node in nodes)
     control, files = noise_blocks(points, "r0", bench.folder, "ring_noise")
     deck = f"""
 * ring with its nodes held
 {held}
-xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
+{RING_INSTANCE}
 Hprobe probe 0 Vhold_r0 1
 .options sparse
 .control
@@ -225,7 +388,70 @@ Hprobe probe 0 Vhold_r0 1
 .endc
 """
     bench.run("ring_noise", deck, parents=("analog/ring.sp",))
-    return [densities(raw) for raw in files]
+    return [generators(raw) for raw in files]
+
+
+def generators(raw):
+    """frequency, total density and each device's generators (A^2/Hz) from a noise raw file, keyed (device, generator)."""
+    vectors = spice.read_raw(raw)
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise spice.SimulationError(f"{raw}: no noise spectrum")
+    found = {}
+    for key, values in vectors.items():
+        device, _, generator = key[7:].rpartition("_")
+        if key.startswith("onoise_") and device and generator in (*GENERATORS, "thermal"):
+            found[device, generator] = values ** 2
+    if not found:
+        raise spice.SimulationError(f"{raw}: no device noise")
+    return vectors["frequency"], vectors["onoise_spectrum"] ** 2, found
+
+
+# Ring devices
+
+def subcircuit(text, cell):
+    """Ports and element lines of a subcircuit, continuations joined and comments dropped."""
+    body = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise spice.SimulationError(f"no {cell} subcircuit in the netlist")
+    lines = []
+    for line in body.group(2).splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and line[0] not in "*.":
+            lines.append(line)
+    return body.group(1).split(), lines
+
+
+def terminals(text, instance=RING_INSTANCE):
+    """Terminal nets of every device under an instance line, keyed as ngspice names the device in a noise run.
+
+    A net inside a subcircuit that is not one of its ports is named by its path, so that no sensitivity is found
+    for it.
+    """
+    found = {}
+
+    def walk(words, path, nets):
+        ports, lines = subcircuit(text, words[-1])
+        if len(ports) != len(nets):
+            raise spice.SimulationError(f"{path}: {len(nets)} nets on the {len(ports)} ports of {words[-1]}")
+        local = dict(zip(ports, nets))
+        local["0"] = "0"
+        for line in lines:
+            element = line.split()
+            kind, name = element[0][0].lower(), element[0].lower()
+            if kind == "x":
+                walk(element, f"{path}.{name}", [local.get(net, f"{path}.{net}") for net in element[1:-1]])
+            elif kind in ("n", "r"):
+                count, labels = (4, "dgsb") if kind == "n" else (2, "12")
+                found[f"{kind}.{path}.{name}"] = {label: local.get(net, f"{path}.{net}")
+                                                  for label, net in zip(labels, element[1:1 + count])}
+            elif kind != "c":
+                raise spice.SimulationError(f"{path}: no rule for the element '{element[0]}'")
+
+    words = instance.split()
+    walk(words, words[0].lower(), words[1:-1])
+    return found
 
 
 def tail_noise(bench, code, vctrl, vring):
@@ -434,30 +660,108 @@ def log_interp(frequency, values, grid=GRID):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(values)))
 
 
-def ring_density(kicked, spectra):
-    """Free-running phase density of the ring's devices on GRID."""
+def ring_sensitivities(first, supply, copy):
+    """Sensitivity of each ring net for the copy of a source that sits copy eighths of a cycle later than r0's.
+
+    r_k is r0 shifted by k eighths of a cycle. On the copy's own phase axis the ring nodes keep their places and
+    vring moves by copy eighths.
+    """
+    first, supply = np.asarray(first, dtype=float), np.asarray(supply, dtype=float)
+    count = len(RING_NODES)
+    if first.shape != supply.shape or first.size % count:
+        raise noise.NoiseError(f"the sensitivities need one grid of a multiple of {count} points")
+    step = first.size // count
+    found = {node: np.roll(first, index * step) for index, node in enumerate(RING_NODES)}
+    found["vring"] = np.roll(supply, -copy * step)
+    return found
+
+
+def ring_sources(spectra, nets, sensitivity_of):
+    """White and flicker sources of the whole ring, each generator with the sensitivity of the two nets it joins.
+
+    spectra are the noise runs at the cycle's bias points with every ring net held and the probe at r0, so each
+    generator there has r0 as one of its nets. Each stands for eight, one at each node, copy k eighths of a cycle
+    later; a generator between two ring nodes reaches r0 from both ends, so each of its two finds counts half.
+    sensitivity_of(pair, copy) gives the sensitivity on the phase grid. Returns each generator as (device,
+    generator, nets, weight, white, flicker), its white and flicker pairs as noise.phase_psd takes them.
+    """
     frequency = spectra[0][0]
     thermal_index = int(np.argmin(np.abs(np.log(frequency / THERMAL_AT))))
     phases = np.arange(len(spectra)) / len(spectra)
-    _, isf_grid = noise.on_grid(kicked["phases"], kicked["sensitivity"])
-    totals = np.array([total for _, total, _, _ in spectra])
-    names = sorted({name for _, _, _, flicker in spectra for name in flicker})
-    slow = {name: np.array([flicker.get(name, np.zeros_like(frequency)) for _, _, _, flicker in spectra])
-            for name in names}
-    slow = {name: table for name, table in slow.items() if np.max(table) > 0}
-    white = totals[:, thermal_index] - sum(table[:, thermal_index] for table in slow.values())
-    _, white_grid = noise.on_grid(phases, np.maximum(white, 0))
-    flicker_grid = {name: noise.on_grid(phases, table)[1] for name, table in slow.items()}
-    psd = noise.ring_phase_psd(frequency, isf_grid, white_grid, flicker_grid)
-    white_psd = noise.ring_phase_psd(frequency, isf_grid, white_grid, {})
-    rms, mean = np.sqrt(np.mean(isf_grid ** 2)), np.mean(isf_grid)
-    print(f"ring: sensitivity rms {rms * 1e-15:.4f} rad/fC, mean {mean * 1e-15:+.4f} rad/fC; white noise into r0 "
-          f"{np.mean(white) ** 0.5 * 1e12:.2f} pA/rtHz mean over the cycle; flicker from {len(slow)} devices", flush=True)
-    for at in (1e6, 1e7):
-        index = int(np.argmin(np.abs(np.log(frequency / at))))
-        print(f"ring free-running at {at / 1e6:g} MHz: {noise.dbc(psd[index]):.1f} dBc/Hz, of which white "
-              f"{noise.dbc(white_psd[index]):.1f}, flicker {noise.dbc(psd[index] - white_psd[index]):.1f}", flush=True)
-    return log_interp(frequency, psd)
+    totals = np.array([total for _, total, _ in spectra])
+    keys = sorted({key for _, _, found in spectra for key in found})
+    listed = []
+    for device, generator in keys:
+        table = np.array([found.get((device, generator), np.zeros_like(frequency)) for _, _, found in spectra])
+        if np.max(table / np.maximum(totals, 1e-300)) < NEGLIGIBLE:
+            continue
+        kind = device.split(".")[0]
+        if device not in nets:
+            raise spice.SimulationError(f"{device} reaches r0's probe but is not a device of the ring")
+        if generator not in TERMINALS.get(kind, {}):
+            raise spice.SimulationError(f"{device}: no rule for the terminals of its generator '{generator}'")
+        pair = tuple(nets[device][label] for label in TERMINALS[kind][generator])
+        if "r0" not in pair:
+            raise spice.SimulationError(f"{device} {generator} joins {pair[0]} and {pair[1]} yet reaches r0's probe")
+        weight = 0.5 if all(net in RING_NODES for net in pair) else 1.0
+        slow = generator == "1overf"
+        density = weight * noise.on_grid(phases, table if slow else table[:, thermal_index])[1]
+        sources = [(sensitivity_of(pair, copy), density) for copy in range(len(RING_NODES))]
+        listed.append((device, generator, pair, weight, [] if slow else sources, sources if slow else []))
+    if not listed:
+        raise spice.SimulationError("no noise generator reaches r0's probe")
+    return listed
+
+
+def ring_density(kicked, spectra, nets):
+    """Free-running phase density of the ring's devices on GRID, with each generator between the nets it joins.
+
+    Returns the density, and two others for comparison: with the kicks from vring into r0 for the sources between
+    them, and with r0's sensitivity for every source as if vring were quiet.
+    """
+    frequency = spectra[0][0]
+    grids = {name: noise.on_grid(kicked["phases"][name], kicked["sensitivity"][name])[1] for name in KICKED}
+    first, supply, direct = grids["kicks"], grids["kicks_vring"], grids["kicks_vring_r0"]
+
+    def measured(pair, copy):
+        return noise.source_sensitivity(ring_sensitivities(first, supply, copy), *pair)
+
+    def checked(pair, copy):
+        return direct if set(pair) == {"r0", "vring"} else measured(pair, copy)
+
+    def quiet_supply(pair, copy):
+        return first
+
+    found = {}
+    for name, sensitivity_of in (("measured", measured), ("checked", checked), ("quiet", quiet_supply)):
+        listed = ring_sources(spectra, nets, sensitivity_of)
+        white = [source for _, _, _, _, sources, _ in listed for source in sources]
+        flicker = [source for _, _, _, _, _, sources in listed for source in sources]
+        found[name] = (noise.phase_psd(frequency, white, flicker), noise.phase_psd(frequency, white, []))
+        if name == "measured":
+            shares = listed
+    psd, white_psd = found["measured"]
+    print(f"ring: sensitivity at r0 rms {np.sqrt(np.mean(first ** 2)) * 1e-15:.4f} rad/fC, mean "
+          f"{np.mean(first) * 1e-15:+.4f}; at vring rms {np.sqrt(np.mean(supply ** 2)) * 1e-15:.4f}, mean "
+          f"{np.mean(supply) * 1e-15:+.4f}, from {np.min(supply) * 1e-15:+.4f} to {np.max(supply) * 1e-15:+.4f} "
+          f"rad/fC; vring into r0 rms {np.sqrt(np.mean(direct ** 2)) * 1e-15:.4f} rad/fC", flush=True)
+
+    # Each generator's share at 1 MHz
+    at = int(np.argmin(np.abs(np.log(frequency / 1e6))))
+    print(f"ring: {len(shares)} generators reach r0; each alone, eight copies, free-running at 1 MHz:", flush=True)
+    for device, generator, pair, weight, white, flicker in shares:
+        share = noise.phase_psd(frequency, white, flicker)[at]
+        print(f"  {device} {generator} between {pair[0]} and {pair[1]}{' (half)' if weight < 1 else ''}: "
+              f"{noise.dbc(share):.1f} dBc/Hz", flush=True)
+    for offset in (1e6, 1e7):
+        index = int(np.argmin(np.abs(np.log(frequency / offset))))
+        print(f"ring free-running at {offset / 1e6:g} MHz: {noise.dbc(psd[index]):.1f} dBc/Hz, of which white "
+              f"{noise.dbc(white_psd[index]):.1f}, flicker {noise.dbc(psd[index] - white_psd[index]):.1f}; with the "
+              f"kicks from vring into r0 {noise.dbc(found['checked'][0][index]):.1f}; with r0's sensitivity for every "
+              f"source {noise.dbc(found['quiet'][0][index]):.1f}", flush=True)
+    ratio = np.mean(found["measured"][1] / found["quiet"][1])
+    print(f"ring: white phase noise {ratio:.3f} of the figure with r0's sensitivity for every source", flush=True)
+    return {name: log_interp(frequency, density) for name, (density, _) in found.items()}
 
 
 def oscillator_fit(bench):
@@ -494,10 +798,10 @@ def run(bench):
     if not fit.WINDOW[0] <= vctrl <= fit.WINDOW[1]:
         raise measure.MeasureError(f"vctrl at lock {vctrl:.3f} V is outside the window")
 
-    # Supply sensitivity
+    # Supply sensitivity at DC and stepped, for the datasheet
     high = supply_frequency(bench, code, vctrl, RIPPLE, "supply_high")
     low = supply_frequency(bench, code, vctrl, -RIPPLE, "supply_low")
-    hz_per_volt = (high - low) / (2 * RIPPLE)
+    static_hz_per_volt = (high - low) / (2 * RIPPLE)
     print(f"supply: {low / 1e9:.4f} GHz at -{RIPPLE * 1e3:g} mV, {high / 1e9:.4f} GHz at +{RIPPLE * 1e3:g} mV, "
           "each from its own operating point", flush=True)
     _, stepped_high, stepped_low = supply_step(bench, code, vctrl)
@@ -508,8 +812,33 @@ def run(bench):
     # Impulse sensitivity and ring noise
     kicked = isf(bench, code, vctrl, 1 / CARRIER)
     frequency_ghz = 1 / kicked["period"] / 1e9
+    mean_vring = np.mean(kicked["sensitivity"]["kicks_vring"])
+    print(f"vring: mean sensitivity {mean_vring * 1e-15:+.4f} rad/fC, so {mean_vring / (2 * np.pi) * 1e-12:.4f} "
+          f"MHz/uA of steady current, against {hz_per_amp * 1e-12:.4f} MHz/uA from the tail step", flush=True)
     spectra = ring_noise(bench, kicked["points"])
-    ring_free = ring_density(kicked, spectra)
+    nets = terminals((spice.ROOT / "analog/ring.sp").read_text() + "\n" + bench.netlist.read_text())
+    ring_free = ring_density(kicked, spectra, nets)
+
+    # Supply sensitivity at the ripple's frequency: .ac of the tail, then the ripple in transients
+    tail_current, ac_frequency, per_volt = supply_ac(bench, code, vctrl, kicked["vring"])
+    print(f"supply: tail current into vring held at {kicked['vring']:.4f} V is {tail_current * 1e6:.1f} uA; "
+          f"its change per volt of vdd (.ac) through {hz_per_amp * 1e-12:.4f} MHz/uA:", flush=True)
+    for at, value in zip(ac_frequency, per_volt):
+        print(f"  {at:10.4g} Hz: {abs(value) * 1e6:7.1f} uA/V, {abs(value) * hz_per_amp / 1e6:7.1f} MHz/V, "
+              f"{np.degrees(np.angle(value)):+6.1f} degrees", flush=True)
+    index = int(np.argmin(np.abs(np.log(ac_frequency / RIPPLE_HZ))))
+    if abs(ac_frequency[index] / RIPPLE_HZ - 1) > 1e-6:
+        raise measure.MeasureError(f"supply_ac has no point at {RIPPLE_HZ:g} Hz")
+    hz_per_volt = abs(per_volt[index]) * hz_per_amp
+    print(f"supply: ripple transient, {RIPPLE * 1e3:g} mV peak at {RIPPLE_HZ / 1e6:g} MHz", flush=True)
+    phases, frequencies = supply_ripple(bench, code, vctrl, kicked["vring"])
+    _, amplitude, shift = ripple_fit(phases, frequencies)
+    transient_hz_per_volt = amplitude / RIPPLE
+    print(f"supply at {RIPPLE_HZ / 1e6:g} MHz: {hz_per_volt / 1e6:.1f} MHz/V by .ac "
+          f"({np.degrees(np.angle(per_volt[index])):+.1f} degrees), {transient_hz_per_volt / 1e6:.1f} MHz/V by the "
+          f"ripple transient ({shift:+.1f} degrees); static {static_hz_per_volt / 1e6:.1f}, stepped "
+          f"{fast_hz_per_volt / 1e6:.1f} MHz/V", flush=True)
+    ripple_agreement(hz_per_volt, transient_hz_per_volt)
 
     # Tail, band mirror and bias
     case = loop.at_corner(fitted.icp_a, kvco, N, fitted.td_s(), rscale, cscale,
@@ -542,7 +871,7 @@ def run(bench):
 
     # Loop shaping
     shaped = {
-        "ring": ring_free * vco,
+        "ring": ring_free["measured"] * vco,
         "tail": tail_free * vco,
         "pump": noise.pump_phase_psd(case, GRID, pump_current, fitted.icp_a),
         "filter": noise.filter_phase_psd(case, GRID, bench.temp),
@@ -563,7 +892,7 @@ def run(bench):
     print(f"phase noise by source written to {table}", flush=True)
     at_1mhz = int(np.argmin(np.abs(GRID - 1e6)))
     print(f"phase noise at 1 MHz: {noise.dbc(total[at_1mhz]):.1f} dBc/Hz; free-running ring "
-          f"{noise.dbc(ring_free[at_1mhz]):.1f} dBc/Hz", flush=True)
+          f"{noise.dbc(ring_free['measured'][at_1mhz]):.1f} dBc/Hz", flush=True)
 
     # Figures
     spice.figure("band", code)
@@ -576,15 +905,22 @@ def run(bench):
     spice.figure("kick_slow_ns", kicked["slow_time"] * 1e9)
     for name in SOURCES:
         spice.figure(f"{name}_ps", noise.integrate_jitter(GRID, shaped[name], CARRIER, *BAND) * 1e12)
+    for name in ("checked", "quiet"):
+        spice.figure(f"ring_{name}_ps", noise.integrate_jitter(GRID, ring_free[name] * vco, CARRIER, *BAND) * 1e12)
+    spice.figure("vring_rad_per_fc", mean_vring * 1e-15)
     spice.figure("bias_ps", bias_s * 1e12)
     spice.figure("refbuf_ps", refbuf_s * 1e12)
     spice.figure("rj_ps", noise.integrate_jitter(GRID, total, CARRIER, *BAND) * 1e12)
     spice.figure("supply_mhz_per_v", hz_per_volt / 1e6)
     spice.figure("supply_ps", noise.supply_jitter(hz_per_volt, RIPPLE, RIPPLE_HZ, case, CARRIER) * 1e12)
+    spice.figure("supply_tran_mhz_per_v", transient_hz_per_volt / 1e6)
+    spice.figure("supply_dc_mhz_per_v", static_hz_per_volt / 1e6)
+    spice.figure("supply_dc_ps", noise.supply_jitter(static_hz_per_volt, RIPPLE, RIPPLE_HZ, case, CARRIER) * 1e12)
     spice.figure("supply_fast_mhz_per_v", fast_hz_per_volt / 1e6)
     spice.figure("supply_fast_ps", noise.supply_jitter(fast_hz_per_volt, RIPPLE, RIPPLE_HZ, case, CARRIER) * 1e12)
-    print(f"supply-induced jitter: {RIPPLE * 1e3:g} mV peak at {RIPPLE_HZ / 1e6:g} MHz, rms of the periodic jitter",
-          flush=True)
+    print(f"supply-induced jitter: {RIPPLE * 1e3:g} mV peak at {RIPPLE_HZ / 1e6:g} MHz, rms of the periodic jitter; "
+          f"supply_ps from the sensitivity at {RIPPLE_HZ / 1e6:g} MHz, supply_dc_ps and supply_fast_ps from the "
+          "static and stepped ones", flush=True)
 
 
 if __name__ == "__main__":
