@@ -1,5 +1,7 @@
 """Known answers for the phase bench's reductions"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -202,6 +204,7 @@ class PointBench(FakeBench):
 
     def run(self, name, body, stop=None, parents=()):
         assert "op\nwrite {raw} all" in body and "tran " not in body
+        assert f".options rshunt={phase.SHUNT:.3g} " in body
         return phase.spice.Result("", {}, self.waves)
 
 
@@ -224,6 +227,8 @@ def test_nominal_point_guesses_inner_nodes_only(tmp_path):
     assert "v(xbias.enb)=0.018" in phase.nodesets(guess)
     held = phase.deck(FakeBench(cells), 47, 0.314, level=0.15, guess=guess)
     assert "v(xbias.enb)=0.018" in held and "v(xbias.enb)=0\n" not in held
+    free = phase.nominal_point(PointBench(cells, waves), 47, 0.314, ring=True)
+    assert free["r3"] == pytest.approx(0.18) and len(free) == len(guess) + 1
 
 
 def test_nominal_point_refuses_a_short_point(tmp_path):
@@ -235,7 +240,7 @@ def test_nominal_point_refuses_a_short_point(tmp_path):
         phase.nominal_point(PointBench(cells, waves), 47, 0.314)
 
 
-@pytest.mark.parametrize("cycles", [phase.TUNE_CYCLES, phase.NOMINAL_CYCLES, phase.SEED_CYCLES, 36, 40])
+@pytest.mark.parametrize("cycles", [phase.TUNE_CYCLES, phase.NOMINAL_CYCLES, phase.run_cycles(0.3e-9), 36, 40])
 def test_deck_stops_no_earlier_than_the_bench_checks(tmp_path, cycles):
     print(f"tran stop for {cycles} cycles of 3.25 GHz", flush=True)
     stop = cycles / phase.TARGET
@@ -243,3 +248,172 @@ def test_deck_stops_no_earlier_than_the_bench_checks(tmp_path, cycles):
     written = float(text.split("\ntran ")[1].split()[1])
     assert written >= stop * (1 - 1e-6)
     assert written == pytest.approx(stop, rel=1e-6)
+
+
+def test_deck_shunts_and_probes_only_when_asked(tmp_path):
+    print("deck with the shunt and the gate probes, and without", flush=True)
+    bench = FakeBench(tmp_path / "none.spice")
+    shunted = phase.deck(bench, 47, 0.314, shunt=True, probes=phase.gate_probes())
+    assert f".options rshunt={phase.SHUNT:.3g} method=trap" in shunted
+    assert all(f"v(xbuf{k}.gate)" in shunted.split("write {raw}")[1] for k in range(8))
+    plain = phase.deck(bench, 47, 0.314, level=0.15)
+    assert "rshunt" not in plain and ".gate)" not in plain
+
+
+def counting(frequency):
+    """A reading function for find_vctrl that keeps every vctrl it was asked for."""
+    asked = []
+
+    def read(vctrl, index):
+        asked.append(vctrl)
+        return frequency(vctrl)
+    return read, asked
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_find_vctrl_bounds_an_overshooting_secant_and_bisects(sign):
+    print(f"steep monotonic frequency ({'rising' if sign > 0 else 'falling'} with vctrl), flat at the starts",
+          flush=True)
+    # Flat at 0.30 and 0.33 V, so the first secant step lands far past 0.50 V
+    def frequency(vctrl):
+        return 3.25e9 * (1 + sign * 0.1 * np.tanh((vctrl - 0.46) / 0.03) + sign * 0.001 * vctrl)
+    read, asked = counting(frequency)
+    vctrl, found = phase.find_vctrl(read)
+    assert abs(found / 3.25e9 - 1) < phase.TOLERANCE
+    assert frequency(vctrl) == found
+    assert vctrl == pytest.approx(0.46, abs=0.002)
+    assert all(0.15 <= value <= 0.50 for value in asked)
+    assert asked[:3] == [0.30, 0.33, 0.50]
+    # Then the secant from 0.33 and 0.50 V overshoots the bracket, so the bracket is halved
+    assert asked[3] == pytest.approx((0.33 + 0.50) / 2)
+
+
+def test_find_vctrl_bisects_when_the_secant_stalls():
+    print("convex frequency, where one-sided secant steps creep toward the target", flush=True)
+    def frequency(vctrl):
+        return 2.6e9 + 0.9e9 * ((vctrl - 0.15) / 0.35) ** 12
+    read, asked = counting(frequency)
+    vctrl, found = phase.find_vctrl(read)
+    assert abs(found / 3.25e9 - 1) < phase.TOLERANCE
+    assert len(asked) <= phase.VCTRL_TRIES
+    assert all(0.15 <= value <= 0.50 for value in asked)
+    brackets = [phase.bracket([(value, frequency(value)) for value in asked[:index]], 3.25e9)
+                for index in range(3, len(asked))]
+    halves = [(left + right) / 2 for (left, _), (right, _) in filter(None, brackets)]
+    assert any(value == pytest.approx(half) for value, half in zip(asked[3:], halves))
+
+
+@pytest.mark.parametrize("frequency", [lambda vctrl: 3.0e9 + 0.3e9 * vctrl, lambda vctrl: 3.6e9 - 0.3e9 * vctrl])
+def test_find_vctrl_fails_when_the_target_is_not_bracketed(frequency):
+    print("frequency that misses 3.25 GHz everywhere from 0.15 to 0.50 V", flush=True)
+    read, asked = counting(frequency)
+    with pytest.raises(phase.spice.SimulationError, match="not bracketed"):
+        phase.find_vctrl(read)
+    assert all(0.15 <= value <= 0.50 for value in asked)
+    assert len(asked) == 3
+
+
+def test_find_vctrl_fails_on_a_flat_frequency_or_too_few_tries():
+    print("frequency that vctrl does not move, and a slow approach with three tries", flush=True)
+    read, _ = counting(lambda vctrl: 3.1e9)
+    with pytest.raises(phase.spice.SimulationError, match="does not move"):
+        phase.find_vctrl(read)
+    read, asked = counting(lambda vctrl: 2.6e9 + 2.0e9 * vctrl)
+    with pytest.raises(phase.spice.SimulationError, match="in 3 runs"):
+        phase.find_vctrl(read, tries=3, tolerance=0)
+    assert len(asked) == 3
+
+
+def test_find_vctrl_takes_a_secant_step_inside_the_first_bracket():
+    print("linear frequency bracketed by the two starts: one secant step, no bisection", flush=True)
+    read, asked = counting(lambda vctrl: 3.2382e9 + 1.3033e9 * (vctrl - 0.30))
+    vctrl, found = phase.find_vctrl(read)
+    assert asked == [0.30, 0.33, pytest.approx(0.30 + 0.0118 / 1.3033, abs=1e-6)]
+    assert found == pytest.approx(3.25e9)
+
+
+def test_bracket_picks_the_straddling_pair_in_either_order():
+    print("readings 2.9, 3.1, 3.4 GHz at 0.2, 0.3, 0.4 V, given in two orders", flush=True)
+    readings = [(0.2, 2.9e9), (0.4, 3.4e9), (0.3, 3.1e9)]
+    assert phase.bracket(readings, 3.25e9) == ((0.3, 3.1e9), (0.4, 3.4e9))
+    assert phase.bracket(readings[::-1], 3.25e9) == ((0.3, 3.1e9), (0.4, 3.4e9))
+    assert phase.bracket(readings, 3.5e9) is None
+
+
+def settling_gates(constants, cycles=28, offset=0.02, period=PERIOD):
+    """Gate waveforms at 0.35 V that settle from offset with the given time constants, with a ripple each cycle."""
+    t = np.arange(0, cycles * period, STEP)
+    gates = [0.35 + offset * np.exp(-t / constant) + 0.05 * np.sin(2 * np.pi * t / period) for constant in constants]
+    edges = np.arange(0, cycles * period, period)[1:]
+    return t, gates, edges
+
+
+@pytest.mark.parametrize("constants", [(0.4e-9, 0.25e-9), (0.25e-9, 0.4e-9), (1.5e-9, 1.5e-9)])
+def test_self_bias_time_constant_takes_the_slowest_gate(constants):
+    print(f"gates settling with {constants[0] * 1e12:.0f} and {constants[1] * 1e12:.0f} ps", flush=True)
+    t, gates, edges = settling_gates(constants, cycles=40)
+    assert phase.self_bias_time_constant(t, gates, edges) == pytest.approx(max(constants), rel=0.05)
+
+
+def test_self_bias_time_constant_refuses_gates_it_cannot_fit():
+    print("gates that never move, a gate that drifts away, one gate, too few cycles, a NaN", flush=True)
+    t, gates, edges = settling_gates((0.4e-9, 0.4e-9), offset=0)
+    with pytest.raises(measure.MeasureError, match="moved enough"):
+        phase.self_bias_time_constant(t, gates, edges)
+    t, gates, edges = settling_gates((0.4e-9, -3e-9), offset=0.002)
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        phase.self_bias_time_constant(t, gates, edges)
+    t, gates, edges = settling_gates((0.4e-9, 0.4e-9))
+    with pytest.raises(measure.MeasureError):
+        phase.self_bias_time_constant(t, gates[:1], edges)
+    with pytest.raises(measure.MeasureError):
+        phase.self_bias_time_constant(t, gates, edges[:phase.CYCLES + 2])
+    gates[1] = gates[1].copy()
+    gates[1][100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        phase.self_bias_time_constant(t, gates, edges)
+
+
+@pytest.mark.parametrize("constant, expected", [(1e-9, 0.1e-12 * 0.0854 / 0.9146), (2e-9, 0.1e-12 * 0.2923 / 0.7077)])
+def test_remaining_move_follows_the_time_constant(constant, expected):
+    print(f"0.1 ps between windows 2.46 ns apart, time constant {constant * 1e9:g} ns", flush=True)
+    window = 8 / 3.25e9
+    assert phase.remaining_move(0.1e-12, window, constant) == pytest.approx(expected, rel=2e-3)
+    assert phase.remaining_move(-0.1e-12, window, constant) == pytest.approx(expected, rel=2e-3)
+    for bad in ((float("nan"), window, constant), (0.1e-12, 0, constant), (0.1e-12, window, -1e-9)):
+        with pytest.raises(measure.MeasureError):
+            phase.remaining_move(*bad)
+
+
+def test_run_cycles_covers_the_start_and_the_settling():
+    print("run length for 0.1, 0.5 and 2 ns time constants", flush=True)
+    windows = 2 * phase.CYCLES
+    assert phase.run_cycles(0.1e-9) == phase.START_CYCLES + windows
+    assert phase.run_cycles(0.5e-9) == math.ceil(phase.SETTLE_TIME_CONSTANTS * 0.5e-9 * 3.25e9) + windows
+    assert phase.run_cycles(2e-9) > phase.run_cycles(0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        phase.run_cycles(0)
+
+
+def test_check_settled_fails_a_run_with_a_slow_self_bias():
+    print("ph3 moving 0.06 ps between windows: settled at a 0.3 ns time constant, not at 3 ns", flush=True)
+    cycles = 2 * phase.CYCLES + 4
+    switch = (cycles - phase.CYCLES - 1.5) * PERIOD
+    t, waves = shifted_waves(lambda t: np.where(t < switch, 0.5e-12, 0.56e-12), cycles)
+    named = {"time": t, **{f"v(ph{k})": wave for k, wave in enumerate(waves)}}
+    result = phase.check_settled("run", named, LEVEL, 0.3e-9)
+    assert result.late.errors[2] == pytest.approx(0.56e-12, abs=0.01e-12)
+    with pytest.raises(measure.MeasureError, match="still to come"):
+        phase.check_settled("run", named, LEVEL, 3e-9)
+
+
+def test_spread_pools_every_spacing_and_names_the_worst_seed():
+    print("two seeds of eight errors, the largest -1.2 ps in seed 2, then swapped", flush=True)
+    first = np.array([0.3, -0.3, 0.2, -0.2, 0.1, -0.1, 0.4, -0.4]) * 1e-12
+    second = np.array([1.2, -1.2, 0, 0, 0, 0, 0, 0]) * 1e-12
+    sigma = np.sqrt((np.sum(first ** 2) + np.sum(second ** 2)) / 16)
+    assert phase.spread({1: first, 2: second}) == (pytest.approx(sigma), pytest.approx(1.2e-12), 2)
+    assert phase.spread({1: second, 2: first}) == (pytest.approx(sigma), pytest.approx(1.2e-12), 1)
+    for bad in ({}, {1: first[:7]}, {1: np.full(8, np.nan)}):
+        with pytest.raises(measure.MeasureError):
+            phase.spread(bad)

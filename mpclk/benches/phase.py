@@ -1,5 +1,6 @@
 """Phase spacing under threshold mismatch at 3.25 GHz"""
 
+import math
 import re
 
 import numpy as np
@@ -13,18 +14,35 @@ STEP = 2e-12
 # Each measured run reads its last cycles and checks them against as many cycles before them
 CYCLES = 8
 SETTLED = 0.1e-12
-TUNE_CYCLES = 16
-TUNE_WINDOW = 12
-NOMINAL_CYCLES = 32
-SEED_CYCLES = 36
+# What the self-bias may still move after the last window, from the move between the windows and its time constant
+REMAINING = 0.02e-12
+# Time constants of the self-bias that a measured run settles for before its two windows
+SETTLE_TIME_CONSTANTS = 5
+# Cycles a measured run lets the ring start before its two windows, however fast the self-bias settles
+START_CYCLES = 4
+# A gate's mean per cycle closer to its final value than this is left out of the fit of its settling
+GATE_FLOOR = 0.05e-3
+TUNE_CYCLES = 12
+TUNE_WINDOW = 7
+NOMINAL_CYCLES = 28
+VCTRL_WINDOW = (0.15, 0.50)
 VCTRL_START = (0.30, 0.33)
-VCTRL_TRIES = 6
+VCTRL_TRIES = 10
 TOLERANCE = 2e-3
-# Nodes whose nominal operating point starts the mismatched decks' own
+# The split by source runs fewer seeds than the figure, to save CPU time
+SPLIT_SEEDS = mismatch.SEEDS[:4]
+# Find each operating point first with 1 Gohm from every node to ground, and start the run itself from it. From a
+# bare start the point is found only by gmin stepping, and at ff and -40 C the off devices' internal nodes (the
+# divider dummies' gate loads first) carry so little current that the last steps' matrix is near-singular: the
+# point failed or not with the last digit of vctrl. The shunt alone would lift the tail's filtered mirror gates
+# and the frequency by about 0.15%, so no measured run keeps it.
+SHUNT = 1e9
+# Nodes whose shunted operating point starts a run's own
 GUESSED = ("xbias.", "xtail.", "xbuf", "xtap", "ph", "vring", "vmid", "iref_")
+RING = tuple(f"r{k}" for k in range(8))
 # The top's own wire loads on the nets this deck shares with it
 WIRED = ("iref_band", "iref_cp", "vmid", "vctrl", "vring", *(f"r{k}" for k in range(8)))
-# Blocks varied, by the duty bench's instance paths. The figure varies all; the others split the budget by hand.
+# Blocks varied, by the duty bench's instance paths. The figure varies all; the others split the spread by source.
 # Mismatch in the bias and tail moves only the frequency (by up to 17% at the held vctrl), which the loop takes
 # back, so those two stay nominal and every seed runs near 3.25 GHz.
 SOURCES = {
@@ -39,11 +57,12 @@ def trim_sources(code, vdd):
 
 
 def deck(bench, band, vctrl, code=MID_CODE, seed=None, varied=(), stop=TUNE_CYCLES / TARGET, level=None, guess=None,
-         analysis=None):
+         analysis=None, probes=(), shunt=False):
     """Bias, tail, ring and buffers with their spines, divider dummies and wire loads, at a held vctrl.
 
-    With level, the ring's eight nodes are held at that voltage while the operating point is found, and guess
-    (node to volts) gives the other nodes' starting values. analysis replaces the transient.
+    With level, the ring's eight nodes are held at that voltage while the operating point is found. guess (node
+    to volts) gives the operating point's starting values, probes are further vectors for the transient to write,
+    and analysis replaces the transient. shunt puts SHUNT from every node to ground.
     """
     names = {}
     copies = ""
@@ -65,16 +84,17 @@ def deck(bench, band, vctrl, code=MID_CODE, seed=None, varied=(), stop=TUNE_CYCL
     trims = "trim4 trim3 trim2 trim1 trim0"
     buffers = "\n".join(f"xbuf{k} r{k} {trims} ph{k} vdd 0 {name(f'xbuf{k}', 'phbuf')}\n"
                         f"xtap{k} ph{k} vdd 0 {name(f'xtap{k}', 'divload')}" for k in range(8))
-    saved = " ".join(f"v(ph{k})" for k in range(8)) + " " + " ".join(f"v(r{k})" for k in range(8))
-    # Leave the ring to the solver. With a nodeset on r0 and r4 the nominal operating point failed at ff with
-    # the wires doubled.
-    start = ".nodeset v(xbias.enb)=0"
+    saved = " ".join([f"v(ph{k})" for k in range(8)] + [f"v(r{k})" for k in range(8)] + list(probes))
+
+    # Leave the ring to the solver unless it is held. With a nodeset on r0 and r4 the nominal operating point
+    # failed at ff with the wires doubled.
+    start = nodesets(guess or {"xbias.enb": 0})
 
     # Hold the ring at its running level for the operating point. Left free, a mismatched ring's operating
-    # point can latch (stage outputs alike, alternating from stage to stage), and the step that its start
-    # puts on each buffer's coupling capacitor takes the 2 Mohm self-bias many cycles to settle.
+    # point can latch (stage outputs alike, alternating from stage to stage), and its start then puts a step
+    # on each buffer's coupling capacitor.
     if level is not None:
-        start = nodesets(guess or {"xbias.enb": 0}) + "\n.ic " + " ".join(f"v(r{k})={level:.6g}" for k in range(8))
+        start += "\n.ic " + " ".join(f"v(r{k})={level:.6g}" for k in range(8))
     analysis = analysis or f"tran {STEP:.3g} {stop:.9g} 0 {STEP:.3g}\nwrite {{raw}} {saved}"
     return f"""
 * varied copies
@@ -98,7 +118,7 @@ xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 {name('xring', 'ring')}
 {wire_loads(WIRED)}
 
 {start}
-.options method=trap reltol=1e-3
+.options {f"rshunt={SHUNT:.3g} " if shunt else ""}method=trap reltol=1e-3
 .control
 {analysis}
 .endc
@@ -111,23 +131,30 @@ def nodesets(guess):
                      for start in range(0, len(items), 8))
 
 
-def nominal_point(bench, band, vctrl, code=MID_CODE):
-    """The nominal deck's operating point on every node inside the bias, tail and buffers, as the seeds' guess.
+def node_voltages(waves, prefixes):
+    """Operating point voltages of the plain nodes that begin with one of prefixes."""
+    found = {}
+    for name, value in waves.items():
+        node = name[2:-1] if name.startswith("v(") else ""
+        if node.startswith(prefixes) and re.fullmatch(r"[\w.]+", node):
+            found[node] = float(value[0])
+    return found
+
+
+def nominal_point(bench, band, vctrl, code=MID_CODE, name=None, ring=False):
+    """The shunted nominal deck's operating point on every node inside the bias, tail and buffers, as a guess.
 
     At ff the mismatched decks' operating points diverged from the default guess (seed 6 with the ring's
     nodeset, seed 8 without it), with the buffers' internal nodes at hundreds of volts before gmin and source
-    stepping gave up. The nominal point at the same trim code, from the same start as the tuning runs, leads
-    them in; a point from another code failed at ff too.
+    stepping gave up. The nominal point at the same trim code leads them in; a point from another code failed
+    at ff too. With ring, the ring's nodes (at its balance point) are in the guess as well.
     """
-    waves = bench.run(f"point{code}", deck(bench, band, vctrl, code=code, analysis="op\nwrite {raw} all"),
+    name = name or f"point{code}"
+    waves = bench.run(name, deck(bench, band, vctrl, code=code, shunt=True, analysis="op\nwrite {raw} all"),
                       parents=PARENTS).waves
-    guess = {}
-    for name, value in waves.items():
-        node = name[2:-1] if name.startswith("v(") else ""
-        if node.startswith(GUESSED) and re.fullmatch(r"[\w.]+", node):
-            guess[node] = float(value[0])
+    guess = node_voltages(waves, GUESSED + RING if ring else GUESSED)
     if len(guess) < 8 * 20 or "xbias.enb" not in guess:
-        raise spice.SimulationError(f"point{code}: the operating point holds {len(guess)} buffer and bias nodes")
+        raise spice.SimulationError(f"{name}: the operating point holds {len(guess)} buffer and bias nodes")
     return guess
 
 
@@ -141,19 +168,21 @@ def phases(waves):
     return [waves[f"v(ph{k})"] for k in range(8)]
 
 
+def window_mean(t, v, start, stop, name="waveform"):
+    """Time average of v from start to stop."""
+    time, volts = measure.check_waveform(t, v, name)
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"{name}: window {start:.6g} to {stop:.6g} is not inside the run")
+    times = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(times, time, volts)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))
+
+
 def ring_level(t, ring, start, stop):
     """Mean of the ring's eight nodes from start to stop."""
     if ring is None or len(ring) != 8:
         raise measure.MeasureError("eight ring nodes needed")
-    means = []
-    for node in ring:
-        time, volts = measure.check_waveform(t, node, "ring node")
-        if not time[0] <= start < stop <= time[-1]:
-            raise measure.MeasureError(f"window {start:.6g} to {stop:.6g} is not inside the run")
-        times = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-        values = np.interp(times, time, volts)
-        means.append(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))
-    return float(np.mean(means))
+    return float(np.mean([window_mean(t, node, start, stop, "ring node") for node in ring]))
 
 
 def running_level(bench, waves):
@@ -162,34 +191,155 @@ def running_level(bench, waves):
     return ring_level(waves["time"], [waves[f"v(r{k})"] for k in range(8)], edges[-CYCLES - 1], edges[-1])
 
 
-def settled(bench, name, band, vctrl, level, cycles, **options):
-    """Spacing over the last cycles of a run that starts with the ring at its running level, checked for settling."""
-    waves = simulate(bench, name, band, vctrl, cycles, level=level, **options)
-    result = measure.settled_spacing(waves["time"], phases(waves), bench.vdd / 2, CYCLES, SETTLED, name=name)
+def gate_probes():
+    return [f"v(xbuf{k}.gate)" for k in range(8)]
+
+
+def self_bias_time_constant(t, gates, edges, floor=GATE_FLOOR):
+    """The slowest settling time constant of the buffers' self-bias, from their gates' means over each cycle.
+
+    Each gate's mean per cycle (edges bound the cycles) is compared with its mean over the last CYCLES cycles,
+    and the log of the difference is fitted against time from the second cycle on, until the difference first
+    falls under floor. Gates with fewer than three cycles above floor are left out; at least half must fit, and
+    none may move by more than ten times floor in its last cycles.
+    """
+    if gates is None or len(gates) < 2:
+        raise measure.MeasureError("two or more gates needed")
+    edges = measure.check_edges(edges, CYCLES + 5, "cycle edges")
+    centres = (edges[:-1] + edges[1:]) / 2
+    constants = []
+    for index, gate in enumerate(gates):
+        means = np.array([window_mean(t, gate, start, stop, f"gate {index}")
+                          for start, stop in zip(edges[:-1], edges[1:])])
+        final = means[-CYCLES:].mean()
+        if np.ptp(means[-CYCLES:]) > 10 * floor:
+            raise measure.MeasureError(f"gate {index} still moves by {np.ptp(means[-CYCLES:]) * 1e3:.3g} mV in the "
+                                       f"last {CYCLES} cycles")
+
+        # Fit from the second cycle, since the ring starts in the first
+        offsets = np.abs(means[1:-CYCLES] - final)
+        below = np.flatnonzero(offsets < floor)
+        end = below[0] if below.size else offsets.size
+        if end < 3:
+            continue
+        slope = np.polyfit(centres[1:1 + end], np.log(offsets[:end]), 1)[0]
+        if slope >= 0:
+            raise measure.MeasureError(f"gate {index} moves away from its final level")
+        constants.append(-1 / slope)
+    if len(constants) < len(gates) / 2:
+        raise measure.MeasureError(f"{len(constants)} of {len(gates)} gates moved enough to fit their settling")
+    return float(max(constants))
+
+
+def run_cycles(time_constant):
+    """Cycles of a measured run: the ring's start or the self-bias's settling, whichever is longer, then two windows."""
+    if not (math.isfinite(time_constant) and time_constant > 0):
+        raise measure.MeasureError(f"time constant {time_constant} must be positive")
+    return max(START_CYCLES, math.ceil(SETTLE_TIME_CONSTANTS * time_constant * TARGET)) + 2 * CYCLES
+
+
+def remaining_move(drift, window, time_constant):
+    """What an exponential that moved by drift from one window to the next still has to move after the second."""
+    if not all(math.isfinite(value) for value in (drift, window, time_constant)) or window <= 0 or time_constant <= 0:
+        raise measure.MeasureError(f"drift {drift}, window {window} and time constant {time_constant} needed")
+    ratio = math.exp(-window / time_constant)
+    return abs(drift) * ratio / (1 - ratio)
+
+
+def check_settled(name, waves, level, time_constant):
+    """Spacing over the last cycles, checked against the cycles before them and the self-bias's time constant."""
+    result = measure.settled_spacing(waves["time"], phases(waves), level, CYCLES, SETTLED, name=name)
+    remaining = remaining_move(result.drift, CYCLES * result.late.period, time_constant)
+    if remaining > REMAINING:
+        raise measure.MeasureError(f"{name}: not settled, {result.moved} moved by {result.drift:.4g} between its "
+                                   f"windows, so {remaining:.4g} is still to come (at most {REMAINING:.4g})")
     print(f"{name}: spacings moved {result.drift * 1e12:.3f} ps at most ({result.moved}) from the {CYCLES} cycles "
-          f"before the last {CYCLES}", flush=True)
+          f"before the last {CYCLES}, {remaining * 1e12:.4f} ps still to come", flush=True)
     return result
 
 
-def tune(bench, band):
-    """vctrl for 3.25 GHz at this band by secant steps on short runs, and the ring's running level there."""
+def settled(bench, name, band, vctrl, level, cycles, time_constant, **options):
+    """Spacing over the last cycles of a run that starts with the ring at its running level, checked for settling."""
+    waves = simulate(bench, name, band, vctrl, cycles, level=level, **options)
+    return check_settled(name, waves, bench.vdd / 2, time_constant)
+
+
+def bracket(readings, target):
+    """The two adjacent readings (vctrl, frequency) that straddle target, or None."""
+    ordered = sorted(readings)
+    for (low, f_low), (high, f_high) in zip(ordered, ordered[1:]):
+        if (f_low - target) * (f_high - target) < 0:
+            return (low, f_low), (high, f_high)
+    return None
+
+
+def find_vctrl(read, target=TARGET, window=VCTRL_WINDOW, starts=VCTRL_START, tolerance=TOLERANCE,
+               tries=VCTRL_TRIES):
+    """vctrl in window at which read(vctrl, index) is within tolerance of target: (vctrl, reading).
+
+    Secant steps from starts, each kept inside window and, once the target is bracketed, inside the bracket. The
+    bracket is bisected when a secant step leaves it, or when the last step did not halve the error.
+    """
+    low, high = window
     readings = []
-    for index in range(VCTRL_TRIES):
-        if index < 2:
-            vctrl = VCTRL_START[index]
+    for index in range(tries):
+        if index < len(starts):
+            vctrl = starts[index]
         else:
-            (low, f_low), (high, f_high) = readings[-2], readings[-1]
-            if f_high == f_low:
-                raise spice.SimulationError("vctrl does not move the frequency")
-            vctrl = high + (TARGET - f_high) * (high - low) / (f_high - f_low)
+            vctrl = next_vctrl(readings, target, window, index > len(starts))
+        if not low <= vctrl <= high:
+            raise spice.SimulationError(f"vctrl {vctrl:.4g} V is outside {low:g} to {high:g} V")
+        found = read(vctrl, index)
+        readings.append((vctrl, found))
+        if abs(found / target - 1) < tolerance:
+            return vctrl, found
+    raise spice.SimulationError(f"vctrl not found for {target / 1e9:g} GHz in {tries} runs: "
+                                + ", ".join(f"{f / 1e9:.4f} GHz at {v * 1e3:.1f} mV" for v, f in readings))
+
+
+def next_vctrl(readings, target, window, stepped=True):
+    """The next vctrl: a secant step, or a bisection of the bracket. stepped says the last reading was a step's."""
+    low, high = window
+    (last_but_one, f_last_but_one), (last, f_last) = readings[-2], readings[-1]
+    step = None
+    if f_last != f_last_but_one:
+        step = last + (target - f_last) * (last - last_but_one) / (f_last - f_last_but_one)
+    straddled = bracket(readings, target)
+
+    # Bisect a bracket when the secant leaves it or stalls
+    if straddled:
+        (left, _), (right, _) = straddled
+        stalled = stepped and abs(f_last - target) > abs(f_last_but_one - target) / 2
+        if step is None or not left < step < right or stalled:
+            return (left + right) / 2
+        return step
+
+    # Without a bracket, move toward the target, at most to the window's end
+    if step is None:
+        raise spice.SimulationError(f"vctrl does not move the frequency ({f_last / 1e9:.4f} GHz at "
+                                    f"{last_but_one * 1e3:.1f} and {last * 1e3:.1f} mV)")
+    step = min(max(step, low), high)
+    if any(abs(step - vctrl) < 1e-9 for vctrl, _ in readings):
+        raise spice.SimulationError(f"{target / 1e9:g} GHz is not bracketed between {low:g} and {high:g} V: "
+                                    + ", ".join(f"{f / 1e9:.4f} GHz at {v * 1e3:.1f} mV" for v, f in sorted(readings)))
+    return step
+
+
+def tune(bench, band):
+    """vctrl for 3.25 GHz at this band on short runs, and the ring's running level there."""
+    runs = []
+
+    def read(vctrl, index):
         name = f"tune{index}"
-        waves = simulate(bench, name, band, vctrl, TUNE_CYCLES)
+        guess = nominal_point(bench, band, vctrl, name=f"point_tune{index}", ring=True)
+        waves = simulate(bench, name, band, vctrl, TUNE_CYCLES, guess=guess)
         found = 1 / measure.phase_spacing(waves["time"], phases(waves), bench.vdd / 2, TUNE_WINDOW, name).period
         print(f"vctrl {vctrl * 1e3:.1f} mV: {found / 1e9:.4f} GHz", flush=True)
-        readings.append((vctrl, found))
-        if abs(found / TARGET - 1) < TOLERANCE:
-            return vctrl, running_level(bench, waves)
-    raise spice.SimulationError(f"vctrl not found for 3.25 GHz at band {band} in {VCTRL_TRIES} runs")
+        runs.append(waves)
+        return found
+
+    vctrl, _ = find_vctrl(read)
+    return vctrl, running_level(bench, runs[-1])
 
 
 def worst_over_seeds(errors):
@@ -197,6 +347,21 @@ def worst_over_seeds(errors):
     if not errors:
         raise measure.MeasureError("no seeds")
     return measure.worst(((value, seed) for seed, value in errors.items()), "abs")
+
+
+def spread(errors):
+    """Sigma of all spacing errors about zero, the largest absolute one and its seed, from seed to eight errors."""
+    if not errors:
+        raise measure.MeasureError("no seeds")
+    table = {}
+    for seed, values in errors.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != (8,) or not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"seed {seed}: eight finite spacing errors needed")
+        table[seed] = values
+    sigma = float(np.sqrt(np.mean(np.concatenate(list(table.values())) ** 2)))
+    largest, seed = worst_over_seeds({seed: np.max(np.abs(values)) for seed, values in table.items()})
+    return sigma, largest, seed
 
 
 def trim_shift(low, high):
@@ -214,39 +379,70 @@ def run(bench):
     print(f"band {band}, vctrl {vctrl * 1e3:.1f} mV, ring running level {level * 1e3:.1f} mV", flush=True)
     guess = nominal_point(bench, band, vctrl)
 
-    # Nominal spacing, then the trim at both ends
+    # Nominal spacing, whose gates give the self-bias's time constant
+    waves = simulate(bench, "nominal", band, vctrl, NOMINAL_CYCLES, level=level, guess=guess, probes=gate_probes())
+    edges = measure.crossings(waves["time"], waves["v(ph0)"], bench.vdd / 2, "rise", NOMINAL_CYCLES - 2, "ph0")
+    time_constant = self_bias_time_constant(waves["time"], [waves[probe] for probe in gate_probes()], edges)
+    cycles = run_cycles(time_constant)
+    print(f"self-bias time constant {time_constant * 1e12:.0f} ps, so the other runs last {cycles} cycles",
+          flush=True)
     moves = {}
-    nominal = settled(bench, "nominal", band, vctrl, level, NOMINAL_CYCLES, guess=guess)
+    nominal = check_settled("nominal", waves, bench.vdd / 2, time_constant)
     moves["nominal"] = nominal.drift
     print(f"nominal: {nominal.late.period * 1e12:.2f} ps, spacings "
           + " ".join(f"{value * 1e12:.2f}" for value in nominal.late.spacings), flush=True)
+
+    # Trim at both ends
     ends = {}
     for code in (0, 31):
-        ends[code] = settled(bench, f"trim{code}", band, vctrl, level, NOMINAL_CYCLES, code=code,
+        ends[code] = settled(bench, f"trim{code}", band, vctrl, level, cycles, time_constant, code=code,
                              guess=nominal_point(bench, band, vctrl, code))
         moves[f"trim{code}"] = ends[code].drift
     shift = trim_shift(ends[0].late.spacings, ends[31].late.spacings)
 
-    # Seeds with mismatch
-    errors = {}
-    for seed in mismatch.SEEDS:
-        result = settled(bench, f"seed{seed}", band, vctrl, level, SEED_CYCLES, seed=seed, varied=SOURCES["all"],
-                         guess=guess)
-        late = result.late
-        errors[seed] = late.err_max
-        moves[f"seed{seed}"] = result.drift
-        print(f"seed {seed}: {1 / late.period / 1e9:.4f} GHz, worst {late.err_max * 1e12:.3f} ps at {late.worst}, "
-              "errors "
-              + " ".join(f"{value * 1e12:+.3f}" for value in late.errors), flush=True)
-        print(f"  cpu so far {bench.cpu_min():.2f} min", flush=True)
-    worst, seed = worst_over_seeds(errors)
+    # Seeds with every device varied, then the split by source on fewer seeds
+    errors = {source: {} for source in SOURCES}
+    plan = [("all", mismatch.SEEDS), ("ring", SPLIT_SEEDS), ("buffers", SPLIT_SEEDS)]
+    for source, seeds in plan:
+        for seed in seeds:
+            name = f"seed{seed}" if source == "all" else f"seed{seed}_{source}"
+            result = settled(bench, name, band, vctrl, level, cycles, time_constant, seed=seed,
+                             varied=SOURCES[source], guess=guess)
+            late = result.late
+            errors[source][seed] = late.errors
+            moves[name] = result.drift
+            print(f"{name} ({source} varied): {1 / late.period / 1e9:.4f} GHz, worst {late.err_max * 1e12:.3f} ps "
+                  f"at {late.worst}, errors " + " ".join(f"{value * 1e12:+.3f}" for value in late.errors),
+                  flush=True)
+            print(f"  cpu so far {bench.cpu_min():.2f} min", flush=True)
+
+    sigma, worst, seed = spread(errors["all"])
+    splits = {source: spread(errors[source]) for source in ("ring", "buffers")}
+    alike = spread({seed: errors["all"][seed] for seed in SPLIT_SEEDS})
+    first, last = SPLIT_SEEDS[0], SPLIT_SEEDS[-1]
+    print(f"every device varied, seeds {mismatch.SEEDS[0]} to {mismatch.SEEDS[-1]}: sigma {sigma * 1e12:.3f} ps, "
+          f"worst {worst * 1e12:.3f} ps (seed {seed})", flush=True)
+    for source, label in (("ring", "ring stages only"), ("buffers", "buffers and divider dummies only")):
+        part_sigma, part_worst, part_seed = splits[source]
+        print(f"{label}, seeds {first} to {last} only: sigma {part_sigma * 1e12:.3f} ps, "
+              f"worst {part_worst * 1e12:.3f} ps (seed {part_seed})", flush=True)
+    print(f"every device varied, seeds {first} to {last} only: sigma {alike[0] * 1e12:.3f} ps against "
+          f"{math.hypot(splits['ring'][0], splits['buffers'][0]) * 1e12:.3f} ps from the split's root sum of squares",
+          flush=True)
     move, moved = measure.worst(((value, name) for name, value in moves.items()), "abs")
     print(f"worst seed {seed}; largest settling move {move * 1e12:.3f} ps, in {moved}", flush=True)
     spice.figure("spacing_err_max_ps", worst * 1e12)
+    spice.figure("spacing_sigma_ps", sigma * 1e12)
+    spice.figure("spacing_sigma_ring_ps", splits["ring"][0] * 1e12)
+    spice.figure("spacing_err_ring_max_ps", splits["ring"][1] * 1e12)
+    spice.figure("spacing_sigma_buffers_ps", splits["buffers"][0] * 1e12)
+    spice.figure("spacing_err_buffers_max_ps", splits["buffers"][1] * 1e12)
+    spice.figure("split_seeds", len(SPLIT_SEEDS))
     spice.figure("sigma_mv_one_fin", mismatch.SIGMA_ONE_FIN * 1e3)
     spice.figure("spacing_err_nominal_ps", nominal.late.err_max * 1e12)
     spice.figure("trim_shift_ps", shift * 1e12)
     spice.figure("settle_move_max_ps", move * 1e12)
+    spice.figure("self_bias_time_constant_ps", time_constant * 1e12)
 
 
 if __name__ == "__main__":
