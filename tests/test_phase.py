@@ -348,17 +348,18 @@ def settling_gates(constants, cycles=28, offset=0.02, period=PERIOD):
     return t, gates, edges
 
 
-@pytest.mark.parametrize("constants", [(0.4e-9, 0.25e-9), (0.25e-9, 0.4e-9), (1.5e-9, 1.5e-9)])
-def test_self_bias_time_constant_takes_the_slowest_gate(constants):
+@pytest.mark.parametrize("constants, cycles", [((0.4e-9, 0.25e-9), 40), ((0.25e-9, 0.4e-9), 40),
+                                               ((1.5e-9, 1.5e-9), 70)])
+def test_self_bias_time_constant_takes_the_slowest_gate(constants, cycles):
     print(f"gates settling with {constants[0] * 1e12:.0f} and {constants[1] * 1e12:.0f} ps", flush=True)
-    t, gates, edges = settling_gates(constants, cycles=40)
+    t, gates, edges = settling_gates(constants, cycles=cycles)
     assert phase.self_bias_time_constant(t, gates, edges) == pytest.approx(max(constants), rel=0.05)
 
 
 def test_self_bias_time_constant_refuses_gates_it_cannot_fit():
     print("gates that never move, a gate that drifts away, one gate, too few cycles, a NaN", flush=True)
     t, gates, edges = settling_gates((0.4e-9, 0.4e-9), offset=0)
-    with pytest.raises(measure.MeasureError, match="moved enough"):
+    with pytest.raises(measure.MeasureError, match="too little"):
         phase.self_bias_time_constant(t, gates, edges)
     t, gates, edges = settling_gates((0.4e-9, -3e-9), offset=0.002)
     with pytest.raises(measure.MeasureError, match="still moves"):

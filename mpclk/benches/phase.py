@@ -22,6 +22,8 @@ SETTLE_TIME_CONSTANTS = 5
 START_CYCLES = 4
 # A gate's mean per cycle closer to its final value than this is left out of the fit of its settling
 GATE_FLOOR = 0.05e-3
+# Cycles of the gates' settling that the fit takes, the last before they reach GATE_FLOOR
+TAIL_CYCLES = 4
 TUNE_CYCLES = 12
 TUNE_WINDOW = 7
 NOMINAL_CYCLES = 28
@@ -196,39 +198,39 @@ def gate_probes():
 
 
 def self_bias_time_constant(t, gates, edges, floor=GATE_FLOOR):
-    """The slowest settling time constant of the buffers' self-bias, from their gates' means over each cycle.
+    """The settling time constant of the buffers' self-bias, from their gates' means over each cycle.
 
-    Each gate's mean per cycle (edges bound the cycles) is compared with its mean over the last CYCLES cycles,
-    and the log of the difference is fitted against time from the second cycle on, until the difference first
-    falls under floor. Gates with fewer than three cycles above floor are left out; at least half must fit, and
-    none may move by more than ten times floor in its last cycles.
+    Each gate's mean per cycle (edges bound the cycles) is compared with its mean over the last CYCLES cycles.
+    The root mean square of these offsets over the gates is fitted, on a log scale, over the last TAIL_CYCLES
+    cycles before it first falls under floor and after its peak, where the slowest mode is left. None of the
+    gates may move by more than ten times floor in its last cycles.
     """
     if gates is None or len(gates) < 2:
         raise measure.MeasureError("two or more gates needed")
     edges = measure.check_edges(edges, CYCLES + 5, "cycle edges")
     centres = (edges[:-1] + edges[1:]) / 2
-    constants = []
+    offsets = []
     for index, gate in enumerate(gates):
         means = np.array([window_mean(t, gate, start, stop, f"gate {index}")
                           for start, stop in zip(edges[:-1], edges[1:])])
-        final = means[-CYCLES:].mean()
         if np.ptp(means[-CYCLES:]) > 10 * floor:
             raise measure.MeasureError(f"gate {index} still moves by {np.ptp(means[-CYCLES:]) * 1e3:.3g} mV in the "
                                        f"last {CYCLES} cycles")
+        offsets.append(means[:-CYCLES] - means[-CYCLES:].mean())
+    spread = np.sqrt(np.mean(np.square(offsets), axis=0))
 
-        # Fit from the second cycle, since the ring starts in the first
-        offsets = np.abs(means[1:-CYCLES] - final)
-        below = np.flatnonzero(offsets < floor)
-        end = below[0] if below.size else offsets.size
-        if end < 3:
-            continue
-        slope = np.polyfit(centres[1:1 + end], np.log(offsets[:end]), 1)[0]
-        if slope >= 0:
-            raise measure.MeasureError(f"gate {index} moves away from its final level")
-        constants.append(-1 / slope)
-    if len(constants) < len(gates) / 2:
-        raise measure.MeasureError(f"{len(constants)} of {len(gates)} gates moved enough to fit their settling")
-    return float(max(constants))
+    # Fit the tail, from the second cycle on, since the ring starts in the first
+    peak = 1 + int(np.argmax(spread[1:]))
+    below = np.flatnonzero(spread[peak:] < floor)
+    end = peak + (below[0] if below.size else spread.size - peak)
+    begin = max(peak, end - TAIL_CYCLES)
+    if end - begin < 3:
+        raise measure.MeasureError(f"the gates moved too little to fit their settling ({end - begin} cycles above "
+                                   f"{floor * 1e3:.3g} mV)")
+    slope = np.polyfit(centres[begin:end], np.log(spread[begin:end]), 1)[0]
+    if slope >= 0:
+        raise measure.MeasureError("the gates move away from their final levels")
+    return float(-1 / slope)
 
 
 def run_cycles(time_constant):
