@@ -20,9 +20,9 @@ REMAINING = 0.02e-12
 SETTLE_TIME_CONSTANTS = 5
 # Cycles a measured run lets the ring start before its two windows, however fast the self-bias settles
 START_CYCLES = 4
-# A gate's mean per cycle closer to its final value than this is left out of the fit of its settling
+# The gates' offset from their final levels at which the fit of their settling stops
 GATE_FLOOR = 0.05e-3
-# Cycles of the gates' settling that the fit takes, the last before they reach GATE_FLOOR
+# Cycles of the gates' settling that the fit takes, the last before the offset reaches GATE_FLOOR
 TAIL_CYCLES = 4
 TUNE_CYCLES = 12
 TUNE_WINDOW = 7
@@ -36,8 +36,8 @@ SPLIT_SEEDS = mismatch.SEEDS[:4]
 # Find each operating point first with 1 Gohm from every node to ground, and start the run itself from it. From a
 # bare start the point is found only by gmin stepping, and at ff and -40 C the off devices' internal nodes (the
 # divider dummies' gate loads first) carry so little current that the last steps' matrix is near-singular: the
-# point failed or not with the last digit of vctrl. The shunt alone would lift the tail's filtered mirror gates
-# and the frequency by about 0.15%, so no measured run keeps it.
+# point failed or not with the last digit of vctrl. The shunt itself raised the frequency by 0.13% at ff, so no
+# measured run keeps it.
 SHUNT = 1e9
 # Nodes whose shunted operating point starts a run's own
 GUESSED = ("xbias.", "xtail.", "xbuf", "xtap", "ph", "vring", "vmid", "iref_")
