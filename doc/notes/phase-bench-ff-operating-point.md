@@ -22,4 +22,6 @@ For the circuit, the dummies' gate loads (Nckp and Nckn in divload, drain, sourc
 
 ## Runs
 
-Hand decks at ff from the tune0 deck of commit d91e484 (transistor schematic, 0.15 fF wires), run as operating points only. The bench's own runs at each corner with this fix are in note phase-bench-settling.
+Hand decks at ff from the tune0 deck of commit d91e484 (transistor schematic, 0.15 fF wires), run as operating points only.
+
+The bench with this fix, run by hand at ff on the analog netlists of commit d91e484 (the tail's instance given its old ports), found band 12 as before and tuned it in three runs: 3.1893 GHz at 300 mV, 3.2310 GHz at 330 mV and 3.2517 GHz at 343.6 mV. None of the three needed gmin stepping, and the run went on through the nominal and trim runs before it was stopped. The old hand retry, which started from the ring's old nodeset, read a flat 3.2307 and 3.2308 GHz at 330 and 340.6 mV. With this start the frequency moves by 1.5 GHz/V there. The bench's own runs on the present tree are in note phase-bench-settling.

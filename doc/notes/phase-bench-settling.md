@@ -48,8 +48,10 @@ Transistor schematic with 0.15 fF wires, `signoff sim signoff/mpclk.toml phase -
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 56, 311.6 mV | 360 ps | 22 cycles | 1.079 ps (seed 2) | 0.422 ps | 0.300, 0.714 ps | 0.238, 0.671 ps | 0.006 ps | 11.1 |
 | ss | 127, 321.1 mV | 545 ps | 25 cycles | 1.188 ps (seed 6) | 0.455 ps | 0.211, 0.520 ps | 0.284, 0.807 ps | 0.001 ps | 11.3 |
-| ff | FF_ROW |
+| ff | 20, 325.4 mV | 212 ps | 20 cycles | 1.175 ps (seed 2) | 0.446 ps | 0.377, 0.882 ps | 0.242, 0.631 ps | 0.003 ps | 10.6 |
 
-Over seeds 1 to 4 the figure's own sigma was 0.416 ps (tt) and 0.389 ps (ss), against 0.383 and 0.353 ps from the root sum of squares of the split, so the two sources add nearly as independent ones. Seed 1 at tt and ss settled within about 5 cycles from errors up to 2.6 ps (tt) and 1.4 ps (ss) in the first cycle, with all eight phases at full swing. The row is met at each corner and the stretch of 1.0 ps is not.
+Over seeds 1 to 4 the figure's own sigma was 0.416 ps (tt), 0.389 ps (ss) and 0.463 ps (ff), against 0.383, 0.353 and 0.448 ps from the root sum of squares of the split, so the two sources add nearly as independent ones. Seed 1 at tt and ss and seed 2 at ff settled within about 5 cycles from errors up to 2.6, 1.4 and 4.4 ps in the first cycle, with all eight phases at full swing. At ff the spacings then ripple by about 0.05 ps from cycle to cycle, a beat of the 2 ps step against the period. The row is met at each corner and the stretch of 1.0 ps is not.
+
+The shorter runs agree with the long ones. On the same tree, the bench as it was (36-cycle seed runs from the nominal point, no shunt) gave 1.179 ps at ff, also from seed 2, in 12.1 CPU minutes.
 
 The bench still takes about 11 CPU minutes a corner against the plan's 6. Before the seeds it spends about 3.7 minutes (band search, tuning, nominal and both trim ends), and each seed run takes about 0.4 minutes at the 2 ps step, 7.4 minutes for the 18 runs.
