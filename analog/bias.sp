@@ -54,10 +54,10 @@ Nflatdiode flat_n flat_n vss vss nmos_slvt l=40n nfin=8
 Ncp iref_cp flat_n vss vss nmos_slvt l=40n nfin=15 $ 15:8 from the 1:2 ratio, because the pump mirror gains 5.6% and Icp should be 200 uA at tt
 
 * Sink the band reference: flat part
-Nbandflat iref_band flat_n vss vss nmos_slvt l=40n nfin=13 $ 16.3 uA
+Nbandflat iref_band flat_n vss vss nmos_slvt l=40n nfin=39 $ 48.9 uA
 
 * Sink the band reference: PTAT branch
-Nbandptat iref_band core_n vss vss nmos_slvt l=20n nfin=9 $ 3.4 uA at 25 C, sets the blend's coefficient
+Nbandptat iref_band core_n vss vss nmos_slvt l=20n nfin=27 $ 10.2 uA at 25 C, sets the blend's coefficient
 
 * Bias the vmid followers
 Nrepsource mid_a core_p vdd vdd pmos_lvt l=40n nfin=8

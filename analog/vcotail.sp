@@ -3,16 +3,35 @@
 .subckt vcotail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vref preset vring vdd vss
 
 * band reference
-Nref iref_band iref_band vdd vdd pmos_lvt l=40n nfin=4     $ 5 uA a fin at 20 uA
+Nref iref_band iref_band vdd vdd pmos_lvt l=40n nfin=12     $ 5 uA a fin at 60 uA
+
+* Invert the preset
+Npresetn preset_b preset vss vss nmos_lvt l=20n nfin=4     $ drives the two 384-fin capacitor switches
+Npresetp preset_b preset vdd vdd pmos_lvt l=20n nfin=4
 
 * Filter the mirror gate
-* The pole sits near 0.5 MHz (0.8 MHz at ff), so the band mirror adds little noise.
-* Alone it settles in microseconds, after the band search has decided, so preset shorts Rgate and Rctatgate
-* from reset until the loop closes. The band gate sits 0.4 V below vdd and 0.3 V above vss, so the switches
-* are nmos devices on preset and need no inverter. Opening them lifts the tail current by 0.03% (ss) to 0.1% (ff).
-Rgate iref_band bias {150k*rscale}
-Cgate bias vdd {2p*cscale}
-Ngatebypass iref_band preset bias vss nmos_slvt l=20n nfin=8     $ 1.3 kohm at ss against the diode's 8.1 kohm; more fins add injection
+* The pole sits near 0.5 MHz, so the band mirror adds little noise. The resistor is small (noise power a third
+* of the 15 kohm at the smaller tail, a thirtieth of the 150 kohm before it) and the capacitor is large.
+* While preset is high the capacitor is switched off and Ngatebypass ties the gate to the diode, so the band
+* search runs on the diode alone. When preset falls, the capacitor joins the gate at the voltage the replica
+* below has charged it to. The gate sits 0.4 V below vdd and 0.3 V above vss, so all switches are nmos devices.
+Rgate iref_band bias {5k*rscale}
+Ngatebypass iref_band preset bias vss nmos_slvt l=20n nfin=24     $ under the 12-fin diode's 1/gm at ss
+Ngatecap bias preset_b gate_cap vss nmos_slvt l=20n nfin=384     $ on in lock; 128 fins at the smaller tail, x3 for its noise under Rgate
+Cgate gate_cap vdd {60p*cscale}
+
+* Precharge the band capacitor
+* A copy of the diode's current, mirrored ten times into a diode of ten times the reference fins, holds the
+* capacitor at the reference's voltage during preset. In lock the copy and the sink are parked off.
+Nbandcopy band_copy iref_band vdd vdd pmos_lvt l=40n nfin=12     $ as Nref
+Nbandcopysw band_copy preset band_n vss nmos_slvt l=20n nfin=32     $ 15 mV drop, so the copy's drain sits near the diode's
+Nbandcopypark band_copy preset vdd vdd pmos_lvt l=20n nfin=1
+Nbanddiode band_n band_n vss vss nmos_slvt l=40n nfin=16     $ 3.75 uA a fin: the copy and the sink at their references' drain voltages
+Nbandpark band_n preset_b vss vss nmos_slvt l=20n nfin=1
+Nbandsink band_prech band_n vss vss nmos_slvt l=40n nfin=160     $ ten times Nbanddiode
+Nbandreplica band_prech band_prech vdd vdd pmos_lvt l=40n nfin=120     $ ten times Nref at its density
+Nbandreplicapark band_prech preset vdd vdd pmos_lvt l=20n nfin=1
+Nbandprech band_prech preset gate_cap vss nmos_slvt l=20n nfin=128     $ under the replica's 1/gm
 
 * Each branch pairs band fins on bias with as many fine fins on fine_gate behind one drain switch.
 * The fine current is then a vctrl-set fraction of the branch current and carries the band reference's coefficient.
@@ -20,90 +39,109 @@ Ngatebypass iref_band preset bias vss nmos_slvt l=20n nfin=8     $ 1.3 kohm at s
 * offset branch, 32 units
 * Its band part follows a slvt gate-source voltage over Rctat instead of iref_band. That current falls as the die
 * warms, which holds the low bands still, because the ring there runs near threshold and speeds up with temperature.
-Noffset offset_drain ctat_gate vdd vdd pmos_lvt l=40n nfin=128     $ 32 units at the density of Nctatdiode
-Nfineoffset offset_drain fine_gate vdd vdd pmos_lvt l=40n nfin=32
-Noffsetsw vring vss offset_drain vdd pmos_lvt l=20n nfin=64     $ always on, matches the band switches
+Noffset offset_drain ctat_gate vdd vdd pmos_lvt l=40n nfin=384     $ 32 units at the density of Nctatdiode
+Nfineoffset offset_drain fine_gate vdd vdd pmos_lvt l=40n nfin=96
+Noffsetsw vring vss offset_drain vdd pmos_lvt l=20n nfin=192     $ always on, matches the band switches
 
 * band bit 6, 64 units
-Nbank6 band6_drain bias vdd vdd pmos_lvt l=40n nfin=64
-Nfinebank6 band6_drain fine_gate vdd vdd pmos_lvt l=40n nfin=64
-Nswitch6 vring band6_off band6_drain vdd pmos_lvt l=20n nfin=128
-Ninvn6 band6_off band6 vss vss nmos_lvt l=20n nfin=2
-Ninvp6 band6_off band6 vdd vdd pmos_lvt l=20n nfin=2
+Nbank6 band6_drain bias vdd vdd pmos_lvt l=40n nfin=192     $ 3 fins a unit, at the density of Nref
+Nfinebank6 band6_drain fine_gate vdd vdd pmos_lvt l=40n nfin=192     $ 3 fins a unit on the 84-fin fine diode
+Nswitch6 vring band6_off band6_drain vdd pmos_lvt l=20n nfin=384
+Ninvn6 band6_off band6 vss vss nmos_lvt l=20n nfin=6     $ drives the tripled switch gate
+Ninvp6 band6_off band6 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 5, 32 units
-Nbank5 band5_drain bias vdd vdd pmos_lvt l=40n nfin=32
-Nfinebank5 band5_drain fine_gate vdd vdd pmos_lvt l=40n nfin=32
-Nswitch5 vring band5_off band5_drain vdd pmos_lvt l=20n nfin=64
-Ninvn5 band5_off band5 vss vss nmos_lvt l=20n nfin=2
-Ninvp5 band5_off band5 vdd vdd pmos_lvt l=20n nfin=2
+Nbank5 band5_drain bias vdd vdd pmos_lvt l=40n nfin=96
+Nfinebank5 band5_drain fine_gate vdd vdd pmos_lvt l=40n nfin=96
+Nswitch5 vring band5_off band5_drain vdd pmos_lvt l=20n nfin=192
+Ninvn5 band5_off band5 vss vss nmos_lvt l=20n nfin=6
+Ninvp5 band5_off band5 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 4, 16 units
-Nbank4 band4_drain bias vdd vdd pmos_lvt l=40n nfin=16
-Nfinebank4 band4_drain fine_gate vdd vdd pmos_lvt l=40n nfin=16
-Nswitch4 vring band4_off band4_drain vdd pmos_lvt l=20n nfin=32
-Ninvn4 band4_off band4 vss vss nmos_lvt l=20n nfin=2
-Ninvp4 band4_off band4 vdd vdd pmos_lvt l=20n nfin=2
+Nbank4 band4_drain bias vdd vdd pmos_lvt l=40n nfin=48
+Nfinebank4 band4_drain fine_gate vdd vdd pmos_lvt l=40n nfin=48
+Nswitch4 vring band4_off band4_drain vdd pmos_lvt l=20n nfin=96
+Ninvn4 band4_off band4 vss vss nmos_lvt l=20n nfin=6
+Ninvp4 band4_off band4 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 3, 8 units
-Nbank3 band3_drain bias vdd vdd pmos_lvt l=40n nfin=8
-Nfinebank3 band3_drain fine_gate vdd vdd pmos_lvt l=40n nfin=8
-Nswitch3 vring band3_off band3_drain vdd pmos_lvt l=20n nfin=16
-Ninvn3 band3_off band3 vss vss nmos_lvt l=20n nfin=2
-Ninvp3 band3_off band3 vdd vdd pmos_lvt l=20n nfin=2
+Nbank3 band3_drain bias vdd vdd pmos_lvt l=40n nfin=24
+Nfinebank3 band3_drain fine_gate vdd vdd pmos_lvt l=40n nfin=24
+Nswitch3 vring band3_off band3_drain vdd pmos_lvt l=20n nfin=48
+Ninvn3 band3_off band3 vss vss nmos_lvt l=20n nfin=6
+Ninvp3 band3_off band3 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 2, 4 units
-Nbank2 band2_drain bias vdd vdd pmos_lvt l=40n nfin=4
-Nfinebank2 band2_drain fine_gate vdd vdd pmos_lvt l=40n nfin=4
-Nswitch2 vring band2_off band2_drain vdd pmos_lvt l=20n nfin=8
-Ninvn2 band2_off band2 vss vss nmos_lvt l=20n nfin=2
-Ninvp2 band2_off band2 vdd vdd pmos_lvt l=20n nfin=2
+Nbank2 band2_drain bias vdd vdd pmos_lvt l=40n nfin=12
+Nfinebank2 band2_drain fine_gate vdd vdd pmos_lvt l=40n nfin=12
+Nswitch2 vring band2_off band2_drain vdd pmos_lvt l=20n nfin=24
+Ninvn2 band2_off band2 vss vss nmos_lvt l=20n nfin=6
+Ninvp2 band2_off band2 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 1, 2 units
-Nbank1 band1_drain bias vdd vdd pmos_lvt l=40n nfin=2
-Nfinebank1 band1_drain fine_gate vdd vdd pmos_lvt l=40n nfin=2
-Nswitch1 vring band1_off band1_drain vdd pmos_lvt l=20n nfin=4
-Ninvn1 band1_off band1 vss vss nmos_lvt l=20n nfin=2
-Ninvp1 band1_off band1 vdd vdd pmos_lvt l=20n nfin=2
+Nbank1 band1_drain bias vdd vdd pmos_lvt l=40n nfin=6
+Nfinebank1 band1_drain fine_gate vdd vdd pmos_lvt l=40n nfin=6
+Nswitch1 vring band1_off band1_drain vdd pmos_lvt l=20n nfin=12
+Ninvn1 band1_off band1 vss vss nmos_lvt l=20n nfin=6
+Ninvp1 band1_off band1 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 0, 1 unit
-Nbank0 band0_drain bias vdd vdd pmos_lvt l=40n nfin=1
-Nfinebank0 band0_drain fine_gate vdd vdd pmos_lvt l=40n nfin=1
-Nswitch0 vring band0_off band0_drain vdd pmos_lvt l=20n nfin=2
-Ninvn0 band0_off band0 vss vss nmos_lvt l=20n nfin=2
-Ninvp0 band0_off band0 vdd vdd pmos_lvt l=20n nfin=2
+Nbank0 band0_drain bias vdd vdd pmos_lvt l=40n nfin=3
+Nfinebank0 band0_drain fine_gate vdd vdd pmos_lvt l=40n nfin=3
+Nswitch0 vring band0_off band0_drain vdd pmos_lvt l=20n nfin=6
+Ninvn0 band0_off band0 vss vss nmos_lvt l=20n nfin=6
+Ninvp0 band0_off band0 vdd vdd pmos_lvt l=20n nfin=6
 
 * Copy a gate-source voltage onto Rctat
-* Keep Nctatdiode at a low density. With 4 fins its 0.42 V at ss and -40 C left the follower under 20 mV, and the
-* offset lost its rise at the cold end.
-Nctatpull ctat_d bias vdd vdd pmos_lvt l=40n nfin=4     $ 18 uA, so Nctatref runs at 2 uA a fin
-Nctatref ctat_d ctat_g vss vss nmos_slvt l=20n nfin=9     $ 0.22 V at 25 C, +6.6% at -40 C, -10.8% at 125 C
-Nctatfollow ctat_m ctat_d ctat_g vss nmos_slvt l=20n nfin=8
-Rctat ctat_g vss {10.8k*rscale}     $ 20 uA at 25 C, sets the offset
-Nctatdiode ctat_m ctat_m vdd vdd pmos_lvt l=40n nfin=16     $ 1.3 uA a fin: 90 mV left for the follower at ss and -40 C
-Cctat ctat_d vss {20f*cscale}
+* Keep Nctatdiode at a low density. With 4 fins (at a third of this size) its 0.42 V at ss and -40 C left the
+* follower under 20 mV, and the offset lost its rise at the cold end.
+Nctatpull ctat_d bias vdd vdd pmos_lvt l=40n nfin=12     $ 54 uA, so Nctatref runs at 2 uA a fin
+Nctatref ctat_d ctat_g vss vss nmos_slvt l=20n nfin=27     $ 0.22 V at 25 C, +6.6% at -40 C, -10.8% at 125 C
+Nctatfollow ctat_m ctat_d ctat_g vss nmos_slvt l=20n nfin=24
+Rctat ctat_g vss {3.6k*rscale}     $ 60 uA at 25 C, sets the offset
+Nctatdiode ctat_m ctat_m vdd vdd pmos_lvt l=40n nfin=48     $ 1.3 uA a fin: 90 mV left for the follower at ss and -40 C
+Cctat ctat_d vss {60f*cscale}
 
 * Filter the offset gate as the band gate is filtered
-Rctatgate ctat_m ctat_gate {150k*rscale}
-Cctatgate ctat_gate vdd {2p*cscale}
-Nctatbypass ctat_m preset ctat_gate vss nmos_slvt l=20n nfin=8     $ as Ngatebypass, under the diode's 1/gm at ss
+Rctatgate ctat_m ctat_gate {5k*rscale}
+Nctatbypass ctat_m preset ctat_gate vss nmos_slvt l=20n nfin=24     $ as Ngatebypass, under the diode's 1/gm at ss
+Nctatcap ctat_gate preset_b ctat_cap vss nmos_slvt l=20n nfin=384     $ as Ngatecap
+Cctatgate ctat_cap vdd {60p*cscale}
+
+* Precharge the offset capacitor as the band capacitor
+Nctatcopy ctat_copy ctat_m vdd vdd pmos_lvt l=40n nfin=48     $ as Nctatdiode
+Nctatcopysw ctat_copy preset ctat_n vss nmos_slvt l=20n nfin=32
+Nctatcopypark ctat_copy preset vdd vdd pmos_lvt l=20n nfin=1
+Nctatndiode ctat_n ctat_n vss vss nmos_slvt l=40n nfin=6     $ 10 uA a fin: the copy and the sink at their references' drain voltages
+Nctatnpark ctat_n preset_b vss vss nmos_slvt l=20n nfin=1
+Nctatsink ctat_prech ctat_n vss vss nmos_slvt l=40n nfin=60     $ ten times Nctatndiode
+Nctatreplica ctat_prech ctat_prech vdd vdd pmos_lvt l=40n nfin=480     $ ten times Nctatdiode at its density
+Nctatreplicapark ctat_prech preset vdd vdd pmos_lvt l=20n nfin=1
+Nctatprech ctat_prech preset ctat_cap vss nmos_slvt l=20n nfin=128     $ under the replica's 1/gm
 
 * Copy the band reference for the steering tails
-Nsteercopy steer_n bias vdd vdd pmos_lvt l=40n nfin=2
-Nsteerdiode steer_n steer_n vss vss nmos_slvt l=40n nfin=4
+Nsteercopy steer_n bias vdd vdd pmos_lvt l=40n nfin=12     $ 60 uA, twelve times the first tail's
+Nsteerdiode steer_n steer_n vss vss nmos_slvt l=40n nfin=12
 
 * Steer the fine reference with vctrl
-* Each side has its own 5 uA tail and Rdegen joins the sources, so the resistor carries only the difference and
+* Each side has its own 60 uA tail and Rdegen joins the sources, so the resistor carries only the difference and
 * costs no headroom at vmid. The vctrl side feeds fine_gate, which carries half the tail current at vmid.
-Ntailctrl ctrl_s steer_n vss vss nmos_slvt l=40n nfin=2
-Ntailref ref_s steer_n vss vss nmos_slvt l=40n nfin=2
-Npairctrl fine_gate vctrl ctrl_s vss nmos_slvt l=20n nfin=4
-Npairref vdd vref ref_s vss nmos_slvt l=20n nfin=4
-Rdegen ctrl_s ref_s {40k*rscale}     $ steers the whole tail over about 0.2 V either side of vmid
-Nfinediode fine_gate fine_gate vdd vdd pmos_lvt l=40n nfin=7     $ fine fin at 1.4 uA full scale, 0.29 of a band unit
+* The pair runs at four times the current the fine mirror needs, and the fine diode is four times as wide, so its
+* noise current falls against the signal while fine_gate and Kvco stay.
+Ntailctrl ctrl_s steer_n vss vss nmos_slvt l=40n nfin=12     $ 1 to 1 with Nsteerdiode
+Ntailref ref_s steer_n vss vss nmos_slvt l=40n nfin=12
+Npairctrl fine_gate vctrl ctrl_s vss nmos_slvt l=20n nfin=48     $ 1.25 uA a fin, as the smaller pair
+Npairref vdd vref ref_s vss nmos_slvt l=20n nfin=48
+Rdegen ctrl_s ref_s {3.33k*rscale}     $ steers the whole tail over about 0.2 V either side of vmid
+Nfinediode fine_gate fine_gate vdd vdd pmos_lvt l=40n nfin=84     $ 7 fins x3 x4: the fine fins stay at 1.4 uA full scale
 
 * wire loads
 Cwbias bias vss {cwire}
+Cwpreset_b preset_b vss {cwire}
+Cwgate_cap gate_cap vss {cwire}
+Cwband_copy band_copy vss {cwire}
+Cwband_n band_n vss {cwire}
+Cwband_prech band_prech vss {cwire}
 Cwoffset_drain offset_drain vss {cwire}
 Cwband6_drain band6_drain vss {cwire}
 Cwband5_drain band5_drain vss {cwire}
@@ -123,6 +161,10 @@ Cwctat_d ctat_d vss {cwire}
 Cwctat_g ctat_g vss {cwire}
 Cwctat_m ctat_m vss {cwire}
 Cwctat_gate ctat_gate vss {cwire}
+Cwctat_cap ctat_cap vss {cwire}
+Cwctat_copy ctat_copy vss {cwire}
+Cwctat_n ctat_n vss {cwire}
+Cwctat_prech ctat_prech vss {cwire}
 Cwsteer_n steer_n vss {cwire}
 Cwctrl_s ctrl_s vss {cwire}
 Cwref_s ref_s vss {cwire}

@@ -19,7 +19,7 @@ xbias bias_en iref_band iref_cp vmid vdd 0 bias
 Vmeter_cp cp_diode iref_cp 0
 Vmeter_band band_diode iref_band 0
 Ncpdiode cp_diode cp_diode vdd vdd pmos_lvt l=40n nfin=4
-Nbanddiode band_diode band_diode vdd vdd pmos_lvt l=40n nfin=4
+Nbanddiode band_diode band_diode vdd vdd pmos_lvt l=40n nfin=12
 
 * Load vmid with a test current
 Iload vmid 0 0

@@ -15,8 +15,12 @@ WINDOW_LOW, WINDOW_HIGH = 0.15, 0.50
 # The first slot waits for the ring to start and its tail to settle.
 START = 3.0e-9
 # A run that stalls (timestep too small) is repeated at half the step, and one whose operating point fails is
-# repeated with a looser voltage tolerance.
-ATTEMPTS = ((4e-12, ""), (2e-12, ""), (2e-12, " vntol=1e-4"))
+# repeated with a looser voltage tolerance, then with the bias enable as its only nodeset, as the osc bench has it.
+# The ring nodeset sent the operating point of bands 4 and 12 at ff and -40 C into a failed gmin stepping.
+RING_NODESET = ".nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0"
+ENABLE_NODESET = ".nodeset v(xbias.enb)=0"
+ATTEMPTS = ((4e-12, "", RING_NODESET), (2e-12, "", RING_NODESET), (2e-12, " vntol=1e-4", RING_NODESET),
+            (2e-12, "", ENABLE_NODESET))
 SPINE = 25e-15
 PARENTS = ("analog/ring.sp", "analog/divider.sp")
 # The top's own wire loads on the nets this deck shares with it, the ring nodes among them
@@ -40,7 +44,7 @@ def circuit(vdd):
     return "\n".join(lines)
 
 
-def slot_deck(vdd, temp, order, stop, step, options):
+def slot_deck(vdd, temp, order, stop, step, options, nodeset=RING_NODESET):
     """One transient at one temperature stepping through (band, vctrl) slots."""
     lines = [circuit(vdd), "", "* band bits and control voltage as the logic and filter would hold them"]
     for bit in range(6, -1, -1):
@@ -49,7 +53,7 @@ def slot_deck(vdd, temp, order, stop, step, options):
     lines.append(f"Vctrl vctrl 0 {pwl([level for _, level in order], START)}")
 
     # Lead the operating point off the ring's balance point
-    lines += ["", ".nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0", f".temp {temp}", ".options method=trap" + options,
+    lines += ["", nodeset, f".temp {temp}", ".options method=trap" + options,
               ".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", "write {raw} " + " ".join(f"v(r{phase})" for phase in range(8)), ".endc"]
     return "\n".join(lines)
 
@@ -79,16 +83,17 @@ class Table:
             print(f"  cpu so far {self.bench.cpu_min():.2f} min", flush=True)
 
     def transient(self, name, temp, order, stop):
-        for attempt, (step, options) in enumerate(ATTEMPTS):
+        for attempt, (step, options, nodeset) in enumerate(ATTEMPTS):
             try:
-                return self.bench.run(name, slot_deck(self.bench.vdd, temp, order, stop, step, options), stop=stop,
+                return self.bench.run(name, slot_deck(self.bench.vdd, temp, order, stop, step, options, nodeset), stop=stop,
                                       parents=PARENTS).waves
             except spice.SimulationError as error:
                 if attempt == len(ATTEMPTS) - 1:
                     raise
-                step, options = ATTEMPTS[attempt + 1]
+                step, options, nodeset = ATTEMPTS[attempt + 1]
                 # Say it plainly: the sign-off tool reads ngspice's own words in this output as a failure.
-                print(f"  {name} stalled (its log keeps the cause), repeated at a {step * 1e12:g} ps step{options}", flush=True)
+                print(f"  {name} stalled (its log keeps the cause), repeated at a {step * 1e12:g} ps step{options}"
+                      f" with {nodeset}", flush=True)
 
     def __getitem__(self, key):
         return self.known[key]
@@ -130,7 +135,7 @@ def bias_levels(bench):
     body = "\n".join(["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "xbias en iref_band iref_cp vmid vdd 0 bias",
                       "Vmeter_cp cp_diode iref_cp 0", "Vmeter_band band_diode iref_band 0",
                       "Ncpdiode cp_diode cp_diode vdd vdd pmos_lvt l=40n nfin=4",
-                      "Nbanddiode band_diode band_diode vdd vdd pmos_lvt l=40n nfin=4",
+                      "Nbanddiode band_diode band_diode vdd vdd pmos_lvt l=40n nfin=12",
                       ".control"]
                      + [line for temp in TEMPS for line in (
                          f"option temp={temp}", "op",
