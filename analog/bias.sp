@@ -10,65 +10,96 @@ Nenb enb en vss vss nmos_lvt l=20n nfin=1
 
 * PTAT core
 * The VGS difference of an 8:1 pair in weak inversion sits across Rptat, so the core current follows the thermal voltage.
+* An amplifier holds both pmos drains at one voltage, so the mirror ratio does not move with vdd.
 Ncorep1 core_n core_p vdd vdd pmos_lvt l=40n nfin=4
-Ncorep2 core_p core_p vdd vdd pmos_lvt l=40n nfin=4
-Ncoren1 core_n core_n vss vss nmos_slvt l=20n nfin=8
-Ncoren2 core_p core_n core_s vss nmos_slvt l=20n nfin=64 $ 8:1 density ratio
-Rptat core_s vss {25k*rscale}
+Ncorep2 core_b core_p vdd vdd pmos_lvt l=40n nfin=4
+Ncoren1 core_n core_n vss vss nmos_slvt l=40n nfin=8
+Ncoren2 core_b core_n core_s vss nmos_slvt l=40n nfin=64 $ 8:1 density ratio
+Rptat core_s vss {6.25k*rscale} $ 11.6 uA at 25 C: at lower currents leakage bends the current at 125 C
 
-* Start the core
-* The pull-up draws about 2 uA while enabled; Nsense holds kick low once the core runs.
-Nstartsw start_top enb vdd vdd pmos_rvt l=20n nfin=1
-Rstart start_top kick {400k*rscale}
-Nsense kick core_n vss vss nmos_slvt l=20n nfin=16
-Nkick core_p kick vss vss nmos_rvt l=20n nfin=2
+* Hold core_b at core_n
+Ncatail ca_t core_p vdd vdd pmos_lvt l=40n nfin=1
+* Feed the tail through Rcatail as well, so that the amplifier runs while the core is still off.
+Ncastart ca_r enb vdd vdd pmos_rvt l=20n nfin=1
+Rcatail ca_r ca_t {100k*rscale}
+Ncain1 ca_a core_n ca_t vdd pmos_slvt l=20n nfin=4
+Ncain2 ca_b core_b ca_t vdd pmos_slvt l=20n nfin=4
+Ncaload1 ca_a ca_a vss vss nmos_slvt l=40n nfin=2
+Ncaload2 ca_b ca_a vss vss nmos_slvt l=40n nfin=2
+Cca ca_b vss {100f*cscale}
+Ncagain core_p ca_b vss vss nmos_slvt l=40n nfin=4
+Ncadiode core_p core_p vdd vdd pmos_lvt l=40n nfin=4
 
-* Hold the core off
-Ncoreoffp core_p en vdd vdd pmos_rvt l=20n nfin=2
-Ncoreoffn core_n enb vss vss nmos_rvt l=20n nfin=2
-Nkickoff kick enb vss vss nmos_rvt l=20n nfin=1
+* CTAT current
+* Nctatref takes a copy of the core current, and the follower holds its gate-source voltage across Rctat.
+Nctatpull ctat_d core_p vdd vdd pmos_lvt l=40n nfin=1
+Nctatref ctat_d ctat_g vss vss nmos_slvt l=20n nfin=4 $ 0.7 uA a fin: lower or higher densities bend the sum more
+Nctatfollow sum_p ctat_d ctat_g vss nmos_slvt l=20n nfin=8
+Rctat ctat_g vss {26.5k*rscale} $ sets the CTAT share that flattens the sum
+Cctat ctat_d vss {20f*cscale}
+Nctatoff ctat_d enb vss vss nmos_rvt l=20n nfin=1
 
-* Divide the supply for vmid
-* vmid_ref is 3/7 of vdd (0.30 V at 0.70 V), so vmid and the flat current track the supply.
-Ndivp div_top enb vdd vdd pmos_lvt l=20n nfin=8
-Rdivtop div_top vmid_ref {8k*rscale}
-Rdivbottom vmid_ref div_bottom {6k*rscale}
-Ndivn div_bottom en vss vss nmos_lvt l=20n nfin=8
+* PTAT current
+Nsumptat sum_p core_n vss vss nmos_slvt l=40n nfin=2 $ 2.9 uA at 25 C
 
-* Regulate vmid_ref across Rflat
-Notatail ota_t core_n vss vss nmos_slvt l=20n nfin=16
-Notain1 ota_d flat_x ota_t vss nmos_slvt l=20n nfin=8
-Notain2 ota_o vmid_ref ota_t vss nmos_slvt l=20n nfin=8
-Notald1 ota_d ota_d vdd vdd pmos_lvt l=40n nfin=4
-Notald2 ota_o ota_d vdd vdd pmos_lvt l=40n nfin=4
-Cota ota_o vdd {50f*cscale}
-Notaoff ota_o en vdd vdd pmos_rvt l=20n nfin=1
-Nflatpass flat_x ota_o vdd vdd pmos_lvt l=40n nfin=8
-Rflat flat_x vss {30.9k*rscale} $ 10 uA, which the band reference and the pump reference (Ncp) copy
+* Sum the two
+* Both mirror devices sit under cascodes, so the chain current does not follow vdd.
+Nsumdiode sum_c sum_p vdd vdd pmos_lvt l=100n nfin=12
+Nsumcasc sum_p cas sum_c vdd pmos_lvt l=40n nfin=12
+Nsumoff sum_p en vdd vdd pmos_rvt l=20n nfin=1
 
-* Copy the flat current
-Nflatcopy flat_n ota_o vdd vdd pmos_lvt l=40n nfin=8
-Nflatdiode flat_n flat_n vss vss nmos_slvt l=40n nfin=8
+* Bias the cascodes
+* cas sits a diode and 0.1 V below vdd, so each mirror device keeps about 0.1 V.
+Ncasdiode cas_d cas_d vdd vdd pmos_lvt l=40n nfin=1
+Rcas cas_d cas {50k*rscale}
+Ncassink cas core_n vss vss nmos_slvt l=40n nfin=1
+Ncasoff cas_d en vdd vdd pmos_rvt l=20n nfin=1
 
-* Sink the pump reference
-Ncp iref_cp flat_n vss vss nmos_slvt l=40n nfin=15 $ 15:8 from the 1:2 ratio, because the pump mirror gains 5.6% and Icp should be 200 uA at tt
+* Reference chain
+Nrefcopy ref_c sum_p vdd vdd pmos_lvt l=100n nfin=48 $ 4x the sum: the chain's low resistance swamps the follower replicas' mismatch
+Nrefcasc vmid_ref cas ref_c vdd pmos_lvt l=40n nfin=48
+Rreftop vmid_ref low_ref {5.08k*rscale} $ vmid_ref at 0.30 V
+Rrefbottom low_ref vss {2.54k*rscale} $ low_ref at 0.10 V, low enough for the pass devices at ss
 
-* Sink the band reference: flat part
-Nbandflat iref_band flat_n vss vss nmos_slvt l=40n nfin=13 $ 16.3 uA
+* Regulate low_ref across Rcp
+Ncptail cp_t core_p vdd vdd pmos_lvt l=40n nfin=1
+Ncpin1 cp_a cp_x cp_t vdd pmos_slvt l=20n nfin=4
+Ncpin2 cp_b low_ref cp_t vdd pmos_slvt l=20n nfin=4
+Ncpload1 cp_a cp_a vss vss nmos_slvt l=40n nfin=2
+Ncpload2 cp_b cp_a vss vss nmos_slvt l=40n nfin=2
+Ncpgain cp_g cp_b vss vss nmos_slvt l=40n nfin=4
+Ncpsource cp_g core_p vdd vdd pmos_lvt l=40n nfin=1
+Ccpmiller cp_g cp_b {50f*cscale}
+Ncpoff cp_g enb vss vss nmos_rvt l=20n nfin=1
+Ncppass iref_cp cp_g cp_x vss nmos_slvt l=20n nfin=16
+Rcp cp_x vss {5.3k*rscale} $ 18.8 uA at tt, which the pump's 11:1 mirror makes 200 uA
+
+* Regulate low_ref across Rband
+Nbdtail bd_t core_p vdd vdd pmos_lvt l=40n nfin=1
+Nbdin1 bd_a bd_x bd_t vdd pmos_slvt l=20n nfin=4
+Nbdin2 bd_b low_ref bd_t vdd pmos_slvt l=20n nfin=4
+Nbdload1 bd_a bd_a vss vss nmos_slvt l=40n nfin=2
+Nbdload2 bd_b bd_a vss vss nmos_slvt l=40n nfin=2
+Nbdgain bd_g bd_b vss vss nmos_slvt l=40n nfin=4
+Nbdsource bd_g core_p vdd vdd pmos_lvt l=40n nfin=1
+Cbdmiller bd_g bd_b {50f*cscale}
+Nbdoff bd_g enb vss vss nmos_rvt l=20n nfin=1
+Nbandflat iref_band bd_g bd_x vss nmos_slvt l=20n nfin=48 $ 1 uA a fin keeps its gate low for the amplifier
+Rband bd_x vss {2.33k*rscale} $ 43 uA flat part
 
 * Sink the band reference: PTAT branch
-Nbandptat iref_band core_n vss vss nmos_slvt l=20n nfin=9 $ 3.4 uA at 25 C, sets the blend's coefficient
+Nbandptat iref_band core_n vss vss nmos_slvt l=40n nfin=11 $ 16 uA at 25 C, sized to follow the band's former coefficient
 
 * Bias the vmid followers
-Nrepsource mid_a core_p vdd vdd pmos_lvt l=40n nfin=8
+Nrepsource mid_a core_p vdd vdd pmos_lvt l=40n nfin=1
 Nrepn mid_a mid_a vmid_ref vss nmos_slvt l=20n nfin=4
 Nrepp mid_b mid_b vmid_ref vdd pmos_slvt l=20n nfin=4
-Nrepsink mid_b core_n vss vss nmos_slvt l=20n nfin=16
+Nrepsink mid_b core_n vss vss nmos_slvt l=40n nfin=2
 Nmidaoff mid_a enb vss vss nmos_rvt l=20n nfin=1
 Nmidboff mid_b en vdd vdd pmos_rvt l=20n nfin=1
 
 * Drive vmid
-Noutn vdd mid_a vmid vss nmos_slvt l=20n nfin=120 $ 30x replica: about 160 uA quiescent, 130 ohm
+Noutn vdd mid_a vmid vss nmos_slvt l=20n nfin=120 $ 30x replica: about 90 uA quiescent, 200 ohm at tt
 Noutp vss mid_b vmid vdd pmos_slvt l=20n nfin=120
 
 * Wire loads
@@ -76,16 +107,32 @@ Cwenb enb vss {cwire}
 Cwcore_n core_n vss {cwire}
 Cwcore_p core_p vss {cwire}
 Cwcore_s core_s vss {cwire}
+Cwcore_b core_b vss {cwire}
+Cwca_t ca_t vss {cwire}
+Cwca_r ca_r vss {cwire}
+Cwca_a ca_a vss {cwire}
+Cwca_b ca_b vss {cwire}
 Cwstart_top start_top vss {cwire}
 Cwkick kick vss {cwire}
-Cwdiv_top div_top vss {cwire}
+Cwctat_d ctat_d vss {cwire}
+Cwctat_g ctat_g vss {cwire}
+Cwsum_p sum_p vss {cwire}
+Cwsum_c sum_c vss {cwire}
+Cwref_c ref_c vss {cwire}
+Cwcas cas vss {cwire}
+Cwcas_d cas_d vss {cwire}
 Cwvmid_ref vmid_ref vss {cwire}
-Cwdiv_bottom div_bottom vss {cwire}
-Cwota_t ota_t vss {cwire}
-Cwota_d ota_d vss {cwire}
-Cwota_o ota_o vss {cwire}
-Cwflat_x flat_x vss {cwire}
-Cwflat_n flat_n vss {cwire}
+Cwlow_ref low_ref vss {cwire}
+Cwcp_t cp_t vss {cwire}
+Cwcp_a cp_a vss {cwire}
+Cwcp_b cp_b vss {cwire}
+Cwcp_g cp_g vss {cwire}
+Cwcp_x cp_x vss {cwire}
+Cwbd_t bd_t vss {cwire}
+Cwbd_a bd_a vss {cwire}
+Cwbd_b bd_b vss {cwire}
+Cwbd_g bd_g vss {cwire}
+Cwbd_x bd_x vss {cwire}
 Cwmid_a mid_a vss {cwire}
 Cwmid_b mid_b vss {cwire}
 
