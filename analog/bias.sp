@@ -35,17 +35,19 @@ Ncadiode core_p core_p vdd vdd pmos_lvt l=40n nfin=4
 Nctatpull ctat_d core_p vdd vdd pmos_lvt l=40n nfin=1
 Nctatref ctat_d ctat_g vss vss nmos_slvt l=20n nfin=4 $ 0.7 uA a fin: lower or higher densities bend the sum more
 Nctatfollow sum_p ctat_d ctat_g vss nmos_slvt l=20n nfin=8
-Rctat ctat_g vss {26.5k*rscale} $ sets the CTAT share that flattens the sum
+Rctat ctat_g vss {28.75k*rscale} $ sets the CTAT share that flattens the sum
 Cctat ctat_d vss {20f*cscale}
 Nctatoff ctat_d enb vss vss nmos_rvt l=20n nfin=1
 
 * PTAT current
-Nsumptat sum_p core_n vss vss nmos_slvt l=40n nfin=2 $ 2.9 uA at 25 C
+* The cascode's gate on vmid_ref holds the copy's drain near 0.1 V whatever vdd does.
+Nsumptatcasc sum_p vmid_ref sumptat_d vss nmos_slvt l=20n nfin=4
+Nsumptat sumptat_d core_n vss vss nmos_slvt l=40n nfin=2 $ 2.5 uA at 25 C, with Rctat sets the blend
 
 * Sum the two
 * Both mirror devices sit under cascodes, so the chain current does not follow vdd.
 Nsumdiode sum_c sum_p vdd vdd pmos_lvt l=100n nfin=12
-Nsumcasc sum_p cas sum_c vdd pmos_lvt l=40n nfin=12
+Nsumcasc sum_p cas sum_c vdd pmos_lvt l=100n nfin=12 $ long, so the copy's drain moves little with sum_p
 Nsumoff sum_p en vdd vdd pmos_rvt l=20n nfin=1
 
 * Bias the cascodes
@@ -56,39 +58,42 @@ Ncassink cas core_n vss vss nmos_slvt l=40n nfin=1
 Ncasoff cas_d en vdd vdd pmos_rvt l=20n nfin=1
 
 * Reference chain
-Nrefcopy ref_c sum_p vdd vdd pmos_lvt l=100n nfin=48 $ 4x the sum: the chain's low resistance swamps the follower replicas' mismatch
-Nrefcasc vmid_ref cas ref_c vdd pmos_lvt l=40n nfin=48
-Rreftop vmid_ref low_ref {5.08k*rscale} $ vmid_ref at 0.30 V
-Rrefbottom low_ref vss {2.54k*rscale} $ low_ref at 0.10 V, low enough for the pass devices at ss
+Nrefcopy ref_c sum_p vdd vdd pmos_lvt l=100n nfin=96 $ 8x the sum: the chain's low resistance swamps the follower replicas' mismatch
+Nrefcasc vmid_ref cas ref_c vdd pmos_lvt l=100n nfin=96 $ as Nsumcasc
+Rreftop vmid_ref low_ref {2.78k*rscale} $ vmid_ref at 0.30 V
+Rrefbottom low_ref vss {1.39k*rscale} $ low_ref at 0.10 V, low enough for the pass devices at ss
 
 * Regulate low_ref across Rcp
-Ncptail cp_t core_p vdd vdd pmos_lvt l=40n nfin=1
+Ncptail cp_t core_p vdd vdd pmos_lvt l=40n nfin=4 $ 11.6 uA: at 2.9 uA, leakage gave 1.8 mV of offset at 125 C
 Ncpin1 cp_a cp_x cp_t vdd pmos_slvt l=20n nfin=4
 Ncpin2 cp_b low_ref cp_t vdd pmos_slvt l=20n nfin=4
-Ncpload1 cp_a cp_a vss vss nmos_slvt l=40n nfin=2
-Ncpload2 cp_b cp_a vss vss nmos_slvt l=40n nfin=2
-Ncpgain cp_g cp_b vss vss nmos_slvt l=40n nfin=4
-Ncpsource cp_g core_p vdd vdd pmos_lvt l=40n nfin=1
+Ncpload1 cp_a cp_a vss vss nmos_slvt l=40n nfin=8
+Ncpload2 cp_b cp_a vss vss nmos_slvt l=40n nfin=8
+Ncpgain cp_g cp_b vss vss nmos_slvt l=40n nfin=16
+Ncpsource cp_g core_p vdd vdd pmos_lvt l=40n nfin=4
 Ccpmiller cp_g cp_b {50f*cscale}
 Ncpoff cp_g enb vss vss nmos_rvt l=20n nfin=1
 Ncppass iref_cp cp_g cp_x vss nmos_slvt l=20n nfin=16
-Rcp cp_x vss {5.3k*rscale} $ 18.8 uA at tt, which the pump's 11:1 mirror makes 200 uA
+Rcp cp_x vss {5.27k*rscale} $ 18.9 uA at tt, which the pump's 11:1 mirror makes 200 uA
 
 * Regulate low_ref across Rband
-Nbdtail bd_t core_p vdd vdd pmos_lvt l=40n nfin=1
+Nbdtail bd_t core_p vdd vdd pmos_lvt l=40n nfin=4 $ as Ncptail
 Nbdin1 bd_a bd_x bd_t vdd pmos_slvt l=20n nfin=4
 Nbdin2 bd_b low_ref bd_t vdd pmos_slvt l=20n nfin=4
-Nbdload1 bd_a bd_a vss vss nmos_slvt l=40n nfin=2
-Nbdload2 bd_b bd_a vss vss nmos_slvt l=40n nfin=2
-Nbdgain bd_g bd_b vss vss nmos_slvt l=40n nfin=4
-Nbdsource bd_g core_p vdd vdd pmos_lvt l=40n nfin=1
+Nbdload1 bd_a bd_a vss vss nmos_slvt l=40n nfin=8
+Nbdload2 bd_b bd_a vss vss nmos_slvt l=40n nfin=8
+Nbdgain bd_g bd_b vss vss nmos_slvt l=40n nfin=16
+Nbdsource bd_g core_p vdd vdd pmos_lvt l=40n nfin=4
 Cbdmiller bd_g bd_b {50f*cscale}
 Nbdoff bd_g enb vss vss nmos_rvt l=20n nfin=1
 Nbandflat iref_band bd_g bd_x vss nmos_slvt l=20n nfin=48 $ 1 uA a fin keeps its gate low for the amplifier
-Rband bd_x vss {2.33k*rscale} $ 43 uA flat part
+Rband bd_x vss {2.28k*rscale} $ 43.7 uA flat part
 
 * Sink the band reference: PTAT branch
-Nbandptat iref_band core_n vss vss nmos_slvt l=40n nfin=11 $ 16 uA at 25 C, sized to follow the band's former coefficient
+* The core current is closer to PTAT than the former copy was, so its share is 26% rather than 17%, which keeps the
+* band's ratios at -40 and 125 C within about 1% of the former ones.
+Nbandptatcasc iref_band vmid_ref bandptat_d vss nmos_slvt l=20n nfin=16 $ keeps 0.1 V for the copy at ss with the pin near 0.21 V
+Nbandptat bandptat_d core_n vss vss nmos_slvt l=40n nfin=12 $ 15.4 uA at 25 C
 
 * Bias the vmid followers
 Nrepsource mid_a core_p vdd vdd pmos_lvt l=40n nfin=1
@@ -121,6 +126,8 @@ Cwsum_c sum_c vss {cwire}
 Cwref_c ref_c vss {cwire}
 Cwcas cas vss {cwire}
 Cwcas_d cas_d vss {cwire}
+Cwsumptat_d sumptat_d vss {cwire}
+Cwbandptat_d bandptat_d vss {cwire}
 Cwvmid_ref vmid_ref vss {cwire}
 Cwlow_ref low_ref vss {cwire}
 Cwcp_t cp_t vss {cwire}
