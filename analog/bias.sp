@@ -117,8 +117,6 @@ Cwca_t ca_t vss {cwire}
 Cwca_r ca_r vss {cwire}
 Cwca_a ca_a vss {cwire}
 Cwca_b ca_b vss {cwire}
-Cwstart_top start_top vss {cwire}
-Cwkick kick vss {cwire}
 Cwctat_d ctat_d vss {cwire}
 Cwctat_g ctat_g vss {cwire}
 Cwsum_p sum_p vss {cwire}
