@@ -3,8 +3,7 @@
 .subckt vcotail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vref preset vring vdd vss
 
 * band reference
-Nref ref_d iref_band vdd vdd pmos_lvt l=40n nfin=12     $ 5 uA a fin at 60 uA
-Rref ref_d iref_band {2.67k*rscale}     $ drops Nref to about the banks' regulated 0.2 V, so the ratio holds
+Nref iref_band iref_band vdd vdd pmos_lvt l=40n nfin=12     $ 5 uA a fin at 60 uA
 
 * Invert the preset
 Npresetn preset_b preset vss vss nmos_lvt l=20n nfin=4     $ drives the two 384-fin capacitor switches
@@ -24,15 +23,13 @@ Cgate gate_cap vdd {60p*cscale}
 * Precharge the band capacitor
 * A copy of the diode's current, mirrored ten times into a diode of ten times the reference fins, holds the
 * capacitor at the reference's voltage during preset. In lock the copy and the sink are parked off.
-Nbandcopy band_copy_d iref_band vdd vdd pmos_lvt l=40n nfin=12     $ as Nref
-Rbandcopy band_copy_d band_copy {2.67k*rscale}     $ as Rref, so the copy sits at the diode's drain-source voltage
+Nbandcopy band_copy iref_band vdd vdd pmos_lvt l=40n nfin=12     $ as Nref
 Nbandcopysw band_copy preset band_n vss nmos_slvt l=20n nfin=32     $ 15 mV drop, so the copy's drain sits near the diode's
 Nbandcopypark band_copy preset vdd vdd pmos_lvt l=20n nfin=1
 Nbanddiode band_n band_n vss vss nmos_slvt l=40n nfin=16     $ 3.75 uA a fin: the copy and the sink at their references' drain voltages
 Nbandpark band_n preset_b vss vss nmos_slvt l=20n nfin=1
 Nbandsink band_prech band_n vss vss nmos_slvt l=40n nfin=160     $ ten times Nbanddiode
-Nbandreplica band_prech_d band_prech vdd vdd pmos_lvt l=40n nfin=120     $ ten times Nref at its density
-Rbandreplica band_prech_d band_prech {267*rscale}     $ a tenth of Rref at ten times the current
+Nbandreplica band_prech band_prech vdd vdd pmos_lvt l=40n nfin=120     $ ten times Nref at its density
 Nbandreplicapark band_prech preset vdd vdd pmos_lvt l=20n nfin=1
 Nbandprech band_prech preset gate_cap vss nmos_slvt l=20n nfin=128     $ under the replica's 1/gm
 
@@ -44,55 +41,55 @@ Nbandprech band_prech preset gate_cap vss nmos_slvt l=20n nfin=128     $ under t
 * warms, which holds the low bands still, because the ring there runs near threshold and speeds up with temperature.
 Noffset offset_drain ctat_gate vdd vdd pmos_lvt l=40n nfin=384     $ 32 units at the density of Nctatdiode
 Nfineoffset offset_drain fine_gate vdd vdd pmos_lvt l=40n nfin=96
-Noffsetsw vring vcas offset_drain vdd pmos_lvt l=20n nfin=192     $ always on, matches the band switches
+Noffsetsw vring vss offset_drain vdd pmos_lvt l=20n nfin=192     $ always on, matches the band switches
 
 * band bit 6, 64 units
 Nbank6 band6_drain bias vdd vdd pmos_lvt l=40n nfin=192     $ 3 fins a unit, at the density of Nref
 Nfinebank6 band6_drain fine_gate vdd vdd pmos_lvt l=40n nfin=192     $ 3 fins a unit on the 84-fin fine diode
 Nswitch6 vring band6_off band6_drain vdd pmos_lvt l=20n nfin=384
-Ninvn6 band6_off band6 vcas vss nmos_lvt l=20n nfin=6     $ drives the tripled switch gate
+Ninvn6 band6_off band6 vss vss nmos_lvt l=20n nfin=6     $ drives the tripled switch gate
 Ninvp6 band6_off band6 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 5, 32 units
 Nbank5 band5_drain bias vdd vdd pmos_lvt l=40n nfin=96
 Nfinebank5 band5_drain fine_gate vdd vdd pmos_lvt l=40n nfin=96
 Nswitch5 vring band5_off band5_drain vdd pmos_lvt l=20n nfin=192
-Ninvn5 band5_off band5 vcas vss nmos_lvt l=20n nfin=6
+Ninvn5 band5_off band5 vss vss nmos_lvt l=20n nfin=6
 Ninvp5 band5_off band5 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 4, 16 units
 Nbank4 band4_drain bias vdd vdd pmos_lvt l=40n nfin=48
 Nfinebank4 band4_drain fine_gate vdd vdd pmos_lvt l=40n nfin=48
 Nswitch4 vring band4_off band4_drain vdd pmos_lvt l=20n nfin=96
-Ninvn4 band4_off band4 vcas vss nmos_lvt l=20n nfin=6
+Ninvn4 band4_off band4 vss vss nmos_lvt l=20n nfin=6
 Ninvp4 band4_off band4 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 3, 8 units
 Nbank3 band3_drain bias vdd vdd pmos_lvt l=40n nfin=24
 Nfinebank3 band3_drain fine_gate vdd vdd pmos_lvt l=40n nfin=24
 Nswitch3 vring band3_off band3_drain vdd pmos_lvt l=20n nfin=48
-Ninvn3 band3_off band3 vcas vss nmos_lvt l=20n nfin=6
+Ninvn3 band3_off band3 vss vss nmos_lvt l=20n nfin=6
 Ninvp3 band3_off band3 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 2, 4 units
 Nbank2 band2_drain bias vdd vdd pmos_lvt l=40n nfin=12
 Nfinebank2 band2_drain fine_gate vdd vdd pmos_lvt l=40n nfin=12
 Nswitch2 vring band2_off band2_drain vdd pmos_lvt l=20n nfin=24
-Ninvn2 band2_off band2 vcas vss nmos_lvt l=20n nfin=6
+Ninvn2 band2_off band2 vss vss nmos_lvt l=20n nfin=6
 Ninvp2 band2_off band2 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 1, 2 units
 Nbank1 band1_drain bias vdd vdd pmos_lvt l=40n nfin=6
 Nfinebank1 band1_drain fine_gate vdd vdd pmos_lvt l=40n nfin=6
 Nswitch1 vring band1_off band1_drain vdd pmos_lvt l=20n nfin=12
-Ninvn1 band1_off band1 vcas vss nmos_lvt l=20n nfin=6
+Ninvn1 band1_off band1 vss vss nmos_lvt l=20n nfin=6
 Ninvp1 band1_off band1 vdd vdd pmos_lvt l=20n nfin=6
 
 * band bit 0, 1 unit
 Nbank0 band0_drain bias vdd vdd pmos_lvt l=40n nfin=3
 Nfinebank0 band0_drain fine_gate vdd vdd pmos_lvt l=40n nfin=3
 Nswitch0 vring band0_off band0_drain vdd pmos_lvt l=20n nfin=6
-Ninvn0 band0_off band0 vcas vss nmos_lvt l=20n nfin=6
+Ninvn0 band0_off band0 vss vss nmos_lvt l=20n nfin=6
 Ninvp0 band0_off band0 vdd vdd pmos_lvt l=20n nfin=6
 
 * Copy a gate-source voltage onto Rctat
@@ -122,24 +119,8 @@ Nctatreplica ctat_prech ctat_prech vdd vdd pmos_lvt l=40n nfin=480     $ ten tim
 Nctatreplicapark ctat_prech preset vdd vdd pmos_lvt l=20n nfin=1
 Nctatprech ctat_prech preset ctat_cap vss nmos_slvt l=20n nfin=128     $ under the replica's 1/gm
 
-* Regulate the switches' on-level
-* vcas holds the always-on offset branch's drain one Nregsense gate-source voltage below vdd. Every switch shares
-* vcas and the offset switch's density, so each bank keeps its drain-source voltage as vdd moves.
-Nregsense reg_y offset_drain vdd vdd pmos_slvt l=40n nfin=48     $ 1.25 uA a fin: 0.20 V across the banks at ss
-Nregload reg_y reg_bias vss vss nmos_slvt l=40n nfin=12     $ 60 uA from the steering diode's density
-Creg reg_y vss {0.6p*cscale}     $ dominant pole: no peaking at any corner
-Nregfollow vdd reg_y vcas vss nmos_slvt l=20n nfin=24
-Nregsink vcas reg_bias vss vss nmos_slvt l=40n nfin=12     $ 60 uA
-
-* Filter the loop's bias as the band gate is filtered
-* Unfiltered, the steering copy's noise on steer_n moved the set point and added 23% to the tail's noise at ss.
-Rreggate steer_n reg_bias {50k*rscale}
-Creggate reg_bias vss {3p*cscale}
-Nregbypass steer_n preset reg_bias vss nmos_slvt l=20n nfin=6     $ settles the set point with the band gate
-
 * Copy the band reference for the steering tails
-Nsteercopy steer_c bias vdd vdd pmos_lvt l=40n nfin=12     $ 60 uA, twelve times the first tail's
-Nsteercas steer_n vcas steer_c vdd pmos_lvt l=20n nfin=24     $ a band switch's density, so steer_c sits at the banks' drain level
+Nsteercopy steer_n bias vdd vdd pmos_lvt l=40n nfin=12     $ 60 uA, twelve times the first tail's
 Nsteerdiode steer_n steer_n vss vss nmos_slvt l=40n nfin=12
 
 * Steer the fine reference with vctrl
@@ -156,9 +137,6 @@ Nfinediode fine_gate fine_gate vdd vdd pmos_lvt l=40n nfin=84     $ 7 fins x3 x4
 
 * wire loads
 Cwbias bias vss {cwire}
-Cwref_d ref_d vss {cwire}
-Cwband_copy_d band_copy_d vss {cwire}
-Cwband_prech_d band_prech_d vss {cwire}
 Cwpreset_b preset_b vss {cwire}
 Cwgate_cap gate_cap vss {cwire}
 Cwband_copy band_copy vss {cwire}
@@ -188,10 +166,6 @@ Cwctat_copy ctat_copy vss {cwire}
 Cwctat_n ctat_n vss {cwire}
 Cwctat_prech ctat_prech vss {cwire}
 Cwsteer_n steer_n vss {cwire}
-Cwsteer_c steer_c vss {cwire}
-Cwreg_y reg_y vss {cwire}
-Cwvcas vcas vss {cwire}
-Cwreg_bias reg_bias vss {cwire}
 Cwctrl_s ctrl_s vss {cwire}
 Cwref_s ref_s vss {cwire}
 Cwfine_gate fine_gate vss {cwire}

@@ -75,7 +75,7 @@ Raverage tail_buffer tail_average 1k
 Caverage tail_average 0 1p
 
 * Start from a disabled bias, led off the ring's balance point
-.nodeset v(r0)=0 v(r4)=0.1 v(xbias.enb)=0.7
+.nodeset v(r0)=0 v(r4)=0.1 v(xbias.enb)=0.7 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2
 
 .options method=trap
 .save i(vmeter) v(tail_average) v(r0) v(r4) v(ph0) v(xtail.bias) v(iref_band) v(xtail.ctat_gate) v(xtail.ctat_m) v(vmid)

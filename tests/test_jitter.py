@@ -590,7 +590,7 @@ xtap0 ph0 vdd 0 divload
 Cspine0 ph0 0 {25f*cscale}
 Cw_vring vring 0 {cwire}
 Cw_r0 r0 0 {cwire}
-.nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0
+.nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2
 .control
 op
 .endc
@@ -600,7 +600,7 @@ op
 def test_tail_deck_holds_vring_without_the_ring():
     deck = jitter.without_ring(DECK, 0.33)
     assert "xring" not in deck and "xbuf0" not in deck and "Cspine0" not in deck and "Cw_r0" not in deck
-    assert ".nodeset v(xbias.enb)=0\n" in deck and "Cw_vring vring 0" in deck
+    assert ".nodeset v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2\n" in deck and "Cw_vring vring 0" in deck
     assert "Vhold_vring vring 0 dc 0.33\n.control" in deck
     with pytest.raises(spice.SimulationError):
         jitter.without_ring(DECK.replace("xring", "xcore"), 0.33)

@@ -47,7 +47,7 @@ xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
 {buffers}
 {spine_loads()}
 {wire_loads(CORE_NETS)}
-.nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0
+.nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2
 .options method=trap reltol=1e-3
 .control
 {analysis}

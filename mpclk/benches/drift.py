@@ -17,8 +17,8 @@ START = 3.0e-9
 # A run that stalls (timestep too small) is repeated at half the step, and one whose operating point fails is
 # repeated with a looser voltage tolerance, then with the bias enable as its only nodeset, as the osc bench has it.
 # The ring nodeset sent the operating point of bands 4 and 12 at ff and -40 C into a failed gmin stepping.
-RING_NODESET = ".nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0"
-ENABLE_NODESET = ".nodeset v(xbias.enb)=0"
+RING_NODESET = ".nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2"
+ENABLE_NODESET = ".nodeset v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2"
 ATTEMPTS = ((4e-12, "", RING_NODESET), (2e-12, "", RING_NODESET), (2e-12, " vntol=1e-4", RING_NODESET),
             (2e-12, "", ENABLE_NODESET))
 SPINE = 25e-15
