@@ -74,7 +74,7 @@ Ncpsource cp_g core_p vdd vdd pmos_lvt l=40n nfin=4
 Ccpmiller cp_g cp_b {50f*cscale}
 Ncpoff cp_g enb vss vss nmos_rvt l=20n nfin=1
 Ncppass iref_cp cp_g cp_x vss nmos_slvt l=20n nfin=16
-Rcp cp_x vss {5.27k*rscale} $ 18.9 uA at tt, which the pump's 11:1 mirror makes 200 uA
+Rcp cp_x vss {5.7k*rscale} $ 17.5 uA at tt, 185 uA through the pump mirror, for 8 MHz with the scaled ring's Kvco
 
 * Regulate low_ref across Rband
 Nbdtail bd_t core_p vdd vdd pmos_lvt l=40n nfin=4 $ as Ncptail

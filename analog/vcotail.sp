@@ -98,7 +98,7 @@ Ninvp0 band0_off band0 vdd vdd pmos_lvt l=20n nfin=6
 Nctatpull ctat_d bias vdd vdd pmos_lvt l=40n nfin=12     $ 54 uA, so Nctatref runs at 2 uA a fin
 Nctatref ctat_d ctat_g vss vss nmos_slvt l=20n nfin=27     $ 0.22 V at 25 C, +6.6% at -40 C, -10.8% at 125 C
 Nctatfollow ctat_m ctat_d ctat_g vss nmos_slvt l=20n nfin=24
-Rctat ctat_g vss {3.6k*rscale}     $ 60 uA at 25 C, sets the offset
+Rctat ctat_g vss {3.3k*rscale}     $ 65 uA at 25 C, sets the offset
 Nctatdiode ctat_m ctat_m vdd vdd pmos_lvt l=40n nfin=48     $ 1.3 uA a fin: 90 mV left for the follower at ss and -40 C
 Cctat ctat_d vss {60f*cscale}
 
