@@ -3,6 +3,7 @@
 .temp -40
 .param vdd=0.735 rscale=0.8 cscale=0.8
 .include analog/wire.sp
+.include analog/solver.sp
 .include analog/bias.sp
 
 * Supply with a small signal for the sensitivities

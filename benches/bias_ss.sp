@@ -3,6 +3,7 @@
 .temp 125
 .param vdd=0.665 rscale=1.2 cscale=1.2
 .include analog/wire.sp
+.include analog/solver.sp
 .include analog/bias.sp
 
 * Supply with a small signal for the sensitivities

@@ -3,6 +3,7 @@
 * Run from a folder whose .spiceinit adds the repository root to sourcepath.
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include analog/wire.sp
+.include analog/solver.sp
 .include analog/dffr.sp
 .include analog/prescaler.sp
 .include analog/divctl.sp

@@ -4,6 +4,7 @@
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 .include analog/wire.sp
+.include analog/solver.sp
 .include analog/vcotail.sp
 .include analog/delaycell.sp
 .include analog/phbuf.sp

@@ -2,6 +2,7 @@
 
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include analog/wire.sp
+.include analog/solver.sp
 .include analog/phbuf.sp
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1

@@ -1,6 +1,7 @@
 * Filter preset at ss
 .include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
 .include analog/wire.sp
+.include analog/solver.sp
 .include analog/bias.sp
 .include analog/lpf.sp
 .temp 125

@@ -3,6 +3,7 @@
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 .include analog/wire.sp
+.include analog/solver.sp
 .include analog/refbuf.sp
 .options klu reltol=1e-4
 

@@ -1,6 +1,7 @@
 * Tail offset headroom at ss
 .include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
 .include analog/wire.sp
+.include analog/solver.sp
 .include analog/bias.sp
 .include analog/vcotail.sp
 .temp 25

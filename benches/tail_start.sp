@@ -3,6 +3,7 @@
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 .include analog/wire.sp
+.include analog/solver.sp
 .include analog/bias.sp
 .include analog/vcotail.sp
 .include analog/delaycell.sp

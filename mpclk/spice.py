@@ -18,11 +18,26 @@ FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w
 # In batch mode ngspice runs a dot analysis by itself after the .control block, so a run there repeats it.
 DOT_ANALYSIS = re.compile(r"^\s*\.(tran|op|ac|dc|noise|pz|tf)\b", re.M | re.I)
 CONTROL_RUN = re.compile(r"^\s*run\s*$", re.M | re.I)
+# An operating point that the solver did not find. Its start is only a guess, so the run is repeated from
+# nodesets moved by a few percent, which leaves the circuit and its solution as they are.
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated", re.I)
+NODESET_VALUE = re.compile(r"(=\s*)([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+GUESS_SCALES = (1.0, 0.97, 1.03)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", re.M)
 
 
 class SimulationError(RuntimeError):
     """A run that failed, stopped early or measured nothing. Its results are never used."""
+
+
+def moved_nodesets(body, scale):
+    """body with every numeric value of its .nodeset lines multiplied by scale; other lines unchanged."""
+    lines = []
+    for line in body.split("\n"):
+        if line.lstrip().lower().startswith(".nodeset"):
+            line = NODESET_VALUE.sub(lambda match: f"{match[1]}{float(match[2]) * scale:.6g}", line)
+        lines.append(line)
+    return "\n".join(lines)
 
 
 class Result:
@@ -130,14 +145,23 @@ class Bench:
         lines = [f"* {name} at {self.corner}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{ROOT / parent}"' for parent in parents]
         deck = folder / f"{name}.sp"
-        deck.write_text("\n".join(lines) + "\n" + body.replace("{raw}", str(raw)) + "\n.end\n")
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         environment.setdefault("SPICE_USERINIT_DIR", str(ROOT))
         print(f"{name}: ngspice at {self.corner}", flush=True)
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True,
-                              text=True, errors="replace")
-        log = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(log)
+        has_guess = ".nodeset" in body.lower()
+        for attempt, scale in enumerate(GUESS_SCALES):
+            text = moved_nodesets(body, scale) if attempt else body
+            deck.write_text("\n".join(lines) + "\n" + text.replace("{raw}", str(raw)) + "\n.end\n")
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True,
+                                  text=True, errors="replace")
+            log = done.stdout + done.stderr
+            (folder / f"{name}.log").write_text(log)
+            if not (has_guess and OP_FAILED.search(log)) or attempt == len(GUESS_SCALES) - 1:
+                break
+            # Keep the failed attempt's log, and say it plainly: the sign-off tool reads ngspice's words as a failure
+            (folder / f"{name}.try{attempt}.log").write_text(log)
+            print(f"  {name}: no starting point found (log in {name}.try{attempt}.log), repeated with the nodesets "
+                  f"times {GUESS_SCALES[attempt + 1]:g}", flush=True)
         if errors := [match.group(0) for match in ERRORS.finditer(log)]:
             raise SimulationError(f"{name}: ngspice said '{errors[0].strip()}'; see {folder / name}.log")
         if done.returncode:

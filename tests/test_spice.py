@@ -1,4 +1,4 @@
-"""Raw file reader"""
+"""Raw file reader and operating-point retries"""
 
 import sys
 from pathlib import Path
@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from mpclk import spice  # noqa: E402
 from mpclk.spice import SimulationError, read_raw  # noqa: E402
 
 TIME = np.linspace(0, 1e-9, 11)
@@ -76,3 +77,24 @@ def test_complex_data_fails(tmp_path):
     print("complex data is refused")
     with pytest.raises(SimulationError):
         read_raw(binary(tmp_path / "ac.raw", flags="complex"))
+
+
+def test_moved_nodesets_scale_only_the_nodeset_values():
+    body = ".nodeset v(r0)=0 v(r4)=0.4 v(xbias.core_n)=0.2\nVctrl vctrl 0 0.3\n.ic v(a)=0.5\n.nodeset v(b)={vdd-0.3} v(c)=1e-3"
+    moved = spice.moved_nodesets(body, 0.97).split("\n")
+    assert moved[0] == ".nodeset v(r0)=0 v(r4)=0.388 v(xbias.core_n)=0.194"
+    assert moved[1] == "Vctrl vctrl 0 0.3" and moved[2] == ".ic v(a)=0.5"
+    assert moved[3].endswith("v(c)=0.00097")
+
+
+def test_moved_nodesets_go_both_ways():
+    up = spice.moved_nodesets(".nodeset v(r4)=0.4", 1.03)
+    down = spice.moved_nodesets(".nodeset v(r4)=0.4", 0.97)
+    assert up == ".nodeset v(r4)=0.412" and down == ".nodeset v(r4)=0.388"
+
+
+def test_only_a_failed_operating_point_is_retried():
+    assert spice.OP_FAILED.search("Error: Transient op failed, timestep too small")
+    assert spice.OP_FAILED.search("Error: The operating point could not be simulated successfully.")
+    assert not spice.OP_FAILED.search("doAnalyses: TRAN:  Timestep too small; timestep = 1e-18")
+    assert not spice.OP_FAILED.search("Error: measure t1 failed")

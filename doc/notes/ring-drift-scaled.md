@@ -34,4 +34,4 @@ corner needs a curved offset, or a buffer input whose capacitance does not move 
 
 `signoff sim signoff/mpclk.toml drift --corner tt` (ss, ff), transistor schematic with 0.15 fF wire loads, one
 run for each row of the table. The figures of the kept blend are from its first build, before the replica sizes of
-note tail-replica-step, which are off in lock. The final figures are in the note on the scaled noise path.
+note tail-replica-step, which are off in lock. The figures of the design as built, with the supply-independent bias and a 3.3 kohm Rctat, are in note noise-path-scaled.
