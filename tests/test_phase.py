@@ -188,9 +188,9 @@ def test_deck_holds_the_ring_at_its_level_only_when_asked(tmp_path):
                              for cell in ("bias", "vcotail", "delaycell", "phbuf")))
     held = phase.deck(FakeBench(cells), 47, 0.314, seed=3, varied=phase.SOURCES["all"], level=0.152)
     assert ".ic " + " ".join(f"v(r{k})=0.152" for k in range(8)) in held
-    assert ".nodeset v(xbias.enb)=0\n" in held and "v(r4)=0.4" not in held
+    assert ".nodeset v(xbias.core_b)=0.2 v(xbias.core_n)=0.2 v(xbias.enb)=0\n" in held and "v(r4)=0.4" not in held
     free = phase.deck(FakeBench(cells), 47, 0.314)
-    assert ".ic" not in free and ".nodeset v(xbias.enb)=0\n" in free and "v(r0)=" not in free
+    assert ".ic" not in free and ".nodeset v(xbias.core_b)=0.2 v(xbias.core_n)=0.2 v(xbias.enb)=0\n" in free and "v(r0)=" not in free
     assert "write {raw} " + " ".join(f"v(ph{k})" for k in range(8)) + " " in held
     assert all(f"v(r{k})" in held.split("write {raw}")[1] for k in range(8))
 

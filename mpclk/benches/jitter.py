@@ -227,7 +227,9 @@ def without_ring(deck, vring):
     if sum(1 for line in lines if line.lower().startswith("xring ")) != 1:
         raise spice.SimulationError("the oscillator deck has no single ring instance")
     kept = [re.sub(r"\s+v\(r\d\)=\S+", "", line) if line.startswith(".nodeset") else line for line in kept]
-    if left := [line for line in kept if re.search(r"\br[0-7]\b", line)]:
+    # Control lines name output files, whose paths may hold anything
+    circuit = [line for line in kept if not line.lstrip().lower().startswith(("wrdata", "write"))]
+    if left := [line for line in circuit if re.search(r"\br[0-7]\b", line)]:
         raise spice.SimulationError(f"a ring node is left in the tail deck: '{left[0]}'")
     control = kept.index(".control")
     return "\n".join([*kept[:control], f"Vhold_vring vring 0 dc {vring:.6g}", *kept[control:]])

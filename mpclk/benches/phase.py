@@ -90,7 +90,7 @@ def deck(bench, band, vctrl, code=MID_CODE, seed=None, varied=(), stop=TUNE_CYCL
 
     # Leave the ring to the solver unless it is held. With a nodeset on r0 and r4 the nominal operating point
     # failed at ff with the wires doubled.
-    start = nodesets(guess or {"xbias.enb": 0})
+    start = nodesets(guess or {"xbias.enb": 0, "xbias.core_n": 0.2, "xbias.core_b": 0.2})
 
     # Hold the ring at its running level for the operating point. Left free, a mismatched ring's operating
     # point can latch (stage outputs alike, alternating from stage to stage), and its start then puts a step
