@@ -56,3 +56,14 @@ def test_block_power_refuses_a_missing_meter_or_an_empty_window():
         common.block_power(waves, meters, 0.7, (0, 10e-9))
     with pytest.raises(spice.SimulationError):
         common.block_power(waves_for(meters, {}, time), meters, 0.7, (20e-9, 30e-9))
+
+
+def test_a_metered_top_names_every_block_supply_at_the_start():
+    class Bench:
+        vdd = 0.7
+    deck = common.top_deck(Bench(), 47, 1e-9, preset=True, cp_enable=False, point="* start", metered=True)
+    _, meters = common.metered_top()
+    for instance in meters:
+        assert f"v(xdut.vdd_{instance})=0.7" in deck
+    plain = common.top_deck(Bench(), 47, 1e-9, preset=True, cp_enable=False, point="* start")
+    assert "vdd_x" not in plain

@@ -169,10 +169,12 @@ def top_deck(bench, code, stop, preset, cp_enable, release=None, save=("v(ph0)",
     preset_source, enable_source = (parked(preset), parked(cp_enable)) if sequenced else (level(preset), level(cp_enable))
     pfd_source = parked(True) if sequenced else reset(release['pfd'])
     trims = "\n".join(f"Vt{k}_{bit} t{k}_{bit} 0 {level(bit == 4)}" for k in range(8) for bit in range(5))
-    top, cell = ("", "mpclk")
+    top, cell, supplies = "", "mpclk", ""
     if metered:
         top, meters = metered_top()
         cell, save = "mpclk_metered", (*save, *meters.values())
+        # Name each block's supply net too: under uic a capacitor to an unnamed net starts as if it were at 0 V
+        supplies = ".ic " + " ".join(f"v(xdut.vdd_{instance})={vdd:g}" for instance in meters)
     return f"""{top}
 * supply and reference
 Vdd vdd 0 {{vdd}}
@@ -209,6 +211,7 @@ Cdd dd_out 0 {{0.6f*cscale}}
 
 {point or operating_point(bench, code)}
 {held_levels(bench, code, preset, cp_enable)}
+{supplies}
 
 .options method=trap reltol=1e-3
 .save {' '.join(save)}
