@@ -169,8 +169,8 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
    * - 22
      - The oscillator's frequency moves 2.1 to 3.4 GHz/V with the supply at fixed band and vctrl, so 10 mV of ripple at 1 MHz gives 34 to 164 ps rms of periodic jitter (jitter bench, sign-off run of commit 7d8013d). The bias's reference currents and vmid follow the supply by design.
      - high
-     - Not built yet: a supply-independent reference for the band and fine currents, or a regulated ring supply (note jitter-supply-sensitivity).
-     - The jitter bench prints ``jitter.supply_mhz_per_v`` and ``jitter.supply_ps`` at every corner; the item supply-jitter stands in ``signoff/pending``.
+     - The bias's references and vmid are supply independent (finding 36); a rejection stage on the tail is not in the design (finding 35).
+     - The jitter bench prints ``jitter.supply_mhz_per_v`` at 1 MHz and ``jitter.supply_ps`` at every corner (finding 32); the row ``supply_jitter`` stands in ``signoff/pending``.
 
    * - 23
      - The duty detector's reference (500 kohm, 100 fF) and averages (400 kohm) take a net kick charge that depends on the comparator's decision, so in a 128-cycle trial the threshold moves with the previous decisions: 6.4 mV of hysteresis (0.9% duty) centred 10 mV from zero at tt, seed 3, the same in both chop states, so the chop does not cancel it.
@@ -216,6 +216,56 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
      - medium
      - model/held.sp gives the node a nodeset at its level while preset is held high (note crossings).
      - The model bench at ss and -40 °C after the mend (lock_time 1.402 us, phase margin 62.6 degrees) and at tt (figures unchanged).
+
+Review of the revision for noise, matching and supply
+------------------------------------------------------
+
+The revision scales the noise path by three, rebuilds the tail's gate filters and the bias's references, and widens the phase buffer's first stage. It was reviewed as the plan was, and the benches that read jitter and spacing were repaired before the design changed. Figures named "signoff sim" come from ``signoff sim signoff/mpclk.toml BENCH --corner C`` on the transistor schematic with 0.15 fF wire loads, at the commit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - The jitter bench held vring during the ring's .noise and gave every device at r0 the sensitivity of r0. vring is not quiet: kicks into it move the phase by +0.028 rad/fC, and the pmos devices carry their noise between vring and r0, where the two nearly cancel. The ring line was 2.26 ps at tt where 1.40 ps is right.
+     - high
+     - Each noise generator takes the difference of the kick sensitivities of the two nets its charge enters and leaves, all measured in the same deck at the same kick times, with the terminals read from the netlist. A net without a measured sensitivity stops the bench (note jitter-ring-vring-sensitivity).
+     - Known-answer tests in ``tests/test_jitter.py`` (a source between two nets of unequal sensitivity in both orders, a net with none). Kicks driven from vring into r0 give the ring line a second way (1.41 against 1.40 ps, signoff sim jitter at tt on commit 48fb1dd).
+   * - 32
+     - The supply-induced jitter used the sensitivity at DC (2.83 GHz/V at tt) for ripple at 1 MHz, above the 0.5 MHz pole of the mirror gate filters, so it read about twice too high.
+     - medium
+     - The bench takes the sensitivity at 1 MHz by .ac of the tail current into a held vring times the ring's measured MHz/uA, checks it against a transient with a 1 MHz ripple (the bench fails beyond 25% apart), prints it from 1 kHz to 100 MHz, and holds the result to the project's own row ``supply_jitter`` (note jitter-supply-at-ripple).
+     - On commit 48fb1dd at tt: 1438 MHz/V by .ac against 1296 MHz/V by the ripple transient. The row is printed at every corner and stands in ``signoff/pending`` (finding 35).
+   * - 33
+     - The phase bench gave no figure at ff: its first tuning run's operating point failed, and its secant step on vctrl was unbounded, so a retry left the control range.
+     - high
+     - Operating points without a guess are found with a 1 Gohm shunt and then used as nodesets for the unshunted run. The secant is bounded by the window and by a bracket, with bisection when it leaves or stalls. The runs last five measured self-bias time constants plus the two read windows, and a run fails when more than 0.02 ps is still to come (note phase-bench-ff-operating-point).
+     - Known-answer tests in ``tests/test_phase.py``. signoff sim phase on commit 8a6b693: 0.977 ps (tt), 1.205 ps (ss) and 0.967 ps (ff, the worst of the ten seeds in its log; that run was stopped during its split).
+   * - 34
+     - The spacing budget could not be checked against the design, since the bench gave no split by source.
+     - low
+     - The bench repeats seeds 1 to 4 with mismatch on the ring stages only and on the buffers and divider dummies only, and prints the sigma and the worst of each.
+     - The split at each corner is in the datasheet, from the sign-off run.
+   * - 35
+     - R1: with an ideal supply-independent reference the tail's output conductance still gives 0.53 GHz/V at tt and 1.35 GHz/V at ss, or 13.7 and 62 ps against 10 ps.
+     - high
+     - The bias's references are now supply independent (finding 36). A regulated switch level on the tail (each band switch a cascode whose gate a loop holds) met 0.3 GHz/V at every corner at k = 1, but its set point is a gate-source voltage that falls with temperature, so at k = 3 drift_low went to -3.8% (tt) to -4.3% (ss). It was taken back (note tail-supply-rejection). No rejection stage is in the design.
+     - signoff sim jitter on commit 8a6b693: 0.93, 1.69 and 0.82 GHz/V at 1 MHz, 26.6, 88.4 and 13.9 ps at tt, ss and ff against 10 ps. ``supply_jitter`` stands in ``signoff/pending``.
+   * - 36
+     - R2: a flat leg taken from the PTAT core moves +34% and -22% over temperature, and a gate-source voltage over R -9% and +5.5%; drift_low at ss and the loop gain would follow.
+     - high
+     - The flat leg is a PTAT plus a CTAT current summed in a cascoded mirror and turned into two voltages over ideal resistors. iref_cp and the band's flat part are those voltages over their own resistors, so Icp R1 stays constant. The band's PTAT share is 26%, and the tail's offset branch was retuned to 65 uA for its coefficient (note bias-supply-independent).
+     - benches/bias_tt.sp, bias_ss.sp and bias_ff.sp by hand: the flat part spreads 0.16, 0.29 and 0.26% from -40 to 125 C. The drift and model rows at every corner in the sign-off run.
+   * - 37
+     - R3: 0.30 ps a buffer gives a worst of 80 spacings near 1.46 ps at ss and 1.51 to 1.54 ps with doubled wires, against 1.5 ps.
+     - medium
+     - The buffer's first stage has 16 fins behind 12 fF with a 50 kohm self-bias, and its rising-edge stages are doubled. The ring is three times as large, so its own mismatch falls too.
+     - signoff sim phase at ss with the wires doubled (``-D wires=wire_doubled``) on commit 8a6b693: 1.254 ps. At 0.15 fF: 1.205 ps.
 
 Changes after the review
 ------------------------

@@ -16,17 +16,17 @@ At a fixed frequency, the ring's and the tail's noise currents grow with the squ
 
 ## Figures
 
-Transistor schematic with 0.15 fF wire loads, `signoff sim signoff/mpclk.toml BENCH --corner C` runs on the tree of the commit that sets Rctat to 3.3 kohm (drift, model) or one before it with Rctat at 3.6 kohm and Icp at 200 uA (osc).
+Transistor schematic with 0.15 fF wire loads, `signoff sim signoff/mpclk.toml BENCH --corner C` runs on the tree of commit a2bcc0b (the drift runs at tt and ff, and the model run, were made just before its 1 Tohm node shunt was added, with the same devices).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest, highest frequency (GHz), osc | 1.597, 5.350 | 1.070, 3.727 | 2.289, 7.494 |
-| least band overlap, osc | 85.1% | 61.6% | 86.6% |
-| Kvco least, most (GHz/V), osc | 0.71, 1.67 | 0.49, 1.01 | 1.05, 2.46 |
-| largest rise, fall over temperature, drift | +0.83, -1.81% | +1.53, -1.96% | +0.87, -1.65% |
-| hold margin, drift | 82.3 mV | 80.1 mV | 15.2 mV |
+| lowest, highest frequency (GHz), osc | 1.732, 5.254 | 1.221, 3.667 | 2.450, 7.562 |
+| least band overlap, osc | 85.5% | 76.1% | 86.6% |
+| Kvco least, most (GHz/V), osc | 0.70, 1.56 | 0.50, 0.88 | 1.03, 2.41 |
+| largest rise, fall over temperature, drift | +0.83, -1.81% | +1.53, -1.95% | +0.87, -1.65% |
+| hold margin, drift | 82.3 mV | 80.2 mV | 15.2 mV |
 | bandwidth at N = 12, phase margin, model | 7.83 MHz, 65.7 degrees | | |
 
-The drift rows are met, but not the 1.5% that the design aims for (note ring-drift-scaled), and the margins at ss (drift_low) and at ff (hold_lock) are thin. With Rctat at 3.6 kohm the largest fall at ff was -2.15%, because the new band reference rises 1.0 to 1.5% less from -40 to 125 C than the former one.
+The drift rows are met, but not the 1.5% that the design aims for (note ring-drift-scaled), and the margins at ss (drift_low), at ff (hold_lock) and of the lowest frequency at ff (2.450 GHz against 2.5) are thin. With Rctat at 3.6 kohm the largest fall at ff was -2.15%, because the new band reference rises 1.0 to 1.5% less from -40 to 125 C than the former one.
 
 The full tail_start deck at tt (benches/tail_start.sp with the ring, hand run) settles the tail to 1% in 15.7 ns, inside the 192 ns preset, and the step when preset falls is +0.025%. Hand runs with the ring replaced by a 0.45 V source gave -0.68% at ss.
