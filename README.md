@@ -1,6 +1,6 @@
 # mpclk
 
-mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver. It is an integer-N charge-pump PLL with a four-stage pseudo-differential ring oscillator, designed on the ASAP7 predictive kit at 0.7 V. It multiplies a 250 MHz reference by N = 10 to 13 to 2.5 to 3.25 GHz and delivers eight phases 45 degrees apart, each driving 25 fF of lane clock spine. The ring is a multi-gain oscillator: a 7-bit band current sits beside a small fine current, and the band reference carries a PTAT blend that cancels the ring's temperature drift, so the fine range holds lock from -40 to 125 °C without a new band search.
+mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver. It is an integer-N charge-pump PLL with a four-stage pseudo-differential ring oscillator, designed on the ASAP7 predictive kit at 0.7 V. It multiplies a 250 MHz reference by N = 10 to 13 to 2.5 to 3.25 GHz and delivers eight phases 45 degrees apart, each driving 25 fF of lane clock spine. The ring is a multi-gain oscillator: a 7-bit band current sits beside a small fine current, and the band reference carries a PTAT blend that cancels the ring's temperature drift, so the fine range holds lock from -40 to 125 °C without a new band search. The bias makes its reference currents and vmid from a PTAT plus CTAT sum over resistors, so they do not follow the supply, and the ring and tail are sized for noise: about 1.1 mW of ring and tail current, with the tail's mirror gates filtered by 5 kohm into 60 pF.
 
 ```
  ref_in --[refbuf]--+-- clk_ref --> logic (sequencer, band search, lock detect, duty trim, registers)
@@ -15,38 +15,39 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit d91e484 (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires; none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 12c5b6f (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires; none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency reached (range_low) | at most 2.5 GHz | 1.654 | 1.158 | 2.361 | osc | met |
-| highest frequency reached (range_high) | at least 3.25 GHz | 5.153 | 3.509 | 7.736 | osc | met |
-| least overlap of adjacent bands (band_overlap) | at least 20% | 85.7 | 77.2 | 86.0 | osc | met |
-| largest rise of frequency over temperature (drift_high) | at most 2% | 1.48 | 1.54 | 1.49 | drift | met |
-| largest fall of frequency over temperature (drift_low) | at least -2% | -1.30 | -1.58 | -1.53 | drift | met |
-| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 89.5 | 72.2 | 83.4 | drift | met |
-| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 1.851 | 2.212 |  | phase | missed, in pending; the ff run failed |
-| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 4.095 | 4.919 |  | duty | missed, in pending; the ff run failed |
-| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 4.21 | 3.68 | 5.52 | jitter | missed, in pending |
-| reference spur (ref_spur) | at most -32 dBc | -77.7 | -80.5 | -77.2 | spur | met |
+| lowest frequency reached (range_low) | at most 2.5 GHz | 1.732 | 1.221 | 2.450 | osc | met |
+| highest frequency reached (range_high) | at least 3.25 GHz | 5.254 | 3.667 | 7.562 | osc | met |
+| least overlap of adjacent bands (band_overlap) | at least 20% | 85.5 | 76.1 | 86.6 | osc | met |
+| largest rise of frequency over temperature (drift_high) | at most 2% | 0.83 | 1.53 | 0.87 | drift | met |
+| largest fall of frequency over temperature (drift_low) | at least -2% | -1.80 | -1.95 | -1.64 | drift | met |
+| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 82.3 | 80.2 | 15.2 | drift | met |
+| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 0.963 | 1.205 | 0.967 | phase | met |
+| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 4.101 | 4.928 |  | duty | missed, in pending; the ff run failed |
+| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.07 | 2.13 | 2.04 | jitter | met |
+| supply-induced jitter, 10 mV at 1 MHz (supply_jitter, own row) | at most 10 ps rms | 26.6 | 88.4 | 13.9 | jitter | missed, in pending |
+| reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -75.8 | spur | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
-| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.49 |  |  | lock | met |
+| supply power at 3.25 GHz in lock (power) | at most 35 mW | 2.58 |  |  | lock | met |
 | loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
-| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 4.2 | 18.3 | 3.4 | loop | met |
-| model against transistors, settling after a phase step (agree_settle) | at most 20% | 13.1 | 12.5 | 0.2 | loop | met |
-| lock time from reset release, search included (lock_time, model) | at most 2 us | 1.29 | 1.43 | 1.18 | model | met |
-| bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 8.15 |  |  | model | met |
-| least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.4 | 66.8 | 63.6 | model | met |
+| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 3.3 | 17.9 | 6.8 | loop | met |
+| model against transistors, settling after a phase step (agree_settle) | at most 20% | 12.4 | 14.3 | 1.8 | loop | met |
+| lock time from reset release, search included (lock_time, model) | at most 2 us | 1.28 | 1.43 | 1.20 | model | met |
+| bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 7.83 |  |  | model | met |
+| least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.7 | 67.1 | 63.7 | model | met |
 | failed checks of the logic bench (logic_bench) | 0 | 0 |  |  | logic | met |
 | outputs unknown after reset (logic_reset) | 0 | 0 |  |  | logic | met |
 | detector flag window (flag_window, own row) | 25 to 60 ps | 35.7 | 44.4 | 31.3 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
-| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.853 |  |  | flow | met |
+| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.854 |  |  | flow | met |
 | worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
 | routing and rule violations of the routed logic (flow_violations) | 0 | 111 |  |  | flow | missed, in pending |
 
-Phase spacing, duty after trim and random jitter miss their rows and stand in `signoff/pending` with their best figures and attempts. The flow bench times the routed logic at the kit's slow and fast Liberty corners and prints the worst of the two in the tt column; the router leaves no violation, but the kit's KLayout rule deck finds 111 items on the routed layout (85 in the routing, 26 inside the kit's own cells), so flow_violations stands in `signoff/pending` too. The datasheet (doc/datasheet.md) gives each bench's figures, the jitter and phase spacing by source, the supply-induced jitter, the area estimate, and every margin side by side with the wire loads doubled (the post-layout estimate).
+Random jitter (2.04 to 2.13 ps rms, inside the stretch row of 2.5 ps) and phase spacing (0.96 to 1.21 ps) meet their rows at every corner with the noise path scaled by three and the 16-fin buffer input. Duty after trim, the supply-induced jitter (the project's own row supply_jitter, 10 ps) and the routed logic's rule deck items miss and stand in `signoff/pending` with their best figures and attempts. The drift rows are met with thin margins (-1.95% at ss, a hold margin of 15 mV at ff), and the design's own aim of 1.5% is not reached (note ring-drift-scaled). The datasheet (doc/datasheet.md) gives each bench's figures, power by block, jitter by source, the spacing split by source and the supply sensitivity against frequency.
 
 ## Release check
 

@@ -86,34 +86,35 @@ The routed logic has 1,886 cells (taps and fill aside) with 227.5 um2 of cell ar
 
 A row that is not met, or whose bench is not built yet, is listed in `signoff/pending` with its reason.
 
-All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit d91e484 (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the flow bench's run of section Routed logic, on the routed layout of the logic; no other figure comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 12c5b6f (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the flow bench's run of section Routed logic, on the routed layout of the logic; no other figure comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency reached (range_low) | at most 2.5 GHz | 1.654 | 1.158 | 2.361 | osc | met |
-| highest frequency reached (range_high) | at least 3.25 GHz | 5.153 | 3.509 | 7.736 | osc | met |
-| least overlap of adjacent bands (band_overlap) | at least 20% | 85.7 | 77.2 | 86.0 | osc | met |
-| largest rise of frequency over temperature (drift_high) | at most 2% | 1.48 | 1.54 | 1.49 | drift | met |
-| largest fall of frequency over temperature (drift_low) | at least -2% | -1.30 | -1.58 | -1.53 | drift | met |
-| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 89.5 | 72.2 | 83.4 | drift | met |
-| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 1.851 | 2.212 |  | phase | missed, in pending; the ff run failed |
-| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 4.095 | 4.919 |  | duty | missed, in pending; the ff run failed |
-| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 4.21 | 3.68 | 5.52 | jitter | missed, in pending |
-| reference spur (ref_spur) | at most -32 dBc | -77.7 | -80.5 | -77.2 | spur | met |
+| lowest frequency reached (range_low) | at most 2.5 GHz | 1.732 | 1.221 | 2.450 | osc | met |
+| highest frequency reached (range_high) | at least 3.25 GHz | 5.254 | 3.667 | 7.562 | osc | met |
+| least overlap of adjacent bands (band_overlap) | at least 20% | 85.5 | 76.1 | 86.6 | osc | met |
+| largest rise of frequency over temperature (drift_high) | at most 2% | 0.83 | 1.53 | 0.87 | drift | met |
+| largest fall of frequency over temperature (drift_low) | at least -2% | -1.80 | -1.95 | -1.64 | drift | met |
+| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 82.3 | 80.2 | 15.2 | drift | met |
+| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 0.963 | 1.205 | 0.967 | phase | met |
+| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 4.101 | 4.928 |  | duty | missed, in pending; the ff run failed |
+| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.07 | 2.13 | 2.04 | jitter | met |
+| supply-induced jitter, 10 mV at 1 MHz (supply_jitter, own row) | at most 10 ps rms | 26.6 | 88.4 | 13.9 | jitter | missed, in pending |
+| reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -75.8 | spur | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
-| supply power at 3.25 GHz in lock (power) | at most 35 mW | 1.49 |  |  | lock | met |
+| supply power at 3.25 GHz in lock (power) | at most 35 mW | 2.58 |  |  | lock | met |
 | loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
-| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 4.2 | 18.3 | 3.4 | loop | met |
-| model against transistors, settling after a phase step (agree_settle) | at most 20% | 13.1 | 12.5 | 0.2 | loop | met |
-| lock time from reset release, search included (lock_time, model) | at most 2 us | 1.29 | 1.43 | 1.18 | model | met |
-| bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 8.15 |  |  | model | met |
-| least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.4 | 66.8 | 63.6 | model | met |
+| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 3.3 | 17.9 | 6.8 | loop | met |
+| model against transistors, settling after a phase step (agree_settle) | at most 20% | 12.4 | 14.3 | 1.8 | loop | met |
+| lock time from reset release, search included (lock_time, model) | at most 2 us | 1.28 | 1.43 | 1.20 | model | met |
+| bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 7.83 |  |  | model | met |
+| least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.7 | 67.1 | 63.7 | model | met |
 | failed checks of the logic bench (logic_bench) | 0 | 0 |  |  | logic | met |
 | outputs unknown after reset (logic_reset) | 0 | 0 |  |  | logic | met |
 | detector flag window (flag_window, own row) | 25 to 60 ps | 35.7 | 44.4 | 31.3 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
-| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.853 |  |  | flow | met |
+| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.854 |  |  | flow | met |
 | worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
 | routing and rule violations of the routed logic (flow_violations) | 0 | 111 |  |  | flow | missed, in pending |
 
@@ -123,17 +124,20 @@ The model and loop rows come from the model and loop benches of the same run. Th
 
 ## Phase spacing
 
-The phase bench runs the tail, ring and eight loaded buffers at the band that the search picks for 3.25 GHz, with vctrl tuned to 3.25 GHz and the trim at its reset code 16. It puts threshold mismatch of 10 mV / sqrt(nfin) from ten fixed seeds on every device of the ring, the buffers and the divider dummies (mpclk/mismatch.py: each device's shift is keyed by the seed and its instance path, so the duty bench sees the same devices shifted). The bias and tail are left without mismatch, because they move only the frequency, which the search and the loop restore (note phase-bench-bias-mismatch).
+The phase bench runs the tail, ring and eight loaded buffers at the band that the search picks for 3.25 GHz, with vctrl tuned to 3.25 GHz by a bracketed secant and the trim at its reset code 16. It puts threshold mismatch of 10 mV / sqrt(nfin) from ten fixed seeds on every device of the ring, the buffers and the divider dummies (mpclk/mismatch.py). Each run lasts five of the buffers' measured self-bias time constants plus two 8-cycle windows, and fails if a spacing still moves. The bench then repeats seeds 1 to 4 with mismatch on the ring only and on the buffers and dummies only.
 
-In the sign-off run of commit d91e484 the worst of the eight adjacent rising-edge spacing errors, read from settled buffers, is 1.85 ps at tt and 2.21 ps at ss, against 1.5 ps, so the row stands in `signoff/pending`. At ff the bench gave no figure: the operating point of its first tuning run failed (tune0, xbias.enb). Without mismatch the errors stay at 0.018 ps (tt) and 0.035 ps (ss), and moving every trim code from 0 to 31 shifts a spacing by at most 0.039 and 0.053 ps (finding 9). The bench holds the ring at its running level while each operating point is found, starts every deck from the nominal point at its trim code, and reads the last 8 of 36 cycles once no spacing error moved by more than 0.1 ps from the 8 before (largest move 0.042 ps at tt, 0.075 ps at ss; note phase-bench-settling). The earlier bench read the buffers before their 2 Mohm self-bias settled from a latched start and gave 5.79 and 7.97 ps (sign-off run of commit 7d8013d). With the wires doubled, hand runs of the phase bench while its start was being changed gave 1.93 (tt), 2.32 (ss) and 1.90 ps (ff). One buffer's rising edge spreads by 0.64 ps one sigma under mismatch (hand deck at tt), against 0.25 ps in the plan's budget. A buffer with a 16-fin first stage met the row at every corner and was taken back for its effect on drift and Kvco:
+Sign-off run of commit 12c5b6f (transistor schematic, 0.15 fF wire loads), in ps:
 
-| phase spacing at 3.25 GHz | budget, ps one sigma | 16-fin first stage, sigma (ps) | 16-fin, worst of 80 (ps) |
+| figure | tt | ss | ff |
 |---|---|---|---|
-| ring stage delay mismatch | 0.30 | 0.26 | 0.74 |
-| buffer delay mismatch, two buffers per spacing | 0.35 | 0.33 | 1.05 |
-| total for one spacing | 0.46 | 0.43 | 1.15 |
+| worst of the 80 spacing errors, every device varied | 0.963 | 1.205 | 0.967 |
+| sigma of the spacing errors, every device varied | 0.369 | 0.432 | 0.364 |
+| sigma, ring stages only (seeds 1 to 4) | 0.180 | 0.126 | 0.225 |
+| sigma, buffers and divider dummies only (seeds 1 to 4) | 0.238 | 0.285 | 0.247 |
+| worst, ring only / buffers only | 0.43 / 0.67 | 0.31 / 0.81 | 0.53 / 0.64 |
+| largest rising-edge shift from trim code 0 to 31 | 0.002 | 0.000 | 0.006 |
 
-The 16-fin figures are from `signoff sim` runs of the phase bench at tt and hand runs of its functions with mismatch on the ring only and on the buffers only (transistor schematic; note phbuf-first-stage-mismatch). Moving every trim code from 0 to 31 moves no rising-edge spacing by more than 0.19 ps in the sign-off run (design review row 9).
+The row is met at every corner, and the stretch of 1.0 ps at tt and ff. With the wires doubled, a signoff sim run at ss on commit 8a6b693 gave 1.254 ps (design review row 37). The buffers still carry most of the variance.
 
 ## Duty cycle after trim
 
@@ -152,29 +156,37 @@ With the buffer as it is, the sign-off run of commit 7d8013d (ten seeds) gives c
 
 ## Random jitter and phase noise
 
-The jitter bench estimates random jitter from simulated sensitivities and device noise; ngspice has no periodic noise analysis, and no figure here is the jitter of a noiseless transient. The ring's impulse sensitivity comes from 20 charge kicks of 0.25 fC in one transient (checked linear within 4% at twice the charge), its devices' noise from .noise at 16 bias points of the cycle, and the pump, tail, band mirror, bias and reference buffer from .noise in lock (sparse solver). The fitted loop at the corner shapes each source, and the sum is integrated from 1 to 125 MHz at 3.25 GHz.
+The jitter bench estimates random jitter from simulated sensitivities and device noise; ngspice has no periodic noise analysis, and no figure here is the jitter of a noiseless transient. The ring's impulse sensitivity comes from 20 charge kicks of 0.25 fC into r0 and into vring in one deck, and each device's noise from .noise at 16 bias points of the cycle takes the difference of the sensitivities of the two nets it connects (design review row 31). The tail, band mirror, bias, pump and reference buffer come from .noise in lock (sparse solver). The fitted loop at the corner shapes each source, and the sum is integrated from 1 to 125 MHz at 3.25 GHz.
 
-In the sign-off run of commit 7d8013d (ps rms, 1 to 125 MHz at 3.25 GHz, transistor sensitivities and device noise in the fitted loop):
+Sign-off run of commit 12c5b6f (ps rms, transistor sensitivities and device noise in the fitted loop):
 
 | source | budget | tt | ss | ff |
 |---|---|---|---|---|
-| ring, thermal and flicker | 1.6 | 2.39 | 2.11 | 2.85 |
-| tail and band mirror, bias included | 0.8 | 3.44 | 2.98 | 4.71 |
-| of which bias | | 0.82 | 0.87 | 0.53 |
-| charge pump | 1.0 | 0.24 | 0.31 | 0.18 |
-| filter resistors | 0.3 | 0.33 | 0.37 | 0.26 |
+| ring, thermal and flicker | 1.2 | 0.88 | 0.97 | 0.91 |
+| tail, band mirror and bias | 1.2 | 1.83 | 1.84 | 1.79 |
+| of which bias | | 1.55 | 1.63 | 1.28 |
+| charge pump | 0.5 | 0.25 | 0.31 | 0.19 |
+| filter resistors | | 0.34 | 0.36 | 0.30 |
 | reference buffer into the loop | 0.5 | 0.03 | 0.03 | 0.02 |
-| total, against 3.0 (stretch 2.5) | 2.2 | 4.21 | 3.68 | 5.52 |
+| total, against 3.0 (stretch 2.5) | 1.9 | 2.07 | 2.13 | 2.04 |
 
-The reference buffer adds 0.08, 0.12 and 0.06 ps to its own edge, against 0.3 ps. The plot shows phase noise by source at tt from the same run (`make phase-noise`, or `python -m mpclk.plots --phase-noise` on the run's jitter/tt folder).
-
-The tail line is far over its 0.8 ps budget: the band mirror's and offset branch's 150 kohm gate-filter resistors, whose noise above the 0.5 MHz pole falls only 20 dB a decade, and the unfiltered fine path (note jitter-tail-noise). A 20 pF gate capacitor cut the total at ff to 3.65 ps but made the tail miss its preset at ss (note jitter-tail-gate-capacitor). The row stands in `signoff/pending`. Not included: the phase buffers' and the divider's own noise, the detector's timing noise, and the reference source.
+The ring line read by kicks driven from vring into r0 is 0.88, 0.97 and 0.92 ps, and read as if vring were quiet it would be 1.44, 1.29 and 1.71 ps. The bias's reference legs now carry most of the tail line, and they are the next place to spend power on noise. The reference buffer adds 0.08, 0.12 and 0.06 ps to its own edge, against 0.3 ps. Not included: the phase buffers' and the divider's own noise, the detector's timing noise, and the reference source. The plot shows phase noise by source at tt from the same run (`make phase-noise`).
 
 ![Phase noise by source](phase_noise.png)
 
 ## Supply-induced jitter
 
-With band and vctrl held, the oscillator moves 2.83 GHz/V at tt, 3.36 at ss and 2.11 at ff with vdd (jitter bench, two runs at vdd +-10 mV, each from its own operating point, transistors). Through the loop's transfer at 1 MHz, 10 mV peak of ripple at 1 MHz gives 78 ps at tt, 164 ps at ss and 34 ps at ff rms of periodic jitter. With the supply stepped inside one run, before the mirrors' gate filters follow, the sensitivity is lower (0.60, 1.47 and 0.40 GHz/V, or 16, 72 and 6.5 ps), so the figure at 1 MHz lies between the two. The bias's reference currents and the tail's vref follow vdd by design, and a supply-independent reference is not built yet (design review row 22, `signoff/pending` supply-jitter).
+The jitter bench takes the oscillator's supply sensitivity at 1 MHz from an .ac of the tail current into a held vring times the ring's measured MHz/uA, checks it against a transient with a 10 mV, 1 MHz ripple, and passes it through the loop's transfer at 1 MHz. Sign-off run of commit 12c5b6f (transistor schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| sensitivity at DC (MHz/V) | 1147 | 2087 | 921 |
+| sensitivity at 1 MHz by .ac (MHz/V) | 928 | 1693 | 815 |
+| sensitivity at 1 MHz by the ripple transient (MHz/V) | 858 | 1648 | 738 |
+| sensitivity with the supply stepped (MHz/V) | 687 | 1508 | 490 |
+| periodic jitter, 10 mV peak at 1 MHz (ps rms), against 10 | 26.6 | 88.4 | 13.9 |
+
+The bench's log gives the sensitivity from 1 kHz to 100 MHz; it falls past the 0.5 MHz pole of the tail's gate filters. The bias's references no longer follow vdd (14.5%/V at tt against 143%/V before), so what remains is mostly the tail devices' output conductance at their low drain-source voltage. A regulated switch level that removed it was taken back for its effect on drift (design review row 35), so the row stands in `signoff/pending`.
 
 ## Reference spur
 
@@ -190,16 +202,16 @@ An estimate from the devices and passives of every block (`make area`, mpclk/are
 | pfd | 1 | 719 | 0.004 | 0 | 10.4 |
 | cp | 1 | 515 | 2.5 | 0 | 1256 |
 | lpf | 1 | 224 | 47.9 | 6.5 | 23953 |
-| bias | 1 | 497 | 0.05 | 670 | 98 |
-| vcotail | 1 | 842 | 4.02 | 631 | 2083 |
-| ring | 1 | 1280 | 0.24 | 0 | 135 |
-| phbuf | 8 | 2040 | 0.067 | 16000 | 1657 |
+| bias | 1 | 786 | 0.22 | 397 | 159 |
+| vcotail | 1 | 4683 | 120 | 16.6 | 60086 |
+| ring | 1 | 3840 | 0.70 | 0 | 393 |
+| phbuf | 8 | 2592 | 0.167 | 400 | 154 |
 | divider | 1 | 311 | 0 | 0 | 3.6 |
 | divider dummies | 7 | 210 | 0 | 0 | 2.4 |
 | dutydet | 1 | 220 | 1.8 | 5200 | 1423 |
-| total | | 6880 | 56.6 | 22507 | 30621 (0.031 mm2) |
+| total | | | | | 87440 (0.087 mm2) |
 
-The filter's 47 pF is four fifths of it. Devices alone take 80 um2, capacitors 28290 um2 and resistors 2251 um2.
+The tail's two 60 pF gate-filter capacitors are more than two thirds of it, and the loop filter's 47 pF a quarter. Devices alone take 165 um2, capacitors 86673 um2 and resistors 602 um2. The figures come from `make area` on commit a2bcc0b's blocks.
 
 
 ## Crossings of the corners
@@ -295,7 +307,7 @@ The tuning plot shows each band's range over the vctrl window at the three corne
 
 The lock plot shows vctrl and the phase error at the detector's input pins in the whole-loop run at tt (lock bench of the sign-off run of commit 7d8013d, transistor schematic). vc_preset holds vctrl at vmid until the loop closes at about 43 ns with a 100 ps error. The band preset by the search sits about 0.5% below 3.25 GHz at vmid, so vctrl rises by about 13 mV, and the error decays with the slow tail of the filter's zero. The ripple on vctrl is the pump current through R1. The phase noise plot above comes from the jitter bench of the sign-off run of commit 7d8013d.
 
-Power in lock is 1.49 mW against the 13.8 mW budget of the plan. A hand run of the tail alone at tt near 3.25 GHz gave about 0.43 mA into vring, far below the ring and tail share of 4 mW, because of the 30 fF node load. Power by block has not been measured in a bench.
+Power in lock is 2.58 mW at tt against 35 mW (lock bench of the sign-off run of commit 12c5b6f, transistor schematic, each block's supply metered over the last 40 ns): tail and ring 1.144 mW, eight phase buffers 0.956, pump 0.260, bias 0.185, divider and its dummies 0.030, detector 0.007, reference buffer 0.001, duty detector 0.001 and filter 0.000 mW. Ring and tail stay under the 1.5 mW of the revised plan. The loop closed at 42.79 ns with a 126 ps error and settled within 5 ps 275.5 ns later, at 3.25023 GHz (53.6 CPU minutes).
 
 The plots are written by `python -m mpclk.plots` from the sign-off run's folders (build/signoff/mpclk/spec/osc, spec/lock and spec/jitter/tt).
 
