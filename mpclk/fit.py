@@ -246,7 +246,7 @@ Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 xbias en iref_band iref_cp vmid vdd 0 bias
 Nband_diode iref_band iref_band vdd vdd pmos_lvt l=40n nfin=12
-.nodeset v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2
+.nodeset {common.BIAS_GUESS}
 
 * pump, its inputs off
 Vup up 0 0

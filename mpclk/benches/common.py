@@ -11,6 +11,10 @@ CORE_NETS = ("iref_band", "iref_cp", "vmid", "vcp", "vctrl", "vring", *(f"r{k}" 
 SPINE = 25e-15
 PHASES = " ".join(f"ph{k}" for k in range(8))
 TRIMS = " ".join(f"t{k}_{bit}" for k in range(8) for bit in range(4, -1, -1))
+# The bias block's enable inverter and its PTAT core: a guess that puts the core on its working side rather than
+# at its zero-current point. Every deck that holds the bias block starts from it.
+BIAS_GUESS = "v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2"
+RING_GUESS = "v(r0)=0 v(r4)=0.4"
 
 
 def band_sources(code, vdd):
@@ -47,7 +51,7 @@ xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
 {buffers}
 {spine_loads()}
 {wire_loads(CORE_NETS)}
-.nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2
+.nodeset {RING_GUESS} {BIAS_GUESS}
 .options method=trap reltol=1e-3
 .control
 {analysis}

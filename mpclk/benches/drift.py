@@ -3,7 +3,7 @@
 import numpy as np
 
 from mpclk import measure, spice
-from mpclk.benches.common import wire_loads
+from mpclk.benches.common import BIAS_GUESS, RING_GUESS, wire_loads
 from mpclk.benches.slots import SLOT, by_level, pwl, ring_edges, slot_frequency
 
 TEMPS = (-40, 25, 125)
@@ -17,8 +17,10 @@ START = 3.0e-9
 # A run that stalls (timestep too small) is repeated at half the step, and one whose operating point fails is
 # repeated with a looser voltage tolerance, then with the bias enable as its only nodeset, as the osc bench has it.
 # The ring nodeset sent the operating point of bands 4 and 12 at ff and -40 C into a failed gmin stepping.
-RING_NODESET = ".nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2"
-ENABLE_NODESET = ".nodeset v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2"
+# Each of these runs goes through spice.Bench.run, which first repeats a failed operating point itself from the
+# same nodesets moved by -3% and +3% (spice.GUESS_SCALES), so one slot deck takes at most twelve ngspice runs.
+RING_NODESET = f".nodeset {RING_GUESS} {BIAS_GUESS}"
+ENABLE_NODESET = f".nodeset {BIAS_GUESS}"
 ATTEMPTS = ((4e-12, "", RING_NODESET), (2e-12, "", RING_NODESET), (2e-12, " vntol=1e-4", RING_NODESET),
             (2e-12, "", ENABLE_NODESET))
 SPINE = 25e-15

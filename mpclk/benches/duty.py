@@ -8,7 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 from mpclk import measure, mismatch, spice
-from mpclk.benches.common import band_sources, search_band, spine_loads, wire_loads
+from mpclk.benches.common import BIAS_GUESS, RING_GUESS, band_sources, search_band, spine_loads, wire_loads
 from mpclk.benches.slots import ring_edges
 
 TARGET = 3.25e9
@@ -89,7 +89,7 @@ def oscillator(bench, band, vctrl, names, trims):
         lines.append(f"xbuf{k} r{k} {' '.join(trims[k])} ph{k} vdd 0 {names[f'xbuf{k}']}")
         lines.append(f"xtap{k} ph{k} vdd 0 {names[f'xtap{k}']}")
     lines += [spine_loads(), "* wire loads of the top", wire_loads(WIRED),
-              ".nodeset v(r0)=0 v(r4)=0.4 v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2", ".options method=trap reltol=1e-3"]
+              f".nodeset {RING_GUESS} {BIAS_GUESS}", ".options method=trap reltol=1e-3"]
     return "\n".join(lines)
 
 

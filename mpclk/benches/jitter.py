@@ -464,7 +464,7 @@ Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 xbias en iref_band iref_cp vmid vdd 0 bias
 Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4
-.nodeset v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2
+.nodeset {common.BIAS_GUESS}
 
 * tail in lock, vring and vctrl held
 {common.band_sources(code, bench.vdd)}
@@ -491,7 +491,7 @@ Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 xbias en iref_band iref_cp vmid vdd 0 bias
 Nband_diode iref_band iref_band vdd vdd pmos_lvt l=40n nfin=12
-.nodeset v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2
+.nodeset {common.BIAS_GUESS}
 
 * pump, both sources on
 Vup up 0 {{vdd}}

@@ -481,7 +481,7 @@ def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic):
         held = " ".join(f"v({net})={bench.vdd:g}" for net in ("vdd", "bias_en", "cp_en", "pfd_rst", "rst", "n1", "n0"))
         start = "\n".join([hybrid_start(point, ".ic"), filter_nodes, f".ic {held} v(preset)=0"])
     else:
-        start = "\n".join([".nodeset v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2", filter_nodes])
+        start = "\n".join([f".nodeset {common.BIAS_GUESS}", filter_nodes])
     saved = "v(clk_ref) v(fb) v(ph0) v(vctrl) v(vcp) v(xlpf.vc1)"
     body = hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic)
     return body, stop, edges[0]

@@ -3,7 +3,7 @@
 import numpy as np
 
 from mpclk import spice
-from mpclk.benches.common import wire_loads
+from mpclk.benches.common import BIAS_GUESS, wire_loads
 from mpclk.benches.slots import SLOT, by_level, pwl, ring_edges, slot_frequency
 
 BANDS = 128
@@ -50,7 +50,7 @@ def deck(bench, order, stop):
     # Give the bias enable node its level
     # At ff the operating point failed at this node until it was given its level here. A held .ic sent the solver
     # into gmin stepping at some codes, and a nodeset of the ring nodes made the point fail at bands 96 to 127 at ff.
-    lines.append(".nodeset v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2")
+    lines.append(f".nodeset {BIAS_GUESS}")
     lines.append(".options method=trap")
     lines.append(".control")
     lines.append(f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}")

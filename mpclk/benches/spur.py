@@ -175,7 +175,7 @@ def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, step, c
         held = " ".join(f"v({net})={bench.vdd:g}" for net in ("vdd", "bias_en", "pfd_rst", "rst", "n1", "n0"))
         start = "\n".join([loop_bench.hybrid_start(point, ".ic"), filter_nodes, f".ic {held} v(preset)=0 v(cp_en)=0"])
     else:
-        start = "\n".join([".nodeset v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2", filter_nodes])
+        start = "\n".join([f".nodeset {common.BIAS_GUESS}", filter_nodes])
     body = loop_bench.hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, SAVED, uic,
                                      enable)
     return body, stop
