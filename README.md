@@ -73,7 +73,7 @@ These commands do all the set-up on a fresh machine:
 
 The commands were checked on a clean clone of commit 53473af with an empty HOME: `make logic`, `make area`, `make decks`, `make model-bench` and `make flow` ran through. `make phase-noise` stopped after its bench, because `signoff sim` exits non-zero while the jitter row is missed; commit a75a760 lets the plot step run after it, and that step was run by hand on the clone's jitter run. `make lock`, `make plant` and `make doubled` were not run in that check (40, 29 and several hundred CPU minutes), and `make test` is what CI runs.
 
-`.ci/run` calls `make test`. On 8 cores it took 87 min 15 s in the sign-off run, while a release check and other runs shared the machine; most of it is the lock bench (45 CPU minutes) and the duty bench (about 30 CPU minutes a corner), and the flow bench and its fault take about 18 CPU minutes each. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
+`.ci/run` calls `make test`, then prints its wall time and the CPU time of everything it ran. On a clean clone of commit f64d489 with an empty HOME it took 116 min 12 s on 8 cores shared with other work, and the benches printed 357 CPU minutes for the specification and 50 for the faults, against the 200 that CI may take (row ci-cpu-total in `signoff/pending`); most of it is the lock bench (58 CPU minutes), the duty bench (about 31 CPU minutes a corner), and the phase, loop and osc benches (11 to 18 a corner). `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
 
 Each design failure met on the way is kept as a short note under doc/notes/, and the design review, with the test or run that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md, and the logic is described in rtl/README.md.
 

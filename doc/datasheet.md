@@ -186,7 +186,15 @@ The jitter bench takes the oscillator's supply sensitivity at 1 MHz from an .ac 
 | sensitivity with the supply stepped (MHz/V) | 687 | 1508 | 490 |
 | periodic jitter, 10 mV peak at 1 MHz (ps rms), against 10 | 26.6 | 88.4 | 13.9 |
 
-The bench's log gives the sensitivity from 1 kHz to 100 MHz; it falls past the 0.5 MHz pole of the tail's gate filters. The bias's references no longer follow vdd (14.5%/V at tt against 143%/V before), so what remains is mostly the tail devices' output conductance at their low drain-source voltage. A regulated switch level that removed it was taken back for its effect on drift (design review row 35), so the row stands in `signoff/pending`.
+The sensitivity against the ripple's frequency, by .ac of the tail current into a held vring times the ring's gain (jitter bench, clean-clone CI run of commit f64d489, transistor schematic; the bench's log gives it in quarter decades):
+
+| frequency | 1 kHz | 10 kHz | 100 kHz | 316 kHz | 1 MHz | 3.16 MHz | 10 MHz | 100 MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt (MHz/V) | 1217 | 1217 | 1199 | 1097 | 928 | 880 | 875 | 889 |
+| ss (MHz/V) | 2125 | 2125 | 2070 | 1859 | 1693 | 1664 | 1661 | 1663 |
+| ff (MHz/V) | 995 | 995 | 990 | 949 | 815 | 742 | 731 | 754 |
+
+It falls past the 0.5 MHz pole of the tail's gate filters and levels off above 3 MHz, where the tail devices' output conductance is left. The bias's references no longer follow vdd (14.5%/V at tt against 143%/V before), so what remains is mostly the tail devices' output conductance at their low drain-source voltage. A regulated switch level that removed it was taken back for its effect on drift (design review row 35), so the row stands in `signoff/pending`.
 
 ## Reference spur
 
@@ -220,82 +228,83 @@ The pfd, osc, model and duty benches were also run once outside CI at the crossi
 
 ## Post-layout estimate: wire loads doubled
 
-ASAP7 has no analog layout here, so the post-layout estimate is the schematic with every wire load doubled (0.30 fF a net, analog/wire_doubled.sp, selected by `-D wires=wire_doubled -D suffix=-doubled`, so that the same locked limits apply). The 0.15 fF column is the sign-off run of commit 7d8013d. The 0.30 fF column comes from `signoff sim signoff/mpclk.toml BENCH --corner tt,ss,ff -j 1 -D wires=wire_doubled -D suffix=-doubled` for each bench, run on a copy of the tree with the circuits and benches of commit 7d8013d (transistor schematic; `make doubled` runs the same in one command). The table is written by `python -m mpclk.margins --base ... --doubled ...` from the runs' values; the margin in brackets is the distance to the nearest limit, positive when met. "not run" means no figure: the phase bench's ff runs failed at both loads (operating point at seed 6, and at 0.30 fF in its tuning run), the duty bench's ff run failed in the detector deck and was not repeated at 0.30 fF, and the logic and its routed flow do not depend on the analog wire loads. The flow rows' 0.15 fF column is the flow bench's run of section Routed logic.
+ASAP7 has no analog layout here, so the post-layout estimate is the schematic with every wire load doubled (0.30 fF a net, analog/wire_doubled.sp, selected by `-D wires=wire_doubled -D suffix=-doubled`, so that the same locked limits apply). The 0.15 fF column is the clean-clone CI run of commit f64d489 (`make test`). The 0.30 fF column is one `make doubled` run of commit 8e2eb06, whose circuits and benches are those of f64d489 (the later commits change the runner's nodeset constants and signoff/pending only). Both are transistor schematic runs. The table is written by `python -m mpclk.margins --base ... --doubled ...` from the two runs' values.csv; the margin in brackets is the distance to the nearest limit, positive when met. The duty row reads "not run" because the sign-off tool writes no duty value for a run in which one corner gave none: at ff the duty bench's detector deck fails its operating point at both loads. Its tt and ss figures are 4.10% and 4.93% at 0.15 fF and 5.61% and 6.09% at 0.30 fF (duty bench, same runs). The logic and its routed flow do not depend on the analog wire loads.
 
 | row | limit | corner | 0.15 fF (margin) | 0.30 fF (margin) |
 |---|---|---|---|---|
-| range_low | at most 2.5 GHz | tt | 1.654 (+0.846) | 1.645 (+0.855) |
-| range_low | at most 2.5 GHz | ss | 1.158 (+1.34) | 1.15 (+1.35) |
-| range_low | at most 2.5 GHz | ff | 2.361 (+0.139) | 2.347 (+0.153) |
-| range_high | at least 3.25 GHz | tt | 5.153 (+1.9) | 5.125 (+1.87) |
-| range_high | at least 3.25 GHz | ss | 3.509 (+0.259) | 3.491 (+0.241) |
-| range_high | at least 3.25 GHz | ff | 7.736 (+4.49) | 7.683 (+4.43) |
-| band_overlap | at least 20 % | tt | 85.65 (+65.7) | 85.63 (+65.6) |
-| band_overlap | at least 20 % | ss | 77.23 (+57.2) | 76.36 (+56.4) |
-| band_overlap | at least 20 % | ff | 86.02 (+66) | 86 (+66) |
-| drift_high | at most 2 % | tt | 1.481 (+0.519) | 1.498 (+0.502) |
-| drift_high | at most 2 % | ss | 1.54 (+0.46) | 1.529 (+0.471) |
-| drift_high | at most 2 % | ff | 1.485 (+0.515) | 1.608 (+0.392) |
-| drift_low | at least -2 % | tt | -1.3 (+0.7) | -1.307 (+0.693) |
-| drift_low | at least -2 % | ss | -1.581 (+0.419) | -1.574 (+0.426) |
-| drift_low | at least -2 % | ff | -1.534 (+0.466) | -1.545 (+0.455) |
-| hold_lock | at least 0 mV | tt | 89.51 (+89.5) | 74.65 (+74.6) |
-| hold_lock | at least 0 mV | ss | 72.22 (+72.2) | 67.33 (+67.3) |
-| hold_lock | at least 0 mV | ff | 83.39 (+83.4) | 81.99 (+82) |
-| phase_spacing | at most 1.5 ps | tt | 5.793 (-4.29) | 6.084 (-4.58) |
-| phase_spacing | at most 1.5 ps | ss | 7.966 (-6.47) | 8.042 (-6.54) |
-| phase_spacing | at most 1.5 ps | ff | not run | not run |
-| phase_spacing_stretch (stretch) | at most 1 ps | tt | 5.793 (-4.79) | 6.084 (-5.08) |
-| phase_spacing_stretch (stretch) | at most 1 ps | ss | 7.966 (-6.97) | 8.042 (-7.04) |
-| phase_spacing_stretch (stretch) | at most 1 ps | ff | not run | not run |
-| duty | at most 1 % | tt | 4.095 (-3.09) | 5.013 (-4.01) |
-| duty | at most 1 % | ss | 4.919 (-3.92) | 5.769 (-4.77) |
+| range_low | at most 2.5 GHz | tt | 1.732 (+0.768) | 1.73 (+0.77) |
+| range_low | at most 2.5 GHz | ss | 1.221 (+1.28) | 1.214 (+1.29) |
+| range_low | at most 2.5 GHz | ff | 2.45 (+0.0499) | 2.446 (+0.0541) |
+| range_high | at least 3.25 GHz | tt | 5.254 (+2) | 5.243 (+1.99) |
+| range_high | at least 3.25 GHz | ss | 3.667 (+0.417) | 3.66 (+0.41) |
+| range_high | at least 3.25 GHz | ff | 7.562 (+4.31) | 7.563 (+4.31) |
+| band_overlap | at least 20 % | tt | 85.46 (+65.5) | 85.46 (+65.5) |
+| band_overlap | at least 20 % | ss | 76.09 (+56.1) | 73.93 (+53.9) |
+| band_overlap | at least 20 % | ff | 86.63 (+66.6) | 86.53 (+66.5) |
+| drift_high | at most 2 % | tt | 0.8318 (+1.17) | 0.8329 (+1.17) |
+| drift_high | at most 2 % | ss | 1.527 (+0.473) | 1.527 (+0.473) |
+| drift_high | at most 2 % | ff | 0.8742 (+1.13) | 0.9081 (+1.09) |
+| drift_low | at least -2 % | tt | -1.801 (+0.199) | -1.8 (+0.2) |
+| drift_low | at least -2 % | ss | -1.948 (+0.0524) | -1.935 (+0.0647) |
+| drift_low | at least -2 % | ff | -1.642 (+0.358) | -1.639 (+0.361) |
+| hold_lock | at least 0 mV | tt | 82.3 (+82.3) | 87.25 (+87.2) |
+| hold_lock | at least 0 mV | ss | 80.16 (+80.2) | 73.84 (+73.8) |
+| hold_lock | at least 0 mV | ff | 15.21 (+15.2) | 18.77 (+18.8) |
+| phase_spacing | at most 1.5 ps | tt | 0.9634 (+0.537) | 0.9904 (+0.51) |
+| phase_spacing | at most 1.5 ps | ss | 1.205 (+0.295) | 1.254 (+0.246) |
+| phase_spacing | at most 1.5 ps | ff | 0.9667 (+0.533) | 0.9681 (+0.532) |
+| phase_spacing_stretch (stretch) | at most 1 ps | tt | 0.9634 (+0.0366) | 0.9904 (+0.00962) |
+| phase_spacing_stretch (stretch) | at most 1 ps | ss | 1.205 (-0.205) | 1.254 (-0.254) |
+| phase_spacing_stretch (stretch) | at most 1 ps | ff | 0.9667 (+0.0333) | 0.9681 (+0.0319) |
+| duty | at most 1 % | tt | not run | not run |
+| duty | at most 1 % | ss | not run | not run |
 | duty | at most 1 % | ff | not run | not run |
-| jitter | at most 3 ps rms | tt | 4.206 (-1.21) | 4.181 (-1.18) |
-| jitter | at most 3 ps rms | ss | 3.683 (-0.683) | 3.66 (-0.66) |
-| jitter | at most 3 ps rms | ff | 5.518 (-2.52) | 5.46 (-2.46) |
-| jitter_stretch (stretch) | at most 2.5 ps rms | tt | 4.206 (-1.71) | 4.181 (-1.68) |
-| jitter_stretch (stretch) | at most 2.5 ps rms | ss | 3.683 (-1.18) | 3.66 (-1.16) |
-| jitter_stretch (stretch) | at most 2.5 ps rms | ff | 5.518 (-3.02) | 5.46 (-2.96) |
-| ref_spur | at most -32 dBc | tt | -77.68 (+45.7) | -74.99 (+43) |
-| ref_spur | at most -32 dBc | ss | -80.53 (+48.5) | -77.51 (+45.5) |
-| ref_spur | at most -32 dBc | ff | -77.22 (+45.2) | -72.95 (+41) |
-| lock_time | at most 2 us | tt | 1.29 (+0.71) | 1.29 (+0.71) |
+| jitter | at most 3 ps rms | tt | 2.075 (+0.925) | 2.083 (+0.917) |
+| jitter | at most 3 ps rms | ss | 2.132 (+0.868) | 2.128 (+0.872) |
+| jitter | at most 3 ps rms | ff | 2.042 (+0.958) | 2.053 (+0.947) |
+| jitter_stretch (stretch) | at most 2.5 ps rms | tt | 2.075 (+0.425) | 2.083 (+0.417) |
+| jitter_stretch (stretch) | at most 2.5 ps rms | ss | 2.132 (+0.368) | 2.128 (+0.372) |
+| jitter_stretch (stretch) | at most 2.5 ps rms | ff | 2.042 (+0.458) | 2.053 (+0.447) |
+| ref_spur | at most -32 dBc | tt | -78.03 (+46) | -76.01 (+44) |
+| ref_spur | at most -32 dBc | ss | -83.34 (+51.3) | -79.66 (+47.7) |
+| ref_spur | at most -32 dBc | ff | -75.84 (+43.8) | -73.35 (+41.4) |
+| lock_time | at most 2 us | tt | 1.278 (+0.722) | 1.274 (+0.726) |
 | lock_time | at most 2 us | ss | 1.434 (+0.566) | 1.438 (+0.562) |
-| lock_time | at most 2 us | ff | 1.178 (+0.822) | 1.174 (+0.826) |
-| bandwidth | at least 7.2 and at most 8.8 MHz | tt | 8.146 (+0.654) | 8.105 (+0.695) |
-| phase_margin | at least 55 degrees | tt | 65.4 (+10.4) | 65.36 (+10.4) |
-| phase_margin | at least 55 degrees | ss | 66.76 (+11.8) | 66.72 (+11.7) |
-| phase_margin | at least 55 degrees | ff | 63.6 (+8.6) | 63.56 (+8.56) |
+| lock_time | at most 2 us | ff | 1.198 (+0.802) | 1.194 (+0.806) |
+| bandwidth | at least 7.2 and at most 8.8 MHz | tt | 7.829 (+0.629) | 7.816 (+0.616) |
+| phase_margin | at least 55 degrees | tt | 65.69 (+10.7) | 65.64 (+10.6) |
+| phase_margin | at least 55 degrees | ss | 67.11 (+12.1) | 67.04 (+12) |
+| phase_margin | at least 55 degrees | ff | 63.71 (+8.71) | 63.65 (+8.65) |
 | lock_typical | at least 1 | tt | 1 (+0) | 1 (+0) |
 | lock_corners | at least 1 | tt | 1 (+0) | 1 (+0) |
 | lock_corners | at least 1 | ss | 1 (+0) | 1 (+0) |
 | lock_corners | at least 1 | ff | 1 (+0) | 1 (+0) |
-| agree_peak | at most 20 % | tt | 6.435 (+13.6) | 0.03474 (+20) |
-| agree_peak | at most 20 % | ss | 17.76 (+2.24) | 12.67 (+7.33) |
-| agree_peak | at most 20 % | ff | 3.246 (+16.8) | 5.775 (+14.2) |
-| agree_settle | at most 20 % | tt | 12.26 (+7.74) | 0.04872 (+20) |
-| agree_settle | at most 20 % | ss | 12.41 (+7.59) | 9.739 (+10.3) |
-| agree_settle | at most 20 % | ff | 0.8077 (+19.2) | 11.15 (+8.85) |
-| power | at most 35 mW | tt | 1.485 (+33.5) | 1.531 (+33.5) |
-| logic_bench | at most 0 | tt | 0 (+0) | not run |
-| logic_reset | at most 0 | tt | 0 (+0) | not run |
-| flow_setup | at least 0 ns | tt | 1.853 (+1.853) | not run |
-| flow_hold | at least 0 ns | tt | 0.020 (+0.020) | not run |
-| flow_violations | at most 0 | tt | 111 (-111) | not run |
-
-Two benches changed after these runs. The phase bench now reads settled buffers: 1.851 (tt) and 2.212 ps (ss) at 0.15 fF in the sign-off run of commit d91e484, and 1.93, 2.32 and 1.90 ps at 0.30 fF in hand runs. The loop bench's hybrid now starts its reference at the first fb edge: agree_peak is 4.2, 18.3 and 3.4% and agree_settle 13.1, 12.5 and 0.2% at 0.15 fF (sign-off run of commit d91e484), and 2.0, 14.5 and 2.5% and 0.4, 8.9 and 4.9% at 0.30 fF (hand runs of the loop bench of commit 404bde6, transistor schematic). Every one of these rows keeps the verdict of the table above.
-| flag_window | at least 25 and at most 60 ps | tt | 35.69 (+10.7) | 37.16 (+12.2) |
+| agree_peak | at most 20 % | tt | 3.255 (+16.7) | 8.367 (+11.6) |
+| agree_peak | at most 20 % | ss | 17.93 (+2.07) | 18.3 (+1.7) |
+| agree_peak | at most 20 % | ff | 6.756 (+13.2) | 3.964 (+16) |
+| agree_settle | at most 20 % | tt | 12.44 (+7.56) | 0.4837 (+19.5) |
+| agree_settle | at most 20 % | ss | 14.29 (+5.71) | 13.28 (+6.72) |
+| agree_settle | at most 20 % | ff | 1.756 (+18.2) | 9.829 (+10.2) |
+| power | at most 35 mW | tt | 2.583 (+32.4) | 2.629 (+32.4) |
+| logic_bench | at most 0 | tt | 0 (+0) | 0 (+0) |
+| logic_reset | at most 0 | tt | 0 (+0) | 0 (+0) |
+| flow_setup | at least 0 ns | tt | 1.853 (+1.85) | 1.853 (+1.85) |
+| flow_hold | at least 0 ns | tt | 0.0198 (+0.0198) | 0.0198 (+0.0198) |
+| flow_violations | at most 0 | tt | 111 (-111) | 111 (-111) |
+| flag_window | at least 25 and at most 60 ps | tt | 35.7 (+10.7) | 37.16 (+12.2) |
 | flag_window | at least 25 and at most 60 ps | ss | 44.4 (+15.6) | 47.45 (+12.5) |
-| flag_window | at least 25 and at most 60 ps | ff | 31.35 (+6.35) | 28.15 (+3.15) |
+| flag_window | at least 25 and at most 60 ps | ff | 31.35 (+6.35) | 28.62 (+3.62) |
 | flag_false | at most 0 | tt | 0 (+0) | 0 (+0) |
 | flag_false | at most 0 | ss | 0 (+0) | 0 (+0) |
 | flag_false | at most 0 | ff | 0 (+0) | 0 (+0) |
 | flag_missed | at most 0 | tt | 0 (+0) | 0 (+0) |
 | flag_missed | at most 0 | ss | 0 (+0) | 0 (+0) |
 | flag_missed | at most 0 | ff | 0 (+0) | 0 (+0) |
+| supply_jitter | at most 10 ps | tt | 26.58 (-16.6) | 26.66 (-16.7) |
+| supply_jitter | at most 10 ps | ss | 88.36 (-78.4) | 88.69 (-78.7) |
+| supply_jitter | at most 10 ps | ff | 13.85 (-3.85) | 13.89 (-3.89) |
 
-Doubling the wire loads moved the detector's flag window most before the flag delay was rebuilt: the ten minimum inverters that set it gave 49.7 ps at tt and 69.1 ps at ss (four missed flags) at 0.30 fF, and the two loaded stages that replaced them give 37.2 and 47.5 ps (design review row 20). The all-transistor lock run at 0.30 fF picked band 48, settled with an offset of +10.4 ps and drew 1.53 mW (lock bench, 30.7 CPU minutes). With doubled wires the trim's range moves up further (code 0 no lower than 50.12% at tt and 50.06% at ss over ten seeds) and its largest step grows to 0.90 and 1.10% (duty bench at 0.30 fF).
+Doubling the wire loads moves no row across its limit. The largest moves are the spur (up to 3.7 dB, still 41 dB inside), the detector's flag window at ff (31.4 to 28.6 ps, 3.6 ps inside), phase spacing at ss (1.205 to 1.254 ps) and the duty after trim (4.10 to 5.61% at tt). The all-transistor lock run at 0.30 fF picked band 44, as at 0.15 fF, settled with an offset of -0.74 ps and drew 2.63 mW (lock bench, 63.0 CPU minutes against 57.9 at 0.15 fF). With doubled wires the trim's range moves up (code 0 no lower than 50.23% at tt and 49.65% at ss over ten seeds, against 49.71% and 48.89%) and its largest step grows to 0.67 and 0.68% (0.50 and 0.54% at 0.15 fF).
 
 ## Plots
 
@@ -313,4 +322,4 @@ The plots are written by `python -m mpclk.plots` from the sign-off run's folders
 
 ## What is not covered yet
 
-Phase spacing under mismatch, duty after trim, random jitter and the rule deck's items on the routed logic miss their rows; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant is the fit at tt; its preset path, logic delay, duty trim step and duty average are the plan's values, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply. At slow and cold the duty bench gave no figure. Not run: the phase and duty benches at ff (both failed), the duty bench at ff with doubled wires, any layout of the analog blocks, and a layout-against-netlist check of the routed logic (the flow's make lvs fails as installed).
+Duty after trim, supply-induced jitter and the rule deck's items on the routed logic miss their rows; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant is the fit at tt; its preset path, logic delay, duty trim step and duty average are the plan's values, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply, on the design before the noise path was scaled by three, the bias made supply independent and the buffer's first stage widened; they have not been rerun since. Not run: the duty bench at ff (its detector deck fails at both wire loads), any layout of the analog blocks, and a layout-against-netlist check of the routed logic (the flow's make lvs fails as installed).
