@@ -1,10 +1,15 @@
 """Oscillator drift over temperature at fixed band and control voltage, and the hold of lock"""
 
+import os
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 
 from mpclk import measure, spice
 from mpclk.benches.common import BIAS_GUESS, RING_GUESS, wire_loads
-from mpclk.benches.slots import SLOT, by_level, pwl, ring_edges, slot_frequency
+from mpclk.benches.slots import EDGE, SETTLE, SLOT, ring_edges, slot_frequency
 
 TEMPS = (-40, 25, 125)
 TARGETS = (2.5e9, 3.25e9)
@@ -14,11 +19,21 @@ TABLE = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 WINDOW_LOW, WINDOW_HIGH = 0.15, 0.50
 # The first slot waits for the ring to start and its tail to settle.
 START = 3.0e-9
+# Each temperature has one transient, paused after each group of slots while the bench picks the next. A slot's
+# band and vctrl change GAP after the previous slot's span ends, so that the pause (at the first time point past
+# that span, at most one step later) always comes before the change.
+GAP = 10e-12
+PITCH = SLOT + GAP
+# The transient's own stop time lies beyond any sequence of slots: the bench ends each run once its slots are done.
+LAST = 500e-9
+# The step rule of a frequency figure
+LEAST_POINTS = 50
 # A run that stalls (timestep too small) is repeated at half the step, and one whose operating point fails is
 # repeated with a looser voltage tolerance, then with the bias enable as its only nodeset, as the osc bench has it.
 # The ring nodeset sent the operating point of bands 4 and 12 at ff and -40 C into a failed gmin stepping.
-# Each of these runs goes through spice.Bench.run, which first repeats a failed operating point itself from the
-# same nodesets moved by -3% and +3% (spice.GUESS_SCALES), so one slot deck takes at most twelve ngspice runs.
+# A repeat replays the whole sequence of slots so far from the start. Each attempt first repeats a failed
+# operating point from the same nodesets moved by -3% and +3% (spice.GUESS_SCALES), so one temperature takes at
+# most twelve starts.
 RING_NODESET = f".nodeset {RING_GUESS} {BIAS_GUESS}"
 ENABLE_NODESET = f".nodeset {BIAS_GUESS}"
 ATTEMPTS = ((4e-12, "", RING_NODESET), (2e-12, "", RING_NODESET), (2e-12, " vntol=1e-4", RING_NODESET),
@@ -27,6 +42,8 @@ SPINE = 25e-15
 PARENTS = ("analog/ring.sp", "analog/divider.sp")
 # The top's own wire loads on the nets this deck shares with it, the ring nodes among them
 WIRED = ("iref_band", "iref_cp", "vmid", "vring", *(f"r{k}" for k in range(8)))
+RING = " ".join(f"v(r{phase})" for phase in range(8))
+MARK = "@@drift-done@@"
 
 
 def circuit(vdd):
@@ -46,56 +63,211 @@ def circuit(vdd):
     return "\n".join(lines)
 
 
-def slot_deck(vdd, temp, order, stop, step, options, nodeset=RING_NODESET):
-    """One transient at one temperature stepping through (band, vctrl) slots."""
+def slot_start(index):
+    return START + index * PITCH
+
+
+def corners(levels):
+    """PWL corner values holding each slot's level from its start, with EDGE transitions."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = slot_start(index)
+            points += [(at, levels[index - 1]), (at + EDGE, levels[index])]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def source_levels(vdd, order):
+    """Levels of each band bit and of vctrl, slot by slot, by source name."""
+    levels = {f"vband{bit}": [vdd if code >> bit & 1 else 0.0 for code, _ in order] for bit in range(7)}
+    levels["vctrl"] = [level for _, level in order]
+    return levels
+
+
+def slot_deck(vdd, temp, order, options, nodeset=RING_NODESET):
+    """The circuit at one temperature with sources for the slots known so far; the run itself is sent by pipe."""
     lines = [circuit(vdd), "", "* band bits and control voltage as the logic and filter would hold them"]
+    levels = source_levels(vdd, order)
     for bit in range(6, -1, -1):
-        levels = [vdd if code >> bit & 1 else 0.0 for code, _ in order]
-        lines.append(f"Vband{bit} band{bit} 0 {pwl(levels, START)}")
-    lines.append(f"Vctrl vctrl 0 {pwl([level for _, level in order], START)}")
+        lines.append(f"Vband{bit} band{bit} 0 pwl({corners(levels[f'vband{bit}'])})")
+    lines.append(f"Vctrl vctrl 0 pwl({corners(levels['vctrl'])})")
 
     # Lead the operating point off the ring's balance point
-    lines += ["", nodeset, f".temp {temp}", ".options method=trap" + options,
-              ".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", "write {raw} " + " ".join(f"v(r{phase})" for phase in range(8)), ".endc"]
+    lines += ["", nodeset, f".temp {temp}", ".options method=trap" + options, f".save {RING}"]
     return "\n".join(lines)
 
 
+def sequence(pairs, level):
+    """(code, level) slots, those at the present level first, then by level; the first slot after each change of
+    level is run twice, as slots.by_level has it, and the later reading is the one kept."""
+    order = sorted(pairs, key=lambda pair: (pair[1] != level, pair[1], pair[0]))
+    slots = []
+    for pair in order:
+        slots.append(pair)
+        if level is not None and pair[1] != level:
+            slots.append(pair)
+        level = pair[1]
+    return slots
+
+
+def slot_points(time, start, frequency):
+    """Time points a ring cycle inside one slot's measuring span."""
+    inside = np.count_nonzero((time > start + SETTLE) & (time < start + SLOT))
+    return inside / ((SLOT - SETTLE) * frequency)
+
+
+class Stalled(RuntimeError):
+    """A run that stopped or found no operating point; the session repeats it with the next attempt."""
+
+
+class Session:
+    """One transient at one temperature, held by ngspice in pipe mode and paused between groups of slots."""
+
+    def __init__(self, bench, temp):
+        self.bench, self.temp, self.name = bench, temp, f"drift_{label(temp)}"
+        self.order, self.attempt, self.process, self.run_slots, self.points = [], 0, None, 0, []
+        self.deck, self.raw = bench.folder / f"{self.name}.sp", bench.folder / f"{self.name}.raw"
+        self.log = bench.folder / f"{self.name}.log"
+
+    def extend(self, pairs):
+        """Run the slots for pairs after those already run; frequencies of every slot of the sequence, in order."""
+        self.order += sequence(pairs, self.order[-1][1] if self.order else None)
+        while True:
+            try:
+                if self.process is None:
+                    self.start()
+                else:
+                    self.resume()
+                return self.read()
+            except Stalled as error:
+                self.close()
+                if self.attempt == len(ATTEMPTS) - 1:
+                    raise spice.SimulationError(f"{self.name}: {error}; see {self.log}") from None
+                self.log.rename(self.log.with_suffix(f".try{self.attempt}.log"))
+                self.attempt += 1
+                step, options, nodeset = ATTEMPTS[self.attempt]
+                # Say it plainly: the sign-off tool reads ngspice's own words in this output as a failure.
+                print(f"  {self.name} stalled (its log keeps the cause), repeated from the start at a "
+                      f"{step * 1e12:g} ps step{options} with {nodeset}", flush=True)
+
+    def start(self):
+        step, options, nodeset = ATTEMPTS[self.attempt]
+        body = slot_deck(self.bench.vdd, self.temp, self.order, options, nodeset)
+        lines = [f"* {self.name} at {self.bench.corner}", f'.include "{self.bench.header}"',
+                 f'.include "{self.bench.netlist}"', *(f'.include "{spice.ROOT / parent}"' for parent in PARENTS)]
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        environment.setdefault("SPICE_USERINIT_DIR", str(spice.ROOT))
+        for scale in spice.GUESS_SCALES:
+            text = spice.moved_nodesets(body, scale) if scale != 1.0 else body
+            self.deck.write_text("\n".join(lines) + "\n" + text + "\n.end\n")
+            self.log.write_text("")
+            self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.bench.folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                            text=True, errors="replace", bufsize=1)
+            print(f"{self.name}: ngspice at {self.bench.corner}, {self.temp} C, {step * 1e12:g} ps step", flush=True)
+            output = self.send([f"stop when time > {self.end():.6g}", f"tran {step:.3g} {LAST:.6g} 0 {step:.3g}"],
+                               check=False)
+            if not spice.OP_FAILED.search(output):
+                self.check(output)
+                break
+            self.close()
+            print(f"  {self.name}: no starting point found, repeated with the nodesets moved", flush=True)
+        else:
+            raise Stalled("no operating point")
+        self.run_slots = len(self.order)
+
+    def resume(self):
+        """Set the sources for the new slots, and run on to the end of the last."""
+        commands = [f"alter @{name}[pwl] = [ {corners(levels)} ]"
+                    for name, levels in source_levels(self.bench.vdd, self.order).items()]
+        self.send(commands + ["delete all", f"stop when time > {self.end():.6g}", "resume"])
+        self.run_slots = len(self.order)
+
+    def end(self):
+        return slot_start(len(self.order) - 1) + SLOT
+
+    def send(self, commands, check=True):
+        """Send commands and return ngspice's output up to the mark that follows them."""
+        if self.process.poll() is not None:
+            raise Stalled(f"ngspice exited with {self.process.returncode}")
+        self.process.stdin.write("\n".join(commands) + f"\necho {MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while (line := self.process.stdout.readline()) and line.strip() != MARK:
+            lines.append(line)
+        output = "".join(lines)
+        with self.log.open("a") as log:
+            log.write(output)
+        if not line:
+            raise Stalled(f"ngspice exited with {self.process.wait()}")
+        if check:
+            self.check(output)
+        return output
+
+    @staticmethod
+    def check(output):
+        if errors := [match.group(0) for match in spice.ERRORS.finditer(output)]:
+            raise Stalled(f"ngspice said '{errors[0].strip()}'")
+
+    def read(self):
+        """Frequencies of every slot so far, from the ring edges of the whole run, and each slot's points a cycle."""
+        self.raw.unlink(missing_ok=True)
+        self.send([f"write {self.raw} {RING}"])
+        waves = spice.read_raw(self.raw, least=2)
+        end = self.end()
+        if waves["time"][-1] < end:
+            raise Stalled(f"the transient stopped at {waves['time'][-1]:.6g} s, short of {end:.6g} s")
+        edges = ring_edges(waves)
+        frequencies = [slot_frequency(edges, slot_start(index)) for index in range(len(self.order))]
+        self.points = [slot_points(waves["time"], slot_start(index), frequency)
+                       for index, frequency in enumerate(frequencies)]
+        return frequencies
+
+    def close(self):
+        if self.process is not None:
+            if self.process.poll() is None:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            self.process.wait()
+            self.process = None
+
+
 class Table:
-    """Frequencies by (temperature, band, vctrl), filled by transients that step through slots."""
+    """Frequencies by (temperature, band, vctrl), filled by one paused transient a temperature."""
 
     def __init__(self, bench, vmid):
-        self.bench, self.vmid, self.known, self.runs = bench, vmid, {}, 0
+        self.bench, self.vmid, self.known = bench, vmid, {}
+        self.sessions = {temp: Session(bench, temp) for temp in TEMPS}
 
     def fill(self, wanted):
-        """Simulate every (temp, band, vctrl) in wanted that is not known yet, one transient a temperature."""
+        """Simulate every (temp, band, vctrl) in wanted that is not known yet, as the next slots of each temperature."""
         for temp in TEMPS:
-            order = by_level({(code, level) for at, code, level in wanted
-                              if at == temp and (at, code, level) not in self.known})
-            if not order:
+            pairs = {(code, level) for at, code, level in wanted if at == temp and (at, code, level) not in self.known}
+            if not pairs:
                 continue
-            stop = START + len(order) * SLOT
-            name = f"drift{self.runs}_{label(temp)}"
-            self.runs += 1
-            print(f"{name}: {len(order)} slots at {temp} C", flush=True)
-            waves = self.transient(name, temp, order, stop)
-            edges = ring_edges(waves)
-            # A repeated slot's later reading overwrites the first
-            for index, (code, level) in enumerate(order):
-                self.known[(temp, code, level)] = slot_frequency(edges, START + index * SLOT)
-            print(f"  cpu so far {self.bench.cpu_min():.2f} min", flush=True)
+            session = self.sessions[temp]
+            print(f"{session.name}: {len(pairs)} more slots at {temp} C", flush=True)
+            frequencies = session.extend(pairs)
+            # A repeated slot's later reading overwrites the first; a repeated run's readings overwrite the former
+            for (code, level), frequency in zip(session.order, frequencies):
+                self.known[(temp, code, level)] = frequency
+            print(f"  cpu so far {self.cpu_min():.2f} min", flush=True)
 
-    def transient(self, name, temp, order, stop):
-        for attempt, (step, options, nodeset) in enumerate(ATTEMPTS):
-            try:
-                return self.bench.run(name, slot_deck(self.bench.vdd, temp, order, stop, step, options, nodeset), stop=stop,
-                                      parents=PARENTS).waves
-            except spice.SimulationError as error:
-                if attempt == len(ATTEMPTS) - 1:
-                    raise
-                step, options, nodeset = ATTEMPTS[attempt + 1]
-                # Say it plainly: the sign-off tool reads ngspice's own words in this output as a failure.
-                print(f"  {name} stalled (its log keeps the cause), repeated at a {step * 1e12:g} ps step{options}"
-                      f" with {nodeset}", flush=True)
+    def attempts(self):
+        return sum(session.attempt for session in self.sessions.values())
+
+    def cpu_min(self):
+        """CPU of the finished ngspice runs and of those still paused."""
+        live = 0.0
+        for session in self.sessions.values():
+            if session.process is not None:
+                fields = Path(f"/proc/{session.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+                live += (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        return self.bench.cpu_min() + live / 60
+
+    def close(self):
+        for session in self.sessions.values():
+            session.close()
 
     def __getitem__(self, key):
         return self.known[key]
@@ -104,7 +276,7 @@ class Table:
 def searches(table):
     """Binary search from the MSB at vmid, a trial bit kept when the ring reads slow.
 
-    Every search takes its bits in step with the others, so that each bit costs one transient a temperature.
+    Every search takes its bits in step with the others, so that each bit adds one group of slots a temperature.
     """
     cases = [(target, temp, target * (1 + bias)) for target in TARGETS for temp in TEMPS for bias in (0, SEARCH_BIAS)]
     codes = {case: 0 for case in cases}
@@ -149,6 +321,22 @@ def bias_levels(bench):
     return {temp: (meas[f"vmid_{label(temp)}"], meas[f"icp_{label(temp)}"], meas[f"iband_{label(temp)}"]) for temp in TEMPS}
 
 
+def find_bands(table, vmid):
+    """Table, searches and the found bands across the window at every temperature.
+
+    A temperature whose run was repeated has new readings, so the searches are taken again from them until a pass
+    repeats no run; slots already known are not run again.
+    """
+    while True:
+        attempts = table.attempts()
+        table.fill({(temp, code, vmid) for temp in TEMPS for code in TABLE})
+        found = searches(table)
+        bands = sorted(set(found.values()))
+        table.fill({(temp, code, level) for temp in TEMPS for code in bands for level in (WINDOW_LOW, vmid, WINDOW_HIGH)})
+        if table.attempts() == attempts:
+            return found
+
+
 def run(bench):
     # Read the bias at each temperature
     levels = bias_levels(bench)
@@ -158,24 +346,31 @@ def run(bench):
     # Hold vctrl at vmid's 25 C value, so that band and vctrl stay fixed over temperature
     vmid = round(levels[25][0], 4)
     print(f"vctrl held at vmid = {vmid} V (25 C) at every temperature", flush=True)
+
+    # Every sixteenth band at vmid, bands by the search's own rule with and without the start bias, and the found
+    # bands across the window
     table = Table(bench, vmid)
-
-    # Every sixteenth band at vmid
-    table.fill({(temp, code, vmid) for temp in TEMPS for code in TABLE})
-
-    # Bands by the search's own rule, with and without the start bias
-    found = searches(table)
+    try:
+        found = find_bands(table, vmid)
+    finally:
+        table.close()
     for (target, temp, threshold), code in sorted(found.items()):
         print(f"search for {target / 1e9:.2f} GHz at {temp} C, slow below {threshold / 1e9:.4f} GHz: band {code}",
               flush=True)
 
-    # Found bands at every temperature across the window
-    bands = sorted(set(found.values()))
-    table.fill({(temp, code, level) for temp in TEMPS for code in bands for level in (WINDOW_LOW, vmid, WINDOW_HIGH)})
+    # Step rule
+    for temp, session in table.sessions.items():
+        least = min(range(len(session.order)), key=lambda index: session.points[index])
+        code, level = session.order[least]
+        print(f"{temp} C: {len(session.order)} slots in one transient to {session.end() * 1e9:.2f} ns, least "
+              f"{session.points[least]:.1f} points a cycle (band {code}, vctrl {level:g} V)", flush=True)
+        if session.points[least] < LEAST_POINTS:
+            raise spice.SimulationError(f"{session.points[least]:.1f} points a cycle at band {code}, {temp} C, "
+                                        f"under {LEAST_POINTS}")
 
     # Drift from 25 C at fixed band and vctrl
     drifts = []
-    for code in sorted(set(TABLE) | set(bands)):
+    for code in sorted(set(TABLE) | set(found.values())):
         base = table[(25, code, vmid)]
         for temp in (-40, 125):
             drift = (table[(temp, code, vmid)] / base - 1) * 100
