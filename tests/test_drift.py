@@ -73,3 +73,18 @@ def test_hold_voltage_between_points():
     assert drift.hold_voltage([0.15, 0.3, 0.5], [2.8e9, 3.0e9, 3.2e9], 3.1e9) == pytest.approx(0.4)
     with pytest.raises(spice.SimulationError):
         drift.hold_voltage([0.15, 0.3, 0.5], [2.8e9, 2.7e9, 3.2e9], 3.0e9)
+
+
+def test_a_fast_slot_shortens_the_step():
+    print("step for 7 GHz from 4 ps")
+    scale = drift.shorter(4e-12, 7e9)
+    assert 1 / (4e-12 * scale * 7e9) == pytest.approx(drift.LEAST_POINTS * 1.02)
+
+
+def test_an_unshortened_step_is_kept_exactly():
+    print("steps of the attempts at full scale")
+    session = drift.Session.__new__(drift.Session)
+    session.scale = 1.0
+    for attempt, (step, _, _) in enumerate(drift.ATTEMPTS):
+        session.attempt = attempt
+        assert session.step() == step

@@ -31,7 +31,8 @@ LEAST_POINTS = 50
 # A run that stalls (timestep too small) is repeated at half the step, and one whose operating point fails is
 # repeated with a looser voltage tolerance, then with the bias enable as its only nodeset, as the osc bench has it.
 # The ring nodeset sent the operating point of bands 4 and 12 at ff and -40 C into a failed gmin stepping.
-# A repeat replays the whole sequence of slots so far from the start. Each attempt first repeats a failed
+# A repeat replays the whole sequence of slots so far from the start, as does a run whose fastest slot held fewer
+# than LEAST_POINTS time points a cycle, at a step shortened to suit. Each attempt first repeats a failed
 # operating point from the same nodesets moved by -3% and +3% (spice.GUESS_SCALES), so one temperature takes at
 # most twelve starts.
 RING_NODESET = f".nodeset {RING_GUESS} {BIAS_GUESS}"
@@ -116,6 +117,11 @@ def slot_points(time, start, frequency):
     return inside / ((SLOT - SETTLE) * frequency)
 
 
+def shorter(step, frequency):
+    """Scale of every attempt's step that gives a slot at frequency LEAST_POINTS a cycle at step, with 2% to spare."""
+    return 1 / (LEAST_POINTS * 1.02 * frequency * step)
+
+
 class Stalled(RuntimeError):
     """A run that stopped or found no operating point; the session repeats it with the next attempt."""
 
@@ -125,7 +131,8 @@ class Session:
 
     def __init__(self, bench, temp):
         self.bench, self.temp, self.name = bench, temp, f"drift_{label(temp)}"
-        self.order, self.attempt, self.process, self.run_slots, self.points = [], 0, None, 0, []
+        self.order, self.points, self.process = [], [], None
+        self.attempt, self.restarts, self.scale = 0, 0, 1.0
         self.deck, self.raw = bench.folder / f"{self.name}.sp", bench.folder / f"{self.name}.raw"
         self.log = bench.folder / f"{self.name}.log"
 
@@ -138,50 +145,68 @@ class Session:
                     self.start()
                 else:
                     self.resume()
-                return self.read()
+                frequencies = self.read()
             except Stalled as error:
-                self.close()
                 if self.attempt == len(ATTEMPTS) - 1:
+                    self.close()
                     raise spice.SimulationError(f"{self.name}: {error}; see {self.log}") from None
-                self.log.rename(self.log.with_suffix(f".try{self.attempt}.log"))
                 self.attempt += 1
                 step, options, nodeset = ATTEMPTS[self.attempt]
                 # Say it plainly: the sign-off tool reads ngspice's own words in this output as a failure.
-                print(f"  {self.name} stalled (its log keeps the cause), repeated from the start at a "
-                      f"{step * 1e12:g} ps step{options} with {nodeset}", flush=True)
+                self.restart(f"stalled (its log keeps the cause), repeated from the start at a "
+                             f"{self.step() * 1e12:.3g} ps step{options} with {nodeset}")
+                continue
+            least = min(self.points)
+            if least >= LEAST_POINTS:
+                return frequencies
+            fastest = self.points.index(least)
+            self.scale = min(self.scale, shorter(ATTEMPTS[self.attempt][0], frequencies[fastest]))
+            self.restart(f"ran {least:.1f} points a cycle at band {self.order[fastest][0]}, repeated from the start "
+                         f"at a {self.step() * 1e12:.3g} ps step")
+
+    def step(self):
+        """This attempt's step, rounded down to 0.01 ps."""
+        return np.floor(ATTEMPTS[self.attempt][0] * self.scale * 1e14 + 1e-6) / 1e14
+
+    def restart(self, reason):
+        self.close()
+        self.log.rename(self.log.with_suffix(f".try{self.restarts}.log"))
+        self.restarts += 1
+        print(f"  {self.name} {reason}", flush=True)
 
     def start(self):
-        step, options, nodeset = ATTEMPTS[self.attempt]
+        _, options, nodeset = ATTEMPTS[self.attempt]
+        step = self.step()
         body = slot_deck(self.bench.vdd, self.temp, self.order, options, nodeset)
         lines = [f"* {self.name} at {self.bench.corner}", f'.include "{self.bench.header}"',
                  f'.include "{self.bench.netlist}"', *(f'.include "{spice.ROOT / parent}"' for parent in PARENTS)]
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         environment.setdefault("SPICE_USERINIT_DIR", str(spice.ROOT))
-        for scale in spice.GUESS_SCALES:
-            text = spice.moved_nodesets(body, scale) if scale != 1.0 else body
+        for guess, scale in enumerate(spice.GUESS_SCALES):
+            text = spice.moved_nodesets(body, scale) if guess else body
             self.deck.write_text("\n".join(lines) + "\n" + text + "\n.end\n")
             self.log.write_text("")
             self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.bench.folder, env=environment,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                             text=True, errors="replace", bufsize=1)
-            print(f"{self.name}: ngspice at {self.bench.corner}, {self.temp} C, {step * 1e12:g} ps step", flush=True)
-            output = self.send([f"stop when time > {self.end():.6g}", f"tran {step:.3g} {LAST:.6g} 0 {step:.3g}"],
+            print(f"{self.name}: ngspice at {self.bench.corner}, {self.temp} C, {step * 1e12:.3g} ps step", flush=True)
+            output = self.send([f"stop when time > {self.end():.6g}", f"tran {step:.4g} {LAST:.6g} 0 {step:.4g}"],
                                check=False)
             if not spice.OP_FAILED.search(output):
                 self.check(output)
                 break
             self.close()
-            print(f"  {self.name}: no starting point found, repeated with the nodesets moved", flush=True)
+            self.log.rename(self.log.with_suffix(f".guess{guess}.log"))
+            print(f"  {self.name}: no starting point found (log in {self.name}.guess{guess}.log), repeated with the "
+                  f"nodesets moved", flush=True)
         else:
             raise Stalled("no operating point")
-        self.run_slots = len(self.order)
 
     def resume(self):
         """Set the sources for the new slots, and run on to the end of the last."""
         commands = [f"alter @{name}[pwl] = [ {corners(levels)} ]"
                     for name, levels in source_levels(self.bench.vdd, self.order).items()]
         self.send(commands + ["delete all", f"stop when time > {self.end():.6g}", "resume"])
-        self.run_slots = len(self.order)
 
     def end(self):
         return slot_start(len(self.order) - 1) + SLOT
@@ -225,9 +250,13 @@ class Session:
 
     def close(self):
         if self.process is not None:
-            if self.process.poll() is None:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
+            # A run that has ended may have closed its end of the pipe already
+            try:
+                if self.process.poll() is None:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.close()
+            except BrokenPipeError:
+                pass
             self.process.wait()
             self.process = None
 
@@ -246,6 +275,9 @@ class Table:
             if not pairs:
                 continue
             session = self.sessions[temp]
+            # Start a new run at the shortest step that another temperature needed
+            if not session.order:
+                session.scale = min(other.scale for other in self.sessions.values())
             print(f"{session.name}: {len(pairs)} more slots at {temp} C", flush=True)
             frequencies = session.extend(pairs)
             # A repeated slot's later reading overwrites the first; a repeated run's readings overwrite the former
@@ -253,8 +285,8 @@ class Table:
                 self.known[(temp, code, level)] = frequency
             print(f"  cpu so far {self.cpu_min():.2f} min", flush=True)
 
-    def attempts(self):
-        return sum(session.attempt for session in self.sessions.values())
+    def restarts(self):
+        return sum(session.restarts for session in self.sessions.values())
 
     def cpu_min(self):
         """CPU of the finished ngspice runs and of those still paused."""
@@ -328,12 +360,12 @@ def find_bands(table, vmid):
     repeats no run; slots already known are not run again.
     """
     while True:
-        attempts = table.attempts()
+        restarts = table.restarts()
         table.fill({(temp, code, vmid) for temp in TEMPS for code in TABLE})
         found = searches(table)
         bands = sorted(set(found.values()))
         table.fill({(temp, code, level) for temp in TEMPS for code in bands for level in (WINDOW_LOW, vmid, WINDOW_HIGH)})
-        if table.attempts() == attempts:
+        if table.restarts() == restarts:
             return found
 
 
