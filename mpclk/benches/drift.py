@@ -248,6 +248,14 @@ class Session:
                        for index, frequency in enumerate(frequencies)]
         return frequencies
 
+    def write_whole(self):
+        """The whole sequence as one batch deck beside the run, for a hand rerun without the pauses."""
+        step, options, nodeset = self.step(), ATTEMPTS[self.attempt][1], ATTEMPTS[self.attempt][2]
+        text = self.deck.read_text().replace(".end\n", "").rsplit("* supply and bias", 1)[0]
+        text += slot_deck(self.bench.vdd, self.temp, self.order, options, nodeset)
+        text += f"\n.control\ntran {step:.4g} {self.end():.6g} 0 {step:.4g}\nwrite {self.name}.whole.raw {RING}\n.endc\n.end\n"
+        self.deck.with_suffix(".whole.sp").write_text(text)
+
     def close(self):
         if self.process is not None:
             # A run that has ended may have closed its end of the pipe already
@@ -300,6 +308,8 @@ class Table:
     def close(self):
         for session in self.sessions.values():
             session.close()
+            if session.order:
+                session.write_whole()
 
     def __getitem__(self, key):
         return self.known[key]
