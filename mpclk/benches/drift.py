@@ -1,7 +1,6 @@
 """Oscillator drift over temperature at fixed band and control voltage, and the hold of lock"""
 
 import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -118,7 +117,7 @@ def slot_points(time, start, frequency):
 
 
 def shorter(step, frequency):
-    """Scale of every attempt's step that gives a slot at frequency LEAST_POINTS a cycle at step, with 2% to spare."""
+    """Factor on step that gives a slot at this frequency LEAST_POINTS time points a cycle, with 2% to spare."""
     return 1 / (LEAST_POINTS * 1.02 * frequency * step)
 
 
