@@ -12,7 +12,7 @@ A run that stalls or finds no operating point is repeated from the start with th
 
 ## Figures
 
-`signoff sim signoff/mpclk.toml drift --corner tt` on the transistor schematic with 0.15 fF wire loads. Before is the tree at de76c43 (run folders drift-before and drift-before2), after is the bench of commit 311d232 (drift-try3 and drift-try4; drift-try1 and drift-try2 ran earlier states of it with the same slots and step). Every run of each bench gave the same figures. The CPU time of one run depends on the load on the shared machine, so each before run was made beside an after run: drift-before beside drift-try1, and drift-before2 beside drift-try4 under a heavier load (about 12 on 8 cores). drift-try2 and drift-try3 took 7.23 and 6.91 CPU minutes beside other runs.
+`signoff sim signoff/mpclk.toml drift --corner tt` on the transistor schematic with 0.15 fF wire loads. Before is the tree at de76c43 (run folders drift-before and drift-before2), after is the bench of commit 311d232 (drift-try4; drift-try1 to drift-try3 ran earlier states of it with the same slots and step). Every run of each bench gave the same figures. The CPU time of one run depends on the load on the shared machine, so each before run was made beside an after run: drift-before beside drift-try1, and drift-before2 beside drift-try4 under a heavier load (about 12 on 8 cores). drift-try2 and drift-try3 took 7.23 and 6.91 CPU minutes beside other runs.
 
 | figure | before | after |
 |---|---|---|
