@@ -1,20 +1,30 @@
 """Oscillator band map over all 128 bands at both ends of the vctrl window"""
 
+import math
+
 import numpy as np
 
-from mpclk import spice
+from mpclk import measure, spice
 from mpclk.benches.common import BIAS_GUESS, wire_loads
-from mpclk.benches.slots import SLOT, by_level, pwl, ring_edges, slot_frequency
+from mpclk.benches.slots import EDGE, SPAN, by_level, ring_edges
 
 BANDS = 128
 GROUP = 32
 WINDOW_LOW, WINDOW_HIGH = 0.15, 0.50
 START = 1.5e-9
-STEP = 4e-12
+# A step of all seven band bits reads within 0.004% of its settled frequency 0.2 ns after the step (tt)
+SETTLE = 0.2e-9
+SLOT = SETTLE + SPAN
+# Time points a cycle that a frequency figure needs, and the step that every corner has run at
+POINTS = 50
+STEP_FREE = 4e-12
+# Headroom of a run's expected top frequency, carried up from the bands below it
+MARGIN = 1.03
 SPINE = 25e-15
 PARENTS = ("analog/ring.sp", "analog/divider.sp")
 # The top's own wire loads on the nets this deck shares with it, the ring nodes among them
 WIRED = ("iref_band", "iref_cp", "vmid", "vring", *(f"r{k}" for k in range(8)))
+MEASURED = " ".join(f"v(r{phase})" for phase in range(8)) + " v(vring)"
 
 
 def slots(first):
@@ -22,7 +32,47 @@ def slots(first):
     return by_level([(code, level) for code in range(first, first + GROUP) for level in (WINDOW_LOW, WINDOW_HIGH)])
 
 
-def deck(bench, order, stop):
+def pwl(levels, start):
+    """PWL text holding each slot's level from the slot's start, with EDGE transitions."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = start + index * SLOT
+            points += [(at, levels[index - 1]), (at + EDGE, levels[index])]
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def slot_frequency(edges, start):
+    """Frequency from the ring edges inside one slot's measuring span."""
+    inside = edges[(edges > start + SETTLE) & (edges < start + SLOT)]
+    if inside.size < 3:
+        raise measure.MeasureError(f"{inside.size} ring edges in the slot at {start * 1e9:.2f} ns")
+    return (inside.size - 1) / (8 * (inside[-1] - inside[0]))
+
+
+def step_for(ceiling):
+    """The step that gives POINTS a cycle at the frequency ceiling (Hz), on a 0.01 ps grid and at most STEP_FREE."""
+    return min(STEP_FREE, math.floor(1e14 / (POINTS * ceiling)) * 1e-14)
+
+
+def points_a_cycle(step, frequency):
+    return 1 / (step * frequency)
+
+
+def ceiling(frequency, first):
+    """Highest frequency expected in the run from band first: a line through the high-end readings of the run below,
+    carried to this run's top band, MARGIN above. None for the first run, which has no readings below it.
+
+    The map bends down with the band code, so the line lies above it.
+    """
+    if first == 0:
+        return None
+    codes = np.arange(first - GROUP, first)
+    slope, offset = np.polyfit(codes, frequency[codes, 1], 1)
+    return (slope * (first + GROUP - 1) + offset) * MARGIN
+
+
+def deck(bench, order, stop, step):
     vdd = bench.vdd
     lines = ["* supply and bias", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
              "xbias en iref_band iref_cp vmid vdd 0 bias",
@@ -53,24 +103,46 @@ def deck(bench, order, stop):
     lines.append(f".nodeset {BIAS_GUESS}")
     lines.append(".options method=trap")
     lines.append(".control")
-    lines.append(f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}")
-    lines.append("write {raw} " + " ".join(f"v(r{phase})" for phase in range(8)) + " v(vring)")
+    lines.append(f"save {MEASURED}")
+    lines.append(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
+    lines.append("write {raw} " + MEASURED)
     lines.append(".endc")
     return "\n".join(lines)
+
+
+def simulate(bench, name, order, step):
+    """Frequency of each slot of one run at this step."""
+    stop = START + len(order) * SLOT
+    waves = bench.run(name, deck(bench, order, stop, step), stop=stop, parents=PARENTS).waves
+    edges = ring_edges(waves)
+    return [slot_frequency(edges, START + index * SLOT) for index in range(len(order))]
 
 
 def run(bench):
     frequency = np.full((BANDS, 2), np.nan)
     for first in range(0, BANDS, GROUP):
         order = slots(first)
-        stop = START + len(order) * SLOT
-        print(f"bands {first} to {first + GROUP - 1}", flush=True)
-        waves = bench.run(f"osc_{first}", deck(bench, order, stop), stop=stop, parents=PARENTS).waves
+        expected = ceiling(frequency, first)
+        step = STEP_FREE if expected is None else step_for(expected)
+        print(f"bands {first} to {first + GROUP - 1} at a {step * 1e12:.2f} ps step", flush=True)
+        readings = simulate(bench, f"osc_{first}", order, step)
+
+        # Repeat the run at a finer step if its fastest slot outran the expected ceiling
+        fastest = max(readings)
+        if points_a_cycle(step, fastest) < POINTS:
+            short = points_a_cycle(step, fastest)
+            step = step_for(fastest * MARGIN)
+            print(f"  {fastest / 1e9:.3f} GHz gives {short:.1f} points a cycle, repeated at a {step * 1e12:.2f} ps step",
+                  flush=True)
+            readings = simulate(bench, f"osc_{first}_fine", order, step)
+            fastest = max(readings)
+            if points_a_cycle(step, fastest) < POINTS:
+                raise spice.SimulationError(f"bands {first} on: {points_a_cycle(step, fastest):.1f} points a cycle")
+        print(f"  fastest slot {fastest / 1e9:.3f} GHz, {points_a_cycle(step, fastest):.1f} points a cycle", flush=True)
 
         # A repeated slot's later reading overwrites the first
-        edges = ring_edges(waves)
-        for index, (code, level) in enumerate(order):
-            frequency[code, 0 if level == WINDOW_LOW else 1] = slot_frequency(edges, START + index * SLOT)
+        for (code, level), reading in zip(order, readings):
+            frequency[code, 0 if level == WINDOW_LOW else 1] = reading
         print(f"  cpu so far {bench.cpu_min():.2f} min", flush=True)
 
     # Report the map

@@ -1,0 +1,93 @@
+"""Oscillator bench steps, slots and deck"""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mpclk import measure  # noqa: E402
+from mpclk.benches import osc  # noqa: E402
+
+
+# Time step from the fastest band of a run
+
+@pytest.mark.parametrize("frequency, step", [(5.25e9, 3.80e-12), (7.56e9, 2.64e-12), (4.95e9, 4.0e-12)])
+def test_step_gives_fifty_points_a_cycle(frequency, step):
+    print(f"step for {frequency / 1e9:g} GHz")
+    assert osc.step_for(frequency) == pytest.approx(step, abs=1e-16)
+    assert osc.points_a_cycle(osc.step_for(frequency), frequency) >= osc.POINTS
+
+
+def test_slow_bands_keep_the_free_step():
+    print("step for 2 GHz")
+    assert osc.step_for(2e9) == osc.STEP_FREE
+
+
+def test_the_old_step_misses_the_rule_on_the_top_band():
+    print("points a cycle of a 4 ps step at 5.254 and 7.56 GHz")
+    assert osc.points_a_cycle(4e-12, 5.254e9) == pytest.approx(47.6, abs=0.1)
+    assert osc.points_a_cycle(4e-12, 7.56e9) == pytest.approx(33.1, abs=0.1)
+
+
+# Expected top frequency of a run
+
+def test_first_run_has_no_ceiling():
+    print("ceiling of the first run")
+    assert osc.ceiling(np.full((osc.BANDS, 2), np.nan), 0) is None
+
+
+def test_ceiling_of_a_straight_map_is_its_top_with_margin():
+    print("ceiling over a straight map, 20 MHz a band")
+    frequency = np.full((osc.BANDS, 2), np.nan)
+    frequency[:64, 1] = 2.5e9 + 20e6 * np.arange(64)
+    assert osc.ceiling(frequency, 64) == pytest.approx((2.5e9 + 20e6 * 95) * osc.MARGIN)
+
+
+def test_ceiling_lies_above_a_map_that_bends_down():
+    print("ceiling over a square-root map")
+    codes = np.arange(osc.BANDS)
+    true = 1.7e9 * np.sqrt(1 + codes / 16)
+    frequency = np.full((osc.BANDS, 2), np.nan)
+    frequency[:96, 1] = true[:96]
+    assert osc.ceiling(frequency, 96) > true[127] * osc.MARGIN
+
+
+# Slots
+
+def test_levels_change_at_slot_starts():
+    print("pwl of four slots over two levels")
+    order = osc.slots(0)
+    assert len(order) == 2 * osc.GROUP + 1
+    levels = [level for _, level in order]
+    at = 1e-9 + osc.GROUP * osc.SLOT
+    assert osc.pwl(levels, 1e-9) == f"pwl(0 0.15 {at:.6g} 0.15 {at + osc.EDGE:.6g} 0.5)"
+
+
+def test_slot_reads_only_after_its_settling():
+    print("reading a slot whose first 0.2 ns runs at another frequency")
+    start, settled, early = 10e-9, 3.2e9, 2.9e9
+    before = start + np.arange(0, osc.SETTLE, 1 / (8 * early))
+    after = before[-1] + np.arange(1, 100) / (8 * settled)
+    edges = np.concatenate([before, after])
+    assert osc.slot_frequency(edges, start) == pytest.approx(settled, rel=1e-9)
+
+
+def test_slot_without_edges_fails():
+    print("reading a slot with two edges")
+    with pytest.raises(measure.MeasureError):
+        osc.slot_frequency(np.array([1.3e-9, 1.4e-9]), 1e-9)
+
+
+# Deck
+
+def test_deck_saves_the_measured_nodes_at_its_step():
+    print("deck lines for the save, the transient and the raw file")
+    bench = type("Bench", (), {"vdd": 0.7})()
+    order = osc.slots(96)
+    text = osc.deck(bench, order, 50e-9, 3.8e-12)
+    nodes = " ".join(f"v(r{phase})" for phase in range(8)) + " v(vring)"
+    assert f"save {nodes}\ntran 3.8e-12 5e-08 0 3.8e-12\nwrite {{raw}} {nodes}" in text
