@@ -90,4 +90,10 @@ def test_deck_saves_the_measured_nodes_at_its_step():
     order = osc.slots(96)
     text = osc.deck(bench, order, 50e-9, 3.8e-12)
     nodes = " ".join(f"v(r{phase})" for phase in range(8)) + " v(vring)"
-    assert f"save {nodes}\ntran 3.8e-12 5e-08 0 3.8e-12\nwrite {{raw}} {nodes}" in text
+    assert f"save {nodes}\ntran 3.8e-12 5e-08 0 3.8e-12\nrusage tranpoints traniter\nwrite {{raw}} {nodes}" in text
+
+
+def test_work_counts_are_read_from_the_log():
+    print("reading ngspice's counts of time points and iterations")
+    log = "No. of Data Rows : 5008\nTransient timepoints = 5008\n\nTransient iterations = 10014\n"
+    assert dict(osc.WORK.findall(log)) == {"timepoints": "5008", "iterations": "10014"}

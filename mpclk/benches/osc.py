@@ -1,6 +1,7 @@
 """Oscillator band map over all 128 bands at both ends of the vctrl window"""
 
 import math
+import re
 
 import numpy as np
 
@@ -25,6 +26,7 @@ PARENTS = ("analog/ring.sp", "analog/divider.sp")
 # The top's own wire loads on the nets this deck shares with it, the ring nodes among them
 WIRED = ("iref_band", "iref_cp", "vmid", "vring", *(f"r{k}" for k in range(8)))
 MEASURED = " ".join(f"v(r{phase})" for phase in range(8)) + " v(vring)"
+WORK = re.compile(r"^Transient (timepoints|iterations) = (\d+)", re.M)
 
 
 def slots(first):
@@ -105,6 +107,7 @@ def deck(bench, order, stop, step):
     lines.append(".control")
     lines.append(f"save {MEASURED}")
     lines.append(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
+    lines.append("rusage tranpoints traniter")
     lines.append("write {raw} " + MEASURED)
     lines.append(".endc")
     return "\n".join(lines)
@@ -113,8 +116,12 @@ def deck(bench, order, stop, step):
 def simulate(bench, name, order, step):
     """Frequency of each slot of one run at this step."""
     stop = START + len(order) * SLOT
-    waves = bench.run(name, deck(bench, order, stop, step), stop=stop, parents=PARENTS).waves
-    edges = ring_edges(waves)
+    result = bench.run(name, deck(bench, order, stop, step), stop=stop, parents=PARENTS)
+    work = dict(WORK.findall(result.log))
+    if len(work) < 2:
+        raise spice.SimulationError(f"{name}: ngspice gave no count of time points and iterations")
+    print(f"  {work['timepoints']} time points, {work['iterations']} Newton iterations", flush=True)
+    edges = ring_edges(result.waves)
     return [slot_frequency(edges, START + index * SLOT) for index in range(len(order))]
 
 
