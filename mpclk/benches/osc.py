@@ -16,7 +16,7 @@ START = 1.5e-9
 # A step of all seven band bits reads within 0.004% of its settled frequency 0.2 ns after the step (tt)
 SETTLE = 0.2e-9
 SLOT = SETTLE + SPAN
-# Time points a cycle that a frequency figure needs, and the step that every corner has run at
+# Time points a cycle that a frequency figure needs, and the step the bench has used at every corner
 POINTS = 50
 STEP_FREE = 4e-12
 # Headroom of a run's expected top frequency, carried up from the bands below it

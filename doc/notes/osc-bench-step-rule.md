@@ -1,0 +1,33 @@
+# Osc bench step against the 50-point rule
+
+The osc bench ran every transient at a 4 ps step. A frequency figure needs at least 50 time points a cycle, and 4 ps gives 47.6 on band 127 at tt (5.254 GHz) and 33 at ff (7.56 GHz), so fmax_ghz, the overlap and Kvco of the top bands were read from too few points.
+
+## Cause
+
+The step was chosen for the solver (note osc-bench-divider-dummy), not from the frequencies that the run measures. It met the rule up to 5 GHz, which the lower runs stay under at every corner and the top run passes at tt and ff.
+
+## Fix
+
+Each of the four runs now takes its step from the fastest slot it will measure. A line through the high-end readings of the run below (band codes 0 to 31 for the run of bands 32 to 63, and so on), carried to the run's top band and raised by 3%, gives the expected top frequency, and the step is the one that puts 50 points in its cycle, rounded down to 0.01 ps. The map bends down with the band code (at tt each run's line lies 2.3 to 6.8% above its true top), so the line errs on the fine side. The first run, which has no readings below it, keeps the 4 ps step. After each run the bench prints its fastest slot and the points a cycle there, and a run that falls under 50 is repeated at the step from its own reading.
+
+No run takes a larger step than 4 ps, the step the bench has used at every corner. At 7.5 ps the run of bands 0 to 31 stopped at 8.71 ns with "Timestep too small" at xbias.enb (tt). At 5 ps the run of bands 32 to 63 ran through at tt with 27% fewer time points, and its readings moved by -0.06% on average (0.14% at most) against 4 ps, but it was not tried at ss or ff.
+
+Two cuts pay for part of the finer top run:
+
+- The settling part of each slot is 0.2 ns instead of 0.3 ns, from the settling measured below. The reading span stays at 0.5 ns, and the slot after each vctrl step is still run twice.
+- The deck saves only the eight ring nodes and vring, which the bench reads.
+
+Each run also prints ngspice's count of time points and Newton iterations, which do not depend on the machine's load as the CPU time does.
+
+## Runs
+
+Settling, by hand at tt with the bench's deck and 2 ns slots (bands 60 to 67 at 0.15 V, then 0.50 V with the first slot repeated, 4 ps step). Each entry is the reading of a 0.5 ns span that starts the given time after the step, against the slot's last 0.5 ns.
+
+| step into the slot | 0 ps | 50 ps | 100 ps | 150 ps | 200 ps | 300 ps |
+|---|---|---|---|---|---|---|
+| band 63 to 64 (all seven bits), 0.15 V | -0.483% | -0.145% | -0.043% | -0.002% | 0.000% | -0.001% |
+| band 63 to 64, 0.50 V | -0.644% | -0.102% | -0.038% | -0.008% | -0.004% | -0.001% |
+| the other band steps, largest | -0.044% | -0.007% | -0.004% | +0.004% | +0.007% | +0.006% |
+| band 67 to 60 with vctrl 0.15 to 0.50 V | -0.207% | -0.129% | -0.052% | -0.013% | -0.013% | -0.009% |
+
+Past 150 ps the readings scatter by about 0.005% whatever the settling, which is the reading's own resolution. The repeated slot after the vctrl step read within 0.007% of its last 0.5 ns from every start.
