@@ -97,3 +97,31 @@ def test_work_counts_are_read_from_the_log():
     print("reading ngspice's counts of time points and iterations")
     log = "No. of Data Rows : 5008\nTransient timepoints = 5008\n\nTransient iterations = 10014\n"
     assert dict(osc.WORK.findall(log)) == {"timepoints": "5008", "iterations": "10014"}
+
+
+# Runs and their steps
+
+def fake_map(code, level):
+    """A map that bends down, with the top run 12% faster than its line, as a design could."""
+    frequency = 1.7e9 * np.sqrt(1 + code / 16) * (1.3 if level == osc.WINDOW_HIGH else 1.0)
+    return frequency * (1.12 if code >= 96 else 1.0)
+
+
+def test_a_run_that_outruns_its_ceiling_is_repeated_finer(monkeypatch, capsys):
+    print("running the bench on a map whose top run is 12% faster than its line")
+    calls = []
+
+    def simulate(bench, name, order, step):
+        calls.append((name, step))
+        return [fake_map(code, level) for code, level in order]
+
+    monkeypatch.setattr(osc, "simulate", simulate)
+    bench = type("Bench", (), {"cpu_min": lambda self: 0.0})()
+    osc.run(bench)
+    log = capsys.readouterr().out
+    names = [name for name, _ in calls]
+    assert names == ["osc_0", "osc_32", "osc_64", "osc_96", "osc_96_fine"]
+    top = max(fake_map(code, osc.WINDOW_HIGH) for code in range(96, 128))
+    assert osc.points_a_cycle(calls[3][1], top) < osc.POINTS <= osc.points_a_cycle(calls[4][1], top)
+    assert "points a cycle, repeated at a" in log
+    assert f"fmax_ghz = {top / 1e9:.6g}" in log

@@ -31,3 +31,23 @@ Settling, by hand at tt with the bench's deck and 2 ns slots (bands 60 to 67 at 
 | band 67 to 60 with vctrl 0.15 to 0.50 V | -0.207% | -0.129% | -0.052% | -0.013% | -0.013% | -0.009% |
 
 Past 150 ps the readings scatter by about 0.005% whatever the settling, which is the reading's own resolution. The repeated slot after the vctrl step read within 0.007% of its last 0.5 ns from every start.
+
+`signoff sim signoff/mpclk.toml osc --corner tt` before (commit de76c43, run folder osc-before) and after the change (commit d98bdf6, run folder osc-try2), transistor schematic:
+
+| figure | before | after |
+|---|---|---|
+| fmin_ghz | 1.73245 | 1.73258 |
+| fmax_ghz | 5.25386 | 5.25575 |
+| overlap_min_pct | 85.4589 | 85.5073 |
+| kvco_min_ghz_per_v | 0.69621 | 0.696158 |
+| kvco_max_ghz_per_v | 1.5571 | 1.55882 |
+| largest band step | 2.05% (band 0) | 2.04% (band 0) |
+| span at the window ends | 3.03 | 3.03 |
+| least overlap | band 0 | band 0 |
+| steps of the four runs | 4, 4, 4, 4 ps | 4, 4, 4, 3.61 ps |
+| points a cycle on each run's fastest slot | 81.7, 63.5, 53.7, 47.6 | 81.7, 63.5, 53.7, 52.7 |
+| time points, all runs | 55,227 | 49,945 |
+| Newton iterations, all runs | 258,790 | 230,979 |
+| cpu_min | 13.558 | 14.342 |
+
+The 128-band map moved by at most 0.011% in bands 0 to 95 and by +0.03% on average (0.042% at most) in bands 96 to 127, the run whose step fell from 4 to 3.61 ps. The two runs' CPU minutes were taken at different loads of the shared machine. The before run's four decks, rerun by hand with ngspice's counts while the after run ran, took 16.27 CPU minutes against its 14.34, so the change saves about 12% at the same load (10.7% of the Newton iterations), and the bench takes about 12 CPU minutes at tt at the before run's load.
