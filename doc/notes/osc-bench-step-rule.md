@@ -52,4 +52,4 @@ Past 150 ps the readings scatter by about 0.005% whatever the settling, which is
 
 The 128-band map moved by at most 0.011% in bands 0 to 95 and by +0.03% on average (0.042% at most) in bands 96 to 127, the run whose step fell from 4 to 3.61 ps. The two runs' CPU minutes were taken at different loads of the shared machine. The before run's four decks, rerun by hand with ngspice's counts while the after run ran, took 16.27 CPU minutes against its 14.34, so the change saves about 12% at the same load (10.7% of the Newton iterations), and the bench takes about 12 CPU minutes at tt at the before run's load.
 
-At ff the runs take 4, 3.25, 2.81 and 2.50 ps, with 57.5, 54.7, 53.2 and 52.6 points a cycle on their fastest slots (signoff sim osc at ff on commit e03cde0, run folder osc-ff-after, transistor schematic): fmin 2.45009 GHz, fmax 7.59817 GHz, least overlap 86.6272% (band 0), Kvco 1.02671 to 2.50274 GHz/V, largest band step 2.00% (band 0), span 3.10. The run took 19.17 CPU minutes, with 65,658 time points and 317,077 Newton iterations, and none stalled. No run of the bench before the change was made at ff on the same commit, so the ff figures have no side-by-side comparison here.
+At ff the runs take 4, 3.25, 2.81 and 2.50 ps, with 57.5, 54.7, 53.2 and 52.6 points a cycle on their fastest slots (signoff sim osc at ff on commit f5fa5b1, run folder osc-ff-after, transistor schematic): fmin 2.45009 GHz, fmax 7.59817 GHz, least overlap 86.6272% (band 0), Kvco 1.02671 to 2.50274 GHz/V, largest band step 2.00% (band 0), span 3.10. The run took 19.17 CPU minutes, with 65,658 time points and 317,077 Newton iterations, and none stalled. No run of the bench before the change was made at ff on the same commit, so the ff figures have no side-by-side comparison here.
