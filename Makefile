@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib pytest
 export TMPDIR := /tmp
 
-.PHONY: all venv model test pytest signoff lock logic flow plant model-bench kit decks doubled area phase-noise clean
+.PHONY: all venv model test pytest signoff lock logic flow plant model-bench kit decks doubled area phase-noise phase-split clean
 
 all: venv model
 
@@ -51,6 +51,12 @@ doubled: venv model
 phase-noise: venv model
 	-signoff sim signoff/mpclk.toml jitter --corner tt
 	$(PY) -m mpclk.plots --phase-noise build/signoff/mpclk.sim.jitter/spec/jitter/tt
+
+# The phase bench at typical with the spacing spread split by source (seeds 1 to 4 with the ring's devices varied
+# only, then the buffers' and divider dummies' only), and the split from that run's log
+phase-split: venv model
+	MPCLK_PHASE_SPLIT=1 signoff sim signoff/mpclk.toml phase --corner tt --out build/signoff/mpclk.sim.phase-split
+	@grep -E "^(split|every device varied)" build/signoff/mpclk.sim.phase-split/spec/phase/tt/command.log
 
 # Area estimate of the analog blocks from device counts and assumed densities
 area: venv

@@ -191,8 +191,75 @@ def test_deck_holds_the_ring_at_its_level_only_when_asked(tmp_path):
     assert ".nodeset v(xbias.core_b)=0.2 v(xbias.core_n)=0.2 v(xbias.enb)=0\n" in held and "v(r4)=0.4" not in held
     free = phase.deck(FakeBench(cells), 47, 0.314)
     assert ".ic" not in free and ".nodeset v(xbias.core_b)=0.2 v(xbias.core_n)=0.2 v(xbias.enb)=0\n" in free and "v(r0)=" not in free
-    assert "write {raw} " + " ".join(f"v(ph{k})" for k in range(8)) + " " in held
-    assert all(f"v(r{k})" in held.split("write {raw}")[1] for k in range(8))
+    assert "write {raw} " + " ".join(f"v(ph{k})" for k in range(8)) + "\n" in held
+
+
+def test_deck_keeps_the_phases_and_only_the_vectors_asked_for(tmp_path):
+    print("measured deck at the spacing step, tuning deck with the ring nodes at its own step, operating point", flush=True)
+    bench = FakeBench(tmp_path / "none.spice")
+    phases = " ".join(f"v(ph{k})" for k in range(8))
+    measured = phase.deck(bench, 47, 0.314, level=0.15, stop=22 / phase.TARGET)
+    assert f"\n.save {phases}\n" in measured and f"write {{raw}} {phases}\n" in measured
+    assert f"tran {phase.STEP:.3g} " in measured and measured.count(".save") == 1
+    tuning = phase.deck(bench, 47, 0.314, probes=phase.ring_probes(), step=phase.TUNE_STEP)
+    ring = " ".join(f"v(r{k})" for k in range(8))
+    assert f"\n.save {phases} {ring}\n" in tuning and f"write {{raw}} {phases} {ring}\n" in tuning
+    assert f"tran {phase.TUNE_STEP:.3g} " in tuning
+    point = phase.deck(bench, 47, 0.314, shunt=True, analysis="op\nwrite {raw} all")
+    assert ".save" not in point
+
+
+def test_steps_meet_the_point_rules():
+    print(f"{phase.STEP * 1e12:g} ps against {phase.TIMING_POINTS} points a cycle, "
+          f"{phase.TUNE_STEP * 1e12:g} ps against {phase.FREQUENCY_POINTS}, 0.2% fast", flush=True)
+    period = 1 / (phase.TARGET * 1.002)
+    assert period / phase.STEP >= phase.TIMING_POINTS + 1
+    assert period / phase.TUNE_STEP >= phase.FREQUENCY_POINTS + 1
+
+
+@pytest.mark.parametrize("points", [49, 200, 205])
+def test_points_a_cycle_counts_the_fewest_in_any_cycle(points):
+    print(f"{points} uniform points a cycle, then one cycle thinned to {points - 3}", flush=True)
+    t = np.arange(0, 12 * PERIOD, PERIOD / points)
+    edges = (np.arange(10) + 0.5 + 0.3 / points) * PERIOD
+    assert phase.points_a_cycle(t, edges) == points
+    thinned = np.delete(t, np.flatnonzero((t > 3.6 * PERIOD) & (t < 4.4 * PERIOD))[:3])
+    assert phase.points_a_cycle(thinned, edges) == points - 3
+
+
+def test_check_points_fails_a_coarse_run():
+    print("eight sloped phases at 2 ps: 154 points a cycle, short of 200 and over 50", flush=True)
+    t = np.arange(0, 20 * PERIOD, 2e-12)
+    waves = {"time": t, "v(ph0)": 0.35 + 0.35 * np.tanh(3 * np.sin(2 * np.pi * t / PERIOD))}
+    with pytest.raises(measure.MeasureError, match="200 needed"):
+        phase.check_points("run", waves, LEVEL, 2 * phase.CYCLES, phase.TIMING_POINTS, "edge timing")
+    assert phase.check_points("run", waves, LEVEL, phase.TUNE_WINDOW, phase.FREQUENCY_POINTS, "a frequency") in (153, 154)
+    with pytest.raises(measure.MeasureError):
+        phase.points_a_cycle(t, [])
+    with pytest.raises(measure.MeasureError):
+        phase.points_a_cycle(t[::-1], [PERIOD, 2 * PERIOD])
+    with pytest.raises(measure.MeasureError):
+        phase.points_a_cycle(t, [PERIOD, 30 * PERIOD])
+
+
+@pytest.mark.parametrize("value, split", [(None, False), ("0", False), ("1", True), (" 1 ", True)])
+def test_split_runs_only_when_asked(monkeypatch, value, split):
+    print(f"{phase.SPLIT_VARIABLE} = {value!r}", flush=True)
+    if value is None:
+        monkeypatch.delenv(phase.SPLIT_VARIABLE, raising=False)
+    else:
+        monkeypatch.setenv(phase.SPLIT_VARIABLE, value)
+    assert phase.split_asked() is split
+    plan = phase.seed_plan(split)
+    assert plan[0] == ("all", phase.mismatch.SEEDS)
+    assert plan[1:] == ([("ring", phase.SPLIT_SEEDS), ("buffers", phase.SPLIT_SEEDS)] if split else [])
+
+
+def test_split_refuses_another_value(monkeypatch):
+    print(f"{phase.SPLIT_VARIABLE} = 'yes'", flush=True)
+    monkeypatch.setenv(phase.SPLIT_VARIABLE, "yes")
+    with pytest.raises(phase.spice.SimulationError):
+        phase.split_asked()
 
 
 class PointBench(FakeBench):
@@ -402,8 +469,9 @@ def test_check_settled_fails_a_run_with_a_slow_self_bias():
     switch = (cycles - phase.CYCLES - 1.5) * PERIOD
     t, waves = shifted_waves(lambda t: np.where(t < switch, 0.5e-12, 0.56e-12), cycles)
     named = {"time": t, **{f"v(ph{k})": wave for k, wave in enumerate(waves)}}
-    result = phase.check_settled("run", named, LEVEL, 0.3e-9)
+    result, points = phase.check_settled("run", named, LEVEL, 0.3e-9)
     assert result.late.errors[2] == pytest.approx(0.56e-12, abs=0.01e-12)
+    assert points in (3076, 3077)
     with pytest.raises(measure.MeasureError, match="still to come"):
         phase.check_settled("run", named, LEVEL, 3e-9)
 

@@ -1,6 +1,7 @@
 """Phase spacing under threshold mismatch at 3.25 GHz"""
 
 import math
+import os
 import re
 
 import numpy as np
@@ -10,7 +11,12 @@ from mpclk.benches.common import PARENTS, band_sources, search_band, spine_loads
 
 TARGET = 3.25e9
 MID_CODE = 16
-STEP = 2e-12
+# Time steps: the spacings are edge timing (205 points a cycle), the tuning reads a frequency (154 points a cycle)
+STEP = 1.5e-12
+TUNE_STEP = 2e-12
+# Least time points in any cycle that a run reads: for a frequency, and for edge timing such as the spacings
+FREQUENCY_POINTS = 50
+TIMING_POINTS = 200
 # Each measured run reads its last cycles and checks them against as many cycles before them
 CYCLES = 8
 SETTLED = 0.1e-12
@@ -31,8 +37,9 @@ VCTRL_WINDOW = (0.15, 0.50)
 VCTRL_START = (0.30, 0.33)
 VCTRL_TRIES = 10
 TOLERANCE = 2e-3
-# The split by source runs fewer seeds than the figure, to save CPU time
+# The split by source runs fewer seeds than the figure, to save CPU time, and only when this variable is 1
 SPLIT_SEEDS = mismatch.SEEDS[:4]
+SPLIT_VARIABLE = "MPCLK_PHASE_SPLIT"
 # Find each operating point first with 1 Gohm from every node to ground, and start the run itself from it. From a
 # bare start the point is found only by gmin stepping, and at ff and -40 C the off devices' internal nodes (the
 # divider dummies' gate loads first) carry so little current that the last steps' matrix is near-singular: the
@@ -59,12 +66,12 @@ def trim_sources(code, vdd):
 
 
 def deck(bench, band, vctrl, code=MID_CODE, seed=None, varied=(), stop=TUNE_CYCLES / TARGET, level=None, guess=None,
-         analysis=None, probes=(), shunt=False):
+         analysis=None, probes=(), shunt=False, step=STEP):
     """Bias, tail, ring and buffers with their spines, divider dummies and wire loads, at a held vctrl.
 
     With level, the ring's eight nodes are held at that voltage while the operating point is found. guess (node
-    to volts) gives the operating point's starting values, probes are further vectors for the transient to write,
-    and analysis replaces the transient. shunt puts SHUNT from every node to ground.
+    to volts) gives the operating point's starting values, probes are further vectors for the transient to keep
+    besides the eight phases, and analysis replaces the transient. shunt puts SHUNT from every node to ground.
     """
     names = {}
     copies = ""
@@ -86,7 +93,7 @@ def deck(bench, band, vctrl, code=MID_CODE, seed=None, varied=(), stop=TUNE_CYCL
     trims = "trim4 trim3 trim2 trim1 trim0"
     buffers = "\n".join(f"xbuf{k} r{k} {trims} ph{k} vdd 0 {name(f'xbuf{k}', 'phbuf')}\n"
                         f"xtap{k} ph{k} vdd 0 {name(f'xtap{k}', 'divload')}" for k in range(8))
-    saved = " ".join([f"v(ph{k})" for k in range(8)] + [f"v(r{k})" for k in range(8)] + list(probes))
+    saved = " ".join([f"v(ph{k})" for k in range(8)] + list(probes))
 
     # Leave the ring to the solver unless it is held. With a nodeset on r0 and r4 the nominal operating point
     # failed at ff with the wires doubled.
@@ -97,7 +104,12 @@ def deck(bench, band, vctrl, code=MID_CODE, seed=None, varied=(), stop=TUNE_CYCL
     # on each buffer's coupling capacitor.
     if level is not None:
         start += "\n.ic " + " ".join(f"v(r{k})={level:.6g}" for k in range(8))
-    analysis = analysis or f"tran {STEP:.3g} {stop:.9g} 0 {STEP:.3g}\nwrite {{raw}} {saved}"
+
+    # Keep only the vectors that the transient reads
+    save = ""
+    if analysis is None:
+        save = f".save {saved}"
+        analysis = f"tran {step:.3g} {stop:.9g} 0 {step:.3g}\nwrite {{raw}} {saved}"
     return f"""
 * varied copies
 {copies}
@@ -120,6 +132,7 @@ xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 {name('xring', 'ring')}
 {wire_loads(WIRED)}
 
 {start}
+{save}
 .options {f"rshunt={SHUNT:.3g} " if shunt else ""}method=trap reltol=1e-3
 .control
 {analysis}
@@ -168,6 +181,34 @@ def simulate(bench, name, band, vctrl, cycles, **options):
 
 def phases(waves):
     return [waves[f"v(ph{k})"] for k in range(8)]
+
+
+def ring_probes():
+    return [f"v(r{k})" for k in range(8)]
+
+
+def points_a_cycle(t, edges):
+    """Fewest time points in any of the cycles that edges bound, each cycle from its first edge up to its next."""
+    time = np.asarray(t, dtype=float)
+    edges = measure.check_edges(edges, 2, "cycle edges")
+    if time.ndim != 1 or time.size < 2 or not np.all(np.diff(time) > 0):
+        raise measure.MeasureError("time must rise")
+    if not (time[0] <= edges[0] and edges[-1] <= time[-1]):
+        raise measure.MeasureError("the cycles are not inside the run")
+    counts = np.searchsorted(time, edges[1:], "left") - np.searchsorted(time, edges[:-1], "left")
+    return int(counts.min())
+
+
+def check_points(name, waves, level, cycles, least, reading):
+    """Time points a cycle over the last cycles of ph0, which must be at least least: the count."""
+    edges = measure.crossings(waves["time"], waves["v(ph0)"], level, "rise", cycles + 1, f"{name} ph0")
+    points = points_a_cycle(waves["time"], edges[-cycles - 1:])
+    if points < least:
+        raise measure.MeasureError(f"{name}: {points} time points in a cycle of its last {cycles}, "
+                                   f"at least {least} needed for {reading}")
+    print(f"{name}: at least {points} time points a cycle over its last {cycles} cycles ({least} needed for "
+          f"{reading})", flush=True)
+    return points
 
 
 def window_mean(t, v, start, stop, name="waveform"):
@@ -249,7 +290,11 @@ def remaining_move(drift, window, time_constant):
 
 
 def check_settled(name, waves, level, time_constant):
-    """Spacing over the last cycles, checked against the cycles before them and the self-bias's time constant."""
+    """Spacing over the last cycles, checked against the cycles before them and the self-bias's time constant.
+
+    Both windows must hold TIMING_POINTS time points in every cycle. The spacing result and that count.
+    """
+    points = check_points(name, waves, level, 2 * CYCLES, TIMING_POINTS, "edge timing")
     result = measure.settled_spacing(waves["time"], phases(waves), level, CYCLES, SETTLED, name=name)
     remaining = remaining_move(result.drift, CYCLES * result.late.period, time_constant)
     if remaining > REMAINING:
@@ -257,7 +302,7 @@ def check_settled(name, waves, level, time_constant):
                                    f"windows, so {remaining:.4g} is still to come (at most {REMAINING:.4g})")
     print(f"{name}: spacings moved {result.drift * 1e12:.3f} ps at most ({result.moved}) from the {CYCLES} cycles "
           f"before the last {CYCLES}, {remaining * 1e12:.4f} ps still to come", flush=True)
-    return result
+    return result, points
 
 
 def settled(bench, name, band, vctrl, level, cycles, time_constant, **options):
@@ -328,20 +373,22 @@ def next_vctrl(readings, target, window, stepped=True):
 
 
 def tune(bench, band):
-    """vctrl for 3.25 GHz at this band on short runs, and the ring's running level there."""
-    runs = []
+    """vctrl for 3.25 GHz at this band on short runs, the ring's running level there, and the runs' fewest time
+    points a cycle."""
+    runs, points = [], []
 
     def read(vctrl, index):
         name = f"tune{index}"
         guess = nominal_point(bench, band, vctrl, name=f"point_tune{index}", ring=True)
-        waves = simulate(bench, name, band, vctrl, TUNE_CYCLES, guess=guess)
+        waves = simulate(bench, name, band, vctrl, TUNE_CYCLES, guess=guess, probes=ring_probes(), step=TUNE_STEP)
+        points.append(check_points(name, waves, bench.vdd / 2, TUNE_WINDOW, FREQUENCY_POINTS, "a frequency"))
         found = 1 / measure.phase_spacing(waves["time"], phases(waves), bench.vdd / 2, TUNE_WINDOW, name).period
         print(f"vctrl {vctrl * 1e3:.1f} mV: {found / 1e9:.4f} GHz", flush=True)
         runs.append(waves)
         return found
 
     vctrl, _ = find_vctrl(read)
-    return vctrl, running_level(bench, runs[-1])
+    return vctrl, running_level(bench, runs[-1]), min(points)
 
 
 def worst_over_seeds(errors):
@@ -374,10 +421,30 @@ def trim_shift(low, high):
     return float(np.max(np.abs(high - low)))
 
 
+def split_asked():
+    """Whether SPLIT_VARIABLE asks for the split by source: unset, 0 or 1."""
+    value = os.environ.get(SPLIT_VARIABLE, "").strip()
+    if value not in ("", "0", "1"):
+        raise spice.SimulationError(f"{SPLIT_VARIABLE} must be 0 or 1, not {value!r}")
+    return value == "1"
+
+
+def seed_plan(split):
+    """The mismatch runs as (source, seeds): every device on every seed, then the split's sources if asked."""
+    plan = [("all", mismatch.SEEDS)]
+    if split:
+        plan += [("ring", SPLIT_SEEDS), ("buffers", SPLIT_SEEDS)]
+    return plan
+
+
 def run(bench):
+    split = split_asked()
+    print(f"split by source: {'on' if split else f'off (set {SPLIT_VARIABLE}=1, or run make phase-split)'}",
+          flush=True)
+
     # Pick the band and hold vctrl at 3.25 GHz
     band = search_band(bench, TARGET)
-    vctrl, level = tune(bench, band)
+    vctrl, level, tune_points = tune(bench, band)
     print(f"band {band}, vctrl {vctrl * 1e3:.1f} mV, ring running level {level * 1e3:.1f} mV", flush=True)
     guess = nominal_point(bench, band, vctrl)
 
@@ -388,8 +455,8 @@ def run(bench):
     cycles = run_cycles(time_constant)
     print(f"self-bias time constant {time_constant * 1e12:.0f} ps, so the other runs last {cycles} cycles",
           flush=True)
-    moves = {}
-    nominal = check_settled("nominal", waves, bench.vdd / 2, time_constant)
+    moves, points = {}, {}
+    nominal, points["nominal"] = check_settled("nominal", waves, bench.vdd / 2, time_constant)
     moves["nominal"] = nominal.drift
     print(f"nominal: {nominal.late.period * 1e12:.2f} ps, spacings "
           + " ".join(f"{value * 1e12:.2f}" for value in nominal.late.spacings), flush=True)
@@ -397,19 +464,18 @@ def run(bench):
     # Trim at both ends
     ends = {}
     for code in (0, 31):
-        ends[code] = settled(bench, f"trim{code}", band, vctrl, level, cycles, time_constant, code=code,
-                             guess=nominal_point(bench, band, vctrl, code))
+        ends[code], points[f"trim{code}"] = settled(bench, f"trim{code}", band, vctrl, level, cycles, time_constant,
+                                                    code=code, guess=nominal_point(bench, band, vctrl, code))
         moves[f"trim{code}"] = ends[code].drift
     shift = trim_shift(ends[0].late.spacings, ends[31].late.spacings)
 
-    # Seeds with every device varied, then the split by source on fewer seeds
+    # Seeds with every device varied, then the split by source on fewer seeds when asked
     errors = {source: {} for source in SOURCES}
-    plan = [("all", mismatch.SEEDS), ("ring", SPLIT_SEEDS), ("buffers", SPLIT_SEEDS)]
-    for source, seeds in plan:
+    for source, seeds in seed_plan(split):
         for seed in seeds:
             name = f"seed{seed}" if source == "all" else f"seed{seed}_{source}"
-            result = settled(bench, name, band, vctrl, level, cycles, time_constant, seed=seed,
-                             varied=SOURCES[source], guess=guess)
+            result, points[name] = settled(bench, name, band, vctrl, level, cycles, time_constant, seed=seed,
+                                           varied=SOURCES[source], guess=guess)
             late = result.late
             errors[source][seed] = late.errors
             moves[name] = result.drift
@@ -419,32 +485,39 @@ def run(bench):
             print(f"  cpu so far {bench.cpu_min():.2f} min", flush=True)
 
     sigma, worst, seed = spread(errors["all"])
-    splits = {source: spread(errors[source]) for source in ("ring", "buffers")}
-    alike = spread({seed: errors["all"][seed] for seed in SPLIT_SEEDS})
-    first, last = SPLIT_SEEDS[0], SPLIT_SEEDS[-1]
     print(f"every device varied, seeds {mismatch.SEEDS[0]} to {mismatch.SEEDS[-1]}: sigma {sigma * 1e12:.3f} ps, "
           f"worst {worst * 1e12:.3f} ps (seed {seed})", flush=True)
-    for source, label in (("ring", "ring stages only"), ("buffers", "buffers and divider dummies only")):
-        part_sigma, part_worst, part_seed = splits[source]
-        print(f"{label}, seeds {first} to {last} only: sigma {part_sigma * 1e12:.3f} ps, "
-              f"worst {part_worst * 1e12:.3f} ps (seed {part_seed})", flush=True)
-    print(f"every device varied, seeds {first} to {last} only: sigma {alike[0] * 1e12:.3f} ps against "
-          f"{math.hypot(splits['ring'][0], splits['buffers'][0]) * 1e12:.3f} ps from the split's root sum of squares",
-          flush=True)
+    if split:
+        splits = {source: spread(errors[source]) for source in ("ring", "buffers")}
+        alike = spread({seed: errors["all"][seed] for seed in SPLIT_SEEDS})
+        first, last = SPLIT_SEEDS[0], SPLIT_SEEDS[-1]
+        for source, label in (("ring", "ring stages only"), ("buffers", "buffers and divider dummies only")):
+            part_sigma, part_worst, part_seed = splits[source]
+            print(f"split, {label}, seeds {first} to {last}: sigma {part_sigma * 1e12:.3f} ps, "
+                  f"worst {part_worst * 1e12:.3f} ps (seed {part_seed})", flush=True)
+        print(f"split, every device varied, seeds {first} to {last}: sigma {alike[0] * 1e12:.3f} ps against "
+              f"{math.hypot(splits['ring'][0], splits['buffers'][0]) * 1e12:.3f} ps from the split's root sum of "
+              f"squares", flush=True)
     move, moved = measure.worst(((value, name) for name, value in moves.items()), "abs")
+    fewest, fewest_run = min((count, name) for name, count in points.items())
     print(f"worst seed {seed}; largest settling move {move * 1e12:.3f} ps, in {moved}", flush=True)
+    print(f"time points a cycle: at least {tune_points} in the tuning runs (step {TUNE_STEP * 1e12:g} ps), at least "
+          f"{fewest} in the measured runs (step {STEP * 1e12:g} ps, in {fewest_run})", flush=True)
     spice.figure("spacing_err_max_ps", worst * 1e12)
     spice.figure("spacing_sigma_ps", sigma * 1e12)
-    spice.figure("spacing_sigma_ring_ps", splits["ring"][0] * 1e12)
-    spice.figure("spacing_err_ring_max_ps", splits["ring"][1] * 1e12)
-    spice.figure("spacing_sigma_buffers_ps", splits["buffers"][0] * 1e12)
-    spice.figure("spacing_err_buffers_max_ps", splits["buffers"][1] * 1e12)
-    spice.figure("split_seeds", len(SPLIT_SEEDS))
+    if split:
+        spice.figure("spacing_sigma_ring_ps", splits["ring"][0] * 1e12)
+        spice.figure("spacing_err_ring_max_ps", splits["ring"][1] * 1e12)
+        spice.figure("spacing_sigma_buffers_ps", splits["buffers"][0] * 1e12)
+        spice.figure("spacing_err_buffers_max_ps", splits["buffers"][1] * 1e12)
+        spice.figure("split_seeds", len(SPLIT_SEEDS))
     spice.figure("sigma_mv_one_fin", mismatch.SIGMA_ONE_FIN * 1e3)
     spice.figure("spacing_err_nominal_ps", nominal.late.err_max * 1e12)
     spice.figure("trim_shift_ps", shift * 1e12)
     spice.figure("settle_move_max_ps", move * 1e12)
     spice.figure("self_bias_time_constant_ps", time_constant * 1e12)
+    spice.figure("tune_points_a_cycle", tune_points)
+    spice.figure("spacing_points_a_cycle", fewest)
 
 
 if __name__ == "__main__":
