@@ -200,21 +200,47 @@ def test_deck_keeps_the_phases_and_only_the_vectors_asked_for(tmp_path):
     phases = " ".join(f"v(ph{k})" for k in range(8))
     measured = phase.deck(bench, 47, 0.314, level=0.15, stop=22 / phase.TARGET)
     assert f"\n.save {phases}\n" in measured and f"write {{raw}} {phases}\n" in measured
-    assert f"tran {phase.STEP:.3g} " in measured and measured.count(".save") == 1
+    assert f"tran {phase.STEP:.6g} " in measured and measured.count(".save") == 1
     tuning = phase.deck(bench, 47, 0.314, probes=phase.ring_probes(), step=phase.TUNE_STEP)
     ring = " ".join(f"v(r{k})" for k in range(8))
     assert f"\n.save {phases} {ring}\n" in tuning and f"write {{raw}} {phases} {ring}\n" in tuning
-    assert f"tran {phase.TUNE_STEP:.3g} " in tuning
+    assert f"tran {phase.TUNE_STEP:.6g} " in tuning
     point = phase.deck(bench, 47, 0.314, shunt=True, analysis="op\nwrite {raw} all")
     assert ".save" not in point
 
 
 def test_steps_meet_the_point_rules():
-    print(f"{phase.STEP * 1e12:g} ps against {phase.TIMING_POINTS} points a cycle, "
-          f"{phase.TUNE_STEP * 1e12:g} ps against {phase.FREQUENCY_POINTS}, 0.2% fast", flush=True)
-    period = 1 / (phase.TARGET * 1.002)
-    assert period / phase.STEP >= phase.TIMING_POINTS + 1
-    assert period / phase.TUNE_STEP >= phase.FREQUENCY_POINTS + 1
+    print(f"spacing step at 3.25 GHz and 0.2% either side against {phase.TIMING_POINTS} points a cycle, "
+          f"{phase.TUNE_STEP * 1e12:g} ps against {phase.FREQUENCY_POINTS}", flush=True)
+    for tuned in (0.998, 1, 1.002):
+        for running in (0.998, 1.002):
+            period = 1 / (phase.TARGET * tuned * running)
+            assert period / phase.spacing_step(phase.TARGET * tuned) >= phase.TIMING_POINTS + 1
+            assert period / phase.TUNE_STEP >= phase.FREQUENCY_POINTS + 1
+    assert phase.spacing_step(3.2518e9) == pytest.approx(1.4974e-12, abs=1e-16)
+    with pytest.raises(measure.MeasureError):
+        phase.spacing_step(0)
+
+
+def lopsided_waves(points, cycles=24):
+    """Eight phases T/8 apart, with edges lopsided about the crossing, points a cycle."""
+    t = np.arange(0, cycles * PERIOD, PERIOD / points)
+    waves = []
+    for k in range(8):
+        angle = 2 * np.pi * (t - k * PERIOD / 8) / PERIOD
+        waves.append(0.35 + 0.35 * np.tanh(4 * np.sin(angle) + 2 * np.cos(angle) ** 2 - 1))
+    return t, waves
+
+
+@pytest.mark.parametrize("points, most", [(phase.SPACING_POINTS, 0.0005e-12), (205, 0.01e-12)])
+def test_spacing_step_spreads_the_edges_over_the_step(points, most):
+    print(f"exact spacings sampled at {points:g} points a cycle: the step's own error", flush=True)
+    t, waves = lopsided_waves(points)
+    error = measure.phase_spacing(t, waves, LEVEL, phase.CYCLES).err_max
+    print(f"  {error * 1e12:.4f} ps", flush=True)
+    assert error < most
+    if points == 205:
+        assert error > 0.002e-12
 
 
 @pytest.mark.parametrize("points", [49, 200, 205])

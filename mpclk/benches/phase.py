@@ -11,12 +11,16 @@ from mpclk.benches.common import PARENTS, band_sources, search_band, spine_loads
 
 TARGET = 3.25e9
 MID_CODE = 16
-# Time steps: the spacings are edge timing (205 points a cycle), the tuning reads a frequency (154 points a cycle)
-STEP = 1.5e-12
-TUNE_STEP = 2e-12
 # Least time points in any cycle that a run reads: for a frequency, and for edge timing such as the spacings
 FREQUENCY_POINTS = 50
 TIMING_POINTS = 200
+# The tuning reads a frequency (154 points a cycle). The spacing runs take their step from the tuned frequency,
+# 205 and three eighths points a cycle, so that every 8-cycle window meets each edge at eight phases of the step
+# spread evenly. At 1.5 ps (205.04 points a cycle) the spacings read cycle by cycle beat by +-0.04 ps against the
+# step, and the 8-cycle means kept up to 0.02 ps of it.
+TUNE_STEP = 2e-12
+SPACING_POINTS = 205 + 3 / 8
+STEP = 1 / (TARGET * SPACING_POINTS)
 # Each measured run reads its last cycles and checks them against as many cycles before them
 CYCLES = 8
 SETTLED = 0.1e-12
@@ -109,7 +113,7 @@ def deck(bench, band, vctrl, code=MID_CODE, seed=None, varied=(), stop=TUNE_CYCL
     save = ""
     if analysis is None:
         save = f".save {saved}"
-        analysis = f"tran {step:.3g} {stop:.9g} 0 {step:.3g}\nwrite {{raw}} {saved}"
+        analysis = f"tran {step:.6g} {stop:.9g} 0 {step:.6g}\nwrite {{raw}} {saved}"
     return f"""
 * varied copies
 {copies}
@@ -372,9 +376,16 @@ def next_vctrl(readings, target, window, stepped=True):
     return step
 
 
+def spacing_step(frequency):
+    """Time step of the spacing runs at this frequency: SPACING_POINTS a cycle."""
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise measure.MeasureError(f"frequency {frequency} must be positive")
+    return 1 / (frequency * SPACING_POINTS)
+
+
 def tune(bench, band):
-    """vctrl for 3.25 GHz at this band on short runs, the ring's running level there, and the runs' fewest time
-    points a cycle."""
+    """vctrl for 3.25 GHz at this band on short runs, the frequency read there, the ring's running level there,
+    and the runs' fewest time points a cycle."""
     runs, points = [], []
 
     def read(vctrl, index):
@@ -387,8 +398,8 @@ def tune(bench, band):
         runs.append(waves)
         return found
 
-    vctrl, _ = find_vctrl(read)
-    return vctrl, running_level(bench, runs[-1]), min(points)
+    vctrl, found = find_vctrl(read)
+    return vctrl, found, running_level(bench, runs[-1]), min(points)
 
 
 def worst_over_seeds(errors):
@@ -444,12 +455,15 @@ def run(bench):
 
     # Pick the band and hold vctrl at 3.25 GHz
     band = search_band(bench, TARGET)
-    vctrl, level, tune_points = tune(bench, band)
-    print(f"band {band}, vctrl {vctrl * 1e3:.1f} mV, ring running level {level * 1e3:.1f} mV", flush=True)
+    vctrl, found, level, tune_points = tune(bench, band)
+    step = spacing_step(found)
+    print(f"band {band}, vctrl {vctrl * 1e3:.1f} mV, ring running level {level * 1e3:.1f} mV; spacing runs at "
+          f"{step * 1e12:.4f} ps, {SPACING_POINTS:g} points a cycle of {found / 1e9:.4f} GHz", flush=True)
     guess = nominal_point(bench, band, vctrl)
 
     # Nominal spacing, whose gates give the self-bias's time constant
-    waves = simulate(bench, "nominal", band, vctrl, NOMINAL_CYCLES, level=level, guess=guess, probes=gate_probes())
+    waves = simulate(bench, "nominal", band, vctrl, NOMINAL_CYCLES, level=level, guess=guess, probes=gate_probes(),
+                     step=step)
     edges = measure.crossings(waves["time"], waves["v(ph0)"], bench.vdd / 2, "rise", NOMINAL_CYCLES - 2, "ph0")
     time_constant = self_bias_time_constant(waves["time"], [waves[probe] for probe in gate_probes()], edges)
     cycles = run_cycles(time_constant)
@@ -465,7 +479,8 @@ def run(bench):
     ends = {}
     for code in (0, 31):
         ends[code], points[f"trim{code}"] = settled(bench, f"trim{code}", band, vctrl, level, cycles, time_constant,
-                                                    code=code, guess=nominal_point(bench, band, vctrl, code))
+                                                    code=code, guess=nominal_point(bench, band, vctrl, code),
+                                                    step=step)
         moves[f"trim{code}"] = ends[code].drift
     shift = trim_shift(ends[0].late.spacings, ends[31].late.spacings)
 
@@ -475,7 +490,7 @@ def run(bench):
         for seed in seeds:
             name = f"seed{seed}" if source == "all" else f"seed{seed}_{source}"
             result, points[name] = settled(bench, name, band, vctrl, level, cycles, time_constant, seed=seed,
-                                           varied=SOURCES[source], guess=guess)
+                                           varied=SOURCES[source], guess=guess, step=step)
             late = result.late
             errors[source][seed] = late.errors
             moves[name] = result.drift
@@ -502,7 +517,7 @@ def run(bench):
     fewest, fewest_run = min((count, name) for name, count in points.items())
     print(f"worst seed {seed}; largest settling move {move * 1e12:.3f} ps, in {moved}", flush=True)
     print(f"time points a cycle: at least {tune_points} in the tuning runs (step {TUNE_STEP * 1e12:g} ps), at least "
-          f"{fewest} in the measured runs (step {STEP * 1e12:g} ps, in {fewest_run})", flush=True)
+          f"{fewest} in the measured runs (step {step * 1e12:.4f} ps, in {fewest_run})", flush=True)
     spice.figure("spacing_err_max_ps", worst * 1e12)
     spice.figure("spacing_sigma_ps", sigma * 1e12)
     if split:
