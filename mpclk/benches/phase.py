@@ -454,8 +454,11 @@ def run(bench):
           flush=True)
 
     # Pick the band and hold vctrl at 3.25 GHz
+    stages = {}
     band = search_band(bench, TARGET)
+    stages["band search"] = bench.cpu_min()
     vctrl, found, level, tune_points = tune(bench, band)
+    stages["tuning"] = bench.cpu_min()
     step = spacing_step(found)
     print(f"band {band}, vctrl {vctrl * 1e3:.1f} mV, ring running level {level * 1e3:.1f} mV; spacing runs at "
           f"{step * 1e12:.4f} ps, {SPACING_POINTS:g} points a cycle of {found / 1e9:.4f} GHz", flush=True)
@@ -483,6 +486,7 @@ def run(bench):
                                                     step=step)
         moves[f"trim{code}"] = ends[code].drift
     shift = trim_shift(ends[0].late.spacings, ends[31].late.spacings)
+    stages["nominal and trim runs"] = bench.cpu_min()
 
     # Seeds with every device varied, then the split by source on fewer seeds when asked
     errors = {source: {} for source in SOURCES}
@@ -498,6 +502,13 @@ def run(bench):
                   f"at {late.worst}, errors " + " ".join(f"{value * 1e12:+.3f}" for value in late.errors),
                   flush=True)
             print(f"  cpu so far {bench.cpu_min():.2f} min", flush=True)
+        stages["seeds, every device varied" if source == "all" else "split by source"] = bench.cpu_min()
+
+    # Print each stage's own CPU time
+    before = 0
+    for stage, total in stages.items():
+        print(f"cpu {stage}: {total - before:.2f} min", flush=True)
+        before = total
 
     sigma, worst, seed = spread(errors["all"])
     print(f"every device varied, seeds {mismatch.SEEDS[0]} to {mismatch.SEEDS[-1]}: sigma {sigma * 1e12:.3f} ps, "
