@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy import interpolate
 
 from mpclk import measure, spice
 from mpclk.benches import common, pfd
@@ -16,15 +17,23 @@ BITS = 7
 VMID = 0.30
 WINDOW = (0.15, 0.50)
 GAIN_STEP = 0.05
-# Band bits settled by this depth at each run of the search: three, then two and two
-DEPTHS = (3, 2, 2)
-START = 2e-9
+# The search's first run holds every trial of its top three bits
+FIRST_DEPTH = 3
+# Estimated trials this close to their target are measured on both decisions' paths
+CLOSE = 0.0015
+# The ring starts from a push (common.RING_GUESS held through the operating point), so its frequency
+# is within 0.01% of its final value well before the first slot
+START = 1.4e-9
 STEP = 4e-12
+# Time points a cycle for a frequency, and the headroom on the fastest band expected when a run's step is sized
+MIN_POINTS = 50
+STEP_MARGIN = 1.1
 # Flag offsets tried on each side, for the sampling delay
 FLAG_OFFSETS = tuple(1e-12 * offset for offset in range(15, 65, 5))
 DETECTOR_FIRST = 0.5e-9
 DETECTOR_PERIOD = 1e-9
 EDGE_TIME = 20e-12
+DETECTOR_SAVED = "v(ref) v(fb) v(up) v(dn) v(late) v(early) v(xpfd.clear)"
 # Reset falls half a clock period before an edge, clear of the flip-flops' recovery time
 DIVIDER_RELEASE_PERIODS = 7.5
 
@@ -134,19 +143,6 @@ def trials(code, bit, depth):
     return found
 
 
-def search_step(code, bit, depth, frequency, target):
-    """Decide depth bits from bit down with the search's rule: a trial bit is kept when the ring reads slow."""
-    for level in range(depth):
-        if bit - level < 0:
-            break
-        trial = code | 1 << (bit - level)
-        if trial not in frequency:
-            raise KeyError(f"band {trial} was not measured")
-        if frequency[trial] < target:
-            code = trial
-    return code
-
-
 def search(frequency_of, target, bits=BITS):
     """The whole binary search on a table or function of band code."""
     lookup = frequency_of if callable(frequency_of) else frequency_of.__getitem__
@@ -157,16 +153,64 @@ def search(frequency_of, target, bits=BITS):
     return code
 
 
+def estimate(table):
+    """Frequency of any code: measured where the table has it, else a monotone cubic through the measured codes."""
+    codes = sorted(table)
+    if len(codes) < 2:
+        raise ValueError("an estimate needs at least two measured bands")
+    curve = interpolate.PchipInterpolator(codes, [table[code] for code in codes], extrapolate=True)
+    return lambda code: table[code] if code in table else float(curve(code))
+
+
+def expected_trials(table, target, rough=None, close=CLOSE, bits=BITS):
+    """Trials of the search for target that table lacks, on the path that the estimate predicts.
+
+    rough holds readings good enough for the estimate only. Where an unmeasured trial is estimated within
+    close of the target, the path that the other decision would take is added too, so that one more run
+    almost always settles the search.
+    """
+    lookup = estimate({**(rough or {}), **table})
+    wanted = set()
+
+    def walk(flipped=None):
+        code = 0
+        for bit in reversed(range(bits)):
+            trial = code | 1 << bit
+            if trial not in table:
+                wanted.add(trial)
+            if (lookup(trial) < target) != (bit == flipped):
+                code = trial
+
+    walk()
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if trial not in table and abs(lookup(trial) / target - 1) < close:
+            walk(bit)
+        if lookup(trial) < target:
+            code = trial
+    return wanted
+
+
+def next_trials(table, rough, targets):
+    """Every target's expected trials that table lacks, in rising order."""
+    return sorted(set().union(*(expected_trials(table, target, rough) for target in targets)))
+
+
 # Oscillator
 
-def core_deck(bench, codes, offset, stop):
+def points_a_cycle(frequency, step):
+    return 1 / (frequency * step)
+
+
+def core_deck(bench, codes, offset, stop, step=STEP):
     """The search's own deck (common.core) with the band stepped through codes and the preset offset from vmid.
 
     The filter's preset then ties vctrl to vmid + offset through its own switches, so the gain is measured
     through the same path as the frequency.
     """
-    analysis = (f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}\n"
-                "write {raw} " + " ".join(f"v(r{phase})" for phase in range(8)))
+    saved = " ".join(f"v(r{phase})" for phase in range(8))
+    analysis = f"save {saved}\ntran {step:.3g} {stop:.6g} 0 {step:.3g}\nwrite {{raw}} {saved}"
     deck = common.core(bench, 0, analysis)
     fixed = common.band_sources(0, bench.vdd)
     stepped = "\n".join(f"Vband{bit} band{bit} 0 "
@@ -178,10 +222,12 @@ def core_deck(bench, codes, offset, stop):
                                     "sources and filter line")
     deck = deck.replace(fixed, stepped)
     deck = deck.replace(lpf, f"Voffset vpreset vmid {offset:.6g}\nxlpf vcp vctrl vpreset ")
-    return deck
+
+    # Start the ring from a push rather than from its balance point, which takes 0.6 ns to leave
+    return deck.replace(".control\n", f".ic {common.RING_GUESS}\n.control\n", 1)
 
 
-def band_frequencies(bench, name, codes, offset=0.0):
+def band_frequencies(bench, name, codes, offset=0.0, step=STEP):
     """Frequency at each band code, one transient with the filter preset to vmid + offset.
 
     A run whose operating point fails is repeated with a looser voltage tolerance, as the drift bench does:
@@ -189,7 +235,7 @@ def band_frequencies(bench, name, codes, offset=0.0):
     """
     codes = list(codes)
     stop = START + len(codes) * SLOT
-    deck = core_deck(bench, codes, offset, stop)
+    deck = core_deck(bench, codes, offset, stop, step)
     for options in ("", ".options vntol=1e-4\n"):
         try:
             waves = bench.run(name, deck.replace(".control\n", options + ".control\n", 1), stop=stop,
@@ -204,27 +250,62 @@ def band_frequencies(bench, name, codes, offset=0.0):
     found = {}
     for index, code in enumerate(codes):
         found[code] = slot_frequency(edges, START + index * SLOT)
+    fastest = max(found, key=found.get)
+    print(f"{name}: {step * 1e12:.2f} ps step, {points_a_cycle(found[fastest], step):.1f} points a cycle at "
+          f"band {fastest} ({found[fastest] / 1e9:.4f} GHz), cpu so far {bench.cpu_min():.2f} min", flush=True)
     return found
 
 
+def sized_step(frequencies):
+    """STEP, or finer where the fastest band expected, with STEP_MARGIN, would get fewer than MIN_POINTS a cycle."""
+    return min(STEP, 1 / (MIN_POINTS * STEP_MARGIN * max(frequencies)))
+
+
+def measure_bands(bench, name, codes, table, rough, offset=0.0):
+    """Measure codes into table, at a step sized by their estimated frequencies where earlier readings exist.
+
+    A reading with fewer than MIN_POINTS a cycle goes into rough, which serves estimates only.
+    """
+    known = {**rough, **table}
+    step = sized_step([estimate(known)(code) for code in codes]) if len(known) >= 2 else STEP
+    found = band_frequencies(bench, name, codes, offset, step)
+    for code, frequency in found.items():
+        if points_a_cycle(frequency, step) >= MIN_POINTS:
+            table[code] = frequency
+            rough.pop(code, None)
+        else:
+            rough[code] = frequency
+            print(f"{name}: band {code} has {points_a_cycle(frequency, step):.1f} points a cycle, so it serves "
+                  "estimates only", flush=True)
+
+
 def fit_oscillator(bench, result, targets=None):
-    """Band search for each N at vmid, then the gain at each picked band from vmid +- GAIN_STEP."""
+    """Band search for each N at vmid, then the gain at each picked band from vmid +- GAIN_STEP.
+
+    The first run holds every trial of the top FIRST_DEPTH bits. Each later run holds the trials that the
+    searches are expected to visit, estimated from the bands measured so far, until every trial of every
+    search has been measured. The search is then replayed on measured bands only.
+    """
     targets = targets or {n: n * FREF for n in N_VALUES}
-    table, codes = {}, {n: 0 for n in targets}
-    bit = BITS - 1
-    for run, depth in enumerate(DEPTHS):
-        wanted = sorted({trial for n in targets for trial in trials(codes[n], bit, depth)} - set(table))
+    table, rough = {}, {}
+    wanted = sorted(trials(0, BITS - 1, FIRST_DEPTH))
+    for run in range(BITS):
         print(f"oscillator: bands {wanted} at vmid", flush=True)
-        table.update(band_frequencies(bench, f"bands{run}", wanted))
-        codes = {n: search_step(codes[n], bit, depth, table, targets[n]) for n in targets}
-        bit -= depth
+        measure_bands(bench, f"bands{run}", wanted, table, rough)
+        wanted = next_trials(table, rough, targets.values())
+        if not wanted:
+            break
+    else:
+        raise measure.MeasureError(f"the band search still lacks bands {wanted} after {BITS} runs")
+    codes = {n: search(table, target) for n, target in targets.items()}
     picked = sorted(set(codes.values()))
-    if missing := [code for code in picked if code not in table]:
-        table.update(band_frequencies(bench, "bands_end", missing))
 
     # Gain around vmid at the picked bands
-    high = band_frequencies(bench, "gain_high", picked, GAIN_STEP)
-    low = band_frequencies(bench, "gain_low", picked, -GAIN_STEP)
+    step = sized_step([table[code] for code in picked])
+    high = band_frequencies(bench, "gain_high", picked, GAIN_STEP, step)
+    low = band_frequencies(bench, "gain_low", picked, -GAIN_STEP, step)
+    if (least := min(points_a_cycle(high[code], step) for code in picked)) < MIN_POINTS:
+        raise measure.MeasureError(f"the gain run has {least:.1f} points a cycle, fewer than {MIN_POINTS}")
     for n in targets:
         code = codes[n]
         result.bands[n] = code
@@ -402,8 +483,9 @@ Cref_route ref 0 2f
 {pfd.LOGIC_LOADS}
 
 .control
+save {DETECTOR_SAVED}
 tran {step:.3e} {stop + step / 3:.6e} uic
-write {{raw}} v(ref) v(fb) v(up) v(dn) v(late) v(early) v(xpfd.clear)
+write {{raw}} {DETECTOR_SAVED}
 .endc
 """
 
@@ -485,6 +567,7 @@ Cfb_n fb_n 0 {{cwire}}
 
 * Start from power-up with reset held: the flip-flops' operating point does not converge everywhere
 .control
+save v(clk) v(rst) v(fb)
 tran 1p {stop:.6g} 0 2p uic
 write {{raw}} v(clk) v(rst) v(fb)
 .endc

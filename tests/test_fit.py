@@ -36,21 +36,60 @@ def test_first_trials_are_the_top_three_levels():
     assert fit.trials(40, 2, 2) == [44, 42, 46]
 
 
+def replay_runs(table, targets, close=fit.CLOSE):
+    """The fit's runs on a known table: the first run's trials, then the expected trials until none is missing."""
+    measured, runs = {}, []
+    wanted = fit.trials(0, fit.BITS - 1, fit.FIRST_DEPTH)
+    while wanted:
+        runs.append(wanted)
+        measured.update({code: table[code] for code in wanted})
+        wanted = fit.next_trials(measured, {}, targets)
+        assert len(runs) <= fit.BITS
+    return measured, runs
+
+
 @pytest.mark.parametrize("target", [2.5e9, 2.75e9, 3.0e9, 3.25e9, 2.0e9, 4.6e9])
-def test_batched_search_matches_whole_search(target):
+def test_estimated_runs_match_whole_search(target):
     table = linear_table()
     table[64] += 5e6
-    code, bit = 0, 6
-    for depth in fit.DEPTHS:
-        measured = {trial: table[trial] for trial in fit.trials(code, bit, depth)}
-        code = fit.search_step(code, bit, depth, measured, target)
-        bit -= depth
-    assert code == fit.search(table, target)
+    measured, runs = replay_runs(table, [target])
+    print(f"  target {target / 1e9:.2f} GHz: runs {runs}")
+    assert fit.search(measured, target) == fit.search(table, target)
+    assert len(runs) == 2
 
 
-def test_search_step_refuses_unmeasured_trial():
-    with pytest.raises(KeyError):
-        fit.search_step(0, 6, 2, {64: 3e9}, 2.5e9)
+def test_estimated_runs_on_a_curved_table():
+    print("four targets on a table curved like the ring's, with a ripple the estimate cannot follow")
+    table = {code: 1.8e9 * (1 + code / 40) ** 0.75 * (1 + 0.002 * math.sin(code)) for code in range(128)}
+    targets = [n * 250e6 for n in (10, 11, 12, 13)]
+    measured, runs = replay_runs(table, targets)
+    print(f"  runs {runs}")
+    for target in targets:
+        assert fit.search(measured, target) == fit.search(table, target)
+    assert len(measured) < 7 + 4 * 4 + 8
+
+
+def test_expected_trials_adds_the_other_path_of_a_close_trial():
+    table = {code: 2.0e9 + 20e6 * code for code in fit.trials(0, 6, 3)}
+    # Band 40 is estimated at exactly 2.8 GHz: both of its decisions' paths are wanted
+    both = fit.expected_trials(table, 2.8e9 * (1 + 1e-4))
+    one = fit.expected_trials(table, 2.8e9 * (1 + 1e-4), close=0.0)
+    assert {40, 44, 36} <= both and not {36, 44} <= one
+    assert fit.expected_trials({**table, **{code: 2.0e9 + 20e6 * code for code in range(128)}}, 2.8e9) == set()
+
+
+def test_expected_trials_use_rough_readings_but_want_them_again():
+    table = {code: 2.0e9 + 20e6 * code for code in fit.trials(0, 6, 3)}
+    rough = {code: 2.0e9 + 20e6 * code for code in range(32, 48)}
+    wanted = fit.expected_trials(table, 2.71e9, rough)
+    assert fit.search(linear_table(2.0e9), 2.71e9) in wanted | set(table)
+    assert wanted <= set(range(32, 48)) | set(table) | {35}
+
+
+def test_sized_step_keeps_the_least_points():
+    assert fit.sized_step([3.0e9, 3.3e9]) == fit.STEP
+    step = fit.sized_step([5.0e9])
+    assert fit.points_a_cycle(5.0e9 * fit.STEP_MARGIN, step) == pytest.approx(fit.MIN_POINTS)
 
 
 # Pump
@@ -272,3 +311,14 @@ def test_static_offset_known_answer():
         fit.static_offset_s(10e-6, 2e-6, 0, 100e-12)
     with pytest.raises(ValueError):
         fit.static_offset_s(-1e-6, 2e-6, 200e-6, 100e-12)
+
+
+def test_core_deck_pushes_the_ring_and_saves_its_nodes():
+    print("band deck: the ring pushed through the operating point, only its nodes kept, the step given")
+    bench = type("Bench", (), {"vdd": 0.7})()
+    deck = fit.core_deck(bench, [16, 17], 0.05, 3e-9, step=3e-12)
+    control = deck.index(".control\n")
+    assert deck.index(".ic v(r0)=0 v(r4)=0.4") < control
+    saved = " ".join(f"v(r{phase})" for phase in range(8))
+    assert f"save {saved}\ntran 3e-12 3e-09 0 3e-12\nwrite" in deck
+    assert "Voffset vpreset vmid 0.05" in deck

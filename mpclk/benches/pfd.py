@@ -78,6 +78,7 @@ Cref_route ref 0 2f
 * End a third of a step past the stop. When every step is the largest one, ngspice otherwise reaches the stop
 * with a last step of rounding size and fails it as too small.
 .control
+save {SAVED}
 tran {step:.3e} {stop(offsets) + step / 3:.6e} uic
 write {{raw}} {SAVED}
 .endc
