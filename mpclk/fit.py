@@ -33,6 +33,7 @@ FLAG_OFFSETS = tuple(1e-12 * offset for offset in range(15, 65, 5))
 DETECTOR_FIRST = 0.5e-9
 DETECTOR_PERIOD = 1e-9
 EDGE_TIME = 20e-12
+DETECTOR_STEPS = (2e-12, 1e-12)
 DETECTOR_SAVED = "v(ref) v(fb) v(up) v(dn) v(late) v(early) v(xpfd.clear)"
 # Reset falls half a clock period before an edge, clear of the flip-flops' recovery time
 DIVIDER_RELEASE_PERIODS = 7.5
@@ -162,39 +163,39 @@ def estimate(table):
     return lambda code: table[code] if code in table else float(curve(code))
 
 
-def expected_trials(table, target, rough=None, close=CLOSE, bits=BITS):
+def expected_trials(table, target, rough=None, close=CLOSE, fast=0.0, bits=BITS):
     """Trials of the search for target that table lacks, on the path that the estimate predicts.
 
     rough holds readings good enough for the estimate only. Where an unmeasured trial is estimated within
     close of the target, the path that the other decision would take is added too, so that one more run
-    almost always settles the search.
+    almost always settles the search. fast widens that zone on the fast side, measured trials included, for
+    a search that can read a trial slow although it runs up to that fraction fast.
     """
     lookup = estimate({**(rough or {}), **table})
     wanted = set()
 
-    def walk(flipped=None):
-        code = 0
-        for bit in reversed(range(bits)):
-            trial = code | 1 << bit
+    def walk(code, bit):
+        for level in reversed(range(bit + 1)):
+            trial = code | 1 << level
             if trial not in table:
                 wanted.add(trial)
-            if (lookup(trial) < target) != (bit == flipped):
+            error = lookup(trial) / target - 1
+            doubtful = -close < error < close + fast if trial not in table else 0 <= error < fast
+            if doubtful:
+                # Follow the other decision's path too
+                walk(code if error < 0 else trial, level - 1)
+            if error < 0:
                 code = trial
 
-    walk()
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | 1 << bit
-        if trial not in table and abs(lookup(trial) / target - 1) < close:
-            walk(bit)
-        if lookup(trial) < target:
-            code = trial
+    walk(0, bits - 1)
     return wanted
 
 
-def next_trials(table, rough, targets):
-    """Every target's expected trials that table lacks, in rising order."""
-    return sorted(set().union(*(expected_trials(table, target, rough) for target in targets)))
+def next_trials(table, rough, targets, zones=None):
+    """Every target's expected trials that table lacks, in rising order. zones holds each target's fast zone."""
+    zones = zones or {}
+    return sorted(set().union(*(expected_trials(table, target, rough, fast=zones.get(key, 0.0))
+                                for key, target in targets.items())))
 
 
 # Oscillator
@@ -279,12 +280,14 @@ def measure_bands(bench, name, codes, table, rough, offset=0.0):
                   "estimates only", flush=True)
 
 
-def fit_oscillator(bench, result, targets=None):
+def fit_oscillator(bench, result, targets=None, zones=None):
     """Band search for each N at vmid, then the gain at each picked band from vmid +- GAIN_STEP.
 
     The first run holds every trial of the top FIRST_DEPTH bits. Each later run holds the trials that the
     searches are expected to visit, estimated from the bands measured so far, until every trial of every
-    search has been measured. The search is then replayed on measured bands only.
+    search has been measured. The search is then replayed on measured bands only. zones gives, by N, how
+    far fast a trial may be and still read slow in another search whose bands must be measured too (see
+    expected_trials).
     """
     targets = targets or {n: n * FREF for n in N_VALUES}
     table, rough = {}, {}
@@ -292,7 +295,7 @@ def fit_oscillator(bench, result, targets=None):
     for run in range(BITS):
         print(f"oscillator: bands {wanted} at vmid", flush=True)
         measure_bands(bench, f"bands{run}", wanted, table, rough)
-        wanted = next_trials(table, rough, targets.values())
+        wanted = next_trials(table, rough, targets, zones)
         if not wanted:
             break
     else:
@@ -501,12 +504,12 @@ def fit_detector(bench, result):
 
     # Repeat a run that stalls with a smaller step
     # A flag flip-flop sampling near its threshold can stall Newton at one step size.
-    for step in (2e-12, 1e-12):
+    for step in DETECTOR_STEPS:
         try:
             run = bench.run("detector", detector_deck(offsets, step), stop=stop)
             break
         except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or step == 1e-12:
+            if "Timestep too small" not in str(error) or step == DETECTOR_STEPS[-1]:
                 raise
             print("detector: the time step collapsed, so the run is repeated with a smaller step", flush=True)
     time = run["time"]
@@ -610,8 +613,8 @@ def fit_divider(bench, result, n=13):
     result.div_tcq_s, result.div_start_cycles = divider_timing(clock, fb, release + 15e-12, n, period)
 
 
-def fit(bench):
-    """Every fitted parameter at the bench's corner."""
+def fit(bench, zones=None):
+    """Every fitted parameter at the bench's corner. zones goes to fit_oscillator."""
     result = Fit(corner=bench.corner)
     print("fitting the pump", flush=True)
     fit_pump(bench, result)
@@ -620,7 +623,7 @@ def fit(bench):
     print("fitting the detector", flush=True)
     fit_detector(bench, result)
     print("fitting the oscillator", flush=True)
-    fit_oscillator(bench, result)
+    fit_oscillator(bench, result, zones=zones)
     print(f"fit done, cpu so far {bench.cpu_min():.2f} min", flush=True)
     return result.check()
 

@@ -43,7 +43,7 @@ def replay_runs(table, targets, close=fit.CLOSE):
     while wanted:
         runs.append(wanted)
         measured.update({code: table[code] for code in wanted})
-        wanted = fit.next_trials(measured, {}, targets)
+        wanted = fit.next_trials(measured, {}, dict(enumerate(targets)))
         assert len(runs) <= fit.BITS
     return measured, runs
 
@@ -76,6 +76,16 @@ def test_expected_trials_adds_the_other_path_of_a_close_trial():
     one = fit.expected_trials(table, 2.8e9 * (1 + 1e-4), close=0.0)
     assert {40, 44, 36} <= both and not {36, 44} <= one
     assert fit.expected_trials({**table, **{code: 2.0e9 + 20e6 * code for code in range(128)}}, 2.8e9) == set()
+
+
+def test_fast_zone_follows_both_decisions_of_a_measured_trial():
+    print("a search that reads slow up to 2% fast: band 40 (1% fast) may be kept, so 44, 42 and 41 are wanted")
+    table = {code: 2.0e9 + 20e6 * code for code in range(128) if not 41 <= code <= 47}
+    target = 2.8e9 / 1.01
+    assert fit.expected_trials(table, target) == set()
+    assert fit.expected_trials(table, target, fast=0.02) == {41, 42, 44}
+    assert fit.next_trials(table, {}, {13: target}, {13: 0.02}) == [41, 42, 44]
+    assert fit.next_trials(table, {}, {13: target}, {10: 0.02}) == []
 
 
 def test_expected_trials_use_rough_readings_but_want_them_again():

@@ -18,7 +18,11 @@ LOGIC_TCQ = 50e-12
 WRITE_ADDRESS = 0
 WRITE_CYCLE = 2
 STEP_N = 13
+COLD_N = (13, 10)
 COLD_SAVES = "v(lockm) v(calfailm) v(refm) v(fbm) v(code) v(vctrl)"
+# The logic's count starts with fb late by about a VCO period, so a trial up to about 0.3 / N fast can still read
+# slow (band 46 at 1.0% fast for N = 13, band 20 at 1.6% for N = 10, at tt); the fit measures both decisions there
+LOGIC_SLIP = 0.3
 
 
 # Builds
@@ -225,7 +229,7 @@ def phase_step(bench, fitted, osdi):
 
 
 def run(bench):
-    fitted = fit.fit(bench)
+    fitted = fit.fit(bench, zones={n: LOGIC_SLIP / n for n in COLD_N})
     for line in fitted.lines():
         print(line, flush=True)
     for n in fit.N_VALUES:
@@ -264,7 +268,7 @@ def run(bench):
 
     library = build_logic(bench.folder / "logic")
     times = {}
-    for n in (13, 10):
+    for n in COLD_N:
         times[n] = cold_start(bench, fitted, n, osdi, library)
         print(f"cold start at N = {n}: locked {times[n] * 1e6:.3f} us after reset release", flush=True)
         spice.figure(f"lock_time{n}_us", times[n] * 1e6)

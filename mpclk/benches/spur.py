@@ -18,7 +18,9 @@ PERIOD = 1 / FREF
 BALANCE_CYCLES = 10
 # The pump's charge in the first cycles still carries the start, which shifted the balance found by up to 0.5 ps
 BALANCE_FROM = 6
-SETTLE_CYCLES = 8
+# Started at the balance, the phase error settles within four cycles (3.26 to 3.10 ps at tt); the groups' 1 dB
+# check guards the rest
+SETTLE_CYCLES = 4
 GROUP_CYCLES = 8
 HARMONICS = 4
 POINTS = 500
