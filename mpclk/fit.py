@@ -37,6 +37,7 @@ DETECTOR_STEPS = (2e-12, 1e-12)
 DETECTOR_SAVED = "v(ref) v(fb) v(up) v(dn) v(late) v(early) v(xpfd.clear)"
 # Reset falls half a clock period before an edge, clear of the flip-flops' recovery time
 DIVIDER_RELEASE_PERIODS = 7.5
+DIVIDER_STEP = 2e-12
 
 
 @dataclass
@@ -571,7 +572,7 @@ Cfb_n fb_n 0 {{cwire}}
 * Start from power-up with reset held: the flip-flops' operating point does not converge everywhere
 .control
 save v(clk) v(rst) v(fb)
-tran 1p {stop:.6g} 0 2p uic
+tran 1p {stop:.9g} 0 {DIVIDER_STEP:.3g} uic
 write {{raw}} v(clk) v(rst) v(fb)
 .endc
 """
