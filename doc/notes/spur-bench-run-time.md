@@ -11,6 +11,10 @@ The hybrid (the loop bench's hybrid_circuit) bounds its step near each reference
 - The fit's band search takes two runs instead of three, with an earlier first slot (note on the fit's band search).
 - The spur run settles for 4 cycles instead of 8 before its two groups of 8. It starts at the balance measured in the first run, and its phase error settles from 3.26 to 3.10 ps within four cycles at tt. The groups' 1 dB check stays. Reading the groups from cycle 4 instead of 8 on the same transient of the run before the change moves ref_dbc from -78.028 to -78.003 dBc and the groups' difference from 0.013 to 0.099 dB, within the spread of the figure over windows one cycle apart (-78.00 to -78.05 dBc).
 
+## Result
+
+Run side by side on a loaded machine, de76c43 took 5.05 CPU minutes (run spur-before2) and c762b58 4.35 (run spur-after1), 14% less. Scaled to the 3.79 minutes that de76c43 took on a lighter load (run spur-before), that is about 3.3 minutes, still over the 3 of the plan. The two hybrid runs are now about 58% of the bench (the spur run alone about 40%), and they are bound by the comb above. ref_dbc is -78.030 dBc against -78.028, the groups agree within 0.055 dB against 0.013, and the offset reads 3.08 against 3.10 ps.
+
 ## Runs
 
 `signoff sim signoff/mpclk.toml spur --corner tt` on de76c43 (run spur-before) and on c762b58, the cuts of the spur deck of run spur-before by hand with ngspice (transistor detector, pump, filter and bias with the fitted oscillator), and the group windows re-read from that run's transient.
