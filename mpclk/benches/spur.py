@@ -18,8 +18,8 @@ PERIOD = 1 / FREF
 BALANCE_CYCLES = 10
 # The pump's charge in the first cycles still carries the start, which shifted the balance found by up to 0.5 ps
 BALANCE_FROM = 6
-# Started at the balance, the phase error settles within four cycles (3.26 to 3.10 ps at tt); the groups' 1 dB
-# check guards the rest
+# Started at the balance, the phase error comes within 0.05 ps of its final value in four cycles at tt (3.28 to
+# 3.13 ps, then 3.08 ps); the groups' 1 dB check guards the rest
 SETTLE_CYCLES = 4
 GROUP_CYCLES = 8
 HARMONICS = 4

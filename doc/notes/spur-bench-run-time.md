@@ -9,7 +9,7 @@ The hybrid (the loop bench's hybrid_circuit) bounds its step near each reference
 ## What was changed
 
 - The fit's band search takes two runs instead of three, with an earlier first slot (note on the fit's band search).
-- The spur run settles for 4 cycles instead of 8 before its two groups of 8. It starts at the balance measured in the first run, and its phase error settles from 3.26 to 3.10 ps within four cycles at tt. The groups' 1 dB check stays. Reading the groups from cycle 4 instead of 8 on the same transient of the run before the change moves ref_dbc from -78.028 to -78.003 dBc and the groups' difference from 0.013 to 0.099 dB, within the spread of the figure over windows one cycle apart (-78.00 to -78.05 dBc).
+- The spur run settles for 4 cycles instead of 8 before its two groups of 8. It starts at the balance measured in the first run, and its phase error comes within 0.05 ps of its final value in four cycles at tt (3.26 to 3.10 ps in run spur-before, 3.28 to 3.13 ps and then 3.08 ps in run spur-after1). The groups' 1 dB check stays. Reading the groups from cycle 4 instead of 8 on the same transient of the run before the change moves ref_dbc from -78.028 to -78.003 dBc and the groups' difference from 0.013 to 0.099 dB, within the spread of the figure over windows one cycle apart (-78.00 to -78.05 dBc).
 
 ## Result
 
