@@ -20,8 +20,8 @@ WRITE_CYCLE = 2
 STEP_N = 13
 COLD_N = (13, 10)
 COLD_SAVES = "v(lockm) v(calfailm) v(refm) v(fbm) v(code) v(vctrl)"
-# The logic's count starts with fb late by about a VCO period, so a trial up to about 0.3 / N fast can still read
-# slow (band 46 at 1.0% fast for N = 13, band 20 at 1.6% for N = 10, at tt); the fit measures both decisions there
+# The logic's count starts with fb late by a few VCO periods, so a trial up to about 0.3 / N fast can still read
+# slow (at N = 13 up to 1.0% at tt and 2.0% at ss, at N = 10 1.6% and 1.8%); the fit measures both decisions there
 LOGIC_SLIP = 0.3
 
 
