@@ -36,7 +36,7 @@ def test_first_trials_are_the_top_three_levels():
     assert fit.trials(40, 2, 2) == [44, 42, 46]
 
 
-def replay_runs(table, targets, close=fit.CLOSE):
+def replay_runs(table, targets):
     """The fit's runs on a known table: the first run's trials, then the expected trials until none is missing."""
     measured, runs = {}, []
     wanted = fit.trials(0, fit.BITS - 1, fit.FIRST_DEPTH)
@@ -89,11 +89,11 @@ def test_fast_zone_follows_both_decisions_of_a_measured_trial():
 
 
 def test_expected_trials_use_rough_readings_but_want_them_again():
+    print("rough readings of bands 33 to 47 steer the estimate, and the path's bands among them are wanted again")
     table = {code: 2.0e9 + 20e6 * code for code in fit.trials(0, 6, 3)}
-    rough = {code: 2.0e9 + 20e6 * code for code in range(32, 48)}
-    wanted = fit.expected_trials(table, 2.71e9, rough)
-    assert fit.search(linear_table(2.0e9), 2.71e9) in wanted | set(table)
-    assert wanted <= set(range(32, 48)) | set(table) | {35}
+    rough = {code: 2.0e9 + 20e6 * code for code in range(33, 48)}
+    assert fit.expected_trials(table, 2.71e9, rough) == {34, 35, 36, 40}
+    assert fit.search(linear_table(), 2.71e9) == 35
 
 
 def test_sized_step_keeps_the_least_points():
