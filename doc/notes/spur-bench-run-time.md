@@ -13,7 +13,7 @@ The hybrid (the loop bench's hybrid_circuit) bounds its step near each reference
 
 ## Result
 
-Run side by side on a loaded machine, de76c43 took 5.05 CPU minutes (run spur-before2) and c762b58 4.35 (run spur-after1), 14% less. Scaled to the 3.79 minutes that de76c43 took on a lighter load (run spur-before), that is about 3.3 minutes, still over the 3 of the plan. The two hybrid runs are now about 58% of the bench (the spur run alone about 40%), and they are bound by the comb above. ref_dbc is -78.030 dBc against -78.028, the groups agree within 0.055 dB against 0.013, and the offset reads 3.08 against 3.10 ps.
+Run side by side on a loaded machine, de76c43 took 5.05 CPU minutes (run spur-before2) and c762b58 4.35 (run spur-after1), 14% less. A second pair on a lighter load gave 4.47 for de76c43 (spur-before3) and 3.91 for e1e26d8 (spur-after3), 12.5% less, with the same figures. Scaled to the 3.79 minutes that de76c43 took on the lightest load (run spur-before), that is about 3.3 minutes, still over the 3 of the plan. The two hybrid runs are now about 58% of the bench (the spur run alone about 40%), and they are bound by the comb above. ref_dbc is -78.030 dBc against -78.028, the groups agree within 0.055 dB against 0.013, and the offset reads 3.08 against 3.10 ps.
 
 ## Runs
 
