@@ -19,6 +19,6 @@ The first run lists its trials in rising order. A hand run that started at band 
 
 - A hand run of fit.fit_oscillator at tt on the header and cells of the model bench's run of de76c43 (transistor schematic): the same bands for N = 10 to 13 (18, 26, 35 and 44), f0 within 0.003% and the gains unchanged.
 - A hand run of the second run's 14 bands with the push and a 1.4 ns start: every band within 0.005% of the same bands read with a 2 ns start from the balance point.
-- `signoff sim signoff/mpclk.toml model --corner tt` on de76c43 (run model-before2) and c762b58 (run model-after1), run side by side on a loaded machine (transistor schematic for the fit, the fitted model for the loop): the same bands, Kvco within 0.03%, every other figure of the fit unchanged, and 6.04 against 4.96 CPU minutes. On a lighter load de76c43 took 4.39 (run model-before).
+- `signoff sim signoff/mpclk.toml model --corner tt` on de76c43 (run model-before2) and c762b58 (run model-after1), run side by side on a loaded machine (transistor schematic for the fit, the fitted model for the loop): the same bands, Kvco within 0.03%, every other figure of the fit unchanged, and 6.04 against 4.96 CPU minutes. A second pair gave 5.72 (model-before3) against 4.69 (model-after3, e1e26d8), with the same figures. On the lightest load de76c43 took 4.39 (run model-before), so the bench now takes about 3.6.
 - `signoff sim signoff/mpclk.toml spur --corner tt` on de76c43 (spur-before2) and c762b58 (spur-after1), side by side: Kvco 1.3751 against 1.3746 GHz/V, and 5.05 against 4.35 CPU minutes (3.79 for de76c43 on a lighter load, run spur-before).
 - `signoff sim signoff/mpclk.toml model --corner ss` on ee42180 (run model-after1-ss): 34 bands in two runs (the search's first run reads band 112 at 3.35 GHz with 74.6 points a cycle), bands 52, 67, 84 and 103 for N = 10 to 13, no repeated run and no repeated cold start; lock_time 1.434 us.
