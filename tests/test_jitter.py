@@ -606,3 +606,39 @@ def test_tail_deck_holds_vring_without_the_ring():
         jitter.without_ring(DECK.replace("xring", "xcore"), 0.33)
     with pytest.raises(spice.SimulationError):
         jitter.without_ring(DECK + "Cextra r3 0 1f\n", 0.33)
+
+
+# Kick edges and decks
+
+def test_fine_crossings_beat_straight_lines_on_coarse_samples():
+    rng = np.random.default_rng(3)
+    time = np.cumsum(rng.uniform(2.0e-12, 3.0e-12, 4000))
+    values = 0.35 * np.tanh(2.5 * np.sin(2 * np.pi * CARRIER * time + 0.3))
+    exact = (np.arange(1, 2 * int(time[-1] * CARRIER) + 4) * np.pi - 0.3) / (2 * np.pi * CARRIER)
+    inside = (time[5], time[-5])
+    exact = exact[(exact > inside[0]) & (exact < inside[1])]
+    fine = jitter.fine_crossings(time, values, "both", least=10)
+    linear = measure.crossings(time, values, 0.0, "both")
+    fine, linear = (found[(found > inside[0]) & (found < inside[1])] for found in (fine, linear))
+    show("straight line error (fs)", np.max(np.abs(linear - exact)) * 1e15)
+    show("cubic error (fs)", np.max(np.abs(fine - exact)) * 1e15)
+    assert fine.size == exact.size
+    assert np.max(np.abs(fine - exact)) < 0.05 * np.max(np.abs(linear - exact))
+    rises = jitter.fine_crossings(time, values, "rise", least=10)
+    assert np.all(np.diff(rises) > 0.9 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        jitter.fine_crossings(time[:50], values[:50], "rise", least=10)
+
+
+def test_transient_keeps_only_what_it_writes():
+    text = jitter.transient(3e-12, 1.23456789e-8, "v(r0) v(vring)")
+    show("control lines", text.count("\n") + 1)
+    assert text.splitlines() == ["save v(r0) v(vring)", "tran 3e-12 1.23456789e-08 0 3e-12",
+                                 "write {raw} v(r0) v(vring)"]
+
+
+def test_kick_step_keeps_the_jitter_rule_or_its_note():
+    points = PERIOD / jitter.KICK_STEP
+    show("points a cycle", points)
+    assert points >= 100
+    assert 2 * jitter.KICK_CHARGE * 1e15 <= 0.25

@@ -18,11 +18,13 @@ WARM = 2e-9
 KICKS = 20
 KICK_SPACING = 2
 KICK_WIDTH = 4e-12
-KICK_CHARGE = 0.25e-15
-# Repeat the five largest kicks at twice the charge
+# 0.125 fC moves an edge by up to 0.12 ps at tt, against an edge fit residual of about 0.2 fs
+KICK_CHARGE = 0.125e-15
+# Kicked runs take 102 points a cycle at 3.25 GHz; the note on the kick step compares them with 1.5 ps
+KICK_STEP = 3e-12
+# Repeat the five largest kicks at twice the charge, three periods apart
 CHECKS = 5
-# Run on this long after the last kick, so its slow part shows
-AFTER = 1.5e-9
+CHECK_SPACING = 3
 LINEARITY_LIMIT = 0.1
 BIAS_POINTS = 16
 SWEEP = "dec 4 1e3 1e9"
@@ -89,49 +91,97 @@ def ring_saves():
     return " ".join(f"v(r{k})" for k in range(8)) + " v(vring)"
 
 
-def tail_step(bench, code, vctrl):
-    """Frequency with no extra current into vring, with +TAIL_STEP and with -TAIL_STEP, one slot each."""
-    levels = [0.0, TAIL_STEP, -TAIL_STEP]
-    stop = WARM + len(levels) * SLOT
-    deck = oscillator(bench, code, vctrl, f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}\nwrite {{raw}} {ring_saves()}",
-                      extra=f"Istep 0 vring {pwl(levels, WARM)}")
-    waves = bench.run("tail_step", deck, stop=stop, parents=common.PARENTS).waves
+def transient(step, stop, saves):
+    """Control lines of a transient that keeps only the vectors it writes."""
+    return f"save {saves}\ntran {step:.3g} {stop:.9g} 0 {step:.3g}\nwrite {{raw}} {saves}"
+
+
+def steps(bench, code, vctrl):
+    """Frequency in five slots of one run: nominal, the supply up and down by RIPPLE, then +-TAIL_STEP into vring.
+
+    The supply slots see the step before the tail's gate filters follow it. The current slots come back to the
+    nominal supply, and a 1.6 ns excursion of 10 mV moves the filtered gates by well under a tenth of a millivolt.
+    """
+    supply = [bench.vdd, bench.vdd + RIPPLE, bench.vdd - RIPPLE, bench.vdd, bench.vdd]
+    current = [0.0, 0.0, 0.0, TAIL_STEP, -TAIL_STEP]
+    stop = WARM + len(supply) * SLOT
+    deck = oscillator(bench, code, vctrl, transient(STEP, stop, ring_saves()),
+                      extra=f"Istep 0 vring {pwl(current, WARM)}", supply=pwl(supply, WARM))
+    waves = bench.run("steps", deck, stop=stop, parents=common.PARENTS).waves
     edges = ring_edges(waves)
-    return [slot_frequency(edges, WARM + index * SLOT) for index in range(len(levels))]
+    return [slot_frequency(edges, WARM + index * SLOT) for index in range(len(supply))]
 
 
 def supply_frequency(bench, code, vctrl, supply, name):
     """Frequency with the supply moved by supply volts from the start, every node at its own operating point."""
     stop = WARM + SLOT
-    deck = oscillator(bench, code, vctrl, f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}\nwrite {{raw}} {ring_saves()}",
-                      supply=f"{{vdd + {supply:.6g}}}")
+    deck = oscillator(bench, code, vctrl, transient(STEP, stop, ring_saves()), supply=f"{{vdd + {supply:.6g}}}")
     waves = bench.run(name, deck, stop=stop, parents=common.PARENTS).waves
     return slot_frequency(ring_edges(waves), WARM)
-
-
-def supply_step(bench, code, vctrl):
-    """Frequency at the supply stepped up and down by RIPPLE inside one run, before the tail's gate filters follow."""
-    levels = [bench.vdd, bench.vdd + RIPPLE, bench.vdd - RIPPLE]
-    stop = WARM + len(levels) * SLOT
-    deck = oscillator(bench, code, vctrl, f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}\nwrite {{raw}} {ring_saves()}",
-                      supply=pwl(levels, WARM))
-    waves = bench.run("supply_step", deck, stop=stop, parents=common.PARENTS).waves
-    edges = ring_edges(waves)
-    return [slot_frequency(edges, WARM + index * SLOT) for index in range(len(levels))]
 
 
 def kick_times(count, period, spacing=KICK_SPACING, start=WARM):
     return start + np.arange(count) * (spacing + 1 / count) * period
 
 
-def kick_run(bench, code, vctrl, kicks, charge, name, stop, source="0", sink="r0"):
-    deck = oscillator(bench, code, vctrl, f"tran {STEP:.3g} {stop:.9g} 0 {STEP:.3g}\nwrite {{raw}} {ring_saves()}",
-                      extra=f"Ikick {source} {sink} {noise.kick_pwl(kicks, charge, KICK_WIDTH)}")
+def fine_crossings(time, values, edge="both", least=1, name="waveform"):
+    """Zero crossings of values, each from the cubic through the two samples on either side of it.
+
+    Straight lines between samples misplace a ring edge by a few femtoseconds, differently in two runs whose
+    samples fall differently on the edge, and that scatter swamped the smaller kicks. A crossing in the first or
+    last interval keeps the straight line.
+    """
+    linear = measure.crossings(time, values, 0.0, edge, least=least, name=name)
+    high = values >= 0
+    rising = np.flatnonzero(~high[:-1] & high[1:])
+    falling = np.flatnonzero(high[:-1] & ~high[1:])
+    index = {"rise": rising, "fall": falling}.get(edge, np.sort(np.concatenate((rising, falling))))
+    inner = (index >= 1) & (index + 2 < time.size)
+    near = index[inner]
+    found = linear.copy()
+    if not near.size:
+        return found
+    times = np.stack([time[near + k] for k in (-1, 0, 1, 2)])
+    samples = np.stack([values[near + k] for k in (-1, 0, 1, 2)])
+    low, high_end = time[near], time[near + 1]
+    at = linear[inner]
+
+    # Refine each crossing by Newton steps on the Lagrange cubic, kept inside its interval
+    for _ in range(8):
+        value, slope = np.zeros_like(at), np.zeros_like(at)
+        for j in range(4):
+            others = [m for m in range(4) if m != j]
+            denominator = np.prod([times[j] - times[m] for m in others], axis=0)
+            a, b, c = (at - times[m] for m in others)
+            value += samples[j] * a * b * c / denominator
+            slope += samples[j] * (b * c + a * c + a * b) / denominator
+        at = np.clip(at - value / slope, low, high_end)
+    found[inner] = at
+    return found
+
+
+def fine_edges(waves):
+    """Zero crossings of the four differential ring pairs, eight a period, by fine_crossings."""
+    time = waves["time"]
+    return np.sort(np.concatenate([fine_crossings(time, waves[f"v(r{pair})"] - waves[f"v(r{pair + 4})"], least=3,
+                                                  name=f"r{pair} - r{pair + 4}") for pair in range(4)]))
+
+
+def kick_run(bench, code, vctrl, kicks, charge, name, stop, source="0", sink="r0", marks=()):
+    """One kicked run and its r0 - r4 rises and ring edges from the first rise after WARM / 2.
+
+    marks are the times of a kick set of no charge, so that a run with other kicks still keeps the reference run's
+    breakpoints, and with them its time points up to the first kick.
+    """
+    extra = f"Ikick {source} {sink} {noise.kick_pwl(kicks, charge, KICK_WIDTH)}"
+    if len(marks):
+        extra += f"\nImark 0 r0 {noise.kick_pwl(marks, 0.0, KICK_WIDTH)}"
+    deck = oscillator(bench, code, vctrl, transient(KICK_STEP, stop, ring_saves()), extra=extra)
     waves = bench.run(name, deck, stop=stop, parents=common.PARENTS).waves
     time = waves["time"]
-    rises = measure.crossings(time, waves["v(r0)"] - waves["v(r4)"], 0.0, "rise", least=4, name="r0 - r4")
+    rises = fine_crossings(time, waves["v(r0)"] - waves["v(r4)"], "rise", least=4, name="r0 - r4")
     first = rises[rises > WARM / 2][0]
-    edges = ring_edges(waves)
+    edges = fine_edges(waves)
     edges = edges[edges >= first - 1e-15]
     return waves, rises, edges
 
@@ -148,11 +198,13 @@ def isf(bench, code, vctrl, period):
     The three kicked runs share the deck, kick times and time points, and a run without kicks is the reference for
     each and for the repeats at twice the charge, so the ring's slow settling after the start drops out.
     """
+    # Run on after the last kick as long as every other kick has before the next one
     kicks = kick_times(KICKS, period)
-    stop = float(f"{kicks[-1] + AFTER:.9g}")
+    stop = float(f"{kicks[-1] + (KICK_SPACING + 1 / KICKS) * period:.9g}")
     waves, quiet_rises, quiet = kick_run(bench, code, vctrl, kicks, 0.0, "quiet", stop)
     measured = np.mean(np.diff(quiet_rises[(quiet_rises > WARM / 2) & (quiet_rises < kicks[0])]))
-    print(f"kicks: ring at {1 / measured / 1e9:.4f} GHz before the first kick", flush=True)
+    print(f"kicks: ring at {1 / measured / 1e9:.4f} GHz before the first kick; time step {KICK_STEP * 1e12:g} ps, "
+          f"{measured / KICK_STEP:.0f} points a cycle", flush=True)
     runs = {}
     for name, (source, sink) in KICKED.items():
         _, rises, edges = kick_run(bench, code, vctrl, kicks, KICK_CHARGE, name, stop, source, sink)
@@ -186,21 +238,22 @@ def isf(bench, code, vctrl, period):
     first = runs["kicks"]
     shifts, phases = first["shifts"], first["phases"]
     chosen = np.argsort(-np.abs(shifts))[:CHECKS]
-    rises = quiet_rises[quiet_rises >= kicks[0]][::KICK_SPACING + 1][:CHECKS]
+    rises = quiet_rises[quiet_rises >= kicks[0]][::CHECK_SPACING][:CHECKS]
     if rises.size < CHECKS:
         raise measure.MeasureError(f"quiet: {rises.size} rising edges for {CHECKS} repeats")
     before = np.concatenate(([0.0], np.cumsum(2 * shifts[chosen])))[:-1]
     checks = rises + phases[chosen] * measured - KICK_WIDTH / 2 + before
-    check_stop = float(f"{checks[-1] + AFTER:.9g}")
-    _, check_rises, check_edges = kick_run(bench, code, vctrl, checks, 2 * KICK_CHARGE, "kicks_double", check_stop)
-    doubled = noise.kick_shifts(*paired(check_edges, quiet), checks, 0.5 * period)[0]
+    check_stop = float(f"{checks[-1] + CHECK_SPACING * measured:.9g}")
+    _, check_rises, check_edges = kick_run(bench, code, vctrl, checks, 2 * KICK_CHARGE, "kicks_double", check_stop,
+                                           marks=kicks)
+    doubled, _, _, check_residual = noise.kick_shifts(*paired(check_edges, quiet), checks, 0.5 * period)
     slip = (noise.kick_phases(check_rises, checks, KICK_WIDTH) - phases[chosen] + 0.5) % 1 - 0.5
     print(f"linearity: repeats meet the ring within {np.max(np.abs(slip)) * 360:.2f} degrees of the originals", flush=True)
     linear = noise.linearity(shifts[chosen], doubled)
     print(f"linearity: {len(chosen)} kicks at {2 * KICK_CHARGE * 1e15:.2f} fC move the edges "
           f"{', '.join(f'{value * 1e12:+.4f}' for value in doubled)} ps against twice "
           f"{', '.join(f'{value * 1e12:+.4f}' for value in shifts[chosen])} ps; largest deviation "
-          f"{linear * 100:.2f}% of the largest shift", flush=True)
+          f"{linear * 100:.2f}% of the largest shift; fit residual {check_residual * 1e15:.2f} fs", flush=True)
     if linear > LINEARITY_LIMIT:
         raise measure.MeasureError(f"kicks are not linear: {linear * 100:.1f}% deviation at twice the charge")
 
@@ -324,7 +377,7 @@ def supply_ripple(bench, code, vctrl, vring):
         lines = "\n".join(".ic " + " ".join(states[first:first + 8]) for first in range(0, len(states), 8))
         window_stop = WARM + SLOT
         deck = oscillator(bench, code, vctrl,
-                          f"tran {STEP:.3g} {window_stop:.6g} 0 {STEP:.3g}\nwrite {{raw}} {ring_saves()} v(vdd)",
+                          transient(STEP, window_stop, f"{ring_saves()} v(vdd)"),
                           extra=lines, supply=sine.replace("{phase}", f"{start:.6g}"))
         window = bench.run(f"supply_window{index}", deck, stop=window_stop, parents=common.PARENTS).waves
         supply_now = float(np.interp(WARM + SETTLE + SPAN / 2, window["time"], window["v(vdd)"]))
@@ -791,25 +844,24 @@ def run(bench):
     print(f"band {code}: {fitted.f0_hz[N] / 1e9:.4f} GHz at vmid, Kvco {kvco / 1e9:.3f} GHz/V, "
           f"pump {fitted.icp_a * 1e6:.1f} uA, loop delay {fitted.td_s() * 1e9:.3f} ns", flush=True)
 
-    # Tail current gain, then vctrl at lock
-    nominal, raised, lowered = tail_step(bench, code, vctrl)
+    # Tail current gain and the stepped supply, then vctrl at lock
+    nominal, stepped_high, stepped_low, raised, lowered = steps(bench, code, vctrl)
     hz_per_amp = (raised - lowered) / (2 * TAIL_STEP)
+    fast_hz_per_volt = (stepped_high - stepped_low) / (2 * RIPPLE)
+    print(f"supply stepped inside one run: {stepped_low / 1e9:.4f} GHz at -{RIPPLE * 1e3:g} mV, "
+          f"{stepped_high / 1e9:.4f} GHz at +{RIPPLE * 1e3:g} mV, within 0.8 ns of each step", flush=True)
     vctrl += (CARRIER - nominal) / kvco
     print(f"tail: {nominal / 1e9:.4f} GHz at vctrl {vctrl - (CARRIER - nominal) / kvco:.4f} V, "
           f"{hz_per_amp * 1e-12:.4f} MHz/uA; vctrl at lock {vctrl:.4f} V", flush=True)
     if not fit.WINDOW[0] <= vctrl <= fit.WINDOW[1]:
         raise measure.MeasureError(f"vctrl at lock {vctrl:.3f} V is outside the window")
 
-    # Supply sensitivity at DC and stepped, for the datasheet
+    # Supply sensitivity at DC, for the datasheet
     high = supply_frequency(bench, code, vctrl, RIPPLE, "supply_high")
     low = supply_frequency(bench, code, vctrl, -RIPPLE, "supply_low")
     static_hz_per_volt = (high - low) / (2 * RIPPLE)
     print(f"supply: {low / 1e9:.4f} GHz at -{RIPPLE * 1e3:g} mV, {high / 1e9:.4f} GHz at +{RIPPLE * 1e3:g} mV, "
           "each from its own operating point", flush=True)
-    _, stepped_high, stepped_low = supply_step(bench, code, vctrl)
-    fast_hz_per_volt = (stepped_high - stepped_low) / (2 * RIPPLE)
-    print(f"supply stepped inside one run: {stepped_low / 1e9:.4f} GHz at -{RIPPLE * 1e3:g} mV, "
-          f"{stepped_high / 1e9:.4f} GHz at +{RIPPLE * 1e3:g} mV, within 0.8 ns of each step", flush=True)
 
     # Impulse sensitivity and ring noise
     kicked = isf(bench, code, vctrl, 1 / CARRIER)
