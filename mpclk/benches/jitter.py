@@ -97,13 +97,14 @@ def transient(step, stop, saves):
 
 
 def steps(bench, code, vctrl):
-    """Frequency in five slots of one run: nominal, the supply up and down by RIPPLE, then +-TAIL_STEP into vring.
+    """Frequency in five slots of one run: nominal, +-TAIL_STEP into vring, then the supply up and down by RIPPLE.
 
-    The supply slots see the step before the tail's gate filters follow it. The current slots come back to the
-    nominal supply, and a 1.6 ns excursion of 10 mV moves the filtered gates by well under a tenth of a millivolt.
+    The supply slots see the step before the tail's gate filters follow it. The current goes first because its
+    charge leaves vring within tens of picoseconds, while a supply step still moves the ring a few megahertz
+    after the slot's settling time (with the current slots last, the tail's gain read 1.6% low).
     """
-    supply = [bench.vdd, bench.vdd + RIPPLE, bench.vdd - RIPPLE, bench.vdd, bench.vdd]
-    current = [0.0, 0.0, 0.0, TAIL_STEP, -TAIL_STEP]
+    supply = [bench.vdd, bench.vdd, bench.vdd, bench.vdd + RIPPLE, bench.vdd - RIPPLE]
+    current = [0.0, TAIL_STEP, -TAIL_STEP, 0.0, 0.0]
     stop = WARM + len(supply) * SLOT
     deck = oscillator(bench, code, vctrl, transient(STEP, stop, ring_saves()),
                       extra=f"Istep 0 vring {pwl(current, WARM)}", supply=pwl(supply, WARM))
@@ -845,7 +846,7 @@ def run(bench):
           f"pump {fitted.icp_a * 1e6:.1f} uA, loop delay {fitted.td_s() * 1e9:.3f} ns", flush=True)
 
     # Tail current gain and the stepped supply, then vctrl at lock
-    nominal, stepped_high, stepped_low, raised, lowered = steps(bench, code, vctrl)
+    nominal, raised, lowered, stepped_high, stepped_low = steps(bench, code, vctrl)
     hz_per_amp = (raised - lowered) / (2 * TAIL_STEP)
     fast_hz_per_volt = (stepped_high - stepped_low) / (2 * RIPPLE)
     print(f"supply stepped inside one run: {stepped_low / 1e9:.4f} GHz at -{RIPPLE * 1e3:g} mV, "
