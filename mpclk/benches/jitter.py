@@ -205,7 +205,7 @@ def isf(bench, code, vctrl, period):
     waves, quiet_rises, quiet = kick_run(bench, code, vctrl, kicks, 0.0, "quiet", stop)
     measured = np.mean(np.diff(quiet_rises[(quiet_rises > WARM / 2) & (quiet_rises < kicks[0])]))
     print(f"kicks: ring at {1 / measured / 1e9:.4f} GHz before the first kick; time step {KICK_STEP * 1e12:g} ps, "
-          f"{measured / KICK_STEP:.0f} points a cycle", flush=True)
+          f"{measured / KICK_STEP:.1f} points a cycle", flush=True)
     runs = {}
     for name, (source, sink) in KICKED.items():
         _, rises, edges = kick_run(bench, code, vctrl, kicks, KICK_CHARGE, name, stop, source, sink)
