@@ -128,6 +128,20 @@ def linearity(small, large, ratio=2.0):
     return float(np.max(np.abs(large / ratio - small)) / scale)
 
 
+def at_phases(phases, values, targets):
+    """Periodic linear interpolation of values at phases (cycles) to the target phases."""
+    phases = _finite(phases, "phases", least=2) % 1.0
+    values, targets = _finite(values, "values", least=2), _finite(targets, "target phases") % 1.0
+    if values.shape != phases.shape:
+        raise NoiseError("values must be one a phase")
+    order = np.argsort(phases)
+    phases, values = phases[order], values[order]
+    if np.any(np.diff(phases) <= 0):
+        raise NoiseError("two samples share a phase")
+    wrapped = np.concatenate(([phases[-1] - 1], phases, [phases[0] + 1]))
+    return np.interp(targets, wrapped, np.concatenate((values[-1:], values, values[:1])))
+
+
 def on_grid(phases, values, points=256):
     """Periodic linear interpolation of values at phases (cycles) onto a uniform grid of points from 0."""
     phases = _finite(phases, "phases", least=2) % 1.0

@@ -642,3 +642,13 @@ def test_kick_step_keeps_the_jitter_rule_or_its_note():
     show("points a cycle", points)
     assert points >= 100
     assert 2 * jitter.KICK_CHARGE * 1e15 <= 0.25
+
+
+def test_values_at_phases_wrap_around_the_cycle():
+    phases = np.array([0.1, 0.35, 0.6, 0.85])
+    values = np.array([1.0, 2.0, 3.0, 4.0])
+    found = noise.at_phases(phases, values, [0.1, 0.225, 0.975, 1.35, -0.15])
+    show("value at 0.975", found[2])
+    assert np.allclose(found, [1.0, 1.5, 2.5, 2.0, 4.0])
+    with pytest.raises(noise.NoiseError):
+        noise.at_phases([0.1, 0.1], [1.0, 2.0], [0.5])

@@ -22,9 +22,8 @@ KICK_WIDTH = 4e-12
 KICK_CHARGE = 0.125e-15
 # Kicked runs take 102 points a cycle at 3.25 GHz; the note on the kick step compares them with 1.5 ps
 KICK_STEP = 3e-12
-# Repeat the five largest kicks at twice the charge, three periods apart
+# Every kick is repeated at twice the charge; the log lists the five largest
 CHECKS = 5
-CHECK_SPACING = 3
 LINEARITY_LIMIT = 0.1
 BIAS_POINTS = 16
 SWEEP = "dec 4 1e3 1e9"
@@ -168,16 +167,10 @@ def fine_edges(waves):
                                                   name=f"r{pair} - r{pair + 4}") for pair in range(4)]))
 
 
-def kick_run(bench, code, vctrl, kicks, charge, name, stop, source="0", sink="r0", marks=()):
-    """One kicked run and its r0 - r4 rises and ring edges from the first rise after WARM / 2.
-
-    marks are the times of a kick set of no charge, so that a run with other kicks still keeps the reference run's
-    breakpoints, and with them its time points up to the first kick.
-    """
-    extra = f"Ikick {source} {sink} {noise.kick_pwl(kicks, charge, KICK_WIDTH)}"
-    if len(marks):
-        extra += f"\nImark 0 r0 {noise.kick_pwl(marks, 0.0, KICK_WIDTH)}"
-    deck = oscillator(bench, code, vctrl, transient(KICK_STEP, stop, ring_saves()), extra=extra)
+def kick_run(bench, code, vctrl, kicks, charge, name, stop, source="0", sink="r0"):
+    """One kicked run and its r0 - r4 rises and ring edges from the first rise after WARM / 2."""
+    deck = oscillator(bench, code, vctrl, transient(KICK_STEP, stop, ring_saves()),
+                      extra=f"Ikick {source} {sink} {noise.kick_pwl(kicks, charge, KICK_WIDTH)}")
     waves = bench.run(name, deck, stop=stop, parents=common.PARENTS).waves
     time = waves["time"]
     rises = fine_crossings(time, waves["v(r0)"] - waves["v(r4)"], "rise", least=4, name="r0 - r4")
@@ -233,28 +226,25 @@ def isf(bench, code, vctrl, period):
           f"over the cycle, against an rms of {np.sqrt(np.mean(grids['kicks'] ** 2)) * 1e-15:.4f} rad/fC at r0",
           flush=True)
 
-    # Repeat the largest kicks into r0 at twice the charge, three periods apart
-    # Each repeat goes at its original's phase after a quiet rising edge, moved by the shifts that the repeats
-    # before it left, so the run ends long before the original one.
+    # Repeat every kick into r0 at twice the charge, at the same times
+    # The same times keep the reference run's breakpoints, and each kick meets the ring after the same history of
+    # kicks as its original. The larger kicks before it move the ring by up to a degree, so the single kicks are
+    # read at each repeat's own phase.
     first = runs["kicks"]
     shifts, phases = first["shifts"], first["phases"]
-    chosen = np.argsort(-np.abs(shifts))[:CHECKS]
-    rises = quiet_rises[quiet_rises >= kicks[0]][::CHECK_SPACING][:CHECKS]
-    if rises.size < CHECKS:
-        raise measure.MeasureError(f"quiet: {rises.size} rising edges for {CHECKS} repeats")
-    before = np.concatenate(([0.0], np.cumsum(2 * shifts[chosen])))[:-1]
-    checks = rises + phases[chosen] * measured - KICK_WIDTH / 2 + before
-    check_stop = float(f"{checks[-1] + CHECK_SPACING * measured:.9g}")
-    _, check_rises, check_edges = kick_run(bench, code, vctrl, checks, 2 * KICK_CHARGE, "kicks_double", check_stop,
-                                           marks=kicks)
-    doubled, _, _, check_residual = noise.kick_shifts(*paired(check_edges, quiet), checks, 0.5 * period)
-    slip = (noise.kick_phases(check_rises, checks, KICK_WIDTH) - phases[chosen] + 0.5) % 1 - 0.5
-    print(f"linearity: repeats meet the ring within {np.max(np.abs(slip)) * 360:.2f} degrees of the originals", flush=True)
-    linear = noise.linearity(shifts[chosen], doubled)
-    print(f"linearity: {len(chosen)} kicks at {2 * KICK_CHARGE * 1e15:.2f} fC move the edges "
-          f"{', '.join(f'{value * 1e12:+.4f}' for value in doubled)} ps against twice "
-          f"{', '.join(f'{value * 1e12:+.4f}' for value in shifts[chosen])} ps; largest deviation "
-          f"{linear * 100:.2f}% of the largest shift; fit residual {check_residual * 1e15:.2f} fs", flush=True)
+    _, check_rises, check_edges = kick_run(bench, code, vctrl, kicks, 2 * KICK_CHARGE, "kicks_double", stop)
+    doubled, _, _, check_residual = noise.kick_shifts(*paired(check_edges, quiet), kicks, 0.5 * period)
+    check_phases = noise.kick_phases(check_rises, kicks, KICK_WIDTH)
+    slip = (check_phases - phases + 0.5) % 1 - 0.5
+    expected = noise.at_phases(phases, shifts, check_phases)
+    linear = noise.linearity(expected, doubled)
+    chosen = np.argsort(-np.abs(expected))[:CHECKS]
+    print(f"linearity: {KICKS} kicks at {2 * KICK_CHARGE * 1e15:.2f} fC meet the ring within "
+          f"{np.max(np.abs(slip)) * 360:.2f} degrees of the originals; fit residual {check_residual * 1e15:.2f} fs",
+          flush=True)
+    print(f"linearity: the {CHECKS} largest move the edges {', '.join(f'{value * 1e12:+.4f}' for value in doubled[chosen])} "
+          f"ps against twice {', '.join(f'{value * 1e12:+.4f}' for value in expected[chosen])} ps; largest deviation "
+          f"of all {KICKS} {linear * 100:.2f}% of the largest shift", flush=True)
     if linear > LINEARITY_LIMIT:
         raise measure.MeasureError(f"kicks are not linear: {linear * 100:.1f}% deviation at twice the charge")
 
