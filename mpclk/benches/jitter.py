@@ -21,7 +21,7 @@ KICK_WIDTH = 4e-12
 # 0.125 fC moves an edge by up to 0.12 ps at tt, against an edge fit residual of about 0.2 fs
 KICK_CHARGE = 0.125e-15
 # Kicked runs take 102 points a cycle at 3.25 GHz; the note on the kick step compares them with 1.5 ps
-KICK_STEP = 1.5e-12
+KICK_STEP = 3e-12
 # Every kick is repeated at twice the charge; the log lists the five largest
 CHECKS = 5
 LINEARITY_LIMIT = 0.1
