@@ -626,6 +626,13 @@ def test_fine_crossings_beat_straight_lines_on_coarse_samples():
     assert np.max(np.abs(fine - exact)) < 0.05 * np.max(np.abs(linear - exact))
     rises = jitter.fine_crossings(time, values, "rise", least=10)
     assert np.all(np.diff(rises) > 0.9 * PERIOD)
+
+    # A repeated time point next to a crossing keeps that crossing's straight line
+    first = int(np.flatnonzero(np.diff(np.sign(values)) != 0)[5])
+    repeated_time = np.insert(time, first, time[first])
+    repeated = np.insert(values, first, values[first])
+    found = jitter.fine_crossings(repeated_time, repeated, "both", least=10)
+    assert np.all(np.isfinite(found)) and found.size == jitter.fine_crossings(time, values, "both").size
     with pytest.raises(measure.MeasureError):
         jitter.fine_crossings(time[:50], values[:50], "rise", least=10)
 

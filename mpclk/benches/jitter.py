@@ -129,14 +129,16 @@ def fine_crossings(time, values, edge="both", least=1, name="waveform"):
 
     Straight lines between samples misplace a ring edge by a few femtoseconds, differently in two runs whose
     samples fall differently on the edge, and that scatter swamped the smaller kicks. A crossing in the first or
-    last interval keeps the straight line.
+    last interval, or with a repeated time point among its four samples, keeps the straight line.
     """
     linear = measure.crossings(time, values, 0.0, edge, least=least, name=name)
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
     high = values >= 0
     rising = np.flatnonzero(~high[:-1] & high[1:])
     falling = np.flatnonzero(high[:-1] & ~high[1:])
     index = {"rise": rising, "fall": falling}.get(edge, np.sort(np.concatenate((rising, falling))))
     inner = (index >= 1) & (index + 2 < time.size)
+    inner[inner] = np.all(np.diff(np.stack([time[index[inner] + k] for k in (-1, 0, 1, 2)]), axis=0) > 0, axis=0)
     near = index[inner]
     found = linear.copy()
     if not near.size:
@@ -156,7 +158,7 @@ def fine_crossings(time, values, edge="both", least=1, name="waveform"):
             value += samples[j] * a * b * c / denominator
             slope += samples[j] * (b * c + a * c + a * b) / denominator
         at = np.clip(at - value / slope, low, high_end)
-    found[inner] = at
+    found[inner] = np.where(np.isfinite(at), at, linear[inner])
     return found
 
 
