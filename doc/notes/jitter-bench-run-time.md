@@ -29,10 +29,10 @@ The repairs of the kick check took back more than these cuts gave. The repeat ru
 
 | run | commit | CPU minutes | machine | run folder |
 |---|---|---|---|---|
-| before | de76c43 | 10.65 | few other runs | /work/runs/jitter-before |
-| after | 5f77d76 | 13.70 | about 13 runs on 8 cores | /work/runs/jitter-try3 |
-| before, again | de76c43 | 12.45 | 3 to 8 runs on 8 cores | /work/runs/jitter-before-loaded |
-| after, beside it | 0c3fd4c | 12.25 | 3 to 8 runs on 8 cores | /work/runs/jitter-try5 |
+| before | de76c43 | 10.65 | load not recorded | /work/runs/jitter-before |
+| after | 5f77d76 | 13.70 | load average about 13 on 8 cores | /work/runs/jitter-try3 |
+| before, again | de76c43 | 12.45 | load average 3 to 8 on 8 cores | /work/runs/jitter-before-loaded |
+| after, beside it | 0c3fd4c | 12.25 | load average 3 to 8 on 8 cores | /work/runs/jitter-try5 |
 
 The CPU time of the same deck depends on the machine's load, so only the last two rows compare: they ran side by side and gave figures identical to the first two. The bench is still over its budget of 8 CPU minutes a corner, at about the time it took before.
 
