@@ -1,6 +1,6 @@
 # Jitter bench run time
 
-The jitter bench took 10.65 CPU minutes at tt against its budget of 8. Most of it is transients of the whole oscillator core with its eight buffers and their loads, at about 15 ms a time point (the 1488 points of the tail step deck took 22.0 CPU seconds, run by hand). The fit's band search, gain, detector and divider runs are 2.3 of the 10.65 minutes, and the noise runs and the reference buffer under half a minute.
+The jitter bench took 10.65 CPU minutes at tt against its budget of 8. Most of it is transients of the whole oscillator core with its eight buffers and their loads, at about 15 ms a time point (the 1488 points of the tail step deck took 22.0 CPU seconds, run by hand). The fit's band search, gain, detector and divider runs are about 2.3 of the 10.65 minutes, and the noise runs and the reference buffer under half a minute.
 
 ## Cause
 
