@@ -20,6 +20,7 @@ FIRST_ERROR = 40e-12
 LEAST_FIRST_ERROR = 10e-12
 LEAST_CHARGE = 0.25
 TOP_STEP = 3e-12
+LEAST_POINTS = 50
 FIRST_EDGE = 2e-9
 REFBUF_DELAY = 15e-12
 DIVIDER_LEAD = 140e-12
@@ -56,6 +57,24 @@ SETTLED_SPREAD = 3e-12
 SETTLED_OFFSET = 20e-12
 SETTLED_FREQUENCY = 5e-4
 SETTLED_WINDOW = 40e-9
+
+# The hybrid pauses CHECK_AFTER past each reference edge from cycle FIRST_CHECK on, measures that cycle's phase
+# error and the filter's charge, and stops once the last FINAL_CYCLES errors lie within TOLERANCE of the pump's
+# balance and pass the settled test. Each test is made CHECK_MARGIN harder than Python's, so that rounding in the
+# pause never stops a run that Python then refuses.
+CHECK_AFTER = 1.5e-9
+FIRST_CHECK = 2 * FINAL_CYCLES - 1
+CHECK_MARGIN = 0.1e-12
+
+# The hybrid's operating point failed its first Newton attempt from the bias guess and went on to gmin stepping.
+# It converges at once from the top's operating point of the bias, pump and filter with the detector's nodes from
+# a short run of the detector held in reset.
+DETECTOR_SETTLE = 1e-9
+FB_BUFFER = """Nfb1_n fbb fb_ideal 0 0 nmos_rvt l=20n nfin=2
+Nfb1_p fbb fb_ideal vdd vdd pmos_rvt l=20n nfin=2
+Nfb2_n fb fbb 0 0 nmos_rvt l=20n nfin=3 $ the divider's 3-fin output
+Nfb2_p fb fbb vdd vdd pmos_rvt l=20n nfin=3
+Cw_fbb fbb 0 {cwire}"""
 
 RUNS = {
     "cycles": "ten reference cycles of the whole top on transistors, started in lock by .ic with fb late",
@@ -196,11 +215,51 @@ def settled(ref_edges, fb_edges, clock_edges, n, until, window=SETTLED_WINDOW, f
     return bool(good), spread, offset, float(frequency)
 
 
+def stop_cycle(errors, charges, first=FIRST_CHECK, margin=CHECK_MARGIN, cycles=FINAL_CYCLES):
+    """The first cycle at whose pause the hybrid may stop, or None: the rule that stop_checks runs in ngspice.
+
+    At the pause after fb edge k the errors up to k and the charges up to cycle k - 1 are known. The pump's
+    balance comes from those charges, and the last cycles errors must lie within TOLERANCE of it and pass the
+    settled test, each less margin.
+    """
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.size != charges.size + 1 or not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("a stop needs finite errors and one charge fewer")
+    for last in range(max(first, cycles - 1), errors.size):
+        try:
+            final = equilibrium_error(errors[:last], charges[:last])
+        except measure.MeasureError:
+            continue
+        recent = errors[last - cycles + 1:last + 1]
+        if (np.max(np.abs(recent - final)) < TOLERANCE - margin and np.ptp(recent) < SETTLED_SPREAD - margin
+                and abs(np.mean(recent)) < SETTLED_OFFSET - margin):
+            return last
+    return None
+
+
 def relative_error_pct(model, transistors):
     """How far the model lies from the transistors, in % of the transistors' figure."""
     if not (math.isfinite(model) and math.isfinite(transistors)) or transistors == 0:
         raise measure.MeasureError("a relative error needs finite figures and a nonzero reference")
     return abs(model - transistors) / abs(transistors) * 100
+
+
+def points_a_cycle(time, clock_edges, start, stop, least=LEAST_POINTS, name="run"):
+    """Time points a clock cycle between start and stop, refused under least (the step rule for a frequency)."""
+    time, clock_edges = np.asarray(time, dtype=float), np.asarray(clock_edges, dtype=float)
+    cycles = np.count_nonzero((clock_edges > start) & (clock_edges <= stop))
+    if cycles < 1 or not stop > start:
+        raise measure.MeasureError(f"{name}: no clock cycle between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    points = np.count_nonzero((time > start) & (time <= stop)) / cycles
+    if points < least:
+        raise measure.MeasureError(f"{name}: {points:.1f} time points a clock cycle, at least {least} needed")
+    return float(points)
+
+
+def top_transient(stop):
+    """The whole top's transient at TOP_STEP. KLU gives the same time points and waveforms as the default sparse
+    solver and took half its CPU time, most of the rest being the devices' evaluation."""
+    return f"option klu\ntran 1p {stop:.6g} 0 {TOP_STEP:.3g} uic"
 
 
 def edges_of(waves, name, vdd, level=None, least=2):
@@ -257,18 +316,20 @@ def top_cycles(bench, code, point, vlock, fitted, capacitance):
     edge = FIRST_EDGE + REFBUF_DELAY
     release = {"pfd": None, "div": edge - DIVIDER_LEAD}
     probe = common.top_deck(bench, code, PROBE_STOP, preset=False, cp_enable=True, release=release,
-                            save=("v(clk_ref)", "v(xdut.fb)", "v(ph0)"), step=TOP_STEP, point=lock_point(point, vlock))
+                            save=("v(clk_ref)", "v(xdut.fb)", "v(ph0)"), step=TOP_STEP, point=lock_point(point, vlock),
+                            analysis=top_transient(PROBE_STOP))
     waves = bench.run("probe", probe, stop=PROBE_STOP, parents=common.PARENTS).waves
     clock = edges_of(waves, "v(ph0)", vdd, least=10)
     clock = clock[clock > PROBE_FROM]
     if len(clock) < 8:
         raise measure.MeasureError(f"probe: {len(clock)} ph0 edges after {PROBE_FROM * 1e9:.1f} ns")
     found = (len(clock) - 1) / (clock[-1] - clock[0])
+    points = points_a_cycle(waves["time"], clock, clock[0], clock[-1], name="probe")
     first_fb = edges_of(waves, "v(xdut.fb)", vdd, least=1)
     first_fb = first_fb[first_fb > release["div"]][0]
     ref = edges_of(waves, "v(clk_ref)", vdd, least=1)
     report(f"probe: ph0 at {found / 1e9:.5f} GHz with vctrl {vlock * 1e3:.1f} mV, first fb edge at "
-           f"{first_fb * 1e9:.4f} ns")
+           f"{first_fb * 1e9:.4f} ns, {points:.0f} time points a ph0 cycle")
 
     # Correct vctrl for the frequency found, and scale the release and first fb edge with the period
     vlock += (target - found) / kvco
@@ -287,7 +348,8 @@ def top_cycles(bench, code, point, vlock, fitted, capacitance):
 
     # Run ten cycles
     deck = common.top_deck(bench, code, stop, preset=False, cp_enable=True, release=release, save=TOP_SAVE,
-                           step=TOP_STEP, point=lock_point(point, vlock), ref_delay=FIRST_EDGE + shift)
+                           step=TOP_STEP, point=lock_point(point, vlock), ref_delay=FIRST_EDGE + shift,
+                           analysis=top_transient(stop))
     waves = bench.run("cycles", deck, stop=stop, parents=common.PARENTS).waves
     time = waves["time"]
     ref = edges_of(waves, "v(clk_ref)", vdd)
@@ -299,6 +361,8 @@ def top_cycles(bench, code, point, vlock, fitted, capacitance):
 
     # Count and correction
     counts = divide_counts(clock, fb)
+    points = points_a_cycle(time, clock, fb[0], fb[-1], name="cycles")
+    report(f"cycles: {points:.0f} time points a ph0 cycle from the first fb edge to the last")
     nearest, errors = measure.pair_edges(ref, fb)
     if errors[0] < LEAST_FIRST_ERROR:
         raise measure.MeasureError(f"cycles: the first fb edge is {errors[0] * 1e12:.1f} ps from its reference "
@@ -333,6 +397,62 @@ def comb_source(windows, spacing):
     pairs = [f"{at:.6e} {index % 2}" for index, at in enumerate(points)]
     lines = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
     return "Vcomb comb 0 pwl(0 0\n+ " + "\n+ ".join(lines) + ")\nRcomb comb 0 1k"
+
+
+def stop_checks(edges, stop, vdd, capacitance, uic, step="50p"):
+    """The hybrid's transient as ngspice control lines: a pause CHECK_AFTER past each reference edge from cycle
+    FIRST_CHECK on, and an early end at the first pause where stop_cycle's rule holds.
+
+    Each pause measures its cycle's reference and fb edges at the pins and the filter's stored charge a
+    SAMPLE_BEFORE ahead of the reference edge, as Python does. The charge of each cycle whose error lies within
+    EQUILIBRIUM_WINDOW adds to the sums of a straight line through charge against error.
+    """
+    half, count = f"{vdd / 2:g}", len(edges)
+    pauses = [edge + CHECK_AFTER for edge in edges]
+    last = max(index for index, pause in enumerate(pauses) if pause < stop)
+    if last < FIRST_CHECK:
+        raise measure.MeasureError(f"the hybrid's {count} reference edges allow no check from cycle {FIRST_CHECK}")
+    nodes = (("xlpf.vc1", "c1"), ("vcp", "c2"), ("vctrl", "c3"))
+    window, spread = f"{EQUILIBRIUM_WINDOW:g}", f"{SETTLED_SPREAD - CHECK_MARGIN:g}"
+
+    def cycle(k):
+        lines = [f"meas tran hr{k} when v(clk_ref)={half} rise=1 from={edges[k] - 0.5e-9:.9g}",
+                 f"meas tran hf{k} when v(fb)={half} rise=1 from={max(edges[k] - PERIOD / 2, HYBRID_RELEASE):.9g}",
+                 f"let he[{k}] = hf{k} - hr{k}", f"let hat = hr{k} - {SAMPLE_BEFORE:g}"]
+        lines += [f"meas tran hv{index}c{k} find v({node}) at=$&hat" for index, (node, _) in enumerate(nodes)]
+        lines.append(f"let hq[{k}] = " + " + ".join(f"{capacitance[name]:.9g} * hv{index}c{k}"
+                                                     for index, (_, name) in enumerate(nodes)))
+        if k:
+            # Add the last whole cycle to the line through charge against error
+            lines += [f"let hx = he[{k - 1}]", f"let hy = hq[{k}] - hq[{k - 1}]", f"if abs(hx) < {window}",
+                      "let hn = hn + 1", "let hsx = hsx + hx", "let hsy = hsy + hy", "let hsxx = hsxx + hx * hx",
+                      "let hsxy = hsxy + hx * hy", "if hx < hlo", "let hlo = hx", "end", "if hx > hhi",
+                      "let hhi = hx", "end", "end"]
+        return lines
+
+    def check(k):
+        return [
+            "let hok = 0", "if hn >= 5", f"if hhi - hlo >= {EQUILIBRIUM_WINDOW / 10:g}",
+            "let hslope = (hn * hsxy - hsx * hsy) / (hn * hsxx - hsx * hsx)", "if hslope > 0",
+            "let hfinal = (hslope * hsx - hsy) / (hn * hslope)", "let hok = 1", "end", "end", "end",
+            "if hok = 1", f"let hrecent = he[{k - FINAL_CYCLES + 1},{k}]",
+            f"if vecmax(abs(hrecent - hfinal)) >= {TOLERANCE - CHECK_MARGIN:g}", "let hok = 0", "end",
+            f"if vecmax(hrecent) - vecmin(hrecent) >= {spread}", "let hok = 0", "end",
+            f"if abs(mean(hrecent)) >= {SETTLED_OFFSET - CHECK_MARGIN:g}", "let hok = 0", "end", "end",
+            "if hok = 1", "let going = 0", f"echo stop rule met at cycle {k}", "end"]
+
+    lines = [f"stop when time > {pauses[FIRST_CHECK]:.9g}", f"tran 1p {stop:.9g} 0 {step}{' uic' * uic}",
+             f"let he = vector({count}) * 0", f"let hq = vector({count}) * 0",
+             "let hn = 0", "let hsx = 0", "let hsy = 0", "let hsxx = 0", "let hsxy = 0", "let hlo = 1", "let hhi = -1",
+             "let going = 1"]
+    for k in range(FIRST_CHECK + 1):
+        lines += cycle(k)
+    lines += check(FIRST_CHECK)
+    for k in range(FIRST_CHECK + 1, last + 1):
+        lines += ["if going = 1", "delete all", f"stop when time > {pauses[k]:.9g}", "resume", *cycle(k), *check(k),
+                  "end"]
+    lines += ["if going = 1", "delete all", "resume", "end"]
+    return "\n".join(lines)
 
 
 def reference_source(edges):
@@ -384,9 +504,11 @@ def hybrid_windows(edges, stop, uic):
     return windows
 
 
-def hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic, enable="{vdd}"):
+def hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic, enable="{vdd}",
+                   analysis=None):
     """The hybrid's circuit and transient: transistor reference buffer, detector, pump, filter and bias around the
-    fitted oscillator and the XSPICE divider, with the reference's edges, the release and the start given."""
+    fitted oscillator and the XSPICE divider, with the reference's edges, the release and the start given.
+    analysis replaces the plain transient."""
     return f"""
 * supply and reference through 50 ohm and a pad
 Vdd vdd 0 {{vdd}}
@@ -425,11 +547,7 @@ Clate late 0 {{0.6f*cscale}}
 * fb through the divider's output drive
 Afbout [dfb] [fb_ideal] fb_bridge
 .model fb_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p)
-Nfb1_n fbb fb_ideal 0 0 nmos_rvt l=20n nfin=2
-Nfb1_p fbb fb_ideal vdd vdd pmos_rvt l=20n nfin=2
-Nfb2_n fb fbb 0 0 nmos_rvt l=20n nfin=3 $ the divider's 3-fin output
-Nfb2_p fb fbb vdd vdd pmos_rvt l=20n nfin=3
-Cw_fbb fbb 0 {{cwire}}
+{FB_BUFFER}
 
 * step bounds
 {comb_source(windows, spacing)}
@@ -438,7 +556,7 @@ Cw_fbb fbb 0 {{cwire}}
 .control
 pre_osdi {osdi}
 save {saved}
-tran 1p {stop:.9g} 0 50p{" uic" * uic}
+{analysis or f"tran 1p {stop:.9g} 0 50p{' uic' * uic}"}
 write {{raw}} {saved}
 .endc
 """
@@ -463,12 +581,42 @@ def hybrid_edges(settings, step, cycles):
     return edges
 
 
-def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic):
-    """Transistor reference buffer, detector, pump, filter and bias around the fitted oscillator and the XSPICE
-    divider, started in lock by .ic, with the reference PHASE_STEP early at the first fb edge.
+def detector_reset(bench):
+    """Node voltages of the reference buffer, detector and fb buffer held in reset with both inputs low, as
+    .nodeset lines under the hybrid's names, from a short uic run."""
+    deck = f"""
+Vdd vdd 0 {{vdd}}
+Vsrc src 0 0
+Rsrc src ref_in 50
+xref ref_in clk_ref vdd 0 refbuf
+Vprst pfd_rst 0 {{vdd}}
+xpfd clk_ref fb pfd_rst up upb dn dnb early late vdd 0 pfd
+Vfb fb_ideal 0 0
+{FB_BUFFER}
 
-    The run starts from its own operating point, or with uic from the top's operating point of the bias, pump
-    and filter, every driven net at its level and the detector's nodes at 0 V while it is held in reset.
+.options method=trap reltol=1e-3
+.control
+tran 2p {DETECTOR_SETTLE:g} 0 5p uic
+write {{raw}} all
+.endc
+"""
+    waves = bench.run("detector_reset", deck, stop=DETECTOR_SETTLE).waves
+    driven = ("vdd", "src", "pfd_rst", "fb_ideal")
+    levels = [f"v({name[2:-1]})={values[-1]:.6g}" for name, values in waves.items()
+              if name.startswith("v(") and "#" not in name and name[2:-1] not in driven]
+    if not any(level.startswith("v(xpfd.") for level in levels):
+        raise spice.SimulationError("detector_reset: the run holds no detector node")
+    return "\n".join(".nodeset " + " ".join(levels[start:start + 8]) for start in range(0, len(levels), 8))
+
+
+def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, capacitance, detector):
+    """Transistor reference buffer, detector, pump, filter and bias around the fitted oscillator and the XSPICE
+    divider, started in lock by .ic, with the reference PHASE_STEP early at the first fb edge. The transient
+    stops once the step has settled (stop_checks), or at the last edge.
+
+    The run starts from its own operating point, guided by the top's operating point of the bias, pump and
+    filter and by the detector's nodes in reset. With uic it starts from the top's operating point instead, every
+    driven net at its level and the detector's nodes at 0 V while it is held in reset.
     """
     edges = hybrid_edges(settings, PHASE_STEP, HYBRID_CYCLES)
     stop = edges[-1] - PERIOD / 2
@@ -481,24 +629,33 @@ def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic):
         held = " ".join(f"v({net})={bench.vdd:g}" for net in ("vdd", "bias_en", "cp_en", "pfd_rst", "rst", "n1", "n0"))
         start = "\n".join([hybrid_start(point, ".ic"), filter_nodes, f".ic {held} v(preset)=0"])
     else:
-        start = "\n".join([f".nodeset {common.BIAS_GUESS}", filter_nodes])
+        # The top's point holds the filter in preset, and the hybrid does not
+        guide = hybrid_start(point, ".nodeset", skip=("vctrl", "vcp", "xlpf.vc1", "xlpf.presetb"))
+        start = "\n".join([guide, f".nodeset v(xlpf.presetb)={bench.vdd:g}", detector, filter_nodes])
     saved = "v(clk_ref) v(fb) v(ph0) v(vctrl) v(vcp) v(xlpf.vc1)"
-    body = hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic)
-    return body, stop, edges[0]
+    analysis = stop_checks(edges, stop, bench.vdd, capacitance, uic)
+    body = hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic,
+                          analysis=analysis)
+    return body, stop, edges
 
 
 def hybrid(bench, settings, vmid, vlock, capacitance, point):
     """The hybrid run and its step response, settling to the pump's balance.
 
     The error's last approach runs on the filter zero, too slowly for a run of this length to show where it
-    ends, so the final error is taken where the pump's charge a cycle crosses zero.
+    ends, so the final error is taken where the pump's charge a cycle crosses zero. A run that its stop rule
+    ended early must pass the settled test over its last cycles, and step_response's own test that the last
+    FINAL_CYCLES errors lie within TOLERANCE of the balance.
     """
     osdi = behave.build_oscillator(bench.folder / "vco.osdi")
+    detector = detector_reset(bench)
     uic = False
     for spacing in COMBS:
-        body, stop, step_at = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic)
+        body, stop, edges = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, capacitance,
+                                        detector)
+        least = edges[FIRST_CHECK] + CHECK_AFTER
         try:
-            waves = bench.run("hybrid", body, stop=stop).waves
+            waves = bench.run("hybrid", body, stop=least).waves
             break
         except spice.SimulationError as error:
             log = (bench.folder / "hybrid.log").read_text(errors="replace")
@@ -506,9 +663,10 @@ def hybrid(bench, settings, vmid, vlock, capacitance, point):
                 # Start the run by uic instead, once, with the same comb
                 report("hybrid: the operating point failed, so the run starts by uic from the top's operating point")
                 uic = True
-                body, stop, step_at = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic)
+                body, stop, edges = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, capacitance,
+                                                detector)
                 try:
-                    waves = bench.run("hybrid_uic", body, stop=stop).waves
+                    waves = bench.run("hybrid_uic", body, stop=least).waves
                     break
                 except spice.SimulationError as retry:
                     error = retry
@@ -516,26 +674,35 @@ def hybrid(bench, settings, vmid, vlock, capacitance, point):
                 raise error
             report(f"hybrid: the time step collapsed with a {spacing * 1e12:.0f} ps comb, so the run is repeated "
                    "with a finer one")
-    vdd = bench.vdd
-    ref, fb, clock = (edges_of(waves, name, vdd, least=HYBRID_CYCLES // 2)
-                      for name in ("v(clk_ref)", "v(fb)", "v(ph0)"))
+    vdd, time = bench.vdd, waves["time"]
+    end = time[-1]
+    ref, fb, clock = (edges_of(waves, name, vdd, least=FIRST_CHECK + 1) for name in ("v(clk_ref)", "v(fb)", "v(ph0)"))
     fb = fb[fb > HYBRID_RELEASE]
     nearest, errors = measure.pair_edges(ref, fb)
-    step_ref = ref[ref > step_at][0]
+    step_ref = ref[ref > edges[0]][0]
     if nearest[0] != step_ref:
         raise measure.MeasureError(f"hybrid: the first fb edge pairs with the reference edge at "
                                    f"{nearest[0] * 1e9:.3f} ns, not the one at {step_ref * 1e9:.3f} ns")
     at = nearest - SAMPLE_BEFORE
     nodes = [(waves["v(xlpf.vc1)"], capacitance["c1"]), (waves["v(vcp)"], capacitance["c2"]),
              (waves["v(vctrl)"], capacitance["c3"])]
-    charge = filter_charge(waves["time"], nodes, at[at < waves["time"][-1]])
+    charge = filter_charge(time, nodes, at[at < end])
     final = equilibrium_error(errors[:len(charge)], charge)
+    early = end < stop * (1 - 1e-6)
+    rule = stop_cycle(errors[:len(charge) + 1], charge)
+    report(f"hybrid: the run ended at {end * 1e9:.2f} ns of {stop * 1e9:.2f} ns "
+           f"{'by its stop rule' if early else 'at its last edge'}, after fb edge {len(fb) - 1}; "
+           f"the stop rule holds first at fb edge {rule}")
     peak, settle = step_response(ref, fb, N, step_ref, final)
-    good, spread, offset, frequency = settled(ref, fb, clock, N, waves["time"][-1])
+    good, spread, offset, frequency = settled(ref, fb, clock, N, end)
+    inside = time > end - SETTLED_WINDOW
+    points = (np.count_nonzero(inside) - 1) / (SETTLED_WINDOW * frequency)
     report(f"hybrid: first phase error {errors[0] * 1e12:.2f} ps, the pump balances at {final * 1e12:.2f} ps, "
            f"peak deviation {peak / 1e6:.3f} MHz, within 5 ps of the balance after {settle * 1e9:.1f} ns; over "
            f"the last 40 ns the errors spread by {spread * 1e12:.2f} ps around {offset * 1e12:.2f} ps, ph0 at "
-           f"{frequency / 1e9:.5f} GHz")
+           f"{frequency / 1e9:.5f} GHz, {points:.0f} time points a ph0 cycle")
+    if early and not good:
+        raise measure.MeasureError("hybrid: the stop rule ended the run, but the last 40 ns fail the settled test")
     return {"first_error": errors[0], "final": final, "settled": good, "peak": peak, "settle": settle}
 
 
