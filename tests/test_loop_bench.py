@@ -264,101 +264,30 @@ def test_lock_point_moves_the_filter_nodes_only():
         loop.lock_point(".ic v(xdut.vctrl)=0.3", 0.34)
 
 
-# Hybrid stop rule
+# Hybrid run length
 
-def balanced_loop(step=100e-12, tau=40e-9, final=2e-12, cycles=84, current=200e-6):
-    """Errors that decay to final, and a pump whose charge a cycle is a straight line through final."""
-    ref, fb, errors = decaying_loop(step=step, tau=tau, offset=final, cycles=cycles)
-    return errors, current * (errors[:-1] - final)
-
-
-def test_stop_comes_ten_cycles_after_the_settling():
-    errors, charges = balanced_loop()
-    last = loop.stop_cycle(errors, charges)
-    inside = np.abs(errors - 2e-12) < 5e-12 - loop.CHECK_MARGIN
-    entered = int(np.flatnonzero(~inside)[-1]) + 1
-    print(f"  the error enters the band at cycle {entered}, the run may stop at cycle {last}")
-    assert last == entered + loop.FINAL_CYCLES - 1
-    ref = 10e-9 + PERIOD * np.arange(last + 1)
-    peak, settle = loop.step_response(ref, ref + errors[:last + 1], N, ref[0], 2e-12)
-    assert settle == pytest.approx(40e-9 * math.log(98 / 5), abs=0.3e-9)
-
-
-def test_stop_waits_for_the_settled_spread():
-    errors, charges = balanced_loop()
-    wobble = errors + 3.5e-12 * (np.arange(errors.size) % 2) * (np.arange(errors.size) < 60)
-    last = loop.stop_cycle(wobble, charges)
-    print(f"  with a 3.5 ps wobble to cycle 59 the run may stop at cycle {last}")
-    assert last == 60 + loop.FINAL_CYCLES - 1
-
-
-def test_no_stop_without_a_balance_or_a_settling():
-    errors, charges = balanced_loop(tau=100e-9)
-    assert loop.stop_cycle(errors, charges) is None
-    errors, charges = balanced_loop()
-    assert loop.stop_cycle(errors, -charges) is None
+def test_hybrid_cycles_cover_the_allowance_and_the_final_cycles():
+    # 180 ns at 1.3 is 234 ns, 58.5 periods, so 59 + 10 + 1
+    cycles = loop.hybrid_cycles(180e-9)
+    print(f"  {cycles} reference cycles for 180 ns")
+    assert cycles == 70
+    assert (cycles - loop.FINAL_CYCLES - 1) * PERIOD >= loop.SETTLE_ALLOWANCE * 180e-9
+    assert loop.hybrid_cycles(1e-6) == loop.HYBRID_CYCLES
     with pytest.raises(measure.MeasureError):
-        loop.stop_cycle(errors, charges[:-1])
+        loop.hybrid_cycles(math.nan)
+    with pytest.raises(measure.MeasureError):
+        loop.hybrid_cycles(0.0)
 
 
-def test_stop_checks_pause_after_each_edge_from_the_first_check():
-    edges = 5e-9 + PERIOD * np.arange(85)
-    text = loop.stop_checks(edges, edges[-1] - PERIOD / 2, 0.7, {"c1": 47e-12, "c2": 0.7e-12, "c3": 0.2e-12},
-                            uic=False)
-    pauses = [float(value) for value in re.findall(r"stop when time > (\S+)", text)]
-    print(f"  {len(pauses)} pauses, {len(text.splitlines())} control lines")
-    assert pauses[0] == pytest.approx(edges[loop.FIRST_CHECK] + loop.CHECK_AFTER)
-    assert np.allclose(np.diff(pauses), PERIOD)
-    assert pauses[-1] < edges[-1] - PERIOD / 2
-    assert text.count("meas tran hf") == 84 and text.count("echo stop rule met") == 84 - loop.FIRST_CHECK
-    assert text.splitlines()[1].startswith("tran 1p") and "uic" not in text.splitlines()[1]
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_ngspice_stops_where_the_rule_holds(tmp_path):
-    # Sources stand in for the pins and the filter: the whole charge goes to vc1. No error lies within 0.2 ps of
-    # the band's edge, where the two sides may round differently.
-    errors, charges = balanced_loop(tau=38e-9)
-    edges = 5e-9 + PERIOD * np.arange(errors.size + 1)
-    stop = edges[-1] - PERIOD / 2
-    c1 = 47e-12
-    stored = 0.3 + np.concatenate([[0.0], np.cumsum(charges)]) / c1
-
-    def pwl(times, levels):
-        pairs = " ".join(f"{time:.9e} {level:.9g}" for time, level in zip(times, levels))
-        return f"pwl(0 {levels[0]:.9g} {pairs})"
-
-    ramp = np.array([0.0, 20e-12, PERIOD / 2, PERIOD / 2 + 20e-12])
-    ref = [edge + offset for edge in edges for offset in ramp]
-    fb = [edge + error + offset for edge, error in zip(edges, errors) for offset in ramp]
-    pulse = [0, 0.7, 0.7, 0] * len(edges)
-    moves = [edges[k] + offset for k in range(1, len(stored)) for offset in (0.2e-9, 0.3e-9)]
-    levels = [stored[k + shift] for k in range(len(stored) - 1) for shift in (0, 1)]
-    control = loop.stop_checks(edges, stop, 0.7, {"c1": c1, "c2": 1e-12, "c3": 1e-12}, uic=False)
-    deck = tmp_path / "stop.sp"
-    deck.write_text(f"""* stop rule
-.subckt stub
-Vc vc1 0 {pwl(moves, levels)}
-.ends
-xlpf stub
-Vref clk_ref 0 {pwl(ref, pulse)}
-Vfb fb 0 {pwl(fb, pulse)}
-Vcp vcp 0 0.3
-Vctrl vctrl 0 0.3
-.control
-{control}
-print time[length(time) - 1]
-.endc
-.end
-""")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    ended = float(re.search(r"time\[[^]]*\]\s*=\s*(\S+)", log).group(1))
-    met = [int(cycle) for cycle in re.findall(r"stop rule met at cycle (\d+)", log)]
-    expected = loop.stop_cycle(errors, charges)
-    print(f"  ngspice stopped at {ended * 1e9:.2f} ns after cycle {met}, Python's rule holds first at {expected}")
-    assert met == [expected]
-    assert edges[expected] + loop.CHECK_AFTER <= ended < edges[expected] + loop.CHECK_AFTER + 0.1e-9
+def test_a_run_cut_before_the_settling_is_refused():
+    # Settles to 5 ps of the final error after tau ln(20), 120 ns; a run to 140 ns has five cycles inside
+    ref, fb, _ = decaying_loop(tau=40e-9, cycles=130)
+    short = ref < ref[0] + 140e-9
+    with pytest.raises(measure.MeasureError):
+        loop.step_response(ref[short], fb[short], N, ref[0], 0.0)
+    inside = ref < ref[0] + 120e-9 + (loop.FINAL_CYCLES + 1) * PERIOD
+    _, settle = loop.step_response(ref[inside], fb[inside], N, ref[0], 0.0)
+    assert settle == pytest.approx(40e-9 * math.log(20), abs=0.2e-9)
 
 
 # Step rule

@@ -58,13 +58,11 @@ SETTLED_OFFSET = 20e-12
 SETTLED_FREQUENCY = 5e-4
 SETTLED_WINDOW = 40e-9
 
-# The hybrid pauses CHECK_AFTER past each reference edge from cycle FIRST_CHECK on, measures that cycle's phase
-# error and the filter's charge, and stops once the last FINAL_CYCLES errors lie within TOLERANCE of the pump's
-# balance and pass the settled test. Each test is made CHECK_MARGIN harder than Python's, so that rounding in the
-# pause never stops a run that Python then refuses.
-CHECK_AFTER = 1.5e-9
-FIRST_CHECK = 2 * FINAL_CYCLES - 1
-CHECK_MARGIN = 0.1e-12
+# The hybrid runs for SETTLE_ALLOWANCE times the linear model's settling from the nominal step, plus the
+# FINAL_CYCLES that step_response needs inside the run, and never for more than HYBRID_CYCLES. agree_settle
+# allows the model 20% from the hybrid, that is a hybrid up to 1.25 times slower than the model. A hybrid slower
+# than the run allows fails the bench instead of giving a figure.
+SETTLE_ALLOWANCE = 1.3
 
 # The hybrid's operating point failed its first Newton attempt from the bias guess and went on to gmin stepping.
 # It converges at once from the top's operating point of the bias, pump and filter with the detector's nodes from
@@ -213,28 +211,6 @@ def settled(ref_edges, fb_edges, clock_edges, n, until, window=SETTLED_WINDOW, f
     good = (spread < SETTLED_SPREAD and abs(offset) < SETTLED_OFFSET
             and abs(frequency / (n * fref) - 1) < SETTLED_FREQUENCY)
     return bool(good), spread, offset, float(frequency)
-
-
-def stop_cycle(errors, charges, first=FIRST_CHECK, margin=CHECK_MARGIN, cycles=FINAL_CYCLES):
-    """The first cycle at whose pause the hybrid may stop, or None: the rule that stop_checks runs in ngspice.
-
-    At the pause after fb edge k the errors up to k and the charges up to cycle k - 1 are known. The pump's
-    balance comes from those charges, and the last cycles errors must lie within TOLERANCE of it and pass the
-    settled test, each less margin.
-    """
-    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
-    if errors.size != charges.size + 1 or not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
-        raise measure.MeasureError("a stop needs finite errors and one charge fewer")
-    for last in range(max(first, cycles - 1), errors.size):
-        try:
-            final = equilibrium_error(errors[:last], charges[:last])
-        except measure.MeasureError:
-            continue
-        recent = errors[last - cycles + 1:last + 1]
-        if (np.max(np.abs(recent - final)) < TOLERANCE - margin and np.ptp(recent) < SETTLED_SPREAD - margin
-                and abs(np.mean(recent)) < SETTLED_OFFSET - margin):
-            return last
-    return None
 
 
 def relative_error_pct(model, transistors):
@@ -399,62 +375,6 @@ def comb_source(windows, spacing):
     return "Vcomb comb 0 pwl(0 0\n+ " + "\n+ ".join(lines) + ")\nRcomb comb 0 1k"
 
 
-def stop_checks(edges, stop, vdd, capacitance, uic, step="50p"):
-    """The hybrid's transient as ngspice control lines: a pause CHECK_AFTER past each reference edge from cycle
-    FIRST_CHECK on, and an early end at the first pause where stop_cycle's rule holds.
-
-    Each pause measures its cycle's reference and fb edges at the pins and the filter's stored charge a
-    SAMPLE_BEFORE ahead of the reference edge, as Python does. The charge of each cycle whose error lies within
-    EQUILIBRIUM_WINDOW adds to the sums of a straight line through charge against error.
-    """
-    half, count = f"{vdd / 2:g}", len(edges)
-    pauses = [edge + CHECK_AFTER for edge in edges]
-    last = max(index for index, pause in enumerate(pauses) if pause < stop)
-    if last < FIRST_CHECK:
-        raise measure.MeasureError(f"the hybrid's {count} reference edges allow no check from cycle {FIRST_CHECK}")
-    nodes = (("xlpf.vc1", "c1"), ("vcp", "c2"), ("vctrl", "c3"))
-    window, spread = f"{EQUILIBRIUM_WINDOW:g}", f"{SETTLED_SPREAD - CHECK_MARGIN:g}"
-
-    def cycle(k):
-        lines = [f"meas tran hr{k} when v(clk_ref)={half} rise=1 from={edges[k] - 0.5e-9:.9g}",
-                 f"meas tran hf{k} when v(fb)={half} rise=1 from={max(edges[k] - PERIOD / 2, HYBRID_RELEASE):.9g}",
-                 f"let he[{k}] = hf{k} - hr{k}", f"let hat = hr{k} - {SAMPLE_BEFORE:g}"]
-        lines += [f"meas tran hv{index}c{k} find v({node}) at=$&hat" for index, (node, _) in enumerate(nodes)]
-        lines.append(f"let hq[{k}] = " + " + ".join(f"{capacitance[name]:.9g} * hv{index}c{k}"
-                                                     for index, (_, name) in enumerate(nodes)))
-        if k:
-            # Add the last whole cycle to the line through charge against error
-            lines += [f"let hx = he[{k - 1}]", f"let hy = hq[{k}] - hq[{k - 1}]", f"if abs(hx) < {window}",
-                      "let hn = hn + 1", "let hsx = hsx + hx", "let hsy = hsy + hy", "let hsxx = hsxx + hx * hx",
-                      "let hsxy = hsxy + hx * hy", "if hx < hlo", "let hlo = hx", "end", "if hx > hhi",
-                      "let hhi = hx", "end", "end"]
-        return lines
-
-    def check(k):
-        return [
-            "let hok = 0", "if hn >= 5", f"if hhi - hlo >= {EQUILIBRIUM_WINDOW / 10:g}",
-            "let hslope = (hn * hsxy - hsx * hsy) / (hn * hsxx - hsx * hsx)", "if hslope > 0",
-            "let hfinal = (hslope * hsx - hsy) / (hn * hslope)", "let hok = 1", "end", "end", "end",
-            "if hok = 1", f"let hrecent = he[{k - FINAL_CYCLES + 1},{k}]",
-            f"if vecmax(abs(hrecent - hfinal)) >= {TOLERANCE - CHECK_MARGIN:g}", "let hok = 0", "end",
-            f"if vecmax(hrecent) - vecmin(hrecent) >= {spread}", "let hok = 0", "end",
-            f"if abs(mean(hrecent)) >= {SETTLED_OFFSET - CHECK_MARGIN:g}", "let hok = 0", "end", "end",
-            "if hok = 1", "let going = 0", f"echo stop rule met at cycle {k}", "end"]
-
-    lines = [f"stop when time > {pauses[FIRST_CHECK]:.9g}", f"tran 1p {stop:.9g} 0 {step}{' uic' * uic}",
-             f"let he = vector({count}) * 0", f"let hq = vector({count}) * 0",
-             "let hn = 0", "let hsx = 0", "let hsy = 0", "let hsxx = 0", "let hsxy = 0", "let hlo = 1", "let hhi = -1",
-             "let going = 1"]
-    for k in range(FIRST_CHECK + 1):
-        lines += cycle(k)
-    lines += check(FIRST_CHECK)
-    for k in range(FIRST_CHECK + 1, last + 1):
-        lines += ["if going = 1", "delete all", f"stop when time > {pauses[k]:.9g}", "resume", *cycle(k), *check(k),
-                  "end"]
-    lines += ["if going = 1", "delete all", "resume", "end"]
-    return "\n".join(lines)
-
-
 def reference_source(edges):
     """The reference as a PWL source with 30 ps edges, high for half a period from each edge."""
     points = ["0 0"]
@@ -504,11 +424,9 @@ def hybrid_windows(edges, stop, uic):
     return windows
 
 
-def hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic, enable="{vdd}",
-                   analysis=None):
+def hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic, enable="{vdd}"):
     """The hybrid's circuit and transient: transistor reference buffer, detector, pump, filter and bias around the
-    fitted oscillator and the XSPICE divider, with the reference's edges, the release and the start given.
-    analysis replaces the plain transient."""
+    fitted oscillator and the XSPICE divider, with the reference's edges, the release and the start given."""
     return f"""
 * supply and reference through 50 ohm and a pad
 Vdd vdd 0 {{vdd}}
@@ -556,7 +474,7 @@ Afbout [dfb] [fb_ideal] fb_bridge
 .control
 pre_osdi {osdi}
 save {saved}
-{analysis or f"tran 1p {stop:.9g} 0 50p{' uic' * uic}"}
+tran 1p {stop:.9g} 0 50p{" uic" * uic}
 write {{raw}} {saved}
 .endc
 """
@@ -609,16 +527,23 @@ write {{raw}} all
     return "\n".join(".nodeset " + " ".join(levels[start:start + 8]) for start in range(0, len(levels), 8))
 
 
-def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, capacitance, detector):
+def hybrid_cycles(predicted, allowance=SETTLE_ALLOWANCE, final_cycles=FINAL_CYCLES, most=HYBRID_CYCLES):
+    """Reference cycles of the hybrid for a predicted settling time: allowance times it, then final_cycles more."""
+    if not (math.isfinite(predicted) and predicted > 0):
+        raise measure.MeasureError(f"the predicted settling {predicted} s is not a positive time")
+    return min(math.ceil(allowance * predicted / PERIOD) + final_cycles + 1, most)
+
+
+def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, detector, cycles):
     """Transistor reference buffer, detector, pump, filter and bias around the fitted oscillator and the XSPICE
-    divider, started in lock by .ic, with the reference PHASE_STEP early at the first fb edge. The transient
-    stops once the step has settled (stop_checks), or at the last edge.
+    divider, started in lock by .ic, with the reference PHASE_STEP early at the first fb edge, for cycles
+    reference cycles.
 
     The run starts from its own operating point, guided by the top's operating point of the bias, pump and
     filter and by the detector's nodes in reset. With uic it starts from the top's operating point instead, every
     driven net at its level and the detector's nodes at 0 V while it is held in reset.
     """
-    edges = hybrid_edges(settings, PHASE_STEP, HYBRID_CYCLES)
+    edges = hybrid_edges(settings, PHASE_STEP, cycles)
     stop = edges[-1] - PERIOD / 2
     windows = hybrid_windows(edges, stop, uic)
     parameters = behave.loop_parameters(replace(settings, f0=settings.frequency), bench.params.get("rscale", 1.0))
@@ -633,29 +558,26 @@ def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, capacit
         guide = hybrid_start(point, ".nodeset", skip=("vctrl", "vcp", "xlpf.vc1", "xlpf.presetb"))
         start = "\n".join([guide, f".nodeset v(xlpf.presetb)={bench.vdd:g}", detector, filter_nodes])
     saved = "v(clk_ref) v(fb) v(ph0) v(vctrl) v(vcp) v(xlpf.vc1)"
-    analysis = stop_checks(edges, stop, bench.vdd, capacitance, uic)
-    body = hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic,
-                          analysis=analysis)
-    return body, stop, edges
+    body = hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic)
+    return body, stop, edges[0]
 
 
-def hybrid(bench, settings, vmid, vlock, capacitance, point):
+def hybrid(bench, settings, vmid, vlock, capacitance, point, predicted):
     """The hybrid run and its step response, settling to the pump's balance.
 
     The error's last approach runs on the filter zero, too slowly for a run of this length to show where it
-    ends, so the final error is taken where the pump's charge a cycle crosses zero. A run that its stop rule
-    ended early must pass the settled test over its last cycles, and step_response's own test that the last
-    FINAL_CYCLES errors lie within TOLERANCE of the balance.
+    ends, so the final error is taken where the pump's charge a cycle crosses zero. The run is sized from the
+    predicted settling (hybrid_cycles), and step_response refuses it unless the last FINAL_CYCLES errors lie within
+    TOLERANCE of the balance, that is unless the measured settling and FINAL_CYCLES more lie inside it.
     """
     osdi = behave.build_oscillator(bench.folder / "vco.osdi")
     detector = detector_reset(bench)
+    cycles = hybrid_cycles(predicted)
     uic = False
     for spacing in COMBS:
-        body, stop, edges = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, capacitance,
-                                        detector)
-        least = edges[FIRST_CHECK] + CHECK_AFTER
+        body, stop, step_at = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, detector, cycles)
         try:
-            waves = bench.run("hybrid", body, stop=least).waves
+            waves = bench.run("hybrid", body, stop=stop).waves
             break
         except spice.SimulationError as error:
             log = (bench.folder / "hybrid.log").read_text(errors="replace")
@@ -663,10 +585,10 @@ def hybrid(bench, settings, vmid, vlock, capacitance, point):
                 # Start the run by uic instead, once, with the same comb
                 report("hybrid: the operating point failed, so the run starts by uic from the top's operating point")
                 uic = True
-                body, stop, edges = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, capacitance,
-                                                detector)
+                body, stop, step_at = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, detector,
+                                                  cycles)
                 try:
-                    waves = bench.run("hybrid_uic", body, stop=least).waves
+                    waves = bench.run("hybrid_uic", body, stop=stop).waves
                     break
                 except spice.SimulationError as retry:
                     error = retry
@@ -675,34 +597,31 @@ def hybrid(bench, settings, vmid, vlock, capacitance, point):
             report(f"hybrid: the time step collapsed with a {spacing * 1e12:.0f} ps comb, so the run is repeated "
                    "with a finer one")
     vdd, time = bench.vdd, waves["time"]
-    end = time[-1]
-    ref, fb, clock = (edges_of(waves, name, vdd, least=FIRST_CHECK + 1) for name in ("v(clk_ref)", "v(fb)", "v(ph0)"))
+    report(f"hybrid: {cycles} reference cycles to {stop * 1e9:.1f} ns for {SETTLE_ALLOWANCE:g} times the linear "
+           f"model's {predicted * 1e9:.1f} ns")
+    ref, fb, clock = (edges_of(waves, name, vdd, least=2 * FINAL_CYCLES) for name in ("v(clk_ref)", "v(fb)", "v(ph0)"))
     fb = fb[fb > HYBRID_RELEASE]
     nearest, errors = measure.pair_edges(ref, fb)
-    step_ref = ref[ref > edges[0]][0]
+    step_ref = ref[ref > step_at][0]
     if nearest[0] != step_ref:
         raise measure.MeasureError(f"hybrid: the first fb edge pairs with the reference edge at "
                                    f"{nearest[0] * 1e9:.3f} ns, not the one at {step_ref * 1e9:.3f} ns")
     at = nearest - SAMPLE_BEFORE
     nodes = [(waves["v(xlpf.vc1)"], capacitance["c1"]), (waves["v(vcp)"], capacitance["c2"]),
              (waves["v(vctrl)"], capacitance["c3"])]
-    charge = filter_charge(time, nodes, at[at < end])
+    charge = filter_charge(time, nodes, at[at < time[-1]])
     final = equilibrium_error(errors[:len(charge)], charge)
-    early = end < stop * (1 - 1e-6)
-    rule = stop_cycle(errors[:len(charge) + 1], charge)
-    report(f"hybrid: the run ended at {end * 1e9:.2f} ns of {stop * 1e9:.2f} ns "
-           f"{'by its stop rule' if early else 'at its last edge'}, after fb edge {len(fb) - 1}; "
-           f"the stop rule holds first at fb edge {rule}")
-    peak, settle = step_response(ref, fb, N, step_ref, final)
-    good, spread, offset, frequency = settled(ref, fb, clock, N, end)
-    inside = time > end - SETTLED_WINDOW
+    try:
+        peak, settle = step_response(ref, fb, N, step_ref, final)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"hybrid: the run sized from the linear model's settling is too short: {error}")
+    good, spread, offset, frequency = settled(ref, fb, clock, N, time[-1])
+    inside = time > time[-1] - SETTLED_WINDOW
     points = (np.count_nonzero(inside) - 1) / (SETTLED_WINDOW * frequency)
     report(f"hybrid: first phase error {errors[0] * 1e12:.2f} ps, the pump balances at {final * 1e12:.2f} ps, "
            f"peak deviation {peak / 1e6:.3f} MHz, within 5 ps of the balance after {settle * 1e9:.1f} ns; over "
            f"the last 40 ns the errors spread by {spread * 1e12:.2f} ps around {offset * 1e12:.2f} ps, ph0 at "
            f"{frequency / 1e9:.5f} GHz, {points:.0f} time points a ph0 cycle")
-    if early and not good:
-        raise measure.MeasureError("hybrid: the stop rule ended the run, but the last 40 ns fail the settled test")
     return {"first_error": errors[0], "final": final, "settled": good, "peak": peak, "settle": settle}
 
 
@@ -775,8 +694,9 @@ def run(bench):
            f"Kvco {fitted.kvco_hz_per_v[N] / 1e9:.3f} GHz/V, so vctrl {vlock * 1e3:.1f} mV in lock")
     spice.figure("band", code)
 
-    # Hybrid, model and linear model on the same step
-    hybrid_result = hybrid(bench, settings, vmid, vlock, capacitance, point)
+    # Hybrid sized from the linear model's settling, then the model and linear model on the hybrid's step
+    _, predicted = linear_step(fitted, bench, PHASE_STEP)
+    hybrid_result = hybrid(bench, settings, vmid, vlock, capacitance, point, predicted)
     step = hybrid_result["first_error"] - hybrid_result["final"]
     model_result = model_step(bench, settings, step)
     linear_peak, linear_settle = linear_step(fitted, bench, step)
