@@ -614,7 +614,8 @@ def hybrid(bench, settings, vmid, vlock, capacitance, point, predicted):
     try:
         peak, settle = step_response(ref, fb, N, step_ref, final)
     except measure.MeasureError as error:
-        raise measure.MeasureError(f"hybrid: the run sized from the linear model's settling is too short: {error}")
+        raise measure.MeasureError(f"hybrid: the run sized from the linear model's settling is too short: "
+                                   f"{error}") from error
     good, spread, offset, frequency = settled(ref, fb, clock, N, time[-1])
     inside = time > time[-1] - SETTLED_WINDOW
     points = (np.count_nonzero(inside) - 1) / (SETTLED_WINDOW * frequency)

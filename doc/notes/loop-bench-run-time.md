@@ -1,0 +1,51 @@
+# Loop bench run time
+
+The loop bench fits the blocks, runs the hybrid's phase step (transistor reference buffer, detector, pump, filter and bias with the fitted oscillator and XSPICE divider) and the model on the same step, then probes the whole top on transistors for 9 ns and runs ten of its reference cycles. It took 18.4 CPU minutes at tt against a budget of 9.
+
+## Cause
+
+Most of the time went to the whole top. Its probe (9 ns) and its ten cycles (46.4 ns) ran at the 3 ps step, about 100 time points a ph0 cycle and 4.35 Newton iterations a point. On the default sparse solver the matrix factor took about half of each iteration and the evaluation of some 1,050 BSIM-CMG devices the other half. The hybrid ran a fixed 84 reference cycles (340 ns) while its step settled within 5 ps of the pump's balance after 130 to 250 ns. Its operating point failed its first Newton attempt and went on to gmin stepping (4.0 s where a good start takes 0.4 s).
+
+## Fix
+
+- The whole top's probe and ten cycles run on KLU (`option klu` ahead of the transient). A 6 ns cut of the ten-cycle deck gave the same 2,045 time points within 1e-22 s and the same ph0 edges within 1e-18 s on both solvers, and KLU took 75 s against 156 s, 69 s of it the devices' evaluation.
+- The hybrid runs for 1.3 times the linear model's settling from the nominal step, plus ten cycles (see the note on the hybrid resumed after a pause), 71 cycles and 287.5 ns at tt.
+- The hybrid's operating point starts from the top's operating point of the bias, pump and filter, with the filter's preset inverter at its own level (the top's point holds the filter in preset), and from the detector's nodes after a 1 ns uic run of the reference buffer, detector and fb buffer held in reset. It converges at the first Newton attempt, where the bias guess alone or the top's point alone needed gmin stepping. A hand search showed that the detector's flip-flop nodes and the top's point (with the preset inverter corrected) are both needed.
+- The bench prints the time points a ph0 cycle of the probe and the ten cycles and fails under 50.
+- The hybrid, probe and cycles runs already saved only the nodes that the bench measures.
+
+## The whole top's step
+
+A 5 ps step would keep 64 points a ph0 cycle, but it moves the ring. In a hand run of the ten-cycle deck on KLU, the first error went from 41.80 to 48.20 ps, the error after ten cycles from 2.63 to 17.42 ps, the pump's balance between the pins from 2.38 to 0.46 ps and the ten cycles' frequency from 3.25319 to 3.25249 GHz. It also took 55,100 Newton iterations with 1,082 rejected points, so the step stays at 3 ps.
+
+## Figures at tt
+
+Before is the bench at commit de76c43 and after the bench with these changes (transistor schematic with the fitted oscillator and divider in the hybrid, transistor schematic in the ten cycles).
+
+| figure | before (run loop-before) | after (run loop-try2) |
+|---|---|---|
+| hybrid_step_ps | 97.194 | 97.251 |
+| hybrid_offset_ps | 2.857 | 2.800 |
+| hybrid_settled | 1 | 1 |
+| hybrid_peak_mhz | 13.159 | 13.147 |
+| hybrid_settle_ns | 193.52 | 191.92 |
+| model_peak_mhz | 13.588 | 13.595 |
+| model_settle_ns | 169.44 | 169.51 |
+| linear_peak_mhz | 14.024 | 14.032 |
+| linear_settle_ns | 180.19 | 180.24 |
+| peak_err_pct | 3.26 | 3.41 |
+| settle_err_pct | 12.44 | 11.68 |
+| cycles_first_error_ps | 41.8034 | 41.8034 |
+| cycles_last_error_ps | 2.62854 | 2.62853 |
+| cycles_charge_fc | 6.96633 | 6.96633 |
+| cycles_vctrl_change_uv | 4026.41 | 4026.41 |
+| cycles_fout_ghz | 3.25319 | 3.25319 |
+| cycles_balance_ps | 2.38286 | 2.38286 |
+| count_ok, sign_ok, lock_ok | 1, 1, 1 | 1, 1, 1 |
+| points a ph0 cycle (probe, ten cycles) | not printed | 104, 103 |
+
+The hybrid's balance comes from the cycles whose error lies within 30 ps, so the shorter run moves it by 0.06 ps (2%). Its error then crosses the 5 ps band on the filter zero's slow tail, about 0.03 ps a nanosecond, so the settling moves by 1.6 ns (0.8%) and settle_err_pct by 0.8 points. Truncating the 340 ns run of the before run to 239 ns by hand gave the same kind of shift (balance 2.77 ps, settling 191.7 ns).
+
+## Runs
+
+`signoff sim signoff/mpclk.toml loop --corner tt` before and after (run folders loop-before and loop-try2), hand runs at tt of the hybrid's operating point with nodesets from the top's point, the detector's reset run and the hybrid's own solution, 6 ns cuts of the ten-cycle deck on sparse and KLU at 3, 5 and 6 ps, and the whole ten-cycle deck on KLU at 5 ps. ss and ff were not run after the change.
