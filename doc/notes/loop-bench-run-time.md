@@ -4,11 +4,11 @@ The loop bench fits the blocks, runs the hybrid's phase step (transistor referen
 
 ## Cause
 
-Most of the time went to the whole top. Its probe (9 ns) and its ten cycles (46.4 ns) ran at the 3 ps step, about 100 time points a ph0 cycle and 4.35 Newton iterations a point. On the default sparse solver the matrix factor took about half of each iteration and the evaluation of some 1,050 BSIM-CMG devices the other half. The hybrid ran a fixed 84 reference cycles (340 ns) while its step settled within 5 ps of the pump's balance after 130 to 250 ns. Its operating point failed its first Newton attempt and went on to gmin stepping (4.0 s where a good start takes 0.4 s).
+Most of the time went to the whole top. Its probe (9 ns) and its ten cycles (46.4 ns) run at the 3 ps step, about 100 time points a ph0 cycle and 4.4 Newton iterations a point. In a hand run of the ten-cycle deck, 449 of its 498 CPU seconds went to evaluating some 1,050 BSIM-CMG devices (68,403 iterations at 6.6 ms) and 26 to the matrix factor. The hybrid ran a fixed 84 reference cycles (340 ns) while its step settled within 5 ps of the pump's balance after 130 to 250 ns. Its operating point failed its first Newton attempt and went on to gmin stepping (4.0 s where a good start takes 0.4 s).
 
 ## Fix
 
-- The whole top's probe and ten cycles run on KLU (`option klu` ahead of the transient). A 6 ns cut of the ten-cycle deck gave the same 2,045 time points within 1e-22 s and the same ph0 edges within 1e-18 s on both solvers, and KLU took 75 s against 156 s, 69 s of it the devices' evaluation.
+- The whole top's probe and ten cycles run on KLU (`option klu` ahead of the transient). The whole ten-cycle deck gave the same 15,632 time points and 68,403 iterations on both solvers and the same ph0 edges within 1e-17 s, and took 471 CPU seconds against 498, its matrix factor 15.7 s against 26.2.
 - The hybrid runs for 1.3 times the linear model's settling from the nominal step, plus ten cycles (see the note on the hybrid resumed after a pause), 71 cycles and 287.5 ns at tt.
 - The hybrid's operating point starts from the top's operating point of the bias, pump and filter, with the filter's preset inverter at its own level (the top's point holds the filter in preset), and from the detector's nodes after a 1 ns uic run of the reference buffer, detector and fb buffer held in reset. It converges at the first Newton attempt, where the bias guess alone or the top's point alone needed gmin stepping. A hand search showed that the detector's flip-flop nodes and the top's point (with the preset inverter corrected) are both needed.
 - The bench prints the time points a ph0 cycle of the probe and the ten cycles and fails under 50.
@@ -46,6 +46,10 @@ Before is the bench at commit de76c43 and after the bench with these changes (tr
 
 The hybrid's balance comes from the cycles whose error lies within 30 ps, so the shorter run moves it by 0.06 ps (2%). Its error then crosses the 5 ps band on the filter zero's slow tail, about 0.03 ps a nanosecond, so the settling moves by 1.6 ns (0.8%) and settle_err_pct by 0.8 points. Truncating the 340 ns run of the before run to 239 ns by hand gave the same kind of shift (balance 2.77 ps, settling 191.7 ns).
 
+## CPU time
+
+The machine ran other benches beside these runs, and the same fit took 3.09 CPU minutes in the before run and 4.33 in run loop-try2, so the bench's totals (18.4 and 20.2 CPU minutes) do not show the cuts. Measured run by run, the cuts save about a minute: the hybrid runs 287.5 ns instead of 339.5 (about 0.6 of its 3.9 minutes), KLU saves about 5% of the probe and ten cycles (about 0.4 of 9.5), and the hybrid's operating point 3.6 s. The bench stays near 17 CPU minutes at tt against its budget of 9, most of it the ten whole-top cycles, whose cost is the devices' evaluation at the 3 ps step.
+
 ## Runs
 
-`signoff sim signoff/mpclk.toml loop --corner tt` before and after (run folders loop-before and loop-try2), hand runs at tt of the hybrid's operating point with nodesets from the top's point, the detector's reset run and the hybrid's own solution, 6 ns cuts of the ten-cycle deck on sparse and KLU at 3, 5 and 6 ps, and the whole ten-cycle deck on KLU at 5 ps. ss and ff were not run after the change.
+`signoff sim signoff/mpclk.toml loop --corner tt` before and after (run folders loop-before and loop-try2), hand runs at tt of the hybrid's operating point with nodesets from the top's point, the detector's reset run and the hybrid's own solution, 6 ns cuts of the ten-cycle deck on KLU at 3, 5 and 6 ps, the whole ten-cycle deck on sparse and KLU at 3 ps, and on KLU at 5 ps. ss and ff were not run after the change.
