@@ -1,9 +1,6 @@
 """Loop bench measurements"""
 
 import math
-import shutil
-import subprocess
-import re
 
 import numpy as np
 import pytest
@@ -307,3 +304,37 @@ def test_points_a_cycle_counts_between_the_edges():
 def test_top_transient_keeps_the_step_and_uic():
     lines = loop.top_transient(46.37e-9).splitlines()
     assert lines == ["option klu", "tran 1p 4.637e-08 0 3e-12 uic"]
+
+
+# Hybrid start
+
+class FakeRun:
+    def __init__(self, waves):
+        self.waves = waves
+
+
+class FakeBench:
+    """Hands back fixed waves in place of an ngspice run, and keeps the deck."""
+
+    def __init__(self, waves):
+        self.result, self.decks = FakeRun(waves), []
+
+    def run(self, name, body, stop=None, **_):
+        self.decks.append(body)
+        return self.result
+
+
+def test_detector_reset_guides_every_free_node_at_its_last_level():
+    waves = {"time": np.array([0.0, 1e-9]), "v(vdd)": np.array([0.7, 0.7]), "v(pfd_rst)": np.array([0.7, 0.7]),
+             "v(xpfd.clear)": np.array([0.0, 0.7]), "v(up)": np.array([0.3, 1e-7]), "i(vdd)": np.array([0.0, 1e-6])}
+    waves.update({f"v(xpfd.n{k})": np.array([0.0, 0.01 * k]) for k in range(9)})
+    bench = FakeBench(waves)
+    lines = loop.detector_reset(bench).splitlines()
+    print(f"  {len(lines)} nodeset lines")
+    assert all(line.startswith(".nodeset ") for line in lines) and len(lines) == 2
+    text = " ".join(lines)
+    assert "v(xpfd.clear)=0.7" in text and "v(up)=1e-07" in text and "v(xpfd.n8)=0.08" in text
+    assert "v(vdd)" not in text and "v(pfd_rst)" not in text and "i(vdd)" not in text
+    assert "uic" in bench.decks[0] and "xpfd clk_ref fb pfd_rst" in bench.decks[0]
+    with pytest.raises(Exception):
+        loop.detector_reset(FakeBench({"time": np.array([0.0, 1e-9]), "v(up)": np.array([0.0, 0.0])}))
