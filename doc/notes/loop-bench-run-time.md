@@ -48,8 +48,8 @@ The hybrid's balance comes from the cycles whose error lies within 30 ps, so the
 
 ## CPU time
 
-The machine ran other benches beside these runs, and the same fit took 3.09 CPU minutes in the before run and 4.33 in run loop-try2, so the bench's totals (18.4 and 20.2 CPU minutes) do not show the cuts. Measured run by run, the cuts save about a minute: the hybrid runs 287.5 ns instead of 339.5 (about 0.6 of its 3.9 minutes), KLU saves about 5% of the probe and ten cycles (about 0.4 of 9.5), and the hybrid's operating point 3.6 s. The bench stays near 17 CPU minutes at tt against its budget of 9, most of it the ten whole-top cycles, whose cost is the devices' evaluation at the 3 ps step.
+The machine ran other benches beside these runs, and the same fit took 3.09 CPU minutes in the before run, 4.33 in run loop-try2 and 3.99 in run loop-try3 (the same tree, same figures), so the bench's totals (18.4, 20.2 and 18.3 CPU minutes) hardly show the cuts. Less the fit, they are 15.3, 15.9 and 14.3. Measured run by run, the cuts save about a minute: the hybrid runs 287.5 ns instead of 339.5 (about 0.6 of its 3.9 minutes), KLU saves about 5% of the probe and ten cycles (about 0.4 of 9.5), and the hybrid's operating point 3.6 s. The bench stays near 17 CPU minutes at tt against its budget of 9, most of it the ten whole-top cycles, whose cost is the devices' evaluation at the 3 ps step.
 
 ## Runs
 
-`signoff sim signoff/mpclk.toml loop --corner tt` before and after (run folders loop-before and loop-try2), hand runs at tt of the hybrid's operating point with nodesets from the top's point, the detector's reset run and the hybrid's own solution, 6 ns cuts of the ten-cycle deck on KLU at 3, 5 and 6 ps, the whole ten-cycle deck on sparse and KLU at 3 ps, and on KLU at 5 ps. ss and ff were not run after the change.
+`signoff sim signoff/mpclk.toml loop --corner tt` before and after (run folders loop-before, loop-try2 and loop-try3), hand runs at tt of the hybrid's operating point with nodesets from the top's point, the detector's reset run and the hybrid's own solution, 6 ns cuts of the ten-cycle deck on KLU at 3, 5 and 6 ps, the whole ten-cycle deck on sparse and KLU at 3 ps, and on KLU at 5 ps. ss and ff were not run after the change.
