@@ -259,3 +259,82 @@ def test_lock_point_moves_the_filter_nodes_only():
     assert "v(xdut.vmid)=0.3" in moved
     with pytest.raises(Exception):
         loop.lock_point(".ic v(xdut.vctrl)=0.3", 0.34)
+
+
+# Hybrid run length
+
+def test_hybrid_cycles_cover_the_allowance_and_the_final_cycles():
+    # 180 ns at 1.3 is 234 ns, 58.5 periods, so 59 + 10 + 1
+    cycles = loop.hybrid_cycles(180e-9)
+    print(f"  {cycles} reference cycles for 180 ns")
+    assert cycles == 70
+    assert (cycles - loop.FINAL_CYCLES - 1) * PERIOD >= loop.SETTLE_ALLOWANCE * 180e-9
+    assert loop.hybrid_cycles(1e-6) == loop.HYBRID_CYCLES
+    with pytest.raises(measure.MeasureError):
+        loop.hybrid_cycles(math.nan)
+    with pytest.raises(measure.MeasureError):
+        loop.hybrid_cycles(0.0)
+
+
+def test_a_run_cut_before_the_settling_is_refused():
+    # Settles to 5 ps of the final error after tau ln(20), 120 ns; a run to 140 ns has five cycles inside
+    ref, fb, _ = decaying_loop(tau=40e-9, cycles=130)
+    short = ref < ref[0] + 140e-9
+    with pytest.raises(measure.MeasureError):
+        loop.step_response(ref[short], fb[short], N, ref[0], 0.0)
+    inside = ref < ref[0] + 120e-9 + (loop.FINAL_CYCLES + 1) * PERIOD
+    _, settle = loop.step_response(ref[inside], fb[inside], N, ref[0], 0.0)
+    assert settle == pytest.approx(40e-9 * math.log(20), abs=0.2e-9)
+
+
+# Step rule
+
+def test_points_a_cycle_counts_between_the_edges():
+    time = np.arange(0, 10e-9, 3e-12)
+    clock = np.arange(1, 32) * 0.3e-9
+    points = loop.points_a_cycle(time, clock, 0.3e-9, 9.3e-9)
+    print(f"  {points:.1f} points a 300 ps cycle at 3 ps")
+    assert points == pytest.approx(100, abs=1)
+    with pytest.raises(measure.MeasureError):
+        loop.points_a_cycle(np.arange(0, 10e-9, 7e-12), clock, 0.3e-9, 9.3e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.points_a_cycle(time, clock, 9.4e-9, 9.5e-9)
+
+
+def test_top_transient_keeps_the_step_and_uic():
+    lines = loop.top_transient(46.37e-9).splitlines()
+    assert lines == ["option klu", "tran 1p 4.637e-08 0 3e-12 uic"]
+
+
+# Hybrid start
+
+class FakeRun:
+    def __init__(self, waves):
+        self.waves = waves
+
+
+class FakeBench:
+    """Hands back fixed waves in place of an ngspice run, and keeps the deck."""
+
+    def __init__(self, waves):
+        self.result, self.decks = FakeRun(waves), []
+
+    def run(self, name, body, stop=None, **_):
+        self.decks.append(body)
+        return self.result
+
+
+def test_detector_reset_guides_every_free_node_at_its_last_level():
+    waves = {"time": np.array([0.0, 1e-9]), "v(vdd)": np.array([0.7, 0.7]), "v(pfd_rst)": np.array([0.7, 0.7]),
+             "v(xpfd.clear)": np.array([0.0, 0.7]), "v(up)": np.array([0.3, 1e-7]), "i(vdd)": np.array([0.0, 1e-6])}
+    waves.update({f"v(xpfd.n{k})": np.array([0.0, 0.01 * k]) for k in range(9)})
+    bench = FakeBench(waves)
+    lines = loop.detector_reset(bench).splitlines()
+    print(f"  {len(lines)} nodeset lines")
+    assert all(line.startswith(".nodeset ") for line in lines) and len(lines) == 2
+    text = " ".join(lines)
+    assert "v(xpfd.clear)=0.7" in text and "v(up)=1e-07" in text and "v(xpfd.n8)=0.08" in text
+    assert "v(vdd)" not in text and "v(pfd_rst)" not in text and "i(vdd)" not in text
+    assert "uic" in bench.decks[0] and "xpfd clk_ref fb pfd_rst" in bench.decks[0]
+    with pytest.raises(Exception):
+        loop.detector_reset(FakeBench({"time": np.array([0.0, 1e-9]), "v(up)": np.array([0.0, 0.0])}))

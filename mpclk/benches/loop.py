@@ -20,6 +20,7 @@ FIRST_ERROR = 40e-12
 LEAST_FIRST_ERROR = 10e-12
 LEAST_CHARGE = 0.25
 TOP_STEP = 3e-12
+LEAST_POINTS = 50
 FIRST_EDGE = 2e-9
 REFBUF_DELAY = 15e-12
 DIVIDER_LEAD = 140e-12
@@ -56,6 +57,22 @@ SETTLED_SPREAD = 3e-12
 SETTLED_OFFSET = 20e-12
 SETTLED_FREQUENCY = 5e-4
 SETTLED_WINDOW = 40e-9
+
+# The hybrid runs for SETTLE_ALLOWANCE times the linear model's settling from the nominal step, plus the
+# FINAL_CYCLES that step_response needs inside the run, and never for more than HYBRID_CYCLES. agree_settle
+# allows the model 20% from the hybrid, that is a hybrid up to 1.25 times slower than the model. A hybrid slower
+# than the run allows fails the bench instead of giving a figure.
+SETTLE_ALLOWANCE = 1.3
+
+# The hybrid's operating point failed its first Newton attempt from the bias guess and went on to gmin stepping.
+# It converges at once from the top's operating point of the bias, pump and filter with the detector's nodes from
+# a short run of the detector held in reset.
+DETECTOR_SETTLE = 1e-9
+FB_BUFFER = """Nfb1_n fbb fb_ideal 0 0 nmos_rvt l=20n nfin=2
+Nfb1_p fbb fb_ideal vdd vdd pmos_rvt l=20n nfin=2
+Nfb2_n fb fbb 0 0 nmos_rvt l=20n nfin=3 $ the divider's 3-fin output
+Nfb2_p fb fbb vdd vdd pmos_rvt l=20n nfin=3
+Cw_fbb fbb 0 {cwire}"""
 
 RUNS = {
     "cycles": "ten reference cycles of the whole top on transistors, started in lock by .ic with fb late",
@@ -203,6 +220,24 @@ def relative_error_pct(model, transistors):
     return abs(model - transistors) / abs(transistors) * 100
 
 
+def points_a_cycle(time, clock_edges, start, stop, least=LEAST_POINTS, name="run"):
+    """Time points a clock cycle between start and stop, refused under least (the step rule for a frequency)."""
+    time, clock_edges = np.asarray(time, dtype=float), np.asarray(clock_edges, dtype=float)
+    cycles = np.count_nonzero((clock_edges > start) & (clock_edges <= stop))
+    if cycles < 1 or not stop > start:
+        raise measure.MeasureError(f"{name}: no clock cycle between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    points = np.count_nonzero((time > start) & (time <= stop)) / cycles
+    if points < least:
+        raise measure.MeasureError(f"{name}: {points:.1f} time points a clock cycle, at least {least} needed")
+    return float(points)
+
+
+def top_transient(stop):
+    """The whole top's transient at TOP_STEP. KLU gives the same time points and waveforms as the default sparse
+    solver and factors the matrix in 60% of its time; the devices' evaluation takes nine tenths of the run."""
+    return f"option klu\ntran 1p {stop:.6g} 0 {TOP_STEP:.3g} uic"
+
+
 def edges_of(waves, name, vdd, level=None, least=2):
     level = vdd / 2 if level is None else level
     return measure.crossings(waves["time"], waves[name], level, "rise", least=least, name=name)
@@ -257,18 +292,20 @@ def top_cycles(bench, code, point, vlock, fitted, capacitance):
     edge = FIRST_EDGE + REFBUF_DELAY
     release = {"pfd": None, "div": edge - DIVIDER_LEAD}
     probe = common.top_deck(bench, code, PROBE_STOP, preset=False, cp_enable=True, release=release,
-                            save=("v(clk_ref)", "v(xdut.fb)", "v(ph0)"), step=TOP_STEP, point=lock_point(point, vlock))
+                            save=("v(clk_ref)", "v(xdut.fb)", "v(ph0)"), step=TOP_STEP, point=lock_point(point, vlock),
+                            analysis=top_transient(PROBE_STOP))
     waves = bench.run("probe", probe, stop=PROBE_STOP, parents=common.PARENTS).waves
     clock = edges_of(waves, "v(ph0)", vdd, least=10)
     clock = clock[clock > PROBE_FROM]
     if len(clock) < 8:
         raise measure.MeasureError(f"probe: {len(clock)} ph0 edges after {PROBE_FROM * 1e9:.1f} ns")
     found = (len(clock) - 1) / (clock[-1] - clock[0])
+    points = points_a_cycle(waves["time"], clock, clock[0], clock[-1], name="probe")
     first_fb = edges_of(waves, "v(xdut.fb)", vdd, least=1)
     first_fb = first_fb[first_fb > release["div"]][0]
     ref = edges_of(waves, "v(clk_ref)", vdd, least=1)
     report(f"probe: ph0 at {found / 1e9:.5f} GHz with vctrl {vlock * 1e3:.1f} mV, first fb edge at "
-           f"{first_fb * 1e9:.4f} ns")
+           f"{first_fb * 1e9:.4f} ns, {points:.0f} time points a ph0 cycle")
 
     # Correct vctrl for the frequency found, and scale the release and first fb edge with the period
     vlock += (target - found) / kvco
@@ -287,7 +324,8 @@ def top_cycles(bench, code, point, vlock, fitted, capacitance):
 
     # Run ten cycles
     deck = common.top_deck(bench, code, stop, preset=False, cp_enable=True, release=release, save=TOP_SAVE,
-                           step=TOP_STEP, point=lock_point(point, vlock), ref_delay=FIRST_EDGE + shift)
+                           step=TOP_STEP, point=lock_point(point, vlock), ref_delay=FIRST_EDGE + shift,
+                           analysis=top_transient(stop))
     waves = bench.run("cycles", deck, stop=stop, parents=common.PARENTS).waves
     time = waves["time"]
     ref = edges_of(waves, "v(clk_ref)", vdd)
@@ -299,6 +337,8 @@ def top_cycles(bench, code, point, vlock, fitted, capacitance):
 
     # Count and correction
     counts = divide_counts(clock, fb)
+    points = points_a_cycle(time, clock, fb[0], fb[-1], name="cycles")
+    report(f"cycles: {points:.0f} time points a ph0 cycle from the first fb edge to the last")
     nearest, errors = measure.pair_edges(ref, fb)
     if errors[0] < LEAST_FIRST_ERROR:
         raise measure.MeasureError(f"cycles: the first fb edge is {errors[0] * 1e12:.1f} ps from its reference "
@@ -425,11 +465,7 @@ Clate late 0 {{0.6f*cscale}}
 * fb through the divider's output drive
 Afbout [dfb] [fb_ideal] fb_bridge
 .model fb_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p)
-Nfb1_n fbb fb_ideal 0 0 nmos_rvt l=20n nfin=2
-Nfb1_p fbb fb_ideal vdd vdd pmos_rvt l=20n nfin=2
-Nfb2_n fb fbb 0 0 nmos_rvt l=20n nfin=3 $ the divider's 3-fin output
-Nfb2_p fb fbb vdd vdd pmos_rvt l=20n nfin=3
-Cw_fbb fbb 0 {{cwire}}
+{FB_BUFFER}
 
 * step bounds
 {comb_source(windows, spacing)}
@@ -463,14 +499,51 @@ def hybrid_edges(settings, step, cycles):
     return edges
 
 
-def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic):
-    """Transistor reference buffer, detector, pump, filter and bias around the fitted oscillator and the XSPICE
-    divider, started in lock by .ic, with the reference PHASE_STEP early at the first fb edge.
+def detector_reset(bench):
+    """Node voltages of the reference buffer, detector and fb buffer held in reset with both inputs low, as
+    .nodeset lines under the hybrid's names, from a short uic run."""
+    deck = f"""
+Vdd vdd 0 {{vdd}}
+Vsrc src 0 0
+Rsrc src ref_in 50
+xref ref_in clk_ref vdd 0 refbuf
+Vprst pfd_rst 0 {{vdd}}
+xpfd clk_ref fb pfd_rst up upb dn dnb early late vdd 0 pfd
+Vfb fb_ideal 0 0
+{FB_BUFFER}
 
-    The run starts from its own operating point, or with uic from the top's operating point of the bias, pump
-    and filter, every driven net at its level and the detector's nodes at 0 V while it is held in reset.
+.options method=trap reltol=1e-3
+.control
+tran 2p {DETECTOR_SETTLE:g} 0 5p uic
+write {{raw}} all
+.endc
+"""
+    waves = bench.run("detector_reset", deck, stop=DETECTOR_SETTLE).waves
+    driven = ("vdd", "src", "pfd_rst", "fb_ideal")
+    levels = [f"v({name[2:-1]})={values[-1]:.6g}" for name, values in waves.items()
+              if name.startswith("v(") and "#" not in name and name[2:-1] not in driven]
+    if not any(level.startswith("v(xpfd.") for level in levels):
+        raise spice.SimulationError("detector_reset: the run holds no detector node")
+    return "\n".join(".nodeset " + " ".join(levels[start:start + 8]) for start in range(0, len(levels), 8))
+
+
+def hybrid_cycles(predicted, allowance=SETTLE_ALLOWANCE, final_cycles=FINAL_CYCLES, most=HYBRID_CYCLES):
+    """Reference cycles of the hybrid for a predicted settling time: allowance times it, then final_cycles more."""
+    if not (math.isfinite(predicted) and predicted > 0):
+        raise measure.MeasureError(f"the predicted settling {predicted} s is not a positive time")
+    return min(math.ceil(allowance * predicted / PERIOD) + final_cycles + 1, most)
+
+
+def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, detector, cycles):
+    """Transistor reference buffer, detector, pump, filter and bias around the fitted oscillator and the XSPICE
+    divider, started in lock by .ic, with the reference PHASE_STEP early at the first fb edge, for cycles
+    reference cycles.
+
+    The run starts from its own operating point, guided by the top's operating point of the bias, pump and
+    filter and by the detector's nodes in reset. With uic it starts from the top's operating point instead, every
+    driven net at its level and the detector's nodes at 0 V while it is held in reset.
     """
-    edges = hybrid_edges(settings, PHASE_STEP, HYBRID_CYCLES)
+    edges = hybrid_edges(settings, PHASE_STEP, cycles)
     stop = edges[-1] - PERIOD / 2
     windows = hybrid_windows(edges, stop, uic)
     parameters = behave.loop_parameters(replace(settings, f0=settings.frequency), bench.params.get("rscale", 1.0))
@@ -481,22 +554,28 @@ def hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic):
         held = " ".join(f"v({net})={bench.vdd:g}" for net in ("vdd", "bias_en", "cp_en", "pfd_rst", "rst", "n1", "n0"))
         start = "\n".join([hybrid_start(point, ".ic"), filter_nodes, f".ic {held} v(preset)=0"])
     else:
-        start = "\n".join([f".nodeset {common.BIAS_GUESS}", filter_nodes])
+        # The top's point holds the filter in preset, and the hybrid does not
+        guide = hybrid_start(point, ".nodeset", skip=("vctrl", "vcp", "xlpf.vc1", "xlpf.presetb"))
+        start = "\n".join([guide, f".nodeset v(xlpf.presetb)={bench.vdd:g}", detector, filter_nodes])
     saved = "v(clk_ref) v(fb) v(ph0) v(vctrl) v(vcp) v(xlpf.vc1)"
     body = hybrid_circuit(edges, stop, parameters, release, start, windows, spacing, osdi, saved, uic)
     return body, stop, edges[0]
 
 
-def hybrid(bench, settings, vmid, vlock, capacitance, point):
+def hybrid(bench, settings, vmid, vlock, capacitance, point, predicted):
     """The hybrid run and its step response, settling to the pump's balance.
 
     The error's last approach runs on the filter zero, too slowly for a run of this length to show where it
-    ends, so the final error is taken where the pump's charge a cycle crosses zero.
+    ends, so the final error is taken where the pump's charge a cycle crosses zero. The run is sized from the
+    predicted settling (hybrid_cycles), and step_response refuses it unless the last FINAL_CYCLES errors lie within
+    TOLERANCE of the balance, that is unless the measured settling and FINAL_CYCLES more lie inside it.
     """
     osdi = behave.build_oscillator(bench.folder / "vco.osdi")
+    detector = detector_reset(bench)
+    cycles = hybrid_cycles(predicted)
     uic = False
     for spacing in COMBS:
-        body, stop, step_at = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic)
+        body, stop, step_at = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, detector, cycles)
         try:
             waves = bench.run("hybrid", body, stop=stop).waves
             break
@@ -506,7 +585,8 @@ def hybrid(bench, settings, vmid, vlock, capacitance, point):
                 # Start the run by uic instead, once, with the same comb
                 report("hybrid: the operating point failed, so the run starts by uic from the top's operating point")
                 uic = True
-                body, stop, step_at = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic)
+                body, stop, step_at = hybrid_deck(bench, settings, vmid, vlock, osdi, spacing, point, uic, detector,
+                                                  cycles)
                 try:
                     waves = bench.run("hybrid_uic", body, stop=stop).waves
                     break
@@ -516,9 +596,10 @@ def hybrid(bench, settings, vmid, vlock, capacitance, point):
                 raise error
             report(f"hybrid: the time step collapsed with a {spacing * 1e12:.0f} ps comb, so the run is repeated "
                    "with a finer one")
-    vdd = bench.vdd
-    ref, fb, clock = (edges_of(waves, name, vdd, least=HYBRID_CYCLES // 2)
-                      for name in ("v(clk_ref)", "v(fb)", "v(ph0)"))
+    vdd, time = bench.vdd, waves["time"]
+    report(f"hybrid: {cycles} reference cycles to {stop * 1e9:.1f} ns for {SETTLE_ALLOWANCE:g} times the linear "
+           f"model's {predicted * 1e9:.1f} ns")
+    ref, fb, clock = (edges_of(waves, name, vdd, least=2 * FINAL_CYCLES) for name in ("v(clk_ref)", "v(fb)", "v(ph0)"))
     fb = fb[fb > HYBRID_RELEASE]
     nearest, errors = measure.pair_edges(ref, fb)
     step_ref = ref[ref > step_at][0]
@@ -528,14 +609,20 @@ def hybrid(bench, settings, vmid, vlock, capacitance, point):
     at = nearest - SAMPLE_BEFORE
     nodes = [(waves["v(xlpf.vc1)"], capacitance["c1"]), (waves["v(vcp)"], capacitance["c2"]),
              (waves["v(vctrl)"], capacitance["c3"])]
-    charge = filter_charge(waves["time"], nodes, at[at < waves["time"][-1]])
+    charge = filter_charge(time, nodes, at[at < time[-1]])
     final = equilibrium_error(errors[:len(charge)], charge)
-    peak, settle = step_response(ref, fb, N, step_ref, final)
-    good, spread, offset, frequency = settled(ref, fb, clock, N, waves["time"][-1])
+    try:
+        peak, settle = step_response(ref, fb, N, step_ref, final)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"hybrid: the run sized from the linear model's settling is too short: "
+                                   f"{error}") from error
+    good, spread, offset, frequency = settled(ref, fb, clock, N, time[-1])
+    inside = time > time[-1] - SETTLED_WINDOW
+    points = (np.count_nonzero(inside) - 1) / (SETTLED_WINDOW * frequency)
     report(f"hybrid: first phase error {errors[0] * 1e12:.2f} ps, the pump balances at {final * 1e12:.2f} ps, "
            f"peak deviation {peak / 1e6:.3f} MHz, within 5 ps of the balance after {settle * 1e9:.1f} ns; over "
            f"the last 40 ns the errors spread by {spread * 1e12:.2f} ps around {offset * 1e12:.2f} ps, ph0 at "
-           f"{frequency / 1e9:.5f} GHz")
+           f"{frequency / 1e9:.5f} GHz, {points:.0f} time points a ph0 cycle")
     return {"first_error": errors[0], "final": final, "settled": good, "peak": peak, "settle": settle}
 
 
@@ -608,8 +695,9 @@ def run(bench):
            f"Kvco {fitted.kvco_hz_per_v[N] / 1e9:.3f} GHz/V, so vctrl {vlock * 1e3:.1f} mV in lock")
     spice.figure("band", code)
 
-    # Hybrid, model and linear model on the same step
-    hybrid_result = hybrid(bench, settings, vmid, vlock, capacitance, point)
+    # Hybrid sized from the linear model's settling, then the model and linear model on the hybrid's step
+    _, predicted = linear_step(fitted, bench, PHASE_STEP)
+    hybrid_result = hybrid(bench, settings, vmid, vlock, capacitance, point, predicted)
     step = hybrid_result["first_error"] - hybrid_result["final"]
     model_result = model_step(bench, settings, step)
     linear_peak, linear_settle = linear_step(fitted, bench, step)
