@@ -143,7 +143,7 @@ These cases were found by reading the waveforms and figures of a clean-clone sig
      - The loop bench at tt, ss and ff (row ``lock_corners``).
 
 Review of the post-layout estimate and the new benches
------------------------------------------------------
+------------------------------------------------------
 
 These cases were found by the phase, duty, jitter and spur benches and by the runs with every wire load doubled (``-D wires=wire_doubled``, the post-layout estimate).
 
@@ -266,6 +266,71 @@ The revision scales the noise path by three, rebuilds the tail's gate filters an
      - medium
      - The buffer's first stage has 16 fins behind 12 fF with a 50 kohm self-bias, and its rising-edge stages are doubled. The ring is three times as large, so its own mismatch falls too.
      - signoff sim phase at ss with the wires doubled (``-D wires=wire_doubled``) on commit 8a6b693: 1.254 ps. At 0.15 fF: 1.205 ps.
+
+Review of the benches' run time
+-------------------------------
+
+The clean-clone CI run of e122240 took 107.6 minutes and 436.7 CPU minutes, against CI's 120 minutes and a plan of about 265. Each bench was cut without weakening a check, and each was timed at tt before and after, side by side on the same shared machine, because the CPU time of the same work moved by up to 38% with the machine's load. Figures named "signoff sim" come from ``signoff sim signoff/mpclk.toml BENCH --corner C`` on the transistor schematic with 0.15 fF wire loads, at the commit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 38
+     - The comment in ``signoff/mpclk.toml`` and the note lock-bench-run-time said the lock bench starts first because it is listed first among the benches. The sign-off tool queues the runs in the order of the specification rows, and the order of the bench entries has no effect, so the lock run was the 22nd queued and ran alone for its last 48 minutes.
+     - medium
+     - The locked limits list the lock rows first. The comment and the note now say so.
+     - The order of the runs in the log of the clean-clone CI run of this revision.
+   * - 39
+     - The osc bench ran every transient at 4 ps: 47.6 points a cycle on band 127 at tt (5.25 GHz) and 33 at ff (7.56 GHz), under the 50 that a frequency figure needs.
+     - medium
+     - Each run takes its step from the fastest slot it will measure: a line through the high-end readings of the run below, carried to its top band and raised by 3%, gives the step for 50 points a cycle, at most 4 ps. The bench prints the points a cycle on each run's fastest slot and repeats a run under 50 at the step from its own reading. Slots settle 0.2 ns, from a measured band step within 0.004% at 200 ps (note osc-bench-step-rule).
+     - Known-answer tests in ``tests/test_osc.py``. signoff sim osc at tt on commit d98bdf6: 52.7 points a cycle on band 127 at 3.61 ps, every figure within 0.11% of the 4 ps run. At ff on commit f5fa5b1: 52.6 to 57.5 points a cycle, fmax 7.598 GHz.
+   * - 40
+     - The drift bench ran eighteen transients, each with its own operating point and 3 ns start (8.80 CPU minutes at tt), and at ff its 4 ps step gave 37.4 points a cycle on band 127.
+     - medium
+     - One paused transient a temperature in ngspice's pipe mode, with the search decided between pauses by the same rule, the same bands, targets, window levels and slots. Each slot's points a cycle are counted, and a run under 50 is repeated at a shorter step (2.75 ps at ff). 11 of 12 searches pick the same band as the old bench; the twelfth lies exactly on its threshold (note drift-bench-run-time).
+     - ``tests/test_drift.py``. signoff sim drift at tt on commit 311d232 beside the old bench: 0.828 / -1.801% / 82.2 mV against 0.832 / -1.801% / 82.3 mV, 5.66 against 8.80 CPU minutes. At ff: 0.890 / -1.658% / 14.4 mV at 51 points a cycle.
+   * - 41
+     - The fault ptat_open reran the drift bench at three corners (23.5 CPU minutes), and the bias block had no bench or rows of its own.
+     - medium
+     - The bias bench sweeps the bias alone from -40 to 125 °C at the corner's supply and prints the flat leg's spread (row bias_flat, at most 0.3%) and the band reference's rise with temperature (row bias_tempco, 760 to 1000 ppm/°C). ptat_open is aimed at bias_tempco. The flat leg misses at ss (note bias-flat-leg-ss) and stands in ``signoff/pending``.
+     - ``tests/test_bias_bench.py``. signoff sim bias at tt, ss and ff on commit f0825b8: flat 0.166, 0.322 and 0.294%, tempco 862, 846 and 910 ppm/°C. A copy with the patch applied gave -4.0, 16.5 and 30.7 ppm/°C.
+   * - 42
+     - The phase bench ran the split by source (eight runs, about 6 of its 18.6 CPU minutes) at every corner, though no row reads it, and its measured runs took a fixed 2 ps step, 154 points a cycle, under the 200 that edge timing needs. A plain 1.5 ps step beat against the period by up to 0.02 ps in the eight-cycle means.
+     - medium
+     - The split runs on demand (``make phase-split``). The measured runs take their step from the tuned frequency at 205 3/8 points a cycle, so each eight-cycle window samples every edge at evenly spread points of the step. Each run's fewest points a cycle is checked and printed. Transients save only the nodes read (notes phase-bench-time-step and phase-bench-run-time).
+     - Known-answer tests in ``tests/test_phase.py``. signoff sim phase at tt on commit f62a7a4: 0.968 ps against 0.963 ps, 15.94 against 18.62 CPU minutes side by side. ``make phase-split`` on commit b52c0c5.
+   * - 43
+     - The fit's band search ran three runs of speculative trials, each started 2 ns before its first slot, most of the model bench's CPU time. The logic's flag-count search reads a trial slow up to 1.0 to 2.0% fast, so cold starts visited bands that the fit had not measured and ran twice.
+     - low
+     - The second run holds the trials expected from a monotone estimate of the first, with both paths where an estimate lies within 0.15% of a target, and the search is replayed on measured bands only. The ring is pushed through its operating point, so the first slot starts at 1.4 ns. The model bench has both decisions of trials up to 0.3/N fast measured (notes fit-band-search-runs and model-cold-start-second-run).
+     - ``tests/test_fit.py``. signoff sim model at tt on commit c762b58 beside the old bench: every figure within 0.3%, 4.96 against 6.04 CPU minutes.
+   * - 44
+     - The spur run settled 8 reference cycles, though the phase error lies within 0.05 ps of its final value after 4. The divider deck of the fit wrote its stop with six digits, so a run could end short of the stop it is checked against.
+     - low
+     - 4 settling cycles, with the groups' 1 dB check kept. The stop is written with nine digits (note spur-bench-run-time).
+     - signoff sim spur at tt on commit e1e26d8: -78.030 dBc against -78.028 dBc, 3.91 against 4.47 CPU minutes side by side.
+   * - 45
+     - The jitter bench's kicked runs stepped at 3 ps, 102.6 points a cycle at 3.25 GHz, against 200 for a jitter figure.
+     - medium
+     - The bench prints its points a cycle. One run at 1.5 ps (205 points a cycle), with nothing else changed, moved every noise and sensitivity figure by less than 2% (rj +0.02%, ring +0.14%, the checked ring line +0.51%, the ripple transient's supply sensitivity -0.79%), so the kicked runs stay at 3 ps, and the note jitter-kick-step keeps both runs.
+     - ``test_kick_step_keeps_the_jitter_rule_or_its_note``. signoff sim jitter at tt on commits 5f77d76 (3 ps) and 1f2b0a1 (1.5 ps).
+   * - 46
+     - The check of doubled kicks read 8.2% at tt and ss against its own 10%. Straight-line edge crossings scattered by about 4 fs, and the repeats at times of their own changed the time grid, so the trapezoidal rule's phase error jumped at each repeat and was read as part of the kick's shift.
+     - medium
+     - Kicks of 0.125 fC (the largest moves an edge 0.11 ps against a fit residual of 0.08 fs), edges read from a cubic through four samples, every kick repeated at twice the charge at the same times and compared at the repeat's own phase. The 10% limit stands (note jitter-kick-linearity).
+     - ``test_fine_crossings_beat_straight_lines_on_coarse_samples``. signoff sim jitter on commit 5f77d76 at tt: 2.12%; on commit c0521c1 at ss: 0.48%. rj at tt 2.0747 ps against 2.0745 ps before.
+   * - 47
+     - The loop bench's hybrid ran a fixed 84 reference cycles (340 ns) while its step settled in 130 to 250 ns, and its operating point failed its first Newton attempt before gmin stepping found it. A pause-and-check stop rule collapsed the time step at the first resume, with gear and with trap (note loop-hybrid-resume).
+     - low
+     - The hybrid runs 1.3 times the linear model's settling plus the ten cycles the step response reads, at most 84 cycles, and the bench fails when the measured settling plus ten cycles does not fit in the run (1.3 because agree_settle already fails a hybrid 1.25 times slower than the model). Its operating point starts from the top's point and the detector's levels from a 1 ns reset run. The probe and ten whole-top cycles run on KLU, with the same time points, and print their points a ph0 cycle, checked against 50 (note loop-bench-run-time).
+     - ``test_hybrid_cycles_cover_the_allowance_and_the_final_cycles``, ``test_a_run_cut_before_the_settling_is_refused``, ``test_detector_reset_guides_every_free_node_at_its_last_level``. signoff sim loop at tt on commit bd77df9: peak 3.41% and settle 11.68% against 3.26% and 12.44% before. settle_err_pct is the difference of two close settling times: the hybrid's settling moved 1.6 ns (0.8%) because its balance is fitted from fewer cycles of the shorter run, and cutting the old run by hand to 239 ns gave the same shift.
 
 Changes after the review
 ------------------------
