@@ -124,9 +124,9 @@ The model and loop rows come from the model and loop benches of the same run. Th
 
 ## Phase spacing
 
-The phase bench runs the tail, ring and eight loaded buffers at the band that the search picks for 3.25 GHz, with vctrl tuned to 3.25 GHz by a bracketed secant and the trim at its reset code 16. It puts threshold mismatch of 10 mV / sqrt(nfin) from ten fixed seeds on every device of the ring, the buffers and the divider dummies (mpclk/mismatch.py). Each run lasts five of the buffers' measured self-bias time constants plus two 8-cycle windows, and fails if a spacing still moves. The bench then repeats seeds 1 to 4 with mismatch on the ring only and on the buffers and dummies only.
+The phase bench runs the tail, ring and eight loaded buffers at the band that the search picks for 3.25 GHz, with vctrl tuned to 3.25 GHz by a bracketed secant and the trim at its reset code 16. It puts threshold mismatch of 10 mV / sqrt(nfin) from ten fixed seeds on every device of the ring, the buffers and the divider dummies (mpclk/mismatch.py). Each run lasts five of the buffers' measured self-bias time constants plus two 8-cycle windows, and fails if a spacing still moves. The measured runs step at 205 3/8 points a cycle of the tuned frequency. On demand (`make phase-split`, not in CI), the bench repeats seeds 1 to 4 with mismatch on the ring only and on the buffers and dummies only.
 
-Sign-off run of commit 12c5b6f (transistor schematic, 0.15 fF wire loads), in ps:
+Sign-off run of commit 12c5b6f (transistor schematic, 0.15 fF wire loads; that bench ran the split in the same run), in ps:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -156,7 +156,7 @@ With the buffer as it is, the sign-off run of commit 7d8013d (ten seeds) gives c
 
 ## Random jitter and phase noise
 
-The jitter bench estimates random jitter from simulated sensitivities and device noise; ngspice has no periodic noise analysis, and no figure here is the jitter of a noiseless transient. The ring's impulse sensitivity comes from 20 charge kicks of 0.25 fC into r0 and into vring in one deck, and each device's noise from .noise at 16 bias points of the cycle takes the difference of the sensitivities of the two nets it connects (design review row 31). The tail, band mirror, bias, pump and reference buffer come from .noise in lock (sparse solver). The fitted loop at the corner shapes each source, and the sum is integrated from 1 to 125 MHz at 3.25 GHz.
+The jitter bench estimates random jitter from simulated sensitivities and device noise; ngspice has no periodic noise analysis, and no figure here is the jitter of a noiseless transient. The ring's impulse sensitivity comes from 20 charge kicks into r0 and into vring in one deck (0.25 fC in the run of 12c5b6f, 0.125 fC since design review row 46), and each device's noise from .noise at 16 bias points of the cycle takes the difference of the sensitivities of the two nets it connects (design review row 31). The tail, band mirror, bias, pump and reference buffer come from .noise in lock (sparse solver). The fitted loop at the corner shapes each source, and the sum is integrated from 1 to 125 MHz at 3.25 GHz.
 
 Sign-off run of commit 12c5b6f (ps rms, transistor sensitivities and device noise in the fitted loop):
 
