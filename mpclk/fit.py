@@ -304,6 +304,13 @@ def fit_oscillator(bench, result, targets=None, zones=None):
     codes = {n: search(table, target) for n, target in targets.items()}
     picked = sorted(set(codes.values()))
 
+    # Measure a picked band that was never a trial (band 0, where every trial read fast)
+    if missing := [code for code in picked if code not in table]:
+        print(f"oscillator: picked bands {missing} at vmid", flush=True)
+        measure_bands(bench, "bands_end", missing, table, rough)
+        if unread := [code for code in missing if code not in table]:
+            raise measure.MeasureError(f"picked bands {unread} have fewer than {MIN_POINTS} points a cycle")
+
     # Gain around vmid at the picked bands
     step = sized_step([table[code] for code in picked])
     high = band_frequencies(bench, "gain_high", picked, GAIN_STEP, step)

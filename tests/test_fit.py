@@ -332,3 +332,20 @@ def test_core_deck_pushes_the_ring_and_saves_its_nodes():
     saved = " ".join(f"v(r{phase})" for phase in range(8))
     assert f"save {saved}\ntran 3e-12 3e-09 0 3e-12\nwrite" in deck
     assert "Voffset vpreset vmid 0.05" in deck
+
+
+def test_a_picked_band_that_was_never_a_trial_is_measured(monkeypatch):
+    # Every trial reads fast for the lowest target, so its search ends at band 0, which no run held
+    table = {code: 2.5e9 * (1 + 0.01 * code) for code in range(128)}
+    asked = []
+
+    def bands(bench, name, codes, offset=0.0, step=fit.STEP):
+        asked.append((name, list(codes)))
+        return {code: table[code] + offset * 1.2e9 for code in codes}
+
+    monkeypatch.setattr(fit, "band_frequencies", bands)
+    result = fit.Fit(corner="ff")
+    fit.fit_oscillator(None, result, targets={10: 2.45e9, 13: 3.25e9})
+    assert ("bands_end", [0]) in asked
+    assert result.bands[10] == 0
+    assert result.f0_hz[10] == pytest.approx(2.5e9)
