@@ -571,7 +571,12 @@ def hybrid(bench, settings, vmid, vlock, capacitance, point, predicted):
     TOLERANCE of the balance, that is unless the measured settling and FINAL_CYCLES more lie inside it.
     """
     osdi = behave.build_oscillator(bench.folder / "vco.osdi")
-    detector = detector_reset(bench)
+    try:
+        detector = detector_reset(bench)
+    except spice.SimulationError as error:
+        # Guides only: without them the operating point is sought as before, and falls back to uic if it fails
+        report(f"hybrid: no detector guides, since the reset run failed ({error})")
+        detector = ""
     cycles = hybrid_cycles(predicted)
     uic = False
     for spacing in COMBS:
