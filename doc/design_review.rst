@@ -331,6 +331,11 @@ The clean-clone CI run of e122240 took 107.6 minutes and 436.7 CPU minutes, agai
      - low
      - The hybrid runs 1.3 times the linear model's settling plus the ten cycles the step response reads, at most 84 cycles, and the bench fails when the measured settling plus ten cycles does not fit in the run (1.3 because agree_settle already fails a hybrid 1.25 times slower than the model). Its operating point starts from the top's point and the detector's levels from a 1 ns reset run. The probe and ten whole-top cycles run on KLU, with the same time points, and print their points a ph0 cycle, checked against 50 (note loop-bench-run-time).
      - ``test_hybrid_cycles_cover_the_allowance_and_the_final_cycles``, ``test_a_run_cut_before_the_settling_is_refused``, ``test_detector_reset_guides_every_free_node_at_its_last_level``. signoff sim loop at tt on commit bd77df9: peak 3.41% and settle 11.68% against 3.26% and 12.44% before. settle_err_pct is the difference of two close settling times: the hybrid's settling moved 1.6 ns (0.8%) because its balance is fitted from fewer cycles of the shorter run, and cutting the old run by hand to 239 ns gave the same shift.
+   * - 48
+     - The lock row states a start 100 ps from lock, but the first compared error is 126.1 ps: the preset's fall, with the pump and detector released on the same fb edge, lengthens that fb period by about 26 ps.
+     - medium
+     - Not fixed yet. A bench that keeps the detector in reset for one more fb period and aims the reference from the first period after the kick gave 99.99 ps, but no whole run of it finished on the shared machine, so it was not kept (note lock-bench-first-error). The row lock-first-error stands in ``signoff/pending``.
+     - A hand run of that version to 80 ns at tt with a 5 ps step. The clean-clone CI run of e122240 for today's figure.
 
 Changes after the review
 ------------------------
