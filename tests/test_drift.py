@@ -63,9 +63,9 @@ def test_points_a_cycle_in_a_span():
 
 def test_a_stall_is_seen_in_the_output():
     print("checking ngspice output")
-    drift.Session.check("tran simulation interrupted\n")
+    drift.Transient.check("tran simulation interrupted\n")
     with pytest.raises(drift.Stalled):
-        drift.Session.check("doAnalyses: TRAN:  Timestep too small; time = 3e-9\n")
+        drift.Transient.check("doAnalyses: TRAN:  Timestep too small; time = 3e-9\n")
 
 
 def test_hold_voltage_between_points():
@@ -83,8 +83,8 @@ def test_a_fast_slot_shortens_the_step():
 
 def test_an_unshortened_step_is_kept_exactly():
     print("steps of the attempts at full scale")
-    session = drift.Session.__new__(drift.Session)
-    session.scale = 1.0
+    transient = drift.Transient.__new__(drift.Transient)
+    transient.scale = 1.0
     for attempt, (step, _, _) in enumerate(drift.ATTEMPTS):
-        session.attempt = attempt
-        assert session.step() == step
+        transient.attempt = attempt
+        assert transient.step() == step

@@ -122,10 +122,10 @@ def shorter(step, frequency):
 
 
 class Stalled(RuntimeError):
-    """A run that stopped or found no operating point; the session repeats it with the next attempt."""
+    """A run that stopped or found no operating point; the transient repeats it with the next attempt."""
 
 
-class Session:
+class Transient:
     """One transient at one temperature, held by ngspice in pipe mode and paused between groups of slots."""
 
     def __init__(self, bench, temp):
@@ -273,7 +273,7 @@ class Table:
 
     def __init__(self, bench, vmid):
         self.bench, self.vmid, self.known = bench, vmid, {}
-        self.sessions = {temp: Session(bench, temp) for temp in TEMPS}
+        self.transients = {temp: Transient(bench, temp) for temp in TEMPS}
 
     def fill(self, wanted):
         """Simulate every (temp, band, vctrl) in wanted that is not known yet, as the next slots of each temperature."""
@@ -281,34 +281,34 @@ class Table:
             pairs = {(code, level) for at, code, level in wanted if at == temp and (at, code, level) not in self.known}
             if not pairs:
                 continue
-            session = self.sessions[temp]
+            transient = self.transients[temp]
             # Start a new run at the shortest step that another temperature needed
-            if not session.order:
-                session.scale = min(other.scale for other in self.sessions.values())
-            print(f"{session.name}: {len(pairs)} more slots at {temp} C", flush=True)
-            frequencies = session.extend(pairs)
+            if not transient.order:
+                transient.scale = min(other.scale for other in self.transients.values())
+            print(f"{transient.name}: {len(pairs)} more slots at {temp} C", flush=True)
+            frequencies = transient.extend(pairs)
             # A repeated slot's later reading overwrites the first; a repeated run's readings overwrite the former
-            for (code, level), frequency in zip(session.order, frequencies):
+            for (code, level), frequency in zip(transient.order, frequencies):
                 self.known[(temp, code, level)] = frequency
             print(f"  cpu so far {self.cpu_min():.2f} min", flush=True)
 
     def restarts(self):
-        return sum(session.restarts for session in self.sessions.values())
+        return sum(transient.restarts for transient in self.transients.values())
 
     def cpu_min(self):
         """CPU of the finished ngspice runs and of those still paused."""
         live = 0.0
-        for session in self.sessions.values():
-            if session.process is not None:
-                fields = Path(f"/proc/{session.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        for transient in self.transients.values():
+            if transient.process is not None:
+                fields = Path(f"/proc/{transient.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
                 live += (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
         return self.bench.cpu_min() + live / 60
 
     def close(self):
-        for session in self.sessions.values():
-            session.close()
-            if session.order:
-                session.write_whole()
+        for transient in self.transients.values():
+            transient.close()
+            if transient.order:
+                transient.write_whole()
 
     def __getitem__(self, key):
         return self.known[key]
@@ -400,13 +400,13 @@ def run(bench):
               flush=True)
 
     # Step rule
-    for temp, session in table.sessions.items():
-        least = min(range(len(session.order)), key=lambda index: session.points[index])
-        code, level = session.order[least]
-        print(f"{temp} C: {len(session.order)} slots in one transient to {session.end() * 1e9:.2f} ns, least "
-              f"{session.points[least]:.1f} points a cycle (band {code}, vctrl {level:g} V)", flush=True)
-        if session.points[least] < LEAST_POINTS:
-            raise spice.SimulationError(f"{session.points[least]:.1f} points a cycle at band {code}, {temp} C, "
+    for temp, transient in table.transients.items():
+        least = min(range(len(transient.order)), key=lambda index: transient.points[index])
+        code, level = transient.order[least]
+        print(f"{temp} C: {len(transient.order)} slots in one transient to {transient.end() * 1e9:.2f} ns, least "
+              f"{transient.points[least]:.1f} points a cycle (band {code}, vctrl {level:g} V)", flush=True)
+        if transient.points[least] < LEAST_POINTS:
+            raise spice.SimulationError(f"{transient.points[least]:.1f} points a cycle at band {code}, {temp} C, "
                                         f"under {LEAST_POINTS}")
 
     # Drift from 25 C at fixed band and vctrl
