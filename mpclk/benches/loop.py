@@ -512,9 +512,10 @@ xpfd clk_ref fb pfd_rst up upb dn dnb early late vdd 0 pfd
 Vfb fb_ideal 0 0
 {FB_BUFFER}
 
-.options method=trap reltol=1e-3
+* Gear at a 1 ps step: at ff the trapezoidal rule at 5 ps lost its step at the 50 ohm source under uic
+.options method=gear reltol=1e-3
 .control
-tran 2p {DETECTOR_SETTLE:g} 0 5p uic
+tran 0.2p {DETECTOR_SETTLE:g} 0 1p uic
 write {{raw}} all
 .endc
 """
@@ -571,12 +572,7 @@ def hybrid(bench, settings, vmid, vlock, capacitance, point, predicted):
     TOLERANCE of the balance, that is unless the measured settling and FINAL_CYCLES more lie inside it.
     """
     osdi = behave.build_oscillator(bench.folder / "vco.osdi")
-    try:
-        detector = detector_reset(bench)
-    except spice.SimulationError as error:
-        # Guides only: without them the operating point is sought as before, and falls back to uic if it fails
-        report(f"hybrid: no detector guides, since the reset run failed ({error})")
-        detector = ""
+    detector = detector_reset(bench)
     cycles = hybrid_cycles(predicted)
     uic = False
     for spacing in COMBS:
