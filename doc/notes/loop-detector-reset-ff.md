@@ -1,0 +1,7 @@
+# Loop bench: the detector's reset run at ff
+
+The hybrid's operating point is guided by the detector's node levels from a 1 ns run of the reference buffer and detector held in reset (note loop-bench-run-time). That run used the trapezoidal rule at a 5 ps largest step under uic, and at ff it stopped with "Timestep too small" at the 50 ohm source of ref_in 12.5 ps into the run. The clean-clone CI run of commit c65f4d5 took the bench's start without the guides, but its log carried ngspice's words, so the sign-off tool voided the ff run and lock_corners, agree_peak and agree_settle had no value at ff.
+
+## Fix
+
+The reset run uses gear at a 1 ps largest step (0.2 ps first step), and the bench fails if that run fails, rather than starting without its guides. Hand runs of the reset deck from the CI run's folders (transistor schematic): it runs through at tt, ss and ff, and its end levels lie within 6.4 mV (tt) and 3.6 mV (ss) of the trapezoidal run's, so the guides at tt and ss are unchanged for the operating point. A supply ramp without uic also ran through, but left the late flag 0.7 V away at tt. The loop bench at ff, ss and tt was then run again by `signoff sim` (runs fix-loop-ff, fix-loop-ss, fix-loop-tt).
