@@ -2,7 +2,8 @@
 
 Reads every command.log under a sign-off run folder (build/signoff/NAME), takes the cpu_min line that each
 command bench prints last, and prints a markdown table of the specification's runs (bench by corner) and of the
-faults' runs, with their sums. A log without a cpu_min line is an error, not a zero.
+faults' runs, with their sums. A run whose log has no cpu_min line (a bench that failed before its end) is
+shown as "no figure" and counted apart, never as a zero; a folder with no log at all is an error.
 """
 
 import argparse
@@ -19,11 +20,9 @@ class RuntimeTableError(ValueError):
 
 
 def cpu_minutes(log):
-    """The last cpu_min a bench printed in its log."""
+    """The last cpu_min a bench printed in its log, or None where it printed none."""
     found = CPU.findall(Path(log).read_text(errors="replace"))
-    if not found:
-        raise RuntimeTableError(f"{log}: no cpu_min line")
-    return float(found[-1])
+    return float(found[-1]) if found else None
 
 
 def place(run, log):
@@ -57,27 +56,31 @@ def collect(run):
     return table
 
 
+def total(values):
+    """Sum of the runs that printed a figure, and a word on those that did not."""
+    known = [value for value in values if value is not None]
+    missing = len(values) - len(known)
+    return f"{sum(known):.1f}" + (f" and {missing} run{'s' if missing > 1 else ''} with no figure" if missing else "")
+
+
 def table(runs):
     """Markdown lines: the specification's benches by corner, then the faults, each with its sum."""
     spec = {key[1:]: value for key, value in runs.items() if key[0] is None}
     faults = {key: value for key, value in runs.items() if key[0] is not None}
     benches = sorted({bench for bench, _ in spec}, key=lambda bench: -sum(
-        value for (name, _), value in spec.items() if name == bench))
+        value or 0.0 for (name, _), value in spec.items() if name == bench))
     lines = ["| bench | tt | ss | ff | once | sum |", "|---|---|---|---|---|---|"]
     for bench in benches:
-        cells = [spec.get((bench, corner)) for corner in (*CORNERS, "once")]
-        total = sum(value for value in cells if value is not None)
-        text = " | ".join("" if value is None else f"{value:.1f}" for value in cells)
-        lines.append(f"| {bench} | {text} | {total:.1f} |")
-    spec_total = sum(spec.values())
-    lines.append(f"| specification, in all | | | | | {spec_total:.1f} |")
+        cells = [((bench, corner) in spec, spec.get((bench, corner))) for corner in (*CORNERS, "once")]
+        text = " | ".join("" if not ran else "no figure" if value is None else f"{value:.1f}" for ran, value in cells)
+        lines.append(f"| {bench} | {text} | {total([value for ran, value in cells if ran])} |")
+    lines.append(f"| specification, in all | | | | | {total(list(spec.values()))} |")
     for fault in sorted({key[0] for key in faults}):
         parts = {key[1:]: value for key, value in faults.items() if key[0] == fault}
         names = ", ".join(f"{bench} {corner}" for bench, corner in sorted(parts))
-        lines.append(f"| fault {fault} ({names}) | | | | | {sum(parts.values()):.1f} |")
-    fault_total = sum(faults.values())
-    lines.append(f"| faults, in all | | | | | {fault_total:.1f} |")
-    lines.append(f"| benches, in all | | | | | {spec_total + fault_total:.1f} |")
+        lines.append(f"| fault {fault} ({names}) | | | | | {total(list(parts.values()))} |")
+    lines.append(f"| faults, in all | | | | | {total(list(faults.values()))} |")
+    lines.append(f"| benches, in all | | | | | {total(list(runs.values()))} |")
     return lines
 
 

@@ -34,10 +34,15 @@ def test_last_cpu_line_counts(tmp_path):
     assert runtime.collect(tmp_path)[(None, "drift", "tt")] == pytest.approx(3.25)
 
 
-def test_log_without_cpu_line_fails(tmp_path):
-    log(tmp_path, "spec/phase/tt", "spacing_err_max_ps = 0.96\n")
-    with pytest.raises(runtime.RuntimeTableError, match="no cpu_min"):
-        runtime.collect(tmp_path)
+def test_run_without_cpu_line_is_shown_not_zero(tmp_path):
+    log(tmp_path, "spec/phase/tt", "cpu_min = 15.0\n")
+    log(tmp_path, "spec/phase/ff", "bench failed: SimulationError\n")
+    runs = runtime.collect(tmp_path)
+    assert runs[(None, "phase", "ff")] is None
+    lines = runtime.table(runs)
+    print("\n".join(lines))
+    assert "| phase | 15.0 |  | no figure |  | 15.0 and 1 run with no figure |" in lines
+    assert lines[-1] == "| benches, in all | | | | | 15.0 and 1 run with no figure |"
 
 
 def test_empty_folder_fails(tmp_path):
