@@ -13,8 +13,9 @@ BANDS = 128
 GROUP = 32
 WINDOW_LOW, WINDOW_HIGH = 0.15, 0.50
 START = 1.5e-9
-# A step of all seven band bits reads within 0.004% of its settled frequency 0.2 ns after the step (tt)
-SETTLE = 0.2e-9
+# A step of all seven band bits reads within 0.004% of its settled frequency 0.2 ns after the step at tt, but at ss
+# the first slot of a run read band 0 2.2% low after 0.2 ns, so the slots keep 0.3 ns
+SETTLE = 0.3e-9
 SLOT = SETTLE + SPAN
 # Time points a cycle that a frequency figure needs, and the step the bench has used at every corner
 POINTS = 50
