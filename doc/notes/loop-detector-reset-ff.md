@@ -4,4 +4,12 @@ The hybrid's operating point is guided by the detector's node levels from a 1 ns
 
 ## Fix
 
-The reset run uses gear at a 1 ps largest step (0.2 ps first step), and the bench fails if that run fails, rather than starting without its guides. Hand runs of the reset deck from the CI run's folders (transistor schematic): it runs through at tt, ss and ff, and its end levels lie within 6.4 mV (tt) and 3.6 mV (ss) of the trapezoidal run's, so the guides at tt and ss are unchanged for the operating point. A supply ramp without uic also ran through, but left the late flag 0.7 V away at tt. The loop bench at ff, ss and tt was then run again by `signoff sim` (runs fix-loop-ff, fix-loop-ss, fix-loop-tt).
+The reset run uses gear at a 1 ps largest step (0.2 ps first step), and the bench fails if that run fails, rather than starting without its guides. Hand runs of the reset deck from the CI run's folders (transistor schematic): it runs through at tt, ss and ff, and its end levels lie within 6.4 mV (tt) and 3.6 mV (ss) of the trapezoidal run's, so the guides at tt and ss are unchanged for the operating point. A supply ramp without uic also ran through, but left the late flag 0.7 V away at tt. The loop bench was then run again by `signoff sim` on commit 4d38ba1 at each corner (transistor blocks and the fitted model):
+
+| corner | lock_ok | peak_err_pct | settle_err_pct | start |
+|---|---|---|---|---|
+| tt | 1 | 2.96 | 10.89 | guided operating point |
+| ss | 1 | 17.32 | 9.60 | guided operating point |
+| ff | 1 | 7.18 | 1.40 | the guided operating point still fails, so the run starts by uic from the top's operating point, as before the guides |
+
+The model's own peak deviation at tt read 13.785 MHz in the CI run and 13.517 MHz here, with the same fit and model code; the hybrid's read 13.129 MHz in both. The cause of the model's difference was not traced.
