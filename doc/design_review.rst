@@ -289,7 +289,7 @@ The clean-clone CI run of e122240 took 107.6 minutes and 436.7 CPU minutes, agai
    * - 39
      - The osc bench ran every transient at 4 ps: 47.6 points a cycle on band 127 at tt (5.25 GHz) and 33 at ff (7.56 GHz), under the 50 that a frequency figure needs.
      - medium
-     - Each run takes its step from the fastest slot it will measure: a line through the high-end readings of the run below, carried to its top band and raised by 3%, gives the step for 50 points a cycle, at most 4 ps. The bench prints the points a cycle on each run's fastest slot and repeats a run under 50 at the step from its own reading. Slots settle 0.2 ns, from a measured band step within 0.004% at 200 ps (note osc-bench-step-rule).
+     - Each run takes its step from the fastest slot it will measure: a line through the high-end readings of the run below, carried to its top band and raised by 3%, gives the step for 50 points a cycle, at most 4 ps. The bench prints the points a cycle on each run's fastest slot and repeats a run under 50 at the step from its own reading. Slots keep 0.3 ns of settling (row 50).
      - Known-answer tests in ``tests/test_osc.py``. signoff sim osc at tt on commit d98bdf6: 52.7 points a cycle on band 127 at 3.61 ps, every figure within 0.11% of the 4 ps run. At ff on commit f5fa5b1: 52.6 to 57.5 points a cycle, fmax 7.598 GHz.
    * - 40
      - The drift bench ran eighteen transients, each with its own operating point and 3 ns start (8.80 CPU minutes at tt), and at ff its 4 ps step gave 37.4 points a cycle on band 127.
@@ -336,6 +336,16 @@ The clean-clone CI run of e122240 took 107.6 minutes and 436.7 CPU minutes, agai
      - medium
      - Not fixed yet. A bench that keeps the detector in reset for one more fb period and aims the reference from the first period after the kick gave 99.99 ps, but no whole run of it finished on the shared machine, so it was not kept (note lock-bench-first-error). The row lock-first-error stands in ``signoff/pending``.
      - A hand run of that version to 80 ns at tt with a 5 ps step. The clean-clone CI run of e122240 for today's figure.
+   * - 49
+     - The loop bench's reset run of the detector, which gives the hybrid's operating point its guides, used the trapezoidal rule at 5 ps under uic and lost its step at ff. The bench started without the guides, but its log carried ngspice's words, so the sign-off tool voided the ff run in the clean-clone CI run of c65f4d5, and lock_corners, agree_peak and agree_settle had no value at ff.
+     - high
+     - The reset run uses gear at a 1 ps step, and the bench fails if it fails. Its end levels lie within 6.4 mV (tt) and 3.6 mV (ss) of the trapezoidal run's (note loop-detector-reset-ff).
+     - signoff sim loop on commit 4d38ba1: lock_ok 1 at every corner, peak 2.96, 17.32 and 7.18%, settle 10.89, 9.60 and 1.40% at tt, ss and ff. At ff the guided operating point still fails and the run starts by uic, as before.
+   * - 50
+     - With the osc bench's slots cut to 0.2 ns of settling, the clean-clone CI run of c65f4d5 read band 0 at ss 2.2% low (1.1948 against 1.221 GHz), so range_low read optimistic and band_overlap fell from 76.1 to 66.7%. The settling had been measured on a band step at tt, and band 0 is the first slot of the first run, after the ring's start.
+     - medium
+     - The slots settle 0.3 ns again (note osc-bench-step-rule).
+     - signoff sim osc at ss on commit d83a3f5: fmin 1.2207 GHz and band_overlap 76.09%, as before the cut.
 
 Changes after the review
 ------------------------

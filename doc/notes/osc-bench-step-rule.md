@@ -14,7 +14,7 @@ No run takes a larger step than 4 ps, the step the bench has used at every corne
 
 Two cuts pay for part of the finer top run:
 
-- The settling part of each slot is 0.2 ns instead of 0.3 ns, from the settling measured below. The reading span stays at 0.5 ns, and the slot after each vctrl step is still run twice.
+- The settling part of each slot was cut to 0.2 ns from the settling measured below, and taken back to 0.3 ns (see the last section). The reading span stays at 0.5 ns, and the slot after each vctrl step is still run twice.
 - The deck saves only the eight ring nodes and vring, which the bench reads.
 
 Each run also prints ngspice's count of time points and Newton iterations, which do not depend on the machine's load as the CPU time does.
@@ -53,3 +53,8 @@ Past 150 ps the readings scatter by about 0.005% whatever the settling, which is
 The 128-band map moved by at most 0.011% in bands 0 to 95 and by +0.03% on average (0.042% at most) in bands 96 to 127, the run whose step fell from 4 to 3.61 ps. The two runs' CPU minutes were taken at different loads of the shared machine. The before run's four decks, rerun by hand with ngspice's counts while the after run ran, took 16.27 CPU minutes against its 14.34, so the change saves about 12% at the same load (10.7% of the Newton iterations), and the bench takes about 12 CPU minutes at tt at the before run's load.
 
 At ff the runs take 4, 3.25, 2.81 and 2.50 ps, with 57.5, 54.7, 53.2 and 52.6 points a cycle on their fastest slots (signoff sim osc at ff on commit f5fa5b1, run folder osc-ff-after, transistor schematic): fmin 2.45009 GHz, fmax 7.59817 GHz, least overlap 86.6272% (band 0), Kvco 1.02671 to 2.50274 GHz/V, largest band step 2.00% (band 0), span 3.10. The run took 19.17 CPU minutes, with 65,658 time points and 317,077 Newton iterations, and none stalled. No run of the bench before the change was made at ff on the same commit, so the ff figures have no side-by-side comparison here.
+
+## The first slot at ss
+
+The settling measured above is a band step at tt. The clean-clone CI run of commit c65f4d5, with 0.2 ns slots, read band 0 at the low window end at ss as 1.1948 GHz against 1.221 GHz in earlier runs, so range_low read 2.2% low and band_overlap 66.7% against 76.1%. Band 0 is the first slot of the first run, which follows the ring's start rather than a band step. The slots settle 0.3 ns again, and `signoff sim signoff/mpclk.toml osc --corner ss` on commit d83a3f5 read band 0 from 1.2207 GHz, fmin 1.2207 GHz and band_overlap 76.09%, in 10.77 CPU minutes (transistor schematic).
+
