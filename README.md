@@ -15,26 +15,28 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 12c5b6f (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires; none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+The figures in this table come from the clean-clone CI run of commit c65f4d5 (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores), except where this paragraph names another run. That run voided the loop bench at ff, and it read band 0 at ss low after a settling cut in the osc bench (design review rows 49 and 50). Both were mended, and the loop rows at every corner come from `signoff sim` runs of the loop bench on commit 4d38ba1, and range_low and band_overlap at ss from a `signoff sim` run of the osc bench on commit d83a3f5. The duty figures come from the duty bench's logs in the CI run, since its ff run failed and the tool kept no value for the row. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency reached (range_low) | at most 2.5 GHz | 1.732 | 1.221 | 2.450 | osc | met |
-| highest frequency reached (range_high) | at least 3.25 GHz | 5.254 | 3.667 | 7.562 | osc | met |
+| lowest frequency reached (range_low) | at most 2.5 GHz | 1.733 | 1.221 | 2.450 | osc | met |
+| highest frequency reached (range_high) | at least 3.25 GHz | 5.256 | 3.667 | 7.598 | osc | met |
 | least overlap of adjacent bands (band_overlap) | at least 20% | 85.5 | 76.1 | 86.6 | osc | met |
-| largest rise of frequency over temperature (drift_high) | at most 2% | 0.83 | 1.53 | 0.87 | drift | met |
-| largest fall of frequency over temperature (drift_low) | at least -2% | -1.80 | -1.95 | -1.64 | drift | met |
-| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 82.3 | 80.2 | 15.2 | drift | met |
-| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 0.963 | 1.205 | 0.967 | phase | met |
+| largest rise of frequency over temperature (drift_high) | at most 2% | 0.83 | 1.53 | 0.89 | drift | met |
+| largest fall of frequency over temperature (drift_low) | at least -2% | -1.80 | -1.95 | -1.66 | drift | met |
+| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 82.2 | 80.0 | 14.4 | drift | met |
+| band reference's flat leg over temperature (bias_flat, own row) | at most 0.3% | 0.166 | 0.322 | 0.294 | bias | missed at ss, in pending |
+| band reference's rise with temperature (bias_tempco, own row) | 760 to 1000 ppm/°C | 862 | 846 | 910 | bias | met |
+| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 0.968 | 1.211 | 0.965 | phase | met |
 | worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 4.101 | 4.928 |  | duty | missed, in pending; the ff run failed |
-| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.07 | 2.13 | 2.04 | jitter | met |
-| supply-induced jitter, 10 mV at 1 MHz (supply_jitter, own row) | at most 10 ps rms | 26.6 | 88.4 | 13.9 | jitter | missed, in pending |
-| reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -75.8 | spur | met |
+| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.08 | 2.13 | 2.04 | jitter | met |
+| supply-induced jitter, 10 mV at 1 MHz (supply_jitter, own row) | at most 10 ps rms | 26.6 | 88.7 | 13.9 | jitter | missed, in pending |
+| reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -76.1 | spur | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
 | supply power at 3.25 GHz in lock (power) | at most 35 mW | 2.58 |  |  | lock | met |
 | loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
-| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 3.3 | 17.9 | 6.8 | loop | met |
-| model against transistors, settling after a phase step (agree_settle) | at most 20% | 12.4 | 14.3 | 1.8 | loop | met |
+| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 3.0 | 17.3 | 7.2 | loop | met |
+| model against transistors, settling after a phase step (agree_settle) | at most 20% | 10.9 | 9.6 | 1.4 | loop | met |
 | lock time from reset release, search included (lock_time, model) | at most 2 us | 1.28 | 1.43 | 1.20 | model | met |
 | bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 7.83 |  |  | model | met |
 | least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.7 | 67.1 | 63.7 | model | met |
@@ -43,11 +45,38 @@ All figures in this table come from one CI run of `signoff run signoff/mpclk.tom
 | detector flag window (flag_window, own row) | 25 to 60 ps | 35.7 | 44.4 | 31.3 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
-| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.854 |  |  | flow | met |
+| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.853 |  |  | flow | met |
 | worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
 | routing and rule violations of the routed logic (flow_violations) | 0 | 111 |  |  | flow | missed, in pending |
 
-Random jitter (2.04 to 2.13 ps rms, inside the stretch row of 2.5 ps) and phase spacing (0.96 to 1.21 ps) meet their rows at every corner with the noise path scaled by three and the 16-fin buffer input. Duty after trim, the supply-induced jitter (the project's own row supply_jitter, 10 ps) and the routed logic's rule deck items miss and stand in `signoff/pending` with their best figures and attempts. The drift rows are met with thin margins (-1.95% at ss, a hold margin of 15 mV at ff), and the design's own aim of 1.5% is not reached (note ring-drift-scaled). The datasheet (doc/datasheet.md) gives each bench's figures, power by block, jitter by source, the spacing split by source and the supply sensitivity against frequency.
+Random jitter (2.04 to 2.13 ps rms, inside the stretch row of 2.5 ps) and phase spacing (0.97 to 1.21 ps) meet their rows at every corner. Duty after trim, the supply-induced jitter (the project's own row supply_jitter, 10 ps), the bias's flat leg at ss and the routed logic's rule deck items miss and stand in `signoff/pending` with their best figures and attempts. The drift rows are met with thin margins (-1.95% at ss, a hold margin of 14 mV at ff), and the design's own aim of 1.5% is not reached (note ring-drift-scaled). The datasheet (doc/datasheet.md) gives each bench's figures, power by block, jitter by source, the spacing split by source and the supply sensitivity against frequency, from the older runs that it names.
+
+## Run time
+
+The CPU minutes of each bench run in the clean-clone CI run of commit c65f4d5, as its benches printed them (`python -m mpclk.runtime build/signoff/mpclk`, which CI prints at its end). That run took 4427 s for the specification and 962 s for the faults on 8 cores. The lock run sets the wall time, and its rows come first in the locked limits, so it starts first. The whole stays over the plan's 265 CPU minutes (row ci-cpu-total in `signoff/pending`), and each bench over its line has a `*-run-time` row there. Since that run, the osc bench's slots settle 0.3 ns again, which cost about a tenth of its time (10.77 CPU minutes at ss on commit d83a3f5).
+
+| bench | tt | ss | ff | once | sum |
+|---|---|---|---|---|---|
+| duty | 36.9 | 37.4 | no figure |  | 74.3 and 1 run with no figure |
+| lock | 69.1 |  |  |  | 69.1 |
+| loop | 16.9 | 20.0 | 20.1 |  | 57.0 |
+| phase | 15.1 | 15.3 | 16.8 |  | 47.1 |
+| jitter | 12.8 | 12.1 | 14.9 |  | 39.8 |
+| osc | 10.2 | 8.9 | 16.0 |  | 35.1 |
+| flow | 18.8 |  |  |  | 18.8 |
+| drift | 5.2 | 5.3 | 8.0 |  | 18.5 |
+| spur | 4.6 | 4.6 | 7.0 |  | 16.2 |
+| model | 4.9 | 5.4 | 5.4 |  | 15.6 |
+| pfd | 1.7 | 1.4 | 3.1 |  | 6.2 |
+| logic | 0.2 |  |  |  | 0.2 |
+| bias | 0.0 | 0.0 | 0.0 |  | 0.0 |
+| specification, in all | | | | | 397.9 and 1 run with no figure |
+| fault cp_mirror (model tt) | | | | | 3.7 |
+| fault ptat_open (bias ff, bias ss, bias tt) | | | | | 0.0 |
+| fault sdc_period_ns (flow tt) | | | | | 24.2 |
+| fault search_inverted (logic tt) | | | | | 0.2 |
+| faults, in all | | | | | 28.2 |
+| benches, in all | | | | | 426.1 and 1 run with no figure |
 
 ## Release check
 
@@ -74,7 +103,7 @@ These commands do all the set-up on a fresh machine:
 
 The commands were checked on a clean clone of commit 53473af with an empty HOME: `make logic`, `make area`, `make decks`, `make model-bench` and `make flow` ran through. `make phase-noise` stopped after its bench, because `signoff sim` exits non-zero while the jitter row is missed; commit a75a760 lets the plot step run after it, and that step was run by hand on the clone's jitter run. `make lock`, `make plant` and `make doubled` were not run in that check (40, 29 and several hundred CPU minutes), and `make test` is what CI runs.
 
-`.ci/run` calls `make test`, then prints its wall time and the CPU time of everything it ran. On a clean clone of commit f64d489 with an empty HOME it took 116 min 12 s on 8 cores shared with other work, and the benches printed 357 CPU minutes for the specification and 50 for the faults, against the 200 that CI may take (row ci-cpu-total in `signoff/pending`); most of it is the lock bench (58 CPU minutes), the duty bench (about 31 CPU minutes a corner), and the phase, loop and osc benches (11 to 18 a corner). `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
+`.ci/run` calls `make test`, then prints the CPU minutes of each bench run, its wall time and the CPU time of everything it ran. On a clean clone of commit c65f4d5 with an empty HOME it ran from 01:27 to 03:02 UTC (about 95 minutes) on 8 cores, and its last line was `SIGNOFF FAIL`, because the sign-off tool voided the loop bench's run at ff (design review row 49, mended on commit 4d38ba1 and rerun by `signoff sim`, not by a whole CI run). The benches printed 397.9 CPU minutes for the specification and 28.2 for the faults, against the plan's 265 (row ci-cpu-total in `signoff/pending`); most of it is the lock bench (69 CPU minutes), the duty bench (about 37 CPU minutes a corner), and the loop, phase and jitter benches (12 to 20 a corner). `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
 
 Each design failure met on the way is kept as a short note under doc/notes/, and the design review, with the test or run that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md, and the logic is described in rtl/README.md.
 
