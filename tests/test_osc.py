@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mpclk import measure  # noqa: E402
-from mpclk.benches import osc  # noqa: E402
+from mpclk.benches import osc, slots  # noqa: E402
 
 
 # Time step from the fastest band of a run
@@ -64,13 +64,13 @@ def test_levels_change_at_slot_starts():
     assert len(order) == 2 * osc.GROUP + 1
     levels = [level for _, level in order]
     at = 1e-9 + osc.GROUP * osc.SLOT
-    assert osc.pwl(levels, 1e-9) == f"pwl(0 0.15 {at:.6g} 0.15 {at + osc.EDGE:.6g} 0.5)"
+    assert osc.pwl(levels, 1e-9) == f"pwl(0 0.15 {at:.6g} 0.15 {at + slots.EDGE:.6g} 0.5)"
 
 
 def test_slot_reads_only_after_its_settling():
     print("reading a slot whose first 0.2 ns runs at another frequency")
     start, settled, early = 10e-9, 3.2e9, 2.9e9
-    before = start + np.arange(0, osc.SETTLE, 1 / (8 * early))
+    before = start + np.arange(0, slots.SETTLE, 1 / (8 * early))
     after = before[-1] + np.arange(1, 100) / (8 * settled)
     edges = np.concatenate([before, after])
     assert osc.slot_frequency(edges, start) == pytest.approx(settled, rel=1e-9)

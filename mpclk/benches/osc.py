@@ -7,16 +7,12 @@ import numpy as np
 
 from mpclk import measure, spice
 from mpclk.benches.common import BIAS_GUESS, wire_loads
-from mpclk.benches.slots import EDGE, SPAN, by_level, ring_edges
+from mpclk.benches.slots import SLOT, by_level, pwl, ring_edges, slot_frequency
 
 BANDS = 128
 GROUP = 32
 WINDOW_LOW, WINDOW_HIGH = 0.15, 0.50
 START = 1.5e-9
-# A step of all seven band bits reads within 0.004% of its settled frequency 0.2 ns after the step at tt, but at ss
-# the first slot of a run read band 0 2.2% low after 0.2 ns, so the slots keep 0.3 ns
-SETTLE = 0.3e-9
-SLOT = SETTLE + SPAN
 # Time points a cycle that a frequency figure needs, and the step the bench has used at every corner
 POINTS = 50
 STEP_FREE = 4e-12
@@ -33,24 +29,6 @@ WORK = re.compile(r"^Transient (timepoints|iterations) = (\d+)", re.M)
 def slots(first):
     """Band code and vctrl of each slot of one run: every band at the low end, then every band at the high end."""
     return by_level([(code, level) for code in range(first, first + GROUP) for level in (WINDOW_LOW, WINDOW_HIGH)])
-
-
-def pwl(levels, start):
-    """PWL text holding each slot's level from the slot's start, with EDGE transitions."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            at = start + index * SLOT
-            points += [(at, levels[index - 1]), (at + EDGE, levels[index])]
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
-
-
-def slot_frequency(edges, start):
-    """Frequency from the ring edges inside one slot's measuring span."""
-    inside = edges[(edges > start + SETTLE) & (edges < start + SLOT)]
-    if inside.size < 3:
-        raise measure.MeasureError(f"{inside.size} ring edges in the slot at {start * 1e9:.2f} ns")
-    return (inside.size - 1) / (8 * (inside[-1] - inside[0]))
 
 
 def step_for(ceiling):
