@@ -8,13 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mpclk import measure
+from mpclk import measure, spice
 from mpclk.benches import duty
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 0.7
-# Below the smallest step of the full table at tt (0.16%), so an interpolated code never passes a measured neighbour
-INTERPOLATION_LIMIT_PCT = 0.15
 
 
 def clock(high, period=1e-9, edge=20e-12, rise=None, fall=None, cycles=6, step=1e-12):
@@ -99,44 +97,112 @@ def test_flip_refuses_what_is_not_one_rise():
         measure.flip_level(None, None)
 
 
-def test_thresholds_from_a_synthetic_sweep():
-    print("thresholds read back from a detector run with known flips", flush=True)
-    cycles, step = duty.START_DECISIONS + 2 * duty.SWEEP_CYCLES + duty.TURN_DECISIONS, 1e-9
-    time = np.arange(0, (cycles + 2) * duty.CLOCK, step)
-    turn = (duty.START_DECISIONS + duty.SWEEP_CYCLES + duty.TURN_DECISIONS / 2 + 1) * duty.CLOCK
-    difference = -16e-3 + 30e-3 * np.minimum(time, 2 * turn - time) / turn
-    order = duty.combos()
-    known = {(phase, chop): -4e-3 if chop == 0 else 2e-3 for phase, chop in order}
-    out = np.zeros_like(time)
-    for index in range(cycles):
-        edge = (index + 1) * duty.CLOCK
-        phase, chop = order[index % len(order)]
-        above = np.interp(edge, time, difference) > known[(phase, chop)]
-        out[(time > edge) & (time <= edge + duty.CLOCK)] = VDD * (above ^ chop)
-    waves = {"time": time, "v(avgx)": VDD / 2 + difference, "v(out)": out}
 
-    class Bench:
-        vdd = VDD
+# Trim lines
 
-    found = duty.read_thresholds(Bench, waves, "synthetic")
-    step = 30e-3 / duty.SWEEP_CYCLES * 2
-    for combo, level in known.items():
-        assert found[combo].pooled
-        assert abs(found[combo].level - level) <= step
-    assert found[(0, 0)].level < found[(0, 1)].level
+def test_line_levels_follow_the_buffer_ports():
+    print("trim lines of codes 0, 8, 37 and 63, enables active low", flush=True)
+    assert duty.LINES == ("th7n", "th6n", "th5n", "th4n", "th3n", "th2n", "th1n", "lsb2n", "lsb1n", "lsb0n")
+    assert duty.line_levels(0) == (1,) * 10
+    assert duty.line_levels(63) == (0,) * 10
+    assert duty.line_levels(8) == (1, 1, 1, 1, 1, 1, 0, 1, 1, 1)
+    assert duty.line_levels(37) == (1, 1, 1, 0, 0, 0, 0, 0, 1, 0)
+    assert duty.line_levels(7) == (1, 1, 1, 1, 1, 1, 1, 0, 0, 0)
+    for code in (-1, 64, 3.0, None, True):
+        with pytest.raises(ValueError):
+            duty.line_levels(code)
 
-    # A comparator that never flips is taken as flipping past the sweep
-    stuck = dict(waves, **{"v(out)": np.zeros_like(time)})
-    found = duty.read_thresholds(Bench, stuck, "stuck")
-    assert found[(3, 0)].level == np.inf and found[(3, 1)].level == -np.inf
-    final, results = duty.calibrate(np.arange(32) * 1e-3, (found[(3, 0)].level, found[(3, 1)].level))
-    assert results == [31, 0] and final == 16
+
+def test_trim_sources_step_each_line():
+    print("one source a line, stepped only where it changes", flush=True)
+    codes = [[32, 33, 32]] + [[32, 32, 32]] * 7
+    sources = duty.trim_sources(codes, [0.0, 1e-9, 2e-9], VDD)
+    assert len(sources) == 80
+    assert sources[9].startswith("Vt0_lsb0n t0_lsb0n 0 pwl(")
+    assert sources[3] == "Vt0_th4n t0_th4n 0 0"
+    assert sources[10] == "Vt1_th7n t1_th7n 0 0.7"
+    with pytest.raises(ValueError):
+        duty.trim_sources([[32, 33]] * 8, [0.0, 1e-9, 2e-9], VDD)
+
+
+# Composition from cells and units
+
+def known_table(offset=0.0, gain=1.0):
+    """A table in which every cell and unit adds its own amount, each segment's units their own weights."""
+    cell = 0.01 * (1 + 0.1 * np.arange(1, 8))
+    unit = {m: {1: 0.0011 + 0.0001 * m, 2: 0.0024 - 0.0001 * m, 4: 0.0049 + 0.0002 * m} for m in range(8)}
+    table = np.empty(64)
+    for code in range(64):
+        m, low = code >> 3, code & 7
+        table[code] = 0.45 + cell[:m].sum() + sum(unit[m][bit] for bit in (1, 2, 4) if low & bit)
+    return offset + gain * table
+
+
+def test_compose_rebuilds_a_known_table():
+    print("composition of every code from the cells and units runs", flush=True)
+    truth = known_table()
+    cells = {code: truth[code] for code in (*range(0, 64, 8), 63)}
+    # The units run reads with an offset and a gain against the table run, both of which must cancel
+    other = known_table(offset=0.004, gain=1.07)
+    units = {code: other[code] for code in duty.unit_codes([2, 3]) + duty.unit_codes([7])}
+    found = duty.compose(cells, units)
+    for code in range(64):
+        if code >> 3 in (2, 3, 7) or code % 8 == 0 or code == 63:
+            assert found[code] == pytest.approx(truth[code], abs=1e-12), code
+        else:
+            assert np.isnan(found[code]), code
+    assert found[29] - found[28] == pytest.approx(truth[29] - truth[28])
+
+
+def test_compose_refuses_a_falling_or_missing_table():
+    print("composition fails on a missing cell or a falling segment", flush=True)
+    truth = known_table()
+    cells = {code: truth[code] for code in (*range(0, 64, 8), 63)}
+    units = {code: truth[code] for code in duty.unit_codes([1])}
+    with pytest.raises(measure.MeasureError):
+        duty.compose({code: value for code, value in cells.items() if code != 40}, units)
+    with pytest.raises(measure.MeasureError):
+        duty.compose({**cells, 40: np.nan}, units)
+    with pytest.raises(measure.MeasureError):
+        duty.compose(cells, {**units, 16: units[8] - 0.001})
+    with pytest.raises(measure.MeasureError):
+        duty.compose(cells, {**units, 10: np.nan})
+
+
+def test_segments_cover_every_code_the_searches_visit():
+    print("the units run's segments hold every code that the replay trials", flush=True)
+    assert duty.unit_codes([2, 3]) == [16, 17, 18, 20, 24, 25, 26, 28, 32]
+    assert duty.unit_codes([7]) == [56, 57, 58, 60, 63]
+    bases = np.arange(8) * 8e-3 - 20e-3
+    assert duty.segments(bases, [(-1e-3, 2e-3), (5e-3, 6e-3)]) == [2, 3]
+    assert duty.segments(bases, [(5e-3, 6e-3), (-1e-3, 2e-3)]) == [2, 3]
+    assert duty.segments(bases, [(-40e-3, -30e-3), (-35e-3, -30e-3)]) == [0]
+    assert duty.segments(bases, [(40e-3, 44e-3), (45e-3, 50e-3)]) == [7]
+    generator = np.random.default_rng(5)
+    for _ in range(300):
+        table = np.cumsum(generator.uniform(0.2e-3, 1.6e-3, 64)) - generator.uniform(0, 60e-3)
+        thresholds = {}
+        for k in range(duty.PHASES):
+            for chop in (0, 1):
+                centre, width = generator.normal(0, 8e-3), generator.uniform(-1e-3, 7e-3)
+                thresholds[(k, chop)] = duty.Threshold(centre + width / 2, centre - width / 2)
+        levels = np.tile(table, (duty.PHASES, 1))
+        for k in range(duty.PHASES):
+            bases = table[::8]
+            chosen = duty.segments(bases, [sorted(thresholds[(k, chop)]) for chop in (0, 1)])
+            keep = np.zeros(64, bool)
+            keep[::8] = keep[63] = True
+            for m in chosen:
+                keep[8 * m:8 * m + 8] = True
+            levels[k, ~keep] = np.nan
+        for raw in (0, 1):
+            duty.calibrate(levels, duty.Comparator(thresholds, raw=raw))
 
 
 # Search replayed as the logic runs it
 
-def test_search_ends_on_the_highest_code_at_or_below_its_crossing():
-    print("search: bit order and the kept code", flush=True)
+def test_search_bit_order_and_ends():
+    print("search: bit order, both ends and crossings beyond the range", flush=True)
     trials = []
 
     def above(code):
@@ -144,80 +210,171 @@ def test_search_ends_on_the_highest_code_at_or_below_its_crossing():
         return code > 20.3
 
     assert duty.search(above) == 20
-    assert trials == [16, 24, 20, 22, 21]
-    for crossing in np.arange(-0.5, 32, 0.7):
-        assert duty.search(lambda code: code > crossing) == int(np.clip(np.floor(crossing), 0, 31))
+    assert trials == [32, 16, 24, 20, 22, 21]
+    trials.clear()
+    assert duty.search(lambda code: trials.append(code) or True) == 0
+    assert trials == [32, 16, 8, 4, 2, 1]
+    trials.clear()
+    assert duty.search(lambda code: trials.append(code) or False) == 63
+    assert trials == [32, 48, 56, 60, 62, 63]
+    assert duty.search(lambda code: code > -7.5) == 0
+    assert duty.search(lambda code: code > 80.2) == 63
+    for crossing in np.arange(-0.5, 64, 0.7):
+        assert duty.search(lambda code: code > crossing) == int(np.clip(np.floor(crossing), 0, 63))
 
 
-def test_mean_code_rounds_as_the_logic():
-    print("mean of two chop results: rounding and the six-bit sum", flush=True)
+def test_mean_code_rounds_and_caps():
+    print("mean of two chop results: rounding and the cap at 63", flush=True)
     assert duty.mean_code(14, 15) == 15
     assert duty.mean_code(15, 14) == 15
     assert duty.mean_code(14, 14) == 15
     assert duty.mean_code(13, 16) == 15
     assert duty.mean_code(0, 0) == 1
-    assert duty.mean_code(31, 30) == 31
-    # Two results of 31 reach the cap (mpclk_dutycal, rounded)
-    assert duty.mean_code(31, 31) == 31
+    assert duty.mean_code(63, 61) == 63
+    assert duty.mean_code(62, 63) == 63
+    assert duty.mean_code(63, 63) == 63
 
 
-def test_calibrate_cancels_an_offset():
-    print("the chop mean cancels a comparator offset", flush=True)
-    levels = (np.arange(32) - 11.4) * 1e-3
+def test_confirm_in_all_three_outcomes():
+    print("confirmation: both above, both below, split", flush=True)
+    assert duty.confirm(10, True, True) == 9
+    assert duty.confirm(0, True, True) == 0
+    assert duty.confirm(10, False, False) == 11
+    assert duty.confirm(63, False, False) == 63
+    assert duty.confirm(10, True, False) == 10
+    assert duty.confirm(10, False, True) == 10
+
+
+def test_comparator_is_sticky_inside_its_band():
+    print("hysteresis: a level inside the band keeps the last decision, in both directions and through chop", flush=True)
+    thresholds = {(0, 0): duty.Threshold(2e-3, -2e-3), (0, 1): duty.Threshold(3e-3, -1e-3)}
+    comparator = duty.Comparator(thresholds, raw=0)
+    assert [comparator.above(0, 0, level) for level in (1e-3, 3e-3, 1e-3, -1e-3, -3e-3, 1e-3)] == \
+        [False, True, True, True, False, False]
+    # Above in chop 0 leaves the raw output high, which chop 1 reads as below: inside its band it stays below
+    comparator = duty.Comparator(thresholds, raw=0)
+    assert comparator.above(0, 0, 5e-3) and comparator.raw == 1
+    assert not comparator.above(0, 1, 2e-3) and comparator.raw == 1
+    assert comparator.above(0, 1, 4e-3) and comparator.raw == 0
+    assert comparator.above(0, 1, 0.0)
+    assert not comparator.above(0, 1, -2e-3)
+    # A raw output that starts high reads above in chop 0
+    assert duty.Comparator(thresholds, raw=1).above(0, 0, 0.0)
+    assert not duty.Comparator(thresholds, raw=0).above(0, 0, 0.0)
+
+
+def test_calibrate_cancels_an_offset_and_refuses_unmeasured_codes():
+    print("the chop mean cancels an offset; a code not measured fails", flush=True)
+    levels = np.tile((np.arange(64) - 23.4) * 1e-3, (duty.PHASES, 1))
     for offset in (-3e-3, 0.0, 2.2e-3):
-        final, results = duty.calibrate(levels, (offset, -offset))
-        assert final in (11, 12)
-    final, results = duty.calibrate(levels, (2.2e-3, -2.2e-3))
-    assert results == [13, 9]
+        thresholds = {(k, chop): duty.Threshold(*(2 * [offset if chop == 0 else -offset]))
+                      for k in range(duty.PHASES) for chop in (0, 1)}
+        found = duty.calibrate(levels, duty.Comparator(thresholds))
+        assert all(one.code in (23, 24) for one in found)
+    assert found[0].results == (25, 21)
+    assert found[0].trials[:6] == [(0, 32, True), (0, 16, False), (0, 24, False), (0, 28, True), (0, 26, True),
+                                   (0, 25, False)]
+    assert [chop for chop, _, _ in found[0].trials[12:]] == [0, 1]
+    levels[3, 20:23] = np.nan
+    with pytest.raises(measure.MeasureError):
+        duty.calibrate(levels, duty.Comparator(thresholds))
 
 
-def run_rtl_cases():
+def run_rtl_cases(folder):
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         pytest.fail("iverilog is needed to run the logic's duty calibration")
-    build = Path("/tmp") / "duty_search_tb"
-    build.mkdir(exist_ok=True)
-    compiled = build / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "rtl/mpclk_dutycal.sv"),
-                    str(ROOT / "tests/cases/duty_search_tb.sv")], check=True)
-    done = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
+    bench = ROOT / "tests/cases/duty_search_tb.sv"
+    expected = len(re.findall(r"^\s*calibrate\(\d+,", bench.read_text(), re.M))
+    compiled = folder / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "rtl/mpclk_dutycal.sv"), str(bench)],
+                   check=True)
+    done = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True, cwd=folder)
     cases = re.findall(r"^case (\d+) offset (-?\d+):((?: -?\d+/\d+){8})$", done.stdout, re.M)
-    if len(cases) != 6 or "done" not in done.stdout:
-        pytest.fail(f"the logic's bench printed {len(cases)} of 6 cases:\n{done.stdout}")
+    if not expected or len(cases) != expected or not re.search(r"^done$", done.stdout, re.M):
+        pytest.fail(f"the logic's bench printed {len(cases)} of {expected} cases:\n{done.stdout}")
     return cases
 
 
-def test_replay_matches_the_logic():
+def test_replay_matches_the_logic(tmp_path):
     print("replay against mpclk_dutycal in Icarus", flush=True)
-    for number, offset, pairs in run_rtl_cases():
+    for number, offset, pairs in run_rtl_cases(tmp_path):
         offset = int(offset)
-        for pair in pairs.split():
-            crossing, code = (int(value) for value in pair.split("/"))
-            levels = np.arange(32) * 10 - crossing
-            final, _ = duty.calibrate(levels, (offset, -offset))
-            assert final == code, f"case {number}: crossing {crossing}, offset {offset}"
+        crossings, codes = zip(*((int(value) for value in pair.split("/")) for pair in pairs.split()))
+        levels = np.array([np.arange(64) * 10.0 - crossing for crossing in crossings])
+        thresholds = {(k, chop): duty.Threshold(*(2 * [offset if chop == 0 else -offset]))
+                      for k in range(duty.PHASES) for chop in (0, 1)}
+        found = duty.calibrate(levels, duty.Comparator(thresholds))
+        assert [one.code for one in found] == list(codes), f"case {number}"
 
 
-# Tables and worst-of
+# Slots
 
-def test_tables_keep_the_later_reading_and_interpolate():
-    print("merge and interpolate a trim table", flush=True)
-    codes = (16, 0, 31, 16)
-    readings = np.array([[0.52, 0.48, 0.57, 0.53]])
-    table = duty.merge(codes, readings, readings * VDD)
-    assert list(table.codes) == [0, 16, 31]
-    assert table.duty[0, 1] == pytest.approx(0.53)
-    every = duty.full_table(table)
-    assert every.duty[0, 8] == pytest.approx(0.48 + 0.05 * 8 / 16)
-    assert every.duty[0, 31] == pytest.approx(0.57)
-    assert duty.in_duty(every, 0, every.mean[0, 8]) == (pytest.approx(every.duty[0, 8]), True)
-    beyond, inside = duty.in_duty(every, 0, every.mean[0, 31] + 0.01 * VDD)
-    assert beyond == pytest.approx(0.58) and not inside
-    below, inside = duty.in_duty(every, 0, every.mean[0, 0] - 0.01 * VDD)
-    assert below == pytest.approx(0.47) and not inside
-    falling = duty.Table(every.codes, every.duty, every.mean[:, ::-1])
+def slot_wave(highs, period=1e-9, step=1e-12, edge=20e-12):
+    """One cycle a value of highs, as a trapezoid clock."""
+    points = []
+    for cycle, high in enumerate(highs):
+        start = cycle * period
+        points += [(start, 0.0), (start + edge, VDD), (start + edge / 2 + high - edge / 2, VDD),
+                   (start + edge / 2 + high + edge / 2, 0.0)]
+    points.append((len(highs) * period, 0.0))
+    times, values = zip(*points)
+    t = np.arange(0, len(highs) * period, step)
+    return t, np.interp(t, times, values)
+
+
+def test_slot_halves_read_a_known_drift():
+    print("a slot's halves: 50% then 51% reads a gap of 1%", flush=True)
+    t, v = slot_wave([0.5e-9] * 3 + [0.51e-9] * 3 + [0.51e-9])
+    waves = {"time": t, "v(ph2)": v}
+    gap = duty.halves_gap(waves, 2, 0.5e-9, 6.5e-9, VDD, "known")
+    assert gap == pytest.approx(0.01, abs=1e-6)
+    t, v = slot_wave([0.51e-9] * 3 + [0.5e-9] * 4)
+    assert duty.halves_gap({"time": t, "v(ph2)": v}, 2, 0.5e-9, 6.5e-9, VDD, "known") == pytest.approx(-0.01, abs=1e-6)
     with pytest.raises(measure.MeasureError):
-        duty.in_duty(falling, 0, 0.35)
+        duty.check_halves(np.array([[0.0, 0.0001], [0.001, 0.0]]), "drifting")
+    assert duty.check_halves(np.array([[0.0, 0.0001], [-0.0003, 0.0]]), "steady") == pytest.approx(0.0003)
 
+
+def test_settling_check_refuses_a_drift():
+    print("the mid code at the first and last slot: a drift fails", flush=True)
+    first = np.full(8, 0.52)
+    assert duty.check_settled(first, first + 0.0004, "steady") == pytest.approx(0.0004)
+    assert duty.check_settled(first, first - np.arange(8) * 1e-4, "steady") == pytest.approx(7e-4)
+    with pytest.raises(measure.MeasureError):
+        duty.check_settled(first, first + np.r_[0, 0, 0.0015, 0, 0, 0, 0, 0], "drifting")
+    with pytest.raises(measure.MeasureError):
+        duty.check_settled(first, first - 0.0012, "drifting down")
+    with pytest.raises(measure.MeasureError):
+        duty.check_settled(first, np.r_[first[:7], np.nan], "garbled")
+    with pytest.raises(measure.MeasureError):
+        duty.check_settled(first, first[:7], "short")
+    with pytest.raises(measure.MeasureError):
+        duty.check_settled([], [], "empty")
+
+
+def test_read_slots_reads_known_duties_and_fails_on_missing_waves():
+    print("slot reading: known duty a slot, missing and garbled waves fail", flush=True)
+    period = 1e-9
+    highs = [0.5e-9] * 5 + [0.53e-9] * 5
+    t, v = slot_wave(highs + [0.53e-9])
+    waves = {"time": t, **{f"v(ph{k})": v for k in range(duty.PHASES)}}
+    starts = np.arange(2) * duty.slot_length(period)
+    found, mean, gap = duty.read_slots(waves, starts, period, VDD, "known")
+    assert found[:, 0] == pytest.approx(0.5, abs=1e-6)
+    assert found[:, 1] == pytest.approx(0.53, abs=1e-6)
+    assert mean[:, 1] == pytest.approx(0.53 * VDD, rel=1e-3)
+    assert np.abs(gap).max() < 1e-6
+    with pytest.raises(spice.SimulationError):
+        duty.read_slots({key: value for key, value in waves.items() if key != "v(ph5)"}, starts, period, VDD, "missing")
+    bad = dict(waves, **{"v(ph3)": np.where(t > 6e-9, np.nan, v)})
+    with pytest.raises(measure.MeasureError):
+        duty.read_slots(bad, starts, period, VDD, "garbled")
+    short = {key: value[: len(t) // 2] for key, value in waves.items()}
+    with pytest.raises(measure.MeasureError):
+        duty.read_slots(short, starts, period, VDD, "short")
+
+
+# Worst-of
 
 def test_worst_distance_in_both_orders():
     print("worst distance from 50%, unequal values in both orders", flush=True)
@@ -229,42 +386,3 @@ def test_worst_distance_in_both_orders():
         duty.worst_distance([0.01, np.nan], ["a", "b"])
     with pytest.raises(measure.MeasureError):
         duty.worst_distance([], [])
-
-
-# Interpolation between the measured codes
-
-def full_table(corner):
-    path = ROOT / f"tests/cases/duty_full_table_{corner}.csv"
-    if not path.exists():
-        pytest.fail(f"{path.name} is missing: run the duty bench's full mode at {corner}")
-    rows = [line.split(",") for line in path.read_text().splitlines() if line and not line.startswith(("#", "phase"))]
-    try:
-        values = np.array(rows, dtype=float)
-    except ValueError:
-        pytest.fail(f"{path.name} is garbled")
-    if values.shape != (duty.PHASES * duty.CODES, 4):
-        pytest.fail(f"{path.name} holds {values.shape[0]} rows, {duty.PHASES * duty.CODES} expected")
-    shape = (duty.PHASES, duty.CODES)
-    return duty.Table(np.arange(duty.CODES), values[:, 2].reshape(shape), values[:, 3].reshape(shape))
-
-
-def test_interpolation_holds_against_a_full_table():
-    print("the measured codes against every code of seed 1 at tt", flush=True)
-    full = full_table("tt")
-    measured = sorted(set(duty.MEASURED))
-    subset = duty.Table(np.array(measured), full.duty[:, measured], full.mean[:, measured])
-    between = duty.full_table(subset)
-    error = np.abs(between.duty - full.duty).max() * 100
-    step = np.diff(full.duty, axis=1).max() * 100
-    print(f"largest interpolation error {error:.4f}% against a largest step of {step:.4f}%", flush=True)
-    assert error < INTERPOLATION_LIMIT_PCT
-
-    # The search lands on the same code from either table
-    for phase in range(duty.PHASES):
-        for offset in np.linspace(-6e-3, 6e-3, 25):
-            for centre in np.linspace(-4e-3, 4e-3, 9):
-                thresholds = (centre + offset, centre - offset)
-                exact, _ = duty.calibrate(full.mean[phase] - VDD / 2, thresholds)
-                replayed, _ = duty.calibrate(between.mean[phase] - VDD / 2, thresholds)
-                assert abs(exact - replayed) <= 1
-                assert abs(full.duty[phase, exact] - full.duty[phase, replayed]) * 100 <= step

@@ -1,8 +1,6 @@
 """Duty cycle after trim under mismatch"""
 
-import sys
 import zlib
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -13,44 +11,54 @@ from mpclk.benches.slots import ring_edges
 
 TARGET = 3.25e9
 PHASES = 8
-BITS = 5
+BITS = 6
 CODES = 1 << BITS
-RESET_CODE = 16
+MID_CODE = 32
+CELLS = 7
+CELL_UNITS = 8
+UNITS = (1, 2, 4)
+# Trim lines of one buffer in port order, all active low
+LINES = (*(f"th{cell}n" for cell in range(CELLS, 0, -1)), "lsb2n", "lsb1n", "lsb0n")
 PARENTS = ("analog/ring.sp", "analog/divider.sp")
 WIRED = ("iref_band", "iref_cp", "vmid", "vring", *(f"r{k}" for k in range(8)))
-# A 4 ps step moved single-cycle duty readings by up to 0.15%, 2 ps by 0.015%.
-STEP = 2e-12
+STEP = 1.5e-12
+EDGE_POINTS = 200
 
-# Oscillator runs
+# Tuning runs
 VCTRL_TRIALS = (0.25, 0.40)
 FREQUENCY_STOP = 4e-9
 FREQUENCY_STEP = 4e-12
-# The buffers' self-biased inputs settle within about ten cycles, so the first slot waits for them.
-START_CYCLES = 12
-# Each code is held for a slot: one cycle to settle, then the whole cycles between the rising edges of the next three.
-SLOT_CYCLES = 4
-SETTLE_CYCLES = 1
-MEASURED = (16, 0, 8, 15, 24, 31, 16)
-CONFIRM_SETTLE_CYCLES = 2
-CONFIRM_CYCLES = 5
 
-# Detector runs
-CLOCK = 4e-9
-# The input difference sweeps up from -18 mV to +18 mV and back, after a start in which the kicks of the first clock
-# edges settle on the averages and the reference. The comparator's kicks shift the reference by a few millivolts
-# with the recent decisions, so the flips of the two directions are averaged.
-SWEEP = 0.018
-SWEEP_CYCLES = 40
-START_DECISIONS = 8
-# Decisions are not read while the averages round the top of the ramp.
-TURN_DECISIONS = 12
+# Slots: one cycle for the trim's load to settle, then whole cycles read as two halves
+SLOT_SETTLE = 1
+SLOT_MEASURED = 4
+# The mid code at the first and last slot of a run, and the two halves of every slot, must agree this closely
+SETTLE_LIMIT = 0.1e-2
+HALVES_LIMIT = 0.05e-2
+# The warm-up run starts from the operating point and gives every later run its .ic.
+WARM_STOP = 20e-9
+WARM_STEP = 4e-12
+WARM_CHECK_CYCLES = 4
+TABLE_CODES = (MID_CODE, 0, 8, 16, 24, 32, 40, 48, 56, 63, MID_CODE)
+CONFIRM_SETTLE = 2
+CONFIRM_MEASURED = 6
+
+# Detector thresholds
+DETECTOR_SPAN = 40e-3
+DETECTOR_RESOLUTION = 1e-3
 
 
-class Table(NamedTuple):
-    """Duty and mean level of each phase (rows) at each measured code (columns)."""
-    codes: np.ndarray
-    duty: np.ndarray
-    mean: np.ndarray
+class Threshold(NamedTuple):
+    """Flip levels of one (phase, chop): up approached from below, down from above (V, mean level less vdd/2)."""
+    up: float
+    down: float
+
+
+class Calibration(NamedTuple):
+    code: int
+    results: tuple
+    mean: int
+    trials: list
 
 
 # Netlist pieces
@@ -71,12 +79,29 @@ def varied_cells(bench, seed):
     return varied.text(), names
 
 
-def bits(code):
-    return [code >> bit & 1 for bit in range(BITS - 1, -1, -1)]
+def nominal_names():
+    names = {"xring": "ring", "xdd": "dutydet"}
+    for k in range(PHASES):
+        names[f"xbuf{k}"], names[f"xtap{k}"] = "phbuf", "divload"
+    return names
 
 
-def oscillator(bench, band, vctrl, names, trims):
-    """Bias, tail, ring, buffers, taps and spine loads with vctrl held. trims maps phase to its five trim nets."""
+def line_levels(code):
+    """Each trim line's level (1 high, 0 low) for a code: thermometer cell j is on when code >> 3 >= j, unit bit i
+    when bit i is set, and a line is low when its load is on."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ValueError(f"trim code {code!r} outside 0..{CODES - 1}")
+    cells = [int(code >> 3 < cell) for cell in range(CELLS, 0, -1)]
+    units = [int(not code >> bit & 1) for bit in (2, 1, 0)]
+    return tuple(cells + units)
+
+
+def trim_nets(phase):
+    return [f"t{phase}_{line}" for line in LINES]
+
+
+def oscillator(bench, band, vctrl, names):
+    """Bias, tail, ring, buffers, taps and spine loads with vctrl held, each buffer on its own trim bus."""
     lines = ["* supply, bias and band", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
              "xbias en iref_band iref_cp vmid vdd 0 bias",
              "* stand-in for the pump's reference diode",
@@ -86,11 +111,16 @@ def oscillator(bench, band, vctrl, names, trims):
              "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid vdd vring vdd 0 vcotail",
              f"xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 {names['xring']}", "* buffers, divider taps and spine"]
     for k in range(PHASES):
-        lines.append(f"xbuf{k} r{k} {' '.join(trims[k])} ph{k} vdd 0 {names[f'xbuf{k}']}")
+        lines.append(f"xbuf{k} r{k} {' '.join(trim_nets(k))} ph{k} vdd 0 {names[f'xbuf{k}']}")
         lines.append(f"xtap{k} ph{k} vdd 0 {names[f'xtap{k}']}")
     lines += [spine_loads(), "* wire loads of the top", wire_loads(WIRED),
               f".nodeset {RING_GUESS} {BIAS_GUESS}", ".options method=trap reltol=1e-3"]
     return "\n".join(lines)
+
+
+def driven_nets():
+    return {"vdd", "en", "vctrl", *(f"band{bit}" for bit in range(7)),
+            *(net for k in range(PHASES) for net in trim_nets(k))}
 
 
 def pwl(points):
@@ -106,22 +136,26 @@ def stepped(levels, times, edge=10e-12):
     return pwl(points)
 
 
-# Nominal tuning
+def trim_sources(codes, starts, vdd):
+    """One source a trim line; codes[phase][slot] holds from starts[slot]."""
+    sources = []
+    for k, row in enumerate(codes):
+        if len(row) != len(starts):
+            raise ValueError(f"ph{k}: {len(row)} codes for {len(starts)} slots")
+        levels = np.array([line_levels(code) for code in row]) * vdd
+        for index, net in enumerate(trim_nets(k)):
+            column = list(levels[:, index])
+            value = f"{column[0]:.6g}" if len(set(column)) == 1 else stepped(column, starts)
+            sources.append(f"V{net} {net} 0 {value}")
+    return sources
 
-def nominal_names():
-    names = {"xring": "ring", "xdd": "dutydet"}
-    for k in range(PHASES):
-        names[f"xbuf{k}"], names[f"xtap{k}"] = "phbuf", "divload"
-    return names
 
-
-def reset_trims():
-    return {k: ["vdd"] + ["0"] * (BITS - 1) for k in range(PHASES)}
-
+# Tuning
 
 def frequency_at(bench, band, vctrl, name):
-    deck = "\n".join([oscillator(bench, band, vctrl, nominal_names(), reset_trims()), ".control",
-                      f"tran {FREQUENCY_STEP:.3g} {FREQUENCY_STOP:.6g} 0 {FREQUENCY_STEP:.3g}",
+    codes = [[MID_CODE]] * PHASES
+    deck = "\n".join([oscillator(bench, band, vctrl, nominal_names()), *trim_sources(codes, [0.0], bench.vdd),
+                      ".control", f"tran {FREQUENCY_STEP:.3g} {FREQUENCY_STOP:.6g} 0 {FREQUENCY_STEP:.3g}",
                       "write {raw} " + " ".join(f"v(r{k})" for k in range(PHASES)), ".endc"])
     waves = bench.run(name, deck, stop=FREQUENCY_STOP, parents=PARENTS).waves
     edges = ring_edges(waves)
@@ -143,11 +177,7 @@ def tune(bench):
     return band, vctrl
 
 
-# Trim tables
-
-def slot_starts(count, period):
-    return START_CYCLES * period + np.arange(count) * SLOT_CYCLES * period
-
+# Slot runs
 
 def node(waves, name):
     """A node voltage from a raw file written by name or with write all."""
@@ -157,36 +187,76 @@ def node(waves, name):
     raise spice.SimulationError(f"no vector for node {name}")
 
 
-def table_deck(bench, band, vctrl, names, codes, period):
-    """All eight buffers on one trim bus that steps through codes. Every node is written, so a later run can start
-    from the last point."""
-    trims = {k: [f"trim{bit}" for bit in range(BITS - 1, -1, -1)] for k in range(PHASES)}
-    starts = slot_starts(len(codes), period)
-    stop = starts[-1] + SLOT_CYCLES * period
-    levels = np.array([bits(code) for code in codes]) * bench.vdd
-    sources = [f"Vtrim{BITS - 1 - index} trim{BITS - 1 - index} 0 {stepped(list(levels[:, index]), starts)}"
-               for index in range(BITS)]
-    deck = "\n".join([oscillator(bench, band, vctrl, names, trims), "* trim bus", *sources, ".control",
-                      f"tran {STEP:.3g} {stop:.9g} 0 {STEP:.3g}", "write {raw} all", ".endc"])
+def slot_length(period):
+    return (SLOT_SETTLE + SLOT_MEASURED) * period
+
+
+def slot_deck(bench, band, vctrl, text, names, codes, period, state):
+    """The oscillator with each phase's codes held a slot each, from a settled state. Every node is written, so the
+    next run can start from the last point."""
+    slots = len(codes[0])
+    starts = np.arange(slots) * slot_length(period)
+    stop = slots * slot_length(period)
+    deck = "\n".join([text, oscillator(bench, band, vctrl, names), "* trim buses",
+                      *trim_sources(codes, starts, bench.vdd), "* start from an earlier run's last point", state,
+                      ".control", f"tran {STEP:.3g} {stop:.9g} 0 {STEP:.3g}", "write {raw} all", ".endc"])
     return deck, starts, stop
 
 
-def read_table(bench, waves, codes, starts, period, name):
-    """Duty and mean level of each phase in each slot."""
-    duty = np.empty((PHASES, len(codes)))
-    mean = np.empty((PHASES, len(codes)))
+def window(waves, phase, start, stop, vdd, name):
+    return measure.window_duty(waves["time"], node(waves, f"ph{phase}"), vdd / 2, start, stop, name)
+
+
+def read_slots(waves, starts, period, vdd, name):
+    """Duty and mean level of each phase in each slot, and the largest gap between a slot's two halves."""
+    duty = np.empty((PHASES, len(starts)))
+    mean = np.empty((PHASES, len(starts)))
+    gap = np.empty((PHASES, len(starts)))
     for k in range(PHASES):
-        wave = node(waves, f"ph{k}")
         for index, start in enumerate(starts):
-            found = measure.window_duty(waves["time"], wave, bench.vdd / 2, start + SETTLE_CYCLES * period,
-                                        start + SLOT_CYCLES * period, f"{name} ph{k} code {codes[index]}")
+            label = f"{name} ph{k} slot {index}"
+            begin, end = start + SLOT_SETTLE * period, start + slot_length(period)
+            found = window(waves, k, begin, end, vdd, label)
             duty[k, index], mean[k, index] = found.duty, found.mean
-    return duty, mean
+            gap[k, index] = halves_gap(waves, k, begin, end, vdd, label)
+    return duty, mean, gap
+
+
+def halves_gap(waves, phase, begin, end, vdd, name):
+    """Duty of the second half of a window less that of the first."""
+    middle = (begin + end) / 2
+    first = window(waves, phase, begin, middle, vdd, f"{name} first half").duty
+    second = window(waves, phase, middle, end, vdd, f"{name} second half").duty
+    return second - first
+
+
+def check_settled(first, last, name, limit=SETTLE_LIMIT):
+    """The mid code's duty at the first and last slot of a run, one value a phase: the largest gap, or a failure."""
+    first, last = np.asarray(first, dtype=float), np.asarray(last, dtype=float)
+    if first.shape != last.shape or first.size == 0 or not np.all(np.isfinite(first)) or not np.all(np.isfinite(last)):
+        raise measure.MeasureError(f"{name}: the mid code's slots are missing or garbled")
+    gap = np.abs(last - first)
+    worst = int(np.argmax(gap))
+    if gap[worst] > limit:
+        raise measure.MeasureError(f"{name}: ph{worst} read the mid code {first[worst] * 100:.3f}% at the first slot and"
+                                   f" {last[worst] * 100:.3f}% at the last, more than {limit * 100:g}% apart: not settled")
+    return float(gap[worst])
+
+
+def check_halves(gap, name, limit=HALVES_LIMIT):
+    gap = np.abs(np.asarray(gap, dtype=float))
+    if gap.size == 0 or not np.all(np.isfinite(gap)):
+        raise measure.MeasureError(f"{name}: slot halves missing or garbled")
+    if gap.max() > limit:
+        phase, slot = np.unravel_index(np.argmax(gap), gap.shape) if gap.ndim == 2 else (np.argmax(gap), 0)
+        raise measure.MeasureError(f"{name}: ph{phase} slot {slot} moved {gap.max() * 100:.3f}% between its halves,"
+                                   f" more than {limit * 100:g}%: not settled")
+    return float(gap.max())
 
 
 def final_state(waves):
     """The last point of every free node, as .ic lines. Driven nets and device-internal nodes are left out."""
-    driven = {"vdd", "en", "vctrl", *(f"band{bit}" for bit in range(7)), *(f"trim{bit}" for bit in range(BITS))}
+    driven = driven_nets()
     pairs = []
     for key, values in sorted(waves.items()):
         name = key[2:-1] if key.startswith("v(") else key
@@ -194,36 +264,137 @@ def final_state(waves):
             continue
         pairs.append(f"v({name})={values[-1]:.6g}")
     if len(pairs) < 100:
-        raise spice.SimulationError(f"the table run's last point holds {len(pairs)} nodes")
+        raise spice.SimulationError(f"the run's last point holds {len(pairs)} nodes")
     return "\n".join(".ic " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8))
 
 
-def merge(codes, duty, mean):
-    """One column a code, a repeated code's later reading kept, sorted by code."""
-    order = {}
-    for index, code in enumerate(codes):
-        order[code] = index
-    kept = sorted(order)
-    columns = [order[code] for code in kept]
-    return Table(np.array(kept), duty[:, columns], mean[:, columns])
+def run_deck(bench, name, deck, stop):
+    """Run a deck and drop its raw file once read."""
+    result = bench.run(name, deck, stop=stop, parents=PARENTS)
+    (bench.folder / f"{name}.raw").unlink(missing_ok=True)
+    return result.waves
 
 
-def full_table(table):
-    """Every code of every phase, linear between the measured codes."""
-    every = np.arange(CODES)
-    duty = np.array([np.interp(every, table.codes, row) for row in table.duty])
-    mean = np.array([np.interp(every, table.codes, row) for row in table.mean])
-    return Table(every, duty, mean)
+def slot_run(bench, band, vctrl, text, names, codes, period, state, name):
+    """A run of slots that starts and ends on the mid code: duty, mean, its final state, settling gaps."""
+    if any(row[0] != MID_CODE or row[-1] != MID_CODE for row in codes):
+        raise ValueError(f"{name}: every phase must start and end on the mid code")
+    deck, starts, stop = slot_deck(bench, band, vctrl, text, names, codes, period, state)
+    waves = run_deck(bench, name, deck, stop)
+    duty, mean, gap = read_slots(waves, starts, period, bench.vdd, name)
+    drift = check_settled(duty[:, 0], duty[:, -1], name)
+    halves = check_halves(gap, name)
+    print(f"{name}: {len(starts)} slots, mid code {drift * 100:.3f}% apart at the first and last slot, slot halves"
+          f" within {halves * 100:.3f}%", flush=True)
+    return duty, mean, final_state(waves)
 
 
-# Logic's search replayed
+def warm_state(bench, band, vctrl, period):
+    """A long run of the nominal oscillator at the mid code, whose last point starts every seed's first run.
+
+    Its last cycles are checked against the cycles just before them.
+    """
+    codes = [[MID_CODE]] * PHASES
+    deck = "\n".join([oscillator(bench, band, vctrl, nominal_names()), *trim_sources(codes, [0.0], bench.vdd),
+                      ".control", f"tran {WARM_STEP:.3g} {WARM_STOP:.9g} 0 {WARM_STEP:.3g}", "write {raw} all",
+                      ".endc"])
+    waves = run_deck(bench, "warm", deck, WARM_STOP)
+    late = WARM_STOP - WARM_CHECK_CYCLES * period
+    early = late - WARM_CHECK_CYCLES * period
+    before = [window(waves, k, early, late, bench.vdd, f"warm ph{k}").duty for k in range(PHASES)]
+    after = [window(waves, k, late, WARM_STOP, bench.vdd, f"warm ph{k}").duty for k in range(PHASES)]
+    drift = check_settled(before, after, "warm")
+    print(f"warm: mid code moved {drift * 100:.3f}% over its last {2 * WARM_CHECK_CYCLES} cycles", flush=True)
+    return final_state(waves)
+
+
+# Trim tables
+
+def segment_of(bases, level):
+    """The thermometer segment whose lowest code's level lies at or below level (0 below the first)."""
+    return max((m for m, base in enumerate(bases) if base <= level), default=0)
+
+
+def segments(bases, bands):
+    """Segments in which a phase's two searches can end and its mean lie, from the levels at codes 0, 8, ..., 56
+    and each chop state's threshold band (low, high).
+
+    The first three trials of a search are multiples of eight, so the thresholds alone fix the segment; its last
+    three trials stay inside it, and the mean lies between the two results or on the next multiple of eight.
+    """
+    low = min(band[0] for band in bands)
+    high = max(band[1] for band in bands)
+    return list(range(segment_of(bases, low), segment_of(bases, high) + 1))
+
+
+def segment_top(m):
+    return min((m + 1) * CELL_UNITS, CODES - 1)
+
+
+def unit_codes(chosen):
+    """Codes of the units run for these segments: each segment's lowest code, its three units and its top."""
+    codes = []
+    for m in chosen:
+        base = m * CELL_UNITS
+        codes += [base, *(base + unit for unit in UNITS)]
+    codes.append(segment_top(chosen[-1]))
+    return codes
+
+
+def compose(cells, units):
+    """Every code's value of one phase (duty or mean level), NaN outside the segments the units run measured.
+
+    cells holds the table run's values at 0, 8, ..., 56 and 63; units the units run's values by code. A code
+    8m + l is its segment's lowest code 8m plus the units set in l. Each unit's share of the segment's step is read
+    in the units run as (X(8m + u) - X(8m)) / (X(top) - X(8m)), with top 8m + 8 (63 in the last segment), and the
+    shares of a code's units are added and applied to the table run's own step from 8m to top. Shares taken within
+    one run keep an offset between the two runs out, and the ends of every segment stay on the table run.
+    """
+    values = np.full(CODES, np.nan)
+    for code in (*range(0, CODES, CELL_UNITS), CODES - 1):
+        if code not in cells or not np.isfinite(cells[code]):
+            raise measure.MeasureError(f"the table run has no value at code {code}")
+        values[code] = cells[code]
+    for m in range(CELLS + 1):
+        base, top = m * CELL_UNITS, segment_top(m)
+        needed = (base, top, *(base + unit for unit in UNITS))
+        if not all(code in units for code in needed):
+            continue
+        if not all(np.isfinite(units[code]) for code in needed):
+            raise measure.MeasureError(f"segment {m}: the units run's values are not finite")
+        step = units[top] - units[base]
+        if step <= 0 or cells[top] <= cells[base]:
+            raise measure.MeasureError(f"segment {m}: the value does not rise from code {base} to {top}")
+        share = {unit: (units[base + unit] - units[base]) / step for unit in UNITS}
+        for low in range(1, CELL_UNITS):
+            if base + low < top:
+                values[base + low] = cells[base] + (cells[top] - cells[base]) * sum(
+                    share[unit] for unit in UNITS if low & unit)
+    return values
+
+
+# Logic's calibration replayed
+
+class Comparator:
+    """The detector's raw output, sticky between each (phase, chop)'s down and up levels.
+
+    A decision is made against up when the output last read below in the chop state now set, and against down when
+    it last read above; the raw output carries across phase and chop changes.
+    """
+
+    def __init__(self, thresholds, raw=0):
+        self.thresholds, self.raw = thresholds, raw
+
+    def above(self, phase, chop, level):
+        up, down = self.thresholds[(phase, chop)]
+        above = bool(level > (down if self.raw ^ chop else up))
+        self.raw = int(above) ^ chop
+        return above
+
 
 def search(above):
-    """One 5-bit successive approximation as mpclk_dutycal runs it.
-
-    It starts at code 16 with bit 4 on trial, clears the trial bit when the duty reads above 50%, sets the next
-    lower bit, and after bit 0 keeps the code. above(code) is the comparator's reading, chop undone.
-    """
+    """One 6-bit successive approximation as mpclk_dutycal runs it: code 32 with bit 5 on trial, the trial bit
+    cleared when the duty reads above 50%, the next lower bit set, and after bit 0 the code kept."""
     trial_code = 1 << (BITS - 1)
     for bit in range(BITS - 1, -1, -1):
         trial = 1 << bit
@@ -233,308 +404,198 @@ def search(above):
 
 
 def mean_code(first, second):
-    """The logic's mean of the two chop results: half a code added and a tie rounded up, capped at 31.
-
-    The logic forms the sum in seven bits, so two results of 31 reach the cap (mpclk_dutycal, rounded).
-    """
-    rounded = (first + second + 2) >> 1
-    return CODES - 1 if rounded & 0x20 else rounded
+    """The logic's mean of the two chop results, half a code added and capped at 63."""
+    return min((first + second + 2) >> 1, CODES - 1)
 
 
-def calibrate(levels, thresholds):
-    """Final code of one phase. levels[code] is its mean level less half the supply; thresholds[chop] is the input
-    difference at which the comparator flips in that chop state."""
-    results = [search(lambda code, chop=chop: levels[code] > thresholds[chop]) for chop in (0, 1)]
-    return mean_code(*results), results
+def confirm(mean, above_chop0, above_chop1):
+    """The logic's last step: both readings at the mean above lower it, both below raise it, else it stays."""
+    if above_chop0 and above_chop1:
+        return max(mean - 1, 0)
+    if not above_chop0 and not above_chop1:
+        return min(mean + 1, CODES - 1)
+    return mean
 
 
-# Confirming run
+def calibrate(levels, comparator):
+    """Every phase's calibration in the logic's order. levels[phase][code] is the mean level less half the supply."""
+    found = []
+    for phase in range(PHASES):
+        trials = []
 
-def confirm_deck(bench, band, vctrl, names, codes, state, stop):
-    trims = {k: [f"t{k}_{bit}" for bit in range(BITS - 1, -1, -1)] for k in range(PHASES)}
-    sources = [f"Vt{k}_{bit} t{k}_{bit} 0 {bench.vdd if codes[k] >> bit & 1 else 0}"
-               for k in range(PHASES) for bit in range(BITS - 1, -1, -1)]
-    return "\n".join([oscillator(bench, band, vctrl, names, trims), "* trim codes found", *sources,
-                      "* start from the table run's last point", state, ".control",
-                      f"tran {STEP:.3g} {stop:.9g} 0 {STEP:.3g}",
-                      "write {raw} " + " ".join(f"v(ph{k})" for k in range(PHASES)), ".endc"])
+        def decide(code, chop, phase=phase, trials=trials):
+            level = levels[phase][code]
+            if not np.isfinite(level):
+                raise measure.MeasureError(f"ph{phase}: the search tried code {code}, which was not measured")
+            above = comparator.above(phase, chop, level)
+            trials.append((chop, int(code), above))
+            return above
 
-# Detector thresholds
-
-def combos():
-    """(phase, chop) decided at each clock edge of the threshold run, in turn."""
-    return [(phase, chop) for phase in range(PHASES) for chop in (0, 1)]
-
-
-def threshold_deck(bench, name):
-    """Detector alone, every phase input on one slow ramp through half the supply, the averages started by .ic on
-    the ramp's settled trajectory.
-
-    The selects and chop move to the next (phase, chop) at every clock cycle. All averages follow the same ramp, so
-    a select change shares almost no charge. An ideal copy of one average (avgx), loaded by an eighth of the mux
-    node, gives the level the real averages would hold without the detector's own leakage and kicks, so the input
-    difference is a phase's mean level less half the supply, as the logic sees it.
-    """
-    vdd = bench.vdd
-    rscale, cscale = bench.params.get("rscale", 1.0), bench.params.get("cscale", 1.0)
-    cycles = START_DECISIONS + 2 * SWEEP_CYCLES + TURN_DECISIONS
-    stop = (cycles + 1.5) * CLOCK
-    order = combos()
-    times = [CLOCK * (index + 0.5) for index in range(cycles + 1)]
-    picks = [order[index % len(order)] for index in range(cycles + 1)]
-    controls = [f"Vsel{bit} sel{bit} 0 {stepped([vdd * (phase >> bit & 1) for phase, _ in picks], times, 30e-12)}"
-                for bit in range(3)]
-    controls.append(f"Vchop chop 0 {stepped([vdd * chop for _, chop in picks], times, 30e-12)}")
-
-    # Lead the ramp by the averages' lag and start each node on it
-    slope = 2 * SWEEP / (SWEEP_CYCLES * CLOCK)
-    first = -SWEEP - slope * (START_DECISIONS + 1) * CLOCK
-    resistor, capacitor = 200e3 * rscale, 100e-15 * cscale
-    loaded = capacitor * (1 + 1 / PHASES)
-    lead = slope * (resistor * (capacitor + loaded) + resistor * loaded)
-    mid = vdd / 2 + first + lead - slope * resistor * (capacitor + loaded)
-    average = vdd / 2 + first
-    turn = (START_DECISIONS + SWEEP_CYCLES + TURN_DECISIONS / 2 + 1) * CLOCK
-    top = first + slope * turn
-    ahead = lead / slope
-    ramp = (f"pwl(0 {vdd / 2 + first + lead:.6g} {turn - ahead:.9g} {vdd / 2 + top:.6g} "
-            f"{stop:.9g} {vdd / 2 + top - slope * (stop + ahead - turn):.6g})")
-    start = [f".ic v(xdd.mid{k})={mid:.6g} v(xdd.avg{k})={average:.6g}" for k in range(PHASES)]
-    deck = "\n".join([
-        "* supply, clock and input ramp", "Vdd vdd 0 {vdd}",
-        f"Vclk clock 0 pulse(0 {{vdd}} {CLOCK:.6g} 30p 30p {CLOCK / 2 - 30e-12:.6g} {CLOCK:.6g})",
-        "Rclock clock clk 50", f"Vin in 0 {ramp}", *(f"Rin{k} in ph{k} 50" for k in range(PHASES)), *controls,
-        f"xdd {' '.join(f'ph{k}' for k in range(PHASES))} sel2 sel1 sel0 chop clk out vdd 0 {name}",
-        "Cdd out 0 {0.6f*cscale}",
-        "* ideal copy of one average, with an eighth of the mux node",
-        "Rmidx in midx {200k*rscale}", "Cmidx midx 0 {100f*cscale + cwire}",
-        "Ravgx midx avgx {200k*rscale}", f"Cavgx avgx 0 {{100f*cscale + cwire + (100f*cscale + 3*cwire)/{PHASES}}}",
-        "* averages start on the ramp, the reference settled", *start,
-        f".ic v(midx)={mid:.6g} v(avgx)={average:.6g} v(xdd.muxed)={average:.6g} v(xdd.ref)={vdd / 2:.6g}",
-        # Steps above 5 ps fail at the clock edges (timestep too small at node clk).
-        ".options method=trap reltol=1e-3", ".control", f"tran 5p {stop:.9g} 0 5p",
-        "write {raw} v(out) v(avgx) v(xdd.muxed) v(xdd.ref) v(xdd.avg0)", ".endc"])
-    return deck, stop
+        results = tuple(search(lambda code, chop=chop: decide(code, chop)) for chop in (0, 1))
+        mean = mean_code(*results)
+        code = confirm(mean, decide(mean, 0), decide(mean, 1))
+        found.append(Calibration(code, results, mean, trials))
+    return found
 
 
-class Threshold(NamedTuple):
-    level: float
-    own: measure.Flip
-    pooled: bool
-
-
-def read_thresholds(bench, waves, name):
-    """Each (phase, chop)'s flip as the input difference (the ideal average less half the supply, averaged over the
-    cycle around the edge), the mean of the rising and the falling sweep.
-
-    The eight phases share the comparator, so in each direction the decisions of one chop state are pooled for a
-    flip eight times finer than one phase's own. A phase keeps the pooled flip when all its own decisions agree with
-    it, else its own.
-    """
-    time = waves["time"]
-    difference = waves["v(avgx)"] - bench.vdd / 2
-    out = waves["v(out)"]
-    order = combos()
-    down = START_DECISIONS + SWEEP_CYCLES + TURN_DECISIONS
-    sweeps = {"up": range(START_DECISIONS, START_DECISIONS + SWEEP_CYCLES), "down": range(down, down + SWEEP_CYCLES)}
-    readings = {}
-    for index in range(down + SWEEP_CYCLES):
-        edge = (index + 1) * CLOCK
-        inside = (time > edge - CLOCK / 2) & (time < edge + CLOCK / 2)
-        times = np.concatenate(([edge - CLOCK / 2], time[inside], [edge + CLOCK / 2]))
-        values = np.interp(times, time, difference)
-        level = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / CLOCK
-        chop = order[index % len(order)][1]
-        readings[index] = (level, int(np.interp(edge + CLOCK / 4, time, out) > bench.vdd / 2) ^ chop)
-    found = {}
-    for direction, indices in sweeps.items():
-        for chop in (0, 1):
-            pairs = sorted(readings[index] for index in indices if order[index % len(order)][1] == chop)
-            try:
-                pooled = measure.flip_level(*zip(*pairs), f"{name} {direction} chop {chop} pooled")
-            except measure.MeasureError as error:
-                print(f"  {error}; each phase keeps its own flip", flush=True)
-                pooled = None
-            for phase in range(PHASES):
-                own = sorted(readings[index] for index in indices if order[index % len(order)] == (phase, chop))
-                agrees = pooled is not None and all(decision == (level > pooled.level) for level, decision in own)
-                if agrees:
-                    found.setdefault((phase, chop), []).append(Threshold(pooled.level, pooled, True))
-                    continue
-                decided = {decision for _, decision in own}
-                if len(decided) == 1:
-                    # Take a comparator that never flips as flipping past the sweep's end
-                    print(f"  {name} {direction} ph{phase} chop {chop}: reads {decided.pop()} over the whole sweep",
-                          flush=True)
-                    beyond = np.inf if 0 in {decision for _, decision in own} else -np.inf
-                    found.setdefault((phase, chop), []).append(Threshold(beyond, None, False))
-                    continue
-                flip = measure.flip_level(*zip(*own), f"{name} {direction} ph{phase} chop {chop}")
-                found.setdefault((phase, chop), []).append(Threshold(flip.level, flip, False))
-    return {combo: Threshold(float(np.mean([one.level for one in pair])), pair[0].own,
-                             all(one.pooled for one in pair)) for combo, pair in found.items()}
-
-
-# Bench
-
-def run_deck(bench, name, deck, stop):
-    """Run a deck, and once more with a looser voltage tolerance if it fails: at tt one seed's detector found no
-    operating point under its .ic until vntol was 0.1 mV."""
-    try:
-        return bench.run(name, deck, stop=stop, parents=PARENTS)
-    except spice.SimulationError as error:
-        print(f"  {error}; repeated with vntol=1e-4", flush=True)
-        looser = deck.replace(".options method=trap reltol=1e-3", ".options method=trap reltol=1e-3 vntol=1e-4")
-        return bench.run(f"{name}_vntol", looser, stop=stop, parents=PARENTS)
-
-
-def measure_table(bench, band, vctrl, text, names, codes, period, name):
-    deck, starts, stop = table_deck(bench, band, vctrl, names, codes, period)
-    result = run_deck(bench, name, text + deck, stop)
-    duty, mean = read_table(bench, result.waves, codes, starts, period, name)
-    state = final_state(result.waves)
-    for raw in bench.folder.glob(f"{name}*.raw"):
-        raw.unlink()
-    return duty, mean, state
-
-
-def in_duty(table, phase, level):
-    """The duty at which this phase's mean level equals level, along its own table, and whether the trim reaches it.
-
-    Past either end of the trim the end step is extended.
-    """
-    means, duties = table.mean[phase], table.duty[phase]
-    if np.any(np.diff(means) <= 0):
-        raise measure.MeasureError(f"ph{phase}: its mean level does not rise with the trim code")
-    if means[0] <= level <= means[-1]:
-        return float(np.interp(level, means, duties)), True
-    end = 0 if level < means[0] else -2
-    slope = (duties[end + 1] - duties[end]) / (means[end + 1] - means[end])
-    return float(duties[end] + slope * (level - means[end])), False
-
-
-def seed_run(bench, band, vctrl, seed, period):
-    """Tables, thresholds, the search replayed and the confirming run of one seed."""
-    vdd = bench.vdd
-    text, names = varied_cells(bench, seed)
-    text += "\n"
-
-    # Measure the trim tables
-    duty, mean, state = measure_table(bench, band, vctrl, text, names, MEASURED, period, f"table_s{seed}")
-    drift = np.max(np.abs(duty[:, -1] - duty[:, 0])) * 100
-    table = full_table(merge(MEASURED, duty, mean))
-    print(f"seed {seed}: code 16 read {drift:.3f}% apart at the first and last slot", flush=True)
-
-    # Find the detector's thresholds
-    deck, stop = threshold_deck(bench, names["xdd"])
-    waves = run_deck(bench, f"detector_s{seed}", text + deck, stop).waves
-    thresholds = read_thresholds(bench, waves, f"detector_s{seed}")
-
-    # Replay the logic's search
-    codes, residuals = [], []
-    for k in range(PHASES):
-        levels = table.mean[k] - vdd / 2
-        pair = [thresholds[(k, chop)].level for chop in (0, 1)]
-        final, results = calibrate(levels, pair)
-        if results == [CODES - 1, CODES - 1]:
-            print(f"  ph{k}: both chop results are {CODES - 1}, and the logic's mean wraps to {final}", flush=True)
-        codes.append(final)
-        if not np.all(np.isfinite(pair)):
-            print(f"  ph{k}: thresholds {pair[0] * 1e3:+.2f} / {pair[1] * 1e3:+.2f} mV, past the sweep's +-{SWEEP * 1e3:g} mV,"
-                  f" codes {results[0]} and {results[1]} -> {final}, table {table.duty[k, final] * 100:.3f}%", flush=True)
-            residuals.append(np.nan)
-            continue
-        crossing, inside = zip(*(in_duty(table, k, vdd / 2 + level) for level in pair))
-        residuals.append(np.mean(crossing) - 0.5)
-        print(f"  ph{k}: thresholds {pair[0] * 1e3:+.2f} / {pair[1] * 1e3:+.2f} mV"
-              f" ({'pooled' if thresholds[(k, 0)].pooled else 'own'} / {'pooled' if thresholds[(k, 1)].pooled else 'own'}),"
-              f" duty {crossing[0] * 100:.3f} / {crossing[1] * 100:.3f}%"
-              f"{'' if all(inside) else ' (past the trim, extended)'}, codes {results[0]} and {results[1]} -> {final},"
-              f" table {table.duty[k, final] * 100:.3f}%", flush=True)
-
-    # Confirm at the codes found
-    stop = (CONFIRM_SETTLE_CYCLES + CONFIRM_CYCLES + 0.5) * period
-    waves = run_deck(bench, f"confirm_s{seed}", text + confirm_deck(bench, band, vctrl, names, codes, state, stop),
-                     stop).waves
-    trimmed = np.array([measure.window_duty(waves["time"], node(waves, f"ph{k}"), vdd / 2,
-                                            CONFIRM_SETTLE_CYCLES * period, stop, f"confirm_s{seed} ph{k}").duty
-                        for k in range(PHASES)])
-    print(f"seed {seed}: trimmed duty " + " ".join(f"{value * 100:.3f}" for value in trimmed)
-          + f"%, cpu so far {bench.cpu_min():.2f} min", flush=True)
-    return {"table": table, "untrimmed": duty[:, -1], "trimmed": trimmed, "residual": np.array(residuals),
-            "codes": codes}
-
+# Seeds
 
 def worst_distance(values, labels):
     return measure.worst(zip(np.asarray(values) * 100, labels), "abs")
 
 
+def seed_run(bench, band, vctrl, seed, period, state, cpu):
+    """Tables, thresholds, the logic replayed and the confirming run of one seed."""
+    from mpclk.benches import dutydet
+
+    vdd = bench.vdd
+    text, names = varied_cells(bench, seed)
+
+    # Measure the thermometer cells
+    started = bench.cpu_min()
+    codes = [list(TABLE_CODES)] * PHASES
+    duty, mean, table_state = slot_run(bench, band, vctrl, text, names, codes, period, state, f"table_s{seed}")
+    cells = [{code: (duty[k, index], mean[k, index]) for index, code in enumerate(TABLE_CODES[1:-1], 1)}
+             for k in range(PHASES)]
+    cpu["tables"] += bench.cpu_min() - started
+
+    # Find the detector's thresholds
+    started = bench.cpu_min()
+    found = dutydet.thresholds(bench, text, names["xdd"], DETECTOR_SPAN, resolution=DETECTOR_RESOLUTION)
+    thresholds = {(k, chop): Threshold(float(found[(k, chop)].up), float(found[(k, chop)].down))
+                  for k in range(PHASES) for chop in (0, 1)}
+    cpu["detector"] += bench.cpu_min() - started
+
+    # Measure the units of the segments the searches can visit
+    started = bench.cpu_min()
+    chosen = []
+    for k in range(PHASES):
+        bases = [cells[k][m * CELL_UNITS][1] - vdd / 2 for m in range(CELLS + 1)]
+        bands = [sorted(thresholds[(k, chop)]) for chop in (0, 1)]
+        chosen.append(segments(bases, bands))
+    bodies = [unit_codes(picked) for picked in chosen]
+    length = max(len(body) for body in bodies)
+    codes = [[MID_CODE, *body, *[MID_CODE] * (length - len(body) + 1)] for body in bodies]
+    duty, mean, unit_state = slot_run(bench, band, vctrl, text, names, codes, period, table_state, f"units_s{seed}")
+    composed_duty, composed_mean = [], []
+    for k in range(PHASES):
+        body = range(1, 1 + len(bodies[k]))
+        composed_duty.append(compose({code: pair[0] for code, pair in cells[k].items()},
+                                     {codes[k][index]: duty[k, index] for index in body}))
+        composed_mean.append(compose({code: pair[1] for code, pair in cells[k].items()},
+                                     {codes[k][index]: mean[k, index] for index in body}))
+    composed_duty, composed_mean = np.array(composed_duty), np.array(composed_mean)
+    cpu["units"] += bench.cpu_min() - started
+
+    # Replay the logic on the composed levels
+    levels = composed_mean - vdd / 2
+    calibrations = calibrate(levels, Comparator(thresholds, raw=0))
+    other = calibrate(levels, Comparator(thresholds, raw=1))
+    for k, found in enumerate(calibrations):
+        shown = " ".join(f"{code}{'+' if above else '-'}" for chop, code, above in found.trials)
+        bands = " / ".join(f"{thresholds[(k, chop)].up * 1e3:+.1f} {thresholds[(k, chop)].down * 1e3:+.1f}"
+                           for chop in (0, 1))
+        print(f"  ph{k}: segments {chosen[k]}, up/down {bands} mV, trials {shown}, results {found.results[0]} and"
+              f" {found.results[1]}, mean {found.mean}, code {found.code}", flush=True)
+    moved = [k for k in range(PHASES) if calibrations[k].code != other[k].code]
+    print(f"seed {seed}: {len(moved)} phases end on another code if the detector starts high"
+          + (f" (ph{', ph'.join(map(str, moved))})" if moved else ""), flush=True)
+
+    # Confirm at the codes found
+    started = bench.cpu_min()
+    final = [found.code for found in calibrations]
+    stop = (CONFIRM_SETTLE + CONFIRM_MEASURED) * period
+    deck = "\n".join([text, oscillator(bench, band, vctrl, names), "* trim codes found",
+                      *trim_sources([[code] for code in final], [0.0], vdd),
+                      "* start from the units run's last point", unit_state, ".control",
+                      f"tran {STEP:.3g} {stop:.9g} 0 {STEP:.3g}",
+                      "write {raw} " + " ".join(f"v(ph{k})" for k in range(PHASES)), ".endc"])
+    waves = run_deck(bench, f"confirm_s{seed}", deck, stop)
+    begin = CONFIRM_SETTLE * period
+    trimmed = np.array([window(waves, k, begin, stop, vdd, f"confirm_s{seed} ph{k}").duty for k in range(PHASES)])
+    gaps = [halves_gap(waves, k, begin, stop, vdd, f"confirm_s{seed} ph{k}") for k in range(PHASES)]
+    halves = check_halves(gaps, f"confirm_s{seed}")
+    cpu["confirm"] += bench.cpu_min() - started
+    predicted = np.array([composed_duty[k, code] for k, code in enumerate(final)])
+    for k in range(PHASES):
+        guess = f"{predicted[k] * 100:.3f}%" if np.isfinite(predicted[k]) else "outside the measured segments"
+        print(f"  ph{k}: code {final[k]}, table {guess}, confirmed {trimmed[k] * 100:.3f}%", flush=True)
+    print(f"seed {seed}: trimmed duty " + " ".join(f"{value * 100:.3f}" for value in trimmed)
+          + f"%, halves within {halves * 100:.3f}%, cpu so far {bench.cpu_min():.2f} min", flush=True)
+    return {"duty": composed_duty, "cells": cells, "untrimmed": np.array([pair[MID_CODE][0] for pair in cells]),
+            "trimmed": trimmed, "predicted": predicted, "thresholds": thresholds, "codes": final}
+
+
+# Bench
+
 def run(bench):
     period = 1 / TARGET
+    points = period / STEP
+    print(f"step {STEP * 1e12:g} ps: {points:.0f} points a cycle at {TARGET / 1e9:g} GHz", flush=True)
+    if points < EDGE_POINTS:
+        raise spice.SimulationError(f"{points:.0f} points a cycle, {EDGE_POINTS} needed for edge timing")
 
     # Name the cells as they stand
     cells = mismatch.definitions(*cell_texts(bench))
     print("cells: " + ", ".join(f"{name} {zlib.crc32(''.join(cells[name]).encode()):08x}"
                                 for name in ("ring", "delaycell", "phbuf", "divload", "dutydet")), flush=True)
+    cpu = dict.fromkeys(("tune", "warm", "tables", "detector", "units", "confirm"), 0.0)
     band, vctrl = tune(bench)
-    seeds = {seed: seed_run(bench, band, vctrl, seed, period) for seed in mismatch.SEEDS}
+    cpu["tune"] = bench.cpu_min()
+    state = warm_state(bench, band, vctrl, period)
+    cpu["warm"] = bench.cpu_min() - cpu["tune"]
+    seeds = {seed: seed_run(bench, band, vctrl, seed, period, state, cpu) for seed in mismatch.SEEDS}
 
     # Reduce to the figures
     labels = [f"seed {seed} ph{k}" for seed in seeds for k in range(PHASES)]
     trimmed = np.concatenate([found["trimmed"] - 0.5 for found in seeds.values()])
-    untrimmed = np.concatenate([found["untrimmed"] - 0.5 for found in seeds.values()])
-    residual = np.concatenate([found["residual"] for found in seeds.values()])
-    lows = np.concatenate([found["table"].duty[:, 0] for found in seeds.values()])
-    highs = np.concatenate([found["table"].duty[:, -1] for found in seeds.values()])
-    steps = np.concatenate([np.diff(found["table"].duty, axis=1).max(axis=1) for found in seeds.values()])
     err, where = worst_distance(trimmed, labels)
     print(f"worst after trim: {where}", flush=True)
     spice.figure("err_max_pct", err)
+    untrimmed = np.concatenate([found["untrimmed"] - 0.5 for found in seeds.values()])
     err, where = worst_distance(untrimmed, labels)
-    print(f"worst at the reset code: {where}", flush=True)
+    print(f"worst at the mid code: {where}", flush=True)
     spice.figure("err_untrimmed_max_pct", err)
-    resolved = np.isfinite(residual)
-    print(f"{np.count_nonzero(~resolved)} of {residual.size} phases have a detector threshold past the sweep", flush=True)
-    spice.figure("detector_unresolved", np.count_nonzero(~resolved))
-    if np.any(resolved):
-        err, where = worst_distance(residual[resolved], [label for label, keep in zip(labels, resolved) if keep])
-        print(f"worst detector residual after chopping: {where}", flush=True)
-        spice.figure("detector_residual_max_pct", err)
-    high, where = measure.worst(zip(lows * 100, labels), "max")
+    predicted = np.concatenate([found["predicted"] for found in seeds.values()])
+    known = np.isfinite(predicted)
+    print(f"{np.count_nonzero(known)} of {predicted.size} final codes lie in the composed segments", flush=True)
+    if np.any(known):
+        difference = predicted[known] - (trimmed[known] + 0.5)
+        err, where = worst_distance(difference, [label for label, keep in zip(labels, known) if keep])
+        print(f"worst table against confirmed duty: {where}", flush=True)
+        spice.figure("composition_err_max_pct", err)
+    lows = [pair[0][0] * 100 for found in seeds.values() for pair in found["cells"]]
+    high, where = measure.worst(zip(lows, labels), "max")
     print(f"highest duty at code 0: {where}", flush=True)
     spice.figure("trim_low_pct", high)
-    low, where = measure.worst(zip(highs * 100, labels), "min")
-    print(f"lowest duty at code 31: {where}", flush=True)
+    highs = [pair[CODES - 1][0] * 100 for found in seeds.values() for pair in found["cells"]]
+    low, where = measure.worst(zip(highs, labels), "min")
+    print(f"lowest duty at code {CODES - 1}: {where}", flush=True)
     spice.figure("trim_high_pct", low)
-    step, where = measure.worst(zip(steps * 100, labels), "max")
-    print(f"largest step: {where}", flush=True)
+    steps = [(np.nanmax(np.diff(row)) * 100, label) for found in seeds.values() for row, label in
+             zip(found["duty"], labels) if np.any(np.isfinite(np.diff(row)))]
+    step, where = measure.worst(steps, "max")
+    print(f"largest step between neighbouring composed codes: {where}", flush=True)
     spice.figure("trim_step_max_pct", step)
+    offsets, spreads, combos = [], [], []
+    for seed, found in seeds.items():
+        for k in range(PHASES):
+            centres = [np.mean(found["thresholds"][(k, chop)]) for chop in (0, 1)]
+            offsets.append(((centres[0] - centres[1]) / 2 * 1e3, f"seed {seed} ph{k}"))
+            for chop in (0, 1):
+                up, down = found["thresholds"][(k, chop)]
+                spreads.append(((up - down) * 1e3, f"seed {seed} ph{k} chop {chop}"))
+    offset, where = measure.worst(offsets, "abs")
+    print(f"largest detector offset (half the chop states' difference): {where}", flush=True)
+    spice.figure("detector_offset_max_mv", offset)
+    spread, where = measure.worst(spreads, "abs")
+    print(f"largest detector hysteresis (up less down): {where}", flush=True)
+    spice.figure("detector_hysteresis_max_mv", spread)
     spice.figure("band", band)
     spice.figure("vctrl_v", vctrl)
-
-
-def write_full_table(bench, band=None, vctrl=None, out=None):
-    """Every code of seed 1 measured, for the test that the interpolation between the measured codes holds.
-    The band and vctrl of the bench's own run at the corner can be given to skip the search."""
-    period = 1 / TARGET
-    band, vctrl = (int(band), float(vctrl)) if band else tune(bench)
-    text, names = varied_cells(bench, 1)
-    codes = (RESET_CODE, *range(CODES), RESET_CODE)
-    duty, mean, _ = measure_table(bench, band, vctrl, text + "\n", names, codes, period, "table_full_s1")
-    table = merge(codes, duty, mean)
-    path = Path(out) if out else spice.ROOT / f"tests/cases/duty_full_table_{bench.corner}.csv"
-    lines = [f"# Generated by mpclk.benches.duty full at {bench.corner}: every trim code of seed 1 at "
-             f"{TARGET / 1e9:g} GHz (band {band}, vctrl {vctrl:.4f} V), transistors",
-             "phase,code,duty,mean_v"]
-    lines += [f"{k},{code},{table.duty[k, index]:.6f},{table.mean[k, index]:.6f}"
-              for k in range(PHASES) for index, code in enumerate(table.codes)]
-    path.write_text("\n".join(lines) + "\n")
-    print(f"wrote {path}", flush=True)
+    for stage, minutes in cpu.items():
+        spice.figure(f"cpu_{stage}_min", minutes)
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["full"]:
-        options = dict(argument.split("=", 1) for argument in sys.argv[2:])
-        spice.main(lambda bench: write_full_table(bench, **options))
-    else:
-        spice.main(run)
+    spice.main(run)
