@@ -9,7 +9,7 @@ module mpclk_cosim (
   output wire [15:0] dout
 );
   wire [7:0]  reg_rdata;
-  wire [39:0] trim;
+  wire [79:0] trim_n;
   wire [2:0]  dd_sel;
   wire        dd_chop;
 
@@ -30,7 +30,7 @@ module mpclk_cosim (
     .pfd_rst(dout[5]),
     .div_rst(dout[4]),
     .div_n(dout[3:2]),
-    .trim(trim),
+    .trim_n(trim_n),
     .dd_sel(dd_sel),
     .dd_chop(dd_chop),
     .locked(dout[1]),

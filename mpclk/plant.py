@@ -19,7 +19,6 @@ OFFSETS = (fit.WINDOW[0] - fit.VMID, -fit.GAIN_STEP, 0.0, fit.GAIN_STEP, fit.WIN
 PLAN = {
     "preset_ohm": 500.0,
     "logic_delay_s": 30e-12,
-    "trim_step_pct": 0.3,
     "duty_average_s": 40e-9,
 }
 FIT_FIELDS = ("icp_up_a", "icp_dn_a", "leak_a", "pfd_treset_s", "pfd_treset_q_s", "flag_late_s", "flag_early_s",
@@ -153,8 +152,8 @@ def header(fitted, curve, filter_parts, vdd, command, source):
 
 // Fit at tt
 {summary}
-// The pump's leakage is left out of the plant. The preset path, the logic's delay and the duty detector's trim
-// step and average are the plan's values, which the fit does not measure.
+// The pump's leakage is left out of the plant. The preset path, the logic's delay and the duty detector's average
+// are the plan's values, which the fit does not measure.
 namespace plant_tt {{
 
 // Reference
@@ -183,7 +182,6 @@ constexpr double divider_delay_s = {number(fitted.div_tcq_s)};
 constexpr double logic_delay_s = {number(PLAN["logic_delay_s"])};
 
 // Duty detector
-constexpr double trim_step_pct = {number(PLAN["trim_step_pct"])};
 constexpr double duty_average_s = {number(PLAN["duty_average_s"])};
 
 // Oscillator by band and vctrl, measured in the fit's band deck

@@ -19,42 +19,43 @@ module mpclk_logic (
   output logic        pfd_rst,
   output logic        div_rst,
   output logic [1:0]  div_n,
-  output logic [39:0] trim,
+  output logic [79:0] trim_n,
   output logic [2:0]  dd_sel,
   output logic        dd_chop,
   output logic        locked,
   output logic        cal_fail
 );
 
-  logic       early_s;
-  logic       late_s;
-  logic       dd_s;
-  logic       auto_relock;
-  logic       duty_enable;
-  logic       restart;
-  logic       clear_lost;
-  logic       clear_losses;
-  logic [7:0] trim_we;
-  logic [4:0] trim_wdata;
-  logic [2:0] state;
-  logic       loop_closed;
-  logic       search_start;
-  logic       search_abort;
-  logic       search_hold;
-  logic       search_busy;
-  logic       search_done;
-  logic       detect_enable;
-  logic       lock_seen;
-  logic       loss_seen;
-  logic       duty_start;
-  logic       duty_abort;
-  logic       duty_busy;
-  logic       duty_done;
-  logic       duty_finished;
-  logic       lost_lock;
-  logic [1:0] retries;
-  logic [7:0] loss_count;
-  logic [7:0] lock_time;
+  logic        early_s;
+  logic        late_s;
+  logic        dd_s;
+  logic        auto_relock;
+  logic        duty_enable;
+  logic        restart;
+  logic        clear_lost;
+  logic        clear_losses;
+  logic [7:0]  trim_we;
+  logic [5:0]  trim_wdata;
+  logic [47:0] trim;
+  logic [2:0]  state;
+  logic        loop_closed;
+  logic        search_start;
+  logic        search_abort;
+  logic        search_hold;
+  logic        search_busy;
+  logic        search_done;
+  logic        detect_enable;
+  logic        lock_seen;
+  logic        loss_seen;
+  logic        duty_start;
+  logic        duty_abort;
+  logic        duty_busy;
+  logic        duty_done;
+  logic        duty_finished;
+  logic        lost_lock;
+  logic [1:0]  retries;
+  logic [7:0]  loss_count;
+  logic [7:0]  lock_time;
 
   // Synchronise the analog inputs
   mpclk_sync #(.WIDTH(3)) sync (
@@ -165,6 +166,11 @@ module mpclk_logic (
     .dd_chop    (dd_chop),
     .busy       (duty_busy),
     .done       (duty_done)
+  );
+
+  mpclk_trimdec trimdec (
+    .trim   (trim),
+    .trim_n (trim_n)
   );
 
   // Loop controls

@@ -18,7 +18,7 @@ module mpclk_regs (
   output logic        clear_lost,
   output logic        clear_losses,
   output logic [7:0]  trim_we,
-  output logic [4:0]  trim_wdata,
+  output logic [5:0]  trim_wdata,
 
   // Status
   input  logic        locked,
@@ -38,7 +38,7 @@ module mpclk_regs (
   input  logic        early_s,
   input  logic        late_s,
   input  logic        dd_s,
-  input  logic [39:0] trim
+  input  logic [47:0] trim
 );
 
   // Addresses
@@ -54,12 +54,12 @@ module mpclk_regs (
   logic       write_divide;
   logic       write_control;
   logic [2:0] trim_index;
-  logic [4:0] trim_read;
-  logic [2:0] unused_wdata;
+  logic [5:0] trim_read;
+  logic [1:0] unused_wdata;
 
-  assign unused_wdata = reg_wdata[7:5];
+  assign unused_wdata = reg_wdata[7:6];
   assign trim_index   = reg_addr[2:0];
-  assign trim_read    = trim[5*trim_index +: 5];
+  assign trim_read    = trim[6*trim_index +: 6];
 
   assign write_divide  = reg_we && (reg_addr == ADDR_DIVIDE);
   assign write_control = reg_we && (reg_addr == ADDR_CONTROL);
@@ -68,7 +68,7 @@ module mpclk_regs (
   assign restart      = (write_divide && (reg_wdata[1:0] != div_n)) || (write_control && reg_wdata[2]);
   assign clear_lost   = reg_we && (reg_addr == ADDR_STATUS) && reg_wdata[2];
   assign clear_losses = reg_we && (reg_addr == ADDR_LOSSES);
-  assign trim_wdata   = reg_wdata[4:0];
+  assign trim_wdata   = reg_wdata[5:0];
 
   always_comb begin
     for (int k = 0; k < 8; k++) trim_we[k] = reg_we && (reg_addr == 4'(8 + k));
@@ -99,7 +99,7 @@ module mpclk_regs (
       ADDR_LOSSES:  reg_rdata = loss_count;
       ADDR_FLAGS:   reg_rdata = {5'd0, dd_s, late_s, early_s};
       ADDR_LOCKT:   reg_rdata = lock_time;
-      default:      reg_rdata = {3'd0, trim_read};
+      default:      reg_rdata = {2'd0, trim_read};
     endcase
   end
 

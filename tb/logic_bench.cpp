@@ -29,6 +29,9 @@ constexpr long LOSS_FLAGS = 4;
 constexpr long TIMEOUT = 256;
 constexpr long MOST_RETRIES = 3;
 constexpr long DUTY_WAIT = 128;
+constexpr long DUTY_BITS = 6;
+constexpr long DUTY_DECISIONS = 2 * DUTY_BITS + 2;  // both chop searches and the two confirming decisions
+constexpr int TRIM_TOP = 63;
 constexpr long START_UP = 359;  // 1.44 us at 250 MHz, against 2 us
 
 // Synchroniser latency: an input fed at edge j reaches the detectors at edge j + 2
@@ -110,7 +113,14 @@ class Bench {
     c.pfd_rst = top->pfd_rst;
     c.div_rst = top->div_rst;
     c.div_n = top->div_n;
-    for (int k = 0; k < 8; k++) c.trim[k] = static_cast<int>((top->trim >> (5 * k)) & 31);
+    for (int k = 0; k < 8; k++) {
+      int bits = 0;
+      for (int bit = 0; bit < 10; bit++) {
+        const int index = 10 * k + bit;
+        bits |= static_cast<int>((top->trim_n[index / 32] >> (index % 32)) & 1u) << bit;
+      }
+      c.trim_n[k] = bits;
+    }
     c.dd_sel = top->dd_sel;
     c.dd_chop = top->dd_chop;
     return c;
@@ -167,6 +177,28 @@ class Bench {
 
   bool flagged(long k) const { return k >= 0 && k < now() && (trace[k].early_in || trace[k].late_in); }
 };
+
+// Trim code of one phase's decoder outputs, or -1 when the cells are not a thermometer from th1n
+int trim_code(int trim_n) {
+  int cells = 0;
+  while (cells < 7 && !((trim_n >> (3 + cells)) & 1)) cells++;
+  for (int cell = cells; cell < 7; cell++) {
+    if (!((trim_n >> (3 + cell)) & 1)) return -1;
+  }
+  return 8 * cells + (~trim_n & 7);
+}
+
+// Decoder outputs for a code, from the buffer's pin definition
+int expected_trim_n(int code) {
+  int bits = 0;
+  for (int cell = 1; cell <= 7; cell++) {
+    if ((code >> 3) < cell) bits |= 1 << (2 + cell);
+  }
+  for (int bit = 0; bit < 3; bit++) {
+    if (!((code >> bit) & 1)) bits |= 1 << bit;
+  }
+  return bits;
+}
 
 // Search timing and decisions from the recorded inputs
 struct SearchResult {
@@ -483,14 +515,44 @@ void case_loss_window() {
         relock, relock - lost, predicted);
 }
 
-// Duty calibration replayed on the plant's static duty and comparator
-int ideal_sar(const Plant &plant, int phase, double threshold_shift_pct) {
+// Comparator read as the logic reads it: dd_out with the chop swap undone
+bool reads_above(const Plant &plant, int phase, int code, bool chop) {
+  const double shift = chop ? -plant.comparator_offset_pct : plant.comparator_offset_pct;
+  const double seen = plant.duty_pct(phase, code) - 50.0 + shift;
+  const bool out = chop ? (seen < 0) : (seen > 0);
+  return out != chop;
+}
+
+// Duty calibration of one phase replayed on the plant's static duty and comparator
+struct Replay {
+  std::vector<int> trials;  // code held in each decision of the phase
+  int results[2] = {0, 0};
+  int mean = 0;
   int code = 0;
-  for (int bit = 4; bit >= 0; bit--) {
-    const int trial = code | (1 << bit);
-    if (plant.duty_pct(phase, trial) - 50.0 + threshold_shift_pct <= 0) code = trial;
+};
+
+Replay replay_phase(const Plant &plant, int phase) {
+  Replay replay;
+  for (int chop = 0; chop < 2; chop++) {
+    int code = 0;
+    for (int bit = DUTY_BITS - 1; bit >= 0; bit--) {
+      const int trial = code | (1 << bit);
+      replay.trials.push_back(trial);
+      if (!reads_above(plant, phase, trial, chop)) code = trial;
+    }
+    replay.results[chop] = code;
   }
-  return code;
+
+  // Mean with half a code added, then one confirming decision in each chop state
+  replay.mean = std::min(TRIM_TOP, (replay.results[0] + replay.results[1] + 2) / 2);
+  replay.trials.push_back(replay.mean);
+  replay.trials.push_back(replay.mean);
+  const bool above_low = reads_above(plant, phase, replay.mean, false);
+  const bool above_high = reads_above(plant, phase, replay.mean, true);
+  replay.code = replay.mean;
+  if (above_low && above_high) replay.code = std::max(0, replay.mean - 1);
+  if (!above_low && !above_high) replay.code = std::min(TRIM_TOP, replay.mean + 1);
+  return replay;
 }
 
 void case_duty(const char *name, const std::array<double, 8> &offsets, double comparator_pct) {
@@ -504,53 +566,110 @@ void case_duty(const char *name, const std::array<double, 8> &offsets, double co
   check(a.lock > 0, "locked (band %d)", a.band);
   if (a.lock < 0) return;
   const long start = a.lock + 1;
-  const long length = 8 * 2 * 5 * DUTY_WAIT;
+  const long length = 8 * DUTY_DECISIONS * DUTY_WAIT;
   bench.run(start + length + 40 - bench.now());
 
-  // Phase, chop and trial timing
+  std::array<Replay, 8> replays;
+  for (int k = 0; k < 8; k++) replays[k] = replay_phase(bench.plant, k);
+
+  // Phase, chop and trial codes against the replay
   bool timing_ok = true;
+  bool thermometer = true;
+  long wrong_trial = -1;
   for (long k = start; k < start + length; k++) {
     const long decision = (k - start) / DUTY_WAIT;
-    const int phase = static_cast<int>(decision / 10);
-    const bool chop = (decision % 10) >= 5;
+    const int phase = static_cast<int>(decision / DUTY_DECISIONS);
+    const long step = decision % DUTY_DECISIONS;
+    const bool chop = (step >= DUTY_BITS && step < 2 * DUTY_BITS) || step == 2 * DUTY_BITS + 1;
     const Sample &s = bench.trace[k];
     if (s.out.dd_sel != phase || s.out.dd_chop != chop || !s.locked) timing_ok = false;
-    if ((k - start) % DUTY_WAIT != 0 && s.out.trim != bench.trace[k - 1].out.trim) timing_ok = false;
+    if ((k - start) % DUTY_WAIT != 0 && s.out.trim_n != bench.trace[k - 1].out.trim_n) timing_ok = false;
+    for (int p = 0; p < 8; p++) thermometer = thermometer && trim_code(s.out.trim_n[p]) >= 0;
+    if (wrong_trial < 0 && trim_code(s.out.trim_n[phase]) != replays[phase].trials[step]) wrong_trial = k;
   }
-  check(timing_ok, "phases 0 to 7 in turn, chop low then high, each trial code held %ld cycles", DUTY_WAIT);
-  check(bench.trace[start + length].out.trim == bench.trace.back().out.trim,
+  check(timing_ok, "phases 0 to 7 in turn, chop low then high, then the mean in both, each code held %ld cycles",
+        DUTY_WAIT);
+  check(thermometer, "every phase's cells a thermometer from th1n throughout");
+  check(wrong_trial < 0, "each trial code as the replay sets it (first difference at edge %ld)", wrong_trial);
+  check(bench.trace[start + length].out.trim_n == bench.trace.back().out.trim_n,
         "trims final %ld cycles after the calibration starts, one cycle after lock", length);
   check((bench.read(ADDR_STATUS) & 0x8) != 0, "duty_done set");
 
-  // Each trim against the SAR replay and the best code
+  // Each trim against the replay and the best code
   int nearest = 0;
   for (int k = 0; k < 8; k++) {
-    const int low_result = ideal_sar(bench.plant, k, comparator_pct);
-    const int high_result = ideal_sar(bench.plant, k, -comparator_pct);
-    const int replay = std::min(31, (low_result + high_result + 2) / 2);
-    const double best = 16.0 - offsets[k] / plant_tt::trim_step_pct;
-    const int code = bench.trace.back().out.trim[k];
-    const int low = std::clamp(static_cast<int>(std::floor(best)), 0, 31);
-    const int high = std::clamp(static_cast<int>(std::ceil(best)), 0, 31);
-    nearest += (code == std::clamp(static_cast<int>(std::lround(best)), 0, 31));
+    const Replay &replay = replays[k];
+    const double best = buffer::trim_mid_code - offsets[k] / buffer::trim_step_pct;
+    const int code = trim_code(bench.trace.back().out.trim_n[k]);
+    const int low = std::clamp(static_cast<int>(std::floor(best)), 0, TRIM_TOP);
+    const int high = std::clamp(static_cast<int>(std::ceil(best)), 0, TRIM_TOP);
+    nearest += (code == std::clamp(static_cast<int>(std::lround(best)), 0, TRIM_TOP));
     const double error = bench.plant.duty_pct(k, code) - 50.0;
-    check(code == replay, "phase %d: trim %d, the mean of chop results %d and %d", k, code, low_result,
-          high_result);
-    check(code == low || code == high, "phase %d: trim %d next to the best %.2f, duty %.3f%% (%+.2f steps)", k, code,
-          best, 50.0 + error, error / plant_tt::trim_step_pct);
+    check(code == replay.code, "phase %d: trim %d, chop results %d and %d, mean %d confirmed as %d", k, code,
+          replay.results[0], replay.results[1], replay.mean, replay.code);
+    if (best < 0 || best > TRIM_TOP) {
+      check(code == (best < 0 ? 0 : TRIM_TOP), "phase %d: best %.2f beyond the range, trim saturates at %d", k,
+            best, code);
+    } else {
+      check(code == low || code == high, "phase %d: trim %d next to the best %.2f, duty %.3f%% (%+.2f steps)", k,
+            code, best, 50.0 + error, error / buffer::trim_step_pct);
+    }
     check(bench.read(ADDR_TRIM0 + k) == code, "phase %d trim register reads %d", k, bench.read(ADDR_TRIM0 + k));
   }
   std::printf("  %d of 8 phases at the nearest code\n", nearest);
 }
 
-// Offsets from a fixed seed, within 4.5% either way
+// Offsets from a fixed seed, within 5.5% either way
 std::array<double, 8> seeded_offsets(uint32_t seed) {
   std::array<double, 8> offsets{};
   for (double &offset : offsets) {
     seed = seed * 1664525u + 1013904223u;
-    offset = -4.5 + 9.0 * (seed >> 8) / double(1u << 24);
+    offset = -5.5 + 11.0 * (seed >> 8) / double(1u << 24);
   }
   return offsets;
+}
+
+// Offset that puts a phase's best code at a given code
+double offset_for(double best) { return (buffer::trim_mid_code - best) * buffer::trim_step_pct; }
+
+void case_trim_decoder() {
+  std::printf("case trim decoder: every code of every phase through the TRIM registers\n");
+  Bench bench(plant_tt::f_ref_hz);
+  bench.write(ADDR_CONTROL, 0x1);
+
+  // Reset code
+  bool reset_ok = true;
+  for (long k = 0; k < bench.now(); k++) {
+    for (int p = 0; p < 8; p++) reset_ok = reset_ok && bench.trace[k].out.trim_n[p] == buffer::trim_reset_n;
+  }
+  check(reset_ok, "code 32 on every phase from reset: th4n to th1n low, th7n to th5n and the LSBs high (0x%03x)",
+        buffer::trim_reset_n);
+
+  // Known patterns
+  check(expected_trim_n(0) == 0x3ff && expected_trim_n(63) == 0x000 && expected_trim_n(32) == 0x387 &&
+            expected_trim_n(9) == 0x3f6 && expected_trim_n(46) == 0x301,
+        "patterns of codes 0, 63, 32, 9 and 46");
+
+  // Every code on every phase, upper data bits ignored
+  int wrong = 0;
+  int others_moved = 0;
+  int wrong_read = 0;
+  for (int p = 0; p < 8; p++) {
+    for (int code = 0; code <= TRIM_TOP; code++) {
+      const int other = (p + 3) % 8;
+      const int before = bench.trace.back().out.trim_n[other];
+      bench.write(ADDR_TRIM0 + p, code | 0xc0);
+      const Controls &out = bench.trace.back().out;
+      if (out.trim_n[p] != expected_trim_n(code) || trim_code(out.trim_n[p]) != code) {
+        if (wrong++ < 4) std::printf("  phase %d code %d gives 0x%03x\n", p, code, out.trim_n[p]);
+      }
+      others_moved += out.trim_n[other] != before;
+      wrong_read += bench.read(ADDR_TRIM0 + p) != code;
+    }
+  }
+  check(wrong == 0, "512 writes: each phase's cells and LSBs as its code sets them (%d wrong)", wrong);
+  check(others_moved == 0, "a write moves no other phase (%d moved)", others_moved);
+  check(wrong_read == 0, "each TRIM register reads its code, bits 7 and 6 dropped (%d wrong)", wrong_read);
 }
 
 }  // namespace
@@ -568,8 +687,18 @@ int main(int argc, char **argv) {
   case_step_n();
   case_jump();
   case_loss_window();
+  case_trim_decoder();
   case_duty("fixed", {2.1, -3.3, 0.7, -0.2, 4.0, -4.1, 1.45, -1.05}, 0.55);
   case_duty("seed 7", seeded_offsets(7), -0.2);
+  case_duty("low end on even phases, top end on odd",
+            {offset_for(0.6), offset_for(62.4), offset_for(1.1), offset_for(61.9), offset_for(1.7), offset_for(61.3),
+             offset_for(2.3), offset_for(60.7)},
+            0.08);
+  case_duty("top end on even phases, low end on odd",
+            {offset_for(62.2), offset_for(0.8), offset_for(61.6), offset_for(1.4), offset_for(60.9), offset_for(2.0),
+             offset_for(62.5), offset_for(0.5)},
+            -0.08);
+  case_duty("beyond both ends", {7.0, -7.0, 6.6, -6.4, 8.0, -8.0, 6.5, -6.2}, 0.3);
 
   std::printf("%d checks, %d failed\n", checks, failures);
   std::printf("failures = %d\n", failures);

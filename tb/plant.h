@@ -9,6 +9,21 @@
 
 #include "plant_tt.h"
 
+// Phase buffer trim, a design constant of the buffer: seven thermometer cells of 8 units and three binary units
+namespace buffer {
+constexpr double trim_step_pct = 0.19;  // duty a unit
+constexpr int trim_mid_code = 32;       // 50% with no offset
+constexpr int trim_reset_n = 0x387;     // code 32: th4n to th1n low
+}  // namespace buffer
+
+// Units switched on by one phase's active-low trim inputs (th7n..th1n on bits 9..3, lsb2n..lsb0n on 2..0)
+inline int trim_units(int trim_n) {
+  int units = 0;
+  for (int cell = 3; cell <= 9; cell++) units += ((trim_n >> cell) & 1) ? 0 : 8;
+  for (int bit = 0; bit < 3; bit++) units += ((trim_n >> bit) & 1) ? 0 : (1 << bit);
+  return units;
+}
+
 // Logic outputs as the plant sees them
 struct Controls {
   int band = 64;
@@ -18,7 +33,8 @@ struct Controls {
   bool pfd_rst = true;
   bool div_rst = true;
   int div_n = 3;
-  std::array<int, 8> trim{16, 16, 16, 16, 16, 16, 16, 16};
+  std::array<int, 8> trim_n{buffer::trim_reset_n, buffer::trim_reset_n, buffer::trim_reset_n, buffer::trim_reset_n,
+                            buffer::trim_reset_n, buffer::trim_reset_n, buffer::trim_reset_n, buffer::trim_reset_n};
   int dd_sel = 0;
   bool dd_chop = false;
 };
@@ -47,8 +63,8 @@ class Plant {
 
   Plant() { averages.fill(50.0); }
 
-  double duty_pct(int phase_index, int code) const {
-    return 50.0 + duty_offset_pct[phase_index] + plant_tt::trim_step_pct * (code - 16);
+  double duty_pct(int phase_index, int units) const {
+    return 50.0 + duty_offset_pct[phase_index] + buffer::trim_step_pct * (units - buffer::trim_mid_code);
   }
 
   double frequency() const { return plant_tt::f_osc(controls.band, vctrl); }
@@ -83,7 +99,7 @@ class Plant {
 
     // Duty averages
     const double settle = 1.0 - std::exp(-period / plant_tt::duty_average_s);
-    for (int i = 0; i < 8; i++) averages[i] += (duty_pct(i, controls.trim[i]) - averages[i]) * settle;
+    for (int i = 0; i < 8; i++) averages[i] += (duty_pct(i, trim_units(controls.trim_n[i])) - averages[i]) * settle;
   }
 
  private:

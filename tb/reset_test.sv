@@ -22,7 +22,7 @@ module reset_test;
   logic        pfd_rst;
   logic        div_rst;
   logic [1:0]  div_n;
-  logic [39:0] trim;
+  logic [79:0] trim_n;
   logic [2:0]  dd_sel;
   logic        dd_chop;
   logic        locked;
@@ -33,10 +33,10 @@ module reset_test;
   always #2 clk_ref = ~clk_ref;
 
   // Every output bit, in port order
-  localparam int OUTPUT_BITS = 68;
+  localparam int OUTPUT_BITS = 108;
 
   logic [OUTPUT_BITS-1:0] outputs;
-  assign outputs = {reg_rdata, band, bias_en, vc_preset, cp_en, pfd_rst, div_rst, div_n, trim, dd_sel, dd_chop,
+  assign outputs = {reg_rdata, band, bias_en, vc_preset, cp_en, pfd_rst, div_rst, div_n, trim_n, dd_sel, dd_chop,
                     locked, cal_fail};
 
   logic [OUTPUT_BITS-1:0] unknown = '0;

@@ -79,8 +79,10 @@ def test_header_holds_the_fitted_numbers():
     # Plan's values, kept
     assert values["preset_ohm"] == 500
     assert values["logic_delay_s"] == pytest.approx(30e-12)
-    assert values["trim_step_pct"] == 0.3
     assert values["duty_average_s"] == pytest.approx(40e-9)
+
+    # The trim's step is the buffer's design constant, in tb/plant.h
+    assert "trim_step_pct" not in values
 
 
 def test_band_table_rows_by_code_and_vctrl():
@@ -241,3 +243,13 @@ def test_committed_header_is_generated():
     for code, row in enumerate(rows):
         assert all(low < high for low, high in zip(row, row[1:])), f"band {code} does not rise with vctrl"
     print(f"  {rows[0][0] / 1e9:.4f} to {rows[-1][-1] / 1e9:.4f} GHz over the bands and window")
+
+
+def test_trim_constants_are_hand_written():
+    generated = constants((plant.ROOT / "tb" / "plant_tt.h").read_text())
+    assert "trim_step_pct" not in generated
+    hand = (plant.ROOT / "tb" / "plant.h").read_text()
+    step = float(re.search(r"constexpr double trim_step_pct = ([^;]+);", hand).group(1))
+    mid = int(re.search(r"constexpr int trim_mid_code = (\d+);", hand).group(1))
+    print(f"  {step}% a code, centred at code {mid}")
+    assert (step, mid) == (0.19, 32)

@@ -1,4 +1,5 @@
 // Duty calibration cases for the search replay
+// 14 cases, one line each, then done
 
 `timescale 1ns / 1ps
 
@@ -8,7 +9,7 @@ module duty_search_tb;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
   logic        dd_s;
-  logic [39:0] trim;
+  logic [47:0] trim;
   logic [2:0]  dd_sel;
   logic        dd_chop;
   logic        busy;
@@ -26,7 +27,7 @@ module duty_search_tb;
     .abort      (1'b0),
     .dd_s       (dd_s),
     .trim_we    (8'd0),
-    .trim_wdata (5'd0),
+    .trim_wdata (6'd0),
     .trim       (trim),
     .dd_sel     (dd_sel),
     .dd_chop    (dd_chop),
@@ -38,7 +39,7 @@ module duty_search_tb;
 
   // Comparator: the duty reads above 50% past the crossing, moved by the offset, and chop inverts the output
   always_comb begin
-    code = int'(trim[5*dd_sel +: 5]);
+    code = int'(trim[6*dd_sel +: 6]);
     dd_s = ((code * 10 > crossing[dd_sel] + (dd_chop ? -offset : offset)) ? 1'b1 : 1'b0) ^ dd_chop;
   end
 
@@ -50,21 +51,37 @@ module duty_search_tb;
     wait (done);
     @(negedge clk);
     $write("case %0d offset %0d:", number, offset);
-    for (int k = 0; k < 8; k++) $write(" %0d/%0d", crossing[k], trim[5*k +: 5]);
+    for (int k = 0; k < 8; k++) $write(" %0d/%0d", crossing[k], trim[6*k +: 6]);
     $write("\n");
   endtask
 
   initial begin
     offset = 0;
-    for (int k = 0; k < 8; k++) crossing[k] = 160;
+    for (int k = 0; k < 8; k++) crossing[k] = 320;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    calibrate(1, 145, 0, 0);
-    calibrate(2, 150, 0, 12);
-    calibrate(3, 3, 41, 7);
-    calibrate(4, -5, 57, -23);
-    calibrate(5, 400, 0, 0);
-    calibrate(6, 12, 37, 31);
+
+    // Middle and spread over the range
+    calibrate(1, 315, 0, 0);
+    calibrate(2, 320, 0, 12);
+    calibrate(3, 3, 89, 7);
+    calibrate(4, -5, 90, -23);
+    calibrate(5, 12, 83, 31);
+
+    // Near both ends, small and large offsets
+    calibrate(6, 2, 3, 4);
+    calibrate(7, 608, 3, -4);
+    calibrate(8, 5, 8, 40);
+    calibrate(9, 625, -8, -40);
+
+    // Beyond both ends
+    calibrate(10, 800, 0, 0);
+    calibrate(11, -8, -9, 6);
+    calibrate(12, 636, 11, -9);
+
+    // Crossings on whole codes, so that decisions tie
+    calibrate(13, 0, 90, 0);
+    calibrate(14, 630, -90, 10);
     $display("done");
     $finish;
   end
