@@ -62,7 +62,7 @@ module duty_search_tb;
     rst_n = 1'b1;
 
     // Middle and spread over the range
-    calibrate(1, 315, 0, 0);
+    calibrate(1, 313, 1, 0);
     calibrate(2, 320, 0, 12);
     calibrate(3, 3, 89, 7);
     calibrate(4, -5, 90, -23);

@@ -35,7 +35,7 @@ The logic (rtl/, top module mpclk_logic) runs on clk_ref alone and drives every 
 | reg_rdata[7:0] | out | register read data |
 | band[6:0], bias_en, vc_preset, cp_en, pfd_rst, div_rst | out | to the analog top's pins of the same names |
 | div_n[1:0] | out | N - 10, to n1 and n0 |
-| trim[39:0] | out | trim code of phase k on trim[5k+4:5k], to tk_4 to tk_0 |
+| trim_n[79:0] | out | decoded trim of phase k on trim_n[10k+9:10k], active low, to tk_th7n to tk_th1n and tk_lsb2n to tk_lsb0n (rtl/README.md, Trim decoder) |
 | dd_sel[2:0], dd_chop | out | duty detector phase select and input swap |
 | locked, cal_fail | out | lock declared, and lock not declared within 256 cycles of closing the loop |
 
@@ -62,7 +62,7 @@ Writes take effect on the rising edge of clk_ref with reg_we high. reg_rdata fol
 | 0x5 | LOSSES | [7:0] losses | read, any write clears | 0 | losses of lock, saturating at 255 |
 | 0x6 | FLAGS | [0] early, [1] late, [2] dd_out | read | 0 | inputs after the synchroniser |
 | 0x7 | LOCK_TIME | [7:0] cycles | read | 0 | cycles from closing the loop to the last lock, saturating at 255 |
-| 0x8 to 0xF | TRIM0 to TRIM7 | [4:0] trim | read/write | 16 | trim code of phase 0 to 7 (trim[5k+4:5k]); writes are taken while the duty calibration is idle |
+| 0x8 to 0xF | TRIM0 to TRIM7 | [5:0] trim | read/write | 32 | trim code of phase 0 to 7 in offset binary, decoded onto trim_n[10k+9:10k]; writes are taken while the duty calibration is idle |
 
 A write to CONTROL sets auto_relock and duty_enable from bits 0 and 1 as well, so write them with the restart bit.
 

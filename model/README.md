@@ -52,7 +52,7 @@ model/held.sp ties fband to vco_fband, lets preset and the divider's and detecto
 
 ### Logic controls
 
-model/logic.sp runs the logic in a d_cosim instance. vlnggen reorders a module's ports, so model/mpclk_cosim.v wraps the logic with one 18-bit input vector (clk_ref, rst_n, early, late, dd_out, reg_we, reg_addr, reg_wdata) and one 16-bit output vector (band, bias_en, vc_preset, cp_en, pfd_rst, div_rst, div_n, locked, cal_fail). The first node of each vector in the deck is its most significant bit. Each output that drives the loop passes a d_buffer of logic_tcq, so a reset released at a reference edge takes effect from the next edge. Verilator starts every input at 0 and resets only on a falling rst_n, so rst_n starts high, falls at 1 ns and rises at loop_release. The deck that includes it gives the register bus (dwe, da3 to da0, dw7 to dw0), the `.model logic_model d_cosim simulation="..."` line with the compiled library, and the band source `Bfband fband 0 V=pwl(v(code), ...)`, a table of band frequencies at vmid in GHz by band code. bias_en, the duty trim and dd_out are not modelled (the bias is an ideal vmid, and dd_out is held low).
+model/logic.sp runs the logic in a d_cosim instance. vlnggen reorders a module's ports, so model/mpclk_cosim.v wraps the logic with one 18-bit input vector (clk_ref, rst_n, early, late, dd_out, reg_we, reg_addr, reg_wdata) and one 16-bit output vector (band, bias_en, vc_preset, cp_en, pfd_rst, div_rst, div_n, locked, cal_fail). The first node of each vector in the deck is its most significant bit. Each output that drives the loop passes a d_buffer of logic_tcq, so a reset released at a reference edge takes effect from the next edge. Verilator starts every input at 0 and resets only on a falling rst_n, so rst_n starts high, falls at 1 ns and rises at loop_release. The deck that includes it gives the register bus (dwe, da3 to da0, dw7 to dw0), the `.model logic_model d_cosim simulation="..."` line with the compiled library, and the band source `Bfband fband 0 V=pwl(v(code), ...)`, a table of band frequencies at vmid in GHz by band code. bias_en, the duty trim (the logic's trim_n[79:0], left unconnected in the wrapper) and dd_out are not modelled (the bias is an ideal vmid, and dd_out is held low).
 
 You build the logic's library from the repository root as the model bench does:
 
