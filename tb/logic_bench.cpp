@@ -619,6 +619,36 @@ void case_duty(const char *name, const std::array<double, 8> &offsets, double co
   std::printf("  %d of 8 phases at the nearest code\n", nearest);
 }
 
+void case_duty_abort() {
+  const int n = 12;
+  std::printf("case lock lost while phase 1 is under calibration\n");
+  Bench bench(plant_tt::f_ref_hz);
+  bench.plant.duty_offset_pct = {1.3, -2.2, 0, 0, 0, 0, 0, 0};
+  bench.write(ADDR_TRIM0 + 1, 5);
+  Acquisition a = cold_start(bench, n);
+  check(a.lock > 0, "locked (band %d)", a.band);
+  if (a.lock < 0) return;
+
+  // Jump the reference in the third decision of phase 1
+  const long phase_one = a.lock + 1 + DUTY_DECISIONS * DUTY_WAIT;
+  bench.run(phase_one + 2 * DUTY_WAIT + 40 - bench.now());
+  const long jump = bench.now();
+  const int calibrated = trim_code(bench.trace[jump - 1].out.trim_n[0]);
+  const int trial = trim_code(bench.trace[jump - 1].out.trim_n[1]);
+  check(bench.trace[jump - 1].out.dd_sel == 1 && trial != 5 && trial != buffer::trim_mid_code,
+        "phase 1 under calibration at edge %ld, trial code %d", jump, trial);
+  bench.plant.f_ref_hz *= 1.03;
+  bench.run(40);
+  const long lost = bench.first(jump, [](const Sample &s) { return !s.locked; });
+  check(lost > 0, "lock lost at edge %ld", lost);
+  if (lost < 0) return;
+  const Controls &out = bench.trace[lost].out;
+  check(trim_code(out.trim_n[1]) == 5 && !out.dd_chop,
+        "phase 1 back to its written code 5 and chop low on the loss edge (code %d)", trim_code(out.trim_n[1]));
+  check(trim_code(out.trim_n[0]) == calibrated, "phase 0 keeps its calibrated code %d", calibrated);
+  check(!(bench.read(ADDR_STATUS) & 0x8), "duty_done clear");
+}
+
 // Offsets from a fixed seed, within 5.5% either way
 std::array<double, 8> seeded_offsets(uint32_t seed) {
   std::array<double, 8> offsets{};
@@ -688,6 +718,7 @@ int main(int argc, char **argv) {
   case_jump();
   case_loss_window();
   case_trim_decoder();
+  case_duty_abort();
   case_duty("fixed", {2.1, -3.3, 0.7, -0.2, 4.0, -4.1, 1.45, -1.05}, 0.55);
   case_duty("seed 7", seeded_offsets(7), -0.2);
   case_duty("low end on even phases, top end on odd",
