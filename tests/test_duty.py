@@ -324,12 +324,17 @@ def slot_wave(highs, period=1e-9, step=1e-12, edge=20e-12):
 
 def test_slot_halves_read_a_known_drift():
     print("a slot's halves: 50% then 51% reads a gap of 1%", flush=True)
-    t, v = slot_wave([0.5e-9] * 3 + [0.51e-9] * 3 + [0.51e-9])
+    t, v = slot_wave([0.5e-9] * 3 + [0.51e-9] * 3)
     waves = {"time": t, "v(ph2)": v}
-    gap = duty.halves_gap(waves, 2, 0.5e-9, 6.5e-9, VDD, "known")
+    gap = duty.halves_gap(waves, 2, 0.5e-9, 4.5e-9, VDD, "known")
     assert gap == pytest.approx(0.01, abs=1e-6)
-    t, v = slot_wave([0.51e-9] * 3 + [0.5e-9] * 4)
-    assert duty.halves_gap({"time": t, "v(ph2)": v}, 2, 0.5e-9, 6.5e-9, VDD, "known") == pytest.approx(-0.01, abs=1e-6)
+    t, v = slot_wave([0.51e-9] * 3 + [0.5e-9] * 3)
+    assert duty.halves_gap({"time": t, "v(ph2)": v}, 2, 0.5e-9, 4.5e-9, VDD, "known") == pytest.approx(-0.01, abs=1e-6)
+    # Two whole cycles in a window of three, one a half
+    t, v = slot_wave([0.5e-9, 0.5e-9, 0.52e-9, 0.5e-9])
+    assert duty.halves_gap({"time": t, "v(ph2)": v}, 2, 0.7e-9, 3.7e-9, VDD, "two") == pytest.approx(0.02, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        duty.halves_gap({"time": t, "v(ph2)": v}, 2, 0.7e-9, 2.7e-9, VDD, "one cycle")
     with pytest.raises(measure.MeasureError):
         duty.check_halves(np.array([[0.0, 0.0001], [0.001, 0.0]]), "drifting")
     assert duty.check_halves(np.array([[0.0, 0.0001], [-0.0003, 0.0]]), "steady") == pytest.approx(0.0003)
@@ -355,7 +360,7 @@ def test_settling_check_refuses_a_drift():
 def test_read_slots_reads_known_duties_and_fails_on_missing_waves():
     print("slot reading: known duty a slot, missing and garbled waves fail", flush=True)
     period = 1e-9
-    highs = [0.5e-9] * 5 + [0.53e-9] * 5
+    highs = [0.5e-9] * 4 + [0.53e-9] * 4
     t, v = slot_wave(highs + [0.53e-9])
     waves = {"time": t, **{f"v(ph{k})": v for k in range(duty.PHASES)}}
     starts = np.arange(2) * duty.slot_length(period)
@@ -366,7 +371,7 @@ def test_read_slots_reads_known_duties_and_fails_on_missing_waves():
     assert np.abs(gap).max() < 1e-6
     with pytest.raises(spice.SimulationError):
         duty.read_slots({key: value for key, value in waves.items() if key != "v(ph5)"}, starts, period, VDD, "missing")
-    bad = dict(waves, **{"v(ph3)": np.where(t > 6e-9, np.nan, v)})
+    bad = dict(waves, **{"v(ph3)": np.where(t > 5e-9, np.nan, v)})
     with pytest.raises(measure.MeasureError):
         duty.read_slots(bad, starts, period, VDD, "garbled")
     short = {key: value[: len(t) // 2] for key, value in waves.items()}

@@ -29,19 +29,20 @@ VCTRL_TRIALS = (0.25, 0.40)
 FREQUENCY_STOP = 4e-9
 FREQUENCY_STEP = 4e-12
 
-# Slots: one cycle for the trim's load to settle, then whole cycles read as two halves
+# Slots: one cycle for the trim's load to settle, then a window of three cycles, which holds two whole cycles
 SLOT_SETTLE = 1
-SLOT_MEASURED = 4
+SLOT_WINDOW = 3
 # The mid code at the first and last slot of a run, and the two halves of every slot, must agree this closely
 SETTLE_LIMIT = 0.1e-2
 HALVES_LIMIT = 0.05e-2
-# The warm-up run starts from the operating point and gives every later run its .ic.
-WARM_STOP = 20e-9
+# The warm-up run starts from the operating point and gives every seed's first run its .ic.
+WARM_STOP = 10e-9
 WARM_STEP = 4e-12
 WARM_CHECK_CYCLES = 4
-TABLE_CODES = (MID_CODE, 0, 8, 16, 24, 32, 40, 48, 56, 63, MID_CODE)
-CONFIRM_SETTLE = 2
-CONFIRM_MEASURED = 6
+# The mid code's first and last slots serve as its table entry.
+TABLE_CODES = (MID_CODE, 0, 8, 16, 24, 40, 48, 56, 63, MID_CODE)
+CONFIRM_SETTLE = 1
+CONFIRM_WINDOW = 5
 
 # Detector thresholds
 DETECTOR_SPAN = 40e-3
@@ -188,7 +189,7 @@ def node(waves, name):
 
 
 def slot_length(period):
-    return (SLOT_SETTLE + SLOT_MEASURED) * period
+    return (SLOT_SETTLE + SLOT_WINDOW) * period
 
 
 def slot_deck(bench, band, vctrl, text, names, codes, period, state):
@@ -223,8 +224,13 @@ def read_slots(waves, starts, period, vdd, name):
 
 
 def halves_gap(waves, phase, begin, end, vdd, name):
-    """Duty of the second half of a window less that of the first."""
-    middle = (begin + end) / 2
+    """Duty of the later whole cycles of a window less that of the earlier ones, split at the middle rising edge."""
+    wave = node(waves, f"ph{phase}")
+    rises = measure.crossings(waves["time"], wave, vdd / 2, "rise", 2, name)
+    rises = rises[(rises >= begin) & (rises <= end)]
+    if rises.size < 3:
+        raise measure.MeasureError(f"{name}: {rises.size} rising edges in the window, three needed for two halves")
+    middle = rises[rises.size // 2]
     first = window(waves, phase, begin, middle, vdd, f"{name} first half").duty
     second = window(waves, phase, middle, end, vdd, f"{name} second half").duty
     return second - first
@@ -455,7 +461,7 @@ def seed_run(bench, band, vctrl, seed, period, state, cpu):
     started = bench.cpu_min()
     codes = [list(TABLE_CODES)] * PHASES
     duty, mean, table_state = slot_run(bench, band, vctrl, text, names, codes, period, state, f"table_s{seed}")
-    cells = [{code: (duty[k, index], mean[k, index]) for index, code in enumerate(TABLE_CODES[1:-1], 1)}
+    cells = [{code: (duty[k, index], mean[k, index]) for index, code in enumerate(TABLE_CODES) if index}
              for k in range(PHASES)]
     cpu["tables"] += bench.cpu_min() - started
 
@@ -504,7 +510,7 @@ def seed_run(bench, band, vctrl, seed, period, state, cpu):
     # Confirm at the codes found
     started = bench.cpu_min()
     final = [found.code for found in calibrations]
-    stop = (CONFIRM_SETTLE + CONFIRM_MEASURED) * period
+    stop = (CONFIRM_SETTLE + CONFIRM_WINDOW) * period
     deck = "\n".join([text, oscillator(bench, band, vctrl, names), "* trim codes found",
                       *trim_sources([[code] for code in final], [0.0], vdd),
                       "* start from the units run's last point", unit_state, ".control",
