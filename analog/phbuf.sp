@@ -1,6 +1,6 @@
 * Phase buffer
 
-.subckt phbuf in trim4 trim3 trim2 trim1 trim0 out vdd vss
+.subckt phbuf in th7n th6n th5n th4n th3n th2n th1n lsb2n lsb1n lsb0n out vdd vss
 
 * Couple the ring node in
 * The first inverter biases itself through Rbias, so the ring's common mode drops out.
@@ -12,60 +12,66 @@ Cfirst first vss {2f*cscale}     $ slows the edge enough for 4 ps time steps at 
 
 * Rising edge path
 * The low-threshold pull-down keeps the trip below the first stage's bias, so the DC point is not metastable.
-Nfastn fast first vss vss nmos_slvt l=20n nfin=8     $ doubled with the first stage
+Nfastn fast first vss vss nmos_slvt l=20n nfin=24     $ low trip: the fast node's duty sits under 50%
 Nfastp fast first vdd vdd pmos_rvt l=20n nfin=12
 
 * Falling edge path
 * Split after the fast inverter so that the trim loads never reach the first stage through its Miller capacitance.
-Nsplitn split fast vss vss nmos_rvt l=20n nfin=2
-Nsplitp split fast vdd vdd pmos_rvt l=20n nfin=2
-Nslown slow split vss vss nmos_slvt l=20n nfin=3
-Nslowp slow split vdd vdd pmos_slvt l=20n nfin=6      $ must finish its rise within the high time at ss
+Nsplitn split fast vss vss nmos_rvt l=20n nfin=3
+Nsplitp split fast vdd vdd pmos_slvt l=20n nfin=6
+Nslown slow split vss vss nmos_slvt l=20n nfin=12
+Nslowp slow split vdd vdd pmos_slvt l=20n nfin=24      $ must finish its rise within the high time at ss
 
 * Trim loads
-* One unit is a one-fin switch, a one-fin clear device and 0.22 fF. Bit k merges 2^k units into one cell.
-* Its capacitor also carries the wire load of the merged units, so the weights stay binary.
-Nbar0n bar0 trim0 vss vss nmos_rvt l=20n nfin=1
-Nbar0p bar0 trim0 vdd vdd pmos_rvt l=20n nfin=1
-Nbar1n bar1 trim1 vss vss nmos_rvt l=20n nfin=1
-Nbar1p bar1 trim1 vdd vdd pmos_rvt l=20n nfin=1
-Nbar2n bar2 trim2 vss vss nmos_rvt l=20n nfin=1
-Nbar2p bar2 trim2 vdd vdd pmos_rvt l=20n nfin=1
-Nbar3n bar3 trim3 vss vss nmos_rvt l=20n nfin=1
-Nbar3p bar3 trim3 vdd vdd pmos_rvt l=20n nfin=1
-Nbar4n bar4 trim4 vss vss nmos_rvt l=20n nfin=1
-Nbar4p bar4 trim4 vdd vdd pmos_rvt l=20n nfin=1
-Nswitch0 slow bar0 load0 vdd pmos_rvt l=20n nfin=1     $ one fin a unit
-Nclear0 load0 bar0 vss vss nmos_rvt l=20n nfin=1
-Cload0 load0 vss {1*0.22f*cscale}
-Nswitch1 slow bar1 load1 vdd pmos_rvt l=20n nfin=2
-Nclear1 load1 bar1 vss vss nmos_rvt l=20n nfin=2
-Cload1 load1 vss {2*0.22f*cscale + 1*cwire}
-Nswitch2 slow bar2 load2 vdd pmos_rvt l=20n nfin=4
-Nclear2 load2 bar2 vss vss nmos_rvt l=20n nfin=4
-Cload2 load2 vss {4*0.22f*cscale + 3*cwire}
-Nswitch3 slow bar3 load3 vdd pmos_rvt l=20n nfin=8
-Nclear3 load3 bar3 vss vss nmos_rvt l=20n nfin=8
-Cload3 load3 vss {8*0.22f*cscale + 7*cwire}
-Nswitch4 slow bar4 load4 vdd pmos_rvt l=20n nfin=16
-Nclear4 load4 bar4 vss vss nmos_rvt l=20n nfin=16
-Cload4 load4 vss {16*0.22f*cscale + 15*cwire}
+* One unit is a one-fin switch, a one-fin clear device and UNIT. Each thermometer cell merges 8 units and lsb k
+* merges 2^k. Its capacitor also carries the wire load of the merged units, so the weights hold.
+* An enable is active low: the switch conducts and the clear device lets go of the load.
+Nswitch_th1 slow th1n load_th1 vdd pmos_rvt l=20n nfin=8     $ one fin a unit
+Nclear_th1 load_th1 th1n vss vss nmos_rvt l=20n nfin=8
+Cload_th1 load_th1 vss {8*1.0f*cscale + 7*cwire}
+Nswitch_th2 slow th2n load_th2 vdd pmos_rvt l=20n nfin=8
+Nclear_th2 load_th2 th2n vss vss nmos_rvt l=20n nfin=8
+Cload_th2 load_th2 vss {8*1.0f*cscale + 7*cwire}
+Nswitch_th3 slow th3n load_th3 vdd pmos_rvt l=20n nfin=8
+Nclear_th3 load_th3 th3n vss vss nmos_rvt l=20n nfin=8
+Cload_th3 load_th3 vss {8*1.0f*cscale + 7*cwire}
+Nswitch_th4 slow th4n load_th4 vdd pmos_rvt l=20n nfin=8
+Nclear_th4 load_th4 th4n vss vss nmos_rvt l=20n nfin=8
+Cload_th4 load_th4 vss {8*1.0f*cscale + 7*cwire}
+Nswitch_th5 slow th5n load_th5 vdd pmos_rvt l=20n nfin=8
+Nclear_th5 load_th5 th5n vss vss nmos_rvt l=20n nfin=8
+Cload_th5 load_th5 vss {8*1.0f*cscale + 7*cwire}
+Nswitch_th6 slow th6n load_th6 vdd pmos_rvt l=20n nfin=8
+Nclear_th6 load_th6 th6n vss vss nmos_rvt l=20n nfin=8
+Cload_th6 load_th6 vss {8*1.0f*cscale + 7*cwire}
+Nswitch_th7 slow th7n load_th7 vdd pmos_rvt l=20n nfin=8
+Nclear_th7 load_th7 th7n vss vss nmos_rvt l=20n nfin=8
+Cload_th7 load_th7 vss {8*1.0f*cscale + 7*cwire}
+Nswitch_lsb2 slow lsb2n load_lsb2 vdd pmos_rvt l=20n nfin=4
+Nclear_lsb2 load_lsb2 lsb2n vss vss nmos_rvt l=20n nfin=4
+Cload_lsb2 load_lsb2 vss {4*1.0f*cscale + 3*cwire}
+Nswitch_lsb1 slow lsb1n load_lsb1 vdd pmos_rvt l=20n nfin=2
+Nclear_lsb1 load_lsb1 lsb1n vss vss nmos_rvt l=20n nfin=2
+Cload_lsb1 load_lsb1 vss {2*1.0f*cscale + 1*cwire}
+Nswitch_lsb0 slow lsb0n load_lsb0 vdd pmos_rvt l=20n nfin=1     $ one fin a unit
+Nclear_lsb0 load_lsb0 lsb0n vss vss nmos_rvt l=20n nfin=1
+Cload_lsb0 load_lsb0 vss {1.0f*cscale}
 
 * Merge the edges
 * The output rises with the fast path and falls with the slow one. The fast input's device sits next to the output in the stack so that the trim never loads the rising edge.
 Nmergen1 merge fast vss vss nmos_rvt l=20n nfin=6     $ rising-edge devices doubled
 Nmergen2 merge slow vss vss nmos_rvt l=20n nfin=1
-Nmergep1 stack slow vdd vdd pmos_slvt l=20n nfin=12
-Nmergep2 merge fast stack vdd pmos_slvt l=20n nfin=12
+Nmergep1 stack slow vdd vdd pmos_slvt l=20n nfin=20
+Nmergep2 merge fast stack vdd pmos_slvt l=20n nfin=20
 
 * Drive the spine
 * Stages are skewed toward the falling edge of out, so that mid code gives about 50% duty.
-Ndrive1n drive1 merge vss vss nmos_slvt l=20n nfin=16
+Ndrive1n drive1 merge vss vss nmos_slvt l=20n nfin=24
 Ndrive1p drive1 merge vdd vdd pmos_rvt l=20n nfin=16
 Ndrive2n drive2 drive1 vss vss nmos_rvt l=20n nfin=16
-Ndrive2p drive2 drive1 vdd vdd pmos_slvt l=20n nfin=20
+Ndrive2p drive2 drive1 vdd vdd pmos_slvt l=20n nfin=32
 Noutn out drive2 vss vss nmos_slvt l=20n nfin=48      $ 25 fF spine and the divider's clock
-Noutp out drive2 vdd vdd pmos_rvt l=20n nfin=40
+Noutp out drive2 vdd vdd pmos_slvt l=20n nfin=56     $ rise as fast as the fall, so the mean level equals duty x vdd
 
 * Wire loads
 Cwgate gate vss {cwire}
@@ -77,15 +83,15 @@ Cwstack stack vss {cwire}
 Cwmerge merge vss {cwire}
 Cwdrive1 drive1 vss {cwire}
 Cwdrive2 drive2 vss {cwire}
-Cwbar0 bar0 vss {cwire}
-Cwbar1 bar1 vss {cwire}
-Cwbar2 bar2 vss {cwire}
-Cwbar3 bar3 vss {cwire}
-Cwbar4 bar4 vss {cwire}
-Cwload0 load0 vss {cwire}
-Cwload1 load1 vss {cwire}
-Cwload2 load2 vss {cwire}
-Cwload3 load3 vss {cwire}
-Cwload4 load4 vss {cwire}
+Cwload_th1 load_th1 vss {cwire}
+Cwload_th2 load_th2 vss {cwire}
+Cwload_th3 load_th3 vss {cwire}
+Cwload_th4 load_th4 vss {cwire}
+Cwload_th5 load_th5 vss {cwire}
+Cwload_th6 load_th6 vss {cwire}
+Cwload_th7 load_th7 vss {cwire}
+Cwload_lsb2 load_lsb2 vss {cwire}
+Cwload_lsb1 load_lsb1 vss {cwire}
+Cwload_lsb0 load_lsb0 vss {cwire}
 
 .ends phbuf

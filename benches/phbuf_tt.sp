@@ -4,10 +4,11 @@
 .include analog/wire.sp
 .include analog/solver.sp
 .include analog/phbuf.sp
+.include analog/divider.sp
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 .param vring=0.45 period=307.7p
-.param b4=0 b3=0 b2=0 b1=0 b0=0
+.param cells=4 b2=0 b1=0 b0=0
 
 * Supplies
 Vdd vdd 0 {vdd}
@@ -25,46 +26,53 @@ N5 node drive2 0 0 nmos_rvt l=20n nfin=2
 N6 node drive2 vring vring pmos_rvt l=20n nfin=2
 Cnode node 0 1f
 
-* Trim code
-Vtrim4 trim4 0 {vdd*b4}
-Vtrim3 trim3 0 {vdd*b3}
-Vtrim2 trim2 0 {vdd*b2}
-Vtrim1 trim1 0 {vdd*b1}
-Vtrim0 trim0 0 {vdd*b0}
+* Trim enables, active low
+Vth7 th7n 0 {cells >= 7 ? 0 : vdd}
+Vth6 th6n 0 {cells >= 6 ? 0 : vdd}
+Vth5 th5n 0 {cells >= 5 ? 0 : vdd}
+Vth4 th4n 0 {cells >= 4 ? 0 : vdd}
+Vth3 th3n 0 {cells >= 3 ? 0 : vdd}
+Vth2 th2n 0 {cells >= 2 ? 0 : vdd}
+Vth1 th1n 0 {cells >= 1 ? 0 : vdd}
+Vlsb2 lsb2n 0 {vdd*(1-b2)}
+Vlsb1 lsb1n 0 {vdd*(1-b1)}
+Vlsb0 lsb0n 0 {vdd*(1-b0)}
 
-* Buffer and spine
-X1 node trim4 trim3 trim2 trim1 trim0 out vdd 0 phbuf
+* Buffer, spine and the divider's clock input
+X1 node th7n th6n th5n th4n th3n th2n th1n lsb2n lsb1n lsb0n out vdd 0 phbuf
+Xtap out vdd 0 divload
 Cspine out 0 25f
 
-.tran 0.5p 6n
+.options method=trap reltol=1e-3
+.tran 0.5p 4.3n 0 0.5p
 
 .control
-set codes = ( 0 8 15 16 24 31 )
+set codes = ( 0 7 8 31 32 33 56 63 )
 foreach code $codes
-  * set the trim bits
+  * set the enables
   let c = $code
-  let bit4 = floor(c/16)
-  let bit3 = floor(c/8) - 2*bit4
+  let top = floor(c/8)
   let bit2 = floor(c/4) - 2*floor(c/8)
   let bit1 = floor(c/2) - 2*floor(c/4)
   let bit0 = c - 2*floor(c/2)
-  alterparam b4 = $&bit4
-  alterparam b3 = $&bit3
+  alterparam cells = $&top
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
   reset
   run
 
-  * measure after 11 settling cycles
+  * measure over the last two cycles, after the self-bias has settled
   meas tran tin when v(node)=0.225 rise=12
   meas tran trise when v(out)=0.35 rise=12
   meas tran tfall when v(out)=0.35 fall=12
   meas tran tnext when v(out)=0.35 rise=13
-  meas tran tend when v(out)=0.35 fall=17
+  meas tran tlast when v(out)=0.35 rise=14
+  meas tran level avg v(out) from=trise to=tlast
   let delay_ps = (trise - tin)*1e12
   let duty_pct = 100*(tfall - trise)/(tnext - trise)
-  echo "code $code: rise delay $&delay_ps ps, duty $&duty_pct %"
+  let offset_pct = 100*level/0.7 - duty_pct
+  echo "code $code: rise delay $&delay_ps ps, duty $&duty_pct %, mean level less duty $&offset_pct %"
   destroy all
 end
 .endc

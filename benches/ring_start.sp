@@ -17,14 +17,14 @@ xbias supply iref_band iref_cp vmid supply vss bias
 Ncpdiode iref_cp iref_cp supply supply pmos_lvt l=40n nfin=4
 xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid supply vring supply vss vcotail     $ preset with bias_en, as from reset
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring vss ring
-xbuf0 r0 supply vss vss vss vss ph0 supply vss phbuf
-xbuf1 r1 supply vss vss vss vss ph1 supply vss phbuf
-xbuf2 r2 supply vss vss vss vss ph2 supply vss phbuf
-xbuf3 r3 supply vss vss vss vss ph3 supply vss phbuf
-xbuf4 r4 supply vss vss vss vss ph4 supply vss phbuf
-xbuf5 r5 supply vss vss vss vss ph5 supply vss phbuf
-xbuf6 r6 supply vss vss vss vss ph6 supply vss phbuf
-xbuf7 r7 supply vss vss vss vss ph7 supply vss phbuf
+xbuf0 r0 supply supply supply vss vss vss vss supply supply supply ph0 supply vss phbuf
+xbuf1 r1 supply supply supply vss vss vss vss supply supply supply ph1 supply vss phbuf
+xbuf2 r2 supply supply supply vss vss vss vss supply supply supply ph2 supply vss phbuf
+xbuf3 r3 supply supply supply vss vss vss vss supply supply supply ph3 supply vss phbuf
+xbuf4 r4 supply supply supply vss vss vss vss supply supply supply ph4 supply vss phbuf
+xbuf5 r5 supply supply supply vss vss vss vss supply supply supply ph5 supply vss phbuf
+xbuf6 r6 supply supply supply vss vss vss vss supply supply supply ph6 supply vss phbuf
+xbuf7 r7 supply supply supply vss vss vss vss supply supply supply ph7 supply vss phbuf
 Cspine0 ph0 vss {25f*cscale}
 Cspine1 ph1 vss {25f*cscale}
 Cspine2 ph2 vss {25f*cscale}

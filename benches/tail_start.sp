@@ -33,14 +33,14 @@ Vmeter tail vring 0
 
 * Ring, phase buffers at mid-scale trim, spines and divider dummies
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
-xbuf0 r0 vdd 0 0 0 0 ph0 vdd 0 phbuf
-xbuf1 r1 vdd 0 0 0 0 ph1 vdd 0 phbuf
-xbuf2 r2 vdd 0 0 0 0 ph2 vdd 0 phbuf
-xbuf3 r3 vdd 0 0 0 0 ph3 vdd 0 phbuf
-xbuf4 r4 vdd 0 0 0 0 ph4 vdd 0 phbuf
-xbuf5 r5 vdd 0 0 0 0 ph5 vdd 0 phbuf
-xbuf6 r6 vdd 0 0 0 0 ph6 vdd 0 phbuf
-xbuf7 r7 vdd 0 0 0 0 ph7 vdd 0 phbuf
+xbuf0 r0 vdd vdd vdd 0 0 0 0 vdd vdd vdd ph0 vdd 0 phbuf
+xbuf1 r1 vdd vdd vdd 0 0 0 0 vdd vdd vdd ph1 vdd 0 phbuf
+xbuf2 r2 vdd vdd vdd 0 0 0 0 vdd vdd vdd ph2 vdd 0 phbuf
+xbuf3 r3 vdd vdd vdd 0 0 0 0 vdd vdd vdd ph3 vdd 0 phbuf
+xbuf4 r4 vdd vdd vdd 0 0 0 0 vdd vdd vdd ph4 vdd 0 phbuf
+xbuf5 r5 vdd vdd vdd 0 0 0 0 vdd vdd vdd ph5 vdd 0 phbuf
+xbuf6 r6 vdd vdd vdd 0 0 0 0 vdd vdd vdd ph6 vdd 0 phbuf
+xbuf7 r7 vdd vdd vdd 0 0 0 0 vdd vdd vdd ph7 vdd 0 phbuf
 Cspine0 ph0 0 {25f*cscale}
 Cspine1 ph1 0 {25f*cscale}
 Cspine2 ph2 0 {25f*cscale}

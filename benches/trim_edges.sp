@@ -26,20 +26,20 @@ Vband0 band0 0 0
 Nrefload iref_band iref_band vdd vdd pmos_lvt l=40n nfin=1
 Iref iref_band 0 20u
 
-* Every trim bit of every buffer at the same level
+* Every trim enable of every buffer at the same level: low gives code 63, high code 0
 Vtrim trim 0 {trim}
 
 * Tail, ring and buffers
 xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid 0 vring vdd 0 vcotail     $ preset low, as in lock
 xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
-xbuf0 r0 trim trim trim trim trim ph0 vdd 0 phbuf
-xbuf1 r1 trim trim trim trim trim ph1 vdd 0 phbuf
-xbuf2 r2 trim trim trim trim trim ph2 vdd 0 phbuf
-xbuf3 r3 trim trim trim trim trim ph3 vdd 0 phbuf
-xbuf4 r4 trim trim trim trim trim ph4 vdd 0 phbuf
-xbuf5 r5 trim trim trim trim trim ph5 vdd 0 phbuf
-xbuf6 r6 trim trim trim trim trim ph6 vdd 0 phbuf
-xbuf7 r7 trim trim trim trim trim ph7 vdd 0 phbuf
+xbuf0 r0 trim trim trim trim trim trim trim trim trim trim ph0 vdd 0 phbuf
+xbuf1 r1 trim trim trim trim trim trim trim trim trim trim ph1 vdd 0 phbuf
+xbuf2 r2 trim trim trim trim trim trim trim trim trim trim ph2 vdd 0 phbuf
+xbuf3 r3 trim trim trim trim trim trim trim trim trim trim ph3 vdd 0 phbuf
+xbuf4 r4 trim trim trim trim trim trim trim trim trim trim ph4 vdd 0 phbuf
+xbuf5 r5 trim trim trim trim trim trim trim trim trim trim ph5 vdd 0 phbuf
+xbuf6 r6 trim trim trim trim trim trim trim trim trim trim ph6 vdd 0 phbuf
+xbuf7 r7 trim trim trim trim trim trim trim trim trim trim ph7 vdd 0 phbuf
 Cspine0 ph0 0 {25f*cscale}
 Cspine1 ph1 0 {25f*cscale}
 Cspine2 ph2 0 {25f*cscale}
@@ -57,7 +57,7 @@ Cspine7 ph7 0 {25f*cscale}
 .tran 1p 9.3n 0 1p
 
 .control
-* run with every code 00000, then 11111
+* run with every cell in (code 63), then every cell out (code 0)
 foreach level 0 0.7
   alterparam trim = $level
   reset

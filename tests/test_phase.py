@@ -82,7 +82,7 @@ class FakeBench:
 
 
 def test_deck_varies_ring_and_buffers_at_mid_trim(tmp_path):
-    print("deck for seed 3 at band 47 and trim 16, then trim 0 and 31", flush=True)
+    print("deck for seed 3 at band 47 and trim 32, then trim 0 and 63", flush=True)
     cells = tmp_path / "cells.spice"
     cells.write_text("".join((phase.spice.ROOT / f"analog/{cell}.sp").read_text()
                              for cell in ("bias", "vcotail", "delaycell", "phbuf")))
@@ -91,12 +91,15 @@ def test_deck_varies_ring_and_buffers_at_mid_trim(tmp_path):
     assert ".subckt delaycell_s3_xring_x4 " in text
     assert all(f" phbuf_s3_xbuf{k}\n" in text and f" divload_s3_xtap{k}\n" in text for k in range(8))
     assert " vcotail\n" in text and " bias\n" in text
-    assert "Vtrim4 trim4 0 0.7" in text and "Vtrim0 trim0 0 0\n" in text
+    assert "Vth5n th5n 0 0.7" in text and "Vth4n th4n 0 0\n" in text and "Vth1n th1n 0 0\n" in text
+    assert "Vlsb2n lsb2n 0 0.7" in text and "Vlsb0n lsb0n 0 0.7" in text
+    assert " r0 th7n th6n th5n th4n th3n th2n th1n lsb2n lsb1n lsb0n ph0 vdd 0 phbuf_s3_xbuf0\n" in text
     assert "Vband5 band5 0 0.7" in text and "Vband4 band4 0 0\n" in text
     assert "Vctrl vctrl 0 0.314000" in text
     nominal = phase.deck(FakeBench(cells), 47, 0.314, code=0)
-    assert "delvtrand" not in nominal and "Vtrim4 trim4 0 0\n" in nominal
-    assert "Vtrim0 trim0 0 0.7" in phase.deck(FakeBench(cells), 47, 0.314, code=31)
+    assert "delvtrand" not in nominal and "Vth1n th1n 0 0.7" in nominal and "Vlsb0n lsb0n 0 0.7" in nominal
+    top = phase.deck(FakeBench(cells), 47, 0.314, code=63)
+    assert "Vth7n th7n 0 0\n" in top and "Vlsb0n lsb0n 0 0\n" in top
 
 
 def shifted_waves(skew, cycles):

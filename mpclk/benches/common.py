@@ -10,11 +10,30 @@ PARENTS = ("analog/ring.sp", "analog/divider.sp", "analog/mpclk.sp")
 CORE_NETS = ("iref_band", "iref_cp", "vmid", "vcp", "vctrl", "vring", *(f"r{k}" for k in range(8)))
 SPINE = 25e-15
 PHASES = " ".join(f"ph{k}" for k in range(8))
-TRIMS = " ".join(f"t{k}_{bit}" for k in range(8) for bit in range(4, -1, -1))
+# A buffer's trim enables, in port order, all active low: thermometer cell j is in when code >> 3 >= j, lsb i when
+# bit i of the code is set
+TRIM_PINS = ("th7n", "th6n", "th5n", "th4n", "th3n", "th2n", "th1n", "lsb2n", "lsb1n", "lsb0n")
+TRIM_CODES = 64
+TRIM_RESET = 32
+TRIMS = " ".join(f"t{k}_{pin}" for k in range(8) for pin in TRIM_PINS)
 # The bias block's enable inverter and its PTAT core: a guess that puts the core on its working side rather than
 # at its zero-current point. Every deck that holds the bias block starts from it.
 BIAS_GUESS = "v(xbias.enb)=0 v(xbias.core_n)=0.2 v(xbias.core_b)=0.2"
 RING_GUESS = "v(r0)=0 v(r4)=0.4"
+
+
+def trim_levels(code):
+    """The level of each pin of TRIM_PINS at this code: True for high (cell out), False for low (cell in)."""
+    if not isinstance(code, (int, np.integer)) or not 0 <= code < TRIM_CODES:
+        raise ValueError(f"trim code {code!r} is not an integer from 0 to {TRIM_CODES - 1}")
+    cells = [int(code) >> 3 < j for j in range(7, 0, -1)]
+    units = [not int(code) >> bit & 1 for bit in (2, 1, 0)]
+    return cells + units
+
+
+def trim_nets(code, high="vdd", low="0"):
+    """The ten trim nets of one buffer instance at a fixed code, tied to high and low."""
+    return " ".join(high if level else low for level in trim_levels(code))
 
 
 def band_sources(code, vdd):
@@ -39,7 +58,8 @@ def core(bench, code, analysis):
 
     The top's wire loads on these nets are part of it: without the 0.15 fF on each ring node the ring ran 0.32% fast.
     """
-    buffers = "\n".join(f"xbuf{k} r{k} vdd 0 0 0 0 ph{k} vdd 0 phbuf\nxtap{k} ph{k} vdd 0 divload" for k in range(8))
+    buffers = "\n".join(f"xbuf{k} r{k} {trim_nets(TRIM_RESET)} ph{k} vdd 0 phbuf\nxtap{k} ph{k} vdd 0 divload"
+                        for k in range(8))
     return f"""
 Vdd vdd 0 {{vdd}}
 {band_sources(code, bench.vdd)}
@@ -86,7 +106,8 @@ def operating_point(bench, code):
 
 def held_levels(bench, code, preset, cp_enable):
     """The driven nets at their first level. Under uic a capacitor to a net that is not named here starts as if that net were at 0 V."""
-    high = ["vdd", "bias_en", "n1", "n0", "pfd_rst", "div_rst", *(f"t{k}_4" for k in range(8))]
+    trims = [f"t{k}_{pin}" for k in range(8) for pin, level in zip(TRIM_PINS, trim_levels(TRIM_RESET)) if level]
+    high = ["vdd", "bias_en", "n1", "n0", "pfd_rst", "div_rst", *trims]
     high += [f"band{bit}" for bit in range(7) if code >> bit & 1] + ["vc_preset"] * preset + ["cp_en"] * cp_enable
     return ".ic " + " ".join(f"v({net})={bench.vdd:g}" for net in high)
 
@@ -172,7 +193,8 @@ def top_deck(bench, code, stop, preset, cp_enable, release=None, save=("v(ph0)",
     source = f"pulse(0 {{vdd}} {1 if sequenced else ref_delay:.6g} 30p 30p {2e-9 - 30e-12:.6g} 4n)"
     preset_source, enable_source = (parked(preset), parked(cp_enable)) if sequenced else (level(preset), level(cp_enable))
     pfd_source = parked(True) if sequenced else reset(release['pfd'])
-    trims = "\n".join(f"Vt{k}_{bit} t{k}_{bit} 0 {level(bit == 4)}" for k in range(8) for bit in range(5))
+    trims = "\n".join(f"Vt{k}_{pin} t{k}_{pin} 0 {level(high)}" for k in range(8)
+                      for pin, high in zip(TRIM_PINS, trim_levels(TRIM_RESET)))
     top, cell, supplies = "", "mpclk", ""
     if metered:
         top, meters = metered_top()

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from mpclk import measure, spice
-from mpclk.benches.common import BIAS_GUESS, RING_GUESS, wire_loads
+from mpclk.benches.common import BIAS_GUESS, RING_GUESS, TRIM_RESET, trim_nets, wire_loads
 from mpclk.benches.slots import EDGE, SETTLE, SLOT, ring_edges, slot_frequency
 
 TEMPS = (-40, 25, 125)
@@ -57,7 +57,7 @@ def circuit(vdd):
              "xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring",
              "* wire loads of the top", wire_loads(WIRED)]
     for phase in range(8):
-        lines.append(f"xbuf{phase} r{phase} vdd 0 0 0 0 ph{phase} vdd 0 phbuf")
+        lines.append(f"xbuf{phase} r{phase} {trim_nets(TRIM_RESET)} ph{phase} vdd 0 phbuf")
         lines.append(f"Cspine{phase} ph{phase} 0 {{{SPINE * 1e15:g}f*cscale}}")
         lines.append(f"xdivload{phase} ph{phase} vdd 0 divload")
     return "\n".join(lines)

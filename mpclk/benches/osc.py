@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from mpclk import measure, spice
-from mpclk.benches.common import BIAS_GUESS, wire_loads
+from mpclk.benches.common import BIAS_GUESS, TRIM_RESET, trim_nets, wire_loads
 from mpclk.benches.slots import SLOT, by_level, pwl, ring_edges, slot_frequency
 
 BANDS = 128
@@ -72,7 +72,7 @@ def deck(bench, order, stop, step):
               "xtail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vmid 0 vring vdd 0 vcotail",
               "xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring"]
     for phase in range(8):
-        lines.append(f"xbuf{phase} r{phase} vdd 0 0 0 0 ph{phase} vdd 0 phbuf")
+        lines.append(f"xbuf{phase} r{phase} {trim_nets(TRIM_RESET)} ph{phase} vdd 0 phbuf")
         lines.append(f"Cspine{phase} ph{phase} 0 {{{SPINE * 1e15:g}f*cscale}}")
 
         lines.append(f"xdivload{phase} ph{phase} vdd 0 divload")

@@ -7,10 +7,11 @@ import re
 import numpy as np
 
 from mpclk import measure, mismatch, spice
-from mpclk.benches.common import PARENTS, band_sources, search_band, spine_loads, wire_loads
+from mpclk.benches.common import (PARENTS, TRIM_CODES, TRIM_PINS, TRIM_RESET, band_sources, search_band, spine_loads,
+                                  trim_levels, wire_loads)
 
 TARGET = 3.25e9
-MID_CODE = 16
+MID_CODE = TRIM_RESET
 # Least time points in any cycle that a run reads: for a frequency, and for edge timing such as the spacings
 FREQUENCY_POINTS = 50
 TIMING_POINTS = 200
@@ -66,7 +67,7 @@ SOURCES = {
 
 
 def trim_sources(code, vdd):
-    return "\n".join(f"Vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
+    return "\n".join(f"V{pin} {pin} 0 {vdd if high else 0}" for pin, high in zip(TRIM_PINS, trim_levels(code)))
 
 
 def deck(bench, band, vctrl, code=MID_CODE, seed=None, varied=(), stop=TUNE_CYCLES / TARGET, level=None, guess=None,
@@ -94,7 +95,7 @@ def deck(bench, band, vctrl, code=MID_CODE, seed=None, varied=(), stop=TUNE_CYCL
     def name(path, cell):
         return names.get(path, cell)
 
-    trims = "trim4 trim3 trim2 trim1 trim0"
+    trims = " ".join(TRIM_PINS)
     buffers = "\n".join(f"xbuf{k} r{k} {trims} ph{k} vdd 0 {name(f'xbuf{k}', 'phbuf')}\n"
                         f"xtap{k} ph{k} vdd 0 {name(f'xtap{k}', 'divload')}" for k in range(8))
     saved = " ".join([f"v(ph{k})" for k in range(8)] + list(probes))
@@ -480,12 +481,12 @@ def run(bench):
 
     # Trim at both ends
     ends = {}
-    for code in (0, 31):
+    for code in (0, TRIM_CODES - 1):
         ends[code], points[f"trim{code}"] = settled(bench, f"trim{code}", band, vctrl, level, cycles, time_constant,
                                                     code=code, guess=nominal_point(bench, band, vctrl, code),
                                                     step=step)
         moves[f"trim{code}"] = ends[code].drift
-    shift = trim_shift(ends[0].late.spacings, ends[31].late.spacings)
+    shift = trim_shift(ends[0].late.spacings, ends[TRIM_CODES - 1].late.spacings)
     stages["nominal and trim runs"] = bench.cpu_min()
 
     # Seeds with every device varied, then the split by source on fewer seeds when asked
