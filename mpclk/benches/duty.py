@@ -6,19 +6,19 @@ from typing import NamedTuple
 import numpy as np
 
 from mpclk import measure, mismatch, spice
-from mpclk.benches.common import BIAS_GUESS, RING_GUESS, band_sources, search_band, spine_loads, wire_loads
+from mpclk.benches.common import (BIAS_GUESS, RING_GUESS, TRIM_PINS, TRIM_RESET, band_sources, search_band,
+                                  spine_loads, trim_levels, wire_loads)
 from mpclk.benches.slots import ring_edges
 
 TARGET = 3.25e9
 PHASES = 8
 BITS = 6
 CODES = 1 << BITS
-MID_CODE = 32
+MID_CODE = TRIM_RESET
 CELLS = 7
 CELL_UNITS = 8
 UNITS = (1, 2, 4)
-# Trim lines of one buffer in port order, all active low
-LINES = (*(f"th{cell}n" for cell in range(CELLS, 0, -1)), "lsb2n", "lsb1n", "lsb0n")
+LINES = TRIM_PINS
 PARENTS = ("analog/ring.sp", "analog/divider.sp")
 WIRED = ("iref_band", "iref_cp", "vmid", "vring", *(f"r{k}" for k in range(8)))
 STEP = 1.5e-12
@@ -39,7 +39,9 @@ HALVES_LIMIT = 0.05e-2
 WARM_STOP = 10e-9
 WARM_STEP = 4e-12
 WARM_CHECK_CYCLES = 4
-# The mid code's first and last slots serve as its table entry.
+# A seed's first run starts from the nominal circuit's state, so its self-bias moves for a few cycles before the
+# first slot. The mid code's last slot serves as its table entry.
+TABLE_LEAD = 6
 TABLE_CODES = (MID_CODE, 0, 8, 16, 24, 40, 48, 56, 63, MID_CODE)
 CONFIRM_SETTLE = 1
 CONFIRM_WINDOW = 5
@@ -88,13 +90,8 @@ def nominal_names():
 
 
 def line_levels(code):
-    """Each trim line's level (1 high, 0 low) for a code: thermometer cell j is on when code >> 3 >= j, unit bit i
-    when bit i is set, and a line is low when its load is on."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
-        raise ValueError(f"trim code {code!r} outside 0..{CODES - 1}")
-    cells = [int(code >> 3 < cell) for cell in range(CELLS, 0, -1)]
-    units = [int(not code >> bit & 1) for bit in (2, 1, 0)]
-    return tuple(cells + units)
+    """Each trim line's level (1 high, 0 low) for a code; a line is low when its load is on."""
+    return tuple(int(level) for level in trim_levels(code))
 
 
 def trim_nets(phase):
@@ -192,12 +189,12 @@ def slot_length(period):
     return (SLOT_SETTLE + SLOT_WINDOW) * period
 
 
-def slot_deck(bench, band, vctrl, text, names, codes, period, state):
-    """The oscillator with each phase's codes held a slot each, from a settled state. Every node is written, so the
-    next run can start from the last point."""
+def slot_deck(bench, band, vctrl, text, names, codes, period, state, lead=0):
+    """The oscillator with each phase's codes held a slot each, after lead cycles on the first, from a settled state.
+    Every node is written, so the next run can start from the last point."""
     slots = len(codes[0])
-    starts = np.arange(slots) * slot_length(period)
-    stop = slots * slot_length(period)
+    starts = lead * period + np.arange(slots) * slot_length(period)
+    stop = starts[-1] + slot_length(period)
     deck = "\n".join([text, oscillator(bench, band, vctrl, names), "* trim buses",
                       *trim_sources(codes, starts, bench.vdd), "* start from an earlier run's last point", state,
                       ".control", f"tran {STEP:.3g} {stop:.9g} 0 {STEP:.3g}", "write {raw} all", ".endc"])
@@ -281,17 +278,18 @@ def run_deck(bench, name, deck, stop):
     return result.waves
 
 
-def slot_run(bench, band, vctrl, text, names, codes, period, state, name):
-    """A run of slots that starts and ends on the mid code: duty, mean, its final state, settling gaps."""
+def slot_run(bench, band, vctrl, text, names, codes, period, state, name, lead=0):
+    """A run of slots that starts and ends on the mid code: duty, mean and its final state, the settling checked."""
     if any(row[0] != MID_CODE or row[-1] != MID_CODE for row in codes):
         raise ValueError(f"{name}: every phase must start and end on the mid code")
-    deck, starts, stop = slot_deck(bench, band, vctrl, text, names, codes, period, state)
+    deck, starts, stop = slot_deck(bench, band, vctrl, text, names, codes, period, state, lead)
     waves = run_deck(bench, name, deck, stop)
     duty, mean, gap = read_slots(waves, starts, period, bench.vdd, name)
     drift = check_settled(duty[:, 0], duty[:, -1], name)
     halves = check_halves(gap, name)
+    phase, slot = np.unravel_index(np.argmax(np.abs(gap)), gap.shape)
     print(f"{name}: {len(starts)} slots, mid code {drift * 100:.3f}% apart at the first and last slot, slot halves"
-          f" within {halves * 100:.3f}%", flush=True)
+          f" within {halves * 100:.3f}% (ph{phase} at code {codes[phase][slot]})", flush=True)
     return duty, mean, final_state(waves)
 
 
@@ -460,7 +458,8 @@ def seed_run(bench, band, vctrl, seed, period, state, cpu):
     # Measure the thermometer cells
     started = bench.cpu_min()
     codes = [list(TABLE_CODES)] * PHASES
-    duty, mean, table_state = slot_run(bench, band, vctrl, text, names, codes, period, state, f"table_s{seed}")
+    duty, mean, table_state = slot_run(bench, band, vctrl, text, names, codes, period, state, f"table_s{seed}",
+                                       lead=TABLE_LEAD)
     cells = [{code: (duty[k, index], mean[k, index]) for index, code in enumerate(TABLE_CODES) if index}
              for k in range(PHASES)]
     cpu["tables"] += bench.cpu_min() - started
