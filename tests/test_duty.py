@@ -391,3 +391,18 @@ def test_worst_distance_in_both_orders():
         duty.worst_distance([0.01, np.nan], ["a", "b"])
     with pytest.raises(measure.MeasureError):
         duty.worst_distance([], [])
+
+
+def test_slot_deck_times_its_slots_after_the_lead():
+    print("slot deck: lead-in, slot starts, stop and the trim step", flush=True)
+
+    class Bench:
+        vdd = VDD
+
+    deck, starts, stop = duty.slot_deck(Bench, 44, 0.32, "", duty.nominal_names(), [[32, 0, 32]] * 8, 1e-9,
+                                        ".ic v(ph0)=0", lead=2)
+    assert starts == pytest.approx([2e-9, 6e-9, 10e-9])
+    assert stop == pytest.approx(14e-9)
+    assert "tran 1.5e-12 1.4e-08 0 1.5e-12" in deck
+    assert "Vt0_th4n t0_th4n 0 pwl(0 0 6e-09 0 6.01e-09 0.7 1e-08 0.7 1.001e-08 0)" in deck
+    assert "Vt7_th5n t7_th5n 0 0.7" in deck
