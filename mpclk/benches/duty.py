@@ -462,6 +462,9 @@ def seed_run(bench, band, vctrl, seed, period, state, cpu):
                                        lead=TABLE_LEAD)
     cells = [{code: (duty[k, index], mean[k, index]) for index, code in enumerate(TABLE_CODES) if index}
              for k in range(PHASES)]
+    for k in range(PHASES):
+        print(f"  ph{k} duty at codes " + " ".join(f"{code}:{cells[k][code][0] * 100:.2f}" for code in sorted(cells[k]))
+              + "%", flush=True)
     cpu["tables"] += bench.cpu_min() - started
 
     # Find the detector's thresholds
