@@ -360,7 +360,7 @@ def test_settling_check_refuses_a_drift():
 def test_read_slots_reads_known_duties_and_fails_on_missing_waves():
     print("slot reading: known duty a slot, missing and garbled waves fail", flush=True)
     period = 1e-9
-    highs = [0.5e-9] * 4 + [0.53e-9] * 4
+    highs = [0.5e-9] * 5 + [0.53e-9] * 5
     t, v = slot_wave(highs + [0.53e-9])
     waves = {"time": t, **{f"v(ph{k})": v for k in range(duty.PHASES)}}
     starts = np.arange(2) * duty.slot_length(period)
@@ -371,7 +371,7 @@ def test_read_slots_reads_known_duties_and_fails_on_missing_waves():
     assert np.abs(gap).max() < 1e-6
     with pytest.raises(spice.SimulationError):
         duty.read_slots({key: value for key, value in waves.items() if key != "v(ph5)"}, starts, period, VDD, "missing")
-    bad = dict(waves, **{"v(ph3)": np.where(t > 5e-9, np.nan, v)})
+    bad = dict(waves, **{"v(ph3)": np.where(t > 6e-9, np.nan, v)})
     with pytest.raises(measure.MeasureError):
         duty.read_slots(bad, starts, period, VDD, "garbled")
     short = {key: value[: len(t) // 2] for key, value in waves.items()}
@@ -401,8 +401,8 @@ def test_slot_deck_times_its_slots_after_the_lead():
 
     deck, starts, stop = duty.slot_deck(Bench, 44, 0.32, "", duty.nominal_names(), [[32, 0, 32]] * 8, 1e-9,
                                         ".ic v(ph0)=0", lead=2)
-    assert starts == pytest.approx([2e-9, 6e-9, 10e-9])
-    assert stop == pytest.approx(14e-9)
-    assert "tran 1.5e-12 1.4e-08 0 1.5e-12" in deck
-    assert "Vt0_th4n t0_th4n 0 pwl(0 0 6e-09 0 6.01e-09 0.7 1e-08 0.7 1.001e-08 0)" in deck
+    assert starts == pytest.approx([2e-9, 7e-9, 12e-9])
+    assert stop == pytest.approx(17e-9)
+    assert "tran 1.5e-12 1.7e-08 0 1.5e-12" in deck
+    assert "Vt0_th4n t0_th4n 0 pwl(0 0 7e-09 0 7.01e-09 0.7 1.2e-08 0.7 1.201e-08 0)" in deck
     assert "Vt7_th5n t7_th5n 0 0.7" in deck

@@ -29,8 +29,9 @@ VCTRL_TRIALS = (0.25, 0.40)
 FREQUENCY_STOP = 4e-9
 FREQUENCY_STEP = 4e-12
 
-# Slots: one cycle for the trim's load to settle, then a window of three cycles, which holds two whole cycles
-SLOT_SETTLE = 1
+# Slots: two cycles for the trim's load to settle, then a window of three cycles, which holds two whole cycles.
+# After a step from code 32 to 63 at ss the second cycle still read 0.035% off and the third 0.007%.
+SLOT_SETTLE = 2
 SLOT_WINDOW = 3
 # The mid code at the first and last slot of a run, and the two halves of every slot, must agree this closely
 SETTLE_LIMIT = 0.1e-2
@@ -43,7 +44,7 @@ WARM_CHECK_CYCLES = 4
 # first slot. The mid code's last slot serves as its table entry.
 TABLE_LEAD = 6
 TABLE_CODES = (MID_CODE, 0, 8, 16, 24, 40, 48, 56, 63, MID_CODE)
-CONFIRM_SETTLE = 1
+CONFIRM_SETTLE = 3
 CONFIRM_WINDOW = 5
 
 # Detector thresholds
