@@ -406,3 +406,16 @@ def test_slot_deck_times_its_slots_after_the_lead():
     assert "tran 1.5e-12 1.7e-08 0 1.5e-12" in deck
     assert "Vt0_th4n t0_th4n 0 pwl(0 0 7e-09 0 7.01e-09 0.7 1.2e-08 0.7 1.201e-08 0)" in deck
     assert "Vt7_th5n t7_th5n 0 0.7" in deck
+
+
+def test_final_state_keeps_free_nodes_only():
+    print("final state: last point of each free node, driven nets and internal nodes left out", flush=True)
+    waves = {"time": np.array([0.0, 1.0]), "v(t3_lsb1n)": np.array([0.0, 0.7]), "v(vdd)": np.array([0.7, 0.7]),
+             "v(xbuf0.n1#t)": np.array([0.1, 0.2]), "i(vdd)": np.array([1.0, 2.0])}
+    waves.update({f"v(xring.n{index})": np.array([0.0, index * 1e-3]) for index in range(120)})
+    state = duty.final_state(waves)
+    assert "v(xring.n7)=0.007" in state
+    assert "t3_lsb1n" not in state and "v(vdd)" not in state and "#" not in state and "i(" not in state
+    assert state.count("v(") == 120
+    with pytest.raises(spice.SimulationError):
+        duty.final_state({key: value for key, value in waves.items() if not key.startswith("v(xring.n1")})
