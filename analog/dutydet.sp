@@ -38,9 +38,13 @@ Rsecond7 mid7 avg7 {200k*rscale}
 Csecond7 avg7 vss {100f*cscale}
 
 * Half-supply reference
-Rupper vdd ref {1meg*rscale}
-Rlower ref vss {1meg*rscale}
-Cref ref vss {100f*cscale}
+* A 10 kohm source feeds a replica of one phase's ladder and mux switch, so both comparator inputs see the same impedance.
+Rupper vdd refdiv {20k*rscale}     $ 20 kohm each: 10 kohm source, 17.5 uA
+Rlower refdiv vss {20k*rscale}
+Rreffirst refdiv refmid {190k*rscale}     $ 190 kohm: with the divider's 10 kohm, the 200 kohm of a phase's first section
+Creffirst refmid vss {100f*cscale}
+Rrefsecond refmid refavg {200k*rscale}
+Crefsecond refavg vss {100f*cscale}
 
 * Invert the selects
 Nselbar0n selbar0 sel0 vss vss nmos_rvt l=20n nfin=1
@@ -133,23 +137,51 @@ Nmux7n avg7 pick7 muxed vss nmos_rvt l=20n nfin=2
 Nmux7p avg7 pick7b muxed vdd pmos_rvt l=20n nfin=2
 Cmuxed muxed vss {100f*cscale}
 
+* Dummy mux
+* One switch held on and seven held off give the reference the mux node's load and leakage.
+Nrefmuxn refavg vdd refmuxed vss nmos_rvt l=20n nfin=2     $ as a mux switch
+Nrefmuxp refavg vss refmuxed vdd pmos_rvt l=20n nfin=2
+Nrefoffn1 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
+Nrefoffp1 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
+Nrefoffn2 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
+Nrefoffp2 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
+Nrefoffn3 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
+Nrefoffp3 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
+Nrefoffn4 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
+Nrefoffp4 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
+Nrefoffn5 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
+Nrefoffp5 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
+Nrefoffn6 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
+Nrefoffp6 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
+Nrefoffn7 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
+Nrefoffp7 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
+Crefmuxed refmuxed vss {100f*cscale}
+
 * Swap the inputs
 * chop high puts the reference on the positive input, so out high then means a duty below 50%.
 Nchopbarn chopbar chop vss vss nmos_rvt l=20n nfin=1
 Nchopbarp chopbar chop vdd vdd pmos_rvt l=20n nfin=1
 Nstraightpn muxed chopbar plus vss nmos_rvt l=20n nfin=2
 Nstraightpp muxed chop plus vdd pmos_rvt l=20n nfin=2
-Nstraightnn ref chopbar minus vss nmos_rvt l=20n nfin=2
-Nstraightnp ref chop minus vdd pmos_rvt l=20n nfin=2
-Ncrosspn ref chop plus vss nmos_rvt l=20n nfin=2
-Ncrosspp ref chopbar plus vdd pmos_rvt l=20n nfin=2
+Nstraightnn refmuxed chopbar minus vss nmos_rvt l=20n nfin=2
+Nstraightnp refmuxed chop minus vdd pmos_rvt l=20n nfin=2
+Ncrosspn refmuxed chop plus vss nmos_rvt l=20n nfin=2
+Ncrosspp refmuxed chopbar plus vdd pmos_rvt l=20n nfin=2
 Ncrossnn muxed chop minus vss nmos_rvt l=20n nfin=2
 Ncrossnp muxed chopbar minus vdd pmos_rvt l=20n nfin=2
 
+* Preamplifier
+* It runs continuously, so its inputs see no clocked charge, and the latch's kick lands on its low-impedance outputs.
+Npreplus prem plus pretail vss nmos_slvt l=20n nfin=8     $ 8 fins: gain near 5 at 10 uA a side
+Npreminus prep minus pretail vss nmos_slvt l=20n nfin=8
+Rpretail pretail vss {5k*rscale}     $ 5 kohm: about 20 uA from the inputs' common level
+Rloadm vdd prem {20k*rscale}     $ 20 kohm: outputs near 0.43 V for the latch's input pair
+Rloadp vdd prep {20k*rscale}
+
 * Clocked comparator
 Ntail tail clk vss vss nmos_rvt l=20n nfin=8
-Ninplus drainp plus tail vss nmos_slvt l=20n nfin=16     $ 16 fins: 2.5 mV sigma before chopping
-Ninminus drainn minus tail vss nmos_slvt l=20n nfin=16
+Ninplus drainp prep tail vss nmos_slvt l=20n nfin=4     $ 4 fins: its offset is divided by the preamplifier's gain and chopped
+Ninminus drainn prem tail vss nmos_slvt l=20n nfin=4
 Nlatchn1 decn decp drainp vss nmos_rvt l=20n nfin=4
 Nlatchn2 decp decn drainn vss nmos_rvt l=20n nfin=4
 Nlatchp1 decn decp vdd vdd pmos_rvt l=20n nfin=4
@@ -193,7 +225,10 @@ Cwavg4 avg4 vss {cwire}
 Cwavg5 avg5 vss {cwire}
 Cwavg6 avg6 vss {cwire}
 Cwavg7 avg7 vss {cwire}
-Cwref ref vss {cwire}
+Cwrefdiv refdiv vss {cwire}
+Cwrefmid refmid vss {cwire}
+Cwrefavg refavg vss {cwire}
+Cwrefmuxed refmuxed vss {cwire}
 Cwselbar0 selbar0 vss {cwire}
 Cwselbar1 selbar1 vss {cwire}
 Cwselbar2 selbar2 vss {cwire}
@@ -233,6 +268,9 @@ Cwmuxed muxed vss {cwire}
 Cwchopbar chopbar vss {cwire}
 Cwplus plus vss {cwire}
 Cwminus minus vss {cwire}
+Cwpretail pretail vss {cwire}
+Cwprem prem vss {cwire}
+Cwprep prep vss {cwire}
 Cwtail tail vss {cwire}
 Cwdrainp drainp vss {cwire}
 Cwdrainn drainn vss {cwire}
