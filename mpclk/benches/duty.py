@@ -6,6 +6,7 @@ from typing import NamedTuple
 import numpy as np
 
 from mpclk import measure, mismatch, spice
+from mpclk.benches import dutydet
 from mpclk.benches.common import (BIAS_GUESS, RING_GUESS, TRIM_PINS, TRIM_RESET, band_sources, search_band,
                                   spine_loads, trim_levels, wire_loads)
 from mpclk.benches.slots import ring_edges
@@ -48,7 +49,7 @@ CONFIRM_SETTLE = 3
 CONFIRM_WINDOW = 5
 
 # Detector thresholds
-DETECTOR_SPAN = 40e-3
+DETECTOR_SPAN = (-40e-3, 40e-3)
 DETECTOR_RESOLUTION = 1e-3
 
 
@@ -451,8 +452,6 @@ def worst_distance(values, labels):
 
 def seed_run(bench, band, vctrl, seed, period, state, cpu):
     """Tables, thresholds, the logic replayed and the confirming run of one seed."""
-    from mpclk.benches import dutydet
-
     vdd = bench.vdd
     text, names = varied_cells(bench, seed)
 
