@@ -30,10 +30,17 @@ EDGE_AFTER = 120e-12
 STEP = 100e-12
 FINE_STEP = 5e-12
 OUTPUT_LOAD = 0.6e-15
+# Each run starts by uic from the settled averages and reference (.ic), the rest of the detector powering up before
+# the first edge. The operating point fails at ff and at ss -40 C whatever the levels (gmin and source stepping and
+# the transient operating point), as the divider's flip-flops do; a shunt of 10 Gohm on every node lets it converge.
+# Power-up moves both averages alike (at ff, +0.607 mV on the selected average and +0.609 mV on the reference's at
+# the first edge), since the reference's ladder and switches are a replica of the phase's.
+REFERENCE_NODES = ("refdiv", "refmid", "refavg", "refmuxed")
 MARK = "@@dutydet-done@@"
 # Phases after the first start from a bracket one resolution wide around the first phase's flip, widened by doubling
 # on each side that does not hold until it reaches the span's end.
 SPAN = (-0.02, 0.02)
+CONFIRM = 2
 BENCH_RESOLUTION = 0.1e-3
 
 
@@ -93,6 +100,9 @@ def flip(decide, span, resolution, guess=None, name="flip"):
             high = middle
         else:
             low = middle
+    # Confirm the flip from CONFIRM resolutions either side, where bisection alone would never see a misfire
+    ask(low - CONFIRM * resolution)
+    ask(high + CONFIRM * resolution)
     levels = sorted(known)
     decisions = [known[level] for level in levels]
     if any(earlier and not later for earlier, later in zip(decisions, decisions[1:])):
@@ -104,13 +114,13 @@ def flip(decide, span, resolution, guess=None, name="flip"):
 def search(decide, span, resolution, combos, guess=None, name="detector"):
     """Threshold of each (phase, chop) from decide(phase, chop, level, approach), approach -1 from below, +1 from above.
 
-    Without a guess the first combination of each chop state is searched over the whole span and the others start
-    from the last flip found in the same chop state; guess is a level for every first search, or a dict of levels by
-    combination. The flip from above starts from the flip from below.
+    Without a guess the first combination of each chop state is searched over the whole span; with one (a level, or a
+    dict of levels by combination) it starts from there. The others start from the last flip found in the same chop
+    state, and the flip from above starts from the flip from below.
     """
     found, last = {}, {}
     for phase, chop in combos:
-        start = guess.get((phase, chop)) if isinstance(guess, dict) else last.get(chop, guess)
+        start = last.get(chop, guess.get((phase, chop)) if isinstance(guess, dict) else guess)
         label = f"{name} ph{phase} chop {chop}"
         up = flip(lambda level: decide(phase, chop, level, -1), span, resolution, start, f"{label} from below")
         down = flip(lambda level: decide(phase, chop, level, +1), span, resolution, up, f"{label} from above")
@@ -146,15 +156,18 @@ def detector_deck(vdd, cell):
     lines += ["Vchop chop 0 dc {chopped}",
               f"xdd {' '.join(f'ph{k}' for k in range(PHASES))} sel2 sel1 sel0 chop clk out vdd 0 {cell}",
               f"Cout out 0 {{{OUTPUT_LOAD * 1e15:g}f*cscale}}",
-              "* the hold latch starts at the previous decision; its operating point is otherwise its metastable one",
+              "* averages and reference settled, hold latch at the previous decision",
+              ".ic " + " ".join(f"v(xdd.mid{k})={{level{k}}} v(xdd.avg{k})={{level{k}}}" for k in range(PHASES)),
+              ".ic v(xdd.muxed)={picked} v(xdd.plus)={positive} v(xdd.minus)={negative}",
+              ".ic " + " ".join(f"v(xdd.{node})={{vdd/2}}" for node in REFERENCE_NODES),
               ".ic v(xdd.held)={held} v(xdd.heldbar)={vdd-held}",
               ".options method=trap reltol=1e-3"]
     return "\n".join(lines)
 
 
 class Session:
-    """One ngspice in pipe mode that runs every decision of one detector: each an operating point at the held levels
-    and a transient of CYCLES clock cycles."""
+    """One ngspice in pipe mode that runs every decision of one detector, each a transient of CYCLES clock cycles
+    started by uic from the held levels."""
 
     def __init__(self, bench, text, cell, name):
         self.bench, self.name = bench, name
@@ -163,7 +176,8 @@ class Session:
         bench.folder.mkdir(parents=True, exist_ok=True)
         vdd = bench.vdd
         parameters = {f"level{k}": vdd / 2 for k in range(PHASES)}
-        parameters.update({f"select{bit}": 0.0 for bit in range(3)}, chopped=0.0, held=0.0)
+        parameters.update({f"select{bit}": 0.0 for bit in range(3)}, chopped=0.0, held=0.0, picked=vdd / 2,
+                          positive=vdd / 2, negative=vdd / 2)
         lines = [f"* {name} at {bench.corner}", f'.include "{bench.header}"', f'.include "{bench.netlist}"', text,
                  ".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()),
                  detector_deck(vdd, cell), ".end"]
@@ -203,14 +217,16 @@ class Session:
         # out is high when the positive input is above the negative; chop high puts the reference on the positive
         previous = (approach > 0) != bool(chop)
         values = {f"level{k}": vdd / 2 + (level if k == phase else 0.0) for k in range(PHASES)}
+        picked = vdd / 2 + level
         values.update({f"select{bit}": vdd * (phase >> bit & 1) for bit in range(3)}, chopped=vdd * chop,
-                      held=vdd if previous else 0.0)
+                      held=vdd if previous else 0.0, picked=picked, positive=vdd / 2 if chop else picked,
+                      negative=picked if chop else vdd / 2)
         read = FIRST_EDGE + (CYCLES - 1) * CLOCK + CLOCK / 4
         stop = read + 2 * FINE_STEP
         commands = [f"alterparam {key}={value:.9g}" for key, value in values.items()] + ["reset"]
         self.decisions += 1
         for attempt, step in enumerate((STEP, FINE_STEP)):
-            output = self.send(commands + ["destroy all", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            output = self.send(commands + ["destroy all", f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
                                            f"meas tran decided find v(out) at={read:.6g}"], check=False)
             failed = spice.ERRORS.search(output) or spice.FAILED_MEASURE.search(output) or "decided" not in output
             if not failed:
