@@ -1,0 +1,15 @@
+# Duty bench at ff: the band search stops in its first run
+
+## Cause
+
+With the 6-bit phase buffer (commit 3218329), the first run of the band search at ff (band 64, `search64`, the deck of `common.frequency`) finds no operating point: gmin and source stepping both fail, and the transient's operating point fails with "trouble with node xbias.enb". The bench's retry with the nodesets moved by 3% finds a point, and the transient then stops at 0.43 ns with "Timestep too small" at the same node. The duty bench tunes with this search, so it stops before its first seed at ff. The osc bench uses the same search.
+
+The same deck with the 5-bit buffer of commit 52ed87e in place of the new one runs to its end at ff, so the new buffer's DC point at -40 °C is the likely cause, as in note phbuf-operating-point.
+
+## Fix
+
+Open. The phase buffer's operating point at ff needs to be found again for the 6-bit buffer.
+
+## Runs
+
+A hand run of the duty bench's tuning at ff (0.735 V, -40 °C, rscale and cscale 0.8) on commit 65e8305, with the corner's header from `signoff sim`, and the saved `search64` deck rerun by hand with the 5-bit buffer.
