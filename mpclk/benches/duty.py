@@ -496,6 +496,7 @@ def seed_run(bench, band, vctrl, seed, period, state, cpu):
     cpu["units"] += bench.cpu_min() - started
 
     # Replay the logic on the composed levels
+    # The replay starts with the raw output low, and the log says which phases a high start would move.
     levels = composed_mean - vdd / 2
     calibrations = calibrate(levels, Comparator(thresholds, raw=0))
     other = calibrate(levels, Comparator(thresholds, raw=1))
