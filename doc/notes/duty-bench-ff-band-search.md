@@ -12,4 +12,4 @@ Open. The phase buffer's operating point at ff needs to be found again for the 6
 
 ## Runs
 
-A hand run of the duty bench's tuning at ff (0.735 V, -40 °C, rscale and cscale 0.8) on commit 65e8305, with the corner's header from `signoff sim`, and the saved `search64` deck rerun by hand with the 5-bit buffer.
+`signoff sim signoff/mpclk.toml duty --corner ff --out build/sim-duty-ff` on commit cb723c6 stopped in `search64` as described. Before it, a hand run of the bench's tuning at ff (0.735 V, -40 °C, rscale and cscale 0.8) on commit 65e8305 stopped the same way, and its saved `search64` deck, rerun by hand with the 5-bit buffer, ran to its end.

@@ -32,6 +32,36 @@ The replay follows mpclk_dutycal: for each phase a 6-bit search in chop 0 and in
 
 ## Figures
 
-The figures at each corner are listed below with the runs that made them.
+The figures below come from `signoff sim signoff/mpclk.toml duty --corner tt --out build/sim-duty-tt` and the same command at ss, both run on commit 8dc667c. They are from the transistor schematic with 0.15 fF of wire load a net, ten mismatch seeds, at 3.25 GHz. The ff run (commit cb723c6) stopped in the band search before its first seed (note duty-bench-ff-band-search), so ff has no figures.
+
+| figure | tt | ss |
+|---|---|---|
+| err_max_pct, worst \|duty - 50%\| after trim, confirming runs | 0.148 (seed 8 ph7) | 0.426 (seed 1 ph4) |
+| err_untrimmed_max_pct, mid code | 1.200 | 3.013 |
+| composition_err_max_pct, composed table against confirmed duty | 0.033 | 0.044 |
+| trim_low_pct, highest duty at code 0 | 46.31 | 44.79 |
+| trim_high_pct, lowest duty at code 63 | 53.65 | 49.81 |
+| trim_step_max_pct, largest step between composed codes | 0.237 | 0.132 |
+| detector_offset_max_mv, half the chop states' difference | 6.44 | 6.81 |
+| detector_hysteresis_max_mv, up less down | 0.25 | 0.25 |
+| band, vctrl_v | 44, 0.3215 | 103, 0.3194 |
+
+At tt every trimmed phase lands within 0.15% of 50%. The two chop results of a phase differ by about 11 codes, which is the detector's offset of about 6 mV at 1.1 mV of mean level a code, and their mean cancels it. The mid code held within 0.012% between the first and last slot of every run, and the two halves of every slot agreed within 0.018%.
+
+At ss the trim tops out near 50% (49.81% to 50.4% at code 63), so the chop state whose flip lies 4 to 7 mV above the mid level ends its search at 63 in 59 of the 80 phases. The mean of the two results then sits up to half the detector's offset low, which gives the 0.43% after trim. A wider trim range at ss, or a smaller detector offset, would remove most of it.
+
+The detector's flips from below and from above differ by 0.25 mV or less, in either sign, which is below the 1 mV resolution of the bisection, so the held trials show no hysteresis that the bench can resolve. The replay treats a negative difference as read, and in no seed would a high start of the raw output have moved a code.
 
 ## CPU by stage
+
+| stage | tt (min) | ss (min) |
+|---|---|---|
+| tuning: band search and two vctrl runs | 2.20 | 1.81 |
+| warm-up run | 0.46 | 0.41 |
+| table runs, ten seeds | 19.55 | 18.03 |
+| detector thresholds, ten seeds | 8.09 | 8.33 |
+| units runs, ten seeds | 18.73 | 18.48 |
+| confirming runs, ten seeds | 2.81 | 2.56 |
+| total | 51.8 | 49.6 |
+
+The bench takes about four times the aim of 12 CPU minutes a corner. A slot costs five cycles at 205 points a cycle, and a seed needs 17 to 25 slots, so the table and units runs take three quarters of the time. The units runs could drop the segments that lie only between the two chop states' bands (up to four of their 15 slots), and the table run's 6-cycle lead-in could be shortened, since the mid code held within 0.012%. Neither was tried.
