@@ -46,9 +46,9 @@ The figures below come from `signoff sim signoff/mpclk.toml duty --corner tt --o
 | detector_hysteresis_max_mv, up less down | 0.25 | 0.25 |
 | band, vctrl_v | 44, 0.3215 | 103, 0.3194 |
 
-At tt every trimmed phase lands within 0.15% of 50%. The two chop results of a phase differ by about 11 codes, which is the detector's offset of about 6 mV at 1.1 mV of mean level a code, and their mean cancels it. The mid code held within 0.012% between the first and last slot of every run, and the two halves of every slot agreed within 0.018%.
+At tt every trimmed phase lands within 0.15% of 50%. The two chop results of a phase differ by 0 to 12 codes, as the detector's offset of that seed (up to 6.4 mV each way, at 1.1 mV of mean level a code) makes them, and their mean cancels it. The mid code held within 0.012% between the first and last slot of every run, and the two halves of every slot agreed within 0.018%.
 
-At ss the trim tops out near 50% (49.81% to 50.4% at code 63), so the chop state whose flip lies 4 to 7 mV above the mid level ends its search at 63 in 59 of the 80 phases. The mean of the two results then sits up to half the detector's offset low, which gives the 0.43% after trim. A wider trim range at ss, or a smaller detector offset, would remove most of it.
+At ss the trim tops out near 50% (49.81% to 50.77% at code 63), so the chop state whose flip lies 4 to 7 mV above the mid level ends its search at 63 in 59 of the 80 phases. The mean of the two results then sits up to half the detector's offset low, which gives the 0.43% after trim. A wider trim range at ss, or a smaller detector offset, would remove most of it.
 
 The detector's flips from below and from above differ by 0.25 mV or less, in either sign, which is below the 1 mV resolution of the bisection, so the held trials show no hysteresis that the bench can resolve. The replay treats a negative difference as read, and in no seed would a high start of the raw output have moved a code.
 
