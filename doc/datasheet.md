@@ -17,7 +17,8 @@ The ring is a multi-gain oscillator. A 7-bit band current and a 32-unit offset s
 | cp_en | in | closes the loop (low steers the pump into its dummy) |
 | pfd_rst, div_rst | in | hold the detector and the divider in reset |
 | n1, n0 | in | N - 10 |
-| tK_4 to tK_0 | in | duty trim code of phase K (a higher code gives a higher duty) |
+| tK_th7n to tK_th1n | in | duty trim of phase K (6-bit code, a higher code gives a higher duty, reset code 32), thermometer cells of 8 units, active low: cell j is in when the code's top three bits are at least j |
+| tK_lsb2n to tK_lsb0n | in | duty trim of phase K, binary cells of 4, 2 and 1 units, active low: lsb i is in when bit i of the code is set |
 | dd_sel2 to dd_sel0, dd_chop | in | duty detector phase select and input swap |
 | dd_out | out | high when the selected phase's duty is above 50% (with dd_chop low) |
 | early, late | out | registered detector flags for the band search and lock detection |
@@ -124,7 +125,7 @@ The model and loop rows come from the model and loop benches of the same run. Th
 
 ## Phase spacing
 
-The phase bench runs the tail, ring and eight loaded buffers at the band that the search picks for 3.25 GHz, with vctrl tuned to 3.25 GHz by a bracketed secant and the trim at its reset code 16. It puts threshold mismatch of 10 mV / sqrt(nfin) from ten fixed seeds on every device of the ring, the buffers and the divider dummies (mpclk/mismatch.py). Each run lasts five of the buffers' measured self-bias time constants plus two 8-cycle windows, and fails if a spacing still moves. The measured runs step at 205 3/8 points a cycle of the tuned frequency. On demand (`make phase-split`, not in CI), the bench repeats seeds 1 to 4 with mismatch on the ring only and on the buffers and dummies only.
+The phase bench runs the tail, ring and eight loaded buffers at the band that the search picks for 3.25 GHz, with vctrl tuned to 3.25 GHz by a bracketed secant and the trim at its reset code 32. It puts threshold mismatch of 10 mV / sqrt(nfin) from ten fixed seeds on every device of the ring, the buffers and the divider dummies (mpclk/mismatch.py). Each run lasts five of the buffers' measured self-bias time constants plus two 8-cycle windows, and fails if a spacing still moves. The measured runs step at 205 3/8 points a cycle of the tuned frequency. On demand (`make phase-split`, not in CI), the bench repeats seeds 1 to 4 with mismatch on the ring only and on the buffers and dummies only.
 
 Sign-off run of commit 12c5b6f (transistor schematic, 0.15 fF wire loads; that bench ran the split in the same run), in ps:
 
