@@ -69,10 +69,10 @@ Nmergep2 merge fast stack vdd pmos_slvt l=20n nfin=20
 
 * Drive the spine
 * Stages are skewed toward the falling edge of out, so that code 32 gives about 50% duty.
-Ndrive1n drive1 merge vss vss nmos_slvt l=20n nfin=56     $ falling-edge device widened to centre the trim
+Ndrive1n drive1 merge vss vss nmos_slvt l=20n nfin=54     $ falling-edge device widened to centre the trim
 Ndrive1p drive1 merge vdd vdd pmos_rvt l=20n nfin=16
 Ndrive2n drive2 drive1 vss vss nmos_rvt l=20n nfin=16
-Ndrive2p drive2 drive1 vdd vdd pmos_slvt l=20n nfin=64     $ falling-edge device widened to centre the trim
+Ndrive2p drive2 drive1 vdd vdd pmos_slvt l=20n nfin=62     $ falling-edge device widened to centre the trim
 Noutn out drive2 vss vss nmos_slvt l=20n nfin=48      $ 25 fF spine and the divider's clock
 Noutp out drive2 vdd vdd pmos_slvt l=20n nfin=60     $ rises as fast as out falls, so the mean level is duty x vdd
 
