@@ -64,15 +64,15 @@ Cload_lsb0 load_lsb0 vss {1.35f*cscale}
 * The output rises with the fast path and falls with the slow one. The fast input's device sits next to the output in the stack so that the trim never loads the rising edge.
 Nmergen1 merge fast vss vss nmos_rvt l=20n nfin=6     $ rising-edge devices doubled
 Nmergen2 merge slow vss vss nmos_rvt l=20n nfin=1
-Nmergep1 stack slow vdd vdd pmos_slvt l=20n nfin=96     $ loads only the slow node: a fast falling edge for free
+Nmergep1 stack slow vdd vdd pmos_slvt l=20n nfin=128     $ loads only the slow node: a fast falling edge for free
 Nmergep2 merge fast stack vdd pmos_slvt l=20n nfin=20
 
 * Drive the spine
 * Stages are skewed toward the falling edge of out, so that code 32 gives about 50% duty.
-Ndrive1n drive1 merge vss vss nmos_slvt l=20n nfin=54     $ falling-edge device widened to centre the trim
+Ndrive1n drive1 merge vss vss nmos_slvt l=20n nfin=32     $ falling-edge device widened; wider loads merge, and 54 fins cost 1.60 ps of spacing at ss
 Ndrive1p drive1 merge vdd vdd pmos_rvt l=20n nfin=16
 Ndrive2n drive2 drive1 vss vss nmos_rvt l=20n nfin=16
-Ndrive2p drive2 drive1 vdd vdd pmos_slvt l=20n nfin=62     $ falling-edge device widened to centre the trim
+Ndrive2p drive2 drive1 vdd vdd pmos_slvt l=20n nfin=40     $ falling-edge device widened, within what the spacing allows
 Noutn out drive2 vss vss nmos_slvt l=20n nfin=48      $ 25 fF spine and the divider's clock
 Noutp out drive2 vdd vdd pmos_slvt l=20n nfin=60     $ rises as fast as out falls, so the mean level is duty x vdd
 
