@@ -1,4 +1,4 @@
-* Duty detector decisions and settling, tt
+* Duty detector decisions, settling, ripple and power, tt
 
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include analog/wire.sp
@@ -38,7 +38,12 @@ X1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel2 sel1 sel0 chop clk out vdd 0 dutydet
 .ic v(x1.mid0)={start} v(x1.avg0)={start}
 + v(x1.mid1)=0.35 v(x1.avg1)=0.35 v(x1.mid2)=0.35 v(x1.avg2)=0.35 v(x1.mid3)=0.35 v(x1.avg3)=0.35
 + v(x1.mid4)=0.35 v(x1.avg4)=0.35 v(x1.mid5)=0.35 v(x1.avg5)=0.35 v(x1.mid6)=0.35 v(x1.avg6)=0.35
-+ v(x1.mid7)=0.35 v(x1.avg7)=0.35 v(x1.ref)=0.35 v(x1.muxed)={start}
++ v(x1.mid7)=0.35 v(x1.avg7)=0.35 v(x1.muxed)={start}
++ v(x1.refdiv)=0.35 v(x1.refmid)=0.35 v(x1.refavg)=0.35 v(x1.refmuxed)=0.35
+
+* Hold latch in a definite state
+* Its operating point is otherwise the metastable one, from which the transient stops at the first edge.
+.ic v(x1.held)=0 v(x1.heldbar)=0.7
 
 .tran 1p 13n
 
@@ -54,16 +59,17 @@ foreach chopstate 0 1
     run
     meas tran decision find v(out) at=12.9n
     meas tran average find v(x1.avg0) at=12.9n
-    let mv = (average - v(x1.ref)[length(time)-1])*1000
+    let mv = (average - v(x1.refmuxed)[length(time)-1])*1000
     echo "chop $chopstate duty $d: out $&decision V, average minus reference $&mv mV"
     destroy all
   end
 end
 
-* settling from 50% to 51%
+* settling from 50% to 51% at 2.5 GHz
 alterparam chopped = 0
 alterparam duty = 0.51
 alterparam start = 0.35
+alterparam period = 400p
 reset
 tran 5p 300n
 meas tran final avg v(x1.avg0) from=280n to=300n
@@ -72,10 +78,14 @@ let low = final - band
 meas tran settle when v(x1.avg0)=low rise=1
 meas tran ripple pp v(x1.avg1) from=290n to=300n
 meas tran kick pp v(x1.avg0) from=290n to=300n
+meas tran reference pp v(x1.refmuxed) from=290n to=300n
+meas tran supply avg i(vdd) from=292n to=296n
 let kick_mv = kick*1000
+let reference_mv = reference*1000
 let settle_ns = settle*1e9
 let ripple_pct = 100*ripple/0.7
-echo "settling to 0.05% duty: $&settle_ns ns, ripple on an unselected average $&ripple_pct % of duty, comparator kick on the selected average $&kick_mv mV peak to peak"
+let power_uw = -supply*0.7*1e6
+echo "settling to 0.05% duty: $&settle_ns ns, ripple on an unselected average $&ripple_pct % of duty, comparator kick on the selected average $&kick_mv mV and on the reference $&reference_mv mV peak to peak, supply power $&power_uw uW"
 .endc
 
 .end
