@@ -54,107 +54,52 @@ Nselbar1p selbar1 sel1 vdd vdd pmos_rvt l=20n nfin=1
 Nselbar2n selbar2 sel2 vss vss nmos_rvt l=20n nfin=1
 Nselbar2p selbar2 sel2 vdd vdd pmos_rvt l=20n nfin=1
 
-* Decode and mux the averages
-Ndec0a pick0b selbar2 dec0x vss nmos_rvt l=20n nfin=1
-Ndec0b dec0x selbar1 dec0y vss nmos_rvt l=20n nfin=1
-Ndec0c dec0y selbar0 vss vss nmos_rvt l=20n nfin=1
-Ndec0p0 pick0b selbar2 vdd vdd pmos_rvt l=20n nfin=1
-Ndec0p1 pick0b selbar1 vdd vdd pmos_rvt l=20n nfin=1
-Ndec0p2 pick0b selbar0 vdd vdd pmos_rvt l=20n nfin=1
-Npick0n pick0 pick0b vss vss nmos_rvt l=20n nfin=1
-Npick0p pick0 pick0b vdd vdd pmos_rvt l=20n nfin=1
-Nmux0n avg0 pick0 muxed vss nmos_rvt l=20n nfin=2
-Nmux0p avg0 pick0b muxed vdd pmos_rvt l=20n nfin=2
-Ndec1a pick1b selbar2 dec1x vss nmos_rvt l=20n nfin=1
-Ndec1b dec1x selbar1 dec1y vss nmos_rvt l=20n nfin=1
-Ndec1c dec1y sel0 vss vss nmos_rvt l=20n nfin=1
-Ndec1p0 pick1b selbar2 vdd vdd pmos_rvt l=20n nfin=1
-Ndec1p1 pick1b selbar1 vdd vdd pmos_rvt l=20n nfin=1
-Ndec1p2 pick1b sel0 vdd vdd pmos_rvt l=20n nfin=1
-Npick1n pick1 pick1b vss vss nmos_rvt l=20n nfin=1
-Npick1p pick1 pick1b vdd vdd pmos_rvt l=20n nfin=1
-Nmux1n avg1 pick1 muxed vss nmos_rvt l=20n nfin=2
-Nmux1p avg1 pick1b muxed vdd pmos_rvt l=20n nfin=2
-Ndec2a pick2b selbar2 dec2x vss nmos_rvt l=20n nfin=1
-Ndec2b dec2x sel1 dec2y vss nmos_rvt l=20n nfin=1
-Ndec2c dec2y selbar0 vss vss nmos_rvt l=20n nfin=1
-Ndec2p0 pick2b selbar2 vdd vdd pmos_rvt l=20n nfin=1
-Ndec2p1 pick2b sel1 vdd vdd pmos_rvt l=20n nfin=1
-Ndec2p2 pick2b selbar0 vdd vdd pmos_rvt l=20n nfin=1
-Npick2n pick2 pick2b vss vss nmos_rvt l=20n nfin=1
-Npick2p pick2 pick2b vdd vdd pmos_rvt l=20n nfin=1
-Nmux2n avg2 pick2 muxed vss nmos_rvt l=20n nfin=2
-Nmux2p avg2 pick2b muxed vdd pmos_rvt l=20n nfin=2
-Ndec3a pick3b selbar2 dec3x vss nmos_rvt l=20n nfin=1
-Ndec3b dec3x sel1 dec3y vss nmos_rvt l=20n nfin=1
-Ndec3c dec3y sel0 vss vss nmos_rvt l=20n nfin=1
-Ndec3p0 pick3b selbar2 vdd vdd pmos_rvt l=20n nfin=1
-Ndec3p1 pick3b sel1 vdd vdd pmos_rvt l=20n nfin=1
-Ndec3p2 pick3b sel0 vdd vdd pmos_rvt l=20n nfin=1
-Npick3n pick3 pick3b vss vss nmos_rvt l=20n nfin=1
-Npick3p pick3 pick3b vdd vdd pmos_rvt l=20n nfin=1
-Nmux3n avg3 pick3 muxed vss nmos_rvt l=20n nfin=2
-Nmux3p avg3 pick3b muxed vdd pmos_rvt l=20n nfin=2
-Ndec4a pick4b sel2 dec4x vss nmos_rvt l=20n nfin=1
-Ndec4b dec4x selbar1 dec4y vss nmos_rvt l=20n nfin=1
-Ndec4c dec4y selbar0 vss vss nmos_rvt l=20n nfin=1
-Ndec4p0 pick4b sel2 vdd vdd pmos_rvt l=20n nfin=1
-Ndec4p1 pick4b selbar1 vdd vdd pmos_rvt l=20n nfin=1
-Ndec4p2 pick4b selbar0 vdd vdd pmos_rvt l=20n nfin=1
-Npick4n pick4 pick4b vss vss nmos_rvt l=20n nfin=1
-Npick4p pick4 pick4b vdd vdd pmos_rvt l=20n nfin=1
-Nmux4n avg4 pick4 muxed vss nmos_rvt l=20n nfin=2
-Nmux4p avg4 pick4b muxed vdd pmos_rvt l=20n nfin=2
-Ndec5a pick5b sel2 dec5x vss nmos_rvt l=20n nfin=1
-Ndec5b dec5x selbar1 dec5y vss nmos_rvt l=20n nfin=1
-Ndec5c dec5y sel0 vss vss nmos_rvt l=20n nfin=1
-Ndec5p0 pick5b sel2 vdd vdd pmos_rvt l=20n nfin=1
-Ndec5p1 pick5b selbar1 vdd vdd pmos_rvt l=20n nfin=1
-Ndec5p2 pick5b sel0 vdd vdd pmos_rvt l=20n nfin=1
-Npick5n pick5 pick5b vss vss nmos_rvt l=20n nfin=1
-Npick5p pick5 pick5b vdd vdd pmos_rvt l=20n nfin=1
-Nmux5n avg5 pick5 muxed vss nmos_rvt l=20n nfin=2
-Nmux5p avg5 pick5b muxed vdd pmos_rvt l=20n nfin=2
-Ndec6a pick6b sel2 dec6x vss nmos_rvt l=20n nfin=1
-Ndec6b dec6x sel1 dec6y vss nmos_rvt l=20n nfin=1
-Ndec6c dec6y selbar0 vss vss nmos_rvt l=20n nfin=1
-Ndec6p0 pick6b sel2 vdd vdd pmos_rvt l=20n nfin=1
-Ndec6p1 pick6b sel1 vdd vdd pmos_rvt l=20n nfin=1
-Ndec6p2 pick6b selbar0 vdd vdd pmos_rvt l=20n nfin=1
-Npick6n pick6 pick6b vss vss nmos_rvt l=20n nfin=1
-Npick6p pick6 pick6b vdd vdd pmos_rvt l=20n nfin=1
-Nmux6n avg6 pick6 muxed vss nmos_rvt l=20n nfin=2
-Nmux6p avg6 pick6b muxed vdd pmos_rvt l=20n nfin=2
-Ndec7a pick7b sel2 dec7x vss nmos_rvt l=20n nfin=1
-Ndec7b dec7x sel1 dec7y vss nmos_rvt l=20n nfin=1
-Ndec7c dec7y sel0 vss vss nmos_rvt l=20n nfin=1
-Ndec7p0 pick7b sel2 vdd vdd pmos_rvt l=20n nfin=1
-Ndec7p1 pick7b sel1 vdd vdd pmos_rvt l=20n nfin=1
-Ndec7p2 pick7b sel0 vdd vdd pmos_rvt l=20n nfin=1
-Npick7n pick7 pick7b vss vss nmos_rvt l=20n nfin=1
-Npick7p pick7 pick7b vdd vdd pmos_rvt l=20n nfin=1
-Nmux7n avg7 pick7 muxed vss nmos_rvt l=20n nfin=2
-Nmux7p avg7 pick7b muxed vdd pmos_rvt l=20n nfin=2
+* Mux the averages
+* A tree of switches, one level for each select bit, so every node is driven by an average whatever the select.
+Nquarter0n avg0 selbar0 quarter0 vss nmos_rvt l=20n nfin=2     $ 2 fins a side: a few kohm in series with 400 kohm
+Nquarter0p avg0 sel0 quarter0 vdd pmos_rvt l=20n nfin=2
+Nquarter1n avg1 sel0 quarter0 vss nmos_rvt l=20n nfin=2
+Nquarter1p avg1 selbar0 quarter0 vdd pmos_rvt l=20n nfin=2
+Nquarter2n avg2 selbar0 quarter1 vss nmos_rvt l=20n nfin=2
+Nquarter2p avg2 sel0 quarter1 vdd pmos_rvt l=20n nfin=2
+Nquarter3n avg3 sel0 quarter1 vss nmos_rvt l=20n nfin=2
+Nquarter3p avg3 selbar0 quarter1 vdd pmos_rvt l=20n nfin=2
+Nquarter4n avg4 selbar0 quarter2 vss nmos_rvt l=20n nfin=2
+Nquarter4p avg4 sel0 quarter2 vdd pmos_rvt l=20n nfin=2
+Nquarter5n avg5 sel0 quarter2 vss nmos_rvt l=20n nfin=2
+Nquarter5p avg5 selbar0 quarter2 vdd pmos_rvt l=20n nfin=2
+Nquarter6n avg6 selbar0 quarter3 vss nmos_rvt l=20n nfin=2
+Nquarter6p avg6 sel0 quarter3 vdd pmos_rvt l=20n nfin=2
+Nquarter7n avg7 sel0 quarter3 vss nmos_rvt l=20n nfin=2
+Nquarter7p avg7 selbar0 quarter3 vdd pmos_rvt l=20n nfin=2
+Nhalf0n quarter0 selbar1 half0 vss nmos_rvt l=20n nfin=2
+Nhalf0p quarter0 sel1 half0 vdd pmos_rvt l=20n nfin=2
+Nhalf1n quarter1 sel1 half0 vss nmos_rvt l=20n nfin=2
+Nhalf1p quarter1 selbar1 half0 vdd pmos_rvt l=20n nfin=2
+Nhalf2n quarter2 selbar1 half1 vss nmos_rvt l=20n nfin=2
+Nhalf2p quarter2 sel1 half1 vdd pmos_rvt l=20n nfin=2
+Nhalf3n quarter3 sel1 half1 vss nmos_rvt l=20n nfin=2
+Nhalf3p quarter3 selbar1 half1 vdd pmos_rvt l=20n nfin=2
+Nwhole0n half0 selbar2 muxed vss nmos_rvt l=20n nfin=2
+Nwhole0p half0 sel2 muxed vdd pmos_rvt l=20n nfin=2
+Nwhole1n half1 sel2 muxed vss nmos_rvt l=20n nfin=2
+Nwhole1p half1 selbar2 muxed vdd pmos_rvt l=20n nfin=2
 Cmuxed muxed vss {100f*cscale}
 
 * Dummy mux
-* One switch held on and seven held off give the reference the mux node's load and leakage.
-Nrefmuxn refavg vdd refmuxed vss nmos_rvt l=20n nfin=2     $ as a mux switch
-Nrefmuxp refavg vss refmuxed vdd pmos_rvt l=20n nfin=2
-Nrefoffn1 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
-Nrefoffp1 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
-Nrefoffn2 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
-Nrefoffp2 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
-Nrefoffn3 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
-Nrefoffp3 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
-Nrefoffn4 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
-Nrefoffp4 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
-Nrefoffn5 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
-Nrefoffp5 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
-Nrefoffn6 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
-Nrefoffp6 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
-Nrefoffn7 refavg vss refmuxed vss nmos_rvt l=20n nfin=2     $ as an unselected mux switch
-Nrefoffp7 refavg vdd refmuxed vdd pmos_rvt l=20n nfin=2
+* Each level of the tree has one switch on and one off, so the reference's path has the mux's series switches and load.
+Nrefquarteronn refavg vdd refquarter vss nmos_rvt l=20n nfin=2     $ as a selected switch
+Nrefquarteronp refavg vss refquarter vdd pmos_rvt l=20n nfin=2
+Nrefquarteroffn refavg vss refquarter vss nmos_rvt l=20n nfin=2     $ as the unselected switch beside it
+Nrefquarteroffp refavg vdd refquarter vdd pmos_rvt l=20n nfin=2
+Nrefhalfonn refquarter vdd refhalf vss nmos_rvt l=20n nfin=2     $ as a selected switch
+Nrefhalfonp refquarter vss refhalf vdd pmos_rvt l=20n nfin=2
+Nrefhalfoffn refquarter vss refhalf vss nmos_rvt l=20n nfin=2     $ as the unselected switch beside it
+Nrefhalfoffp refquarter vdd refhalf vdd pmos_rvt l=20n nfin=2
+Nrefwholeonn refhalf vdd refmuxed vss nmos_rvt l=20n nfin=2     $ as a selected switch
+Nrefwholeonp refhalf vss refmuxed vdd pmos_rvt l=20n nfin=2
+Nrefwholeoffn refhalf vss refmuxed vss nmos_rvt l=20n nfin=2     $ as the unselected switch beside it
+Nrefwholeoffp refhalf vdd refmuxed vdd pmos_rvt l=20n nfin=2
 Crefmuxed refmuxed vss {100f*cscale}
 
 * Swap the inputs
@@ -232,39 +177,15 @@ Cwrefmuxed refmuxed vss {cwire}
 Cwselbar0 selbar0 vss {cwire}
 Cwselbar1 selbar1 vss {cwire}
 Cwselbar2 selbar2 vss {cwire}
-Cwpick0b pick0b vss {cwire}
-Cwpick0 pick0 vss {cwire}
-Cwdec0x dec0x vss {cwire}
-Cwdec0y dec0y vss {cwire}
-Cwpick1b pick1b vss {cwire}
-Cwpick1 pick1 vss {cwire}
-Cwdec1x dec1x vss {cwire}
-Cwdec1y dec1y vss {cwire}
-Cwpick2b pick2b vss {cwire}
-Cwpick2 pick2 vss {cwire}
-Cwdec2x dec2x vss {cwire}
-Cwdec2y dec2y vss {cwire}
-Cwpick3b pick3b vss {cwire}
-Cwpick3 pick3 vss {cwire}
-Cwdec3x dec3x vss {cwire}
-Cwdec3y dec3y vss {cwire}
-Cwpick4b pick4b vss {cwire}
-Cwpick4 pick4 vss {cwire}
-Cwdec4x dec4x vss {cwire}
-Cwdec4y dec4y vss {cwire}
-Cwpick5b pick5b vss {cwire}
-Cwpick5 pick5 vss {cwire}
-Cwdec5x dec5x vss {cwire}
-Cwdec5y dec5y vss {cwire}
-Cwpick6b pick6b vss {cwire}
-Cwpick6 pick6 vss {cwire}
-Cwdec6x dec6x vss {cwire}
-Cwdec6y dec6y vss {cwire}
-Cwpick7b pick7b vss {cwire}
-Cwpick7 pick7 vss {cwire}
-Cwdec7x dec7x vss {cwire}
-Cwdec7y dec7y vss {cwire}
 Cwmuxed muxed vss {cwire}
+Cwquarter0 quarter0 vss {cwire}
+Cwquarter1 quarter1 vss {cwire}
+Cwquarter2 quarter2 vss {cwire}
+Cwquarter3 quarter3 vss {cwire}
+Cwhalf0 half0 vss {cwire}
+Cwhalf1 half1 vss {cwire}
+Cwrefquarter refquarter vss {cwire}
+Cwrefhalf refhalf vss {cwire}
 Cwchopbar chopbar vss {cwire}
 Cwplus plus vss {cwire}
 Cwminus minus vss {cwire}
@@ -274,8 +195,6 @@ Cwprep prep vss {cwire}
 Cwtail tail vss {cwire}
 Cwdrainp drainp vss {cwire}
 Cwdrainn drainn vss {cwire}
-Cwdecn decn vss {cwire}
-Cwdecp decp vss {cwire}
 Cwsetp setp vss {cwire}
 Cwclearp clearp vss {cwire}
 Cwholdx holdx vss {cwire}

@@ -30,12 +30,9 @@ EDGE_AFTER = 120e-12
 STEP = 100e-12
 FINE_STEP = 5e-12
 OUTPUT_LOAD = 0.6e-15
-# Each run starts by uic from the settled averages and reference (.ic), the rest of the detector powering up before
-# the first edge. The operating point fails at ff and at ss -40 C whatever the levels (gmin and source stepping and
-# the transient operating point), as the divider's flip-flops do; a shunt of 10 Gohm on every node lets it converge.
-# Power-up moves both averages alike (at ff, +0.607 mV on the selected average and +0.609 mV on the reference's at
-# the first edge), since the reference's ladder and switches are a replica of the phase's.
-REFERENCE_NODES = ("refdiv", "refmid", "refavg", "refmuxed")
+# Each run starts from the operating point at the held levels, so the averages and the reference start settled. The
+# hold latch is held there by .ic at the previous decision: left free, the operating point puts it on its metastable
+# point, from which the transient stops at the first edge.
 MARK = "@@dutydet-done@@"
 # Phases after the first start from a bracket one resolution wide around the first phase's flip, widened by doubling
 # on each side that does not hold until it reaches the span's end.
@@ -156,10 +153,7 @@ def detector_deck(vdd, cell):
     lines += ["Vchop chop 0 dc {chopped}",
               f"xdd {' '.join(f'ph{k}' for k in range(PHASES))} sel2 sel1 sel0 chop clk out vdd 0 {cell}",
               f"Cout out 0 {{{OUTPUT_LOAD * 1e15:g}f*cscale}}",
-              "* averages and reference settled, hold latch at the previous decision",
-              ".ic " + " ".join(f"v(xdd.mid{k})={{level{k}}} v(xdd.avg{k})={{level{k}}}" for k in range(PHASES)),
-              ".ic v(xdd.muxed)={picked} v(xdd.plus)={positive} v(xdd.minus)={negative}",
-              ".ic " + " ".join(f"v(xdd.{node})={{vdd/2}}" for node in REFERENCE_NODES),
+              "* hold latch at the previous decision",
               ".ic v(xdd.held)={held} v(xdd.heldbar)={vdd-held}",
               ".options method=trap reltol=1e-3"]
     return "\n".join(lines)
@@ -167,7 +161,7 @@ def detector_deck(vdd, cell):
 
 class Session:
     """One ngspice in pipe mode that runs every decision of one detector, each a transient of CYCLES clock cycles
-    started by uic from the held levels."""
+    from the operating point at the held levels."""
 
     def __init__(self, bench, text, cell, name):
         self.bench, self.name = bench, name
@@ -176,8 +170,7 @@ class Session:
         bench.folder.mkdir(parents=True, exist_ok=True)
         vdd = bench.vdd
         parameters = {f"level{k}": vdd / 2 for k in range(PHASES)}
-        parameters.update({f"select{bit}": 0.0 for bit in range(3)}, chopped=0.0, held=0.0, picked=vdd / 2,
-                          positive=vdd / 2, negative=vdd / 2)
+        parameters.update({f"select{bit}": 0.0 for bit in range(3)}, chopped=0.0, held=0.0)
         lines = [f"* {name} at {bench.corner}", f'.include "{bench.header}"', f'.include "{bench.netlist}"', text,
                  ".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()),
                  detector_deck(vdd, cell), ".end"]
@@ -217,16 +210,14 @@ class Session:
         # out is high when the positive input is above the negative; chop high puts the reference on the positive
         previous = (approach > 0) != bool(chop)
         values = {f"level{k}": vdd / 2 + (level if k == phase else 0.0) for k in range(PHASES)}
-        picked = vdd / 2 + level
         values.update({f"select{bit}": vdd * (phase >> bit & 1) for bit in range(3)}, chopped=vdd * chop,
-                      held=vdd if previous else 0.0, picked=picked, positive=vdd / 2 if chop else picked,
-                      negative=picked if chop else vdd / 2)
+                      held=vdd if previous else 0.0)
         read = FIRST_EDGE + (CYCLES - 1) * CLOCK + CLOCK / 4
         stop = read + 2 * FINE_STEP
         commands = [f"alterparam {key}={value:.9g}" for key, value in values.items()] + ["reset"]
         self.decisions += 1
         for attempt, step in enumerate((STEP, FINE_STEP)):
-            output = self.send(commands + ["destroy all", f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+            output = self.send(commands + ["destroy all", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                                            f"meas tran decided find v(out) at={read:.6g}"], check=False)
             failed = spice.ERRORS.search(output) or spice.FAILED_MEASURE.search(output) or "decided" not in output
             if not failed:
