@@ -15,13 +15,13 @@ EDGE = 30e-12
 # after the last edge, while the comparator still holds it.
 FIRST_EDGE = CLOCK / 4
 # One decision a run, read a quarter cycle after its edge. A held trial of 128 cycles adds the kick that its own
-# decisions leave on the averages and the reference. Measured at tt on the nominal matched-reference detector (phase 0,
-# chop 0, held 0.5 mV above and below the flip for 64 cycles each, 5 ps steps over the edges): the sampled difference
-# of the two comparator inputs drifted by 1.5 uV over the 64 cycles, the same way in both runs, and the two runs
-# differed by under 0.3 uV at every cycle. The kick is common to both inputs, so the first decision reads what the
-# 128th would, far inside any resolution used here; a detector with an unmatched kick needs this measured again. The
-# hold latch starts at the decision of the side approached from, as the previous trial leaves it, so its load on the
-# comparator is the one a trial's decisions see.
+# decisions leave on the averages and the reference. Measured at tt on the nominal detector of commit eca8a07 (phase 0,
+# chop 0, held 0.5 mV above and below the flip for 64 cycles each from the operating point, 5 ps steps over the
+# edges): the sampled difference of the two comparator inputs moved by 0.2 uV over the first 48 cycles, the same way in
+# both runs, and the two runs differed by at most 0.1 uV at the cycles read (1 to 48). The kick is common to both
+# inputs, so the first decision reads what the 128th would, far inside any resolution used here; a detector whose kick
+# is not matched needs this measured again. The hold latch starts at the decision of the side approached from, as the
+# previous trial leaves it, so its load on the comparator is the one a trial's decisions see.
 CYCLES = 1
 # Steps above 5 ps fail at the clock edges (timestep too small at node clk), so the clock carries breakpoints 5 ps
 # apart over each edge and 120 ps after it, and 100 ps steps elsewhere; a run that still fails is repeated at 5 ps.
