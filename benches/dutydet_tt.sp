@@ -6,7 +6,7 @@
 .include analog/dutydet.sp
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
-.param period=307.7p edge=20p duty=0.51 chopped=0 start=0.357
+.param period=307.7p edge=20p duty=0.51 chopped=0 start=0.357 clocked=1
 
 * Supplies
 Vdd vdd 0 {vdd}
@@ -25,7 +25,7 @@ Rrest6 rest ph6 50
 Rrest7 rest ph7 50
 
 * Reference clock and controls
-Vclock clock 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)
+Vclock clock 0 pulse(0 {vdd*clocked} 1n 30p 30p 1.97n 4n)
 Rclock clock clk 50
 Vsel2 sel2 0 0
 Vsel1 sel1 0 0
@@ -58,34 +58,32 @@ foreach chopstate 0 1
     reset
     run
     meas tran decision find v(out) at=12.9n
+    meas tran supply avg i(vdd) from=5n to=9n
+    let power_uw = -supply*0.7*1e6
     meas tran average find v(x1.avg0) at=12.9n
     let mv = (average - v(x1.refmuxed)[length(time)-1])*1000
-    echo "chop $chopstate duty $d: out $&decision V, average minus reference $&mv mV"
+    echo "chop $chopstate duty $d: out $&decision V, average minus reference $&mv mV, supply power $&power_uw uW"
     destroy all
   end
 end
 
-* settling from 50% to 51% at 2.5 GHz
+* settling from 50% to 51% and ripple at 2.5 GHz
+* The clock is held low: the comparator's kick is measured by mpclk.benches.dutydet's cycle count check.
 alterparam chopped = 0
 alterparam duty = 0.51
 alterparam start = 0.35
 alterparam period = 400p
+alterparam clocked = 0
 reset
 tran 5p 300n
 meas tran final avg v(x1.avg0) from=280n to=300n
 let band = 0.0005*0.7
 let low = final - band
 meas tran settle when v(x1.avg0)=low rise=1
-meas tran ripple pp v(x1.avg1) from=290n to=300n
-meas tran kick pp v(x1.avg0) from=290n to=300n
-meas tran reference pp v(x1.refmuxed) from=290n to=300n
-meas tran supply avg i(vdd) from=292n to=296n
-let kick_mv = kick*1000
-let reference_mv = reference*1000
+meas tran ripple pp v(x1.avg0) from=290n to=300n
 let settle_ns = settle*1e9
 let ripple_pct = 100*ripple/0.7
-let power_uw = -supply*0.7*1e6
-echo "settling to 0.05% duty: $&settle_ns ns, ripple on an unselected average $&ripple_pct % of duty, comparator kick on the selected average $&kick_mv mV and on the reference $&reference_mv mV peak to peak, supply power $&power_uw uW"
+echo "settling to 0.05% duty: $&settle_ns ns, ripple on the average $&ripple_pct % of duty"
 .endc
 
 .end
