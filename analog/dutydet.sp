@@ -3,7 +3,7 @@
 .subckt dutydet ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel2 sel1 sel0 chop clk out vdd vss
 
 * Average each phase
-* Two 20 ns sections leave far less than 0.05% ripple at 2.5 GHz and settle within 200 ns.
+* Two 20 ns sections leave far less than 0.05% ripple at 2.5 GHz and settle to 0.05% within about 220 ns.
 Rfirst0 ph0 mid0 {200k*rscale}
 Cfirst0 mid0 vss {100f*cscale}
 Rsecond0 mid0 avg0 {200k*rscale}
@@ -38,7 +38,7 @@ Rsecond7 mid7 avg7 {200k*rscale}
 Csecond7 avg7 vss {100f*cscale}
 
 * Half-supply reference
-* A 10 kohm source feeds a replica of one phase's ladder and mux switch, so both comparator inputs see the same impedance.
+* A 10 kohm source feeds a replica of one phase's ladder and mux path, so both comparator inputs see the same impedance.
 Rupper vdd refdiv {20k*rscale}     $ 20 kohm each: 10 kohm source, 17.5 uA
 Rlower refdiv vss {20k*rscale}
 Rreffirst refdiv refmid {190k*rscale}     $ 190 kohm: with the divider's 10 kohm, the 200 kohm of a phase's first section
