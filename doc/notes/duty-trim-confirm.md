@@ -16,4 +16,4 @@ None in the logic yet. The sequence is the one the architecture's revision sets 
 
 tests/cases/duty_search_tb.sv (mpclk_dutycal in Icarus, `iverilog -g2012 rtl/mpclk_dutycal.sv tests/cases/duty_search_tb.sv`), case 1: with no offset, crossings at 31.3 to 31.9 codes all end on code 31, so the crossing at 31.9 ends 0.9 codes low where the mean, 32, was 0.1 high. Case 8 is the low end above.
 
-`bash tb/run_logic.sh` on the 6-bit logic (Verilator bench, plant of tb/plant.h at 0.19% a code): with a comparator offset of 0.08% (0.42 codes) and the top end on even phases, phase 6 (crossing 62.5) had both results at 62, a mean of 63 and a final code of 62, and phase 7 (crossing 0.5) went from a mean of 1 to 0. With offsets of 0.55% and -0.2% (2.9 and 1.1 codes) no confirmation moved a mean. Every final code matched the bench's replay and lay next to its crossing (0 failures of 394 checks).
+`signoff sim signoff/mpclk.toml logic` on commit a088de0 (Verilator bench, plant of tb/plant.h at 0.19% a code): with a comparator offset of 0.08% (0.42 codes) and the top end on even phases, phase 6 (crossing 62.5) had both results at 62, a mean of 63 and a final code of 62, and phase 7 (crossing 0.5) went from a mean of 1 to 0. With offsets of 0.55% and -0.2% (2.9 and 1.1 codes) no confirmation moved a mean. Every final code matched the bench's replay and lay next to its crossing (0 failures of 407 checks).
