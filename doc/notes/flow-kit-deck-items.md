@@ -18,6 +18,6 @@ signoff/pending. A fix needs the missing rules as router constraints (or blockag
 without the deck's items (a tie cell other than TIEHIx1, a flip-flop without asynchronous set).
 
 With the 6-bit trim and its decoder (trim_n[79:0] in place of trim[39:0], 2,236 cells, core 607.7 um2), the same
-bench on commit 9543d12 found 173 items: 148 in the routing (78 M4.S.5, 47 of the unnamed check, 11 M1.S.6, 7 V1.S.4,
-2 M4.S.3, 2 M5.S.5, 1 M1.S.4-5) and 25 inside the kit's cells and via definitions. The flow was not rerun on the commit before
-it, so how much of the rise comes from the 40 more output pins is not measured.
+bench on commit 9543d12 found 173 items: 148 in the routing (78 M4.S.5, 47 of the unnamed check, 11 M1.S.6, 7
+V1.S.4, 2 M4.S.3, 2 M5.S.5, 1 M1.S.4-5) and 25 inside the kit's cells and via definitions. The flow was not rerun on
+the commit before it, so how much of the rise comes from the 40 more output pins is not measured.
