@@ -8,8 +8,10 @@ The same deck with the 5-bit buffer of commit 52ed87e in place of the new one ru
 
 ## Fix
 
-Open. The phase buffer's operating point at ff needs to be found again for the 6-bit buffer.
+The phase buffer of commit ddb24d5 (falling-edge drive back to 32 and 40 fins, trim centred on code 32) tunes at ff: the search picks band 12, and the secant gives vctrl 0.3316 V for 3.25 GHz.
+
+With it a second cause showed: the 10 ns warm-up run at ff still moved 0.1% (ph6, 51.31% to 51.42%) over its last eight cycles, and the settling check stopped the bench. The warm-up now lasts 30 ns, after which the mid code moved 0.031% over the last eight cycles, and seed 1's table run read the mid code 0.004% apart at its first and last slot.
 
 ## Runs
 
-`signoff sim signoff/mpclk.toml duty --corner ff --out build/sim-duty-ff` on commit cb723c6 stopped in `search64` as described. Before it, a hand run of the bench's tuning at ff (0.735 V, -40 °C, rscale and cscale 0.8) on commit 65e8305 stopped the same way, and its saved `search64` deck, rerun by hand with the 5-bit buffer, ran to its end.
+`signoff sim signoff/mpclk.toml duty --corner ff --out build/sim-duty-ff` on commit cb723c6 stopped in `search64` as described. The same command on commit 4daaaa6 (buffer ddb24d5) tuned and stopped in the warm-up check, and on commit 1adffbb it passed the warm-up and seed 1's table run. Before it, a hand run of the bench's tuning at ff (0.735 V, -40 °C, rscale and cscale 0.8) on commit 65e8305 stopped the same way, and its saved `search64` deck, rerun by hand with the 5-bit buffer, ran to its end.
