@@ -6,7 +6,7 @@ The duty bench read 4.1% at tt and 4.9% at ss after trim and failed at ff, and m
 
 ## How the bench measures now
 
-The bench tunes the oscillator as before: the band that the search picks, then vctrl for 3.25 GHz by a secant through two runs. A 10 ns warm-up run of the nominal oscillator at the mid code gives every seed's first run its starting point (.ic). Every transistor run uses trap with a 1.5 ps step, 205 points a cycle at 3.25 GHz.
+The bench tunes the oscillator as before: the band that the search picks, then vctrl for 3.25 GHz by a secant through two runs. A 30 ns warm-up run of the nominal oscillator at the mid code (4 ps steps) gives every seed's first run its starting point (.ic), and its last eight cycles must agree within 0.1%. Every transistor run uses trap with a 1.5 ps step, 205 points a cycle at 3.25 GHz.
 
 For each of the ten seeds (mpclk.mismatch.SEEDS) the ring, buffers, divider taps and detector carry their own threshold shifts, and the bench runs the following.
 
