@@ -32,7 +32,7 @@ The replay follows mpclk_dutycal: for each phase a 6-bit search in chop 0 and in
 
 ## Figures
 
-The figures below come from `signoff sim signoff/mpclk.toml duty --corner tt --out build/sim-duty-tt` and the same command at ss, both run on commit 8dc667c. They are from the transistor schematic with 0.15 fF of wire load a net, ten mismatch seeds, at 3.25 GHz. The ff run (commit cb723c6) stopped in the band search before its first seed (note duty-bench-ff-band-search), so ff has no figures.
+The figures below come from `signoff sim signoff/mpclk.toml duty --corner tt --out build/sim-duty-tt` and the same command at ss, both run on commit 8dc667c. They are from the transistor schematic with 0.15 fF of wire load a net, ten mismatch seeds, at 3.25 GHz, with the phase buffer of commit 3218329, the detector of commit 522d894 and a 10 ns warm-up. The ff run (commit cb723c6) stopped in the band search before its first seed (note duty-bench-ff-band-search), so ff has no figures.
 
 | figure | tt | ss |
 |---|---|---|
@@ -51,6 +51,10 @@ At tt every trimmed phase lands within 0.15% of 50%. The two chop results of a p
 At ss the trim tops out near 50% (49.81% to 50.77% at code 63), so the chop state whose flip lies 4 to 7 mV above the mid level ends its search at 63 in 59 of the 80 phases. The mean of the two results then sits up to half the detector's offset low, which gives the 0.43% after trim. A wider trim range at ss, or a smaller detector offset, would remove most of it.
 
 The detector's flips from below and from above differ by 0.25 mV or less, in either sign, which is below the 1 mV resolution of the bisection, so the held trials show no hysteresis that the bench can resolve. The replay treats a negative difference as read, and in no seed would a high start of the raw output have moved a code.
+
+### Later buffer and detector, partial runs
+
+With the buffer of commit ddb24d5 (trim centred on code 32) and the tree-mux detector of commit eca8a07, the runs below were stopped before their last seed, so they give no figure. At ss (commit 4daaaa6) the trim spans about 44.7% to 55.9%, and seeds 1 to 4 trimmed every phase to within 0.20% of 50% (seed 1 ph2, 50.196%), with no chop state's search ending at 63. At ff (commit 1adffbb) the trim spans about 46.9% to 55.9%, and seed 1 trimmed every phase to within 0.10% of 50%, its composed table within 0.022% of the confirmed duty. Seed 1 took about 8 CPU minutes at ff, so a whole ff run will need more than the 90 minutes of the bench entry, which now says 120.
 
 ## CPU by stage
 
