@@ -54,7 +54,7 @@ The detector's flips from below and from above differ by 0.25 mV or less, in eit
 
 ### Later buffer and detector, partial runs
 
-With the buffer of commit ddb24d5 (trim centred on code 32) and the tree-mux detector of commit eca8a07, the runs below were stopped before their last seed, so they give no figure. At ss (commit 4daaaa6) the trim spans about 44.7% to 55.9%, and seeds 1 to 4 trimmed every phase to within 0.20% of 50% (seed 1 ph2, 50.196%), with no chop state's search ending at 63. At ff (commit 1adffbb) the trim spans about 46.9% to 55.9%, and seed 1 trimmed every phase to within 0.10% of 50%, its composed table within 0.022% of the confirmed duty. Seed 1 took about 8 CPU minutes at ff, so a whole ff run will need more than the 90 minutes of the bench entry, which now says 120.
+With the buffer of commit ddb24d5 (trim centred on code 32) and the tree-mux detector of commit eca8a07, the runs below were stopped before their last seed, so they give no figure. At ss (commit 4daaaa6) the trim spans about 44.7% to 56.0%, and seeds 1 to 4 trimmed every phase to within 0.20% of 50% (seed 1 ph2, 50.196%), with no chop state's search ending at 63. At ff (commit 1adffbb) the trim spans about 46.9% to 55.9%, and seed 1 trimmed every phase to within 0.10% of 50%, its composed table within 0.022% of the confirmed duty. Seed 1 took about 8 CPU minutes at ff, so a whole ff run will need more than the 90 minutes of the bench entry, which now says 120.
 
 ## CPU by stage
 
