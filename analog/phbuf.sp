@@ -68,7 +68,7 @@ Nmergep1 stack slow vdd vdd pmos_slvt l=20n nfin=128     $ loads only the slow n
 Nmergep2 merge fast stack vdd pmos_slvt l=20n nfin=20
 
 * Drive the spine
-* Stages are skewed toward the falling edge of out, so that code 32 gives about 50% duty.
+* Stages are skewed toward the falling edge of out, which brings code 32 toward 50% duty.
 Ndrive1n drive1 merge vss vss nmos_slvt l=20n nfin=32     $ falling-edge device widened; wider loads merge, and 54 fins cost 1.60 ps of spacing at ss
 Ndrive1p drive1 merge vdd vdd pmos_rvt l=20n nfin=16
 Ndrive2n drive2 drive1 vss vss nmos_rvt l=20n nfin=16
