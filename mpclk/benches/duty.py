@@ -22,8 +22,11 @@ UNITS = (1, 2, 4)
 LINES = TRIM_PINS
 PARENTS = ("analog/ring.sp", "analog/divider.sp")
 WIRED = ("iref_band", "iref_cp", "vmid", "vring", *(f"r{k}" for k in range(8)))
-STEP = 1.5e-12
-EDGE_POINTS = 200
+# Duty is the ratio of two edge intervals, so a step shifts every reading alike. On the confirming deck of seed 1
+# at ss (centred buffer) a 2 ps step read every phase within 0.023% of a 1 ps run, and 1.5 ps within 0.009%; at
+# 1.5 ps the bench took about 80 CPU minutes at ff, more than CI's wall time allows behind the other runs.
+STEP = 2e-12
+DUTY_POINTS = 150
 
 # Tuning runs
 VCTRL_TRIALS = (0.25, 0.40)
@@ -542,8 +545,8 @@ def run(bench):
     period = 1 / TARGET
     points = period / STEP
     print(f"step {STEP * 1e12:g} ps: {points:.0f} points a cycle at {TARGET / 1e9:g} GHz", flush=True)
-    if points < EDGE_POINTS:
-        raise spice.SimulationError(f"{points:.0f} points a cycle, {EDGE_POINTS} needed for edge timing")
+    if points < DUTY_POINTS:
+        raise spice.SimulationError(f"{points:.0f} points a cycle, {DUTY_POINTS} needed for a duty reading")
 
     # Name the cells as they stand
     cells = mismatch.definitions(*cell_texts(bench))
