@@ -175,8 +175,8 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
    * - 23
      - The duty detector's reference (500 kohm, 100 fF) and averages (400 kohm) take a net kick charge that depends on the comparator's decision, so in a 128-cycle trial the threshold moves with the previous decisions: 6.4 mV of hysteresis (0.9% duty) centred 10 mV from zero at tt, seed 3, the same in both chop states, so the chop does not cancel it.
      - high
-     - Not built yet: a tenfold lower source impedance for the reference and the averages' second section, or inputs isolated from the latch's kick (note dutydet-reference-kick).
-     - Hand runs of the duty bench's detector deck with one phase and chop held (tt, seed 3); the duty bench prints detector_residual_max_pct and detector_unresolved. Listed in ``signoff/pending`` (dutydet-kick).
+     - Built later as a matched reference and a preamplifier (row 55). Before it: a tenfold lower source impedance for the reference and the averages' second section, or inputs isolated from the latch's kick, were proposed (note dutydet-reference-kick).
+     - Hand runs of the duty bench's detector deck with one phase and chop held (tt, seed 3); the duty bench prints detector_residual_max_pct and detector_unresolved. It stood in ``signoff/pending`` (dutydet-kick) until row 55.
    * - 24
      - mpclk_dutycal formed the mean of its two chop results in a six-bit sum, so two results of 31 gave code 0 instead of 31: a phase whose duty lies low past the trim's reach got the far end of the trim.
      - medium
@@ -185,7 +185,7 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
    * - 25
      - The phase buffer's trim sits above 50%: code 16 gives 53 to 54% and code 0 no lower than 48.5% at any corner. The carry steps reach 0.39 to 0.53% (0.68% with doubled wires), and the step changes 1.6 times from ff to ss.
      - high
-     - Not built yet: shift the falling edge about 13 ps earlier so code 16 gives 50%, trim bit 4's and bit 3's capacitors by about 5 and 4%, and add a sixth bit of about 0.2% at ss (note phbuf-trim-range-tt).
+     - Replaced by the 6-bit thermometer and binary trim of row 56. The proposal here was to shift the falling edge about 13 ps earlier so code 16 gives 50%, trim bit 4's and bit 3's capacitors by about 5 and 4%, and add a sixth bit of about 0.2% at ss (note phbuf-trim-range-tt).
      - The duty bench at tt and its full mode at tt, ss, ff and doubled wires (figures from the resized buffer of the phase attempt). Listed in ``signoff/pending`` (trim-range-corners).
 
    * - 26
@@ -197,8 +197,8 @@ These cases were found by the phase, duty, jitter and spur benches and by the ru
    * - 27
      - The phase and duty benches measured the phase buffer as it is before its self-bias settled. The phase bench's mismatched decks found an operating point with the ring latched (the two outputs of each stage alike, alternating from stage to stage), so the ring's start put steps of 90 to 150 mV, opposite in sign, on the even and odd buffers' inputs, which the 2 Mohm bias removes with a time constant of about 1.8 ns (tt) to 2.7 ns (ss); in seed 2 at tt the alternate spacing errors fell from 20 ps at 1.4 ns to 3.6 ps at 5.7 ns. The duty bench's code 16 reads 0.45 to 1.16% apart at the first and last slot of its trim run.
      - high
-     - The phase bench holds the ring at its running level while each operating point is found, starts every deck from the nominal operating point at its trim code, runs each seed for 36 cycles, and fails a run whose spacing errors over the last 8 cycles moved by more than 0.1 ps from the 8 before (note phase-bench-settling). The duty bench is not changed yet.
-     - The phase bench prints phase.settle_move_max_ps: 0.042 and 0.075 ps at tt and ss in the sign-off run of commit d91e484 (transistor schematic), where its ff run failed at a tuning point, and 0.071 ps at ff in a hand run. Seed 6 at tt and ss and seed 2 at ff were read four cycles at a time. Listed in ``signoff/pending`` (duty-bench-settling).
+     - The phase bench holds the ring at its running level while each operating point is found, starts every deck from the nominal operating point at its trim code, runs each seed for 36 cycles, and fails a run whose spacing errors over the last 8 cycles moved by more than 0.1 ps from the 8 before (note phase-bench-settling). The duty bench was rebuilt later (row 54).
+     - The phase bench prints phase.settle_move_max_ps: 0.042 and 0.075 ps at tt and ss in the sign-off run of commit d91e484 (transistor schematic), where its ff run failed at a tuning point, and 0.071 ps at ff in a hand run. Seed 6 at tt and ss and seed 2 at ff were read four cycles at a time. It stood in ``signoff/pending`` (duty-bench-settling) until row 54.
 
    * - 28
      - The kit's KLayout rule deck finds 111 items on the routed logic, where the detailed router reports none: 85 in the routing (62 of them M4.S.5, a parallel run under 44 nm of two M4 wires on adjacent tracks, which the platform's LEF rules do not hold) and 26 inside the kit's own cells and via definitions (TIEHIx1, DFFASRHQNx1, AO211x2).

@@ -16,9 +16,9 @@ For each of the ten seeds (mpclk.mismatch.SEEDS) the ring, buffers, divider taps
 | detector | `dutydet.thresholds` on the seeded detector, held select and chop, bisection to 1 mV over +-40 mV from below and from above | up and down flip levels of each (phase, chop) |
 | units run | each phase at its own codes: 32, then 8m, 8m+1, 8m+2, 8m+4 of every segment m that its searches can visit, the top of the last segment, and 32 | each least significant unit's share of its segment's step |
 | replay | the logic's calibration on the composed mean levels | the code of each phase and every trial |
-| confirming run | every phase at its own code, from the units run's last point | duty over four whole cycles after one cycle of settling |
+| confirming run | every phase at its own code, from the units run's last point | duty over the whole cycles of a 5-cycle window after 3 cycles of settling |
 
-A slot holds a code for four cycles: one for the trim's load to settle, then a window of three cycles with two whole cycles in it. Every slot's two cycles must agree within 0.05% of duty, and the mid code at the first and last slot of a run must agree within 0.1%. A run that misses either check fails the bench.
+A slot holds a code for five cycles: two for the trim's load to settle (after a step from code 32 to 63 at ss the second cycle still read 0.035% off and the third 0.007%), then a window of three cycles with two whole cycles in it. Every slot's two cycles must agree within 0.05% of duty, and the mid code at the first and last slot of a run must agree within 0.1%. A run that misses either check fails the bench.
 
 ### Segments and composition
 
