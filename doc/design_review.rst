@@ -270,7 +270,7 @@ The revision scales the noise path by three, rebuilds the tail's gate filters an
 Review of the benches' run time
 -------------------------------
 
-The clean-clone CI run of e122240 took 107.6 minutes and 436.7 CPU minutes, against CI's 120 minutes and a plan of about 265. Each bench was cut without weakening a check, and each was timed at tt before and after, side by side on the same shared machine, because the CPU time of the same work moved by up to 38% with the machine's load. Figures named "signoff sim" come from ``signoff sim signoff/mpclk.toml BENCH --corner C`` on the transistor schematic with 0.15 fF wire loads, at the commit named.
+The clean-clone CI run of e122240 took 107.6 minutes and 436.7 CPU minutes, against CI's 120 minutes and a plan of about 265. Each bench was cut by the rows below, and each was timed at tt before and after, side by side on the same shared machine, because the CPU time of the same work moved by up to 38% with the machine's load. Most cuts left every check as it was. Two changed what is covered, in the plan's terms: the phase bench's split of the spacing spread by source left the sign-off run for an on-demand target run at tt only (row 42), and the loop bench's ten whole-top cycles print their edge errors (cycles_first_error_ps, cycles_last_error_ps, cycles_balance_ps) from a 3 ps step, about 103 points a cycle, under the 200 that edge timing needs; they gate no row (row 47). The osc and jitter benches' steps were brought to the rules (rows 39 and 45), and the drift bench's eighteen runs became one paused transient a temperature (row 40). Figures named "signoff sim" come from ``signoff sim signoff/mpclk.toml BENCH --corner C`` on the transistor schematic with 0.15 fF wire loads, at the commit named.
 
 .. list-table::
    :header-rows: 1

@@ -14,7 +14,7 @@ The bench also carried a time limit in seconds of its own, which made its verdic
 - The bench has no time limit of its own. The sign-off tool's limit stands, and signoff/mpclk.toml multiplies every time-out (patience = 2, then 3).
 - The lock run is started early by its rows. signoff queues one run for each bench and corner that the [[spec]] rows need, in the order of the rows, the rows of the locked limits first, and the locked limits list the lock rows first. The order of the [[bench]] entries in signoff/mpclk.toml has no effect. An earlier version of this note said that the bench starts first because it is listed first there, and that was wrong. In the CI run of e122240, before the locked limits were reordered, the lock run was the 22nd queued and ran alone for its last 48 minutes.
 
-The run still takes more than the 30 CPU minutes that the plan allows a bench on this machine, and that stays on the pending list (lock-run-time). Its offset between the fb and clk_ref pins, -19.5 ps at band 47, is close to the bench's 20 ps and stays there too (lock-offset).
+The run still takes more than the 35 CPU minutes of the plan's line for the lock bench (30 in the plan before its second revision), and that stays on the pending list (lock-run-time). Its offset between the fb and clk_ref pins, -19.5 ps at band 47, is close to the bench's 20 ps and stays there too (lock-offset).
 
 ## First phase error set by a probe
 
