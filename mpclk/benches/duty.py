@@ -40,10 +40,11 @@ SLOT_WINDOW = 3
 # The mid code at the first and last slot of a run, and the two halves of every slot, must agree this closely
 SETTLE_LIMIT = 0.1e-2
 HALVES_LIMIT = 0.05e-2
-# The warm-up run starts from the operating point and gives every seed's first run its .ic. At ff a 10 ns run
-# still moved 0.1% over its last eight cycles.
+# The warm-up run starts from the operating point and gives every seed's first run its .ic. It steps as the slots
+# do: at 4 ps the readings of two 4-cycle windows beat against the time grid by up to 0.13% (tt, a 60 ns run), at
+# 2 ps they agree within 0.015% from 10 ns on.
 WARM_STOP = 30e-9
-WARM_STEP = 4e-12
+WARM_STEP = STEP
 WARM_CHECK_CYCLES = 4
 # A seed's first run starts from the nominal circuit's state, so its self-bias moves for a few cycles before the
 # first slot. The mid code's last slot serves as its table entry.
