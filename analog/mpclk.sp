@@ -1,7 +1,9 @@
 * mpclk top
 
+* The supplies come before the trim pins. ngspice takes a node that is the 100th or later on an instance line for a
+* parameter when a parameter has its name, so a vdd port at the end of the 113 would become {vdd} inside.
 .subckt mpclk ref_in clk_ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-+ band6 band5 band4 band3 band2 band1 band0 bias_en vc_preset cp_en pfd_rst div_rst n1 n0
++ band6 band5 band4 band3 band2 band1 band0 bias_en vc_preset cp_en pfd_rst div_rst n1 n0 vdd vss
 + t0_th7n t0_th6n t0_th5n t0_th4n t0_th3n t0_th2n t0_th1n t0_lsb2n t0_lsb1n t0_lsb0n
 + t1_th7n t1_th6n t1_th5n t1_th4n t1_th3n t1_th2n t1_th1n t1_lsb2n t1_lsb1n t1_lsb0n
 + t2_th7n t2_th6n t2_th5n t2_th4n t2_th3n t2_th2n t2_th1n t2_lsb2n t2_lsb1n t2_lsb0n
@@ -10,7 +12,7 @@
 + t5_th7n t5_th6n t5_th5n t5_th4n t5_th3n t5_th2n t5_th1n t5_lsb2n t5_lsb1n t5_lsb0n
 + t6_th7n t6_th6n t6_th5n t6_th4n t6_th3n t6_th2n t6_th1n t6_lsb2n t6_lsb1n t6_lsb0n
 + t7_th7n t7_th6n t7_th5n t7_th4n t7_th3n t7_th2n t7_th1n t7_lsb2n t7_lsb1n t7_lsb0n
-+ dd_sel2 dd_sel1 dd_sel0 dd_chop dd_out early late vdd vss
++ dd_sel2 dd_sel1 dd_sel0 dd_chop dd_out early late
 
 * reference and detector
 xref ref_in clk_ref vdd vss refbuf

@@ -226,7 +226,7 @@ Vdrst div_rst 0 {reset(release['div'])}
 
 * the design
 xdut ref_in clk_ref {PHASES} band6 band5 band4 band3 band2 band1 band0 bias_en vc_preset cp_en pfd_rst div_rst n1 n0
-+ {TRIMS} dd_sel2 dd_sel1 dd_sel0 dd_chop dd_out early late vdd vss {cell}
++ vdd vss {TRIMS} dd_sel2 dd_sel1 dd_sel0 dd_chop dd_out early late {cell}
 
 * loads: lane clock spine, the logic's clock and flag inputs
 {spine_loads()}
