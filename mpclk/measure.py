@@ -184,6 +184,44 @@ def crossings(t, v, level, edge="rise", least=1, name="waveform"):
     return times
 
 
+def fine_crossings(time, values, edge="both", least=1, name="waveform"):
+    """Zero crossings of values, each from the cubic through the two samples on either side of it.
+
+    Straight lines between samples misplace an edge by an amount that changes with where the samples fall on it:
+    a few femtoseconds on a ring edge, which swamped the jitter bench's smaller kicks, and up to 0.05% of duty
+    between two cycles of a buffer output at a 2 ps step. A crossing in the first or last interval, or with a
+    repeated time point among its four samples, keeps the straight line.
+    """
+    linear = crossings(time, values, 0.0, edge, least=least, name=name)
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+
+    # Refine each straight-line crossing inside the interval it was found in
+    index = np.clip(np.searchsorted(time, linear, side="right") - 1, 0, time.size - 2)
+    inner = (index >= 1) & (index + 2 < time.size)
+    inner[inner] = np.all(np.diff(np.stack([time[index[inner] + k] for k in (-1, 0, 1, 2)]), axis=0) > 0, axis=0)
+    near = index[inner]
+    found = linear.copy()
+    if not near.size:
+        return found
+    times = np.stack([time[near + k] for k in (-1, 0, 1, 2)])
+    samples = np.stack([values[near + k] for k in (-1, 0, 1, 2)])
+    low, high_end = time[near], time[near + 1]
+    at = linear[inner]
+
+    # Refine each crossing by Newton steps on the Lagrange cubic, kept inside its interval
+    for _ in range(8):
+        value, slope = np.zeros_like(at), np.zeros_like(at)
+        for j in range(4):
+            others = [m for m in range(4) if m != j]
+            denominator = np.prod([times[j] - times[m] for m in others], axis=0)
+            a, b, c = (at - times[m] for m in others)
+            value += samples[j] * a * b * c / denominator
+            slope += samples[j] * (b * c + a * c + a * b) / denominator
+        at = np.clip(at - value / slope, low, high_end)
+    found[inner] = np.where(np.isfinite(at), at, linear[inner])
+    return found
+
+
 # Period and frequency
 
 def edge_periods(edges, cycles=None, name="edges"):
@@ -275,8 +313,8 @@ def phase_spacing(t, phases, level, cycles=None, name="phases"):
 def duty_cycle(t, v, level, cycles=None, name="waveform"):
     """High time over period of the last cycles, as a fraction of one."""
     t, v = check_waveform(t, v, name)
-    rises = crossings(t, v, level, "rise", 2, name)
-    falls = crossings(t, v, level, "fall", 1, name)
+    rises = fine_crossings(t, v - level, "rise", 2, name)
+    falls = fine_crossings(t, v - level, "fall", 1, name)
     count = _cycle_count(rises.size - 1, cycles, name)
     edge_periods(rises[-count - 1:], count, name)
     starts = rises[-count - 1:-1]
@@ -400,7 +438,7 @@ def window_duty(t, v, level, start, stop, name="waveform"):
     """
     t, v = check_waveform(t, v, name)
     level = _check_level(level)
-    rises = crossings(t, v, level, "rise", 2, name)
+    rises = fine_crossings(t, v - level, "rise", 2, name)
     inside = rises[(rises >= start) & (rises <= stop)]
     if inside.size < 2:
         raise MeasureError(f"{name}: {inside.size} rising edges between {start:.6g} and {stop:.6g}, two needed")
@@ -408,7 +446,7 @@ def window_duty(t, v, level, start, stop, name="waveform"):
     starts, ends = inside[:-1], inside[1:]
 
     # Take the one falling edge inside each cycle
-    falls = crossings(t, v, level, "fall", 1, name)
+    falls = fine_crossings(t, v - level, "fall", 1, name)
     low = np.searchsorted(falls, starts, side="right")
     high = np.searchsorted(falls, ends, side="left")
     if np.any(high - low != 1):

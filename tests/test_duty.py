@@ -403,7 +403,7 @@ def test_slot_deck_times_its_slots_after_the_lead():
                                         ".ic v(ph0)=0", lead=2)
     assert starts == pytest.approx([2e-9, 7e-9, 12e-9])
     assert stop == pytest.approx(17e-9)
-    assert "tran 2e-12 1.7e-08 0 2e-12" in deck
+    assert "tran 1.5e-12 1.7e-08 0 1.5e-12" in deck
     assert "Vt0_th4n t0_th4n 0 pwl(0 0 7e-09 0 7.01e-09 0.7 1.2e-08 0.7 1.201e-08 0)" in deck
     assert "Vt7_th5n t7_th5n 0 0.7" in deck
 

@@ -617,24 +617,24 @@ def test_fine_crossings_beat_straight_lines_on_coarse_samples():
     exact = (np.arange(1, 2 * int(time[-1] * CARRIER) + 4) * np.pi - 0.3) / (2 * np.pi * CARRIER)
     inside = (time[5], time[-5])
     exact = exact[(exact > inside[0]) & (exact < inside[1])]
-    fine = jitter.fine_crossings(time, values, "both", least=10)
+    fine = measure.fine_crossings(time, values, "both", least=10)
     linear = measure.crossings(time, values, 0.0, "both")
     fine, linear = (found[(found > inside[0]) & (found < inside[1])] for found in (fine, linear))
     show("straight line error (fs)", np.max(np.abs(linear - exact)) * 1e15)
     show("cubic error (fs)", np.max(np.abs(fine - exact)) * 1e15)
     assert fine.size == exact.size
     assert np.max(np.abs(fine - exact)) < 0.05 * np.max(np.abs(linear - exact))
-    rises = jitter.fine_crossings(time, values, "rise", least=10)
+    rises = measure.fine_crossings(time, values, "rise", least=10)
     assert np.all(np.diff(rises) > 0.9 * PERIOD)
 
     # A repeated time point next to a crossing keeps that crossing's straight line
     first = int(np.flatnonzero(np.diff(np.sign(values)) != 0)[5])
     repeated_time = np.insert(time, first, time[first])
     repeated = np.insert(values, first, values[first])
-    found = jitter.fine_crossings(repeated_time, repeated, "both", least=10)
-    assert np.all(np.isfinite(found)) and found.size == jitter.fine_crossings(time, values, "both").size
+    found = measure.fine_crossings(repeated_time, repeated, "both", least=10)
+    assert np.all(np.isfinite(found)) and found.size == measure.fine_crossings(time, values, "both").size
     with pytest.raises(measure.MeasureError):
-        jitter.fine_crossings(time[:50], values[:50], "rise", least=10)
+        measure.fine_crossings(time[:50], values[:50], "rise", least=10)
 
 
 def test_transient_keeps_only_what_it_writes():

@@ -22,11 +22,10 @@ UNITS = (1, 2, 4)
 LINES = TRIM_PINS
 PARENTS = ("analog/ring.sp", "analog/divider.sp")
 WIRED = ("iref_band", "iref_cp", "vmid", "vring", *(f"r{k}" for k in range(8)))
-# Duty is the ratio of two edge intervals, so a step shifts every reading alike. On the confirming deck of seed 1
-# at ss (centred buffer) a 2 ps step read every phase within 0.023% of a 1 ps run, and 1.5 ps within 0.009%; at
-# 1.5 ps the bench took about 80 CPU minutes at ff, more than CI's wall time allows behind the other runs.
-STEP = 2e-12
-DUTY_POINTS = 150
+# At 2 ps the two one-cycle halves of a settled slot differed by up to 0.045% (ff, seed 5's table deck), against
+# the 0.05% check, and by 0.026% at this step.
+STEP = 1.5e-12
+EDGE_POINTS = 200
 
 # Tuning runs
 VCTRL_TRIALS = (0.25, 0.40)
@@ -42,7 +41,7 @@ SETTLE_LIMIT = 0.1e-2
 HALVES_LIMIT = 0.05e-2
 # The warm-up run starts from the operating point and gives every seed's first run its .ic. It steps as the slots
 # do: at 4 ps the readings of two 4-cycle windows beat against the time grid by up to 0.13% (tt, a 60 ns run), at
-# 2 ps they agree within 0.015% from 10 ns on.
+# 2 ps they agreed within 0.015% from 10 ns on.
 WARM_STOP = 30e-9
 WARM_STEP = STEP
 WARM_CHECK_CYCLES = 4
@@ -230,7 +229,7 @@ def read_slots(waves, starts, period, vdd, name):
 def halves_gap(waves, phase, begin, end, vdd, name):
     """Duty of the later whole cycles of a window less that of the earlier ones, split at the middle rising edge."""
     wave = node(waves, f"ph{phase}")
-    rises = measure.crossings(waves["time"], wave, vdd / 2, "rise", 2, name)
+    rises = measure.fine_crossings(waves["time"], wave - vdd / 2, "rise", 2, name)
     rises = rises[(rises >= begin) & (rises <= end)]
     if rises.size < 3:
         raise measure.MeasureError(f"{name}: {rises.size} rising edges in the window, three needed for two halves")
@@ -546,8 +545,8 @@ def run(bench):
     period = 1 / TARGET
     points = period / STEP
     print(f"step {STEP * 1e12:g} ps: {points:.0f} points a cycle at {TARGET / 1e9:g} GHz", flush=True)
-    if points < DUTY_POINTS:
-        raise spice.SimulationError(f"{points:.0f} points a cycle, {DUTY_POINTS} needed for a duty reading")
+    if points < EDGE_POINTS:
+        raise spice.SimulationError(f"{points:.0f} points a cycle, {EDGE_POINTS} needed for edge timing")
 
     # Name the cells as they stand
     cells = mismatch.definitions(*cell_texts(bench))

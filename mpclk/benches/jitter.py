@@ -124,49 +124,12 @@ def kick_times(count, period, spacing=KICK_SPACING, start=WARM):
     return start + np.arange(count) * (spacing + 1 / count) * period
 
 
-def fine_crossings(time, values, edge="both", least=1, name="waveform"):
-    """Zero crossings of values, each from the cubic through the two samples on either side of it.
-
-    Straight lines between samples misplace a ring edge by a few femtoseconds, differently in two runs whose
-    samples fall differently on the edge, and that scatter swamped the smaller kicks. A crossing in the first or
-    last interval, or with a repeated time point among its four samples, keeps the straight line.
-    """
-    linear = measure.crossings(time, values, 0.0, edge, least=least, name=name)
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    high = values >= 0
-    rising = np.flatnonzero(~high[:-1] & high[1:])
-    falling = np.flatnonzero(high[:-1] & ~high[1:])
-    index = {"rise": rising, "fall": falling}.get(edge, np.sort(np.concatenate((rising, falling))))
-    inner = (index >= 1) & (index + 2 < time.size)
-    inner[inner] = np.all(np.diff(np.stack([time[index[inner] + k] for k in (-1, 0, 1, 2)]), axis=0) > 0, axis=0)
-    near = index[inner]
-    found = linear.copy()
-    if not near.size:
-        return found
-    times = np.stack([time[near + k] for k in (-1, 0, 1, 2)])
-    samples = np.stack([values[near + k] for k in (-1, 0, 1, 2)])
-    low, high_end = time[near], time[near + 1]
-    at = linear[inner]
-
-    # Refine each crossing by Newton steps on the Lagrange cubic, kept inside its interval
-    for _ in range(8):
-        value, slope = np.zeros_like(at), np.zeros_like(at)
-        for j in range(4):
-            others = [m for m in range(4) if m != j]
-            denominator = np.prod([times[j] - times[m] for m in others], axis=0)
-            a, b, c = (at - times[m] for m in others)
-            value += samples[j] * a * b * c / denominator
-            slope += samples[j] * (b * c + a * c + a * b) / denominator
-        at = np.clip(at - value / slope, low, high_end)
-    found[inner] = np.where(np.isfinite(at), at, linear[inner])
-    return found
-
-
 def fine_edges(waves):
     """Zero crossings of the four differential ring pairs, eight a period, by fine_crossings."""
     time = waves["time"]
-    return np.sort(np.concatenate([fine_crossings(time, waves[f"v(r{pair})"] - waves[f"v(r{pair + 4})"], least=3,
-                                                  name=f"r{pair} - r{pair + 4}") for pair in range(4)]))
+    pairs = [waves[f"v(r{pair})"] - waves[f"v(r{pair + 4})"] for pair in range(4)]
+    return np.sort(np.concatenate([measure.fine_crossings(time, pairs[pair], least=3, name=f"r{pair} - r{pair + 4}")
+                                   for pair in range(4)]))
 
 
 def kick_run(bench, code, vctrl, kicks, charge, name, stop, source="0", sink="r0"):
@@ -175,7 +138,7 @@ def kick_run(bench, code, vctrl, kicks, charge, name, stop, source="0", sink="r0
                       extra=f"Ikick {source} {sink} {noise.kick_pwl(kicks, charge, KICK_WIDTH)}")
     waves = bench.run(name, deck, stop=stop, parents=common.PARENTS).waves
     time = waves["time"]
-    rises = fine_crossings(time, waves["v(r0)"] - waves["v(r4)"], "rise", least=4, name="r0 - r4")
+    rises = measure.fine_crossings(time, waves["v(r0)"] - waves["v(r4)"], "rise", least=4, name="r0 - r4")
     first = rises[rises > WARM / 2][0]
     edges = fine_edges(waves)
     edges = edges[edges >= first - 1e-15]

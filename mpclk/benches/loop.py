@@ -20,6 +20,7 @@ FIRST_ERROR = 40e-12
 LEAST_FIRST_ERROR = 10e-12
 LEAST_CHARGE = 0.25
 TOP_STEP = 3e-12
+FINE_TOP_STEP = 1.5e-12
 LEAST_POINTS = 50
 FIRST_EDGE = 2e-9
 REFBUF_DELAY = 15e-12
@@ -232,10 +233,10 @@ def points_a_cycle(time, clock_edges, start, stop, least=LEAST_POINTS, name="run
     return float(points)
 
 
-def top_transient(stop):
-    """The whole top's transient at TOP_STEP. KLU gives the same time points and waveforms as the default sparse
+def top_transient(stop, step=TOP_STEP):
+    """The whole top's transient at step. KLU gives the same time points and waveforms as the default sparse
     solver and factors the matrix in 60% of its time; the devices' evaluation takes nine tenths of the run."""
-    return f"option klu\ntran 1p {stop:.6g} 0 {TOP_STEP:.3g} uic"
+    return f"option klu\ntran 1p {stop:.6g} 0 {step:.3g} uic"
 
 
 def edges_of(waves, name, vdd, level=None, least=2):
@@ -323,10 +324,19 @@ def top_cycles(bench, code, point, vlock, fitted, capacitance):
            f"{FIRST_ERROR * 1e12:.0f} ps late")
 
     # Run ten cycles
-    deck = common.top_deck(bench, code, stop, preset=False, cp_enable=True, release=release, save=TOP_SAVE,
-                           step=TOP_STEP, point=lock_point(point, vlock), ref_delay=FIRST_EDGE + shift,
-                           analysis=top_transient(stop))
-    waves = bench.run("cycles", deck, stop=stop, parents=common.PARENTS).waves
+    # Run it again at the finer step if the time step collapses: with the 6-bit phase buffers the run at ff stopped
+    # on the first reference edge at 3 ps
+    for name, step in (("cycles", TOP_STEP), ("cycles_fine", FINE_TOP_STEP)):
+        deck = common.top_deck(bench, code, stop, preset=False, cp_enable=True, release=release, save=TOP_SAVE,
+                               step=step, point=lock_point(point, vlock), ref_delay=FIRST_EDGE + shift,
+                               analysis=top_transient(stop, step))
+        try:
+            waves = bench.run(name, deck, stop=stop, parents=common.PARENTS).waves
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == FINE_TOP_STEP:
+                raise
+            report(f"{name}: the time step collapsed (log in {name}.log); repeated at {FINE_TOP_STEP * 1e12:g} ps")
     time = waves["time"]
     ref = edges_of(waves, "v(clk_ref)", vdd)
     fb = edges_of(waves, "v(xdut.fb)", vdd)

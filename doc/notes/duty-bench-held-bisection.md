@@ -6,7 +6,7 @@ The duty bench read 4.1% at tt and 4.9% at ss after trim and failed at ff, and m
 
 ## How the bench measures now
 
-The bench tunes the oscillator as before: the band that the search picks, then vctrl for 3.25 GHz by a secant through two runs. A 30 ns warm-up run of the nominal oscillator at the mid code gives every seed's first run its starting point (.ic), and its last two 4-cycle windows must agree within 0.1%. Every transistor run uses trap with a 2 ps step, 154 points a cycle at 3.25 GHz. That is under the 200 points a cycle that the project asks of edge timing, and was chosen for run time: at 1.5 ps the bench took about 80 CPU minutes at ff, which would have ended CI's sign-off too late. Duty is the ratio of two edge intervals, and on the confirming deck of seed 1 at ss (centred buffer, deck of a partial `signoff sim` run on commit 8dc667c's successor, rerun by hand at three steps) a 2 ps step read every phase within 0.023% of a 1 ps run, and a 1.5 ps step within 0.009%.
+The bench tunes the oscillator as before: the band that the search picks, then vctrl for 3.25 GHz by a secant through two runs. A 30 ns warm-up run of the nominal oscillator at the mid code gives every seed's first run its starting point (.ic), and its last two 4-cycle windows must agree within 0.1%. Every transistor run uses trap with a 1.5 ps step, 205 points a cycle at 3.25 GHz. A 2 ps step was tried for run time and taken back: in the clean-clone CI run of commit 7f5ebb7 the two one-cycle halves of a slot at ff (seed 5, ph6, slot 7) differed by 0.053%, and the bench stopped on its 0.05% check. The same table deck rerun by hand gave at most 0.045% between the halves of any slot at 2 ps, with crossings read from a cubic through four samples, and 0.026% at 1.5 ps, so the difference is the step and not settling. On the confirming deck of seed 1 at ss a 2 ps step read every phase within 0.023% of a 1 ps run, and a 1.5 ps step within 0.009%. measure.window_duty now reads each crossing from that cubic (measure.fine_crossings), which the jitter bench already used.
 
 For each of the ten seeds (mpclk.mismatch.SEEDS) the ring, buffers, divider taps and detector carry their own threshold shifts, and the bench runs the following.
 
@@ -68,7 +68,7 @@ With the buffer of commit ddb24d5 (trim centred on code 32) and the tree-mux det
 | confirming runs, ten seeds | 2.81 | 2.56 |
 | total | 51.8 | 49.6 |
 
-The bench takes about four times the aim of 12 CPU minutes a corner. A slot costs five cycles at 154 points a cycle (205 in the runs above, before the step went to 2 ps), and a seed needs 17 to 25 slots, so the table and units runs take three quarters of the time. The units runs could drop the segments that lie only between the two chop states' bands (up to four of their 15 slots), and the table run's 6-cycle lead-in could be shortened, since the mid code held within 0.012%. Neither was tried.
+The bench takes about four times the aim of 12 CPU minutes a corner. A slot costs five cycles at 205 points a cycle, and a seed needs 17 to 25 slots, so the table and units runs take three quarters of the time. The units runs could drop the segments that lie only between the two chop states' bands (up to four of their 15 slots), and the table run's 6-cycle lead-in could be shortened, since the mid code held within 0.012%. Neither was tried.
 
 ## The warm-up's step
 
