@@ -419,3 +419,46 @@ def test_final_state_keeps_free_nodes_only():
     assert state.count("v(") == 120
     with pytest.raises(spice.SimulationError):
         duty.final_state({key: value for key, value in waves.items() if not key.startswith("v(xring.n1")})
+
+
+# Seeds side by side
+
+def fake_seed(bench, band, vctrl, seed, period, state, cpu):
+    """A seed's run that echoes its inputs, burns a known child process and fails for seed 13."""
+    print(f"table_s{seed}: started")
+    if seed == 13:
+        raise spice.SimulationError(f"table_s{seed}: the transient stopped")
+    subprocess.run(["true"], check=True)
+    cpu["tables"] += 0.5
+    cpu["confirm"] += 0.25
+    return {"seed": seed, "band": band, "state": state}
+
+
+def test_run_seeds_keeps_seed_order_and_sums_stages(tmp_path, capfd):
+    print("run_seeds: five fake seeds, two workers")
+    bench = spice.Bench(tmp_path / "h", tmp_path / "n", tmp_path, "tt", 0.7, 25.0, {})
+    found, cpu = duty.run_seeds(fake_seed, bench, 7, 0.3, (5, 1, 4, 2, 3), 1 / 3.25e9, ".ic v(a)=0", workers=2)
+    assert list(found) == [5, 1, 4, 2, 3]
+    assert all(found[seed] == {"seed": seed, "band": 7, "state": ".ic v(a)=0"} for seed in found)
+    assert cpu["tables"] == pytest.approx(2.5) and cpu["confirm"] == pytest.approx(1.25)
+    assert cpu["tune"] == 0 and cpu["warm"] == 0
+    lines = capfd.readouterr().out.splitlines()
+    for seed in (1, 2, 3, 4, 5):
+        assert f"[seed {seed}] table_s{seed}: started" in lines
+
+
+def test_run_seeds_raises_the_first_failure(tmp_path):
+    print("run_seeds: seed 13 fails")
+    bench = spice.Bench(tmp_path / "h", tmp_path / "n", tmp_path, "tt", 0.7, 25.0, {})
+    with pytest.raises(spice.SimulationError, match="table_s13"):
+        duty.run_seeds(fake_seed, bench, 7, 0.3, (1, 13, 2), 1 / 3.25e9, "", workers=2)
+
+
+def test_tagged_stream_tags_whole_lines_only():
+    print("Tagged: lines written in pieces")
+    import io
+    out = io.StringIO()
+    stream = duty.Tagged(out, "[seed 4] ")
+    stream.write("units_s4: ")
+    stream.write("ngspice at tt\n  ph0 duty\nat codes\n")
+    assert out.getvalue() == "[seed 4] units_s4: ngspice at tt\n[seed 4]   ph0 duty\n[seed 4] at codes\n"

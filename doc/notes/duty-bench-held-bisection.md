@@ -73,3 +73,7 @@ The bench takes about four times the aim of 12 CPU minutes a corner. A slot cost
 ## The warm-up's step
 
 The clean-clone CI run of commit 7f5ebb7 stopped the bench at tt in its warm-up: ph1 read 52.588% and 52.483% in the last two 4-cycle windows, 0.105% apart against the 0.1% check. The warm-up then stepped at 4 ps, and the difference is the step, not settling. The same deck rerun by hand for 60 ns at 4 ps gives window-to-window differences of up to 0.13% that repeat every 25 ns, a beat of the time grid against the period, while at 2 ps the windows agree within 0.015% from 10 ns to 30 ns (ph1 52.525 to 52.550%). The warm-up now steps at the slots' 2 ps. The 30 ns stop was set at ff from a 10 ns run at 4 ps that moved 0.1%, most likely the same beat; it was kept.
+
+## Seeds side by side
+
+In the clean-clone CI run of commit ce4a4e2, stopped by hand after about 100 minutes, the bench took 7 to 11 CPU minutes a seed at each corner, with eight benches and other runs on the 8 cores (seed 7 at tt ended 71.1 CPU minutes into the run, seed 3 at ff 42.3), so one corner holds a core for about 100 minutes and the whole CI run would pass its 120 minutes. Every seed starts from the same warm state and its runs have names of their own, so the bench now runs the seeds two at a time, each in a worker process (duty.run_seeds, SEED_WORKERS). A seed's log lines carry its tag ([seed 3]), the CPU minutes by stage are summed over the workers, and the first seed that fails stops the bench. The CPU time is unchanged and the wall time of the seeds halves. The figures cannot depend on the number of workers, since no seed reads another's results.
