@@ -306,6 +306,15 @@ def test_top_transient_keeps_the_step_and_uic():
     assert lines == ["option klu", "tran 1p 4.637e-08 0 3e-12 uic"]
 
 
+def test_edge_figures_carry_the_step_error_or_the_fine_step():
+    for name in loop.STEP_ERROR:
+        line = loop.step_error_line(name, 2.5, loop.TOP_STEP)
+        print(f"  {line}")
+        assert f"{loop.STEP_ERROR[name]:+.2f} ps" in line and " = " not in line
+        assert "edge timing needs" in loop.step_error_line(name, 2.5, loop.FINE_TOP_STEP)
+    assert loop.FINE_TOP_STEP <= 1.5e-12
+
+
 # Hybrid start
 
 class FakeRun:

@@ -21,6 +21,9 @@ LEAST_FIRST_ERROR = 10e-12
 LEAST_CHARGE = 0.25
 TOP_STEP = 3e-12
 FINE_TOP_STEP = 1.5e-12
+# The edge figures at TOP_STEP less those of the same deck at FINE_TOP_STEP, the step that edge timing needs, in ps
+# at tt. The ten cycles stay at TOP_STEP, since FINE_TOP_STEP doubles their time points (note loop-bench-time-step).
+STEP_ERROR = {"cycles_first_error_ps": 3.14, "cycles_last_error_ps": 7.33, "cycles_balance_ps": -0.26}
 LEAST_POINTS = 50
 FIRST_EDGE = 2e-9
 REFBUF_DELAY = 15e-12
@@ -239,6 +242,14 @@ def top_transient(stop, step=TOP_STEP):
     return f"option klu\ntran 1p {stop:.6g} 0 {step:.3g} uic"
 
 
+def step_error_line(name, value, step):
+    """An edge figure of the ten cycles for the log, with the step's error at tt beside it."""
+    if step <= FINE_TOP_STEP:
+        return f"{name} is {value:.3f} at the {step * 1e12:g} ps step, which edge timing needs"
+    return (f"{name} is {value:.3f} at the {step * 1e12:g} ps step, {STEP_ERROR[name]:+.2f} ps from the same deck at "
+            f"{FINE_TOP_STEP * 1e12:g} ps at tt")
+
+
 def edges_of(waves, name, vdd, level=None, least=2):
     level = vdd / 2 if level is None else level
     return measure.crossings(waves["time"], waves[name], level, "rise", least=least, name=name)
@@ -365,9 +376,9 @@ def top_cycles(bench, code, point, vlock, fitted, capacitance):
     report(f"cycles: the pump balances at {balance * 1e12:.2f} ps between the pins")
     count_ok = int(np.all(counts == N))
     sign_ok = correction_sign(errors[0], charge[0], vctrl[1] - vctrl[0], fitted.icp_a)
-    return {"count_ok": count_ok, "sign_ok": sign_ok, "first_error": errors[0], "last_error": errors[CYCLES],
-            "charge": charge[0], "vctrl_change": vctrl[1] - vctrl[0], "frequency": N * CYCLES / (fb[-1] - fb[0]),
-            "balance": balance}
+    return {"step": step, "count_ok": count_ok, "sign_ok": sign_ok, "first_error": errors[0],
+            "last_error": errors[CYCLES], "charge": charge[0], "vctrl_change": vctrl[1] - vctrl[0],
+            "frequency": N * CYCLES / (fb[-1] - fb[0]), "balance": balance}
 
 
 # Hybrid
@@ -727,6 +738,9 @@ def run(bench):
 
     # Ten cycles of the whole top
     cycles = top_cycles(bench, code, point, vlock, fitted, capacitance)
+    for name, key in (("cycles_first_error_ps", "first_error"), ("cycles_last_error_ps", "last_error"),
+                      ("cycles_balance_ps", "balance")):
+        report(f"cycles: {step_error_line(name, cycles[key] * 1e12, cycles['step'])}")
     spice.figure("cycles_first_error_ps", cycles["first_error"] * 1e12)
     spice.figure("cycles_last_error_ps", cycles["last_error"] * 1e12)
     spice.figure("cycles_charge_fc", cycles["charge"] * 1e15)

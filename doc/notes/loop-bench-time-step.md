@@ -15,3 +15,17 @@ A 12 ps comb collapsed at the detector's release, and an 8 ps comb ran through a
 ## Runs
 
 Cuts of the hybrid deck at tt run by hand to 21, 26, 30 and 60 ns: maximum steps of 3, 8 and 20 ps, trap, gear and gear at order 1, KLU, no pad, 200 fF pad, uic from the operating point, the oscillator and divider removed, and combs of 3, 8 and 12 ps. The 8 ps comb ran 60 ns at 0.45 CPU seconds a nanosecond against 1.4 for the 3 ps step. `signoff sim signoff/mpclk.toml loop` at tt, ss and ff, where the whole hybrid run of about 340 ns took about 0.9 CPU seconds a nanosecond with the oscillator and divider in it.
+
+## The ten whole-top cycles against the edge-timing step
+
+The ten cycles of the whole top step at 3 ps, 103 points a ph0 cycle, under the 200 that edge timing needs. Their deck from a loop bench run at tt on commit ce4a4e2 (the bench's own fit, operating point and top_cycles, only the cycles run kept) was rerun by hand with only its step at 1.5 ps (206 points a cycle), and both raw files were read by the bench's own code. Transistor schematic, 0.15 fF wire loads.
+
+| figure | 3 ps | 1.5 ps | 3 ps less 1.5 ps |
+|---|---|---|---|
+| cycles_first_error_ps | 41.65 | 38.52 | +3.14 |
+| cycles_last_error_ps | 2.26 | -5.07 | +7.33 |
+| cycles_balance_ps | 2.57 | 2.83 | -0.26 |
+| cycles_charge_fc | 6.914 | 6.317 | +0.597 |
+| cycles_fout_ghz | 3.2532 | 3.2536 | -0.0004 |
+
+The 1.5 ps run took 18.1 CPU minutes, and the 3 ps run 10.8 under a heavier load on the same machine, so the cycles stay at 3 ps and the log prints each edge figure with its difference at tt beside it (loop.STEP_ERROR). The error is measured at tt only, and the last error's 7.3 ps is larger than the figure itself, so the three edge figures are read as a check that the loop corrects in the right direction (count_ok, sign_ok), not as timings. They gate no row.
