@@ -52,11 +52,13 @@ phase-noise: venv model
 	-signoff sim signoff/mpclk.toml jitter --corner tt
 	$(PY) -m mpclk.plots --phase-noise build/signoff/mpclk.sim.jitter/spec/jitter/tt
 
-# The phase bench at typical with the spacing spread split by source (seeds 1 to 4 with the ring's devices varied
-# only, then the buffers' and divider dummies' only), and the split from that run's log
+# The phase bench at one corner (CORNER, typical unless given: make phase-split CORNER=ss) with the spacing spread
+# split by source (seeds 1 to 4 with the ring's devices varied only, then the buffers' and divider dummies' only),
+# and the split from that run's log. Each corner has its own run folder.
+CORNER ?= tt
 phase-split: venv model
-	MPCLK_PHASE_SPLIT=1 signoff sim signoff/mpclk.toml phase --corner tt --out build/signoff/mpclk.sim.phase-split
-	@grep -E "^(split|every device varied)" build/signoff/mpclk.sim.phase-split/spec/phase/tt/command.log
+	MPCLK_PHASE_SPLIT=1 signoff sim signoff/mpclk.toml phase --corner $(CORNER) --out build/signoff/mpclk.sim.phase-split-$(CORNER)
+	@grep -E "^(split|every device varied)" build/signoff/mpclk.sim.phase-split-$(CORNER)/spec/phase/$(CORNER)/command.log
 
 # Area estimate of the analog blocks from device counts and assumed densities
 area: venv

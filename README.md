@@ -98,7 +98,7 @@ These commands do all the set-up on a fresh machine:
 | `make test` | the same set-up, the unit tests (`pytest`), then `signoff run signoff/mpclk.toml` over every bench and corner |
 | `make doubled` | the post-layout estimate: every bench with each wire load doubled (`-D wires=wire_doubled`, analog/wire_doubled.sp), its table in build/signoff/mpclk-doubled/spec/table.md |
 | `make phase-noise` | the jitter bench at the typical corner and the plot of phase noise by source, doc/phase_noise.png |
-| `make phase-split` | the phase bench at the typical corner with the spacing spread split by source (seeds 1 to 4 with the ring's devices only, then the buffers' and divider dummies' only), printed in its log; CI's phase bench does not run the split |
+| `make phase-split` | the phase bench at the typical corner (`CORNER=ss` or `CORNER=ff` for another, each in its own folder build/signoff/mpclk.sim.phase-split-CORNER) with the spacing spread split by source (seeds 1 to 4 with the ring's devices only, then the buffers' and divider dummies' only), printed in its log; CI's phase bench does not run the split |
 | `make area` | the area estimate of the analog blocks from their devices and passives |
 
 The commands were checked on a clean clone of commit 53473af with an empty HOME: `make logic`, `make area`, `make decks`, `make model-bench` and `make flow` ran through. `make phase-noise` stopped after its bench, because `signoff sim` exits non-zero while the jitter row is missed; commit a75a760 lets the plot step run after it, and that step was run by hand on the clone's jitter run. `make lock`, `make plant` and `make doubled` were not run in that check (40, 29 and several hundred CPU minutes), and `make test` is what CI runs.
