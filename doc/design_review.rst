@@ -250,7 +250,7 @@ The revision scales the noise path by three, rebuilds the tail's gate filters an
      - The spacing budget could not be checked against the design, since the bench gave no split by source.
      - low
      - The bench repeats seeds 1 to 4 with mismatch on the ring stages only and on the buffers and divider dummies only, and prints the sigma and the worst of each.
-     - The split at each corner is in the datasheet, from the sign-off run.
+     - On demand, ``make phase-split CORNER=C``. The datasheet gives the split at tt, ss and ff from the sign-off run of commit 12c5b6f on the buffer before the 6-bit trim, and at ss on the 6-bit buffer (commit 12fc39c); tt and ff on that buffer have not been run (row 63).
    * - 35
      - R1: with an ideal supply-independent reference the tail's output conductance still gives 0.53 GHz/V at tt and 1.35 GHz/V at ss, or 13.7 and 62 ps against 10 ps.
      - high
@@ -299,7 +299,7 @@ The clean-clone CI run of e122240 took 107.6 minutes and 436.7 CPU minutes, agai
    * - 41
      - The fault ptat_open reran the drift bench at three corners (23.5 CPU minutes), and the bias block had no bench or rows of its own.
      - medium
-     - The bias bench sweeps the bias alone from -40 to 125 °C at the corner's supply and prints the flat leg's spread (row bias_flat, at most 0.3%) and the band reference's rise with temperature (row bias_tempco, 760 to 1000 ppm/°C). ptat_open is aimed at bias_tempco. The flat leg misses at ss (note bias-flat-leg-ss) and stands in ``signoff/pending``.
+     - The bias bench sweeps the bias alone from -40 to 125 °C at the corner's supply and prints the flat leg's spread (row bias_flat, at most 0.3%) and the band reference's rise with temperature (row bias_tempco, first 760 to 1000 ppm/°C, now 830 to 1000 from what the drift rows need, row 64). ptat_open is aimed at bias_tempco. The flat leg misses at ss (note bias-flat-leg-ss) and stands in ``signoff/pending``.
      - ``tests/test_bias_bench.py``. signoff sim bias at tt, ss and ff on commit f0825b8: flat 0.166, 0.322 and 0.294%, tempco 862, 846 and 910 ppm/°C. A copy with the patch applied gave -4.0, 16.5 and 30.7 ppm/°C.
    * - 42
      - The phase bench ran the split by source (eight runs, about 6 of its 18.6 CPU minutes) at every corner, though no row reads it, and its measured runs took a fixed 2 ps step, 154 points a cycle, under the 200 that edge timing needs. A plain 1.5 ps step beat against the period by up to 0.02 ps in the eight-cycle means.
@@ -346,6 +346,121 @@ The clean-clone CI run of e122240 took 107.6 minutes and 436.7 CPU minutes, agai
      - medium
      - The slots settle 0.3 ns again (note osc-bench-step-rule).
      - signoff sim osc at ss on commit d83a3f5: fmin 1.2207 GHz and band_overlap 76.09%, as before the cut.
+
+Review of the duty bench, the detector and the trim
+----------------------------------------------------
+
+The duty row missed at 4.10% (tt) and 4.93% (ss) and gave no figure at ff. The review found that most of that figure came from the bench, and that under it lay a real miss of about 2% from the detector's kick and a trim that sat above 50%. The bench was rebuilt first, then the detector and the trim, then the logic's 6-bit search. Figures named "signoff sim" come from ``signoff sim signoff/mpclk.toml BENCH --corner C`` on the transistor schematic with 0.15 fF wire loads, at the commit named; "the CI run" is the clean-clone CI run of commit 7f5ebb7, whose duty, lock and loop benches failed for the causes of rows 58 to 60, and "the final CI run" is the clean-clone CI run of commit 01a6732. The final CI run's duty bench ended at tt. At ss and ff it had finished 6 and 5 of its ten seeds when these rows were written, and its figures there are those seeds' logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 51
+     - The duty bench's detector run stepped the sixteen (phase, chop) combinations every 4 ns cycle on a ramp of 0.9 mV a cycle, so each threshold rested on two or three decisions a direction, 14.4 mV (2% of duty) apart. A combination whose few decisions agreed was set to plus or minus infinity although its threshold lay inside the sweep, and the sweep spanned +-14 mV while the trim's levels span about -5 to +54 mV at tt.
+     - high
+     - Each threshold is resolved to 1 mV by bisection over +-40 mV, approached from below and from above, with two confirming decisions two resolutions either side of each flip, in one ngspice session a detector (``mpclk.benches.dutydet.thresholds``). The trim's levels are a separate matter for the replay, which reads them from the measured tables (note duty-bench-held-bisection).
+     - ``tests/test_dutydet.py``: a fake comparator with a known flip and hysteresis in both directions and both orders, a flip outside the span, decisions that are not monotonic and an inverted comparator, each of which must fail. The final CI run resolved all 16 thresholds of every seed it ran: ten seeds at tt, and the seeds finished at ss and ff, each from both sides with up and down at most 0.25 mV apart.
+   * - 52
+     - A phase the bench could not resolve was replayed as code 31 in one chop state and 0 in the other, so code 16, and that made-up code went into the confirming run and into err_max_pct. Code 16 gives 53.5 to 54.2%, so 4.09% was essentially the reset code's error.
+     - high
+     - The bench resolves or fails: a threshold outside the span, a code the tables did not measure, a settling or halves check that fails, or a run that stops ends the bench with an error, and nothing is replaced by a default.
+     - ``tests/test_duty.py``: test_calibrate_cancels_an_offset_and_refuses_unmeasured_codes, test_compose_refuses_a_falling_or_missing_table, test_settling_check_refuses_a_drift, test_read_slots_reads_known_duties_and_fails_on_missing_waves.
+   * - 53
+     - Toggling select and chop every cycle averaged the detector's decision-dependent kick: the bench saw about 1 mV of hysteresis where a held 128-cycle trial saw 6.4 mV, so its figure was optimistic.
+     - high
+     - Select and chop are held for each decision, and each decision starts with the hold latch at the previous decision of the side it is approached from. On the rebuilt detector (row 55) one clock edge is enough: held 0.5 mV above and below the flip for 64 cycles at tt, the comparator's input difference moved 0.2 uV over 48 cycles, the same way in both runs (note dutydet-matched-reference).
+     - The detector's own bench, rows ``dutydet_offset`` and ``dutydet_hysteresis`` at tt, ss and ff over the ten seeds (the CI run: offset after the chop at most 0.189, 0.155 and 0.183 mV, hysteresis 0.025 mV at tt, ss and ff). The duty bench prints detector_hysteresis_max_mv for its own seeds at 1 mV resolution.
+   * - 54
+     - The trim table started 12 cycles after power-up and read slots of 1 + 3 cycles against the 2 Mohm self-bias, so code 16 drifted 0.45 to 1.16% within one run. Only six codes were measured and the codes the search visits were interpolated, and the confirming run lasted 2 + 5 cycles.
+     - high
+     - A 30 ns warm-up at the mid code, whose last eight cycles must agree within 0.1%, gives each seed's first run its starting point, and every later run starts from the one before. A slot is 2 settling cycles and a 3-cycle window, and a run fails if the mid code moves 0.1% from its first to its last slot or a slot's two halves differ by 0.05%. Every code's duty and mean level is composed from the measured thermometer cells (codes 0, 8, ..., 56, 63) and the measured least significant units of each segment that the searches can visit. The confirming run settles 3 cycles and reads 5.
+     - ``tests/test_duty.py``: test_compose_rebuilds_a_known_table, test_segments_cover_every_code_the_searches_visit, test_slot_halves_read_a_known_drift, test_settling_check_refuses_a_drift. In the final CI run the mid code moved at most 0.012% (tt), 0.001% (ss) and 0.027% (ff) between the first and last slot of a run, and a slot's halves differed by at most 0.015%, 0.003% and 0.027%, against 0.1% and 0.05%.
+   * - 55
+     - The detector's reference (1 Mohm divider) and the averages took a net kick charge that depended on the decision (6.4 mV of hysteresis at tt, seed 3, which the chop does not cancel, row 23), and at ff and at ss -40 C its operating point did not solve, because the NAND3 select decoders left nodes between two off devices.
+     - high
+     - The reference comes from a 10 kohm divider through a replica of the averaging ladder and of the mux path, so both inputs see the same source impedance and switches. A continuous preamplifier (gain near 5) sits ahead of the latch, so the latch's kick lands on low-impedance nodes. The averages are muxed through a tree of switches, one level a select bit (notes dutydet-matched-reference and dutydet-operating-point-cold).
+     - signoff sim dutydet on commit eca8a07: offset after the chop at most 0.189, 0.155 and 0.183 mV and hysteresis at most 0.025 mV (the bisection's granularity) at tt, ss and ff, and 0.189 mV at ss -40 C, against 1 and 0.5 mV. The CI run: 0.189, 0.155 and 0.183 mV and 0.025 mV at tt, ss and ff.
+   * - 56
+     - The 5-bit trim sat above 50% (code 16 gave 53 to 54%), its carry steps reached 0.39 to 0.53%, and its output stage's weak rvt pull-up put the mean level, which the detector reads, 0.36% (tt) to 0.74% (ss) of duty below duty x vdd.
+     - high
+     - Six bits in offset binary: seven equal thermometer cells of 8 units and binary cells of 4, 2 and 1 units, decoded in the logic and driven active low, so a cell is a switch and a clear device. A unit is three slvt switch fins into 1.35 fF. The falling path was made faster to move the range down, and the output pull-up is 60 slvt fins, so both output edges have the same shape. The trim is not centred: at tt code 32 gives 52.55%, and code 0 reaches 46.55% (tt) and 47.14% (ff) against the plan's 46%, because each further lever loaded the rising path (note phbuf-trim-6bit; trim-range-corners in ``signoff/pending``).
+     - signoff sim trim_range on commit ddb24d5: monotonic at every corner, steps at most 0.211%, mean level within 0.038% of duty x vdd; signoff sim phase: 1.072 ps (tt) and 1.337 ps (ss), trim_shift_ps at most 0.003 ps. The final CI run at tt over the ten seeds: code 0 at most 46.80%, code 63 at least 57.85%, steps at most 0.235%, and every phase within 0.242% of 50% after trim.
+   * - 57
+     - The logic's confirmation of the mean steps the code down when both chop states read above 50%. With a comparator offset smaller than the distance from the crossing to the code above it, both searches end on the code below, the mean is the code above, and the confirmation moves it to the code below even when that one is farther.
+     - low
+     - Kept: the final code stays one of the two codes next to the crossing whenever both chop crossings lie inside the range, so the error stays within one step (note duty-trim-confirm). Near either end a chop state that saturates at code 0 or 63 cancels only part of the offset.
+     - ``tests/cases/duty_search_tb.sv`` (14 cases in Icarus, cases 1 and 8) against the duty bench's replay in ``tests/test_duty.py``; the logic bench, 0 failures of 407 checks (signoff sim logic on commit a088de0).
+   * - 58
+     - At 1.5 ps (205 points a cycle) the duty bench takes about 50 CPU minutes a corner at tt and ss and about 70 at ff. A 2 ps step, tried to shorten it, stopped the bench at ff in the clean-clone CI run of commit 7f5ebb7: the one-cycle halves of a settled slot read 0.053% apart against the 0.05% check, and the 4 ps warm-up's two 4-cycle windows read 0.105% apart at tt against its 0.1% check.
+     - medium
+     - The slots step at 1.5 ps again, the warm-up at the same step, and measure.window_duty reads each crossing from a cubic through four samples (the jitter bench's refinement, now in measure). The bench stays over its run-time line (duty-run-time in ``signoff/pending``).
+     - The table deck of seed 5 at ff rerun by hand: largest halves gap 0.045% at 2 ps and 0.026% at 1.5 ps, both with cubic crossings (0.053% with straight lines at 2 ps). The warm deck at tt for 60 ns at 4 ps: window gaps up to 0.13%, repeating every 25 ns; at 2 ps within 0.015% from 10 ns on. CI_CPU
+   * - 59
+     - With the 6-bit trim the top has 113 pins and vdd was the 112th. ngspice takes a node at the 100th place or later of an instance line for a parameter of the same name, so every device of the top sat on a node {vdd} with no source: in the clean-clone CI run of commit 7f5ebb7 the lock bench's whole loop and the loop bench's ten whole-top cycles had no edge at any corner.
+     - high
+     - The top lists vdd and vss after n1 and n0, ahead of the trim pins (note top-port-count).
+     - A toy deck with one resistor in a subcircuit: 0.7 mA with 98 pins ahead of vdd, none with 99 to 101. signoff sim loop at tt and ss on commit 9765965: lock_ok 1, peak 2.28 and 16.11%, settle 11.73 and 14.36%. The final CI run: loop lock_ok 1 at tt, ss and ff, peak 2.28, 16.11 and 6.46%, settle 11.73, 14.36 and 2.45%; LOCK_FINAL
+   * - 60
+     - The loop bench's ten whole-top cycles at ff stopped on the first reference edge with the time step collapsed at 3 ps, with the 6-bit phase buffers in the top.
+     - medium
+     - The run is repeated at 1.5 ps when the time step collapses, and the log says so without ngspice's words.
+     - signoff sim loop at ff on commit ce4a4e2: the 3 ps run stopped and the 1.5 ps run went through; lock_ok 1, peak 6.46% and settle 2.45% (7.18 and 1.40% on commit 4d38ba1), 21.2 CPU minutes.
+
+Review of the run-time cuts
+---------------------------
+
+The run-time cuts of rows 38 to 50 were read diff by diff against the benches' notes and a clean-clone CI run of commit 52ed87e. The rows below repair what that reading found: a history that the drift bench's sequenced run carries from slot to slot, edge figures printed at a step under the rule, coverage that the texts claimed and the runs did not give, and a window set from measurements instead of from the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 61
+     - The drift bench's one paused transient a temperature reads bands 18 to 20 0.03 to 0.04% fast against separate runs at every temperature, and the 2.50 GHz search at 125 °C with the start bias lands on band 18 instead of 19, on its threshold. What one slot leaves to the next is not traced to a node, and drift_low at ss has 0.05 points of margin.
+     - medium
+     - Not made yet. The first candidates are the tail's filtered mirror gates (5 kohm into 60 pF, about 300 ns, not bypassed because the deck holds the preset low) and vref.
+     - Not run to its end: the comparison of every slot of the sequenced runs at tt, ss and ff with a fresh run of the same slot, within 0.01% (drift-sequenced-history in ``signoff/pending``). Row 40 and the note's sentence that what the bench measures is unchanged stand until it is made.
+   * - 62
+     - The loop bench's ten whole-top cycles print cycles_first_error_ps, cycles_last_error_ps and cycles_balance_ps, edge timings read at 103 points a cycle against the 200 that edge timing needs.
+     - low
+     - The ten cycles stay at 3 ps, since 1.5 ps took 18.1 CPU minutes against 10.8, and the log prints each edge figure with the difference between the two steps at tt beside it (loop.STEP_ERROR). The last error moves by more than its own size, so the note reads the three as a check of the correction's sign and not as timings (note loop-bench-time-step). They gate no row.
+     - ``test_edge_figures_carry_the_step_error_or_the_fine_step``. The ten-cycle deck of a loop bench run at tt on commit ce4a4e2 at 3 ps and, by hand, at 1.5 ps: first error 41.65 against 38.52 ps, last error 2.26 against -5.07 ps, balance 2.57 against 2.83 ps, charge 6.914 against 6.317 fC.
+   * - 63
+     - Row 34 said that the split of the spacing spread by source at each corner is in the datasheet from the sign-off run, while since row 42 the split runs on demand at tt only.
+     - low
+     - ``make phase-split`` takes a corner (CORNER=tt, ss or ff, each in a run folder of its own). Row 34 says what the datasheet holds.
+     - The split at ss on commit 12fc39c: sigma 0.126 ps with the ring stages varied only and 0.331 ps with the buffers and divider dummies only (seeds 1 to 4), worst 0.31 and 0.71 ps; every device varied 1.337 ps, as in the CI run. The run at ff was started and had not ended; tt on the 6-bit buffer has not been run (phase-split-corners in ``signoff/pending``).
+   * - 64
+     - bias_tempco held 760 to 1000 ppm/°C, the measured 846 to 910 with about 10% either way, a guard against change and not a limit from the design. A band reference between 760 and 825 ppm/°C passed the row while band 127 at ss fell below -2% at 125 °C.
+     - medium
+     - The window comes from what the drift rows need. With iref_band from an ideal flat source, the ring and tail drift by D0 (down to -4.5% at 125 °C, up to +4.1% at -40 °C), and a rise of a ppm/°C adds S r, r = +95 to 99 °C x a at 125 °C and -66 to 70 °C x a at -40 °C, S = 0.12 to 0.44 from band 0 to 127. drift_high and drift_low hold +-2% at every band and corner for a from 826 (ss, band 127 at 125 °C) to 1072 ppm/°C (ff, band 16 at -40 °C). The row is now 830 to 1000, its top kept so that the gate is not eased. No single rise holds the plan's +-1% (best +-1.76% at 961 ppm/°C), which needs a coefficient that changes along the bands (note bias-tempco-window).
+     - 38 flat-source runs of the drift bench's circuit at tt, ss and ff on commit ce4a4e2, whose prediction at the measured rise matches signoff sim drift at the three corners within 0.04%. signoff sim bias at tt, ss and ff on commit 1089a69: 862.05, 845.77 and 909.70 ppm/°C against 830 to 1000. The copy with tests/faults/ptat_open.patch: -3.98, 16.50 and 30.67 ppm/°C, missed.
+   * - 65
+     - Rows 43 to 46 compared their cuts at tt only.
+     - low
+     - The ss and ff figures of the nearest recorded runs before and after the cuts, whose model, spur, jitter and fit code equal that of e122240 and 52ed87e (those two runs' folders were not kept): the clean-clone CI runs of f64d489 and c65f4d5. lock_time 1.434 and 1.43 us (ss), 1.198 and 1.20 us (ff); phase_margin 67.11 and 67.1 (ss), 63.71 and 63.7 (ff); ref_spur -83.34 and -83.3 dBc (ss), -75.84 and -76.1 dBc (ff); rj 2.132 and 2.13 ps (ss), 2.042 and 2.04 ps (ff); supply_jitter 88.36 and 88.7 ps (ss), 13.85 and 13.9 ps (ff). Two figures move by more than their printed resolution: ref_spur at ff by 0.26 dB lower, and supply_jitter at ss by 0.34 ps (0.4%) higher. At tt the same pair of runs moved the supply figure from 26.58 to 26.59 ps.
+     - The figures above are read from the README, the datasheet and the notes of those commits. The jitter bench of commits e122240 and 52ed87e side by side at ss, which would trace the supply figure's move, was started but not finished in this work (jitter-cut-ss in ``signoff/pending``). The spur moved at ff only, and at ss by less than its resolution.
+   * - 66
+     - The pending row fit-band-slot-settling (codes 64, 80, 96 and 112 of the fit's first run up to 0.18% low) was removed by commit dbffa1c with no run to show those codes settled, while the fit's first run still steps through the top three bits' trials.
+     - low
+     - The row is restored with its figure until a run shows those codes within 0.05% of a settled run of each.
+     - Not run yet (fit-band-slot-settling in ``signoff/pending``).
+   * - 67
+     - The note lock-bench-run-time said that the plan allows the lock 30 CPU minutes, where its line is 35, and the run-time section above opened with "each bench was cut without weakening a check", while rows 42 and 47 changed coverage or step.
+     - low
+     - The note gives 35 CPU minutes, and the section's opening says which cuts changed coverage or step, in the plan's terms. The README's run-time table and its text come from the clean-clone CI run made at the end of this work.
+     - The README's run-time section names that run, the clean-clone CI run of commit 01a6732.
 
 Changes after the review
 ------------------------

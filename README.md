@@ -15,28 +15,28 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-The figures in this table come from the clean-clone CI run of commit c65f4d5 (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores), except where this paragraph names another run. That run voided the loop bench at ff, and it read band 0 at ss low after a settling cut in the osc bench (design review rows 49 and 50). Both were mended, and the loop rows at every corner come from `signoff sim` runs of the loop bench on commit 4d38ba1, and range_low and band_overlap at ss from a `signoff sim` run of the osc bench on commit d83a3f5. The duty figures come from the duty bench's logs in the CI run, since its ff run failed and the tool kept no value for the row. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+The figures in this table come from two clean-clone CI runs (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores). The drift, phase, loop, logic and flow rows, range_low and band_overlap at tt and ss, range_high at tt and ss, and duty come from the run of commit 01a6732, which had not ended when this table was written: its duty bench had ended at tt, and at ss and ff the figure is the worst of the seeds it had finished. The other figures come from the run of commit c65f4d5, and the bias_tempco figures from `signoff sim bias` on commit 1089a69, which set its window. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency reached (range_low) | at most 2.5 GHz | 1.733 | 1.221 | 2.450 | osc | met |
-| highest frequency reached (range_high) | at least 3.25 GHz | 5.256 | 3.667 | 7.598 | osc | met |
-| least overlap of adjacent bands (band_overlap) | at least 20% | 85.5 | 76.1 | 86.6 | osc | met |
-| largest rise of frequency over temperature (drift_high) | at most 2% | 0.83 | 1.53 | 0.89 | drift | met |
-| largest fall of frequency over temperature (drift_low) | at least -2% | -1.80 | -1.95 | -1.66 | drift | met |
-| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 82.2 | 80.0 | 14.4 | drift | met |
+| lowest frequency reached (range_low) | at most 2.5 GHz | 1.733 | 1.219 | 2.450 | osc | met |
+| highest frequency reached (range_high) | at least 3.25 GHz | 5.257 | 3.667 | 7.598 | osc | met |
+| least overlap of adjacent bands (band_overlap) | at least 20% | 85.5 | 75.2 | 86.6 | osc | met |
+| largest rise of frequency over temperature (drift_high) | at most 2% | 0.85 | 1.53 | 0.90 | drift | met |
+| largest fall of frequency over temperature (drift_low) | at least -2% | -1.80 | -1.95 | -1.67 | drift | met |
+| vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 81.6 | 79.8 | 13.9 | drift | met |
 | band reference's flat leg over temperature (bias_flat, own row) | at most 0.3% | 0.166 | 0.322 | 0.294 | bias | missed at ss, in pending |
-| band reference's rise with temperature (bias_tempco, own row) | 760 to 1000 ppm/°C | 862 | 846 | 910 | bias | met |
-| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 0.968 | 1.211 | 0.965 | phase | met |
-| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 4.101 | 4.928 |  | duty | missed, in pending; the ff run failed |
+| band reference's rise with temperature (bias_tempco, own row) | 830 to 1000 ppm/°C | 862 | 846 | 910 | bias | met |
+| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 1.072 | 1.337 | 0.983 | phase | met; stretch met at ff only, in pending |
+| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 0.242 | 0.195 (seeds 1 to 7) | 0.201 (seeds 1 to 6) | duty | met at tt; ss and ff not ended |
 | random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.08 | 2.13 | 2.04 | jitter | met |
 | supply-induced jitter, 10 mV at 1 MHz (supply_jitter, own row) | at most 10 ps rms | 26.6 | 88.7 | 13.9 | jitter | missed, in pending |
 | reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -76.1 | spur | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
 | supply power at 3.25 GHz in lock (power) | at most 35 mW | 2.58 |  |  | lock | met |
 | loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
-| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 3.0 | 17.3 | 7.2 | loop | met |
-| model against transistors, settling after a phase step (agree_settle) | at most 20% | 10.9 | 9.6 | 1.4 | loop | met |
+| model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 2.3 | 16.1 | 6.5 | loop | met |
+| model against transistors, settling after a phase step (agree_settle) | at most 20% | 11.7 | 14.4 | 2.5 | loop | met |
 | lock time from reset release, search included (lock_time, model) | at most 2 us | 1.28 | 1.43 | 1.20 | model | met |
 | bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 7.83 |  |  | model | met |
 | least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.7 | 67.1 | 63.7 | model | met |
@@ -45,11 +45,11 @@ The figures in this table come from the clean-clone CI run of commit c65f4d5 (`s
 | detector flag window (flag_window, own row) | 25 to 60 ps | 35.7 | 44.4 | 31.3 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
-| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.853 |  |  | flow | met |
+| worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.662 |  |  | flow | met |
 | worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
-| routing and rule violations of the routed logic (flow_violations) | 0 | 111 |  |  | flow | missed, in pending |
+| routing and rule violations of the routed logic (flow_violations) | 0 | 173 |  |  | flow | missed, in pending |
 
-Random jitter (2.04 to 2.13 ps rms, inside the stretch row of 2.5 ps) and phase spacing (0.97 to 1.21 ps) meet their rows at every corner. Duty after trim, the supply-induced jitter (the project's own row supply_jitter, 10 ps), the bias's flat leg at ss and the routed logic's rule deck items miss and stand in `signoff/pending` with their best figures and attempts. The drift rows are met with thin margins (-1.95% at ss, a hold margin of 14 mV at ff), and the design's own aim of 1.5% is not reached (note ring-drift-scaled). The datasheet (doc/datasheet.md) gives each bench's figures, power by block, jitter by source, the spacing split by source and the supply sensitivity against frequency, from the older runs that it names.
+Random jitter (2.04 to 2.13 ps rms, inside the stretch row of 2.5 ps) and phase spacing (0.98 to 1.34 ps) meet their rows at every corner. Duty after trim meets its row at tt (0.24%), and every seed finished so far at ss and ff lies within 0.21%; the run of commit 01a6732 had not given the ss and ff figures when this was written. The supply-induced jitter (the project's own row supply_jitter, 10 ps), the bias's flat leg at ss and the routed logic's rule deck items miss and stand in `signoff/pending` with their best figures and attempts. The drift rows are met with thin margins (-1.95% at ss, a hold margin of 14 mV at ff), and the design's own aim of 1.5% is not reached (note ring-drift-scaled). The datasheet (doc/datasheet.md) gives each bench's figures, power by block, jitter by source, the spacing split by source and the supply sensitivity against frequency, from the runs that it names.
 
 ## Run time
 

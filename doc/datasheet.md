@@ -71,17 +71,17 @@ A write to CONTROL sets auto_relock and duty_enable from bits 0 and 1 as well, s
 
 `make flow` (flow/run.sh) takes rtl/ through the stock OpenROAD flow with the ASAP7 cells: synthesis at the slow corner, placement, clock tree, routing and repair at both Liberty corners, then the kit's KLayout rule deck on the merged layout. The flow's own `make lvs` fails as installed and is not run, so the routed logic has no layout-against-netlist check. flow/constraint.sdc sets clk_ref to 4 ns with 50 ps of setup and 20 ps of hold uncertainty, the register bus and rst_n to 20% of the period on either side, early, late and dd_out to a 4 ns bound into their synchronisers with no hold check, 2 fF on every output, and 5% derates early and late on cells and nets. The bench then reads the routed database with the extracted parasitics, one Liberty corner at a time: slow is the kit's SS library (0.63 V, 100 °C) and fast its FF library (0.77 V, 0 °C).
 
-Figures from the flow bench in the sign-off run of commit d91e484 (routed layout, extracted wires; a `signoff sim` run of the same inputs gave the same figures):
+Figures from the flow bench in the clean-clone CI run of commit 7f5ebb7, on the 6-bit duty logic with its trim decoder (routed layout, extracted wires):
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack | 1.853 ns | 2.114 ns |
+| worst setup slack | 1.662 ns | 2.026 ns |
 | worst hold slack | 0.064 ns | 0.020 ns |
 | slew, capacitance and fanout violations | 0 | 0 |
-| power at 250 MHz, OpenSTA's default activity | 163.4 uW | 268.6 uW |
-| leakage | 2.73 uW | 0.14 uW |
+| power at 250 MHz, OpenSTA's default activity | 187.7 uW | 307.5 uW |
+| leakage | 3.24 uW | 0.17 uW |
 
-The routed logic has 1,886 cells (taps and fill aside) with 227.5 um2 of cell area in a core of 516.8 um2 (0.0005 mm2). The detailed router leaves no marker and the antenna check finds nothing, but the kit's rule deck finds 111 items: 85 in the routing, most of them M4.S.5 (a parallel run under 44 nm between M4 wires on adjacent tracks, a rule that the router's LEF does not hold), and 26 inside the kit's own cells and via definitions. The bench counts them all, so flow_violations is not met and stands in `signoff/pending` (note flow-kit-deck-items).
+The routed logic has 2,236 cells (taps and fill aside) in a core of 607.7 um2 (0.0006 mm2), against 1,886 cells and 516.8 um2 on the 5-bit logic before it. The detailed router leaves no marker and the antenna check finds nothing, but the kit's rule deck finds 173 items: 148 in the routing, most of them M4.S.5 (a parallel run under 44 nm between M4 wires on adjacent tracks, a rule that the router's LEF does not hold), and 25 inside the kit's own cells and via definitions. The bench counts them all, so flow_violations is not met and stands in `signoff/pending` (note flow-kit-deck-items).
 
 ## Results
 
@@ -138,22 +138,67 @@ Sign-off run of commit 12c5b6f (transistor schematic, 0.15 fF wire loads; that b
 | worst, ring only / buffers only | 0.43 / 0.67 | 0.31 / 0.81 | 0.53 / 0.64 |
 | largest rising-edge shift from trim code 0 to 31 | 0.002 | 0.000 | 0.006 |
 
-The row is met at every corner, and the stretch of 1.0 ps at tt and ff. With the wires doubled, a signoff sim run at ss on commit 8a6b693 gave 1.254 ps (design review row 37). The buffers still carry most of the variance.
+On that design the row is met at every corner, and the stretch of 1.0 ps at tt and ff. With the wires doubled, a signoff sim run at ss on commit 8a6b693 gave 1.254 ps (design review row 37). The buffers still carry most of the variance.
+
+On the 6-bit phase buffer the figures are these, in ps. Every device varied comes from the clean-clone CI run of commit 01a6732. The split at ss comes from the bench with the split on (`MPCLK_PHASE_SPLIT=1 signoff sim signoff/mpclk.toml phase --corner ss`, the command that `make phase-split CORNER=ss` runs) on commit 12fc39c, whose circuits are those of the CI run, and it repeats the CI run's figures for every device varied. The split at tt and ff has not been run on this buffer (phase-split-corners in `signoff/pending`).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| worst of the 80 spacing errors, every device varied | 1.072 | 1.337 | 0.983 |
+| sigma of the spacing errors, every device varied | 0.410 | 0.496 | 0.389 |
+| sigma, ring stages only (seeds 1 to 4) | not run | 0.126 | not run |
+| sigma, buffers and divider dummies only (seeds 1 to 4) | not run | 0.331 | not run |
+| worst, ring only / buffers only | not run | 0.31 / 0.71 | not run |
+| largest rising-edge shift from trim code 0 to 63 | 0.001 | 0.003 | 0.001 |
+
+The row is met at every corner, the stretch of 1.0 ps at ff only. The buffers carry most of the variance at ss.
 
 ## Duty cycle after trim
 
-The duty bench (transistor schematic, 3.25 GHz, the same ten seeds on the ring, buffers, divider dummies and duty detector) measures each phase's duty against its trim code in short runs (codes 16, 0, 8, 15, 24 and 31, interpolated between), the detector's threshold in each chop state with its averages started settled, replays the logic's search exactly as `mpclk_dutycal` does it, and confirms the codes found in one transistor run. In the sign-off run of commit 7d8013d the worst phase sits 4.09% from 50% after trim at tt (4.92% at ss; at ff the detector's run at seed 1 failed, so the bench gave no figure), against 1%; at the reset code the worst is 3.52% at tt and 3.83% at ss. The row stands in `signoff/pending`, with three faults behind it: the trim's range sits above 50% (code 16 gives 53 to 54%, code 0 no lower than 48.5%), the detector's reference and averages take a decision-dependent kick (6.4 mV of hysteresis at tt in hand runs, which the chop does not cancel), and the bench's detector sweep covers only about +-14 mV of mean level, so some thresholds are left unresolved (design review rows 23 and 25). The logic's mean of its two chop results wrapped to code 0 when both were 31; it is mended (row 24).
+Each phase buffer delays only the falling edge of its output with switched loads on its slow path, so the trim never moves the rising edges that set the phase spacing and clock the divider. The trim code is 6 bits in offset binary, reset code 32. The logic decodes its top three bits into seven equal thermometer cells of 8 units and drives its low three bits onto binary cells of 4, 2 and 1 units, all active low (section Pins). A unit is three slvt switch fins into 1.35 fF, and a higher code gives a higher duty. The output stage's pull-up (60 slvt fins) matches its pull-down, so the two output edges have the same shape and the mean level that the detector reads equals duty x vdd.
 
-Trim range and step from every code of seed 1 (duty bench, full mode, transistor schematic, on the 16-fin buffer of the phase attempt):
+The duty detector averages each phase through two RC sections of 200 kohm and 100 fF and passes one average through a tree of switches, one level a select bit. The reference comes from a 10 kohm divider through a replica of the ladder and of the switch path, so both comparator inputs see the same source impedance. A continuous preamplifier ahead of the clocked latch keeps the latch's kick off the inputs. The logic holds select and chop for 128 reference cycles before each decision, runs a 6-bit successive approximation in each chop state, takes the mean of the two results and confirms it with one decision in each chop state (rtl/README.md).
 
-| corner | code 0 | code 16 | code 31 | largest step |
-|---|---|---|---|---|
-| tt | 49.45 to 49.81% | 53.54 to 54.07% | 57.52 to 58.18% | 0.52% |
-| ss | 48.53 to 48.85% | 53.51 to 54.08% | 58.09 to 58.88% | 0.53% |
-| ff | 49.64 to 50.10% | 52.74 to 53.27% | 55.67 to 56.22% | 0.39% |
-| tt, wire loads doubled | 49.93 to 50.26% | 55.26 to 55.85% | 60.41 to 61.19% | 0.68% |
+Trim sweep of the eight nominal buffers in the ring at 3.25 GHz (`signoff sim signoff/mpclk.toml trim_range`, transistor schematic, commit ddb24d5, which the CI run's buffer equals):
 
-With the buffer as it is, the sign-off run of commit 7d8013d (ten seeds) gives code 0 no lower than 49.47% at tt and 49.54% at ss, code 31 up to 56.35% and 56.98%, and steps up to 0.65% and 0.93% (duty bench figures trim_low_pct, trim_high_pct and trim_step_max_pct), against at least +-4% in steps of at most 0.3% (trim-range-corners in `signoff/pending`).
+| corner | code 0 | code 32 | code 63 | largest step | smallest step | mean level less duty x vdd |
+|---|---|---|---|---|---|---|
+| tt | 46.55% | 52.55% | 58.26% | 0.211% | 0.119% | +0.014% |
+| ss | 44.95% | 50.85% | 55.66% | 0.201% | 0.128% | -0.038% |
+| ff | 47.14% | 51.51% | 55.68% | 0.162% | 0.093% | +0.029% |
+
+The trim is monotonic at every corner, in steps under the plan's 0.25%, but it is not centred on code 32, and code 0 does not reach the plan's 46% at tt and ff (trim-range-corners in `signoff/pending`). Every faster falling path that would have centred it loaded the rising path and took the phase spacing past 1.5 ps at ss (note phbuf-trim-6bit).
+
+Duty detector alone (`signoff sim signoff/mpclk.toml dutydet`, transistor schematic, commit eca8a07, nominal and ten seeds, 0.1 mV resolution), in mV:
+
+| corner | offset after the chop, worst | hysteresis, worst | offset before the chop, worst |
+|---|---|---|---|
+| tt | 0.189 | 0.025 | 6.5 |
+| ss | 0.155 | 0.025 | 6.9 |
+| ff | 0.183 | 0.025 | 6.4 |
+| ss, -40 °C | 0.189 | 0.025 | |
+
+The hysteresis figures are the resolution's granularity. 0.19 mV of offset is 0.027% of duty. The detector draws 31 uW at tt, settles to 0.05% within 221 ns and leaves 0.0058% of duty of ripple at 2.5 GHz (benches/dutydet_tt.sp, hand run on commit 968774f).
+
+The duty bench measures what the calibration does, under the same ten mismatch seeds on the ring, buffers, divider dummies and detector, at 3.25 GHz. For each seed it measures every phase's duty and mean level at the thermometer codes and at the least significant units of the segments that the searches can visit, resolves each (phase, chop) threshold of the seeded detector by held bisection from both sides, replays mpclk_dutycal on those levels, and confirms the codes found in one transistor run (note duty-bench-held-bisection). A threshold or code it cannot measure fails the bench. Its transistor runs step at 1.5 ps, 205 points a cycle, and it runs the seeds two at a time.
+
+Duty bench figures from the clean-clone CI run of commit 01a6732 (transistor schematic, 0.15 fF wire loads, ten seeds, eight phases each). Its runs at ss and ff had not ended when this table was written: at ss seeds 1 to 6 had trimmed every phase to within 0.195% of 50%, and at ff seeds 1 to 5 to within 0.137% (the seeds' logs).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| worst \|duty - 50%\| after trim, confirming runs (%) | 0.242 | not ended | not ended |
+| worst \|duty - 50%\| at the mid code (%) | 2.863 | not ended | not ended |
+| composed table against confirmed duty (%) | 0.013 | not ended | not ended |
+| highest duty at code 0 (%) | 46.795 | not ended | not ended |
+| lowest duty at code 63 (%) | 57.845 | not ended | not ended |
+| largest step between composed codes (%) | 0.235 | not ended | not ended |
+| detector offset, half the chop states' difference (mV) | 6.438 | not ended | not ended |
+| detector hysteresis, up less down (mV) | 0.250 | not ended | not ended |
+| band | 44 | not ended | not ended |
+| vctrl (V) | 0.322 | not ended | not ended |
+| CPU minutes | 99.241 | not ended | not ended |
+
+At tt every trimmed phase lies within 0.25% of 50%, a quarter of the row. The composed tables predict the confirmed duty within 0.014%, and the detector's offset of up to 6.4 mV (0.9% of duty) is cancelled by the chop to within the trim's step.
 
 ## Random jitter and phase noise
 
@@ -203,7 +248,7 @@ The spur bench runs the transistor reference buffer, detector, pump, filter and 
 
 ## Area
 
-An estimate from the devices and passives of every block (`make area`, mpclk/area.py), since ASAP7 here has no layout of these blocks and no resistor or capacitor device: each fin at 27 nm pitch by two 54 nm gate pitches, times 4 for wells, contacts and local routing; capacitors at an assumed 2 fF/um2 (a stacked-metal finger capacitor); resistors at an assumed 200 ohm/sq, 0.1 um wide at 0.2 um pitch; wire loads not counted. The routed logic adds 516.8 um2 of core (section Routed logic).
+An estimate from the devices and passives of every block (`make area`, mpclk/area.py), since ASAP7 here has no layout of these blocks and no resistor or capacitor device: each fin at 27 nm pitch by two 54 nm gate pitches, times 4 for wells, contacts and local routing; capacitors at an assumed 2 fF/um2 (a stacked-metal finger capacitor); resistors at an assumed 200 ohm/sq, 0.1 um wide at 0.2 um pitch; wire loads not counted. The routed logic adds 607.7 um2 of core on the 6-bit duty logic (signoff sim flow on the logic of commit 9543d12).
 
 | block | instances | fins | capacitors (pF) | resistors (kohm) | area (um2) |
 |---|---|---|---|---|---|
@@ -214,13 +259,13 @@ An estimate from the devices and passives of every block (`make area`, mpclk/are
 | bias | 1 | 786 | 0.22 | 397 | 159 |
 | vcotail | 1 | 4683 | 120 | 16.6 | 60086 |
 | ring | 1 | 3840 | 0.70 | 0 | 393 |
-| phbuf | 8 | 2592 | 0.167 | 400 | 154 |
+| phbuf | 8 | 6192 | 0.79 | 400 | 508 |
 | divider | 1 | 311 | 0 | 0 | 3.6 |
 | divider dummies | 7 | 210 | 0 | 0 | 2.4 |
-| dutydet | 1 | 220 | 1.8 | 5200 | 1423 |
-| total | | | | | 87440 (0.087 mm2) |
+| dutydet | 1 | 196 | 2.0 | 3675 | 1370 |
+| total | | | | | 87742 (0.088 mm2) |
 
-The tail's two 60 pF gate-filter capacitors are more than two thirds of it, and the loop filter's 47 pF a quarter. Devices alone take 165 um2, capacitors 86673 um2 and resistors 602 um2. The figures come from `make area` on commit a2bcc0b's blocks.
+The tail's two 60 pF gate-filter capacitors are more than two thirds of it, and the loop filter's 47 pF a quarter. Devices alone take 206 um2, capacitors 87086 um2 and resistors 450 um2. The figures come from `make area` on the blocks of commit 7f5ebb7 (the 6-bit phase buffer and the matched duty detector).
 
 
 ## Crossings of the corners
@@ -229,7 +274,7 @@ The pfd, osc, model and duty benches were also run once outside CI at the crossi
 
 ## Post-layout estimate: wire loads doubled
 
-ASAP7 has no analog layout here, so the post-layout estimate is the schematic with every wire load doubled (0.30 fF a net, analog/wire_doubled.sp, selected by `-D wires=wire_doubled -D suffix=-doubled`, so that the same locked limits apply). The 0.15 fF column is the clean-clone CI run of commit f64d489 (`make test`). The 0.30 fF column is one `make doubled` run of commit 8e2eb06, whose circuits and benches are those of f64d489 (the later commits change the runner's nodeset constants and signoff/pending only). Both are transistor schematic runs. The table is written by `python -m mpclk.margins --base ... --doubled ...` from the two runs' values.csv; the margin in brackets is the distance to the nearest limit, positive when met. The duty row reads "not run" because the sign-off tool writes no duty value for a run in which one corner gave none: at ff the duty bench's detector deck fails its operating point at both loads. Its tt and ss figures are 4.10% and 4.93% at 0.15 fF and 5.61% and 6.09% at 0.30 fF (duty bench, same runs). The logic and its routed flow do not depend on the analog wire loads.
+The runs of this section are from the design before the 6-bit duty trim and the matched duty detector, and have not been repeated on them (duty-doubled in `signoff/pending`). ASAP7 has no analog layout here, so the post-layout estimate is the schematic with every wire load doubled (0.30 fF a net, analog/wire_doubled.sp, selected by `-D wires=wire_doubled -D suffix=-doubled`, so that the same locked limits apply). The 0.15 fF column is the clean-clone CI run of commit f64d489 (`make test`). The 0.30 fF column is one `make doubled` run of commit 8e2eb06, whose circuits and benches are those of f64d489 (the later commits change the runner's nodeset constants and signoff/pending only). Both are transistor schematic runs. The table is written by `python -m mpclk.margins --base ... --doubled ...` from the two runs' values.csv; the margin in brackets is the distance to the nearest limit, positive when met. The duty row reads "not run" because the sign-off tool writes no duty value for a run in which one corner gave none: at ff the duty bench's detector deck fails its operating point at both loads. Its tt and ss figures are 4.10% and 4.93% at 0.15 fF and 5.61% and 6.09% at 0.30 fF (duty bench, same runs). The logic and its routed flow do not depend on the analog wire loads.
 
 | row | limit | corner | 0.15 fF (margin) | 0.30 fF (margin) |
 |---|---|---|---|---|
@@ -323,4 +368,4 @@ The plots are written by `python -m mpclk.plots` from the sign-off run's folders
 
 ## What is not covered yet
 
-Duty after trim, supply-induced jitter and the rule deck's items on the routed logic miss their rows; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The logic bench's plant is the fit at tt; its preset path, logic delay, duty trim step and duty average are the plan's values, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply, on the design before the noise path was scaled by three, the bias made supply independent and the buffer's first stage widened; they have not been rerun since. Not run: the duty bench at ff (its detector deck fails at both wire loads), any layout of the analog blocks, and a layout-against-netlist check of the routed logic (the flow's make lvs fails as installed).
+Supply-induced jitter, the bias's flat leg at ss and the rule deck's items on the routed logic miss their rows; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The duty trim is monotonic in steps under 0.25% but not centred on code 32, and code 0 does not reach 46% at tt and ff (trim-range-corners). The duty bench takes about 50 to 70 CPU minutes a corner against the plan's 12, and has not been run with the wire loads doubled or at the crossings on the 6-bit trim and the matched detector. The logic bench's plant is the fit at tt; its preset path, logic delay and duty average are the plan's values, its trim step is the buffer's design step of 0.19% a code, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply, on the design before the noise path was scaled by three, the bias made supply independent and the buffer's first stage widened; they have not been rerun since. Not run: any layout of the analog blocks, and a layout-against-netlist check of the routed logic (the flow's make lvs fails as installed).
