@@ -405,7 +405,7 @@ The duty row missed at 4.10% (tt) and 4.93% (ss) and gave no figure at ff. The r
      - With the 6-bit trim the top has 113 pins and vdd was the 112th. ngspice takes a node at the 100th place or later of an instance line for a parameter of the same name, so every device of the top sat on a node {vdd} with no source: in the clean-clone CI run of commit 7f5ebb7 the lock bench's whole loop and the loop bench's ten whole-top cycles had no edge at any corner.
      - high
      - The top lists vdd and vss after n1 and n0, ahead of the trim pins (note top-port-count).
-     - A toy deck with one resistor in a subcircuit: 0.7 mA with 98 pins ahead of vdd, none with 99 to 101. signoff sim loop at tt and ss on commit 9765965: lock_ok 1, peak 2.28 and 16.11%, settle 11.73 and 14.36%. The final CI run: loop lock_ok 1 at tt, ss and ff, peak 2.28, 16.11 and 6.46%, settle 11.73, 14.36 and 2.45%; LOCK_FINAL
+     - A toy deck with one resistor in a subcircuit: 0.7 mA with 98 pins ahead of vdd, none with 99 to 101. signoff sim loop at tt and ss on commit 9765965: lock_ok 1, peak 2.28 and 16.11%, settle 11.73 and 14.36%. The final CI run: loop lock_ok 1 at tt, ss and ff, peak 2.28, 16.11 and 6.46%, settle 11.73, 14.36 and 2.45%. The final CI run's lock bench was stopped by its time-out before it printed a figure (row 68).
    * - 60
      - The loop bench's ten whole-top cycles at ff stopped on the first reference edge with the time step collapsed at 3 ps, with the 6-bit phase buffers in the top.
      - medium
@@ -459,8 +459,13 @@ The run-time cuts of rows 38 to 50 were read diff by diff against the benches' n
    * - 67
      - The note lock-bench-run-time said that the plan allows the lock 30 CPU minutes, where its line is 35, and the run-time section above opened with "each bench was cut without weakening a check", while rows 42 and 47 changed coverage or step.
      - low
-     - The note gives 35 CPU minutes, and the section's opening says which cuts changed coverage or step, in the plan's terms. The README's run-time table and its text come from the clean-clone CI run made at the end of this work.
-     - The README's run-time section names that run, the clean-clone CI run of commit 01a6732.
+     - The note gives 35 CPU minutes, and the section's opening says which cuts changed coverage or step, in the plan's terms. The README's run-time table and its text are to come from a whole clean-clone CI run of the final design.
+     - Not yet: the clean-clone CI run of commit 01a6732 lost its lock figures to the time-out of row 68, so the README's run-time table still comes from the run of commit c65f4d5 (readme-run-time in ``signoff/pending``).
+   * - 68
+     - In the final CI run the lock bench's whole-loop transient was stopped at the bench's time-out of 90 minutes (30 times the patience of 3) after 64 CPU minutes, so lock_typical and power had no value. The 6-bit phase buffers make every bench that runs them dearer, and the duty bench's seeds two at a time put about ten runs on the 8 cores.
+     - high
+     - The lock bench's time-out is 40 minutes, 120 with the patience, CI's own limit (note lock-bench-time-out). The lock's CPU time stays over its line (lock-run-time in ``signoff/pending``).
+     - Not yet through a CI run.
 
 Changes after the review
 ------------------------

@@ -368,4 +368,4 @@ The plots are written by `python -m mpclk.plots` from the sign-off run's folders
 
 ## What is not covered yet
 
-Supply-induced jitter, the bias's flat leg at ss and the rule deck's items on the routed logic miss their rows; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The duty trim is monotonic in steps under 0.25% but not centred on code 32, and code 0 does not reach 46% at tt and ff (trim-range-corners). The duty bench takes about 50 to 70 CPU minutes a corner against the plan's 12, and has not been run with the wire loads doubled or at the crossings on the 6-bit trim and the matched detector. The logic bench's plant is the fit at tt; its preset path, logic delay and duty average are the plan's values, its trim step is the buffer's design step of 0.19% a code, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply, on the design before the noise path was scaled by three, the bias made supply independent and the buffer's first stage widened; they have not been rerun since. Not run: any layout of the analog blocks, and a layout-against-netlist check of the routed logic (the flow's make lvs fails as installed).
+Supply-induced jitter, the bias's flat leg at ss and the rule deck's items on the routed logic miss their rows; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The duty trim is monotonic in steps under 0.25% but not centred on code 32, and code 0 does not reach 46% at tt and ff (trim-range-corners). The duty bench took 99.2 CPU minutes at tt in the clean-clone CI run of commit 01a6732 against the plan's 12, and has not been run with the wire loads doubled or at the crossings on the 6-bit trim and the matched detector. The logic bench's plant is the fit at tt; its preset path, logic delay and duty average are the plan's values, its trim step is the buffer's design step of 0.19% a code, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply, on the design before the noise path was scaled by three, the bias made supply independent and the buffer's first stage widened; they have not been rerun since. Not run: any layout of the analog blocks, and a layout-against-netlist check of the routed logic (the flow's make lvs fails as installed).
