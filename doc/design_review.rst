@@ -350,7 +350,7 @@ The clean-clone CI run of e122240 took 107.6 minutes and 436.7 CPU minutes, agai
 Review of the duty bench, the detector and the trim
 ----------------------------------------------------
 
-The duty row missed at 4.10% (tt) and 4.93% (ss) and gave no figure at ff. The review found that most of that figure came from the bench, and that under it lay a real miss of about 2% from the detector's kick and a trim that sat above 50%. The bench was rebuilt first, then the detector and the trim, then the logic's 6-bit search. Figures named "signoff sim" come from ``signoff sim signoff/mpclk.toml BENCH --corner C`` on the transistor schematic with 0.15 fF wire loads, at the commit named; "the CI run" is the clean-clone CI run of commit 7f5ebb7, whose duty, lock and loop benches failed for the causes of rows 58 to 60, and "the final CI run" is the clean-clone CI run of commit 01a6732. The final CI run's duty bench ended at tt. At ss and ff it had finished 6 and 5 of its ten seeds when these rows were written, and its figures there are those seeds' logs.
+The duty row missed at 4.10% (tt) and 4.93% (ss) and gave no figure at ff. The review found that most of that figure came from the bench, and that under it lay a real miss of about 2% from the detector's kick and a trim that sat above 50%. The bench was rebuilt first, then the detector and the trim, then the logic's 6-bit search. Figures named "signoff sim" come from ``signoff sim signoff/mpclk.toml BENCH --corner C`` on the transistor schematic with 0.15 fF wire loads, at the commit named; "the CI run" is the clean-clone CI run of commit 7f5ebb7, whose duty, lock and loop benches failed for the causes of rows 58 to 60, and "the final CI run" is the clean-clone CI run of commit 01a6732. Its duty bench ran to its end at tt, ss and ff, and its lock bench was stopped by its time-out (row 68).
 
 .. list-table::
    :header-rows: 1
@@ -365,7 +365,7 @@ The duty row missed at 4.10% (tt) and 4.93% (ss) and gave no figure at ff. The r
      - The duty bench's detector run stepped the sixteen (phase, chop) combinations every 4 ns cycle on a ramp of 0.9 mV a cycle, so each threshold rested on two or three decisions a direction, 14.4 mV (2% of duty) apart. A combination whose few decisions agreed was set to plus or minus infinity although its threshold lay inside the sweep, and the sweep spanned +-14 mV while the trim's levels span about -5 to +54 mV at tt.
      - high
      - Each threshold is resolved to 1 mV by bisection over +-40 mV, approached from below and from above, with two confirming decisions two resolutions either side of each flip, in one ngspice session a detector (``mpclk.benches.dutydet.thresholds``). The trim's levels are a separate matter for the replay, which reads them from the measured tables (note duty-bench-held-bisection).
-     - ``tests/test_dutydet.py``: a fake comparator with a known flip and hysteresis in both directions and both orders, a flip outside the span, decisions that are not monotonic and an inverted comparator, each of which must fail. The final CI run resolved all 16 thresholds of every seed it ran: ten seeds at tt, and the seeds finished at ss and ff, each from both sides with up and down at most 0.25 mV apart.
+     - ``tests/test_dutydet.py``: a fake comparator with a known flip and hysteresis in both directions and both orders, a flip outside the span, decisions that are not monotonic and an inverted comparator, each of which must fail. The final CI run resolved all 16 thresholds of each of the ten seeds at tt, ss and ff, each from both sides with up and down at most 0.25 mV apart.
    * - 52
      - A phase the bench could not resolve was replayed as code 31 in one chop state and 0 in the other, so code 16, and that made-up code went into the confirming run and into err_max_pct. Code 16 gives 53.5 to 54.2%, so 4.09% was essentially the reset code's error.
      - high
@@ -380,7 +380,7 @@ The duty row missed at 4.10% (tt) and 4.93% (ss) and gave no figure at ff. The r
      - The trim table started 12 cycles after power-up and read slots of 1 + 3 cycles against the 2 Mohm self-bias, so code 16 drifted 0.45 to 1.16% within one run. Only six codes were measured and the codes the search visits were interpolated, and the confirming run lasted 2 + 5 cycles.
      - high
      - A 30 ns warm-up at the mid code, whose last eight cycles must agree within 0.1%, gives each seed's first run its starting point, and every later run starts from the one before. A slot is 2 settling cycles and a 3-cycle window, and a run fails if the mid code moves 0.1% from its first to its last slot or a slot's two halves differ by 0.05%. Every code's duty and mean level is composed from the measured thermometer cells (codes 0, 8, ..., 56, 63) and the measured least significant units of each segment that the searches can visit. The confirming run settles 3 cycles and reads 5.
-     - ``tests/test_duty.py``: test_compose_rebuilds_a_known_table, test_segments_cover_every_code_the_searches_visit, test_slot_halves_read_a_known_drift, test_settling_check_refuses_a_drift. In the final CI run the mid code moved at most 0.012% (tt), 0.001% (ss) and 0.027% (ff) between the first and last slot of a run, and a slot's halves differed by at most 0.015%, 0.003% and 0.027%, against 0.1% and 0.05%.
+     - ``tests/test_duty.py``: test_compose_rebuilds_a_known_table, test_segments_cover_every_code_the_searches_visit, test_slot_halves_read_a_known_drift, test_settling_check_refuses_a_drift. In the final CI run the mid code moved at most 0.012% (tt), 0.001% (ss) and 0.027% (ff) between the first and last slot of a run, and a slot's halves differed by at most 0.015%, 0.003% and 0.039%, against 0.1% and 0.05%.
    * - 55
      - The detector's reference (1 Mohm divider) and the averages took a net kick charge that depended on the decision (6.4 mV of hysteresis at tt, seed 3, which the chop does not cancel, row 23), and at ff and at ss -40 C its operating point did not solve, because the NAND3 select decoders left nodes between two off devices.
      - high
@@ -390,7 +390,7 @@ The duty row missed at 4.10% (tt) and 4.93% (ss) and gave no figure at ff. The r
      - The 5-bit trim sat above 50% (code 16 gave 53 to 54%), its carry steps reached 0.39 to 0.53%, and its output stage's weak rvt pull-up put the mean level, which the detector reads, 0.36% (tt) to 0.74% (ss) of duty below duty x vdd.
      - high
      - Six bits in offset binary: seven equal thermometer cells of 8 units and binary cells of 4, 2 and 1 units, decoded in the logic and driven active low, so a cell is a switch and a clear device. A unit is three slvt switch fins into 1.35 fF. The falling path was made faster to move the range down, and the output pull-up is 60 slvt fins, so both output edges have the same shape. The trim is not centred: at tt code 32 gives 52.55%, and code 0 reaches 46.55% (tt) and 47.14% (ff) against the plan's 46%, because each further lever loaded the rising path (note phbuf-trim-6bit; trim-range-corners in ``signoff/pending``).
-     - signoff sim trim_range on commit ddb24d5: monotonic at every corner, steps at most 0.211%, mean level within 0.038% of duty x vdd; signoff sim phase: 1.072 ps (tt) and 1.337 ps (ss), trim_shift_ps at most 0.003 ps. The final CI run at tt over the ten seeds: code 0 at most 46.80%, code 63 at least 57.85%, steps at most 0.235%, and every phase within 0.242% of 50% after trim.
+     - signoff sim trim_range on commit ddb24d5: monotonic at every corner, steps at most 0.211%, mean level within 0.038% of duty x vdd; signoff sim phase: 1.072 ps (tt) and 1.337 ps (ss), trim_shift_ps at most 0.003 ps. The final CI run over the ten seeds: code 0 at most 46.80, 45.28 and 47.34%, code 63 at least 57.85, 55.11 and 55.38%, steps at most 0.235, 0.204 and 0.228%, and every phase within 0.242, 0.219 and 0.201% of 50% after trim, at tt, ss and ff.
    * - 57
      - The logic's confirmation of the mean steps the code down when both chop states read above 50%. With a comparator offset smaller than the distance from the crossing to the code above it, both searches end on the code below, the mean is the code above, and the confirmation moves it to the code below even when that one is farther.
      - low

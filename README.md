@@ -15,7 +15,7 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-The figures in this table come from two clean-clone CI runs (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores). The drift, phase, loop, logic and flow rows, range_low and band_overlap at tt and ss, range_high at tt and ss, and duty come from the run of commit 01a6732, which had not ended when this table was written: its duty bench had ended at tt, and at ss and ff the figure is the worst of the seeds it had finished. The other figures come from the run of commit c65f4d5, and the bias_tempco figures from `signoff sim bias` on commit 1089a69, which set its window. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+The figures in this table come from two clean-clone CI runs (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores). The drift, phase, loop, logic and flow rows, range_low and band_overlap at tt and ss, range_high at tt and ss, and duty come from the run of commit 01a6732, whose lock bench was stopped by its time-out (note lock-bench-time-out). The other figures come from the run of commit c65f4d5, and the bias_tempco figures from `signoff sim bias` on commit 1089a69, which set its window. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The figures in this table come from two clean-clone CI runs (`signoff run signof
 | band reference's flat leg over temperature (bias_flat, own row) | at most 0.3% | 0.166 | 0.322 | 0.294 | bias | missed at ss, in pending |
 | band reference's rise with temperature (bias_tempco, own row) | 830 to 1000 ppm/°C | 862 | 846 | 910 | bias | met |
 | worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 1.072 | 1.337 | 0.983 | phase | met; stretch met at ff only, in pending |
-| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 0.242 | 0.195 (seeds 1 to 7) | 0.201 (seeds 1 to 6) | duty | met at tt; ss and ff not ended |
+| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 0.242 | 0.219 | 0.201 | duty | met |
 | random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.08 | 2.13 | 2.04 | jitter | met |
 | supply-induced jitter, 10 mV at 1 MHz (supply_jitter, own row) | at most 10 ps rms | 26.6 | 88.7 | 13.9 | jitter | missed, in pending |
 | reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -76.1 | spur | met |
@@ -49,7 +49,7 @@ The figures in this table come from two clean-clone CI runs (`signoff run signof
 | worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
 | routing and rule violations of the routed logic (flow_violations) | 0 | 173 |  |  | flow | missed, in pending |
 
-Random jitter (2.04 to 2.13 ps rms, inside the stretch row of 2.5 ps) and phase spacing (0.98 to 1.34 ps) meet their rows at every corner. Duty after trim meets its row at tt (0.24%), and every seed finished so far at ss and ff lies within 0.21%; the run of commit 01a6732 had not given the ss and ff figures when this was written. The supply-induced jitter (the project's own row supply_jitter, 10 ps), the bias's flat leg at ss and the routed logic's rule deck items miss and stand in `signoff/pending` with their best figures and attempts. The drift rows are met with thin margins (-1.95% at ss, a hold margin of 14 mV at ff), and the design's own aim of 1.5% is not reached (note ring-drift-scaled). The datasheet (doc/datasheet.md) gives each bench's figures, power by block, jitter by source, the spacing split by source and the supply sensitivity against frequency, from the runs that it names.
+Random jitter (2.04 to 2.13 ps rms, inside the stretch row of 2.5 ps) and phase spacing (0.98 to 1.34 ps) meet their rows at every corner. Duty after trim meets its row at every corner, 0.24% at worst against 1%. The supply-induced jitter (the project's own row supply_jitter, 10 ps), the bias's flat leg at ss and the routed logic's rule deck items miss and stand in `signoff/pending` with their best figures and attempts. The drift rows are met with thin margins (-1.95% at ss, a hold margin of 14 mV at ff), and the design's own aim of 1.5% is not reached (note ring-drift-scaled). The datasheet (doc/datasheet.md) gives each bench's figures, power by block, jitter by source, the spacing split by source and the supply sensitivity against frequency, from the runs that it names.
 
 ## Run time
 

@@ -182,23 +182,23 @@ The hysteresis figures are the resolution's granularity. 0.19 mV of offset is 0.
 
 The duty bench measures what the calibration does, under the same ten mismatch seeds on the ring, buffers, divider dummies and detector, at 3.25 GHz. For each seed it measures every phase's duty and mean level at the thermometer codes and at the least significant units of the segments that the searches can visit, resolves each (phase, chop) threshold of the seeded detector by held bisection from both sides, replays mpclk_dutycal on those levels, and confirms the codes found in one transistor run (note duty-bench-held-bisection). A threshold or code it cannot measure fails the bench. Its transistor runs step at 1.5 ps, 205 points a cycle, and it runs the seeds two at a time.
 
-Duty bench figures from the clean-clone CI run of commit 01a6732 (transistor schematic, 0.15 fF wire loads, ten seeds, eight phases each). Its runs at ss and ff had not ended when this table was written: at ss seeds 1 to 6 had trimmed every phase to within 0.195% of 50%, and at ff seeds 1 to 5 to within 0.137% (the seeds' logs).
+Duty bench figures from the clean-clone CI run of commit 01a6732 (transistor schematic, 0.15 fF wire loads, ten seeds, eight phases each):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| worst \|duty - 50%\| after trim, confirming runs (%) | 0.242 | not ended | not ended |
-| worst \|duty - 50%\| at the mid code (%) | 2.863 | not ended | not ended |
-| composed table against confirmed duty (%) | 0.013 | not ended | not ended |
-| highest duty at code 0 (%) | 46.795 | not ended | not ended |
-| lowest duty at code 63 (%) | 57.845 | not ended | not ended |
-| largest step between composed codes (%) | 0.235 | not ended | not ended |
-| detector offset, half the chop states' difference (mV) | 6.438 | not ended | not ended |
-| detector hysteresis, up less down (mV) | 0.250 | not ended | not ended |
-| band | 44 | not ended | not ended |
-| vctrl (V) | 0.322 | not ended | not ended |
-| CPU minutes | 99.241 | not ended | not ended |
+| worst \|duty - 50%\| after trim, confirming runs (%) | 0.242 | 0.219 | 0.201 |
+| worst \|duty - 50%\| at the mid code (%) | 2.863 | 1.253 | 1.765 |
+| composed table against confirmed duty (%) | 0.013 | 0.011 | 0.050 |
+| highest duty at code 0 (%) | 46.795 | 45.279 | 47.344 |
+| lowest duty at code 63 (%) | 57.845 | 55.107 | 55.382 |
+| largest step between composed codes (%) | 0.235 | 0.204 | 0.228 |
+| detector offset, half the chop states' difference (mV) | 6.438 | 6.875 | 6.312 |
+| detector hysteresis, up less down (mV) | 0.250 | 0.250 | 0.250 |
+| band | 44 | 103 | 12 |
+| vctrl (V) | 0.322 | 0.320 | 0.332 |
+| CPU minutes | 99.241 | 93.266 | 106.812 |
 
-At tt every trimmed phase lies within 0.25% of 50%, a quarter of the row. The composed tables predict the confirmed duty within 0.014%, and the detector's offset of up to 6.4 mV (0.9% of duty) is cancelled by the chop to within the trim's step.
+Every trimmed phase lies within 0.25% of 50% at every corner, a quarter of the row. The composed tables predict the confirmed duty within 0.05%, and the detector's offset of up to 6.9 mV (about 1% of duty) is cancelled by the chop to within the trim's step.
 
 ## Random jitter and phase noise
 
@@ -368,4 +368,4 @@ The plots are written by `python -m mpclk.plots` from the sign-off run's folders
 
 ## What is not covered yet
 
-Supply-induced jitter, the bias's flat leg at ss and the rule deck's items on the routed logic miss their rows; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The duty trim is monotonic in steps under 0.25% but not centred on code 32, and code 0 does not reach 46% at tt and ff (trim-range-corners). The duty bench took 99.2 CPU minutes at tt in the clean-clone CI run of commit 01a6732 against the plan's 12, and has not been run with the wire loads doubled or at the crossings on the 6-bit trim and the matched detector. The logic bench's plant is the fit at tt; its preset path, logic delay and duty average are the plan's values, its trim step is the buffer's design step of 0.19% a code, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply, on the design before the noise path was scaled by three, the bias made supply independent and the buffer's first stage widened; they have not been rerun since. Not run: any layout of the analog blocks, and a layout-against-netlist check of the routed logic (the flow's make lvs fails as installed).
+Supply-induced jitter, the bias's flat leg at ss and the rule deck's items on the routed logic miss their rows; these rows stand in `signoff/pending` with their best figures and attempts. The oscillator's supply sensitivity is not designed out. The duty trim is monotonic in steps under 0.25% but not centred on code 32, and code 0 does not reach 46% at tt and ff (trim-range-corners). The duty bench took 93 to 107 CPU minutes a corner in the clean-clone CI run of commit 01a6732 against the plan's 12, and has not been run with the wire loads doubled or at the crossings on the 6-bit trim and the matched detector. The logic bench's plant is the fit at tt; its preset path, logic delay and duty average are the plan's values, its trim step is the buffer's design step of 0.19% a code, and it has no pump leakage. The crossings were run for the pfd, osc, model and duty benches (note crossings), and for the pump, the divider and the spur bench at fast, hot and low supply, on the design before the noise path was scaled by three, the bias made supply independent and the buffer's first stage widened; they have not been rerun since. Not run: any layout of the analog blocks, and a layout-against-netlist check of the routed logic (the flow's make lvs fails as installed).
