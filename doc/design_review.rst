@@ -400,7 +400,7 @@ The duty row missed at 4.10% (tt) and 4.93% (ss) and gave no figure at ff. The r
      - At 1.5 ps (205 points a cycle) the duty bench takes about 50 CPU minutes a corner at tt and ss and about 70 at ff. A 2 ps step, tried to shorten it, stopped the bench at ff in the clean-clone CI run of commit 7f5ebb7: the one-cycle halves of a settled slot read 0.053% apart against the 0.05% check, and the 4 ps warm-up's two 4-cycle windows read 0.105% apart at tt against its 0.1% check.
      - medium
      - The slots step at 1.5 ps again, the warm-up at the same step, and measure.window_duty reads each crossing from a cubic through four samples (the jitter bench's refinement, now in measure). The bench stays over its run-time line (duty-run-time in ``signoff/pending``).
-     - The table deck of seed 5 at ff rerun by hand: largest halves gap 0.045% at 2 ps and 0.026% at 1.5 ps, both with cubic crossings (0.053% with straight lines at 2 ps). The warm deck at tt for 60 ns at 4 ps: window gaps up to 0.13%, repeating every 25 ns; at 2 ps within 0.015% from 10 ns on. CI_CPU
+     - The table deck of seed 5 at ff rerun by hand: largest halves gap 0.045% at 2 ps and 0.026% at 1.5 ps, both with cubic crossings (0.053% with straight lines at 2 ps). The warm deck at tt for 60 ns at 4 ps: window gaps up to 0.13%, repeating every 25 ns; at 2 ps within 0.015% from 10 ns on. In the final CI run the duty bench took 99.2, 93.3 and 106.8 CPU minutes at tt, ss and ff with its seeds two at a time (duty.run_seeds), and a hand run of three seeds at tt took 38.9 with the same seeds' duties as the serial run to the last digit printed.
    * - 59
      - With the 6-bit trim the top has 113 pins and vdd was the 112th. ngspice takes a node at the 100th place or later of an instance line for a parameter of the same name, so every device of the top sat on a node {vdd} with no source: in the clean-clone CI run of commit 7f5ebb7 the lock bench's whole loop and the loop bench's ten whole-top cycles had no edge at any corner.
      - high
