@@ -15,12 +15,12 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-The figures in this table come from two clean-clone CI runs (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores). The drift, phase, loop, logic and flow rows, range_low and band_overlap at tt and ss, range_high at tt and ss, and duty come from the run of commit 01a6732, whose lock bench was stopped by its time-out (note lock-bench-time-out). The other figures come from the run of commit c65f4d5, and the bias_tempco figures from `signoff sim bias` on commit 1089a69, which set its window. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+The figures in this table come from two clean-clone CI runs (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores). Every row but lock_typical and power comes from the run of commit 01a6732, whose lock bench was stopped by its time-out (note lock-bench-time-out); those two rows come from the run of commit c65f4d5. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency reached (range_low) | at most 2.5 GHz | 1.733 | 1.219 | 2.450 | osc | met |
-| highest frequency reached (range_high) | at least 3.25 GHz | 5.257 | 3.667 | 7.598 | osc | met |
+| lowest frequency reached (range_low) | at most 2.5 GHz | 1.733 | 1.219 | 2.451 | osc | met |
+| highest frequency reached (range_high) | at least 3.25 GHz | 5.257 | 3.667 | 7.599 | osc | met |
 | least overlap of adjacent bands (band_overlap) | at least 20% | 85.5 | 75.2 | 86.6 | osc | met |
 | largest rise of frequency over temperature (drift_high) | at most 2% | 0.85 | 1.53 | 0.90 | drift | met |
 | largest fall of frequency over temperature (drift_low) | at least -2% | -1.80 | -1.95 | -1.67 | drift | met |
@@ -29,15 +29,17 @@ The figures in this table come from two clean-clone CI runs (`signoff run signof
 | band reference's rise with temperature (bias_tempco, own row) | 830 to 1000 ppm/°C | 862 | 846 | 910 | bias | met |
 | worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 1.072 | 1.337 | 0.983 | phase | met; stretch met at ff only, in pending |
 | worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 0.242 | 0.219 | 0.201 | duty | met |
-| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.08 | 2.13 | 2.04 | jitter | met |
+| duty detector's offset after the chop, ten seeds (dutydet_offset, own row) | at most 1 mV | 0.189 | 0.155 | 0.183 | dutydet | met |
+| duty detector's hysteresis, ten seeds (dutydet_hysteresis, own row) | at most 0.5 mV | 0.025 | 0.025 | 0.025 | dutydet | met |
+| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.08 | 2.14 | 2.04 | jitter | met |
 | supply-induced jitter, 10 mV at 1 MHz (supply_jitter, own row) | at most 10 ps rms | 26.6 | 88.7 | 13.9 | jitter | missed, in pending |
-| reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -76.1 | spur | met |
+| reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -75.9 | spur | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
 | supply power at 3.25 GHz in lock (power) | at most 35 mW | 2.58 |  |  | lock | met |
 | loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
 | model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 2.3 | 16.1 | 6.5 | loop | met |
 | model against transistors, settling after a phase step (agree_settle) | at most 20% | 11.7 | 14.4 | 2.5 | loop | met |
-| lock time from reset release, search included (lock_time, model) | at most 2 us | 1.28 | 1.43 | 1.20 | model | met |
+| lock time from reset release, search included (lock_time, model) | at most 2 us | 1.29 | 1.45 | 1.20 | model | met |
 | bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 7.83 |  |  | model | met |
 | least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.7 | 67.1 | 63.7 | model | met |
 | failed checks of the logic bench (logic_bench) | 0 | 0 |  |  | logic | met |
