@@ -364,7 +364,7 @@ The duty row missed at 4.10% (tt) and 4.93% (ss) and gave no figure at ff. The r
    * - 51
      - The duty bench's detector run stepped the sixteen (phase, chop) combinations every 4 ns cycle on a ramp of 0.9 mV a cycle, so each threshold rested on two or three decisions a direction, 14.4 mV (2% of duty) apart. A combination whose few decisions agreed was set to plus or minus infinity although its threshold lay inside the sweep, and the sweep spanned +-14 mV while the trim's levels span about -5 to +54 mV at tt.
      - high
-     - Each threshold is resolved to 1 mV by bisection over +-40 mV, approached from below and from above, with two confirming decisions two resolutions either side of each flip, in one ngspice session a detector (``mpclk.benches.dutydet.thresholds``). The trim's levels are a separate matter for the replay, which reads them from the measured tables (note duty-bench-held-bisection).
+     - Each threshold is resolved to 1 mV by bisection over +-40 mV, approached from below and from above, with two confirming decisions two resolutions either side of each flip, in one ngspice run in pipe mode a detector (``mpclk.benches.dutydet.thresholds``). The trim's levels are a separate matter for the replay, which reads them from the measured tables (note duty-bench-held-bisection).
      - ``tests/test_dutydet.py``: a fake comparator with a known flip and hysteresis in both directions and both orders, a flip outside the span, decisions that are not monotonic and an inverted comparator, each of which must fail. The final CI run resolved all 16 thresholds of each of the ten seeds at tt, ss and ff, each from both sides with up and down at most 0.25 mV apart.
    * - 52
      - A phase the bench could not resolve was replayed as code 31 in one chop state and 0 in the other, so code 16, and that made-up code went into the confirming run and into err_max_pct. Code 16 gives 53.5 to 54.2%, so 4.09% was essentially the reset code's error.

@@ -128,7 +128,7 @@ def search(decide, span, resolution, combos, guess=None, name="detector"):
     return found
 
 
-# ngspice session
+# ngspice in pipe mode
 
 def clock_pwl(vdd, cycles):
     """Clock PWL with breakpoints over each edge; low until FIRST_EDGE."""
@@ -144,7 +144,7 @@ def clock_pwl(vdd, cycles):
 
 
 def detector_deck(vdd, cell):
-    """The detector alone: each phase, the clock, the selects and chop from sources that the session alters."""
+    """The detector alone: each phase, the clock, the selects and chop from sources that the pipe run alters."""
     lines = ["* supply, clock and phases through 50 ohm", "Vdd vdd 0 {vdd}",
              f"Vclk clock 0 {clock_pwl(vdd, CYCLES)}", "Rclock clock clk 50"]
     for k in range(PHASES):
@@ -159,7 +159,7 @@ def detector_deck(vdd, cell):
     return "\n".join(lines)
 
 
-class Session:
+class PipeRun:
     """One ngspice in pipe mode that runs every decision of one detector, each a transient of CYCLES clock cycles
     from the operating point at the held levels."""
 
@@ -260,12 +260,12 @@ def thresholds(bench, text, cell, span, resolution=1e-3, combos=None, guess=None
     decisions are not monotonic.
     """
     combos = list(combos) if combos is not None else all_combos()
-    session = Session(bench, text, cell, f"thresholds_{cell}")
+    pipe = PipeRun(bench, text, cell, f"thresholds_{cell}")
     try:
-        found = search(session.decide, span, resolution, combos, guess, cell)
+        found = search(pipe.decide, span, resolution, combos, guess, cell)
     finally:
-        session.close()
-    print(f"{cell}: {session.decisions} decisions, {session.retries} repeated at {FINE_STEP * 1e12:g} ps", flush=True)
+        pipe.close()
+    print(f"{cell}: {pipe.decisions} decisions, {pipe.retries} repeated at {FINE_STEP * 1e12:g} ps", flush=True)
     return found
 
 

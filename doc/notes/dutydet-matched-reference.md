@@ -17,7 +17,7 @@ Both comparator inputs therefore see the same source impedance and the same swit
 
 ## Measurement
 
-`mpclk.benches.dutydet.thresholds()` measures the flip level of each phase and chop state. The detector runs alone in one ngspice session in pipe mode, with every phase held at a DC level through 50 ohm (the selected phase at half the supply plus the level, the others at half the supply), the clock through 50 ohm with 30 ps edges, and the select and chop held. Each decision starts from the operating point, so the averages start settled, with the hold latch set by .ic to the previous decision of the side approached from. One clock edge is run and the decision is read a quarter cycle later. A flip is found by bisection to the given resolution, over the span for the first phase of each chop state and from a bracket one resolution wide around the previous phase's flip for the others, widened on failure up to the span's ends. Each flip is confirmed two resolutions either side, and a flip outside the span or decisions that are not monotonic raise an error.
+`mpclk.benches.dutydet.thresholds()` measures the flip level of each phase and chop state. The detector runs alone in one ngspice run in pipe mode, with every phase held at a DC level through 50 ohm (the selected phase at half the supply plus the level, the others at half the supply), the clock through 50 ohm with 30 ps edges, and the select and chop held. Each decision starts from the operating point, so the averages start settled, with the hold latch set by .ic to the previous decision of the side approached from. One clock edge is run and the decision is read a quarter cycle later. A flip is found by bisection to the given resolution, over the span for the first phase of each chop state and from a bracket one resolution wide around the previous phase's flip for the others, widened on failure up to the span's ends. Each flip is confirmed two resolutions either side, and a flip outside the span or decisions that are not monotonic raise an error.
 
 One edge is enough because the kick that a decision leaves on the inputs is common to both. At tt, phase 0 and chop 0 held 0.5 mV above and below the flip for 64 cycles each: the sampled difference of the two comparator inputs moved by 0.2 uV over the first 48 cycles, the same way in both runs, and the two runs differed by at most 0.1 uV. A start by uic from the settled averages, tried first to skip the operating point, moved the flips by about 1.2 mV the same way in both chop states (power-up charge on the tree's nodes), so the runs start from the operating point.
 
