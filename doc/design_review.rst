@@ -400,7 +400,7 @@ The duty row missed at 4.10% (tt) and 4.93% (ss) and gave no figure at ff. The r
      - At 1.5 ps (205 points a cycle) the duty bench takes about 50 CPU minutes a corner at tt and ss and about 70 at ff. A 2 ps step, tried to shorten it, stopped the bench at ff in the clean-clone CI run of commit 7f5ebb7: the one-cycle halves of a settled slot read 0.053% apart against the 0.05% check, and the 4 ps warm-up's two 4-cycle windows read 0.105% apart at tt against its 0.1% check.
      - medium
      - The slots step at 1.5 ps again, the warm-up at the same step, and measure.window_duty reads each crossing from a cubic through four samples (the jitter bench's refinement, now in measure). The bench stays over its run-time line (duty-run-time in ``signoff/pending``).
-     - The table deck of seed 5 at ff rerun by hand: largest halves gap 0.045% at 2 ps and 0.026% at 1.5 ps, both with cubic crossings (0.053% with straight lines at 2 ps). The warm deck at tt for 60 ns at 4 ps: window gaps up to 0.13%, repeating every 25 ns; at 2 ps within 0.015% from 10 ns on. In the final CI run the duty bench took 99.2, 93.3 and 106.8 CPU minutes at tt, ss and ff with its seeds two at a time (duty.run_seeds), and a hand run of three seeds at tt took 38.9 with the same seeds' duties as the serial run to the last digit printed.
+     - The table deck of seed 5 at ff rerun by hand: largest halves gap 0.045% at 2 ps and 0.026% at 1.5 ps, both with cubic crossings (0.053% with straight lines at 2 ps). The warm deck at tt for 60 ns at 4 ps: window gaps up to 0.13%, repeating every 25 ns; at 2 ps within 0.015% from 10 ns on. In the final CI run the duty bench took 99.2, 93.3 and 106.8 CPU minutes at tt, ss and ff with its seeds two at a time, which starved the lock bench and was taken back (row 68).
    * - 59
      - With the 6-bit trim the top has 113 pins and vdd was the 112th. ngspice takes a node at the 100th place or later of an instance line for a parameter of the same name, so every device of the top sat on a node {vdd} with no source: in the clean-clone CI run of commit 7f5ebb7 the lock bench's whole loop and the loop bench's ten whole-top cycles had no edge at any corner.
      - high
@@ -464,8 +464,8 @@ The run-time cuts of rows 38 to 50 were read diff by diff against the benches' n
    * - 68
      - In the final CI run the lock bench's whole-loop transient was stopped at the bench's time-out of 90 minutes (30 times the patience of 3) after 64 CPU minutes, so lock_typical and power had no value. The 6-bit phase buffers make every bench that runs them dearer, and the duty bench's seeds two at a time put about ten runs on the 8 cores.
      - high
-     - The lock bench's time-out is 40 minutes, 120 with the patience, CI's own limit (note lock-bench-time-out). The lock's CPU time stays over its line (lock-run-time in ``signoff/pending``).
-     - Not yet through a CI run.
+     - The duty bench runs its seeds one at a time again, so each bench holds the one core that the sign-off tool gives it. A lock time-out of 40 minutes was tried and taken back before any run used it, since it only moved the cost (note lock-bench-time-out). The lock's and the duty bench's CPU time stay over their lines (lock-run-time and duty-run-time in ``signoff/pending``).
+     - The clean-clone CI run of the commit that took the workers back (README, run time).
 
 Changes after the review
 ------------------------

@@ -1,8 +1,5 @@
 """Duty cycle after trim under mismatch"""
 
-import concurrent.futures
-import multiprocessing
-import sys
 import zlib
 from typing import NamedTuple
 
@@ -54,11 +51,6 @@ TABLE_LEAD = 6
 TABLE_CODES = (MID_CODE, 0, 8, 16, 24, 40, 48, 56, 63, MID_CODE)
 CONFIRM_SETTLE = 3
 CONFIRM_WINDOW = 5
-
-# Seeds run two at a time, each in a worker process of its own. Every seed starts from the same warm state, so its
-# figures do not depend on how many run side by side; the bench's CPU time stays the same and its wall time halves.
-SEED_WORKERS = 2
-STAGES = ("tune", "warm", "tables", "detector", "units", "confirm")
 
 # Detector thresholds
 DETECTOR_SPAN = (-40e-3, 40e-3)
@@ -542,64 +534,12 @@ def seed_run(bench, band, vctrl, seed, period, state, cpu):
         guess = f"{predicted[k] * 100:.3f}%" if np.isfinite(predicted[k]) else "outside the measured segments"
         print(f"  ph{k}: code {final[k]}, table {guess}, confirmed {trimmed[k] * 100:.3f}%", flush=True)
     print(f"seed {seed}: trimmed duty " + " ".join(f"{value * 100:.3f}" for value in trimmed)
-          + f"%, halves within {halves * 100:.3f}%, {bench.cpu_min():.2f} CPU minutes for this seed", flush=True)
+          + f"%, halves within {halves * 100:.3f}%, cpu so far {bench.cpu_min():.2f} min", flush=True)
     return {"duty": composed_duty, "cells": cells, "untrimmed": np.array([pair[MID_CODE][0] for pair in cells]),
             "trimmed": trimmed, "predicted": predicted, "thresholds": thresholds, "codes": final}
 
 
 # Bench
-
-class Tagged:
-    """A text stream that starts each line with a tag, so that the workers' lines can be told apart in one log."""
-
-    def __init__(self, stream, tag):
-        self.stream, self.tag, self.pending = stream, tag, ""
-
-    def write(self, text):
-        self.pending += text
-        *lines, self.pending = self.pending.split("\n")
-        for line in lines:
-            self.stream.write(f"{self.tag}{line}\n")
-        self.stream.flush()
-        return len(text)
-
-    def flush(self):
-        self.stream.flush()
-
-
-def seed_job(job):
-    """One seed in a worker: its figures and the CPU minutes of its own ngspice runs by stage."""
-    function, bench, band, vctrl, seed, period, state = job
-    sys.stdout = Tagged(sys.__stdout__, f"[seed {seed}] ")
-    bench.started = bench._cpu()
-    cpu = dict.fromkeys(STAGES, 0.0)
-    try:
-        return function(bench, band, vctrl, seed, period, state, cpu), cpu
-    finally:
-        sys.stdout.flush()
-        sys.stdout = sys.__stdout__
-
-
-def run_seeds(function, bench, band, vctrl, seeds, period, state, workers=SEED_WORKERS):
-    """Every seed's run, workers at a time, returned in seed order with the CPU minutes summed by stage.
-
-    The first seed that fails stops the bench: the seeds not yet started are cancelled and its error is raised.
-    """
-    context = multiprocessing.get_context("fork")
-    cpu = dict.fromkeys(STAGES, 0.0)
-    found = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-        futures = {seed: pool.submit(seed_job, (function, bench, band, vctrl, seed, period, state)) for seed in seeds}
-        try:
-            for seed, future in futures.items():
-                found[seed], spent = future.result()
-                for stage, minutes in spent.items():
-                    cpu[stage] += minutes
-        except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
-    return found, cpu
-
 
 def run(bench):
     period = 1 / TARGET
@@ -612,13 +552,12 @@ def run(bench):
     cells = mismatch.definitions(*cell_texts(bench))
     print("cells: " + ", ".join(f"{name} {zlib.crc32(''.join(cells[name]).encode()):08x}"
                                 for name in ("ring", "delaycell", "phbuf", "divload", "dutydet")), flush=True)
+    cpu = dict.fromkeys(("tune", "warm", "tables", "detector", "units", "confirm"), 0.0)
     band, vctrl = tune(bench)
-    tuned = bench.cpu_min()
+    cpu["tune"] = bench.cpu_min()
     state = warm_state(bench, band, vctrl, period)
-    warmed = bench.cpu_min()
-    print(f"seeds {', '.join(map(str, mismatch.SEEDS))}: {SEED_WORKERS} at a time, each from the warm state", flush=True)
-    seeds, cpu = run_seeds(seed_run, bench, band, vctrl, mismatch.SEEDS, period, state)
-    cpu["tune"], cpu["warm"] = tuned, warmed - tuned
+    cpu["warm"] = bench.cpu_min() - cpu["tune"]
+    seeds = {seed: seed_run(bench, band, vctrl, seed, period, state, cpu) for seed in mismatch.SEEDS}
 
     # Reduce to the figures
     labels = [f"seed {seed} ph{k}" for seed in seeds for k in range(PHASES)]

@@ -180,7 +180,7 @@ Duty detector alone (`signoff sim signoff/mpclk.toml dutydet`, transistor schema
 
 The hysteresis figures are the resolution's granularity. 0.19 mV of offset is 0.027% of duty. The detector draws 31 uW at tt, settles to 0.05% within 221 ns and leaves 0.0058% of duty of ripple at 2.5 GHz (benches/dutydet_tt.sp, hand run on commit 968774f).
 
-The duty bench measures what the calibration does, under the same ten mismatch seeds on the ring, buffers, divider dummies and detector, at 3.25 GHz. For each seed it measures every phase's duty and mean level at the thermometer codes and at the least significant units of the segments that the searches can visit, resolves each (phase, chop) threshold of the seeded detector by held bisection from both sides, replays mpclk_dutycal on those levels, and confirms the codes found in one transistor run (note duty-bench-held-bisection). A threshold or code it cannot measure fails the bench. Its transistor runs step at 1.5 ps, 205 points a cycle, and it runs the seeds two at a time.
+The duty bench measures what the calibration does, under the same ten mismatch seeds on the ring, buffers, divider dummies and detector, at 3.25 GHz. For each seed it measures every phase's duty and mean level at the thermometer codes and at the least significant units of the segments that the searches can visit, resolves each (phase, chop) threshold of the seeded detector by held bisection from both sides, replays mpclk_dutycal on those levels, and confirms the codes found in one transistor run (note duty-bench-held-bisection). A threshold or code it cannot measure fails the bench. Its transistor runs step at 1.5 ps, 205 points a cycle.
 
 Duty bench figures from the clean-clone CI run of commit 01a6732 (transistor schematic, 0.15 fF wire loads, ten seeds, eight phases each):
 

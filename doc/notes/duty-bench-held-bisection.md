@@ -74,6 +74,6 @@ The bench takes about four times the aim of 12 CPU minutes a corner. A slot cost
 
 The clean-clone CI run of commit 7f5ebb7 stopped the bench at tt in its warm-up: ph1 read 52.588% and 52.483% in the last two 4-cycle windows, 0.105% apart against the 0.1% check. The warm-up then stepped at 4 ps, and the difference is the step, not settling. The same deck rerun by hand for 60 ns at 4 ps gives window-to-window differences of up to 0.13% that repeat every 25 ns, a beat of the time grid against the period, while at 2 ps the windows agree within 0.015% from 10 ns to 30 ns (ph1 52.525 to 52.550%). The warm-up now steps at the slots' 2 ps. The 30 ns stop was set at ff from a 10 ns run at 4 ps that moved 0.1%, most likely the same beat; it was kept.
 
-## Seeds side by side
+## Seeds side by side, taken back
 
-In the clean-clone CI run of commit ce4a4e2, stopped by hand after about 100 minutes, the bench took 7 to 11 CPU minutes a seed at each corner, with eight benches and other runs on the 8 cores (seed 7 at tt ended 71.1 CPU minutes into the run, seed 3 at ff 42.3), so one corner holds a core for about 100 minutes and the whole CI run would pass its 120 minutes. Every seed starts from the same warm state and its runs have names of their own, so the bench now runs the seeds two at a time, each in a worker process (duty.run_seeds, SEED_WORKERS). A seed's log lines carry its tag ([seed 3]), the CPU minutes by stage are summed over the workers, and the first seed that fails stops the bench. The CPU time is unchanged and the wall time of the seeds halves. The figures cannot depend on the number of workers, since no seed reads another's results.
+In the clean-clone CI run of commit ce4a4e2, stopped by hand after about 100 minutes, the bench took 7 to 11 CPU minutes a seed at each corner, with eight benches and other runs on the 8 cores (seed 7 at tt ended 71.1 CPU minutes into the run, seed 3 at ff 42.3), so one corner holds a core for about 100 minutes. Commit c78bbaf ran the seeds two at a time in worker processes, each from the same warm state. A hand run of three seeds at tt gave the same trimmed duties as the serial run, and the clean-clone CI run of commit 01a6732 ended the bench at tt, ss and ff (99.2, 93.3 and 106.8 CPU minutes). But the sign-off tool starts one run a core, so the three duty corners' second workers put about ten runs on the 8 cores, and the lock bench's whole-loop transient, at about 80% of a core, was stopped by its 90-minute time-out after 64 CPU minutes (note lock-bench-time-out). A bench that takes more than its one core only moves its cost onto the others, so the seeds run one at a time again, and the bench's CPU time is what must come down (duty-run-time in `signoff/pending`).

@@ -6,4 +6,4 @@ In the clean-clone CI run of commit 01a6732 (empty HOME, 8 cores) the lock bench
 
 ## Fix
 
-The lock bench's time-out is 40 minutes, 120 with the patience, which is CI's own limit, so the time-out no longer stops the bench before CI would. This change has not been through a CI run. The lock's CPU time stays over the plan's 35 minutes (lock-run-time in `signoff/pending`), and the cuts of that row are the way to bring the whole CI run under 120 minutes.
+The duty bench runs its seeds one at a time again, so every bench holds one core as the sign-off tool plans (note duty-bench-held-bisection). A time-out of 40 minutes (120 with the patience) was tried in commit 31de1b4 and taken back before any CI run used it: it would only have let the lock take its time out of the other benches. The lock stays at its 30 minutes, and its CPU time over the plan's 35 minutes stays in `signoff/pending` (lock-run-time); the cuts of that row are the way to shorten it.
