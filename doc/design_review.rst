@@ -379,7 +379,7 @@ The duty row missed at 4.10% (tt) and 4.93% (ss) and gave no figure at ff. The r
    * - 54
      - The trim table started 12 cycles after power-up and read slots of 1 + 3 cycles against the 2 Mohm self-bias, so code 16 drifted 0.45 to 1.16% within one run. Only six codes were measured and the codes the search visits were interpolated, and the confirming run lasted 2 + 5 cycles.
      - high
-     - A 30 ns warm-up at the mid code, whose last eight cycles must agree within 0.1%, gives each seed's first run its starting point, and every later run starts from the one before. A slot is 2 settling cycles and a 3-cycle window, and a run fails if the mid code moves 0.1% from its first to its last slot or a slot's two halves differ by 0.05%. Every code's duty and mean level is composed from the measured thermometer cells (codes 0, 8, ..., 56, 63) and the measured least significant units of each segment that the searches can visit. The confirming run settles 3 cycles and reads 5.
+     - A 10 ns warm-up at the mid code (30 ns before the run-time cuts), whose last eight cycles must agree within 0.1%, gives each seed's first run its starting point, and every later run starts from the one before. A slot is 2 settling cycles and a 3-cycle window, and a run fails if the mid code moves 0.1% from its first to its last slot or a slot's two halves differ by 0.05%. Every code's duty and mean level is composed from the measured thermometer cells (codes 0, 8, ..., 56, 63) and the measured least significant units of each segment that the searches can visit. The confirming run settles 3 cycles and reads 5.
      - ``tests/test_duty.py``: test_compose_rebuilds_a_known_table, test_segments_cover_every_code_the_searches_visit, test_slot_halves_read_a_known_drift, test_settling_check_refuses_a_drift. In the final CI run the mid code moved at most 0.012% (tt), 0.001% (ss) and 0.027% (ff) between the first and last slot of a run, and a slot's halves differed by at most 0.015%, 0.003% and 0.039%, against 0.1% and 0.05%.
    * - 55
      - The detector's reference (1 Mohm divider) and the averages took a net kick charge that depended on the decision (6.4 mV of hysteresis at tt, seed 3, which the chop does not cancel, row 23), and at ff and at ss -40 C its operating point did not solve, because the NAND3 select decoders left nodes between two off devices.

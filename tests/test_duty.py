@@ -1,8 +1,12 @@
 """Known answers for the duty bench"""
 
+import io
+import multiprocessing
+import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -419,3 +423,86 @@ def test_final_state_keeps_free_nodes_only():
     assert state.count("v(") == 120
     with pytest.raises(spice.SimulationError):
         duty.final_state({key: value for key, value in waves.items() if not key.startswith("v(xring.n1")})
+
+
+# Seeds in worker processes
+
+def fake_seed(bench, band, vctrl, seed, period, state, cpu):
+    """A seed's run that echoes its inputs and its worker's priority, runs a child process and fails for seed 13."""
+    print(f"table_s{seed}: started")
+    if seed == 13:
+        raise spice.SimulationError(f"table_s{seed}: the transient stopped")
+    subprocess.run(["true"], check=True)
+    cpu["tables"] += 0.5
+    cpu["confirm"] += 0.25
+    return {"seed": seed, "band": band, "state": state, "nice": os.getpriority(os.PRIO_PROCESS, 0)}
+
+
+def test_run_seeds_keeps_seed_order_and_sums_stages(tmp_path, capfd):
+    print("run_seeds: five fake seeds, two workers")
+    bench = spice.Bench(tmp_path / "h", tmp_path / "n", tmp_path, "tt", 0.7, 25.0, {})
+    found, cpu = duty.run_seeds(fake_seed, bench, 7, 0.3, (5, 1, 4, 2, 3), 1 / 3.25e9, ".ic v(a)=0", workers=2)
+    assert list(found) == [5, 1, 4, 2, 3]
+    assert all(found[seed]["seed"] == seed and found[seed]["band"] == 7 and found[seed]["state"] == ".ic v(a)=0"
+               for seed in found)
+    assert cpu["tables"] == pytest.approx(2.5) and cpu["confirm"] == pytest.approx(1.25)
+    assert cpu["tune"] == 0 and cpu["warm"] == 0
+    lines = capfd.readouterr().out.splitlines()
+    for seed in (1, 2, 3, 4, 5):
+        assert f"[seed {seed}] table_s{seed}: started" in lines
+
+
+def report_priority(count, pids, nice, seen):
+    duty.start_worker(count, pids, nice)
+    seen.value = os.getpriority(os.PRIO_PROCESS, 0)
+
+
+def test_start_worker_lowers_every_worker_but_the_first(tmp_path):
+    print("start_worker: the first worker keeps its priority, the second takes nice 7")
+    context = multiprocessing.get_context("fork")
+    own = os.getpriority(os.PRIO_PROCESS, 0)
+    count, pids, seen = context.Value("i", 0), context.Array("i", 2), context.Value("i", -99)
+    for expected in (own, own + 7):
+        child = context.Process(target=report_priority, args=(count, pids, 7, seen))
+        child.start()
+        child.join()
+        assert child.exitcode == 0 and seen.value == expected
+    assert count.value == 2 and all(pids)
+    bench = spice.Bench(tmp_path / "h", tmp_path / "n", tmp_path, "tt", 0.7, 25.0, {})
+    found, _ = duty.run_seeds(fake_seed, bench, 7, 0.3, (1,), 1 / 3.25e9, "", workers=1, nice=7)
+    assert found[1]["nice"] == own
+
+
+def test_run_seeds_raises_the_first_failure(tmp_path):
+    print("run_seeds: seed 13 fails")
+    bench = spice.Bench(tmp_path / "h", tmp_path / "n", tmp_path, "tt", 0.7, 25.0, {})
+    with pytest.raises(spice.SimulationError, match="table_s13"):
+        duty.run_seeds(fake_seed, bench, 7, 0.3, (1, 13, 2), 1 / 3.25e9, "", workers=2)
+
+
+def test_restore_priority_reaches_a_worker_and_its_child():
+    print("restore_priority: a shell at nice 9 with a sleep below it")
+    own = os.getpriority(os.PRIO_PROCESS, 0)
+    shell = subprocess.Popen(["sh", "-c", "sleep 30 & wait"], preexec_fn=lambda: os.nice(9))
+    try:
+        for _ in range(50):
+            if len(duty.process_tree(shell.pid)) == 2:
+                break
+            time.sleep(0.05)
+        tree = duty.process_tree(shell.pid)
+        assert len(tree) == 2 and all(os.getpriority(os.PRIO_PROCESS, pid) == own + 9 for pid in tree)
+        assert duty.restore_priority([shell.pid]) == 2
+        assert all(os.getpriority(os.PRIO_PROCESS, pid) == own for pid in tree)
+    finally:
+        for pid in duty.process_tree(shell.pid)[::-1]:
+            os.kill(pid, 9)
+        shell.wait()
+
+
+def test_tagged_stream_tags_whole_lines_only():
+    print("Tagged: lines written in pieces")
+    out = io.StringIO()
+    stream = duty.Tagged(out, "[seed 4] ")
+    stream.write("units_s4: ")
+    stream.write("ngspice at tt\n  ph0 duty\nat codes\n")
+    assert out.getvalue() == "[seed 4] units_s4: ngspice at tt\n[seed 4]   ph0 duty\n[seed 4] at codes\n"

@@ -1,6 +1,11 @@
 """Duty cycle after trim under mismatch"""
 
+import concurrent.futures
+import multiprocessing
+import os
+import sys
 import zlib
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -40,9 +45,9 @@ SLOT_WINDOW = 3
 SETTLE_LIMIT = 0.1e-2
 HALVES_LIMIT = 0.05e-2
 # The warm-up run starts from the operating point and gives every seed's first run its .ic. It steps as the slots
-# do: at 4 ps the readings of two 4-cycle windows beat against the time grid by up to 0.13% (tt, a 60 ns run), at
-# 2 ps they agreed within 0.015% from 10 ns on.
-WARM_STOP = 30e-9
+# do: at 4 ps the readings of two 4-cycle windows beat against the time grid by up to 0.13% (tt, a 60 ns run). At
+# 1.5 ps its last two windows at 10 ns agreed within 0.0001% (ss) and 0.014% (ff), as at 30 ns.
+WARM_STOP = 10e-9
 WARM_STEP = STEP
 WARM_CHECK_CYCLES = 4
 # A seed's first run starts from the nominal circuit's state, so its self-bias moves for a few cycles before the
@@ -51,6 +56,14 @@ TABLE_LEAD = 6
 TABLE_CODES = (MID_CODE, 0, 8, 16, 24, 40, 48, 56, 63, MID_CODE)
 CONFIRM_SETTLE = 3
 CONFIRM_WINDOW = 5
+
+# Seeds run in worker processes. The first worker runs at the bench's own priority, the others at the lowest, so
+# they take only cores that no other run wants; once every seed has started, every worker goes back to the bench's
+# priority, so the last seeds never wait on a starved worker. Every seed starts from the same warm state and reads
+# nothing of another's, so the figures do not depend on the number of workers.
+SEED_WORKERS = 4
+BACKGROUND_NICE = 19
+STAGES = ("tune", "warm", "tables", "detector", "units", "confirm")
 
 # Detector thresholds
 DETECTOR_SPAN = (-40e-3, 40e-3)
@@ -534,12 +547,112 @@ def seed_run(bench, band, vctrl, seed, period, state, cpu):
         guess = f"{predicted[k] * 100:.3f}%" if np.isfinite(predicted[k]) else "outside the measured segments"
         print(f"  ph{k}: code {final[k]}, table {guess}, confirmed {trimmed[k] * 100:.3f}%", flush=True)
     print(f"seed {seed}: trimmed duty " + " ".join(f"{value * 100:.3f}" for value in trimmed)
-          + f"%, halves within {halves * 100:.3f}%, cpu so far {bench.cpu_min():.2f} min", flush=True)
+          + f"%, halves within {halves * 100:.3f}%, {bench.cpu_min():.2f} CPU minutes for this seed", flush=True)
     return {"duty": composed_duty, "cells": cells, "untrimmed": np.array([pair[MID_CODE][0] for pair in cells]),
             "trimmed": trimmed, "predicted": predicted, "thresholds": thresholds, "codes": final}
 
 
 # Bench
+
+class Tagged:
+    """A text stream that starts each line with a tag, so that the workers' lines can be told apart in one log."""
+
+    def __init__(self, stream, tag):
+        self.stream, self.tag, self.pending = stream, tag, ""
+
+    def write(self, text):
+        self.pending += text
+        *lines, self.pending = self.pending.split("\n")
+        for line in lines:
+            self.stream.write(f"{self.tag}{line}\n")
+        self.stream.flush()
+        return len(text)
+
+    def flush(self):
+        self.stream.flush()
+
+
+def start_worker(count, pids, nice):
+    """Record the worker's process id; every worker after the first lowers its priority."""
+    with count.get_lock():
+        index = count.value
+        count.value += 1
+    pids[index] = os.getpid()
+    if index and nice:
+        os.nice(nice)
+
+
+def seed_job(job):
+    """One seed in a worker: its figures and the CPU minutes of its own ngspice runs by stage."""
+    function, bench, band, vctrl, seed, period, state = job
+    sys.stdout = Tagged(sys.__stdout__, f"[seed {seed}] ")
+    bench.started = bench._cpu()
+    cpu = dict.fromkeys(STAGES, 0.0)
+    try:
+        return function(bench, band, vctrl, seed, period, state, cpu), cpu
+    finally:
+        sys.stdout.flush()
+        sys.stdout = sys.__stdout__
+
+
+def process_tree(pid):
+    """A process and every process below it, from /proc (children that end meanwhile are skipped)."""
+    found, pending = [], [pid]
+    while pending:
+        current = pending.pop()
+        found.append(current)
+        for task in Path(f"/proc/{current}/task").glob("*/children"):
+            try:
+                pending += [int(child) for child in task.read_text().split()]
+            except OSError:
+                continue
+    return found
+
+
+def restore_priority(pids):
+    """Set the workers and their ngspice runs back to the bench's own priority; the count of processes set."""
+    own = os.getpriority(os.PRIO_PROCESS, 0)
+    count = 0
+    for pid in pids:
+        for member in process_tree(pid):
+            try:
+                os.setpriority(os.PRIO_PROCESS, member, own)
+                count += 1
+            except ProcessLookupError:
+                continue
+    return count
+
+
+def run_seeds(function, bench, band, vctrl, seeds, period, state, workers=SEED_WORKERS, nice=BACKGROUND_NICE):
+    """Every seed's run in worker processes, returned in seed order with the CPU minutes summed by stage.
+
+    The first seed that fails stops the bench: the seeds not yet started are cancelled and its error is raised.
+    """
+    context = multiprocessing.get_context("fork")
+    count, pids = context.Value("i", 0), context.Array("i", workers)
+    cpu = dict.fromkeys(STAGES, 0.0)
+    found, restored = {}, False
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=start_worker,
+                                                initargs=(count, pids, nice)) as pool:
+        futures = {pool.submit(seed_job, (function, bench, band, vctrl, seed, period, state)): seed for seed in seeds}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                found[futures[future]], spent = future.result()
+                for stage, minutes in spent.items():
+                    cpu[stage] += minutes
+                left = len(futures) - len(found)
+                if nice and not restored and 0 < left < workers:
+                    restored = True
+                    try:
+                        members = restore_priority([pid for pid in pids[:count.value] if pid])
+                        print(f"{left} seeds left: {members} worker processes back at the bench's priority", flush=True)
+                    except PermissionError:
+                        print(f"{left} seeds left: the workers' priority could not be raised again", flush=True)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    return {seed: found[seed] for seed in seeds}, cpu
+
 
 def run(bench):
     period = 1 / TARGET
@@ -552,12 +665,14 @@ def run(bench):
     cells = mismatch.definitions(*cell_texts(bench))
     print("cells: " + ", ".join(f"{name} {zlib.crc32(''.join(cells[name]).encode()):08x}"
                                 for name in ("ring", "delaycell", "phbuf", "divload", "dutydet")), flush=True)
-    cpu = dict.fromkeys(("tune", "warm", "tables", "detector", "units", "confirm"), 0.0)
     band, vctrl = tune(bench)
-    cpu["tune"] = bench.cpu_min()
+    tuned = bench.cpu_min()
     state = warm_state(bench, band, vctrl, period)
-    cpu["warm"] = bench.cpu_min() - cpu["tune"]
-    seeds = {seed: seed_run(bench, band, vctrl, seed, period, state, cpu) for seed in mismatch.SEEDS}
+    warmed = bench.cpu_min()
+    print(f"seeds {', '.join(map(str, mismatch.SEEDS))}: {SEED_WORKERS} workers, all but the first at nice"
+          f" {BACKGROUND_NICE} until every seed has started", flush=True)
+    seeds, cpu = run_seeds(seed_run, bench, band, vctrl, mismatch.SEEDS, period, state)
+    cpu["tune"], cpu["warm"] = tuned, warmed - tuned
 
     # Reduce to the figures
     labels = [f"seed {seed} ph{k}" for seed in seeds for k in range(PHASES)]

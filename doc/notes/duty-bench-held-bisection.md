@@ -6,7 +6,7 @@ The duty bench read 4.1% at tt and 4.9% at ss after trim and failed at ff, and m
 
 ## How the bench measures now
 
-The bench tunes the oscillator as before: the band that the search picks, then vctrl for 3.25 GHz by a secant through two runs. A 30 ns warm-up run of the nominal oscillator at the mid code gives every seed's first run its starting point (.ic), and its last two 4-cycle windows must agree within 0.1%. Every transistor run uses trap with a 1.5 ps step, 205 points a cycle at 3.25 GHz. A 2 ps step was tried for run time and taken back: in the clean-clone CI run of commit 7f5ebb7 the two one-cycle halves of a slot at ff (seed 5, ph6, slot 7) differed by 0.053%, and the bench stopped on its 0.05% check. The same table deck rerun by hand gave at most 0.045% between the halves of any slot at 2 ps, with crossings read from a cubic through four samples, and 0.026% at 1.5 ps, so the difference is the step and not settling. On the confirming deck of seed 1 at ss a 2 ps step read every phase within 0.023% of a 1 ps run, and a 1.5 ps step within 0.009%. measure.window_duty now reads each crossing from that cubic (measure.fine_crossings), which the jitter bench already used.
+The bench tunes the oscillator as before: the band that the search picks, then vctrl for 3.25 GHz by a secant through two runs. A 10 ns warm-up run of the nominal oscillator at the mid code gives every seed's first run its starting point (.ic), and its last two 4-cycle windows must agree within 0.1%. Every transistor run uses trap with a 1.5 ps step, 205 points a cycle at 3.25 GHz. A 2 ps step was tried for run time and taken back: in the clean-clone CI run of commit 7f5ebb7 the two one-cycle halves of a slot at ff (seed 5, ph6, slot 7) differed by 0.053%, and the bench stopped on its 0.05% check. The same table deck rerun by hand gave at most 0.045% between the halves of any slot at 2 ps, with crossings read from a cubic through four samples, and 0.026% at 1.5 ps, so the difference is the step and not settling. On the confirming deck of seed 1 at ss a 2 ps step read every phase within 0.023% of a 1 ps run, and a 1.5 ps step within 0.009%. measure.window_duty now reads each crossing from that cubic (measure.fine_crossings), which the jitter bench already used.
 
 For each of the ten seeds (mpclk.mismatch.SEEDS) the ring, buffers, divider taps and detector carry their own threshold shifts, and the bench runs the following.
 
@@ -72,8 +72,10 @@ The bench takes about four times the aim of 12 CPU minutes a corner. A slot cost
 
 ## The warm-up's step
 
-The clean-clone CI run of commit 7f5ebb7 stopped the bench at tt in its warm-up: ph1 read 52.588% and 52.483% in the last two 4-cycle windows, 0.105% apart against the 0.1% check. The warm-up then stepped at 4 ps, and the difference is the step, not settling. The same deck rerun by hand for 60 ns at 4 ps gives window-to-window differences of up to 0.13% that repeat every 25 ns, a beat of the time grid against the period, while at 2 ps the windows agree within 0.015% from 10 ns to 30 ns (ph1 52.525 to 52.550%). The warm-up now steps at the slots' 2 ps. The 30 ns stop was set at ff from a 10 ns run at 4 ps that moved 0.1%, most likely the same beat; it was kept.
+The clean-clone CI run of commit 7f5ebb7 stopped the bench at tt in its warm-up: ph1 read 52.588% and 52.483% in the last two 4-cycle windows, 0.105% apart against the 0.1% check. The warm-up then stepped at 4 ps, and the difference is the step, not settling. The same deck rerun by hand for 60 ns at 4 ps gives window-to-window differences of up to 0.13% that repeat every 25 ns, a beat of the time grid against the period, while at 2 ps the windows agree within 0.015% from 10 ns to 30 ns (ph1 52.525 to 52.550%). The warm-up now steps at the slots' 2 ps. The 30 ns stop was set at ff from a 10 ns run at 4 ps that moved 0.1%, most likely the same beat. The warm decks of the clean-clone CI run of commit 01a6732, rerun by hand to 10 ns at 1.5 ps, read their last two 4-cycle windows within 0.0001% (ss) and 0.014% (ff), where the 30 ns runs of that CI run read 0.000% and 0.014%, so the warm-up now stops at 10 ns (about 4.7 CPU minutes less a corner).
 
-## Seeds side by side, taken back
+## Seeds side by side
 
-In the clean-clone CI run of commit ce4a4e2, stopped by hand after about 100 minutes, the bench took 7 to 11 CPU minutes a seed at each corner, with eight benches and other runs on the 8 cores (seed 7 at tt ended 71.1 CPU minutes into the run, seed 3 at ff 42.3), so one corner holds a core for about 100 minutes. Commit c78bbaf ran the seeds two at a time in worker processes, each from the same warm state. A hand run of three seeds at tt gave the same trimmed duties as the serial run, and the clean-clone CI run of commit 01a6732 ended the bench at tt, ss and ff (99.2, 93.3 and 106.8 CPU minutes). But the sign-off tool starts one run a core, so the three duty corners' second workers put about ten runs on the 8 cores, and the lock bench's whole-loop transient, at about 80% of a core, was stopped by its 90-minute time-out after 64 CPU minutes (note lock-bench-time-out). A bench that takes more than its one core only moves its cost onto the others, so the seeds run one at a time again, and the bench's CPU time is what must come down (duty-run-time in `signoff/pending`).
+In the clean-clone CI run of commit ce4a4e2, stopped by hand after about 100 minutes, the bench took 7 to 11 CPU minutes a seed at each corner, with eight benches and other runs on the 8 cores (seed 7 at tt ended 71.1 CPU minutes into the run, seed 3 at ff 42.3), so one corner holds a core for about 100 minutes. Commit c78bbaf ran the seeds two at a time in worker processes, each from the same warm state. A hand run of three seeds at tt gave the same trimmed duties as the serial run, and the clean-clone CI run of commit 01a6732 ended the bench at tt, ss and ff (99.2, 93.3 and 106.8 CPU minutes). But the sign-off tool starts one run a core, so the three duty corners' second workers put about ten runs on the 8 cores, and the lock bench's whole-loop transient, at about 80% of a core, was stopped by its 90-minute time-out after 64 CPU minutes (note lock-bench-time-out). A bench that takes more than its one core at the same priority only moves its cost onto the others, so commit 414f712 ran the seeds one at a time again.
+
+A serial corner, though, holds its core for about 100 minutes from the 24th minute of the run (ss and ff start when the phase runs end), which alone takes the whole CI run past 120 minutes. The seeds now run in four worker processes (duty.run_seeds, SEED_WORKERS). The first keeps the bench's priority, and the other three run at nice 19, so they take only cores that no other run wants and the lock and the other benches keep theirs. Once every seed has started, the bench sets every worker and its ngspice run back to its own priority, so the last seeds never wait on a starved worker. The figures do not depend on the number of workers, since each seed starts from the same warm state and reads nothing of another's. The CPU time stays what it is; the wall time falls as far as idle cores allow.
