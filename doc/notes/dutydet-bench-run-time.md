@@ -29,4 +29,4 @@ Transistor schematic, 0.15 fF wire loads, one thread.
 | whole bench at tt, clean-clone CI run of commit 01a6732 (about ten runs on 8 cores) | 169 | about 650 | 11.29 |
 | whole bench at tt, `signoff sim signoff/mpclk.toml dutydet --corner tt --out build/signoff/dutydet-after` | 120 | about 340 | 7.41 |
 
-The last run used the code of commit 6cee4c7 before its comments were finished. Every flip it printed (nominal and ten seeds, every phase and chop state from both sides), every seed's number of decisions and both figures read as in the CI run of commit 01a6732: offset after the chop 0.189062 mV (seed 5, phase 0) and hysteresis 0.025 mV (seed 3, phase 1, chop 0). No decision was repeated at 5 ps. A hand run of the nominal detector and seed 9 at ff with the same code read every flip as the CI run at ff, with no repeat. ss has not been run whole after the change.
+The last run used the code of commit 6cee4c7 before its comments were finished. Every flip it printed (nominal and ten seeds, every phase and chop state from both sides), every seed's number of decisions and both figures read as in the CI run of commit 01a6732: offset after the chop 0.189062 mV (seed 5, phase 0) and hysteresis 0.025 mV (seed 3, phase 1, chop 0). No decision was repeated at 5 ps. Hand runs with the same code of the nominal detector and seed 9 at ff, and of the nominal detector and seed 6 at ss, read every flip and every number of decisions as the CI run at that corner, with no repeat. The duty bench's own detector call for seed 2 at tt (its deck from the same CI run, 1 mV resolution over +-40 mV) read every flip and its 172 decisions as that run, in 0.57 CPU minutes. The whole bench has not been run at ss or ff after the change.
