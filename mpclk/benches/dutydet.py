@@ -265,8 +265,8 @@ class PipeRun:
         values.update({f"select{bit}": vdd * (phase >> bit & 1) for bit in range(3)}, chopped=vdd * chop,
                       held=vdd if previous else 0.0)
         # Start from the last operating point of the same phase, chop and hold state
-        key = (phase, chop, previous)
-        guess = self.points.get(key, self.last_point)
+        state = (phase, chop, previous)
+        guess = self.points.get(state, self.last_point)
         values.update({f"nodeset{index}": guess[node] for index, node in enumerate(self.nodes)})
         read = FIRST_EDGE + (CYCLES - 1) * CLOCK + READ_AFTER
         stop = read + 2 * FINE_STEP
@@ -290,15 +290,15 @@ class PipeRun:
         out = float(values["decided"])
         if 0.2 * vdd < out < 0.8 * vdd:
             raise spice.SimulationError(f"{self.name}: out at {out:.3f} V is no decision ({level * 1e3:+.4f} mV)")
-        self.keep(key, operating_point(output))
+        self.keep(state, operating_point(output))
         return (out > vdd / 2) != bool(chop)
 
-    def keep(self, key, point):
+    def keep(self, state, point):
         """Keep a decision's operating point; after the first, restart ngspice on a deck with a nodeset a node."""
         point = {node: value for node, value in point.items() if node not in HELD_NODES}
         if self.nodes and any(node not in point for node in self.nodes):
             raise spice.SimulationError(f"{self.name}: the operating point printed lacks some nodes; see {self.log}")
-        self.points[key], self.last_point = point, point
+        self.points[state], self.last_point = point, point
         if not self.nodes and point:
             self.nodes = sorted(point)
             self.close()
