@@ -26,7 +26,8 @@ Transistor schematic, 0.15 fF wire loads, one thread.
 |---|---|---|---|
 | nominal and seed 3 at tt, bench of commit 01a6732, hand script | 169 | 652 | 2.29 |
 | nominal and seed 3 at tt, bench of commit 6cee4c7, hand script, side by side | 120 | 344 | 1.38 |
-| whole bench at tt, clean-clone CI run of commit 01a6732 (about ten runs on 8 cores) | 169 | about 650 | 11.29 |
-| whole bench at tt, `signoff sim signoff/mpclk.toml dutydet --corner tt --out build/signoff/dutydet-after` | 120 | about 340 | 7.41 |
+| whole bench at tt, clean-clone CI run of commit 01a6732 (about ten runs on 8 cores) | not counted | not counted | 11.29 |
+| whole bench at tt, `signoff sim signoff/mpclk.toml dutydet --corner tt --out build/signoff/dutydet-after`, code of commit 6cee4c7 | not counted | not counted | 7.41 |
+| whole bench at tt, `signoff sim signoff/mpclk.toml dutydet --corner tt --out build/signoff/dutydet-final`, commit bd2e3cb | not counted | not counted | 6.23 |
 
-The last run used the code of commit 6cee4c7 before its comments were finished. Every flip it printed (nominal and ten seeds, every phase and chop state from both sides), every seed's number of decisions and both figures read as in the CI run of commit 01a6732: offset after the chop 0.189062 mV (seed 5, phase 0) and hysteresis 0.025 mV (seed 3, phase 1, chop 0). No decision was repeated at 5 ps. Hand runs with the same code of the nominal detector and seed 9 at ff, and of the nominal detector and seed 6 at ss, read every flip and every number of decisions as the CI run at that corner, with no repeat. The duty bench's own detector call for seed 2 at tt (its deck from the same CI run, 1 mV resolution over +-40 mV) read every flip and its 172 decisions as that run, in 0.57 CPU minutes. The whole bench has not been run at ss or ff after the change.
+The counts come from ngspice's rusage in the hand script, which the bench does not print. The last two runs make the same decisions, and their CPU minutes differ with the machine's load. Every flip they printed (nominal and ten seeds, every phase and chop state from both sides), every seed's number of decisions and both figures read as in the CI run of commit 01a6732 in both: offset after the chop 0.189062 mV (seed 5, phase 0) and hysteresis 0.025 mV (seed 3, phase 1, chop 0). No decision was repeated at 5 ps. Hand runs with the same code of the nominal detector and seed 9 at ff, and of the nominal detector and seed 6 at ss, read every flip and every number of decisions as the CI run at that corner, with no repeat. The duty bench's own detector call for seed 2 at tt (its deck from the same CI run, 1 mV resolution over +-40 mV) read every flip and its 172 decisions as that run, in 0.57 CPU minutes. The whole bench has not been run at ss or ff after the change.
