@@ -490,7 +490,7 @@ The clean-clone CI run of commit 01a6732 took about 150 minutes on 8 cores, and 
      - The planted SDC fault ran the whole flow at a 4 ps clock for 48.5 CPU minutes, 32 minutes after the specification's runs had ended.
      - high
      - The flow bench reads clk_ref's period from the constraints after synthesis and stops unless it is the reference's 4000 ps. The fault no longer shows that a negative routed setup slack is read as negative (note flow-run-time).
-     - bash flow/run.sh on the tree of commit a4cb547: clk_ref_period_ps 4000, setup 1.6622 ns, hold 0.0196 ns, 173 violations, as before. With the fault patched in, the bench stops after 38 s (0.6 CPU minutes). In a run of signoff run --only faults on a clone of commit 0916c42, stopped by hand once its fault runs had ended, the fault's flow run ended there with "the constraints set clk_ref at 4.000000 ps"; the verdict on it comes from the whole CI run (README).
+     - bash flow/run.sh on the tree of commit a4cb547: clk_ref_period_ps 4000, setup 1.6622 ns, hold 0.0196 ns, 173 violations, as before. With the fault patched in, the bench stops after 38 s (0.6 CPU minutes). In a run of signoff run --only faults on a clone of commit a4cb547, stopped by hand once its fault runs had ended, the fault's flow run ended there with "the constraints set clk_ref at 4.000000 ps"; the verdict on it comes from the whole CI run (README).
    * - 71
      - The duty detector's bench took 11 to 13 CPU minutes a corner: each of about 1,800 decisions waited 1 ns before its clock edge and 0.86 ns after the comparator had settled, and found its operating point from zero (258 of its 667 Newton iterations).
      - low
