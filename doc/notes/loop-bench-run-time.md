@@ -50,6 +50,35 @@ The hybrid's balance comes from the cycles whose error lies within 30 ps, so the
 
 The machine ran other benches beside these runs, and the same fit took 3.09 CPU minutes in the before run, 4.33 in run loop-try2 and 3.99 in run loop-try3 (the same tree, same figures), so the bench's totals (18.4, 20.2 and 18.3 CPU minutes) hardly show the cuts. Less the fit, they are 15.3, 15.9 and 14.3. Measured run by run, the cuts save about a minute: the hybrid runs 287.5 ns instead of 339.5 (about 0.6 of its 3.9 minutes), KLU saves about 5% of the probe and ten cycles (about 0.4 of 9.5), and the hybrid's operating point 3.6 s. The bench stays near 17 CPU minutes at tt against its budget of 9, most of it the ten whole-top cycles, whose cost is the devices' evaluation at the 3 ps step.
 
+## The hybrid stopped at its settling (tried, not kept)
+
+The hybrid still ran its whole length sized from the linear model, about 50 ns past the point where its record first settles. In the attempt, the hybrid runs in batch mode with its raw file written as the run goes, the bench reads that file every second, and it stops the run at the first candidate stop (half a period before a reference edge) at which the record so far passes step_response and the lock test (settled). The record up to that stop is the same, point for point, as that of the whole run: a hand run of the 01a6732 hybrid deck stopped this way matched the 01a6732 run's hybrid.raw exactly over its 43,958 points. Stopping through ngspice's pipe mode (stop after, then resume) was tried first and dropped, since the hybrid's time step collapsed at the resume.
+
+At tt the hybrid stopped at 235.5 ns instead of 287.5 (43,958 time points instead of 53,626, 18% fewer). The ten cycles and their probe gave the same time points (3,048 and 15,635) and the same figures. The figures that the hybrid feeds moved as follows (transistor schematic with the fitted oscillator and divider in the hybrid).
+
+| figure | run of 01a6732 | with the stop (run loop-after) |
+|---|---|---|
+| hybrid_step_ps | 97.2443 | 97.2624 |
+| hybrid_offset_ps | 2.80776 | 2.78962 |
+| hybrid_settle_ns | 192.011 | 191.814 |
+| hybrid_peak_mhz | 13.1322 | 13.1322 |
+| model_peak_mhz | 13.432 | 13.397 |
+| model_settle_ns | 169.497 | 169.585 |
+| linear_peak_mhz, linear_settle_ns | 14.0326, 180.226 | 14.0352, 180.243 |
+| peak_err_pct | 2.28359 | 2.01675 |
+| settle_err_pct | 11.7255 | 11.5888 |
+
+Every figure but peak_err_pct stays within 2%. peak_err_pct moved by 0.27 points (12% of itself), because the model's peak moves with tiny changes of its step. The hybrid's balance moved by 0.018 ps, and with it the model's step. The model deck of run loop-after, run by hand with its reference moved 0.018 ps back to the old step, gave 13.432 MHz again. Moved 0.018 ps the other way it gave 13.519 MHz, and moved 0.1 ps either way 13.463 and 13.556 MHz. The model's first error is matched to its step only within 0.5 ps (MATCH), so peak_err_pct moves by up to about a point from that alone. The change was not kept, since a figure moved by more than 2%.
+
+Truncating the 01a6732 runs' hybrid records at the same candidate stops gives the stop and figures the bench would reach at ss and ff (ff from hybrid_uic).
+
+| corner | stop, ns (whole run) | hybrid_offset_ps | hybrid_settle_ns |
+|---|---|---|---|
+| ss | 315.5 (339.5) | 3.1905 (3.2018) | 270.277 (270.650) |
+| ff | 191.5 (231.5) | 2.6140 (2.6041) | 145.080 (144.988) |
+
+At ff, settle_err_pct would go from 2.45 to about 2.51 on the hybrid's settling alone, since it is the difference of two close figures.
+
 ## Runs
 
-`signoff sim signoff/mpclk.toml loop --corner tt` before and after (run folders loop-before, loop-try2 and loop-try3), hand runs at tt of the hybrid's operating point with nodesets from the top's point, the detector's reset run and the hybrid's own solution, 6 ns cuts of the ten-cycle deck on KLU at 3, 5 and 6 ps, the whole ten-cycle deck on sparse and KLU at 3 ps, and on KLU at 5 ps. ss and ff were not run after the change.
+`signoff sim signoff/mpclk.toml loop --corner tt` before and after (run folders loop-before, loop-try2 and loop-try3), hand runs at tt of the hybrid's operating point with nodesets from the top's point, the detector's reset run and the hybrid's own solution, 6 ns cuts of the ten-cycle deck on KLU at 3, 5 and 6 ps, the whole ten-cycle deck on sparse and KLU at 3 ps, and on KLU at 5 ps. ss and ff were not run after the change. `signoff sim signoff/mpclk.toml loop --corner tt --out build/signoff/loop-after` on commit 414f712 with the hybrid's stop (run loop-after), a hand run of the 01a6732 hybrid deck stopped the same way, and hand runs of that run's model deck with its reference moved by 0, +-0.018 and +-0.1 ps.
