@@ -77,8 +77,19 @@ Truncating the 01a6732 runs' hybrid records at the same candidate stops gives th
 | ss | 315.5 (339.5) | 3.1905 (3.2018) | 270.277 (270.650) |
 | ff | 191.5 (231.5) | 2.6140 (2.6041) | 145.080 (144.988) |
 
-At ff, settle_err_pct would go from 2.45 to about 2.51 on the hybrid's settling alone, since it is the difference of two close figures.
+The run at ff (run loop-after-ff) stopped hybrid_uic at 191.5 ns (36,717 time points instead of 44,115) and gave these figures. The ten cycles gave the same figures, again from the 1.5 ps run after the 3 ps run's time step collapsed.
+
+| figure at ff | run of 01a6732 | with the stop (run loop-after-ff) |
+|---|---|---|
+| hybrid_step_ps | 113.009 | 112.999 |
+| hybrid_offset_ps | 2.60414 | 2.61404 |
+| hybrid_settle_ns | 144.988 | 145.080 |
+| model_peak_mhz, model_settle_ns | 19.3133, 141.435 | 19.3124, 141.432 |
+| peak_err_pct | 6.46421 | 6.45918 |
+| settle_err_pct | 2.45094 | 2.51428 |
+
+settle_err_pct moved by 2.6% of itself (0.06 points), since it is the difference of two close settling times and the hybrid's moved by 0.09 ns.
 
 ## Runs
 
-`signoff sim signoff/mpclk.toml loop --corner tt` before and after (run folders loop-before, loop-try2 and loop-try3), hand runs at tt of the hybrid's operating point with nodesets from the top's point, the detector's reset run and the hybrid's own solution, 6 ns cuts of the ten-cycle deck on KLU at 3, 5 and 6 ps, the whole ten-cycle deck on sparse and KLU at 3 ps, and on KLU at 5 ps. ss and ff were not run after the change. `signoff sim signoff/mpclk.toml loop --corner tt --out build/signoff/loop-after` on commit 414f712 with the hybrid's stop (run loop-after), a hand run of the 01a6732 hybrid deck stopped the same way, and hand runs of that run's model deck with its reference moved by 0, +-0.018 and +-0.1 ps.
+`signoff sim signoff/mpclk.toml loop --corner tt` before and after (run folders loop-before, loop-try2 and loop-try3), hand runs at tt of the hybrid's operating point with nodesets from the top's point, the detector's reset run and the hybrid's own solution, 6 ns cuts of the ten-cycle deck on KLU at 3, 5 and 6 ps, the whole ten-cycle deck on sparse and KLU at 3 ps, and on KLU at 5 ps. ss and ff were not run after the change. `signoff sim signoff/mpclk.toml loop --corner tt --out build/signoff/loop-after` on commit 414f712 with the hybrid's stop (run loop-after), the same at ff (run loop-after-ff), a hand run of the 01a6732 hybrid deck stopped the same way, and hand runs of that run's model deck with its reference moved by 0, +-0.018 and +-0.1 ps.
