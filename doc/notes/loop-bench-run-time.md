@@ -54,7 +54,7 @@ The machine ran other benches beside these runs, and the same fit took 3.09 CPU 
 
 The hybrid still ran its whole length sized from the linear model, about 50 ns past the point where its record first settles. In the attempt, the hybrid runs in batch mode with its raw file written as the run goes, the bench reads that file every second, and it stops the run at the first candidate stop (half a period before a reference edge) at which the record so far passes step_response and the lock test (settled). The record up to that stop is the same, point for point, as that of the whole run: a hand run of the 01a6732 hybrid deck stopped this way matched the 01a6732 run's hybrid.raw exactly over its 43,958 points. Stopping through ngspice's pipe mode (stop after, then resume) was tried first and dropped, since the hybrid's time step collapsed at the resume.
 
-At tt the hybrid stopped at 235.5 ns instead of 287.5 (43,958 time points instead of 53,626, 18% fewer). The ten cycles and their probe gave the same time points (3,048 and 15,635) and the same figures. The figures that the hybrid feeds moved as follows (transistor schematic with the fitted oscillator and divider in the hybrid).
+At tt the hybrid stopped at 235.5 ns instead of 287.5 (43,958 time points instead of 53,626, 18% fewer). Hand runs of the hybrid deck with rusage took 156,140 Newton iterations to 287.5 ns and 128,053 to 235.6 ns, nine tenths of each run in the devices' evaluation. The ten cycles and their probe gave the same time points (3,048 and 15,635) and the same figures. The figures that the hybrid feeds moved as follows (transistor schematic with the fitted oscillator and divider in the hybrid).
 
 | figure | run of 01a6732 | with the stop (run loop-after) |
 |---|---|---|
