@@ -515,3 +515,79 @@ def test_spread_pools_every_spacing_and_names_the_worst_seed():
     for bad in ({}, {1: first[:7]}, {1: np.full(8, np.nan)}):
         with pytest.raises(measure.MeasureError):
             phase.spread(bad)
+
+
+def test_deck_goes_on_from_a_held_state_and_keeps_the_last_steps(tmp_path):
+    print("settling deck that keeps every node over its last steps, then a deck held at its last voltages", flush=True)
+    bench = FakeBench(tmp_path / "none.spice")
+    stop = 4 / phase.TARGET
+    lead = phase.deck(bench, 47, 0.314, stop=stop, level=0.15, step=phase.SETTLE_STEP, last=True)
+    step = phase.SETTLE_STEP
+    assert f"tran {step:.6g} {stop:.9g} {stop - 3 * step:.9g} {step:.6g}\nwrite {{raw}} all\n" in lead
+    assert ".save" not in lead and ".ic v(r0)=0.15" in lead
+    state = {f"xbuf{k}.gate": 0.33 + k * 1e-3 for k in range(8)} | {f"r{k}": 0.16 for k in range(8)}
+    state |= {"vdd": 0.7, "ph3": 0.000123456789}
+    held = phase.deck(bench, 47, 0.314, stop=18 / phase.TARGET, level=0.15, guess={"xbias.enb": 0.018}, state=state)
+    lines = [line for line in held.splitlines() if line.startswith(".ic ")]
+    assert sum(line.count("v(") for line in lines) == len(state) and all(line.count("v(") <= 8 for line in lines)
+    assert ".nodeset" not in held and "v(r0)=0.15" not in held
+    assert "v(xbuf7.gate)=0.337" in held and "v(ph3)=0.000123456789" in held
+    assert f"tran {phase.STEP:.6g} {18 / phase.TARGET:.9g} 0 " in held and ".save v(ph0)" in held
+
+
+def test_final_voltages_take_every_plain_node_at_the_last_point():
+    print("a settling run's last point, with device-internal nodes and currents, then one without ph5", flush=True)
+    waves = {f"v(ph{k})": np.array([0.0, 0.1 * k]) for k in range(8)}
+    waves |= {f"v(r{k})": np.array([0.15, 0.16]) for k in range(8)}
+    waves |= {"time": np.array([0.0, 1e-9]), "v(xbuf2.gate)": np.array([0.3, 0.331]),
+              "v(n.xbuf0.nfirstn#di)": np.array([0.1, 0.1]), "i(vdd)": np.array([1e-3, 1e-3])}
+    state = phase.final_voltages(waves)
+    assert state["ph3"] == pytest.approx(0.3) and state["xbuf2.gate"] == pytest.approx(0.331)
+    assert not {"time", "n.xbuf0.nfirstn#di", "i(vdd)"} & set(state) and len(state) == 17
+    del waves["v(ph5)"]
+    with pytest.raises(phase.spice.SimulationError):
+        phase.final_voltages(waves)
+
+
+class SettlingBench(FakeBench):
+    """Keeps the decks it is asked to run, and hands back a settling run's last point, then eight phases."""
+
+    def __init__(self, netlist):
+        super().__init__(netlist)
+        self.runs = []
+
+    def run(self, name, body, stop=None, parents=()):
+        self.runs.append((name, body, stop))
+        if name.endswith("_settle"):
+            waves = {f"v(ph{k})": np.array([0.0, 0.7 * (k % 2)]) for k in range(8)}
+            waves |= {f"v(r{k})": np.array([0.15, 0.161]) for k in range(8)}
+            return phase.spice.Result("", {}, waves | {"v(xbuf4.gate)": np.array([0.3, 0.3321])})
+        t = np.arange(0, stop, phase.STEP)
+        waves = [0.35 + 0.35 * np.tanh(3 * np.sin(2 * np.pi * (t - k * PERIOD / 8) / PERIOD)) for k in range(8)]
+        return phase.spice.Result("", {}, {"time": t} | {f"v(ph{k})": wave for k, wave in enumerate(waves)})
+
+
+def test_settled_run_settles_at_the_coarse_step_then_reads_at_its_own(tmp_path):
+    print("a 22-cycle measured run: 4 cycles of settling, then 18 at the spacing step from the settled point",
+          flush=True)
+    bench = SettlingBench(tmp_path / "none.spice")
+    result, points = phase.settled(bench, "trim0", 47, 0.314, 0.15, 22, 0.36e-9, code=0, guess={"xbias.enb": 0.018})
+    (lead_name, lead, lead_stop), (name, body, stop) = bench.runs
+    assert lead_name == "trim0_settle" and name == "trim0"
+    assert lead_stop == pytest.approx(4 / phase.TARGET) and stop == pytest.approx(18 / phase.TARGET)
+    assert f"tran {phase.SETTLE_STEP:.6g} " in lead and ".ic v(r0)=0.15" in lead and "v(xbias.enb)=0.018" in lead
+    assert f"tran {phase.STEP:.6g} " in body and "v(xbuf4.gate)=0.3321" in body and "v(r7)=0.161" in body
+    assert ".nodeset" not in body and "Vth7n th7n 0 0.7" in body and "Vth7n th7n 0 0.7" in lead
+    assert result.late.err_max < 0.01e-12 and points >= phase.TIMING_POINTS
+    with pytest.raises(measure.MeasureError, match="none to settle"):
+        phase.settled(bench, "seed1", 47, 0.314, 0.15, 2 * phase.CYCLES + phase.SPARE_CYCLES, 0.36e-9)
+
+
+def test_settled_run_whole_is_one_run_at_its_own_step(tmp_path):
+    print("a 22-cycle trim run whole at the spacing step", flush=True)
+    bench = SettlingBench(tmp_path / "none.spice")
+    result, points = phase.settled(bench, "trim63", 47, 0.314, 0.15, 22, 0.36e-9, code=63, apart=False)
+    ((name, body, stop),) = bench.runs
+    assert name == "trim63" and stop == pytest.approx(22 / phase.TARGET)
+    assert f"tran {phase.STEP:.6g} {22 / phase.TARGET:.9g} 0 " in body and ".ic v(r0)=0.15" in body
+    assert "Vth7n th7n 0 0\n" in body and points >= phase.TIMING_POINTS and result.late.err_max < 0.01e-12

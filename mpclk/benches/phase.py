@@ -22,6 +22,9 @@ TIMING_POINTS = 200
 TUNE_STEP = 2e-12
 SPACING_POINTS = 205 + 3 / 8
 STEP = 1 / (TARGET * SPACING_POINTS)
+# A seed run settles at the band search's step, since nothing is read there, and its windows then go on at the
+# spacing step from every node's voltage at the end of the settling
+SETTLE_STEP = 4e-12
 # Each measured run reads its last cycles and checks them against as many cycles before them
 CYCLES = 8
 SETTLED = 0.1e-12
@@ -31,6 +34,8 @@ REMAINING = 0.02e-12
 SETTLE_TIME_CONSTANTS = 5
 # Cycles a measured run lets the ring start before its two windows, however fast the self-bias settles
 START_CYCLES = 4
+# Spare cycles at the spacing step ahead of the two windows, so that they hold 2 CYCLES whole cycles of ph0
+SPARE_CYCLES = 2
 # The gates' offset from their final levels at which the fit of their settling stops
 GATE_FLOOR = 0.05e-3
 # Cycles of the gates' settling that the fit takes, the last before the offset reaches GATE_FLOOR
@@ -71,12 +76,14 @@ def trim_sources(code, vdd):
 
 
 def deck(bench, band, vctrl, code=MID_CODE, seed=None, varied=(), stop=TUNE_CYCLES / TARGET, level=None, guess=None,
-         analysis=None, probes=(), shunt=False, step=STEP):
+         analysis=None, probes=(), shunt=False, step=STEP, state=None, last=False):
     """Bias, tail, ring and buffers with their spines, divider dummies and wire loads, at a held vctrl.
 
     With level, the ring's eight nodes are held at that voltage while the operating point is found. guess (node
     to volts) gives the operating point's starting values, probes are further vectors for the transient to keep
     besides the eight phases, and analysis replaces the transient. shunt puts SHUNT from every node to ground.
+    state (node to volts) holds every node at its voltage while the operating point is found, in place of guess
+    and level, and last keeps every node's voltage over the transient's last steps only.
     """
     names = {}
     copies = ""
@@ -110,9 +117,15 @@ def deck(bench, band, vctrl, code=MID_CODE, seed=None, varied=(), stop=TUNE_CYCL
     if level is not None:
         start += "\n.ic " + " ".join(f"v(r{k})={level:.6g}" for k in range(8))
 
+    # Go on from a settled run's last voltages
+    if state is not None:
+        start = held(state)
+
     # Keep only the vectors that the transient reads
     save = ""
-    if analysis is None:
+    if analysis is None and last:
+        analysis = f"tran {step:.6g} {stop:.9g} {stop - 3 * step:.9g} {step:.6g}\nwrite {{raw}} all"
+    elif analysis is None:
         save = f".save {saved}"
         analysis = f"tran {step:.6g} {stop:.9g} 0 {step:.6g}\nwrite {{raw}} {saved}"
     return f"""
@@ -149,6 +162,21 @@ def nodesets(guess):
     items = sorted(guess.items())
     return "\n".join(".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in items[start:start + 8])
                      for start in range(0, len(items), 8))
+
+
+def held(state):
+    items = sorted(state.items())
+    return "\n".join(".ic " + " ".join(f"v({node})={volts:.9g}" for node, volts in items[start:start + 8])
+                     for start in range(0, len(items), 8))
+
+
+def final_voltages(waves):
+    """Every plain node's voltage at the last time point of a run."""
+    found = {name[2:-1]: float(value[-1]) for name, value in waves.items()
+             if name.startswith("v(") and re.fullmatch(r"v\([\w.]+\)", name)}
+    if not all(f"ph{k}" in found and f"r{k}" in found for k in range(8)):
+        raise spice.SimulationError("the settling run holds no voltage on some phase or ring node")
+    return found
 
 
 def node_voltages(waves, prefixes):
@@ -310,9 +338,21 @@ def check_settled(name, waves, level, time_constant):
     return result, points
 
 
-def settled(bench, name, band, vctrl, level, cycles, time_constant, **options):
-    """Spacing over the last cycles of a run that starts with the ring at its running level, checked for settling."""
-    waves = simulate(bench, name, band, vctrl, cycles, level=level, **options)
+def settled(bench, name, band, vctrl, level, cycles, time_constant, step=STEP, guess=None, apart=True, **options):
+    """Spacing over the last cycles of a run that starts with the ring at its running level, checked for settling.
+
+    With apart, the run settles at SETTLE_STEP up to its last 2 CYCLES + SPARE_CYCLES cycles, which go on at step
+    from every node's voltage at the end of the settling; without it, the whole run is at step.
+    """
+    if not apart:
+        waves = simulate(bench, name, band, vctrl, cycles, level=level, guess=guess, step=step, **options)
+        return check_settled(name, waves, bench.vdd / 2, time_constant)
+    windows = 2 * CYCLES + SPARE_CYCLES
+    if cycles <= windows:
+        raise measure.MeasureError(f"{name}: {cycles} cycles leave none to settle before the windows")
+    lead = simulate(bench, f"{name}_settle", band, vctrl, cycles - windows, level=level, guess=guess,
+                    step=SETTLE_STEP, last=True, **options)
+    waves = simulate(bench, name, band, vctrl, windows, state=final_voltages(lead), step=step, **options)
     return check_settled(name, waves, bench.vdd / 2, time_constant)
 
 
@@ -479,12 +519,13 @@ def run(bench):
     print(f"nominal: {nominal.late.period * 1e12:.2f} ps, spacings "
           + " ".join(f"{value * 1e12:.2f}" for value in nominal.late.spacings), flush=True)
 
-    # Trim at both ends
+    # Trim at both ends, each run whole at the spacing step. Their settling moves are the bench's largest at every
+    # corner, and a settling at SETTLE_STEP moved them by up to 0.017 ps at tt.
     ends = {}
     for code in (0, TRIM_CODES - 1):
         ends[code], points[f"trim{code}"] = settled(bench, f"trim{code}", band, vctrl, level, cycles, time_constant,
                                                     code=code, guess=nominal_point(bench, band, vctrl, code),
-                                                    step=step)
+                                                    step=step, apart=False)
         moves[f"trim{code}"] = ends[code].drift
     shift = trim_shift(ends[0].late.spacings, ends[TRIM_CODES - 1].late.spacings)
     stages["nominal and trim runs"] = bench.cpu_min()
