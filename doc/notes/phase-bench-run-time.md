@@ -60,26 +60,26 @@ The run had no failed operating point (no try logs at any corner). Saving only p
 
 Nothing is read from the settling of a seed run, so that part now runs at the band search's 4 ps step (77 points a cycle). The run is split in two. The first part lasts all but the last 18 cycles and writes every node's voltage at its end. The second part holds every plain node at those voltages by `.ic` while its operating point is found, then runs the two 8-cycle windows and two spare cycles at the spacing step, as before. The total length is still the one that the self-bias time constant sets.
 
-In hand runs with `rusage all` of both runs' decks, seed 1 at tt now takes 317 and 3,705 time points (4,022 against 4,526) and 1,397 and 13,572 iterations (14,969 against 16,515, 9.4% fewer). Over the ten seeds that is about 15,500 of the bench's 280,000 iterations at tt. At ss, where 7 of the 25 cycles are at 4 ps, seed 1 takes 4,252 time points against 5,143 and 14,281 iterations against 16,825 (15% fewer). At ff only 2 of the 20 cycles are at 4 ps, and ff was not run.
+In hand runs with `rusage all` of both runs' decks, seed 1 at tt now takes 317 and 3,705 time points (4,022 against 4,526) and 1,397 and 13,572 iterations (14,969 against 16,515, 9.4% fewer). Over the ten seeds that is about 15,500 of the bench's 280,000 iterations at tt. At ss, where 7 of the 25 cycles are at 4 ps, seed 1 takes 4,252 time points against 5,143 and 14,281 iterations against 16,825 (15% fewer). At ff only 2 of the 20 cycles are at 4 ps.
 
 The trim ends still run whole at the spacing step. Their settling moves are the largest of the bench at every corner, and in a run with both trim ends split as well (run folder phase-after, on the tree just before commit 1e1ea13) they moved from 0.036 to 0.019 ps (code 0) and from 0.018 to 0.024 ps (code 63), with the trim shift at 0.0028 against 0.0012 ps.
 
 ### Runs
 
-Transistor schematic with 0.15 fF wires, `signoff sim signoff/mpclk.toml phase --corner C --out build/signoff/phase-after2` (tt) and `--out build/signoff/phase-after-ss` (ss) on commit 1e1ea13, against the clean-clone CI run of commit 01a6732:
+Transistor schematic with 0.15 fF wires, `signoff sim signoff/mpclk.toml phase --corner C --out build/signoff/phase-after2` (tt), `--out build/signoff/phase-after-ss` (ss) and `--out build/signoff/phase-after-ff` (ff) on commit 1e1ea13, against the clean-clone CI run of commit 01a6732:
 
-| figure | 01a6732, tt | 1e1ea13, tt | 01a6732, ss | 1e1ea13, ss |
-|---|---|---|---|---|
-| spacing_err_max_ps | 1.07181 (seed 6) | 1.07123 (seed 6) | 1.33671 (seed 6) | 1.33661 (seed 6) |
-| spacing_sigma_ps | 0.410214 | 0.409965 | 0.496316 | 0.496366 |
-| spacing_err_nominal_ps | 0.0013949 | 0.0013949 | 0.00168823 | 0.00168823 |
-| trim_shift_ps | 0.00120739 | 0.00120739 | 0.00278896 | 0.00278896 |
-| settle_move_max_ps | 0.0358 (trim0) | 0.0358 (trim0) | 0.0182955 (trim63) | 0.0182955 (trim63) |
-| self_bias_time_constant_ps | 359.59 | 359.59 | 534.021 | 534.021 |
-| tune_points_a_cycle | 152 | 152 | 153 | 153 |
-| spacing_points_a_cycle | 205 | 205 | 205 | 205 |
-| cpu_min | 23.046 | 16.201 | 24.227 | 16.716 |
+| figure | 01a6732, tt | 1e1ea13, tt | 01a6732, ss | 1e1ea13, ss | 01a6732, ff | 1e1ea13, ff |
+|---|---|---|---|---|---|---|
+| spacing_err_max_ps | 1.07181 (seed 6) | 1.07123 (seed 6) | 1.33671 (seed 6) | 1.33661 (seed 6) | 0.982794 (seed 6) | 0.986276 (seed 6) |
+| spacing_sigma_ps | 0.410214 | 0.409965 | 0.496316 | 0.496366 | 0.389375 | 0.389451 |
+| spacing_err_nominal_ps | 0.0013949 | 0.0013949 | 0.00168823 | 0.00168823 | 0.00200391 | 0.00200391 |
+| trim_shift_ps | 0.00120739 | 0.00120739 | 0.00278896 | 0.00278896 | 0.00123807 | 0.00123807 |
+| settle_move_max_ps | 0.0358 (trim0) | 0.0358 (trim0) | 0.0182955 (trim63) | 0.0182955 (trim63) | 0.0508334 (trim0) | 0.0508334 (trim0) |
+| self_bias_time_constant_ps | 359.59 | 359.59 | 534.021 | 534.021 | 210.646 | 210.646 |
+| tune_points_a_cycle | 152 | 152 | 153 | 153 | 153 | 153 |
+| spacing_points_a_cycle | 205 | 205 | 205 | 205 | 205 | 205 |
+| cpu_min | 23.046 | 16.201 | 24.227 | 16.716 | 24.696 | 16.300 |
 
-At tt every seed's worst error is within 0.004 ps of its value in the run of 01a6732, and each seed's settling move is at most 0.014 ps. The CPU minutes are not comparable: the band search and tuning, which did not change, took 2.60 and 1.41 minutes at tt against 3.30 and 1.80, and 1.97 and 1.05 at ss against 3.00 and 1.56, so the machine carried less load. The ten seeds took 8.83 (tt) and 9.69 (ss) minutes.
+At tt every seed's worst error is within 0.004 ps of its value in the run of 01a6732, and each seed's settling move is at most 0.014 ps. At ff the worst error moved most, by 0.0035 ps (0.35%), and the seeds' settling moves stay at most 0.026 ps against 0.051 in the trim runs. The CPU minutes are not comparable: the band search and tuning, which did not change, took 2.60 and 1.41 minutes at tt against 3.30 and 1.80, 1.97 and 1.05 at ss against 3.00 and 1.56, and 3.02 and 1.50 at ff against 4.68 and 2.03, so the machine carried less load. The ten seeds took 8.83 (tt), 9.69 (ss) and 8.55 (ff) minutes.
 
 The bench remains far over its budget of 8. The two windows of the ten seeds alone are about 33,000 time points at 205 a cycle and 120,000 iterations, about 10 CPU minutes at the load of the CI run, where a seed run of about 16,500 iterations took 85 s on average.
