@@ -58,28 +58,64 @@ def test_ceiling_lies_above_a_map_that_bends_down():
 
 # Slots
 
-def test_levels_change_at_slot_starts():
-    print("pwl of four slots over two levels")
+def test_a_run_reads_every_band_once_at_each_level():
+    print("slots of the run from band 32")
+    order = osc.slots(32)
+    assert len(order) == 2 * osc.GROUP
+    assert order[0] == (32, osc.WINDOW_LOW) and order[osc.GROUP] == (32, osc.WINDOW_HIGH)
+    assert sorted(set(order)) == sorted(order)
+
+
+def test_each_slot_settles_for_what_changed_ahead_of_it():
+    print("schedule of a run at a 0.15 ns band settling")
     order = osc.slots(0)
-    assert len(order) == 2 * osc.GROUP + 1
+    starts, readings, stop = osc.schedule(order, 0.15e-9)
+    waits = np.array(readings) - np.array(starts)
+    assert starts[0] == osc.START and waits[0] == pytest.approx(osc.SETTLE_START)
+    assert waits[osc.GROUP] == pytest.approx(osc.SETTLE_LEVEL)
+    others = np.delete(waits, [0, osc.GROUP])
+    assert np.allclose(others, 0.15e-9)
+    assert np.allclose(np.diff(starts), waits[:-1] + slots.SPAN)
+    assert stop == pytest.approx(readings[-1] + slots.SPAN)
+
+
+def test_reading_times_match_the_slots_run_twice_at_the_old_settling():
+    print("first reading and the reading after the step of vctrl against the old 0.8 ns slots")
+    order = osc.slots(0)
+    _, readings, _ = osc.schedule(order, slots.SETTLE)
+    old = [osc.START + slots.SETTLE, osc.START + (osc.GROUP + 1) * slots.SLOT + slots.SETTLE]
+    assert readings[0] == pytest.approx(old[0])
+    assert readings[osc.GROUP] == pytest.approx(old[1])
+
+
+def test_band_settling_by_corner():
+    print("band settling at tt, ss, ff and a corner not measured")
+    assert osc.band_settle("ff") < osc.band_settle("tt") < osc.band_settle("ss")
+    assert osc.band_settle("sf") == max(osc.SETTLE_BAND.values())
+
+
+def test_levels_change_at_slot_starts():
+    print("pwl of a run over two levels")
+    order = osc.slots(0)
+    starts, _, _ = osc.schedule(order, 0.1e-9)
     levels = [level for _, level in order]
-    at = 1e-9 + osc.GROUP * osc.SLOT
-    assert osc.pwl(levels, 1e-9) == f"pwl(0 0.15 {at:.6g} 0.15 {at + slots.EDGE:.6g} 0.5)"
+    at = starts[osc.GROUP]
+    assert osc.pwl(levels, starts) == f"pwl(0 0.15 {at:.6g} 0.15 {at + slots.EDGE:.6g} 0.5)"
 
 
-def test_slot_reads_only_after_its_settling():
-    print("reading a slot whose first 0.2 ns runs at another frequency")
-    start, settled, early = 10e-9, 3.2e9, 2.9e9
-    before = start + np.arange(0, slots.SETTLE, 1 / (8 * early))
+def test_span_reads_only_its_own_edges():
+    print("reading a span that follows 0.2 ns at another frequency")
+    begin, settled, early = 10e-9, 3.2e9, 2.9e9
+    before = begin - 0.2e-9 + np.arange(0, 0.2e-9, 1 / (8 * early))
     after = before[-1] + np.arange(1, 100) / (8 * settled)
     edges = np.concatenate([before, after])
-    assert osc.slot_frequency(edges, start) == pytest.approx(settled, rel=1e-9)
+    assert osc.span_frequency(edges, begin) == pytest.approx(settled, rel=1e-9)
 
 
-def test_slot_without_edges_fails():
-    print("reading a slot with two edges")
+def test_span_without_edges_fails():
+    print("reading a span with two edges")
     with pytest.raises(measure.MeasureError):
-        osc.slot_frequency(np.array([1.3e-9, 1.4e-9]), 1e-9)
+        osc.span_frequency(np.array([1.3e-9, 1.4e-9]), 1e-9)
 
 
 # Deck
@@ -88,7 +124,8 @@ def test_deck_saves_the_measured_nodes_at_its_step():
     print("deck lines for the save, the transient and the raw file")
     bench = type("Bench", (), {"vdd": 0.7})()
     order = osc.slots(96)
-    text = osc.deck(bench, order, 50e-9, 3.8e-12)
+    starts, _, _ = osc.schedule(order, 0.15e-9)
+    text = osc.deck(bench, order, starts, 50e-9, 3.8e-12)
     nodes = " ".join(f"v(r{phase})" for phase in range(8)) + " v(vring)"
     assert f"save {nodes}\ntran 3.8e-12 5e-08 0 3.8e-12\nrusage tranpoints traniter\nwrite {{raw}} {nodes}" in text
 
@@ -116,7 +153,7 @@ def test_a_run_that_outruns_its_ceiling_is_repeated_finer(monkeypatch, capsys):
         return [fake_map(code, level) for code, level in order]
 
     monkeypatch.setattr(osc, "simulate", simulate)
-    bench = type("Bench", (), {"cpu_min": lambda self: 0.0})()
+    bench = type("Bench", (), {"cpu_min": lambda self: 0.0, "corner": "tt"})()
     osc.run(bench)
     log = capsys.readouterr().out
     names = [name for name, _ in calls]

@@ -7,12 +7,18 @@ import numpy as np
 
 from mpclk import measure, spice
 from mpclk.benches.common import BIAS_GUESS, TRIM_RESET, trim_nets, wire_loads
-from mpclk.benches.slots import SLOT, by_level, pwl, ring_edges, slot_frequency
+from mpclk.benches.slots import EDGE, SPAN, ring_edges
 
 BANDS = 128
 GROUP = 32
 WINDOW_LOW, WINDOW_HIGH = 0.15, 0.50
 START = 1.5e-9
+# Settling ahead of each slot's reading span: the ring's start at the first slot, the fine path after a step of vctrl,
+# and a band step at the corner. A band step settles within 0.005% in 0.15 ns at tt, 0.3 ns at ss and 0.1 ns at ff;
+# a corner not measured takes the longest.
+SETTLE_START = 0.3e-9
+SETTLE_LEVEL = 1.1e-9
+SETTLE_BAND = {"tt": 0.15e-9, "ss": 0.3e-9, "ff": 0.1e-9}
 # Time points a cycle that a frequency figure needs, and the step the bench has used at every corner
 POINTS = 50
 STEP_FREE = 4e-12
@@ -28,7 +34,45 @@ WORK = re.compile(r"^Transient (timepoints|iterations) = (\d+)", re.M)
 
 def slots(first):
     """Band code and vctrl of each slot of one run: every band at the low end, then every band at the high end."""
-    return by_level([(code, level) for code in range(first, first + GROUP) for level in (WINDOW_LOW, WINDOW_HIGH)])
+    return [(code, level) for level in (WINDOW_LOW, WINDOW_HIGH) for code in range(first, first + GROUP)]
+
+
+def band_settle(corner):
+    return SETTLE_BAND.get(corner, max(SETTLE_BAND.values()))
+
+
+def schedule(order, settle):
+    """Start and reading time of each slot, and the run's stop time. settle is the band step's settling."""
+    starts, readings = [], []
+    time = START
+    for index, (_, level) in enumerate(order):
+        if index == 0:
+            wait = SETTLE_START
+        elif level != order[index - 1][1]:
+            wait = SETTLE_LEVEL
+        else:
+            wait = settle
+        starts.append(time)
+        readings.append(time + wait)
+        time += wait + SPAN
+    return starts, readings, time
+
+
+def pwl(levels, starts):
+    """PWL text holding each slot's level from the slot's start, with EDGE transitions."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            points += [(starts[index], levels[index - 1]), (starts[index] + EDGE, levels[index])]
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def span_frequency(edges, begin):
+    """Frequency from the ring edges inside the reading span that begins at begin."""
+    inside = edges[(edges > begin) & (edges < begin + SPAN)]
+    if inside.size < 3:
+        raise measure.MeasureError(f"{inside.size} ring edges in the span at {begin * 1e9:.2f} ns")
+    return (inside.size - 1) / (8 * (inside[-1] - inside[0]))
 
 
 def step_for(ceiling):
@@ -53,7 +97,7 @@ def ceiling(frequency, first):
     return (slope * (first + GROUP - 1) + offset) * MARGIN
 
 
-def deck(bench, order, stop, step):
+def deck(bench, order, starts, stop, step):
     vdd = bench.vdd
     lines = ["* supply and bias", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
              "xbias en iref_band iref_cp vmid vdd 0 bias",
@@ -64,8 +108,8 @@ def deck(bench, order, stop, step):
     lines.append("* band bits and control voltage")
     for bit in range(6, -1, -1):
         levels = [vdd if code >> bit & 1 else 0.0 for code, _ in order]
-        lines.append(f"Vband{bit} band{bit} 0 {pwl(levels, START)}")
-    lines.append(f"Vctrl vctrl 0 {pwl([level for _, level in order], START)}")
+        lines.append(f"Vband{bit} band{bit} 0 {pwl(levels, starts)}")
+    lines.append(f"Vctrl vctrl 0 {pwl([level for _, level in order], starts)}")
     lines.append("")
 
     lines += ["* tail, ring and phase buffers at mid-scale trim, each loaded by its spine and the divider's clock input",
@@ -94,18 +138,19 @@ def deck(bench, order, stop, step):
 
 def simulate(bench, name, order, step):
     """Frequency of each slot of one run at this step."""
-    stop = START + len(order) * SLOT
-    result = bench.run(name, deck(bench, order, stop, step), stop=stop, parents=PARENTS)
+    starts, readings, stop = schedule(order, band_settle(bench.corner))
+    result = bench.run(name, deck(bench, order, starts, stop, step), stop=stop, parents=PARENTS)
     work = dict(WORK.findall(result.log))
     if len(work) < 2:
         raise spice.SimulationError(f"{name}: ngspice gave no count of time points and iterations")
     print(f"  {work['timepoints']} time points, {work['iterations']} Newton iterations", flush=True)
     edges = ring_edges(result.waves)
-    return [slot_frequency(edges, START + index * SLOT) for index in range(len(order))]
+    return [span_frequency(edges, begin) for begin in readings]
 
 
 def run(bench):
     frequency = np.full((BANDS, 2), np.nan)
+    print(f"band steps settle {band_settle(bench.corner) * 1e12:.0f} ps at {bench.corner}", flush=True)
     for first in range(0, BANDS, GROUP):
         order = slots(first)
         expected = ceiling(frequency, first)
@@ -126,7 +171,6 @@ def run(bench):
                 raise spice.SimulationError(f"bands {first} on: {points_a_cycle(step, fastest):.1f} points a cycle")
         print(f"  fastest slot {fastest / 1e9:.3f} GHz, {points_a_cycle(step, fastest):.1f} points a cycle", flush=True)
 
-        # A repeated slot's later reading overwrites the first
         for (code, level), reading in zip(order, readings):
             frequency[code, 0 if level == WINDOW_LOW else 1] = reading
         print(f"  cpu so far {bench.cpu_min():.2f} min", flush=True)
