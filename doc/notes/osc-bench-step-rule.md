@@ -58,3 +58,7 @@ At ff the runs take 4, 3.25, 2.81 and 2.50 ps, with 57.5, 54.7, 53.2 and 52.6 po
 
 The settling measured above is a band step at tt. The clean-clone CI run of commit c65f4d5, with 0.2 ns slots, read band 0 at the low window end at ss as 1.1948 GHz against 1.221 GHz in earlier runs, so range_low read 2.2% low and band_overlap 66.7% against 76.1%. Band 0 is the first slot of the first run, which follows the ring's start rather than a band step. The slots settle 0.3 ns again, and `signoff sim signoff/mpclk.toml osc --corner ss` on commit d83a3f5 read band 0 from 1.2207 GHz, fmin 1.2207 GHz and band_overlap 76.09%, in 10.77 CPU minutes (transistor schematic).
 
+
+## Later
+
+Each slot now settles as long as the step ahead of it needs at its corner, and the slot after the step of vctrl runs once with the settling that the repeat gave it (note osc-bench-run-time). The first reading of each run still begins 1.8 ns after time zero.

@@ -1,0 +1,71 @@
+# Osc bench run time
+
+The osc bench took 20.65, 18.32 and 29.75 CPU minutes at tt, ss and ff in the clean-clone CI run of commit 01a6732, against its budget of 8 a corner. Each corner runs four transients of 32 bands, each band read at both ends of the vctrl window.
+
+## Where the time goes
+
+ngspice spends about 93% of a run in loading the matrix, which is the evaluation of the transistor models, and under 5% in factoring and solving it (`rusage all` on a 23.5 ns deck of the bench at tt: 81.0 s of load in 87.1 s of transient). KLU in place of the sparse solver saved 2%, so the solver is not the cost. The cost follows the Newton iterations, about 4.4 a time point, and the time points follow the simulated time over the step. Every run takes its full step from start to end.
+
+Each run simulated 53.5 ns at the bench's step: 1.5 ns of start, then 65 slots of 0.3 ns settling and a 0.5 ns reading span, the first slot at the upper vctrl run twice. The settling was 37.5% of every slot, and the 0.3 ns had been set at ss, the slowest corner.
+
+## Cut
+
+The band steps settle at different rates at each corner, so each slot now settles as long as the step ahead of it needs:
+
+| slot | settling before its span |
+|---|---|
+| first slot of a run, after the ring's start | 0.3 ns (the span begins 1.8 ns after time zero, as before) |
+| first slot at the upper vctrl | 1.1 ns (as the slot run twice gave it, now run once) |
+| any other slot, after a band step | 0.15 ns at tt, 0.3 ns at ss, 0.1 ns at ff, 0.3 ns at a corner not measured |
+
+The reading span stays 0.5 ns, the step rule and the runs' steps stay as they were, and the deck still saves only the ring nodes and vring. At ss every source changes at the same times as before, so its runs are the same as before.
+
+## Settling runs
+
+Hand runs of the bench's own deck (bias, tail, ring, eight buffers and dummies) with 2 ns slots, 4 ps step at tt and ss and 2.5 ps at ff, on the cells of the CI run of commit 01a6732. Each entry is the largest deviation of a 0.5 ns span that begins the given time after a band step from the slot's last 0.5 ns, over the upward steps 14 to 15, 15 to 16 (twice), 16 to 17 at vctrl = 0.15 V and 47 to 48, 111 to 112 at 0.50 V. The steps of five bits (15 to 16, 47 to 48, 111 to 112) are the largest that fall inside one run.
+
+| corner | 100 ps | 150 ps | 200 ps | 250 ps | 300 ps |
+|---|---|---|---|---|---|
+| tt | -0.0090% | -0.0061% | +0.0035% | -0.0052% | -0.0030% |
+| ss | -0.0648% | -0.0225% | -0.0131% | -0.0084% | -0.0053% |
+| ff | -0.0026% | -0.0020% | -0.0016% | -0.0014% | -0.0014% |
+
+Readings scatter by about 0.005% however long the slot settles (at tt -0.0061% at 150 ps, -0.0052% at 250 ps), which is the reading's own resolution, so each corner takes the first time in the table at which its steps lie within that scatter (0.15 ns at tt also gave -0.008% on the seven-bit step 63 to 64, note osc-bench-step-rule, which falls between runs). A downward step of five bits settles more slowly (+0.058% at 150 ps at ss), but the bench steps only upward inside a run.
+
+## Runs
+
+`signoff sim signoff/mpclk.toml osc --corner tt` on commit df8c268 (run folder osc-after), transistor schematic, against the clean-clone CI run of commit 01a6732:
+
+| figure | 01a6732 | df8c268 |
+|---|---|---|
+| fmin_ghz | 1.73311 | 1.73311 |
+| fmax_ghz | 5.25665 | 5.25694 |
+| overlap_min_pct | 85.5227 | 85.5555 |
+| kvco_min_ghz_per_v | 0.695729 | 0.695703 |
+| kvco_max_ghz_per_v | 1.55827 | 1.55946 |
+| largest band step | 2.04% (band 0) | 2.03% (band 0) |
+| span at the window ends | 3.03 | 3.03 |
+| least overlap | band 0 | band 0 |
+| time points, four runs | 56,785 | 47,215 |
+| Newton iterations, four runs | 255,576 | 211,908 |
+| cpu_min | 20.654 | 13.554 |
+
+Every one of the 256 readings lies within 0.012% of the 01a6732 run's. Both runs shared the machine with other work (a load of about 11 on 8 cores during the later one), so the counts give the saving: 16.9% of the time points and 17.1% of the Newton iterations.
+
+`signoff sim signoff/mpclk.toml osc --corner ff` on commit df8c268 (run folder osc-after-ff), transistor schematic, against the same CI run. The four runs kept their steps of 4, 3.25, 2.81 and 2.50 ps and their 57.5, 54.7, 53.2 and 52.6 points a cycle on the fastest slot.
+
+| figure | 01a6732 | df8c268 |
+|---|---|---|
+| fmin_ghz | 2.45064 | 2.45064 |
+| fmax_ghz | 7.59943 | 7.59943 |
+| overlap_min_pct | 86.6375 | 86.6459 |
+| kvco_min_ghz_per_v | 1.02732 | 1.02728 |
+| kvco_max_ghz_per_v | 2.50263 | 2.50327 |
+| largest band step | 2.00% (band 0) | 2.00% (band 0) |
+| span at the window ends | 3.10 | 3.10 |
+| least overlap | band 0 | band 0 |
+| time points, four runs | 75,673 | 58,544 |
+| Newton iterations, four runs | 358,489 | 276,495 |
+| cpu_min | 29.748 | 22.240 |
+
+Every reading lies within 0.019% of the 01a6732 run's (band 6 at 0.50 V, 3.1394 against 3.1400 GHz in the printed map; the others within 0.0092%). The counts fell by 22.6% (time points) and 22.9% (Newton iterations). The CPU minutes were again taken under a load of about 11 on 8 cores.
