@@ -69,3 +69,9 @@ Every one of the 256 readings lies within 0.012% of the 01a6732 run's. Both runs
 | cpu_min | 29.748 | 22.240 |
 
 Every reading lies within 0.019% of the 01a6732 run's (band 6 at 0.50 V, 3.1394 against 3.1400 GHz in the printed map; the others within 0.0092%). The counts fell by 22.6% (time points) and 22.9% (Newton iterations). The CPU minutes were again taken under a load of about 11 on 8 cores.
+
+`signoff sim signoff/mpclk.toml osc --corner ss` on commit df8c268 (run folder osc-after-ss) gave the 01a6732 run's figures and 128-band map digit for digit (fmin 1.21897 GHz, fmax 3.66738 GHz, least overlap 75.2302%, Kvco 0.498253 to 0.883287 GHz/V) with the same 55,044 time points and 223,221 Newton iterations, in 14.10 CPU minutes against 18.32. So ss gains nothing from this cut.
+
+## Still over budget
+
+After the cut the bench runs about 44 ns (tt), 41 ns (ff) and 53.5 ns (ss) a run. What is left is the 0.5 ns reading span of 64 slots and the step. The step is capped at 4 ps where the 50-point rule would allow more, so ss reads with 68 to 113 points a cycle and the first runs at tt with 64 to 82.
