@@ -79,13 +79,12 @@ def test_each_slot_settles_for_what_changed_ahead_of_it():
     assert stop == pytest.approx(readings[-1] + slots.SPAN)
 
 
-def test_reading_times_match_the_slots_run_twice_at_the_old_settling():
-    print("first reading and the reading after the step of vctrl against the old 0.8 ns slots")
+def test_reading_after_the_vctrl_step_matches_the_slot_run_twice():
+    print("reading after the step of vctrl against the old 0.8 ns slots, and the first reading at 3 ns")
     order = osc.slots(0)
-    _, readings, _ = osc.schedule(order, slots.SETTLE)
-    old = [osc.START + slots.SETTLE, osc.START + (osc.GROUP + 1) * slots.SLOT + slots.SETTLE]
-    assert readings[0] == pytest.approx(old[0])
-    assert readings[osc.GROUP] == pytest.approx(old[1])
+    starts, readings, _ = osc.schedule(order, slots.SETTLE)
+    assert readings[osc.GROUP] - starts[osc.GROUP] == pytest.approx(slots.SLOT + slots.SETTLE)
+    assert readings[0] == pytest.approx(3e-9)
 
 
 def test_band_settling_by_corner():

@@ -16,7 +16,8 @@ START = 1.5e-9
 # Settling ahead of each slot's reading span: the ring's start at the first slot, the fine path after a step of vctrl,
 # and a band step at the corner. A band step settles within 0.005% in 0.15 ns at tt, 0.3 ns at ss and 0.1 ns at ff;
 # a corner not measured takes the longest.
-SETTLE_START = 0.3e-9
+# Hold the first reading to 3 ns: at ss band 0 read 1.5% low 1.8 ns after time zero and settled by 3 ns.
+SETTLE_START = 1.5e-9
 SETTLE_LEVEL = 1.1e-9
 SETTLE_BAND = {"tt": 0.15e-9, "ss": 0.3e-9, "ff": 0.1e-9}
 # Time points a cycle that a frequency figure needs, and the step the bench has used at every corner
