@@ -14,11 +14,11 @@ The band steps settle at different rates at each corner, so each slot now settle
 
 | slot | settling before its span |
 |---|---|
-| first slot of a run, after the ring's start | 0.3 ns (the span begins 1.8 ns after time zero, as before) |
+| first slot of a run, after the ring's start | 1.5 ns (the span begins 3 ns after time zero, see below) |
 | first slot at the upper vctrl | 1.1 ns (as the slot run twice gave it, now run once) |
 | any other slot, after a band step | 0.15 ns at tt, 0.3 ns at ss, 0.1 ns at ff, 0.3 ns at a corner not measured |
 
-The reading span stays 0.5 ns, the step rule and the runs' steps stay as they were, and the deck still saves only the ring nodes and vring. At ss every source changes at the same times as before, so its runs are the same as before.
+The reading span stays 0.5 ns, the step rule and the runs' steps stay as they were, and the deck still saves only the ring nodes and vring.
 
 ## Settling runs
 
@@ -70,8 +70,36 @@ Every one of the 256 readings lies within 0.012% of the 01a6732 run's. Both runs
 
 Every reading lies within 0.019% of the 01a6732 run's (band 6 at 0.50 V, 3.1394 against 3.1400 GHz in the printed map; the others within 0.0092%). The counts fell by 22.6% (time points) and 22.9% (Newton iterations). The CPU minutes were again taken under a load of about 11 on 8 cores.
 
-`signoff sim signoff/mpclk.toml osc --corner ss` on commit df8c268 (run folder osc-after-ss) gave the 01a6732 run's figures and 128-band map digit for digit (fmin 1.21897 GHz, fmax 3.66738 GHz, least overlap 75.2302%, Kvco 0.498253 to 0.883287 GHz/V) with the same 55,044 time points and 223,221 Newton iterations, in 14.10 CPU minutes against 18.32. So ss gains nothing from this cut.
+`signoff sim signoff/mpclk.toml osc --corner ss` on commit df8c268 (run folder osc-after-ss), whose first readings still began 1.8 ns after time zero, gave the 01a6732 run's figures and 128-band map digit for digit (fmin 1.21897 GHz, fmax 3.66738 GHz, least overlap 75.2302%, Kvco 0.498253 to 0.883287 GHz/V) with the same 55,044 time points and 223,221 Newton iterations, in 14.10 CPU minutes against 18.32. At ss every source changed at the same times as before, so ss gained nothing from the cut.
+
+## The first slot at ss
+
+Band 0 at the low window end is the first slot of the first run, and fmin_ghz at ss is its reading. A steady 8 ns hand run of the osc_0 deck of run osc-after-ss with band 0 and vctrl = 0.15 V held reads, for the 0.5 ns span that begins at the given time:
+
+| span begins | 1.5 ns | 1.8 ns | 2.0 ns | 2.3 ns | 2.8 ns | 3.0 ns | 3.5 ns | 7.0 ns |
+|---|---|---|---|---|---|---|---|---|
+| band 0, ss | 1.19465 | 1.21897 | 1.23202 | 1.23892 | 1.23784 | 1.23811 | 1.23804 | 1.23806 GHz |
+
+So the bench read band 0 at ss 1.54% low from a ring still starting, and its largest band step (3.88% at band 0, where bands 1 to 3 step 2.1 to 2.2%) and least overlap (band 0) came from that slot. The same run of osc_0 at a 5 ps step read band 0 at 1.22400 GHz, 0.41% above the 4 ps run, while its other slots moved by at most 0.03%. The same hand runs at tt and ff settle by 1.8 ns (1.73311 against 1.73285 GHz at tt, 2.45064 against 2.45055 GHz at ff). Every run's first reading now begins 3 ns after time zero, which costs 1.2 ns a run.
+
+`signoff sim signoff/mpclk.toml osc --corner tt` on commit 04b531b (run folder osc-after2), with the first readings at 3 ns, transistor schematic, against the clean-clone CI run of commit 01a6732:
+
+| figure | 01a6732 | 04b531b |
+|---|---|---|
+| fmin_ghz | 1.73311 | 1.73287 |
+| fmax_ghz | 5.25665 | 5.25695 |
+| overlap_min_pct | 85.5227 | 85.527 |
+| kvco_min_ghz_per_v | 0.695729 | 0.69641 |
+| kvco_max_ghz_per_v | 1.55827 | 1.5595 |
+| largest band step | 2.04% (band 0) | 2.04% (band 0) |
+| span at the window ends | 3.03 | 3.03 |
+| least overlap | band 0 | band 0 |
+| time points, four runs | 56,785 | 48,451 |
+| Newton iterations, four runs | 255,576 | 217,278 |
+| cpu_min | 20.654 | 12.891 |
+
+Band 0 at the low end now reads 1.7329 GHz, its settled value, and every other reading lies within 0.017% of the 01a6732 run's. The counts fell by 14.7% and 15.0%.
 
 ## Still over budget
 
-After the cut the bench runs about 44 ns (tt), 41 ns (ff) and 53.5 ns (ss) a run. What is left is the 0.5 ns reading span of 64 slots and the step. The step is capped at 4 ps where the 50-point rule would allow more, so ss reads with 68 to 113 points a cycle and the first runs at tt with 64 to 82.
+After the cut the bench simulates about 45.4 ns (tt), 42.3 ns (ff) and 54.7 ns (ss) a run. What is left is the 0.5 ns reading span of 64 slots and the step. The step is capped at 4 ps where the 50-point rule would allow more, so ss reads with 68 to 113 points a cycle and the first runs at tt with 64 to 82.

@@ -61,4 +61,4 @@ The settling measured above is a band step at tt. The clean-clone CI run of comm
 
 ## Later
 
-Each slot now settles as long as the step ahead of it needs at its corner, and the slot after the step of vctrl runs once with the settling that the repeat gave it (note osc-bench-run-time). The first reading of each run still begins 1.8 ns after time zero.
+Each slot now settles as long as the step ahead of it needs at its corner, and the slot after the step of vctrl runs once with the settling that the repeat gave it (note osc-bench-run-time). The first reading of each run now begins 3 ns after time zero, because band 0 at ss was still starting at 1.8 ns.
