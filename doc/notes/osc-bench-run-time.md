@@ -100,6 +100,24 @@ So the bench read band 0 at ss 1.54% low from a ring still starting, and its lar
 
 Band 0 at the low end now reads 1.7329 GHz, its settled value, and every other reading lies within 0.017% of the 01a6732 run's. The counts fell by 14.7% and 15.0%.
 
+`signoff sim signoff/mpclk.toml osc --corner ss` on commit 04b531b (run folder osc-after2-ss), transistor schematic, against the same CI run:
+
+| figure | 01a6732 | 04b531b |
+|---|---|---|
+| fmin_ghz | 1.21897 | 1.23811 |
+| fmax_ghz | 3.66738 | 3.66724 |
+| overlap_min_pct | 75.2302 | 83.5078 |
+| kvco_min_ghz_per_v | 0.498253 | 0.490412 |
+| kvco_max_ghz_per_v | 0.883287 | 0.88329 |
+| largest band step | 3.88% (band 0) | 2.29% (band 0) |
+| span at the window ends | 3.01 | 2.96 |
+| least overlap | band 0 | band 0 |
+| time points, four runs | 55,044 | 56,244 |
+| Newton iterations, four runs | 223,221 | 228,016 |
+| cpu_min | 18.322 | 13.180 |
+
+Band 0 at the low end now reads its settled 1.2381 GHz (+1.57%), and every other reading lies within 0.016% of the 01a6732 run's. fmin, the least overlap (+8.3 points), the smallest Kvco (-1.57%), the largest band step and the span all move because band 0's low reading was the ring's start: its width (0.1719 against 0.1908 GHz) now matches its neighbours. The counts rose by 2.2% for the longer first slots.
+
 ## Still over budget
 
 After the cut the bench simulates about 45.4 ns (tt), 42.3 ns (ff) and 54.7 ns (ss) a run. What is left is the 0.5 ns reading span of 64 slots and the step. The step is capped at 4 ps where the 50-point rule would allow more, so ss reads with 68 to 113 points a cycle and the first runs at tt with 64 to 82.
