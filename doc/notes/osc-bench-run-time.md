@@ -116,7 +116,7 @@ Band 0 at the low end now reads 1.7329 GHz, its settled value, and every other r
 | Newton iterations, four runs | 223,221 | 228,016 |
 | cpu_min | 18.322 | 13.180 |
 
-Band 0 at the low end now reads its settled 1.2381 GHz (+1.57%), and every other reading lies within 0.016% of the 01a6732 run's. fmin, the least overlap (+8.3 points), the smallest Kvco (-1.57%), the largest band step and the span all move because band 0's low reading was the ring's start: its width (0.1719 against 0.1908 GHz) now matches its neighbours. The counts rose by 2.2% for the longer first slots.
+Band 0 at the low end now reads its settled 1.2381 GHz (+1.57%), and every other reading lies within 0.016% of the 01a6732 run's. fmin, the least overlap (+8.3 points), the smallest Kvco (-1.57%), the largest band step and the span all move because band 0's low reading was the ring's start: its width (0.1716 against 0.1908 GHz) now follows its neighbours' (0.1742 GHz at band 1), and it is now the band of the smallest Kvco. The counts rose by 2.2% for the longer first slots.
 
 ## Still over budget
 
