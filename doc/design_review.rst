@@ -496,6 +496,21 @@ The clean-clone CI run of commit 01a6732 took about 150 minutes on 8 cores, and 
      - low
      - Each decision runs 0.46 ns (edge at 50 ps, read 400 ps after it), the clock's breakpoints are 10 ps apart from 60 ps after the edge, and each operating point starts from a nodeset at the last one found with the same phase, chop and hold state. The duty bench's detector step runs the same code (note dutydet-bench-run-time).
      - ``tests/test_dutydet.py``. signoff sim dutydet at tt on commit bd2e3cb: every flip and figure as in the CI run of 01a6732 (offset 0.189062 mV, hysteresis 0.025 mV), 6.23 CPU minutes against 11.29; 344 against 652 Newton iterations and 120 against 169 time points a decision in a hand script. Hand runs at ss and ff read the CI run's flips.
+   * - 72
+     - The osc bench took 20.65, 18.32 and 29.75 CPU minutes at tt, ss and ff in the final CI run, against 8. Every slot settled 0.3 ns, the time ss needs, and the slot after the step of vctrl ran twice. Band 0 at ss, the first slot after the ring's start, read 1.21897 GHz at 1.8 ns against 1.23806 GHz settled, so fmin at ss read 1.54% low, and the largest band step (3.88%) and least overlap (75.23%) at ss came from that slot.
+     - medium
+     - Each slot settles as long as the band step ahead of it needs at its corner, measured on the largest steps inside a run: 0.15 ns at tt, 0.3 ns at ss and 0.1 ns at ff (0.3 ns at any other corner), and 1.1 ns once after the step of vctrl. The first reading of each run begins at 3 ns. The span, the steps and the step rule are unchanged (note osc-bench-run-time).
+     - ``tests/test_osc.py``. signoff sim osc on commit 04b531b at tt: every figure within 0.1% of the final CI run, 217,278 Newton iterations against 255,576. At ss: fmin 1.23811 GHz, least overlap 83.51%, largest band step 2.29%, every other reading within 0.016%. On commit df8c268 at ff: every figure within 0.03%, 276,495 iterations against 358,489. The bench stays over its line (osc-run-time in ``signoff/pending``).
+   * - 73
+     - The phase bench took 23.0, 24.2 and 24.7 CPU minutes at tt, ss and ff in the final CI run, against 8. The ten seed runs are 59% of its Newton iterations at tt, and each ran its settling (6 of 22 cycles at tt, 9 of 25 at ss) at the 205-point step that only its two measured windows need.
+     - medium
+     - Each seed run settles at the band search's 4 ps step, and its last 18 cycles run at the spacing step from every node's voltage at the end of the settling. The trim ends, nominal, tuning and band search runs are unchanged (note phase-bench-run-time).
+     - signoff sim phase at tt, ss and ff on commit 1e1ea13: every figure within 0.35% of the final CI run (spacing_err_max_ps 1.07123, 1.33661 and 0.986276), and the trim shift, largest settling move, nominal error and time constant unchanged. Seed 1 takes 14,969 against 16,515 Newton iterations at tt and 14,281 against 16,825 at ss (hand runs with rusage). ``tests/test_phase.py``. make phase-split has not been run since. The bench stays over its line (phase-run-time in ``signoff/pending``).
+   * - 74
+     - The loop bench took 26.6, 27.7 and 36.8 CPU minutes at tt, ss and ff in the final CI run, against 9. The ten whole-top cycles and their probe take over half of it at the 3 ps step, and the hybrid ran about 50 ns past its first settled reference cycle.
+     - medium
+     - Tried and not kept: the hybrid stopped at the first reference cycle whose record settles, read from its raw file as it runs (18% fewer time points at tt, the same record up to the stop). peak_err_pct moved from 2.28 to 2.02%, because the model's peak moves with a 0.018 ps change of the step it is given (note loop-bench-run-time).
+     - signoff sim loop at tt and ff on commit 414f712 with that change (not committed): every ten-cycle figure identical, every other figure within 2% except peak_err_pct at tt (2.28 to 2.02%) and settle_err_pct at ff (2.45 to 2.51%). The bench stays over its line (loop-run-time in ``signoff/pending``).
 
 Changes after the review
 ------------------------
