@@ -14,9 +14,11 @@ N = 13
 CARRIER = N * FREF
 STEP = 3e-12
 WARM = 2e-9
-# Kicks into r0: 20 a run, two periods apart plus a twentieth of a period, so their phases cover one cycle
+# Kicks into r0: 20 a run, one period apart plus a twentieth of a period, so their phases cover one cycle
 KICKS = 20
-KICK_SPACING = 2
+KICK_SPACING = 1
+# Slow parts tried by the kick fit, up to the kicks' spacing
+SLOW_TIMES = np.geomspace(0.05e-9, 0.5e-9, 11)
 KICK_WIDTH = 4e-12
 # 0.125 fC moves an edge by up to 0.11 ps at tt, against a kick fit residual of 0.08 fs
 KICK_CHARGE = 0.125e-15
@@ -159,7 +161,11 @@ def isf(bench, code, vctrl, period):
     """
     # Run on after the last kick as long as every other kick has before the next one
     kicks = kick_times(KICKS, period)
-    stop = float(f"{kicks[-1] + (KICK_SPACING + 1 / KICKS) * period:.9g}")
+    spacing = (KICK_SPACING + 1 / KICKS) * period
+    stop = float(f"{kicks[-1] + spacing:.9g}")
+
+    # Keep slow parts within the spacing, since a longer one trades places with the next kick's step
+    slow_times = [time for time in SLOW_TIMES if time <= spacing]
     waves, quiet_rises, quiet = kick_run(bench, code, vctrl, kicks, 0.0, "quiet", stop)
     measured = np.mean(np.diff(quiet_rises[(quiet_rises > WARM / 2) & (quiet_rises < kicks[0])]))
     print(f"kicks: ring at {1 / measured / 1e9:.4f} GHz before the first kick; time step {KICK_STEP * 1e12:g} ps, "
@@ -167,7 +173,7 @@ def isf(bench, code, vctrl, period):
     runs = {}
     for name, (source, sink) in KICKED.items():
         _, rises, edges = kick_run(bench, code, vctrl, kicks, KICK_CHARGE, name, stop, source, sink)
-        shifts, slow, slow_time, residual = noise.kick_shifts(*paired(edges, quiet), kicks, 0.5 * period)
+        shifts, slow, slow_time, residual = noise.kick_shifts(*paired(edges, quiet), kicks, 0.5 * period, slow_times)
         runs[name] = {"shifts": shifts, "slow": slow, "slow_time": slow_time, "residual": residual, "rises": rises,
                       "phases": noise.kick_phases(rises, kicks, KICK_WIDTH)}
         print(f"{name}: {KICK_CHARGE * 1e15:.2f} fC from {source} into {sink}; fit residual {residual * 1e15:.2f} fs, "
@@ -198,7 +204,7 @@ def isf(bench, code, vctrl, period):
     first = runs["kicks"]
     shifts, phases = first["shifts"], first["phases"]
     _, check_rises, check_edges = kick_run(bench, code, vctrl, kicks, 2 * KICK_CHARGE, "kicks_double", stop)
-    doubled, _, _, check_residual = noise.kick_shifts(*paired(check_edges, quiet), kicks, 0.5 * period)
+    doubled, _, _, check_residual = noise.kick_shifts(*paired(check_edges, quiet), kicks, 0.5 * period, slow_times)
     check_phases = noise.kick_phases(check_rises, kicks, KICK_WIDTH)
     slip = (check_phases - phases + 0.5) % 1 - 0.5
     expected = noise.at_phases(phases, shifts, check_phases)
@@ -782,6 +788,42 @@ def oscillator_fit(bench):
     return fitted
 
 
+def detector_in_lock(bench, fitted):
+    """The detector's delays in lock from the fit's detector deck, cut to its two cycles at zero offset.
+
+    The flag thresholds that the fit's whole sweep gives are not used here.
+    """
+    offsets = [0.0, 0.0]
+    stop = fit.detector_stop(offsets)
+
+    # Repeat a run that stalls with a smaller step
+    for step in fit.DETECTOR_STEPS:
+        try:
+            result = bench.run("detector", fit.detector_deck(offsets, step), stop=stop)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == fit.DETECTOR_STEPS[-1]:
+                raise
+            print("detector: the time step collapsed, so the run is repeated with a smaller step", flush=True)
+    time, half = result["time"], bench.vdd / 2
+    waves = {key: result[f"v({key})"] for key in ("ref", "fb", "up", "dn", "late", "early")}
+    waves["clear"] = result["v(xpfd.clear)"]
+    ref = measure.crossings(time, waves["ref"], half, "rise", least=len(offsets), name="ref")
+    edges = measure.crossings(time, waves["fb"], half, "rise", least=len(offsets), name="fb")
+    if len(ref) != len(offsets) or len(edges) != len(offsets):
+        raise spice.SimulationError(f"detector: {len(ref)} ref and {len(edges)} fb edges for {len(offsets)} cycles")
+
+    # Flags as the logic reads them, then the timing from the second cycle
+    late = np.interp(ref[1] + 0.8 * fit.DETECTOR_PERIOD, time, waves["late"]) > half
+    early = np.interp(ref[1] + 0.8 * fit.DETECTOR_PERIOD, time, waves["early"]) > half
+    if late or early:
+        raise measure.MeasureError("a flag is set in lock")
+    fitted.pfd_tcq_s, fitted.pfd_treset_s, fitted.pfd_treset_q_s = fit.detector_timing(
+        time, waves, ref[1:2], edges[1:2], half)
+    print(f"detector: clock to output {fitted.pfd_tcq_s * 1e12:.1f} ps, reset {fitted.pfd_treset_s * 1e12:.1f} + "
+          f"{fitted.pfd_treset_q_s * 1e12:.1f} ps", flush=True)
+
+
 def run(bench):
     rscale, cscale = bench.params.get("rscale", 1.0), bench.params.get("cscale", 1.0)
     print("Random jitter is an estimate: device noise from .noise at the cycle's bias points, and sensitivities "
@@ -791,7 +833,7 @@ def run(bench):
     # Band, gain and pump
     fitted = oscillator_fit(bench)
     fit.fit_pump(bench, fitted)
-    fit.fit_detector(bench, fitted)
+    detector_in_lock(bench, fitted)
     fit.fit_divider(bench, fitted)
     code, kvco = fitted.bands[N], fitted.kvco_hz_per_v[N]
     if not kvco > 0:
