@@ -65,6 +65,29 @@ def test_kick_shifts_on_the_default_slow_times():
     assert np.allclose(steps_only, STEPS, atol=1e-17)
 
 
+def test_kick_shifts_at_the_bench_spacing():
+    # Kicks one period and a twentieth apart, slow parts of 0.16 ns, the bench's slow times up to the spacing
+    kicks = jitter.kick_times(12, PERIOD, start=1e-9 + 3 * PERIOD)
+    spacing = (jitter.KICK_SPACING + 1 / jitter.KICKS) * PERIOD
+    slow_times = [time for time in jitter.SLOW_TIMES if time <= spacing]
+    shortest = min(time for time in slow_times if time >= 0.5 * PERIOD)
+    kicked, quiet = synthetic_runs(kicks, STEPS, SLOWS, 0.5 * PERIOD, slow_time=shortest)
+    found, slow, slow_time, residual = noise.kick_shifts(kicked, quiet, kicks, 0.5 * PERIOD, slow_times)
+    show("slow times tried", len(slow_times))
+    show("largest error (fs)", np.max(np.abs(found - STEPS - SLOWS)) * 1e15)
+    assert max(slow_times) <= spacing < jitter.SLOW_TIMES[-1]
+    assert slow_time == shortest
+    assert np.allclose(found, STEPS + SLOWS, atol=1e-17)
+    assert residual < 1e-17
+
+
+def test_kick_phases_cover_the_cycle_at_the_bench_spacing():
+    kicks = jitter.kick_times(jitter.KICKS, PERIOD)
+    steps = np.sort(np.round((kicks - kicks[0]) / PERIOD % 1 * jitter.KICKS).astype(int) % jitter.KICKS)
+    show("kick spacing (periods)", (kicks[1] - kicks[0]) / PERIOD)
+    assert np.array_equal(steps, np.arange(jitter.KICKS))
+
+
 def test_kick_shifts_leave_out_an_edge_moved_past_a_kick():
     # Earlier kicks delay the edges by 4 ps, so the quiet edge 2 ps before the last kick comes after it when
     # kicked, and that kick's own transient spoils it
