@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from mpclk import loop, measure, noise, spice
+from mpclk import fit, loop, measure, noise, spice
 from mpclk.benches import jitter
 
 KT = noise.BOLTZMANN * 300.15
@@ -682,3 +682,47 @@ def test_values_at_phases_wrap_around_the_cycle():
     assert np.allclose(found, [1.0, 1.5, 2.5, 2.0, 4.0])
     with pytest.raises(noise.NoiseError):
         noise.at_phases([0.1, 0.1], [1.0, 2.0], [0.5])
+
+
+# Detector in lock
+
+class DetectorBench:
+    """A stand-in bench that answers the detector deck with two cycles of known timing."""
+
+    vdd = 0.7
+
+    def __init__(self, late_flag=False):
+        self.late_flag, self.decks = late_flag, []
+
+    def run(self, name, deck, stop=None):
+        self.decks.append((name, deck, stop))
+        time = np.arange(0, stop, 0.5e-12)
+        waves = {"time": time, "v(ref)": 0 * time, "v(fb)": 0 * time, "v(up)": 0 * time, "v(dn)": 0 * time,
+                 "v(xpfd.clear)": np.full(time.size, self.vdd), "v(late)": 0 * time, "v(early)": 0 * time}
+        for ref in (0.5e-9, 1.5e-9):
+            fb, clear = ref + 10e-12, ref + 10e-12 + 60e-12 + 70e-12
+            for key, start, end in (("v(ref)", ref, ref + 0.5e-9), ("v(fb)", fb, fb + 0.5e-9),
+                                    ("v(up)", ref + 50e-12, clear + 40e-12), ("v(dn)", fb + 60e-12, clear + 40e-12)):
+                waves[key] = np.maximum(waves[key], np.where((time >= start) & (time < end), self.vdd, 0.0))
+            waves["v(xpfd.clear)"] = np.where((time >= clear) & (time < clear + 70e-12), 0.0, waves["v(xpfd.clear)"])
+            if self.late_flag:
+                waves["v(late)"] = np.where(time >= ref + 0.2e-9, self.vdd, waves["v(late)"])
+        return spice.Result("", {}, waves)
+
+
+def test_detector_in_lock_reads_two_cycles():
+    bench = DetectorBench()
+    fitted = fit.Fit(corner="tt")
+    jitter.detector_in_lock(bench, fitted)
+    (name, deck, stop), = bench.decks
+    show("stop (ns)", stop * 1e9)
+    assert name == "detector" and stop == pytest.approx(2.5e-9)
+    assert deck == fit.detector_deck([0.0, 0.0], fit.DETECTOR_STEPS[0])
+    assert fitted.pfd_tcq_s == pytest.approx(55e-12, abs=1e-12)
+    assert fitted.pfd_treset_s == pytest.approx(70e-12, abs=1e-12)
+    assert fitted.pfd_treset_q_s == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_detector_in_lock_refuses_a_flag():
+    with pytest.raises(measure.MeasureError):
+        jitter.detector_in_lock(DetectorBench(late_flag=True), fit.Fit(corner="tt"))
