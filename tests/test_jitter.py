@@ -66,7 +66,7 @@ def test_kick_shifts_on_the_default_slow_times():
 
 
 def test_kick_shifts_at_the_bench_spacing():
-    # Kicks one period and a twentieth apart, slow parts of 0.16 ns, the bench's slow times up to the spacing
+    # Kicks at the bench's spacing, slow parts of 0.16 ns, the bench's slow times up to the spacing
     kicks = jitter.kick_times(12, PERIOD, start=1e-9 + 3 * PERIOD)
     spacing = (jitter.KICK_SPACING + 1 / jitter.KICKS) * PERIOD
     slow_times = [time for time in jitter.SLOW_TIMES if time <= spacing]

@@ -14,9 +14,9 @@ N = 13
 CARRIER = N * FREF
 STEP = 3e-12
 WARM = 2e-9
-# Kicks into r0: 20 a run, one period apart plus a twentieth of a period, so their phases cover one cycle
+# Kicks into r0: 20 a run, one and a half periods apart plus a twentieth of a period, so their phases cover one cycle
 KICKS = 20
-KICK_SPACING = 1
+KICK_SPACING = 1.5
 # Slow parts tried by the kick fit, up to the kicks' spacing
 SLOW_TIMES = np.geomspace(0.05e-9, 0.5e-9, 11)
 KICK_WIDTH = 4e-12
