@@ -10,9 +10,9 @@ The kicked runs are most of the bench's time. Each is a 14.6 ns transient of the
 
 The kicked runs stay at 3 ps. The bench was run at 1.5 ps (205 points a cycle) with nothing else changed, and every noise and sensitivity figure moves by less than 2% from the 3 ps run: random jitter by 0.02%, the ring line by 0.14%, and its check through the kicks from vring into r0 by 0.51%. The supply sensitivity by the ripple transient moves by 0.79% because its windows hold vring at the level of the run without kicks. Two figures move more, and both measure the simulator's own scatter: the kick fit's residual falls from 0.078 to 0.045 fs, and the kick linearity from 2.12% to 1.67% of the largest shift, against its limit of 10%. The earlier repeats at times of their own read 8.95% at 3 ps and 1.62% at 1.5 ps, which the note "Kick linearity read from time points, not from the ring" explains, and the bench no longer uses them. The ring's frequency before the first kick reads 0.04% higher at 1.5 ps. That is the trap rule's phase error over three cycles, and it cancels between a kicked run and the run without kicks.
 
-## With the kicks one period apart
+## With the kicks closer together
 
-Since commit b13e936 the kicks are one period and a twentieth apart, at the same twenty phases, and a kicked run is 3055 time points at 3 ps (note "Jitter bench run time"). The comparison was made again on that commit, with only the kicked runs' step changed to 1.5 ps (5842 time points a run, 205.0 points a cycle). Against the 3 ps run every figure moves by less than 2%: random jitter by +0.11%, the ring line by +0.61%, its check through the kicks from vring into r0 by +0.28%, r0's sensitivity for every source by +0.17%, the mean sensitivity at vring by -0.04%, and the supply sensitivity by the ripple transient by -1.07%. The kick linearity reads 0.88% against 0.52%, the fit residual 0.042 against 0.059 fs, and the ring's frequency before the first kick again 0.04% higher. The bench took 11.90 CPU minutes at 1.5 ps against 8.73 at 3 ps, on the same machine with a load average of 6 to 12. The run at 1.5 ps is `signoff sim signoff/mpclk.toml jitter --corner tt` on commit b13e936 with KICK_STEP set to 1.5e-12 and not committed.
+The kicks are now one and a half periods and a twentieth apart, at the same twenty phases (note "Jitter bench run time"). Commit b13e936 put them one period and a twentieth apart, 3055 time points a kicked run at 3 ps, and the comparison was made again on that commit, with only the kicked runs' step changed to 1.5 ps (5842 time points a run, 205.0 points a cycle). Against the 3 ps run every figure moves by less than 2%: random jitter by +0.11%, the ring line by +0.61%, its check through the kicks from vring into r0 by +0.28%, r0's sensitivity for every source by +0.17%, the mean sensitivity at vring by -0.04%, and the supply sensitivity by the ripple transient by -1.07%. The kick linearity reads 0.88% against 0.52%, the fit residual 0.042 against 0.059 fs, and the ring's frequency before the first kick again 0.04% higher. The bench took 11.90 CPU minutes at 1.5 ps against 8.73 at 3 ps, on the same machine with a load average of 6 to 12. The run at 1.5 ps is `signoff sim signoff/mpclk.toml jitter --corner tt` on commit b13e936 with KICK_STEP set to 1.5e-12 and not committed.
 
 ## Runs
 
