@@ -36,7 +36,7 @@ An earlier cut (commit 71c961b) put the tail and supply steps into one run and m
 | kick_residual_fs | 0.0855 | 0.0766 | -10% | 0.164 | 0.0761 | -54% |
 | CPU minutes | 17.51 | 9.93 | -43% | 20.35 | 11.71 | -42% |
 
-Every other figure (band, gain, pump, tail, bias, filter, reference, reference buffer and all supply figures) is unchanged to its last printed digit, since those runs did not change. The kick linearity and the fit's residual measure the simulator's own scatter, not the ring (note "Kick linearity read from time points, not from the ring"). The CPU minutes compare only loosely, because the same deck's CPU time moves with the machine's load. ss was not run at this spacing.
+Every other figure (band, gain, pump, tail, bias, filter, reference, reference buffer and all supply figures) is unchanged to its last printed digit, since those runs did not change. The kick linearity and the fit's residual measure the simulator's own scatter, not the ring (note "Kick linearity read from time points, not from the ring"). The CPU minutes compare only loosely, because the same deck's CPU time moves with the machine's load. At ss the same commit gave rj 2.13351 against 2.13599 ps (-0.12%), the ring line 0.970327 against 0.975773 ps (-0.56%), the checked ring line -0.28%, r0's sensitivity for every source -0.32%, the sensitivity at vring +0.003%, kick linearity 0.40% against 0.91%, and 8.82 against 17.78 CPU minutes.
 
 | runs at tt | time points before | time points after |
 |---|---|---|
