@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from mpclk import loop, measure, noise, spice
+from mpclk import fit, loop, measure, noise, spice
 from mpclk.benches import jitter
 
 KT = noise.BOLTZMANN * 300.15
@@ -63,6 +63,29 @@ def test_kick_shifts_on_the_default_slow_times():
     steps_only, slow, slow_time, _ = noise.kick_shifts(kicked, quiet, KICKS, 0.5 * PERIOD, slow_times=())
     assert slow_time == 0 and not np.any(slow)
     assert np.allclose(steps_only, STEPS, atol=1e-17)
+
+
+def test_kick_shifts_at_the_bench_spacing():
+    # Kicks at the bench's spacing, slow parts of 0.16 ns, the bench's slow times up to the spacing
+    kicks = jitter.kick_times(12, PERIOD, start=1e-9 + 3 * PERIOD)
+    spacing = (jitter.KICK_SPACING + 1 / jitter.KICKS) * PERIOD
+    slow_times = [time for time in jitter.SLOW_TIMES if time <= spacing]
+    shortest = min(time for time in slow_times if time >= 0.5 * PERIOD)
+    kicked, quiet = synthetic_runs(kicks, STEPS, SLOWS, 0.5 * PERIOD, slow_time=shortest)
+    found, slow, slow_time, residual = noise.kick_shifts(kicked, quiet, kicks, 0.5 * PERIOD, slow_times)
+    show("slow times tried", len(slow_times))
+    show("largest error (fs)", np.max(np.abs(found - STEPS - SLOWS)) * 1e15)
+    assert max(slow_times) <= spacing < jitter.SLOW_TIMES[-1]
+    assert slow_time == shortest
+    assert np.allclose(found, STEPS + SLOWS, atol=1e-17)
+    assert residual < 1e-17
+
+
+def test_kick_phases_cover_the_cycle_at_the_bench_spacing():
+    kicks = jitter.kick_times(jitter.KICKS, PERIOD)
+    steps = np.sort(np.round((kicks - kicks[0]) / PERIOD % 1 * jitter.KICKS).astype(int) % jitter.KICKS)
+    show("kick spacing (periods)", (kicks[1] - kicks[0]) / PERIOD)
+    assert np.array_equal(steps, np.arange(jitter.KICKS))
 
 
 def test_kick_shifts_leave_out_an_edge_moved_past_a_kick():
@@ -659,3 +682,47 @@ def test_values_at_phases_wrap_around_the_cycle():
     assert np.allclose(found, [1.0, 1.5, 2.5, 2.0, 4.0])
     with pytest.raises(noise.NoiseError):
         noise.at_phases([0.1, 0.1], [1.0, 2.0], [0.5])
+
+
+# Detector in lock
+
+class DetectorBench:
+    """A stand-in bench that answers the detector deck with two cycles of known timing."""
+
+    vdd = 0.7
+
+    def __init__(self, late_flag=False):
+        self.late_flag, self.decks = late_flag, []
+
+    def run(self, name, deck, stop=None):
+        self.decks.append((name, deck, stop))
+        time = np.arange(0, stop, 0.5e-12)
+        waves = {"time": time, "v(ref)": 0 * time, "v(fb)": 0 * time, "v(up)": 0 * time, "v(dn)": 0 * time,
+                 "v(xpfd.clear)": np.full(time.size, self.vdd), "v(late)": 0 * time, "v(early)": 0 * time}
+        for ref in (0.5e-9, 1.5e-9):
+            fb, clear = ref + 10e-12, ref + 10e-12 + 60e-12 + 70e-12
+            for key, start, end in (("v(ref)", ref, ref + 0.5e-9), ("v(fb)", fb, fb + 0.5e-9),
+                                    ("v(up)", ref + 50e-12, clear + 40e-12), ("v(dn)", fb + 60e-12, clear + 40e-12)):
+                waves[key] = np.maximum(waves[key], np.where((time >= start) & (time < end), self.vdd, 0.0))
+            waves["v(xpfd.clear)"] = np.where((time >= clear) & (time < clear + 70e-12), 0.0, waves["v(xpfd.clear)"])
+            if self.late_flag:
+                waves["v(late)"] = np.where(time >= ref + 0.2e-9, self.vdd, waves["v(late)"])
+        return spice.Result("", {}, waves)
+
+
+def test_detector_in_lock_reads_two_cycles():
+    bench = DetectorBench()
+    fitted = fit.Fit(corner="tt")
+    jitter.detector_in_lock(bench, fitted)
+    (name, deck, stop), = bench.decks
+    show("stop (ns)", stop * 1e9)
+    assert name == "detector" and stop == pytest.approx(2.5e-9)
+    assert deck == fit.detector_deck([0.0, 0.0], fit.DETECTOR_STEPS[0])
+    assert fitted.pfd_tcq_s == pytest.approx(55e-12, abs=1e-12)
+    assert fitted.pfd_treset_s == pytest.approx(70e-12, abs=1e-12)
+    assert fitted.pfd_treset_q_s == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_detector_in_lock_refuses_a_flag():
+    with pytest.raises(measure.MeasureError):
+        jitter.detector_in_lock(DetectorBench(late_flag=True), fit.Fit(corner="tt"))
