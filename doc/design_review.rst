@@ -511,6 +511,11 @@ The clean-clone CI run of commit 01a6732 took about 150 minutes on 8 cores, and 
      - medium
      - Tried and not kept: the hybrid stopped at the first reference cycle whose record settles, read from its raw file as it runs (18% fewer time points at tt, the same record up to the stop). peak_err_pct moved from 2.28 to 2.02%, because the model's peak moves with a 0.018 ps change of the step it is given (note loop-bench-run-time).
      - signoff sim loop at tt and ff on commit 414f712 with that change (not committed): every ten-cycle figure identical, every other figure within 2% except peak_err_pct at tt (2.28 to 2.02%) and settle_err_pct at ff (2.45 to 2.51%). The bench stays over its line (loop-run-time in ``signoff/pending``).
+   * - 75
+     - The jitter bench took 17.51, 17.78 and 20.35 CPU minutes at tt, ss and ff in the final CI run, against 8. Its kicks were two periods and a twentieth apart, and its detector run swept 22 cycles of flag offsets, though the bench reads only the detector's delays in lock.
+     - medium
+     - Kicks one and a half periods and a twentieth apart, on the same twenty phases, with the kick fit's slow parts kept within the spacing (4075 time points a kicked run at tt, against 5095). One period apart moved the ring line by 5.4% at ff, where the slow part is as long as the spacing, and was not kept. The detector deck runs its two cycles at zero offset only (1287 time points against 11731) and still checks that no flag is set in lock (note jitter-bench-run-time).
+     - ``tests/test_jitter.py``: test_kick_shifts_at_the_bench_spacing, test_kick_phases_cover_the_cycle_at_the_bench_spacing, test_detector_in_lock_reads_two_cycles, test_detector_in_lock_refuses_a_flag. signoff sim jitter on commit 6eff6c8: rj 2.0737, 2.1335 and 2.0431 ps at tt, ss and ff, against 2.0762, 2.1360 and 2.0355; the ring line moved -0.68, -0.56 and +1.90%, every supply figure unchanged; the doubled kicks' linearity 0.40, 0.40 and 6.62% (5.24% at ff before) against the bench's 10%. 9.93, 8.82 and 11.71 CPU minutes. The bench stays over its line (jitter-run-time in ``signoff/pending``).
 
 Changes after the review
 ------------------------
