@@ -465,7 +465,7 @@ The run-time cuts of rows 38 to 50 were read diff by diff against the benches' n
      - In the final CI run the lock bench's whole-loop transient was stopped at the bench's time-out of 90 minutes (30 times the patience of 3) after 64 CPU minutes, so lock_typical and power had no value. The 6-bit phase buffers make every bench that runs them dearer, and the duty bench's seeds two at a time put about ten runs on the 8 cores.
      - high
      - The duty bench runs its seeds one at a time again, so each bench holds the one core that the sign-off tool gives it. A lock time-out of 40 minutes was tried and taken back before any run used it, since it only moved the cost (note lock-bench-time-out). The lock's and the duty bench's CPU time stay over their lines (lock-run-time and duty-run-time in ``signoff/pending``).
-     - The clean-clone CI run of the commit that took the workers back (README, run time).
+     - Not run whole on that commit (414f712): its clean-clone CI run ended about two minutes in, when the machine was restarted, and CI stopped the submission's run at its 120 minutes. Row 69 replaces the serial seeds with background workers, and the lock's figures come from the CI run of row 69's commits (README).
 
 CI inside its 120 minutes
 -------------------------
