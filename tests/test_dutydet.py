@@ -138,30 +138,3 @@ def test_missing_chop_state_fails():
 def test_no_circuits_fail():
     with pytest.raises(measure.MeasureError):
         dutydet.worst_figures({})
-
-
-# Clock breakpoints and operating points
-
-def test_edge_breakpoints_fine_then_coarse():
-    offsets = dutydet.edge_offsets()
-    steps = [later - earlier for earlier, later in zip(offsets, offsets[1:])]
-    print(f"{len(offsets)} breakpoints an edge, steps {sorted(set(round(step * 1e12, 6) for step in steps))} ps")
-    assert offsets[0] == 0.0
-    assert offsets[-1] == pytest.approx(dutydet.EDGE + dutydet.EDGE_AFTER)
-    assert all(step == pytest.approx(dutydet.EDGE_POINT) for step, start in zip(steps, offsets)
-               if start < dutydet.EDGE_FINE - 1e-15)
-    assert all(step == pytest.approx(dutydet.EDGE_COARSE_POINT) for step, start in zip(steps, offsets)
-               if start > dutydet.EDGE_FINE - 1e-15)
-    # The ramp itself keeps the fine breakpoints
-    assert dutydet.EDGE_FINE >= dutydet.EDGE
-
-
-def test_operating_point_reads_the_last_table():
-    table = ("Initial Transient Solution\n--------------------------\n\nNode                                   Voltage\n"
-             "----                                   -------\nvdd                                        0.7\n"
-             "xdd.plus                              {plus}\nxdd.held                                     0\n"
-             "vdd#branch                        -4.4e-05\n\n")
-    output = "first run\n" + table.format(plus="0.350572") + "tran\nsecond run\n" + table.format(plus="3.4999e-01")
-    point = dutydet.operating_point(output)
-    assert point == {"vdd": 0.7, "xdd.plus": pytest.approx(0.34999), "xdd.held": 0.0}
-    assert dutydet.operating_point("no table here") == {}

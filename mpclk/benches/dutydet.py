@@ -1,7 +1,6 @@
 """Duty detector thresholds and hysteresis"""
 
 import os
-import re
 import subprocess
 from typing import NamedTuple
 
@@ -12,30 +11,21 @@ from mpclk import measure, mismatch, spice
 PHASES = 8
 CLOCK = 4e-9
 EDGE = 30e-12
-# The operating point is the settled state with the clock low, so the rising edge comes 50 ps after it: over 1 ns
-# before the edge, the difference of the comparator inputs moved by 0.003 uV. Each decision is read 400 ps after its
-# edge starts, while the comparator still holds it. At 0.05 uV from the flip (seed 3, phase 0, chop 0), out came
-# within 10% of its rail 95 ps (tt) and 130 ps (ss) after the edge started, 5 to 8 ps later for each tenfold step
-# closer.
-FIRST_EDGE = 50e-12
-READ_AFTER = 400e-12
-# One decision a run, read after its edge. A held trial of 128 cycles adds the kick that its own decisions leave on
-# the averages and the reference. Measured at tt on the nominal detector of commit eca8a07 (phase 0, chop 0, held 0.5
-# mV above and below the flip for 64 cycles each from the operating point, 5 ps steps over the edges): the sampled
-# difference of the two comparator inputs moved by 0.2 uV over the first 48 cycles, the same way in both runs, and
-# the two runs differed by at most 0.1 uV at the cycles read (1 to 48). The kick is common to both inputs, so the
-# first decision reads what the 128th would, far inside any resolution used here; a detector whose kick is not
-# matched needs this measured again. The hold latch starts at the decision of the side approached from, as the
+# The first rising edge comes a quarter cycle after the operating point, and each decision is read a quarter cycle
+# after the last edge, while the comparator still holds it.
+FIRST_EDGE = CLOCK / 4
+# One decision a run, read a quarter cycle after its edge. A held trial of 128 cycles adds the kick that its own
+# decisions leave on the averages and the reference. Measured at tt on the nominal detector of commit eca8a07 (phase 0,
+# chop 0, held 0.5 mV above and below the flip for 64 cycles each from the operating point, 5 ps steps over the
+# edges): the sampled difference of the two comparator inputs moved by 0.2 uV over the first 48 cycles, the same way in
+# both runs, and the two runs differed by at most 0.1 uV at the cycles read (1 to 48). The kick is common to both
+# inputs, so the first decision reads what the 128th would, far inside any resolution used here; a detector whose kick
+# is not matched needs this measured again. The hold latch starts at the decision of the side approached from, as the
 # previous trial leaves it, so its load on the comparator is the one a trial's decisions see.
 CYCLES = 1
-# Steps above 5 ps fail at the clock edges (timestep too small at node clk), so the clock carries breakpoints over
-# each edge: 5 ps apart up to 60 ps after its start, then 10 ps apart up to 150 ps, and 100 ps steps elsewhere; a
-# run that still fails is repeated at 5 ps. Each breakpoint restarts the step at a tenth of the gap to the next.
-# Breakpoints 10 ps apart from the ramp's end stopped at ff; from 60 ps on they read the same flips to 0.5 uV as 5 ps
-# throughout (seed 3, phase 0, chop 0 at tt, ss and ff).
+# Steps above 5 ps fail at the clock edges (timestep too small at node clk), so the clock carries breakpoints 5 ps
+# apart over each edge and 120 ps after it, and 100 ps steps elsewhere; a run that still fails is repeated at 5 ps.
 EDGE_POINT = 5e-12
-EDGE_FINE = 60e-12
-EDGE_COARSE_POINT = 10e-12
 EDGE_AFTER = 120e-12
 STEP = 100e-12
 FINE_STEP = 5e-12
@@ -44,13 +34,6 @@ OUTPUT_LOAD = 0.6e-15
 # hold latch is held there by .ic at the previous decision: left free, the operating point puts it on its metastable
 # point, from which the transient stops at the first edge.
 MARK = "@@dutydet-done@@"
-# The operating point from zero takes about 260 Newton iterations (its direct attempt fails, then gmin stepping),
-# more than a third of a decision. After the first decision every node gets a nodeset at the last operating point
-# found with the same phase, chop and hold state (or the last one found), and the operating points take about 30
-# iterations. The hold latch keeps only its .ic. The solution is the same to the solver's tolerance: the difference of
-# the comparator inputs moved by 0.15 uV.
-ROW = re.compile(r"^\s*(\S+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-HELD_NODES = ("xdd.held", "xdd.heldbar")
 # Phases after the first start from a bracket one resolution wide around the first phase's flip, widened by doubling
 # on each side that does not hold until it reaches the span's end.
 SPAN = (-0.02, 0.02)
@@ -147,21 +130,15 @@ def search(decide, span, resolution, combos, guess=None, name="detector"):
 
 # ngspice in pipe mode
 
-def edge_offsets():
-    """Breakpoint times over an edge, from its start."""
-    fine = int(round(EDGE_FINE / EDGE_POINT))
-    coarse = int(round((EDGE + EDGE_AFTER - EDGE_FINE) / EDGE_COARSE_POINT))
-    return [index * EDGE_POINT for index in range(fine + 1)] + [EDGE_FINE + index * EDGE_COARSE_POINT
-                                                                for index in range(1, coarse + 1)]
-
-
 def clock_pwl(vdd, cycles):
     """Clock PWL with breakpoints over each edge; low until FIRST_EDGE."""
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
         rise = FIRST_EDGE + cycle * CLOCK
         for edge, start, end in ((rise, 0.0, vdd), (rise + CLOCK / 2, vdd, 0.0)):
-            for offset in edge_offsets():
+            count = int(round((EDGE + EDGE_AFTER) / EDGE_POINT))
+            for index in range(count + 1):
+                offset = index * EDGE_POINT
                 points.append((edge + offset, start + (end - start) * min(offset, EDGE) / EDGE))
     return "pwl(" + " ".join(f"{time:.7g} {value:.6g}" for time, value in points) + ")"
 
@@ -182,55 +159,26 @@ def detector_deck(vdd, cell):
     return "\n".join(lines)
 
 
-def operating_point(output):
-    """Node voltages of the last initial transient solution that ngspice printed, internal nodes left out."""
-    head = output.rfind("Initial Transient Solution")
-    if head < 0:
-        return {}
-    found, rows = {}, False
-    for line in output[head:].split("\n")[1:]:
-        if line.split()[:2] == ["Node", "Voltage"]:
-            rows = True
-        elif rows and (match := ROW.match(line)):
-            if "#" not in match[1]:
-                found[match[1]] = float(match[2])
-        elif rows and found:
-            break
-    return found
-
-
 class PipeRun:
     """One ngspice in pipe mode that runs every decision of one detector, each a transient of CYCLES clock cycles
     from the operating point at the held levels."""
 
     def __init__(self, bench, text, cell, name):
-        self.bench, self.name, self.text, self.cell = bench, name, text, cell
+        self.bench, self.name = bench, name
         self.deck, self.log = bench.folder / f"{name}.sp", bench.folder / f"{name}.log"
         self.decisions, self.retries = 0, 0
-        self.nodes, self.points, self.last_point = [], {}, None
-        self.process = None
         bench.folder.mkdir(parents=True, exist_ok=True)
-        self.log.write_text("")
-        self.start()
-
-    def start(self):
-        """Write the deck (with a nodeset for every node once they are known) and start ngspice on it."""
-        bench = self.bench
         vdd = bench.vdd
         parameters = {f"level{k}": vdd / 2 for k in range(PHASES)}
         parameters.update({f"select{bit}": 0.0 for bit in range(3)}, chopped=0.0, held=0.0)
-        parameters.update({f"nodeset{index}": self.last_point[node] for index, node in enumerate(self.nodes)})
-        lines = [f"* {self.name} at {bench.corner}", f'.include "{bench.header}"', f'.include "{bench.netlist}"',
-                 self.text, ".param " + " ".join(f"{key}={value:.9g}" for key, value in parameters.items()),
-                 detector_deck(vdd, self.cell)]
-        if self.nodes:
-            lines.append("* operating point from the last one found")
-            lines += [f".nodeset v({node})={{nodeset{index}}}" for index, node in enumerate(self.nodes)]
-        self.deck.write_text("\n".join(lines + [".end"]) + "\n")
+        lines = [f"* {name} at {bench.corner}", f'.include "{bench.header}"', f'.include "{bench.netlist}"', text,
+                 ".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()),
+                 detector_deck(vdd, cell), ".end"]
+        self.deck.write_text("\n".join(lines) + "\n")
+        self.log.write_text("")
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         environment.setdefault("SPICE_USERINIT_DIR", str(spice.ROOT))
-        print(f"{self.name}: ngspice at {bench.corner} in pipe mode" + (", with nodesets" if self.nodes else ""),
-              flush=True)
+        print(f"{name}: ngspice at {bench.corner} in pipe mode", flush=True)
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=bench.folder, env=environment,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, errors="replace", bufsize=1)
@@ -264,16 +212,12 @@ class PipeRun:
         values = {f"level{k}": vdd / 2 + (level if k == phase else 0.0) for k in range(PHASES)}
         values.update({f"select{bit}": vdd * (phase >> bit & 1) for bit in range(3)}, chopped=vdd * chop,
                       held=vdd if previous else 0.0)
-        # Start from the last operating point of the same phase, chop and hold state
-        state = (phase, chop, previous)
-        guess = self.points.get(state, self.last_point)
-        values.update({f"nodeset{index}": guess[node] for index, node in enumerate(self.nodes)})
-        read = FIRST_EDGE + (CYCLES - 1) * CLOCK + READ_AFTER
+        read = FIRST_EDGE + (CYCLES - 1) * CLOCK + CLOCK / 4
         stop = read + 2 * FINE_STEP
         commands = [f"alterparam {key}={value:.9g}" for key, value in values.items()] + ["reset"]
         self.decisions += 1
         for attempt, step in enumerate((STEP, FINE_STEP)):
-            output = self.send(commands + ["destroy all", "save out", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            output = self.send(commands + ["destroy all", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                                            f"meas tran decided find v(out) at={read:.6g}"], check=False)
             failed = spice.ERRORS.search(output) or spice.FAILED_MEASURE.search(output) or "decided" not in output
             if not failed:
@@ -290,19 +234,7 @@ class PipeRun:
         out = float(values["decided"])
         if 0.2 * vdd < out < 0.8 * vdd:
             raise spice.SimulationError(f"{self.name}: out at {out:.3f} V is no decision ({level * 1e3:+.4f} mV)")
-        self.keep(state, operating_point(output))
         return (out > vdd / 2) != bool(chop)
-
-    def keep(self, state, point):
-        """Keep a decision's operating point; after the first, restart ngspice on a deck with a nodeset a node."""
-        point = {node: value for node, value in point.items() if node not in HELD_NODES}
-        if self.nodes and any(node not in point for node in self.nodes):
-            raise spice.SimulationError(f"{self.name}: the operating point printed lacks some nodes; see {self.log}")
-        self.points[state], self.last_point = point, point
-        if not self.nodes and point:
-            self.nodes = sorted(point)
-            self.close()
-            self.start()
 
     def close(self):
         if self.process is not None:
