@@ -494,8 +494,8 @@ The clean-clone CI run of commit 01a6732 took about 150 minutes on 8 cores, and 
    * - 71
      - The duty detector's bench took 11 to 13 CPU minutes a corner: each of about 1,800 decisions waited 1 ns before its clock edge and 0.86 ns after the comparator had settled, and found its operating point from zero (258 of its 667 Newton iterations).
      - low
-     - Each decision runs 0.46 ns (edge at 50 ps, read 400 ps after it), the clock's breakpoints are 10 ps apart from 60 ps after the edge, and each operating point starts from a nodeset at the last one found with the same phase, chop and hold state. The duty bench's detector step runs the same code (note dutydet-bench-run-time).
-     - ``tests/test_dutydet.py``. signoff sim dutydet at tt on commit bd2e3cb: every flip and figure as in the CI run of 01a6732 (offset 0.189062 mV, hysteresis 0.025 mV), 6.23 CPU minutes against 11.29; 344 against 652 Newton iterations and 120 against 169 time points a decision in a hand script. Hand runs at ss and ff read the CI run's flips.
+     - Tried and taken back: each decision run for 0.46 ns with 10 ps breakpoints from 60 ps after the edge, its operating point started from the nodesets of the last one found. At tt it read every flip as before in 6.23 CPU minutes against 11.29, but at ss it stopped at its first time point (note dutydet-bench-run-time). The decisions run as before.
+     - The clean-clone CI run of commit 0b0d1ab: the dutydet bench at ss and the duty bench's detector step at ss stopped on seed 1, ph0, chop 0 ("Timestep too small; initial timepoint"), which failed both benches at ss; tt and ff ran through (offset 0.189 and 0.183 mV, hysteresis 0.025 mV). After the revert, signoff sim dutydet and duty at ss: see the README.
    * - 72
      - The osc bench took 20.65, 18.32 and 29.75 CPU minutes at tt, ss and ff in the final CI run, against 8. Every slot settled 0.3 ns, the time ss needs, and the slot after the step of vctrl ran twice. Band 0 at ss, the first slot after the ring's start, read 1.21897 GHz at 1.8 ns against 1.23806 GHz settled, so fmin at ss read 1.54% low, and the largest band step (3.88%) and least overlap (75.23%) at ss came from that slot.
      - medium
