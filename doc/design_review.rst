@@ -489,8 +489,8 @@ The clean-clone CI run of commit 01a6732 took about 150 minutes on 8 cores, and 
    * - 70
      - The planted SDC fault ran the whole flow at a 4 ps clock for 48.5 CPU minutes, 32 minutes after the specification's runs had ended.
      - high
-     - The flow bench reads clk_ref's period from the constraints after synthesis and stops unless it is the reference's 4000 ps. The fault no longer shows that a negative routed setup slack is read as negative (note flow-run-time).
-     - bash flow/run.sh on the tree of commit a4cb547: clk_ref_period_ps 4000, setup 1.6622 ns, hold 0.0196 ns, 173 violations, as before. With the fault patched in, the bench stops after 38 s (0.6 CPU minutes). In a run of signoff run --only faults on a clone of commit a4cb547, stopped by hand once its fault runs had ended, the fault's flow run ended there with "the constraints set clk_ref at 4.000000 ps"; the verdict on it comes from the whole CI run (README).
+     - Tried and taken back: the flow bench read clk_ref's period after synthesis and stopped unless it was 4000 ps. The sign-off tool counts a bench that stops as giving no value, not as flow_setup going from pass to fail, so the fault was no longer caught. The fault runs the whole flow again; the router now runs four threads, which gave the same figures, so that the fault's route is shorter on the otherwise idle machine (note flow-run-time).
+     - The clean-clone CI run of commit 0b0d1ab: "fail sdc_period_ns: no item of spec:flow_setup went from pass to fail", the faults took 273 s. bash flow/run.sh on the tree of commit 414f712 with four router threads: setup 1.6622 ns, hold 0.0196 ns, 173 violations, as with two. The faults have not been run whole since the period reading was taken out.
    * - 71
      - The duty detector's bench took 11 to 13 CPU minutes a corner: each of about 1,800 decisions waited 1 ns before its clock edge and 0.86 ns after the comparator had settled, and found its operating point from zero (258 of its 667 Newton iterations).
      - low
