@@ -470,7 +470,7 @@ The run-time cuts of rows 38 to 50 were read diff by diff against the benches' n
 CI inside its 120 minutes
 -------------------------
 
-The clean-clone CI run of commit 01a6732 took about 150 minutes on 8 cores, and the CI run of the submission after commit 414f712 was stopped at its 120. The specification's benches printed about 740 CPU minutes, and the faults ran for 32 minutes after them. Three things set that time: the duty bench's corners, each about 100 CPU minutes on one core from the 24th minute (ss and ff start when the phase runs end), the planted SDC fault, which ran the whole flow after every other run had ended, and the benches' CPU time in all. The rows below cut the first two and part of the third. No check, seed, corner or step was changed.
+The clean-clone CI run of commit 01a6732 took about 150 minutes on 8 cores, and the CI run of the submission after commit 414f712 was stopped at its 120. The specification's benches printed about 740 CPU minutes, and the faults ran for 32 minutes after them. Three things set that time: the duty bench's corners, each about 100 CPU minutes on one core from the 24th minute (ss and ff start when the phase runs end), the planted SDC fault, which ran the whole flow after every other run had ended, and the benches' CPU time in all. The rows below cut the first and part of the third; the cut of the second and the detector's cut were taken back after the clean-clone CI run of commit 0b0d1ab, which took 84.5 minutes with them (README). No check, seed or corner was changed.
 
 .. list-table::
    :header-rows: 1

@@ -15,27 +15,27 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-The figures in this table come from two clean-clone CI runs (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores). Every row but lock_typical and power comes from the run of commit 01a6732, whose lock bench was stopped by its time-out (note lock-bench-time-out); those two rows come from the run of commit c65f4d5. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+The figures in this table come from the clean-clone CI run of commit 0b0d1ab (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores), except the duty and dutydet rows at ss. In that run the detector's shorter decisions, since taken back, stopped the duty and dutydet benches at ss (design review row 71), so those two cells come from the CI run of commit 01a6732, whose detector code is the one in force again. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| lowest frequency reached (range_low) | at most 2.5 GHz | 1.733 | 1.219 | 2.451 | osc | met |
+| lowest frequency reached (range_low) | at most 2.5 GHz | 1.733 | 1.238 | 2.451 | osc | met |
 | highest frequency reached (range_high) | at least 3.25 GHz | 5.257 | 3.667 | 7.599 | osc | met |
-| least overlap of adjacent bands (band_overlap) | at least 20% | 85.5 | 75.2 | 86.6 | osc | met |
+| least overlap of adjacent bands (band_overlap) | at least 20% | 85.5 | 83.5 | 86.6 | osc | met |
 | largest rise of frequency over temperature (drift_high) | at most 2% | 0.85 | 1.53 | 0.90 | drift | met |
 | largest fall of frequency over temperature (drift_low) | at least -2% | -1.80 | -1.95 | -1.67 | drift | met |
 | vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 81.6 | 79.8 | 13.9 | drift | met |
 | band reference's flat leg over temperature (bias_flat, own row) | at most 0.3% | 0.166 | 0.322 | 0.294 | bias | missed at ss, in pending |
 | band reference's rise with temperature (bias_tempco, own row) | 830 to 1000 ppm/°C | 862 | 846 | 910 | bias | met |
-| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 1.072 | 1.337 | 0.983 | phase | met; stretch met at ff only, in pending |
-| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 0.242 | 0.219 | 0.201 | duty | met |
-| duty detector's offset after the chop, ten seeds (dutydet_offset, own row) | at most 1 mV | 0.189 | 0.155 | 0.183 | dutydet | met |
-| duty detector's hysteresis, ten seeds (dutydet_hysteresis, own row) | at most 0.5 mV | 0.025 | 0.025 | 0.025 | dutydet | met |
-| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.08 | 2.14 | 2.04 | jitter | met |
+| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 1.071 | 1.337 | 0.986 | phase | met; stretch met at ff only, in pending |
+| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 0.253 | 0.219 (01a6732) | 0.149 | duty | met |
+| duty detector's offset after the chop, ten seeds (dutydet_offset, own row) | at most 1 mV | 0.189 | 0.155 (01a6732) | 0.183 | dutydet | met |
+| duty detector's hysteresis, ten seeds (dutydet_hysteresis, own row) | at most 0.5 mV | 0.025 | 0.025 (01a6732) | 0.025 | dutydet | met |
+| random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.07 | 2.13 | 2.04 | jitter | met |
 | supply-induced jitter, 10 mV at 1 MHz (supply_jitter, own row) | at most 10 ps rms | 26.6 | 88.7 | 13.9 | jitter | missed, in pending |
 | reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -75.9 | spur | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
-| supply power at 3.25 GHz in lock (power) | at most 35 mW | 2.58 |  |  | lock | met |
+| supply power at 3.25 GHz in lock (power) | at most 35 mW | 3.40 |  |  | lock | met |
 | loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
 | model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 2.3 | 16.1 | 6.5 | loop | met |
 | model against transistors, settling after a phase step (agree_settle) | at most 20% | 11.7 | 14.4 | 2.5 | loop | met |
@@ -51,34 +51,37 @@ The figures in this table come from two clean-clone CI runs (`signoff run signof
 | worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
 | routing and rule violations of the routed logic (flow_violations) | 0 | 173 |  |  | flow | missed, in pending |
 
-Random jitter (2.04 to 2.13 ps rms, inside the stretch row of 2.5 ps) and phase spacing (0.98 to 1.34 ps) meet their rows at every corner. Duty after trim meets its row at every corner, 0.24% at worst against 1%. The supply-induced jitter (the project's own row supply_jitter, 10 ps), the bias's flat leg at ss and the routed logic's rule deck items miss and stand in `signoff/pending` with their best figures and attempts. The drift rows are met with thin margins (-1.95% at ss, a hold margin of 14 mV at ff), and the design's own aim of 1.5% is not reached (note ring-drift-scaled). The datasheet (doc/datasheet.md) gives each bench's figures, power by block, jitter by source, the spacing split by source and the supply sensitivity against frequency, from the runs that it names.
+Random jitter (2.04 to 2.13 ps rms, inside the stretch row of 2.5 ps) and phase spacing (0.99 to 1.34 ps) meet their rows at every corner. Duty after trim meets its row at every corner, 0.25% at worst against 1%. The supply-induced jitter (the project's own row supply_jitter, 10 ps), the bias's flat leg at ss and the routed logic's rule deck items miss and stand in `signoff/pending` with their best figures and attempts. The drift rows are met with thin margins (-1.95% at ss, a hold margin of 14 mV at ff), and the design's own aim of 1.5% is not reached (note ring-drift-scaled). The datasheet (doc/datasheet.md) gives each bench's figures, power by block, jitter by source, the spacing split by source and the supply sensitivity against frequency, from the runs that it names.
 
 ## Run time
 
-The CPU minutes of each bench run in the clean-clone CI run of commit c65f4d5, as its benches printed them (`python -m mpclk.runtime build/signoff/mpclk`, which CI prints at its end). That run took 4427 s for the specification and 962 s for the faults on 8 cores. The lock run sets the wall time, and its rows come first in the locked limits, so it starts first. The whole stays over the plan's 265 CPU minutes (row ci-cpu-total in `signoff/pending`), and each bench over its line has a `*-run-time` row there. Since that run, the osc bench's slots settle 0.3 ns again, which cost about a tenth of its time (10.77 CPU minutes at ss on commit d83a3f5).
+The CPU minutes of each bench run in the clean-clone CI run of commit 0b0d1ab, as its benches printed them (`python -m mpclk.runtime build/signoff/mpclk`, which CI prints at its end; that run stopped before printing it, so it was run by hand on the run's folder). That run took 4716 s for the specification and 273 s for the faults on 8 cores, 84.5 minutes in all, and its processes took 584.6 CPU minutes (user time). The duty bench's seeds run in four workers, three of them at nice 19 until every seed has started, so they use cores that no other run wants (design review row 69), and the lock run, whose rows come first in the locked limits, ended last, about 78 minutes in. The whole stays over the plan's 265 CPU minutes (row ci-cpu-total in `signoff/pending`), and each bench over its line has a `*-run-time` row there.
+
+Two changes of that run were taken back after it, and CI will take longer than it did. The detector's shorter decisions stopped the duty and dutydet benches at ss, which had no figure there; with the decisions as before, the detector adds about 5 CPU minutes a corner to each of the two benches (11.3 to 13.0 for dutydet and 10.5 to 11.6 for the duty bench's detector step in the run of commit 01a6732). The planted SDC fault stopped the flow bench at a clock-period reading, which the sign-off tool did not count as caught (row 70), so the fault runs the whole flow again, 48.5 CPU minutes and about 32 minutes of wall time in the run of commit 01a6732, after every specification run has ended. A whole CI run of the tree with both taken back has not been made; from the two runs, it would take about 115 minutes on 8 cores.
 
 | bench | tt | ss | ff | once | sum |
 |---|---|---|---|---|---|
-| duty | 36.9 | 37.4 | no figure |  | 74.3 and 1 run with no figure |
-| lock | 69.1 |  |  |  | 69.1 |
-| loop | 16.9 | 20.0 | 20.1 |  | 57.0 |
-| phase | 15.1 | 15.3 | 16.8 |  | 47.1 |
-| jitter | 12.8 | 12.1 | 14.9 |  | 39.8 |
-| osc | 10.2 | 8.9 | 16.0 |  | 35.1 |
-| flow | 18.8 |  |  |  | 18.8 |
-| drift | 5.2 | 5.3 | 8.0 |  | 18.5 |
-| spur | 4.6 | 4.6 | 7.0 |  | 16.2 |
+| duty | 68.3 | no figure | 72.4 |  | 140.7 and 1 run with no figure |
+| loop | 22.5 | 22.2 | 31.1 |  | 75.8 |
+| lock | 75.2 |  |  |  | 75.2 |
+| phase | 17.5 | 16.8 | 19.5 |  | 53.8 |
+| osc | 14.7 | 16.8 | 17.7 |  | 49.3 |
+| jitter | 10.7 | 10.7 | 12.3 |  | 33.7 |
+| flow | 30.8 |  |  |  | 30.8 |
+| drift | 6.7 | 6.8 | 8.9 |  | 22.4 |
 | model | 4.9 | 5.4 | 5.4 |  | 15.6 |
-| pfd | 1.7 | 1.4 | 3.1 |  | 6.2 |
-| logic | 0.2 |  |  |  | 0.2 |
+| spur | 4.2 | 4.1 | 5.4 |  | 13.8 |
+| dutydet | 5.3 | no figure | 5.3 |  | 10.6 and 1 run with no figure |
+| pfd | 1.7 | 1.4 | 3.1 |  | 6.3 |
+| logic | 0.4 |  |  |  | 0.4 |
 | bias | 0.0 | 0.0 | 0.0 |  | 0.0 |
-| specification, in all | | | | | 397.9 and 1 run with no figure |
-| fault cp_mirror (model tt) | | | | | 3.7 |
+| specification, in all | | | | | 528.3 and 2 runs with no figure |
+| fault cp_mirror (model tt) | | | | | 4.4 |
 | fault ptat_open (bias ff, bias ss, bias tt) | | | | | 0.0 |
-| fault sdc_period_ns (flow tt) | | | | | 24.2 |
-| fault search_inverted (logic tt) | | | | | 0.2 |
-| faults, in all | | | | | 28.2 |
-| benches, in all | | | | | 426.1 and 1 run with no figure |
+| fault sdc_period_ns (flow tt) | | | | | 0.0 and 1 run with no figure |
+| fault search_inverted (logic tt) | | | | | 0.3 |
+| faults, in all | | | | | 4.7 and 1 run with no figure |
+| benches, in all | | | | | 533.0 and 3 runs with no figure |
 
 ## Release check
 
@@ -105,7 +108,7 @@ These commands do all the set-up on a fresh machine:
 
 The commands were checked on a clean clone of commit 53473af with an empty HOME: `make logic`, `make area`, `make decks`, `make model-bench` and `make flow` ran through. `make phase-noise` stopped after its bench, because `signoff sim` exits non-zero while the jitter row is missed; commit a75a760 lets the plot step run after it, and that step was run by hand on the clone's jitter run. `make lock`, `make plant` and `make doubled` were not run in that check (40, 29 and several hundred CPU minutes), and `make test` is what CI runs.
 
-`.ci/run` calls `make test`, then prints the CPU minutes of each bench run, its wall time and the CPU time of everything it ran. On a clean clone of commit c65f4d5 with an empty HOME it ran from 01:27 to 03:02 UTC (about 95 minutes) on 8 cores, and its last line was `SIGNOFF FAIL`, because the sign-off tool voided the loop bench's run at ff (design review row 49, mended on commit 4d38ba1 and rerun by `signoff sim`, not by a whole CI run). The benches printed 397.9 CPU minutes for the specification and 28.2 for the faults, against the plan's 265 (row ci-cpu-total in `signoff/pending`); most of it is the lock bench (69 CPU minutes), the duty bench (about 37 CPU minutes a corner), and the loop, phase and jitter benches (12 to 20 a corner). `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
+`.ci/run` calls `make test`, then prints the CPU minutes of each bench run, its wall time and the CPU time of everything it ran. On a clean clone of commit 0b0d1ab with an empty HOME it ran from 22:55 to 00:19 UTC (84.5 minutes) on 8 cores, and its last line was `SIGNOFF FAIL`: the duty and dutydet benches stopped at ss, and the SDC fault was not counted as caught (design review rows 70 and 71, both taken back since). Every other row was met or is in `signoff/pending`. `make decks` runs every block deck under benches/ once and keeps the logs in build/decks. The behavioural loop runs by hand with `python -m mpclk.behave --n 13`, and model/README.md describes it.
 
 Each design failure met on the way is kept as a short note under doc/notes/, and the design review, with the test or run that covers each finding, is doc/design_review.rst. The datasheet is doc/datasheet.md, and the logic is described in rtl/README.md.
 

@@ -89,6 +89,8 @@ A row that is not met, or whose bench is not built yet, is listed in `signoff/pe
 
 All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 12c5b6f (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the flow bench's run of section Routed logic, on the routed layout of the logic; no other figure comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
+The osc bench of that run read band 0 at ss from a ring still starting (its first reading began at 1.8 ns), so range_low and band_overlap at ss read low. With the first reading at 3 ns they are 1.238 GHz and 83.5% (clean-clone CI run of commit 0b0d1ab, design review row 72), and the README gives the latest run's figures for every row.
+
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
 | lowest frequency reached (range_low) | at most 2.5 GHz | 1.732 | 1.221 | 2.450 | osc | met |
