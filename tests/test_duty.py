@@ -506,3 +506,20 @@ def test_tagged_stream_tags_whole_lines_only():
     stream.write("units_s4: ")
     stream.write("ngspice at tt\n  ph0 duty\nat codes\n")
     assert out.getvalue() == "[seed 4] units_s4: ngspice at tt\n[seed 4]   ph0 duty\n[seed 4] at codes\n"
+
+
+def slow_or_failing_seed(bench, band, vctrl, seed, period, state, cpu):
+    """Seed 13 fails at once; every other seed sleeps far longer than the test waits."""
+    if seed == 13:
+        raise spice.SimulationError(f"table_s{seed}: the transient stopped")
+    subprocess.run(["sleep", "60"], check=True)
+    return {}
+
+
+def test_run_seeds_stops_the_running_seeds_on_a_failure(tmp_path):
+    print("run_seeds: seed 13 fails while seed 1 sleeps in the other worker")
+    bench = spice.Bench(tmp_path / "h", tmp_path / "n", tmp_path, "tt", 0.7, 25.0, {})
+    started = time.monotonic()
+    with pytest.raises(spice.SimulationError, match="table_s13"):
+        duty.run_seeds(slow_or_failing_seed, bench, 7, 0.3, (1, 13), 1 / 3.25e9, "", workers=2)
+    assert time.monotonic() - started < 30

@@ -3,6 +3,7 @@
 import concurrent.futures
 import multiprocessing
 import os
+import signal
 import sys
 import zlib
 from pathlib import Path
@@ -623,6 +624,16 @@ def restore_priority(pids):
     return count
 
 
+def stop_workers(pids):
+    """Kill the workers and every process below them, the lowest first."""
+    for pid in pids:
+        for member in reversed(process_tree(pid)):
+            try:
+                os.kill(member, signal.SIGKILL)
+            except ProcessLookupError:
+                continue
+
+
 def run_seeds(function, bench, band, vctrl, seeds, period, state, workers=SEED_WORKERS, nice=BACKGROUND_NICE):
     """Every seed's run in worker processes, returned in seed order with the CPU minutes summed by stage.
 
@@ -649,7 +660,9 @@ def run_seeds(function, bench, band, vctrl, seeds, period, state, workers=SEED_W
                     except PermissionError:
                         print(f"{left} seeds left: the workers' priority could not be raised again", flush=True)
         except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
+            # Stop the seeds still running, since a worker at low priority may take long to end its seed
+            pool.shutdown(wait=False, cancel_futures=True)
+            stop_workers([pid for pid in pids[:count.value] if pid])
             raise
     return {seed: found[seed] for seed in seeds}, cpu
 
