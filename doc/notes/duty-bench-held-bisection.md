@@ -78,4 +78,4 @@ The clean-clone CI run of commit 7f5ebb7 stopped the bench at tt in its warm-up:
 
 In the clean-clone CI run of commit ce4a4e2, stopped by hand after about 100 minutes, the bench took 7 to 11 CPU minutes a seed at each corner, with eight benches and other runs on the 8 cores (seed 7 at tt ended 71.1 CPU minutes into the run, seed 3 at ff 42.3), so one corner holds a core for about 100 minutes. Commit c78bbaf ran the seeds two at a time in worker processes, each from the same warm state. A hand run of three seeds at tt gave the same trimmed duties as the serial run, and the clean-clone CI run of commit 01a6732 ended the bench at tt, ss and ff (99.2, 93.3 and 106.8 CPU minutes). But the sign-off tool starts one run a core, so the three duty corners' second workers put about ten runs on the 8 cores, and the lock bench's whole-loop transient, at about 80% of a core, was stopped by its 90-minute time-out after 64 CPU minutes (note lock-bench-time-out). A bench that takes more than its one core at the same priority only moves its cost onto the others, so commit 414f712 ran the seeds one at a time again.
 
-A serial corner, though, holds its core for about 100 minutes from the 24th minute of the run (ss and ff start when the phase runs end), which alone takes the whole CI run past 120 minutes. The seeds now run in four worker processes (duty.run_seeds, SEED_WORKERS). The first keeps the bench's priority, and the other three run at nice 19, so they take only cores that no other run wants and the lock and the other benches keep theirs. Once every seed has started, the bench sets every worker and its ngspice run back to its own priority, so the last seeds never wait on a starved worker. The figures do not depend on the number of workers, since each seed starts from the same warm state and reads nothing of another's. The CPU time stays what it is; the wall time falls as far as idle cores allow. When a seed fails, the bench kills the seeds still running: in the clean-clone CI run of commit 0b0d1ab the run at ss failed on seed 1's detector step about 15 minutes in, and then waited until the 71st minute for seeds held by starved workers at nice 19.
+A serial corner, though, holds its core for about 100 minutes from the 24th minute of the run (ss and ff start when the phase runs end), which alone takes the whole CI run past 120 minutes. The seeds now run in four worker processes (duty.run_seeds, SEED_WORKERS). The first keeps the bench's priority, and the other three run at nice 19, so they take only cores that no other run wants and the lock and the other benches keep theirs. Once every seed has started, the bench sets every worker and its ngspice run back to its own priority, so the last seeds never wait on a starved worker. The figures do not depend on the number of workers, since each seed starts from the same warm state and reads nothing of another's. The CPU time stays what it is; the wall time falls as far as idle cores allow. When a seed fails, the bench kills the seeds still running: in the clean-clone CI run of commit 0b0d1ab the run at ss failed on seed 1's detector step 24 minutes into the CI run (8 minutes after it started), and then waited until the 71st minute for seeds held by starved workers at nice 19.
