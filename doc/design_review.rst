@@ -495,7 +495,7 @@ The clean-clone CI run of commit 01a6732 took about 150 minutes on 8 cores, and 
      - The duty detector's bench took 11 to 13 CPU minutes a corner: each of about 1,800 decisions waited 1 ns before its clock edge and 0.86 ns after the comparator had settled, and found its operating point from zero (258 of its 667 Newton iterations).
      - low
      - Tried and taken back: each decision run for 0.46 ns with 10 ps breakpoints from 60 ps after the edge, its operating point started from the nodesets of the last one found. At tt it read every flip as before in 6.23 CPU minutes against 11.29, but at ss it stopped at its first time point (note dutydet-bench-run-time). The decisions run as before.
-     - The clean-clone CI run of commit 0b0d1ab: the dutydet bench at ss and the duty bench's detector step at ss stopped on seed 1, ph0, chop 0 ("Timestep too small; initial timepoint"), which failed both benches at ss; tt and ff ran through (offset 0.189 and 0.183 mV, hysteresis 0.025 mV). After the revert, signoff sim dutydet and duty at ss: see the README.
+     - The clean-clone CI run of commit 0b0d1ab: the dutydet bench at ss and the duty bench's detector step at ss stopped on seed 1, ph0, chop 0 ("Timestep too small; initial timepoint"), which failed both benches at ss; tt and ff ran through (offset 0.189 and 0.183 mV, hysteresis 0.025 mV). After the revert (commit 164f8e1), signoff sim dutydet at ss: offset 0.1547 mV, hysteresis 0.025 mV, and signoff sim duty at ss: err_max 0.2187%, both as in the CI run of commit 01a6732.
    * - 72
      - The osc bench took 20.65, 18.32 and 29.75 CPU minutes at tt, ss and ff in the final CI run, against 8. Every slot settled 0.3 ns, the time ss needs, and the slot after the step of vctrl ran twice. Band 0 at ss, the first slot after the ring's start, read 1.21897 GHz at 1.8 ns against 1.23806 GHz settled, so fmin at ss read 1.54% low, and the largest band step (3.88%) and least overlap (75.23%) at ss came from that slot.
      - medium

@@ -15,7 +15,7 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-The figures in this table come from the clean-clone CI run of commit 0b0d1ab (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores), except the duty and dutydet rows at ss. In that run the detector's shorter decisions, since taken back, stopped the duty and dutydet benches at ss (design review row 71), so those two cells come from the CI run of commit 01a6732, whose detector code is the one in force again. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+The figures in this table come from the clean-clone CI run of commit 0b0d1ab (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores), except the duty and dutydet rows at ss. In that run the detector's shorter decisions, since taken back, stopped the duty and dutydet benches at ss (design review row 71), so those cells, marked (sim), come from `signoff sim signoff/mpclk.toml duty --corner ss` and `... dutydet --corner ss` on commit 164f8e1, which takes that change back (duty 0.2187%, 60.2 CPU minutes; detector offset 0.1547 mV, hysteresis 0.025 mV, 8.0 CPU minutes; the same figures as the CI run of commit 01a6732). The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
@@ -28,9 +28,9 @@ The figures in this table come from the clean-clone CI run of commit 0b0d1ab (`s
 | band reference's flat leg over temperature (bias_flat, own row) | at most 0.3% | 0.166 | 0.322 | 0.294 | bias | missed at ss, in pending |
 | band reference's rise with temperature (bias_tempco, own row) | 830 to 1000 ppm/°C | 862 | 846 | 910 | bias | met |
 | worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 1.071 | 1.337 | 0.986 | phase | met; stretch met at ff only, in pending |
-| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 0.253 | 0.219 (01a6732) | 0.149 | duty | met |
-| duty detector's offset after the chop, ten seeds (dutydet_offset, own row) | at most 1 mV | 0.189 | 0.155 (01a6732) | 0.183 | dutydet | met |
-| duty detector's hysteresis, ten seeds (dutydet_hysteresis, own row) | at most 0.5 mV | 0.025 | 0.025 (01a6732) | 0.025 | dutydet | met |
+| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 0.253 | 0.219 (sim) | 0.149 | duty | met |
+| duty detector's offset after the chop, ten seeds (dutydet_offset, own row) | at most 1 mV | 0.189 | 0.155 (sim) | 0.183 | dutydet | met |
+| duty detector's hysteresis, ten seeds (dutydet_hysteresis, own row) | at most 0.5 mV | 0.025 | 0.025 (sim) | 0.025 | dutydet | met |
 | random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.07 | 2.13 | 2.04 | jitter | met |
 | supply-induced jitter, 10 mV at 1 MHz (supply_jitter, own row) | at most 10 ps rms | 26.6 | 88.7 | 13.9 | jitter | missed, in pending |
 | reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -75.9 | spur | met |
