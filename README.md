@@ -57,7 +57,7 @@ Random jitter (2.04 to 2.13 ps rms, inside the stretch row of 2.5 ps) and phase 
 
 The CPU minutes of each bench run in the clean-clone CI run of commit 0b0d1ab, as its benches printed them (`python -m mpclk.runtime build/signoff/mpclk`, which CI prints at its end; that run stopped before printing it, so it was run by hand on the run's folder). That run took 4716 s for the specification and 273 s for the faults on 8 cores, 84.5 minutes in all, and its processes took 584.6 CPU minutes (user time). The duty bench's seeds run in four workers, three of them at nice 19 until every seed has started, so they use cores that no other run wants (design review row 69), and the lock run, whose rows come first in the locked limits, ended last, about 78 minutes in. The whole stays over the plan's 265 CPU minutes (row ci-cpu-total in `signoff/pending`), and each bench over its line has a `*-run-time` row there.
 
-Two changes of that run were taken back after it, and CI will take longer than it did. The detector's shorter decisions stopped the duty and dutydet benches at ss, which had no figure there; with the decisions as before, the detector adds about 5 CPU minutes a corner to each of the two benches (11.3 to 13.0 for dutydet and 10.5 to 11.6 for the duty bench's detector step in the run of commit 01a6732). The planted SDC fault stopped the flow bench at a clock-period reading, which the sign-off tool did not count as caught (row 70), so the fault runs the whole flow again, 48.5 CPU minutes and about 32 minutes of wall time in the run of commit 01a6732, after every specification run has ended. A whole CI run of the tree with both taken back has not been made; from the two runs, it would take about 115 minutes on 8 cores.
+Two changes of that run were taken back after it, and CI will take longer than it did. The detector's shorter decisions stopped the duty and dutydet benches at ss, which had no figure there; with the decisions as before, the detector adds about 5 CPU minutes a corner to each of the two benches (11.3 to 13.0 for dutydet and 10.5 to 11.6 for the duty bench's detector step in the run of commit 01a6732). The planted SDC fault stopped the flow bench at a clock-period reading, which the sign-off tool did not count as caught (row 70), so the fault runs the whole flow again, 48.5 CPU minutes and about 32 minutes of wall time in the run of commit 01a6732, after every specification run has ended. The fault's flow run with the router at four threads took 19.4 minutes and 35.2 CPU minutes by hand (bash flow/run.sh on a patched copy of commit 332f02a, with four ngspice runs beside it), with the same figures as before (setup -1.1282 ns, hold -0.0911 ns, 201 violations). A whole CI run of the tree with both taken back has not been made; from these runs it would take about 105 minutes on 8 cores.
 
 | bench | tt | ss | ff | once | sum |
 |---|---|---|---|---|---|

@@ -23,3 +23,5 @@ The wall and CPU times were taken with several ngspice runs on the machine and m
 ## Taken back
 
 The clean-clone CI run of commit 0b0d1ab took the fault's run of the bench to its stop in about half a minute, but the sign-off tool did not count the fault as caught: "no item of spec:flow_setup went from pass to fail", since a bench that stops gives no value, which the tool counts apart from a failed row. The period reading is taken out again, the fault runs the whole flow and reads its negative routed slack as before, and the fault's text says so again. The router runs four threads instead of two, which gave the same figures on the real constraints (the second row of the table above) and shortens the route when the fault's flow runs with the machine otherwise idle.
+
+With four router threads the fault's flow run took 19 min 23 s and 35.2 CPU minutes (bash flow/run.sh on a patched copy of commit 332f02a, four ngspice runs beside it), with the figures of the run with two threads (setup -1.1282 ns, hold -0.0911 ns, 201 violations).
