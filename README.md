@@ -15,7 +15,7 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-The figures in this table come from the clean-clone CI run of commit 0b0d1ab (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores), except the duty and dutydet rows at ss. In that run the detector's shorter decisions, since taken back, stopped the duty and dutydet benches at ss (design review row 71), so those cells, marked (sim), come from `signoff sim signoff/mpclk.toml duty --corner ss` and `... dutydet --corner ss` on commit 164f8e1, which takes that change back (duty 0.2187%, 60.2 CPU minutes; detector offset 0.1547 mV, hysteresis 0.025 mV, 8.0 CPU minutes; the same figures as the CI run of commit 01a6732). The duty and dutydet cells at tt and ff come from that run's shorter decisions; at tt the duty figure equals the one of the bench with the decisions as before (0.2535%, signoff sim on commit af5a758), and the dutydet offsets at tt and ff equal those of the run of commit 01a6732 (0.189 and 0.183 mV), but the duty bench at ff has not been run with the decisions as before since its seeds went into workers. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+The figures in this table come from the clean-clone CI run of commit 0b0d1ab (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores), except the duty and dutydet rows at ss. In that run the detector's shorter decisions, since taken back, stopped the duty and dutydet benches at ss (design review row 71), so those cells, marked (sim), come from `signoff sim signoff/mpclk.toml duty --corner ss` and `... dutydet --corner ss` on commit 164f8e1, which takes that change back (duty 0.2187%, 60.2 CPU minutes; detector offset 0.1547 mV, hysteresis 0.025 mV, 8.0 CPU minutes; the same figures as the CI run of commit 01a6732). The duty and dutydet cells at tt and ff come from that run's shorter decisions; at tt the duty figure equals the one of the bench with the decisions as before (0.2535%, signoff sim on the tree that became commit af5a758), and the dutydet offsets at tt and ff equal those of the run of commit 01a6732 (0.189 and 0.183 mV), but the duty bench at ff has not been run with the decisions as before since its seeds went into workers. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
