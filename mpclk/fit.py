@@ -505,9 +505,8 @@ def detector_stop(offsets):
     return DETECTOR_FIRST + len(offsets) * DETECTOR_PERIOD
 
 
-def fit_detector(bench, result):
-    """Timing in lock, then the flag thresholds from a sweep of offsets either way."""
-    offsets = [0.0, 0.0] + list(FLAG_OFFSETS) + [-offset for offset in FLAG_OFFSETS]
+def detector_run(bench, offsets):
+    """The detector deck over these offsets: time, the waves the fits read, and each cycle's ref and fb edges."""
     stop = detector_stop(offsets)
 
     # Repeat a run that stalls with a smaller step
@@ -528,6 +527,14 @@ def fit_detector(bench, result):
     fb = measure.crossings(time, waves["fb"], half, "rise", least=len(offsets), name="fb")
     if len(ref) != len(offsets) or len(fb) != len(offsets):
         raise spice.SimulationError(f"detector: {len(ref)} ref and {len(fb)} fb edges for {len(offsets)} cycles")
+    return time, waves, ref, fb
+
+
+def fit_detector(bench, result):
+    """Timing in lock, then the flag thresholds from a sweep of offsets either way."""
+    offsets = [0.0, 0.0] + list(FLAG_OFFSETS) + [-offset for offset in FLAG_OFFSETS]
+    time, waves, ref, fb = detector_run(bench, offsets)
+    half = bench.vdd / 2
 
     # Flags as the logic reads them, before the next cycle
     measured = fb - ref

@@ -793,25 +793,8 @@ def detector_in_lock(bench, fitted):
 
     The flag thresholds that the fit's whole sweep gives are not used here.
     """
-    offsets = [0.0, 0.0]
-    stop = fit.detector_stop(offsets)
-
-    # Repeat a run that stalls with a smaller step
-    for step in fit.DETECTOR_STEPS:
-        try:
-            result = bench.run("detector", fit.detector_deck(offsets, step), stop=stop)
-            break
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or step == fit.DETECTOR_STEPS[-1]:
-                raise
-            print("detector: the time step collapsed, so the run is repeated with a smaller step", flush=True)
-    time, half = result["time"], bench.vdd / 2
-    waves = {key: result[f"v({key})"] for key in ("ref", "fb", "up", "dn", "late", "early")}
-    waves["clear"] = result["v(xpfd.clear)"]
-    ref = measure.crossings(time, waves["ref"], half, "rise", least=len(offsets), name="ref")
-    edges = measure.crossings(time, waves["fb"], half, "rise", least=len(offsets), name="fb")
-    if len(ref) != len(offsets) or len(edges) != len(offsets):
-        raise spice.SimulationError(f"detector: {len(ref)} ref and {len(edges)} fb edges for {len(offsets)} cycles")
+    time, waves, ref, edges = fit.detector_run(bench, [0.0, 0.0])
+    half = bench.vdd / 2
 
     # Flags as the logic reads them, then the timing from the second cycle
     late = np.interp(ref[1] + 0.8 * fit.DETECTOR_PERIOD, time, waves["late"]) > half
