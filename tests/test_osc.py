@@ -99,7 +99,7 @@ def test_levels_change_at_slot_starts():
     starts, _, _ = osc.schedule(order, 0.1e-9)
     levels = [level for _, level in order]
     at = starts[osc.GROUP]
-    assert osc.pwl(levels, starts) == f"pwl(0 0.15 {at:.6g} 0.15 {at + slots.EDGE:.6g} 0.5)"
+    assert slots.pwl_at(levels, starts) == f"pwl(0 0.15 {at:.6g} 0.15 {at + slots.EDGE:.6g} 0.5)"
 
 
 def test_span_reads_only_its_own_edges():
@@ -108,13 +108,13 @@ def test_span_reads_only_its_own_edges():
     before = begin - 0.2e-9 + np.arange(0, 0.2e-9, 1 / (8 * early))
     after = before[-1] + np.arange(1, 100) / (8 * settled)
     edges = np.concatenate([before, after])
-    assert osc.span_frequency(edges, begin) == pytest.approx(settled, rel=1e-9)
+    assert slots.span_frequency(edges, begin) == pytest.approx(settled, rel=1e-9)
 
 
 def test_span_without_edges_fails():
     print("reading a span with two edges")
     with pytest.raises(measure.MeasureError):
-        osc.span_frequency(np.array([1.3e-9, 1.4e-9]), 1e-9)
+        slots.span_frequency(np.array([1.3e-9, 1.4e-9]), 1e-9)
 
 
 # Deck

@@ -13,25 +13,27 @@ sys.path.insert(0, str(ROOT))
 
 from mpclk import measure, spice  # noqa: E402
 from mpclk.benches import common, lock  # noqa: E402
-from mpclk.benches.slots import by_level, pwl  # noqa: E402
-
-
-def test_levels_are_grouped_and_the_slot_after_a_change_repeats():
-    print("grouping four slots over two levels")
-    order = by_level([(3, 0.5), (0, 0.15), (3, 0.15), (0, 0.5)])
-    assert order == [(0, 0.15), (3, 0.15), (0, 0.5), (0, 0.5), (3, 0.5)]
-
-
-def test_one_level_gives_no_repeat():
-    print("grouping three slots at one level")
-    assert by_level({(7, 0.3), (2, 0.3), (5, 0.3)}) == [(2, 0.3), (5, 0.3), (7, 0.3)]
+from mpclk.benches.slots import SETTLE, SLOT, pwl, pwl_at, slot_frequency, span_frequency  # noqa: E402
 
 
 def test_control_voltage_changes_once():
-    print("counting the vctrl steps of a grouped run")
-    order = by_level([(code, level) for code in range(4) for level in (0.15, 0.5)])
+    print("counting the vctrl steps of four slots at each of two levels")
+    levels = [0.15] * 4 + [0.5] * 4
     # four slots at 0.15 V from 1 ns, 0.8 ns each, then one step with its 20 ps edge
-    assert pwl([level for _, level in order], 1e-9) == "pwl(0 0.15 4.2e-09 0.15 4.22e-09 0.5)"
+    assert pwl(levels, 1e-9) == "pwl(0 0.15 4.2e-09 0.15 4.22e-09 0.5)"
+
+
+def test_regular_slots_are_slots_at_their_own_starts():
+    print("pwl over regular slots against the same slots given their starts")
+    levels = [0.15, 0.15, 0.5, 0.3]
+    starts = [2e-9 + index * SLOT for index in range(len(levels))]
+    assert pwl(levels, 2e-9) == pwl_at(levels, starts)
+
+
+def test_slot_frequency_reads_the_span_after_the_settling():
+    print("slot frequency of a 3 GHz edge train against the span read directly")
+    edges = np.arange(0, 5e-9, 1 / (8 * 3e9))
+    assert slot_frequency(edges, 1e-9) == span_frequency(edges, 1e-9 + SETTLE) == pytest.approx(3e9, rel=1e-9)
 
 
 # Wire loads taken from the top

@@ -99,7 +99,7 @@ def slot_deck(vdd, temp, order, options, nodeset=RING_NODESET):
 
 def sequence(pairs, level):
     """(code, level) slots, those at the present level first, then by level; the first slot after each change of
-    level is run twice, as slots.by_level has it, and the later reading is the one kept."""
+    level is run twice, since the fine path is still moving through it, and the later reading is the one kept."""
     order = sorted(pairs, key=lambda pair: (pair[1] != level, pair[1], pair[0]))
     slots = []
     for pair in order:

@@ -7,7 +7,7 @@ import numpy as np
 
 from mpclk import measure, spice
 from mpclk.benches.common import BIAS_GUESS, TRIM_RESET, trim_nets, wire_loads
-from mpclk.benches.slots import EDGE, SPAN, ring_edges
+from mpclk.benches.slots import SPAN, pwl_at, ring_edges, span_frequency
 
 BANDS = 128
 GROUP = 32
@@ -59,23 +59,6 @@ def schedule(order, settle):
     return starts, readings, time
 
 
-def pwl(levels, starts):
-    """PWL text holding each slot's level from the slot's start, with EDGE transitions."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            points += [(starts[index], levels[index - 1]), (starts[index] + EDGE, levels[index])]
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
-
-
-def span_frequency(edges, begin):
-    """Frequency from the ring edges inside the reading span that begins at begin."""
-    inside = edges[(edges > begin) & (edges < begin + SPAN)]
-    if inside.size < 3:
-        raise measure.MeasureError(f"{inside.size} ring edges in the span at {begin * 1e9:.2f} ns")
-    return (inside.size - 1) / (8 * (inside[-1] - inside[0]))
-
-
 def step_for(ceiling):
     """The step that gives POINTS a cycle at the frequency ceiling (Hz), on a 0.01 ps grid and at most STEP_FREE."""
     return min(STEP_FREE, math.floor(1e14 / (POINTS * ceiling)) * 1e-14)
@@ -109,8 +92,8 @@ def deck(bench, order, starts, stop, step):
     lines.append("* band bits and control voltage")
     for bit in range(6, -1, -1):
         levels = [vdd if code >> bit & 1 else 0.0 for code, _ in order]
-        lines.append(f"Vband{bit} band{bit} 0 {pwl(levels, starts)}")
-    lines.append(f"Vctrl vctrl 0 {pwl([level for _, level in order], starts)}")
+        lines.append(f"Vband{bit} band{bit} 0 {pwl_at(levels, starts)}")
+    lines.append(f"Vctrl vctrl 0 {pwl_at([level for _, level in order], starts)}")
     lines.append("")
 
     lines += ["* tail, ring and phase buffers at mid-scale trim, each loaded by its spine and the divider's clock input",

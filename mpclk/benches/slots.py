@@ -11,12 +11,16 @@ EDGE = 20e-12
 
 
 def pwl(levels, start):
-    """PWL text holding each slot's level from the slot's start, with EDGE transitions."""
+    """PWL text holding each slot's level from the slot's start, slots SLOT apart from start."""
+    return pwl_at(levels, [start + index * SLOT for index in range(len(levels))])
+
+
+def pwl_at(levels, starts):
+    """PWL text holding each slot's level from its own start, with EDGE transitions."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            at = start + index * SLOT
-            points += [(at, levels[index - 1]), (at + EDGE, levels[index])]
+            points += [(starts[index], levels[index - 1]), (starts[index] + EDGE, levels[index])]
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
@@ -32,25 +36,14 @@ def ring_edges(waves):
     return np.sort(np.concatenate(edges))
 
 
-def slot_frequency(edges, start):
-    """Frequency from the ring edges inside one slot's measuring span."""
-    inside = edges[(edges > start + SETTLE) & (edges < start + SLOT)]
+def span_frequency(edges, begin):
+    """Frequency from the ring edges inside the reading span that begins at begin."""
+    inside = edges[(edges > begin) & (edges < begin + SPAN)]
     if inside.size < 3:
-        raise measure.MeasureError(f"{inside.size} ring edges in the slot at {start * 1e9:.2f} ns")
+        raise measure.MeasureError(f"{inside.size} ring edges in the span at {begin * 1e9:.2f} ns")
     return (inside.size - 1) / (8 * (inside[-1] - inside[0]))
 
 
-def by_level(pairs):
-    """(code, level) slots grouped by level, the first slot after each change of level run twice.
-
-    After a step of vctrl the fine path is still moving through the next slot (0.2 to 0.5% between the halves of
-    its span), while a band step settles within the slot's settling time. So vctrl changes once a level, and the
-    slot after the change is repeated; the later reading is the one a bench keeps.
-    """
-    order = sorted(pairs, key=lambda pair: (pair[1], pair[0]))
-    slots = []
-    for index, pair in enumerate(order):
-        slots.append(pair)
-        if index and pair[1] != order[index - 1][1]:
-            slots.append(pair)
-    return slots
+def slot_frequency(edges, start):
+    """Frequency from the ring edges inside one slot's measuring span."""
+    return span_frequency(edges, start + SETTLE)

@@ -13,3 +13,5 @@ Both benches now order their slots by level (mpclk/benches/slots.py, by_level), 
 ## Runs
 
 The ff window slots of the drift bench were rerun by hand in that order, with the sign-off run's header and cells. Slots after a band step then agreed within 0.03% between the halves of their span, and the one slot after the vctrl step still moved by 0.2%, which the repeated slot takes out.
+
+Later, the osc bench gave the slot after the step of vctrl 1.1 ns of settling once instead of running it twice (note osc-bench-run-time), and by_level, which no bench used after that, was removed; the drift bench keeps its own ordering with the repeated slot.
