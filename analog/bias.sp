@@ -86,14 +86,14 @@ Nbdgain bd_g bd_b vss vss nmos_slvt l=40n nfin=16
 Nbdsource bd_g core_p vdd vdd pmos_lvt l=40n nfin=4
 Cbdmiller bd_g bd_b {50f*cscale}
 Nbdoff bd_g enb vss vss nmos_rvt l=20n nfin=1
-Nbandflat iref_band bd_g bd_x vss nmos_slvt l=20n nfin=48 $ 1 uA a fin keeps its gate low for the amplifier
-Rband bd_x vss {2.28k*rscale} $ 43.7 uA flat part
+Nbandflat iref_band bd_g bd_x vss nmos_slvt l=20n nfin=480 $ 1 uA a fin keeps its gate low for the amplifier
+Rband bd_x vss {228*rscale} $ 437 uA flat part
 
 * Sink the band reference: PTAT branch
 * The core current is closer to PTAT than the former copy was, so its share is 26% rather than 17%, which keeps the
 * band's ratios at -40 and 125 C within about 1% of the former ones.
-Nbandptatcasc iref_band vmid_ref bandptat_d vss nmos_slvt l=20n nfin=16 $ keeps 0.1 V for the copy at ss with the pin near 0.21 V
-Nbandptat bandptat_d core_n vss vss nmos_slvt l=40n nfin=12 $ 15.4 uA at 25 C
+Nbandptatcasc iref_band vmid_ref bandptat_d vss nmos_slvt l=20n nfin=160 $ keeps 0.1 V for the copy at ss with the pin near 0.21 V
+Nbandptat bandptat_d core_n vss vss nmos_slvt l=40n nfin=120 $ 154 uA at 25 C
 
 * Bias the vmid followers
 Nrepsource mid_a core_p vdd vdd pmos_lvt l=40n nfin=1

@@ -3,35 +3,25 @@
 .subckt vcotail band6 band5 band4 band3 band2 band1 band0 iref_band vctrl vref preset vring vdd vss
 
 * band reference
-Nref iref_band iref_band vdd vdd pmos_lvt l=40n nfin=12     $ 5 uA a fin at 60 uA
+* The reference runs at 600 uA, so that its diode alone settles the band capacitor within the first preset. The
+* banks keep its density of 5 uA a fin.
+Nref iref_band iref_band vdd vdd pmos_lvt l=40n nfin=120     $ 5 uA a fin at 600 uA
 
 * Invert the preset
-Npresetn preset_b preset vss vss nmos_lvt l=20n nfin=4     $ drives the two 384-fin capacitor switches
-Npresetp preset_b preset vdd vdd pmos_lvt l=20n nfin=4
+Npresetn preset_b preset vss vss nmos_lvt l=20n nfin=8     $ drives the two dummy switches
+Npresetp preset_b preset vdd vdd pmos_lvt l=20n nfin=8
 
 * Filter the mirror gate
 * The pole sits near 0.5 MHz, so the band mirror adds little noise. The resistor is small (noise power a third
 * of the 15 kohm at the smaller tail, a thirtieth of the 150 kohm before it) and the capacitor is large.
-* While preset is high the capacitor is switched off and Ngatebypass ties the gate to the diode, so the band
-* search runs on the diode alone. When preset falls, the capacitor joins the gate at the voltage the replica
-* below has charged it to. The gate sits 0.4 V below vdd and 0.3 V above vss, so all switches are nmos devices.
+* The capacitor never leaves the gate. While preset is high, Ngatebypass shorts Rgate and the diode holds the
+* capacitor at the diode's own voltage, so the current does not step when preset falls. Ngatedummy takes back the
+* charge that the bypass leaves on the gate as it opens. The gate sits 0.4 V below vdd and 0.3 V above vss, so both
+* switches are nmos devices.
 Rgate iref_band bias {5k*rscale}
-Ngatebypass iref_band preset bias vss nmos_slvt l=20n nfin=24     $ under the 12-fin diode's 1/gm at ss
-Ngatecap bias preset_b gate_cap vss nmos_slvt l=20n nfin=384     $ on in lock; 128 fins at the smaller tail, x3 for its noise under Rgate
-Cgate gate_cap vdd {60p*cscale}
-
-* Precharge the band capacitor
-* A copy of the diode's current, mirrored ten times into a diode of ten times the reference fins, holds the
-* capacitor at the reference's voltage during preset. In lock the copy and the sink are parked off.
-Nbandcopy band_copy iref_band vdd vdd pmos_lvt l=40n nfin=12     $ as Nref
-Nbandcopysw band_copy preset band_n vss nmos_slvt l=20n nfin=32     $ 15 mV drop, so the copy's drain sits near the diode's
-Nbandcopypark band_copy preset vdd vdd pmos_lvt l=20n nfin=1
-Nbanddiode band_n band_n vss vss nmos_slvt l=40n nfin=16     $ 3.75 uA a fin: the copy and the sink at their references' drain voltages
-Nbandpark band_n preset_b vss vss nmos_slvt l=20n nfin=1
-Nbandsink band_prech band_n vss vss nmos_slvt l=40n nfin=160     $ ten times Nbanddiode
-Nbandreplica band_prech band_prech vdd vdd pmos_lvt l=40n nfin=120     $ ten times Nref at its density
-Nbandreplicapark band_prech preset vdd vdd pmos_lvt l=20n nfin=1
-Nbandprech band_prech preset gate_cap vss nmos_slvt l=20n nfin=128     $ under the replica's 1/gm
+Ngatebypass iref_band preset bias vss nmos_slvt l=20n nfin=240     $ under the 120-fin diode's 1/gm at ss
+Ngatedummy bias preset_b bias vss nmos_slvt l=20n nfin=120     $ half of Ngatebypass, whose channel charge splits two ways
+Cgate bias vdd {60p*cscale}
 
 * Each branch pairs band fins on bias with as many fine fins on fine_gate behind one drain switch.
 * The fine current is then a vctrl-set fraction of the branch current and carries the band reference's coefficient.
@@ -93,31 +83,21 @@ Ninvn0 band0_off band0 vss vss nmos_lvt l=20n nfin=6
 Ninvp0 band0_off band0 vdd vdd pmos_lvt l=20n nfin=6
 
 * Copy a gate-source voltage onto Rctat
-* Keep Nctatdiode at a low density. With 4 fins (at a third of this size) its 0.42 V at ss and -40 C left the
-* follower under 20 mV, and the offset lost its rise at the cold end.
+* Keep Nctatdiode at a low density. At four times this density the follower kept under 20 mV at ss and -40 C, and
+* the offset lost its rise at the cold end. The follower, Rctat and the diode carry as much current as the 32 offset
+* units, so that the diode alone settles the offset capacitor within the first preset.
 Nctatpull ctat_d bias vdd vdd pmos_lvt l=40n nfin=12     $ 54 uA, so Nctatref runs at 2 uA a fin
 Nctatref ctat_d ctat_g vss vss nmos_slvt l=20n nfin=27     $ 0.22 V at 25 C, +6.6% at -40 C, -10.8% at 125 C
-Nctatfollow ctat_m ctat_d ctat_g vss nmos_slvt l=20n nfin=24
-Rctat ctat_g vss {3.3k*rscale}     $ 65 uA at 25 C, sets the offset
-Nctatdiode ctat_m ctat_m vdd vdd pmos_lvt l=40n nfin=48     $ 1.3 uA a fin: 90 mV left for the follower at ss and -40 C
+Nctatfollow ctat_m ctat_d ctat_g vss nmos_slvt l=20n nfin=192
+Rctat ctat_g vss {412.5*rscale}     $ 520 uA at 25 C, sets the offset
+Nctatdiode ctat_m ctat_m vdd vdd pmos_lvt l=40n nfin=384     $ 1.35 uA a fin: 90 mV left for the follower at ss and -40 C
 Cctat ctat_d vss {60f*cscale}
 
 * Filter the offset gate as the band gate is filtered
 Rctatgate ctat_m ctat_gate {5k*rscale}
-Nctatbypass ctat_m preset ctat_gate vss nmos_slvt l=20n nfin=24     $ as Ngatebypass, under the diode's 1/gm at ss
-Nctatcap ctat_gate preset_b ctat_cap vss nmos_slvt l=20n nfin=384     $ as Ngatecap
-Cctatgate ctat_cap vdd {60p*cscale}
-
-* Precharge the offset capacitor as the band capacitor
-Nctatcopy ctat_copy ctat_m vdd vdd pmos_lvt l=40n nfin=48     $ as Nctatdiode
-Nctatcopysw ctat_copy preset ctat_n vss nmos_slvt l=20n nfin=32
-Nctatcopypark ctat_copy preset vdd vdd pmos_lvt l=20n nfin=1
-Nctatndiode ctat_n ctat_n vss vss nmos_slvt l=40n nfin=6     $ 10 uA a fin: the copy and the sink at their references' drain voltages
-Nctatnpark ctat_n preset_b vss vss nmos_slvt l=20n nfin=1
-Nctatsink ctat_prech ctat_n vss vss nmos_slvt l=40n nfin=60     $ ten times Nctatndiode
-Nctatreplica ctat_prech ctat_prech vdd vdd pmos_lvt l=40n nfin=480     $ ten times Nctatdiode at its density
-Nctatreplicapark ctat_prech preset vdd vdd pmos_lvt l=20n nfin=1
-Nctatprech ctat_prech preset ctat_cap vss nmos_slvt l=20n nfin=128     $ under the replica's 1/gm
+Nctatbypass ctat_m preset ctat_gate vss nmos_slvt l=20n nfin=192     $ as Ngatebypass, under the diode's 1/gm at ss
+Nctatdummy ctat_gate preset_b ctat_gate vss nmos_slvt l=20n nfin=96     $ as Ngatedummy
+Cctatgate ctat_gate vdd {60p*cscale}
 
 * Copy the band reference for the steering tails
 Nsteercopy steer_n bias vdd vdd pmos_lvt l=40n nfin=12     $ 60 uA, twelve times the first tail's
@@ -138,10 +118,6 @@ Nfinediode fine_gate fine_gate vdd vdd pmos_lvt l=40n nfin=84     $ 7 fins x3 x4
 * wire loads
 Cwbias bias vss {cwire}
 Cwpreset_b preset_b vss {cwire}
-Cwgate_cap gate_cap vss {cwire}
-Cwband_copy band_copy vss {cwire}
-Cwband_n band_n vss {cwire}
-Cwband_prech band_prech vss {cwire}
 Cwoffset_drain offset_drain vss {cwire}
 Cwband6_drain band6_drain vss {cwire}
 Cwband5_drain band5_drain vss {cwire}
@@ -161,10 +137,6 @@ Cwctat_d ctat_d vss {cwire}
 Cwctat_g ctat_g vss {cwire}
 Cwctat_m ctat_m vss {cwire}
 Cwctat_gate ctat_gate vss {cwire}
-Cwctat_cap ctat_cap vss {cwire}
-Cwctat_copy ctat_copy vss {cwire}
-Cwctat_n ctat_n vss {cwire}
-Cwctat_prech ctat_prech vss {cwire}
 Cwsteer_n steer_n vss {cwire}
 Cwctrl_s ctrl_s vss {cwire}
 Cwref_s ref_s vss {cwire}

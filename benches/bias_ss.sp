@@ -15,12 +15,12 @@ Renable start bias_en 100
 Cenable bias_en 0 {cwire}
 
 * Bias with stand-in reference loads
-* The pump's input diode and the tail's 12-fin band diode, which the bias sinks from.
+* The pump's input diode and the tail's 120-fin band diode, which the bias sinks from.
 xbias bias_en iref_band iref_cp vmid vdd 0 bias
 Vmeter_cp cp_diode iref_cp 0
 Vmeter_band band_diode iref_band 0
 Ncpdiode cp_diode cp_diode vdd vdd pmos_lvt l=40n nfin=4
-Nbanddiode band_diode band_diode vdd vdd pmos_lvt l=40n nfin=12
+Nbanddiode band_diode band_diode vdd vdd pmos_lvt l=40n nfin=120
 
 * Load vmid with a test current
 Iload vmid 0 0

@@ -24,7 +24,7 @@ xlpf vcp vctrl vmid vc_preset vdd 0 lpf
 * Stand-in reference loads
 * Each diode repeats the reference diode of the pump or of the tail, which the bias sinks from.
 Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4
-Nbanddiode iref_band iref_band vdd vdd pmos_lvt l=40n nfin=12
+Nbanddiode iref_band iref_band vdd vdd pmos_lvt l=40n nfin=120
 
 * Start the filter empty
 .ic v(vcp)=0 v(vctrl)=0 v(xlpf.vc1)=0

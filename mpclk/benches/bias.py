@@ -11,11 +11,11 @@ PROBES = {"band": "i(vmeter_band)", "flat": "@n.xbias.nbandflat[ids]", "ptat": "
 
 
 def deck():
-    """The bias with the pump's input diode and the tail's 12-fin band diode as its loads, swept over temperature."""
+    """The bias with the pump's input diode and the tail's 120-fin band diode as its loads, swept over temperature."""
     lines = ["* supply and bias", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "xbias en iref_band iref_cp vmid vdd 0 bias", "",
              "* stand-ins for the reference loads", "Vmeter_cp cp_diode iref_cp 0", "Vmeter_band band_diode iref_band 0",
              "Ncpdiode cp_diode cp_diode vdd vdd pmos_lvt l=40n nfin=4",
-             "Nbanddiode band_diode band_diode vdd vdd pmos_lvt l=40n nfin=12", "",
+             "Nbanddiode band_diode band_diode vdd vdd pmos_lvt l=40n nfin=120", "",
              f".nodeset {BIAS_GUESS}", ".control",
              "save all " + " ".join(probe.lstrip("-") for probe in PROBES.values() if probe.lstrip("-").startswith("@")),
              f"dc temp {FIRST} {LAST} {STEP}"]

@@ -350,7 +350,7 @@ def bias_levels(bench):
     body = "\n".join(["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "xbias en iref_band iref_cp vmid vdd 0 bias",
                       "Vmeter_cp cp_diode iref_cp 0", "Vmeter_band band_diode iref_band 0",
                       "Ncpdiode cp_diode cp_diode vdd vdd pmos_lvt l=40n nfin=4",
-                      "Nbanddiode band_diode band_diode vdd vdd pmos_lvt l=40n nfin=12",
+                      "Nbanddiode band_diode band_diode vdd vdd pmos_lvt l=40n nfin=120",
                       ".control"]
                      + [line for temp in TEMPS for line in (
                          f"option temp={temp}", "op",

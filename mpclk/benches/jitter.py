@@ -505,7 +505,7 @@ def pump_noise(bench, vcp):
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 xbias en iref_band iref_cp vmid vdd 0 bias
-Nband_diode iref_band iref_band vdd vdd pmos_lvt l=40n nfin=12
+Nband_diode iref_band iref_band vdd vdd pmos_lvt l=40n nfin=120
 .nodeset {common.BIAS_GUESS}
 
 * pump, both sources on

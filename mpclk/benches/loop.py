@@ -473,7 +473,7 @@ xpfd clk_ref fb pfd_rst up upb dn dnb early late vdd 0 pfd
 xcp up upb dn dnb cp_en iref_cp vcp vdd 0 cp
 xlpf vcp vctrl vmid preset vdd 0 lpf
 xbias bias_en iref_band iref_cp vmid vdd 0 bias
-Nband iref_band iref_band vdd vdd pmos_lvt l=40n nfin=12 $ the tail's band mirror diode
+Nband iref_band iref_band vdd vdd pmos_lvt l=40n nfin=120 $ the tail's band mirror diode
 Cearly early 0 {{0.6f*cscale}}
 Clate late 0 {{0.6f*cscale}}
 {common.wire_loads(HYBRID_NETS)}

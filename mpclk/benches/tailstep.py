@@ -25,7 +25,8 @@ FINE_STEP = 0.01
 STEP_FROM = 20e-9
 STEP_SPAN = 20e-9
 GRID = 0.5e-9
-MAX_STEP = 2e-9
+# At ss and -40 C a 2 ns largest step stalled 19 ns after the bias's enable (timestep too small at its enable node)
+MAX_STEP = 0.5e-9
 SAVE = ("i(vring)", "v(preset)", "v(xtail.bias)", "v(xtail.ctat_gate)")
 # The first fall is judged once the lock detector could have seen 32 clean cycles after closing
 LOCK_FROM = 35 / FREF
@@ -104,12 +105,37 @@ write {{raw}} {' '.join(SAVE)}
 """
 
 
+def ring_deck(bench, code):
+    """Bias, tail and ring at this band in lock, for the ring's operating point.
+
+    The buffers load the ring through their coupling capacitors only, so they are left out. Every ring node starts
+    from one guess, near the balanced point that the operating point finds; the core's guess, which leads the ring
+    off balance, took minutes to converge at some bands.
+    """
+    guess = " ".join(f"v(r{k})=0.2" for k in range(8))
+    return f"""
+Vdd vdd 0 {{vdd}}
+Ven bias_en 0 {{vdd}}
+xbias bias_en iref_band iref_cp vmid vdd 0 bias
+Ncpdiode iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=4
+{common.band_sources(code, bench.vdd)}
+xtail band6 band5 band4 band3 band2 band1 band0 iref_band vmid vmid 0 vring vdd 0 vcotail
+xring r0 r1 r2 r3 r4 r5 r6 r7 vring 0 ring
+{common.wire_loads(("iref_band", "iref_cp", "vmid", "vring", *(f"r{k}" for k in range(8))))}
+.nodeset {guess} v(vring)=0.4 {common.BIAS_GUESS}
+.control
+op
+let ring = v(vring)
+print ring
+.endc
+"""
+
+
 def ring_voltages(bench):
-    """vring of the core at each band, preset, ring balanced at its operating point."""
+    """vring at each band, the ring balanced at its operating point."""
     found = {}
     for code in BANDS:
-        result = bench.run(f"ring{code}", common.core(bench, code, "op\nlet ring = v(vring)\nprint ring"),
-                           parents=common.PARENTS)
+        result = bench.run(f"ring{code}", ring_deck(bench, code), parents=common.PARENTS)
         if "ring" not in result.meas:
             raise spice.SimulationError(f"ring{code}: the operating point printed no vring")
         found[code] = result.meas["ring"]
