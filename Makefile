@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib pytest
 export TMPDIR := /tmp
 
-.PHONY: all venv model test pytest signoff lock logic flow plant model-bench kit decks doubled area phase-noise phase-split clean
+.PHONY: all venv model test pytest signoff lock hold logic flow plant model-bench kit decks doubled area phase-noise phase-split clean
 
 all: venv model
 
@@ -59,6 +59,11 @@ CORNER ?= tt
 phase-split: venv model
 	MPCLK_PHASE_SPLIT=1 signoff sim signoff/mpclk.toml phase --corner $(CORNER) --out build/signoff/mpclk.sim.phase-split-$(CORNER)
 	@grep -E "^(split|every device varied)" build/signoff/mpclk.sim.phase-split-$(CORNER)/spec/phase/$(CORNER)/command.log
+
+# The whole loop closed from preset and held to a fixed end, judged by the lock detector, at one corner (CORNER,
+# typical unless given: make hold CORNER=ss)
+hold: venv model
+	signoff sim signoff/mpclk.toml hold --corner $(CORNER) --out build/signoff/mpclk.sim.hold-$(CORNER)
 
 # Area estimate of the analog blocks from device counts and assumed densities
 area: venv
