@@ -17,8 +17,8 @@ REF_DELAY = 2e-9
 # div_rst is a PWL whose fall waits past any run until the closing moves it
 DIVIDER_PARK = 1e-6
 SAVE = ("v(clk_ref)", "v(xdut.fb)", "v(early)", "v(late)", "v(xdut.vctrl)", "v(xdut.xtail.bias)",
-        "v(xdut.xtail.gate_cap)", "v(xdut.xtail.ctat_gate)", "i(vdd)")
-SHOWN = (("vctrl", "v(xdut.vctrl)"), ("bias", "v(xdut.xtail.bias)"), ("gate_cap", "v(xdut.xtail.gate_cap)"))
+        "v(xdut.xtail.ctat_gate)", "i(vdd)")
+SHOWN = (("vctrl", "v(xdut.vctrl)"), ("bias", "v(xdut.xtail.bias)"), ("ctat_gate", "v(xdut.xtail.ctat_gate)"))
 
 # The shipped synchroniser and lock detector are replayed in Icarus on the flags read at each clk_ref rise (as an
 # ideal flop at vdd / 2), not run through d_cosim. Nothing of the logic feeds back into this run, so the replay sees
