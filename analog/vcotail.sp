@@ -12,13 +12,13 @@ Npresetn preset_b preset vss vss nmos_lvt l=20n nfin=8     $ drives the two dumm
 Npresetp preset_b preset vdd vdd pmos_lvt l=20n nfin=8
 
 * Filter the mirror gate
-* The pole sits near 0.5 MHz, so the band mirror adds little noise. The resistor is small (noise power a third
-* of the 15 kohm at the smaller tail, a thirtieth of the 150 kohm before it) and the capacitor is large.
+* Rgate with the diode's 1/gm (7 kohm at tt, 8.4 kohm at ss) into Cgate puts the pole near 0.4 MHz, so the band
+* mirror and the bias add little noise above it. The resistor is small and the capacitor is large.
 * The capacitor never leaves the gate. While preset is high, Ngatebypass shorts Rgate and the diode holds the
 * capacitor at the diode's own voltage, so the current does not step when preset falls. Ngatedummy takes back the
 * charge that the bypass leaves on the gate as it opens. The gate sits 0.4 V below vdd and 0.3 V above vss, so both
 * switches are nmos devices.
-Rgate iref_band bias {5k*rscale}
+Rgate iref_band bias {6.8k*rscale}
 Ngatebypass iref_band preset bias vss nmos_slvt l=20n nfin=240     $ under the 120-fin diode's 1/gm at ss
 Ngatedummy bias preset_b bias vss nmos_slvt l=20n nfin=120     $ half of Ngatebypass, whose channel charge splits two ways
 Cgate bias vdd {60p*cscale}
@@ -94,7 +94,7 @@ Nctatdiode ctat_m ctat_m vdd vdd pmos_lvt l=40n nfin=384     $ 1.35 uA a fin: 90
 Cctat ctat_d vss {60f*cscale}
 
 * Filter the offset gate as the band gate is filtered
-Rctatgate ctat_m ctat_gate {5k*rscale}
+Rctatgate ctat_m ctat_gate {6k*rscale}     $ 6.1 kohm with the diode at tt, 7.4 kohm at ss
 Nctatbypass ctat_m preset ctat_gate vss nmos_slvt l=20n nfin=192     $ as Ngatebypass, under the diode's 1/gm at ss
 Nctatdummy ctat_gate preset_b ctat_gate vss nmos_slvt l=20n nfin=96     $ as Ngatedummy
 Cctatgate ctat_gate vdd {60p*cscale}
