@@ -78,8 +78,8 @@ These cases were found by reading the plan, without simulation. Each stands here
    * - 10
      - The band mirror's gate filter (time constant at least 159 ns) is still charging when the first band decision is taken 272 ns after reset, so the first trial reads slow with band current tens of percent low.
      - high
-     - vcotail has an input preset, driven by vc_preset. While it is high, an nmos switch shorts each gate filter's resistor (Rgate and Rctatgate), so the tail follows the bias within tens of nanoseconds. When vc_preset falls after the last search bit, the filters take over, and the tail current steps by 0.03% (ss) to 0.1% (ff).
-     - ``benches/tail_start.sp``, bias, tail, ring and loaded buffers from a disabled bias at tt, ss and ff. With the switches the tail settles to 1% in 79 ns (tt), 128 ns (ss) and 48 ns (ff, before the offset branch was resized) after bias_en, inside the 192 ns preset. Without them it is 82% (ss) to 86% (tt) low at 210 ns. The whole-loop benches still start the tail from its operating point.
+     - vcotail has an input preset, driven by vc_preset. While it is high, an nmos switch shorts each gate filter's resistor (Rgate and Rctatgate), and each diode settles its filter capacitor, which stays on the gate. When vc_preset falls after the last search bit, the filters take over, and the tail current moves by at most 0.021% (ff).
+     - The tail bench (row ``tail_step_error``) from a disabled bias at tt, ss and ff: the current is at most 0.26% off (ss, band 0) while the first band trial counts, and its move when vc_preset falls gives at most 2.3 ps through the loop (signoff sim tailstep on commit c059141). Without the switches, ``benches/tail_start.sp`` had the tail 82% (ss) to 86% (tt) low at 210 ns.
    * - 11
      - Writing N after the search has locked leaves the ring in the wrong band. Loss of lock is flagged, but no new search starts.
      - high
@@ -429,7 +429,7 @@ The run-time cuts of rows 38 to 50 were read diff by diff against the benches' n
    * - 61
      - The drift bench's one paused transient a temperature reads bands 18 to 20 0.03 to 0.04% fast against separate runs at every temperature, and the 2.50 GHz search at 125 °C with the start bias lands on band 18 instead of 19, on its threshold. What one slot leaves to the next is not traced to a node, and drift_low at ss has 0.05 points of margin.
      - medium
-     - Not made yet. The first candidates are the tail's filtered mirror gates (5 kohm into 60 pF, about 300 ns, not bypassed because the deck holds the preset low) and vref.
+     - Not made yet. The first candidates are the tail's filtered mirror gates (6.8 and 6 kohm with the diodes' 1/gm into 60 pF, about 0.4 us, not bypassed because the deck holds the preset low) and vref.
      - Not run to its end: the comparison of every slot of the sequenced runs at tt, ss and ff with a fresh run of the same slot, within 0.01% (drift-sequenced-history in ``signoff/pending``). Row 40 and the note's sentence that what the bench measures is unchanged stand until it is made.
    * - 62
      - The loop bench's ten whole-top cycles print cycles_first_error_ps, cycles_last_error_ps and cycles_balance_ps, edge timings read at 103 points a cycle against the 200 that edge timing needs.
@@ -516,6 +516,12 @@ The clean-clone CI run of commit 01a6732 took about 150 minutes on 8 cores, and 
      - medium
      - Kicks one and a half periods and a twentieth apart, on the same twenty phases, with the kick fit's slow parts kept within the spacing (4075 time points a kicked run at tt, against 5095). One period apart moved the ring line by 5.4% at ff, where the slow part is as long as the spacing, and was not kept. The detector deck runs its two cycles at zero offset only (1287 time points against 11731) and still checks that no flag is set in lock (note jitter-bench-run-time).
      - ``tests/test_jitter.py``: test_kick_shifts_at_the_bench_spacing, test_kick_phases_cover_the_cycle_at_the_bench_spacing, test_detector_in_lock_reads_two_cycles, test_detector_in_lock_refuses_a_flag. signoff sim jitter on commit 6eff6c8: rj 2.0737, 2.1335 and 2.0431 ps at tt, ss and ff, against 2.0762, 2.1360 and 2.0355; the ring line moved -0.68, -0.56 and +1.90%, every supply figure unchanged; the doubled kicks' linearity 0.40, 0.40 and 6.62% (5.24% at ff before) against the bench's 10%. 9.93, 8.82 and 11.71 CPU minutes. The bench stays over its line (jitter-run-time in ``signoff/pending``).
+
+   * - 76
+     - When vc_preset fell, the band and offset capacitors joined their gates at replica voltages, stepping the tail 2.25% at ss.
+     - high
+     - Capacitors stay on their gates, settled by stronger diodes (note tail-preset-step).
+     - Row ``tail_step_error``.
 
 Changes after the review
 ------------------------

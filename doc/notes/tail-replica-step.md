@@ -33,3 +33,5 @@ Operating points of bias and tail with preset high and vring held at 0.45 V, by 
 125 C with passives +20%, ff at 0.735 V and -40 C with passives -20%), transistor schematic. The step figures come
 from benches/tail_start.sp run by hand with the ring replaced by a 0.45 V source (see the table of the note on the
 scaled noise path).
+
+The replicas were later removed, since no copy of this kind holds the capacitor close enough to the diode (note tail-preset-step).
