@@ -11,7 +11,7 @@ The linear model of the same loop is mpclk/loop.py.
 
 | part | file | model |
 |---|---|---|
-| oscillator | model/vco.va | f = fband + Kvco (vctrl - vmid), with an optional vring pole (fpole). fband is an input (GHz as volts), the band's frequency at vmid. The excess phase over a carrier f0 is integrated as a current into a 1 nF node, and each output is a tanh comparator of sin(2 pi phase). Eight phases ph0 to ph7 lag by 45 degrees. |
+| oscillator | model/vco.va | f = fband + Kvco (vctrl - vmid), with an optional vring pole (fpole). fband is an input (GHz as volts), the band's frequency at vmid. The excess phase over a carrier f0 is integrated as a current into a 1 nF node, and each output is a tanh comparator of sin(2 pi phase). Eight phases ph0 to ph7 lag by 45 degrees. The tail's gate filters are left out, since the tail current moves by at most 0.021% when the preset falls (the tail bench, row tail_step_error). |
 | divider | model/loop.sp | 4-bit counter of XSPICE flops and gates, cleared at N - 1 (N = 10 to 13 from n1 n0), with fb retimed by one flop. The first fb edge comes N + div_start oscillator cycles after the reset falls. |
 | detector | model/loop.sp | Two XSPICE flops with a delayed reset (tri-state), and the early and late flags sampled Tw after the reference and fb edges. The flags have no reset, as in analog/pfd.sp. |
 | charge pump | model/loop.sp | up and dn, each gated by cp_en, through bridges with 10 ps edges into current sources of cp_up and cp_dn into vcp, plus a constant leakage cp_leak. |
