@@ -2,7 +2,7 @@
 
 mpclk is an eight-phase integer-N ring PLL for the shared receive clock of a quad quarter-rate serial receiver at 10 to 13 Gb/s. It multiplies a 250 MHz reference by N = 10 to 13 to 2.5 to 3.25 GHz and delivers eight phases 45 degrees apart, each driving 25 fF of lane clock spine. It is a pre-layout design on the ASAP7 predictive kit at 0.7 V (0.665 to 0.735 V), from -40 to 125 °C, with ideal resistors and capacitors that spread 20% either way across corners and 0.15 fF of wire load on every local net.
 
-The ring is a multi-gain oscillator. A 7-bit band current and a 32-unit offset set its coarse frequency, and a fine current that vctrl steers within every band branch gives it a low fine gain. The band reference from the bias block carries a PTAT blend, and the offset branch a falling coefficient, so that the ring's drift at a fixed band and vctrl stays within ±1.7% over temperature (drift bench) and the loop can hold lock without a new band search.
+The ring is a multi-gain oscillator. A 7-bit band current and a 32-unit offset set its coarse frequency, and a fine current that vctrl steers within every band branch gives it a low fine gain. The band reference from the bias block carries a PTAT blend, and the offset branch a falling coefficient, so that the ring's drift at a fixed band and vctrl stays within ±2% over temperature (drift bench; -1.95% at worst, at ss) and the loop can hold lock without a new band search.
 
 ## Pins
 
@@ -87,7 +87,7 @@ The routed logic has 2,236 cells (taps and fill aside) in a core of 607.7 um2 (0
 
 A row that is not met, or whose bench is not built yet, is listed in `signoff/pending` with its reason.
 
-All figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 12c5b6f (the sign-off run). The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the flow bench's run of section Routed logic, on the routed layout of the logic; no other figure comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+The figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 12c5b6f (the sign-off run), except the phase_spacing and duty rows. Those two give the design as it is, with the 6-bit trim and the matched duty detector, from the clean-clone CI run of commit 0b0d1ab, and the duty figure at ss from `signoff sim signoff/mpclk.toml duty --corner ss` on commit 164f8e1, as the README's table does. The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the flow bench's run of section Routed logic, on the routed layout of the logic; no other figure comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 The osc bench of that run read band 0 at ss from a ring still starting (its first reading began at 1.8 ns), so range_low and band_overlap at ss read low. With the first reading at 3 ns they are 1.238 GHz and 83.5% (clean-clone CI run of commit 0b0d1ab, design review row 72), and the README gives the latest run's figures for every row.
 
@@ -99,8 +99,8 @@ The osc bench of that run read band 0 at ss from a ring still starting (its firs
 | largest rise of frequency over temperature (drift_high) | at most 2% | 0.83 | 1.53 | 0.87 | drift | met |
 | largest fall of frequency over temperature (drift_low) | at least -2% | -1.80 | -1.95 | -1.64 | drift | met |
 | vctrl margin holding lock over temperature (hold_lock) | at least 0 mV | 82.3 | 80.2 | 15.2 | drift | met |
-| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 0.963 | 1.205 | 0.967 | phase | met |
-| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 4.101 | 4.928 |  | duty | missed, in pending; the ff run failed |
+| worst adjacent phase-spacing error, ten mismatch seeds (phase_spacing) | at most 1.5 ps (stretch 1.0) | 1.071 | 1.337 | 0.986 | phase | met; stretch met at ff only, in pending |
+| worst duty-cycle error after trim, ten mismatch seeds (duty) | at most 1% | 0.253 | 0.219 | 0.149 | duty | met |
 | random jitter 1 to 125 MHz, estimate (jitter) | at most 3.0 ps rms (stretch 2.5) | 2.07 | 2.13 | 2.04 | jitter | met |
 | supply-induced jitter, 10 mV at 1 MHz (supply_jitter, own row) | at most 10 ps rms | 26.6 | 88.4 | 13.9 | jitter | missed, in pending |
 | reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -75.8 | spur | met |
@@ -110,7 +110,7 @@ The osc bench of that run read band 0 at ss from a ring still starting (its firs
 | model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 3.3 | 17.9 | 6.8 | loop | met |
 | model against transistors, settling after a phase step (agree_settle) | at most 20% | 12.4 | 14.3 | 1.8 | loop | met |
 | lock time from reset release, search included (lock_time, model) | at most 2 us | 1.28 | 1.43 | 1.20 | model | met |
-| bandwidth at N = 12 (bandwidth, model) | 7.2 to 8.8 MHz | 7.83 |  |  | model | met |
+| open-loop unity-gain frequency at N = 12; the closed-loop -3 dB bandwidth of the phase transfer is higher (bandwidth, model) | 7.2 to 8.8 MHz | 7.83 |  |  | model | met |
 | least phase margin over N = 10 to 13 (phase_margin, model) | at least 55 degrees | 65.7 | 67.1 | 63.7 | model | met |
 | failed checks of the logic bench (logic_bench) | 0 | 0 |  |  | logic | met |
 | outputs unknown after reset (logic_reset) | 0 | 0 |  |  | logic | met |
@@ -123,7 +123,7 @@ The osc bench of that run read band 0 at ss from a ring still starting (its firs
 
 The lock bench presets band 47 by the search's own rule, holds vc_preset for 30 ns of the top as the sequencer does, releases the divider, starts the reference from the first fb edges so that the first compared error is 100 ps (98.2 ps measured), and closes the loop at 42.76 ns with vc_preset, cp_en and pfd_rst together. The error then falls with the filter zero's slow tail. The run stopped settled at 342.8 ns, within 5 ps of its final value 231.5 ns after the close, with an offset of +10.3 ps between the fb and clk_ref pins, a spread of 2.28 ps over the last 40 ns, vctrl at 313.0 mV moving -0.03 mV/us and ph0 at 3.25021 GHz. It took 40.5 CPU minutes, over the 30 minutes that a bench may take, so `signoff/mpclk.toml` triples every time-out (patience = 3) and lock-run-time stays in `signoff/pending`. Kvco over all bands is 0.70 to 1.55 GHz/V at tt, 0.49 to 0.90 at ss and 1.06 to 2.52 at ff (osc bench), and the model bench takes the phase margin at the bands that the search picks.
 
-The model and loop rows come from the model and loop benches of the same run. The model bench fits the oscillator at the bands that the search picks for N = 10 to 13 (Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.02 at ss, 1.18 to 1.46 at ff), the pump (199.6, 152.4 and 268.8 uA up), the detector and the divider from short transistor runs, then runs the linear model and the behavioural loop with the logic through d_cosim from reset release. The bound of the static phase offset from the fitted leakage and mismatch is 0.24, 1.35 and 0.07 ps, against flags that start at least 32.3, 41.1 and 27.4 ps away, so the offset in lock stays far inside the window that sets a flag. The loop bench starts ten cycles of the whole transistor top in lock with fb late (count and correction sign both right at every corner) and runs a hybrid of the transistor detector, pump, filter and bias with the fitted oscillator and divider through a 100 ps phase step, against the fitted behavioural loop. Bandwidth is a row at tt only, and at ss and ff the model gives 5.90 and 9.64 MHz. The logic rows come from the Verilator bench around a behavioural plant generated by `make plant` from the model bench's fit at tt, with every band measured at five control voltages in the fit's own deck and from the Icarus reset test.
+The model and loop rows come from the model and loop benches of the same run. The model bench fits the oscillator at the bands that the search picks for N = 10 to 13 (Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.02 at ss, 1.18 to 1.46 at ff), the pump (199.6, 152.4 and 268.8 uA up), the detector and the divider from short transistor runs, then runs the linear model and the behavioural loop with the logic through d_cosim from reset release. The bound of the static phase offset from the fitted leakage and mismatch is 0.24, 1.35 and 0.07 ps, against flags that start at least 32.3, 41.1 and 27.4 ps away, so the offset in lock stays far inside the window that sets a flag. The loop bench starts ten cycles of the whole transistor top in lock with fb late (count and correction sign both right at every corner) and runs a hybrid of the transistor detector, pump, filter and bias with the fitted oscillator and divider through a 100 ps phase step, against the fitted behavioural loop. The bandwidth row is the open-loop unity-gain frequency at N = 12; the closed-loop -3 dB bandwidth of the phase transfer is higher. It is a row at tt only, and at ss and ff the model gives 5.90 and 9.64 MHz. The logic rows come from the Verilator bench around a behavioural plant generated by `make plant` from the model bench's fit at tt, with every band measured at five control voltages in the fit's own deck and from the Icarus reset test.
 
 ## Tail and the preset
 
@@ -292,7 +292,7 @@ The tail's two 60 pF gate-filter capacitors are more than two thirds of it, and 
 
 ## Crossings of the corners
 
-The pfd, osc, model and duty benches were also run once outside CI at the crossings of the corners: slow and cold (ss, -40 °C), fast and hot at low supply (ff, 125 °C, 0.665 V), and ss and ff with the passives crossed (0.8 and 1.2). These are hand runs by `signoff sim ... --at` on the transistor schematic after commit 315f93a with 0.15 fF wire loads (note crossings). Every figure given meets its row: flag window 31.3 to 44.4 ps, lowest frequency 1.19 to 2.29 GHz, highest 3.67 to 6.95 GHz, lock time 1.16 to 1.42 us (model), phase margin 61.6 to 63.4 degrees (model). The fitted bandwidth spreads from 5.98 to 9.32 MHz (its row binds at tt). At slow and cold the model bench stopped at a false starting point of its phase-step deck, mended since (lock time 1.40 us and phase margin 62.6 degrees in the rerun), and the duty bench stops at starting points that do not solve; at fast, hot and low supply the duty bench gives 2.05% (rows crossings-* in `signoff/pending`).
+The pfd, osc, model and duty benches were also run once outside CI at the crossings of the corners: slow and cold (ss, -40 °C), fast and hot at low supply (ff, 125 °C, 0.665 V), and ss and ff with the passives crossed (0.8 and 1.2). These are hand runs by `signoff sim ... --at` on the transistor schematic after commit 315f93a with 0.15 fF wire loads (note crossings). Every figure given meets its row: flag window 31.3 to 44.4 ps, lowest frequency 1.19 to 2.29 GHz, highest 3.67 to 6.95 GHz, lock time 1.16 to 1.42 us (model), phase margin 61.6 to 63.4 degrees (model). The fitted open-loop unity-gain frequency spreads from 5.98 to 9.32 MHz (its row binds at tt). At slow and cold the model bench stopped at a false starting point of its phase-step deck, mended since (lock time 1.40 us and phase margin 62.6 degrees in the rerun), and the duty bench stops at starting points that do not solve; at fast, hot and low supply the duty bench gives 2.05% (rows crossings-* in `signoff/pending`).
 
 ## Post-layout estimate: wire loads doubled
 
