@@ -1,6 +1,6 @@
 # mpclk
 
-mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver. It is an integer-N charge-pump PLL with a four-stage pseudo-differential ring oscillator, designed on the ASAP7 predictive kit at 0.7 V. It multiplies a 250 MHz reference by N = 10 to 13 to 2.5 to 3.25 GHz and delivers eight phases 45 degrees apart, each driving 25 fF of lane clock spine. The ring is a multi-gain oscillator: a 7-bit band current sits beside a small fine current, and the band reference carries a PTAT blend that cancels the ring's temperature drift, so the fine range holds lock from -40 to 125 °C without a new band search. The bias makes its reference currents and vmid from a PTAT plus CTAT sum over resistors, so they do not follow the supply, and the ring and tail are sized for noise: about 1.1 mW of ring and tail current, with the tail's mirror gates filtered by 5 kohm into 60 pF.
+mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver. It is an integer-N charge-pump PLL with a four-stage pseudo-differential ring oscillator, designed on the ASAP7 predictive kit at 0.7 V. It multiplies a 250 MHz reference by N = 10 to 13 to 2.5 to 3.25 GHz and delivers eight phases 45 degrees apart, each driving 25 fF of lane clock spine. The ring is a multi-gain oscillator: a 7-bit band current sits beside a small fine current, and the band reference carries a PTAT blend that cancels the ring's temperature drift, so the fine range holds lock from -40 to 125 °C without a new band search. The bias makes its reference currents and vmid from a PTAT plus CTAT sum over resistors, so they do not follow the supply, and the ring and tail are sized for noise: about 1.8 mW of ring and tail current, with the tail's mirror gates filtered by 6.8 and 6 kohm into 60 pF. The filter capacitors never leave their gates, and their diodes settle them during the preset, so the band current does not step when the loop closes.
 
 ```
  ref_in --[refbuf]--+-- clk_ref --> logic (sequencer, band search, lock detect, duty trim, registers)
@@ -15,7 +15,7 @@ mpclk is an eight-phase clock generator for a quad quarter-rate serial receiver.
 
 ## Results
 
-The figures in this table come from the clean-clone CI run of commit 0b0d1ab (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores), except the duty and dutydet rows at ss. In that run the detector's shorter decisions, since taken back, stopped the duty and dutydet benches at ss (design review row 71), so those cells, marked (sim), come from `signoff sim signoff/mpclk.toml duty --corner ss` and `... dutydet --corner ss` on commit 164f8e1, which takes that change back (duty 0.2187%, 60.2 CPU minutes; detector offset 0.1547 mV, hysteresis 0.025 mV, 8.0 CPU minutes; the same figures as the CI run of commit 01a6732). The duty and dutydet cells at tt and ff come from that run's shorter decisions; at tt the duty figure equals the one of the bench with the decisions as before (0.2535%, signoff sim on the tree that became commit af5a758), and the dutydet offsets at tt and ff equal those of the run of commit 01a6732 (0.189 and 0.183 mV), but the duty bench at ff has not been run with the decisions as before since its seeds went into workers. The osc, drift, bias, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+The figures in this table come from the clean-clone CI run of commit 0b0d1ab (`signoff run signoff/mpclk.toml`, empty HOME, 8 cores), except the duty and dutydet rows at ss. In that run the detector's shorter decisions, since taken back, stopped the duty and dutydet benches at ss (design review row 71), so those cells, marked (sim), come from `signoff sim signoff/mpclk.toml duty --corner ss` and `... dutydet --corner ss` on commit 164f8e1, which takes that change back (duty 0.2187%, 60.2 CPU minutes; detector offset 0.1547 mV, hysteresis 0.025 mV, 8.0 CPU minutes; the same figures as the CI run of commit 01a6732). The duty and dutydet cells at tt and ff come from that run's shorter decisions; at tt the duty figure equals the one of the bench with the decisions as before (0.2535%, signoff sim on the tree that became commit af5a758), and the dutydet offsets at tt and ff equal those of the run of commit 01a6732 (0.189 and 0.183 mV), but the duty bench at ff has not been run with the decisions as before since its seeds went into workers. The tail_step_error row is newer than that run, and its cells, marked (sim), come from `signoff sim signoff/mpclk.toml tailstep` on commit c059141, whose tail and bias differ from that run's (note tail-preset-step). The osc, drift, bias, phase, duty, jitter, spur, lock, loop, pfd and tailstep rows are from the transistor schematic with 0.15 fF of wire load a net. The jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop benches pair transistor blocks with the fitted oscillator. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the routed layout of the logic with its extracted wires, and none of the analog figures comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
@@ -47,6 +47,7 @@ The figures in this table come from the clean-clone CI run of commit 0b0d1ab (`s
 | detector flag window (flag_window, own row) | 25 to 60 ps | 35.7 | 44.4 | 31.3 | pfd | met |
 | flags in lock (flag_false, own row) | 0 | 0 | 0 | 0 | pfd | met |
 | flags missed at Tw + 10 ps (flag_missed, own row) | 0 | 0 | 0 | 0 | pfd | met |
+| tail current's move after the preset falls, through the loop (tail_step_error, own row) | at most 10 ps | 1.51 (sim) | 1.04 (sim) | 2.33 (sim) | tailstep | met |
 | worst setup slack of the routed logic, slow and fast, 5% derate (flow_setup) | at least 0 ns | 1.662 |  |  | flow | met |
 | worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
 | routing and rule violations of the routed logic (flow_violations) | 0 | 173 |  |  | flow | missed, in pending |
@@ -105,6 +106,7 @@ These commands do all the set-up on a fresh machine:
 | `make phase-noise` | the jitter bench at the typical corner and the plot of phase noise by source, doc/phase_noise.png |
 | `make phase-split` | the phase bench at the typical corner (`CORNER=ss` or `CORNER=ff` for another, each in its own folder build/signoff/mpclk.sim.phase-split-CORNER) with the spacing spread split by source (seeds 1 to 4 with the ring's devices only, then the buffers' and divider dummies' only), printed in its log; CI's phase bench does not run the split |
 | `make area` | the area estimate of the analog blocks from their devices and passives |
+| `make hold` | the all-transistor loop closed from the preset on a clk_ref edge as the sequencer closes it, at the typical corner (`CORNER=ss` for another), run to 700 ns with the detector's flags replayed through the shipped synchroniser and lock detector in Icarus; no row reads it, and it takes about two to three CPU hours |
 
 The commands were checked on a clean clone of commit 53473af with an empty HOME: `make logic`, `make area`, `make decks`, `make model-bench` and `make flow` ran through. `make phase-noise` stopped after its bench, because `signoff sim` exits non-zero while the jitter row is missed; commit a75a760 lets the plot step run after it, and that step was run by hand on the clone's jitter run. `make lock`, `make plant` and `make doubled` were not run in that check (40, 29 and several hundred CPU minutes), and `make test` is what CI runs.
 
