@@ -1,6 +1,6 @@
 # Tail current step when the preset falls
 
-The band and offset capacitors of the tail (60 pF each behind 5 kohm at the time) were switched off their gates during preset and charged by replicas of ten times the diodes' current. When preset fell they joined the gates at the replicas' voltages, so the tail current stepped and then relaxed through the gate filters in 0.3 to 0.43 us. The loop tracks such a slow ramp with a steady phase error, which at ss the tail bench put at up to 125 ps from 140 ns after the fall, against a flag window of 44 ps.
+The band and offset capacitors of the tail (60 pF each behind 5 kohm at the time) were switched off their gates during preset and charged by replicas of ten times the diodes' current. When preset fell they joined the gates at the replicas' voltages, so the tail current stepped and then relaxed through the gate filters in 0.3 to 0.43 us. The loop tracks such a slow ramp with a steady phase error, which at ss grew past the detector's flag window (44 ps) just after lock was declared. The hold bench (make hold, the whole top on transistors closed from the preset on a clk_ref edge as the sequencer closes it, with the flags replayed through the shipped synchroniser and lock detector) showed it at ss on commit ec664ed: band 103, an initial error of 262.7 ps, lock_seen 388 ns after closing, loss_seen 28 ns later for 56 cycles, and the error held near -48 ps from 540 to 700 ns while the band gate slid from 258.2 to 255.2 mV (112 CPU minutes).
 
 The tail bench (mpclk/benches/tailstep.py) shows it. It runs bias and tail from power-up with the bias disabled, through the sequencer's first preset and a relock's preset, at bands 0, 32, 64, 96 and 127 with vring held at the ring's operating point, and passes the tail current's move after each fall through the linear loop. On the replica tail (signoff sim tailstep on commit 92e480f, transistor schematic):
 
@@ -45,5 +45,7 @@ signoff sim tailstep on commit c059141 (transistor schematic, 0.15 fF wire loads
 | tt, 125 C | 0.012% | 1.41 ps | 0.23 ps | 0.002% | 1.26 |
 | ss, passives 0.8 | 0.009% | 1.15 ps | 0.23 ps | 0.002% | 1.21 |
 | ff, passives 1.2 | 0.016% | 2.10 ps | 0.67 ps | 0.007% | 1.32 |
+
+The tail bench's loop figure was checked against the hold run: on the replica tail at ss, bands 96 and 127, the bench's error at 500 and 600 ns after the fall is -36 to -42 ps, against -45 to -48 ps in the whole-top run at the same times after closing, where the response to the initial error has died away. With Kvco as the jitter bench measured it at ss, band 103 (0.971 GHz/V), instead of the bench's rule, it gives -40 to -42 ps, so the tracking part hardly depends on it.
 
 The phase error takes Kvco as 3.25 GHz times the tail's fractional fine gain at the held vring (1.8 to 2.5 GHz/V), above the oscillator's own gain (0.5 to 2.5 GHz/V by the osc bench), since part of each current change goes into vring. The early part of the error therefore reads high, by about the square root of the ratio. The tracking part after lock does not depend on Kvco. The bias bench gives the same flat leg and tempco as before (0.166, 0.322 and 0.294%, 862, 846 and 910 ppm/C at tt, ss and ff, signoff sim bias on commit 5def3e7).
