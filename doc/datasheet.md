@@ -145,6 +145,8 @@ The tail bench (row tail_step_error) runs the bias and the tail from power-up wi
 
 The phase error takes Kvco as 3.25 GHz times the tail's fractional fine gain at the held vring (1.8 to 2.5 GHz/V), which is above the oscillator's own gain, so the early part of the error reads high. The tracking part does not depend on Kvco. The model's oscillator has no gate filter, and what it leaves out is the move in this table. The bench takes 1.2 to 1.4 CPU minutes a corner.
 
+`make hold` closes the whole top on transistors from the preset on a clk_ref edge, as the sequencer closes it, and runs to 700 ns with the detector's flags replayed through the shipped synchroniser and lock detector. No row reads it. On commit 6b54393 (transistor schematic, the gate filters at 5 kohm, since raised to 6.8 and 6 kohm to keep their poles) it locked at ss (band 103, initial error 361.8 ps) 220 ns after closing and at ff and 125 °C (band 11, 388.3 ps) 228 ns after closing, and neither lost lock before 700 ns, the largest error after lock being 1.23 and 2.63 ps (108 and 109 CPU minutes).
+
 ## Phase spacing
 
 The phase bench runs the tail, ring and eight loaded buffers at the band that the search picks for 3.25 GHz, with vctrl tuned to 3.25 GHz by a bracketed secant and the trim at its reset code 32. It puts threshold mismatch of 10 mV / sqrt(nfin) from ten fixed seeds on every device of the ring, the buffers and the divider dummies (mpclk/mismatch.py). Each run lasts five of the buffers' measured self-bias time constants plus two 8-cycle windows, and fails if a spacing still moves. The measured runs step at 205 3/8 points a cycle of the tuned frequency. On demand (`make phase-split`, not in CI), the bench repeats seeds 1 to 4 with mismatch on the ring only and on the buffers and dummies only.

@@ -46,6 +46,13 @@ signoff sim tailstep on commit c059141 (transistor schematic, 0.15 fF wire loads
 | ss, passives 0.8 | 0.009% | 1.15 ps | 0.23 ps | 0.002% | 1.21 |
 | ff, passives 1.2 | 0.016% | 2.10 ps | 0.67 ps | 0.007% | 1.32 |
 
-The tail bench's loop figure was checked against the hold run: on the replica tail at ss, bands 96 and 127, the bench's error at 500 and 600 ns after the fall is -36 to -42 ps, against -45 to -48 ps in the whole-top run at the same times after closing, where the response to the initial error has died away. With Kvco as the jitter bench measured it at ss, band 103 (0.971 GHz/V), instead of the bench's rule, it gives -40 to -42 ps, so the tracking part hardly depends on it.
+The hold bench on the mended tail (signoff sim hold on commit 6b54393, Rgate still 5 kohm) closed from a larger initial error and held lock to the run's end at 700 ns:
+
+| run | band | initial error | lock_seen after closing | losses after lock | largest error after lock | band gate over the run | CPU min |
+|---|---|---|---|---|---|---|---|
+| ss | 103 | 361.8 ps | 220 ns | 0 | 1.23 ps | 253.62 to 253.51 mV | 108.2 |
+| ff, 125 C | 11 | 388.3 ps | 228 ns | 0 | 2.63 ps | 339.85 to 339.87 mV | 109.4 |
+
+The tail bench's loop figure was checked against the replica tail's hold run: on the replica tail at ss, bands 96 and 127, the bench's error at 500 and 600 ns after the fall is -36 to -42 ps, against -45 to -48 ps in the whole-top run at the same times after closing, where the response to the initial error has died away. With Kvco as the jitter bench measured it at ss, band 103 (0.971 GHz/V), instead of the bench's rule, it gives -40 to -42 ps, so the tracking part hardly depends on it.
 
 The phase error takes Kvco as 3.25 GHz times the tail's fractional fine gain at the held vring (1.8 to 2.5 GHz/V), above the oscillator's own gain (0.5 to 2.5 GHz/V by the osc bench), since part of each current change goes into vring. The early part of the error therefore reads high, by about the square root of the ratio. The tracking part after lock does not depend on Kvco. The bias bench gives the same flat leg and tempco as before (0.166, 0.322 and 0.294%, 862, 846 and 910 ppm/C at tt, ss and ff, signoff sim bias on commit 5def3e7).
