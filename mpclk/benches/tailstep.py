@@ -17,7 +17,7 @@ RAMP = 10e-9
 START = 300e-9
 # The first band trial counts its flags over cycles 7 to 19 after the preset's first 48 cycles
 FIRST_COUNT = ((48 + 7) / FREF, (48 + 19) / FREF)
-# Watch each fall for five of the band filter's time constants at ss
+# Watch each fall for over three of the band filter's time constants at ss (0.6 us)
 WATCH = 2.2e-6
 BANDS = (0, 32, 64, 96, 127)
 FINE_STEP = 0.01
