@@ -295,6 +295,22 @@ def hybrid_start(point, command, skip=("vctrl", "vcp", "xlpf.vc1")):
 
 # Ten cycles on transistors
 
+def top_run(bench, name, stop, deck_at):
+    """A whole-top run at TOP_STEP, and its waves and step. deck_at gives the deck for a step.
+
+    The run is repeated at FINE_TOP_STEP if its time step collapses: at ff the ten cycles stopped on the first
+    reference edge at 3 ps with the 6-bit phase buffers, and the probe did with the stronger tail diodes.
+    """
+    for run_name, step in ((name, TOP_STEP), (f"{name}_fine", FINE_TOP_STEP)):
+        try:
+            return bench.run(run_name, deck_at(step), stop=stop, parents=common.PARENTS).waves, step
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == FINE_TOP_STEP:
+                raise
+            report(f"{run_name}: the time step collapsed (log in {run_name}.log); repeated at "
+                   f"{FINE_TOP_STEP * 1e12:g} ps")
+
+
 def top_cycles(bench, code, point, vlock, fitted, capacitance):
     """A probe with the detector held, then ten reference cycles of the whole top with fb late by FIRST_ERROR."""
     vdd, target = bench.vdd, N * FREF
@@ -303,10 +319,10 @@ def top_cycles(bench, code, point, vlock, fitted, capacitance):
     # Probe the first fb edge and the frequency at the fitted lock voltage
     edge = FIRST_EDGE + REFBUF_DELAY
     release = {"pfd": None, "div": edge - DIVIDER_LEAD}
-    probe = common.top_deck(bench, code, PROBE_STOP, preset=False, cp_enable=True, release=release,
-                            save=("v(clk_ref)", "v(xdut.fb)", "v(ph0)"), step=TOP_STEP, point=lock_point(point, vlock),
-                            analysis=top_transient(PROBE_STOP))
-    waves = bench.run("probe", probe, stop=PROBE_STOP, parents=common.PARENTS).waves
+    waves, _ = top_run(bench, "probe", PROBE_STOP, lambda step: common.top_deck(
+        bench, code, PROBE_STOP, preset=False, cp_enable=True, release=release,
+        save=("v(clk_ref)", "v(xdut.fb)", "v(ph0)"), step=step, point=lock_point(point, vlock),
+        analysis=top_transient(PROBE_STOP, step)))
     clock = edges_of(waves, "v(ph0)", vdd, least=10)
     clock = clock[clock > PROBE_FROM]
     if len(clock) < 8:
@@ -335,19 +351,9 @@ def top_cycles(bench, code, point, vlock, fitted, capacitance):
            f"{FIRST_ERROR * 1e12:.0f} ps late")
 
     # Run ten cycles
-    # Run it again at the finer step if the time step collapses: with the 6-bit phase buffers the run at ff stopped
-    # on the first reference edge at 3 ps
-    for name, step in (("cycles", TOP_STEP), ("cycles_fine", FINE_TOP_STEP)):
-        deck = common.top_deck(bench, code, stop, preset=False, cp_enable=True, release=release, save=TOP_SAVE,
-                               step=step, point=lock_point(point, vlock), ref_delay=FIRST_EDGE + shift,
-                               analysis=top_transient(stop, step))
-        try:
-            waves = bench.run(name, deck, stop=stop, parents=common.PARENTS).waves
-            break
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or step == FINE_TOP_STEP:
-                raise
-            report(f"{name}: the time step collapsed (log in {name}.log); repeated at {FINE_TOP_STEP * 1e12:g} ps")
+    waves, step = top_run(bench, "cycles", stop, lambda step: common.top_deck(
+        bench, code, stop, preset=False, cp_enable=True, release=release, save=TOP_SAVE, step=step,
+        point=lock_point(point, vlock), ref_delay=FIRST_EDGE + shift, analysis=top_transient(stop, step)))
     time = waves["time"]
     ref = edges_of(waves, "v(clk_ref)", vdd)
     fb = edges_of(waves, "v(xdut.fb)", vdd)
