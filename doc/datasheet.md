@@ -87,7 +87,7 @@ The routed logic has 2,236 cells (taps and fill aside) in a core of 607.7 um2 (0
 
 A row that is not met, or whose bench is not built yet, is listed in `signoff/pending` with its reason.
 
-The figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 12c5b6f (the sign-off run), except the phase_spacing and duty rows. Those two give the design as it is, with the 6-bit trim and the matched duty detector, from the clean-clone CI run of commit 0b0d1ab, and the duty figure at ss from `signoff sim signoff/mpclk.toml duty --corner ss` on commit 164f8e1, as the README's table does. The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the flow bench's run of section Routed logic, on the routed layout of the logic; no other figure comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
+The figures in this table come from one CI run of `signoff run signoff/mpclk.toml` on a clean clone of commit 12c5b6f (the sign-off run), except the phase_spacing, duty and power rows. The first two give the design as it is, with the 6-bit trim and the matched duty detector, from the clean-clone CI run of commit 0b0d1ab, and the duty figure at ss from `signoff sim signoff/mpclk.toml duty --corner ss` on commit 164f8e1, as the README's table does. The power row gives the design with its stronger tail diodes, from the clean-clone CI run of commit b9726c3. The osc, drift, phase, duty, jitter, spur, lock, loop and pfd rows are from the transistor schematic with 0.15 fF of wire load a net; the jitter row is an estimate from simulated sensitivities and device noise, and the spur and loop rows pair transistor blocks with the fitted oscillator where the text says so. The model rows are from the behavioural loop with parameters fitted to transistor runs at the same corner, and the logic rows from the logic's benches. The flow rows come from the flow bench's run of section Routed logic, on the routed layout of the logic; no other figure comes from a layout. The corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, +20%) and ff (0.735 V, -40 °C, -20%).
 
 The osc bench of that run read band 0 at ss from a ring still starting (its first reading began at 1.8 ns), so range_low and band_overlap at ss read low. With the first reading at 3 ns they are 1.238 GHz and 83.5% (clean-clone CI run of commit 0b0d1ab, design review row 72), and the README gives the latest run's figures for every row.
 
@@ -105,7 +105,7 @@ The osc bench of that run read band 0 at ss from a ring still starting (its firs
 | supply-induced jitter, 10 mV at 1 MHz (supply_jitter, own row) | at most 10 ps rms | 26.6 | 88.4 | 13.9 | jitter | missed, in pending |
 | reference spur (ref_spur) | at most -32 dBc | -78.0 | -83.3 | -75.8 | spur | met |
 | all-transistor loop settles (lock_typical) | 1 | 1 |  |  | lock | met |
-| supply power at 3.25 GHz in lock (power) | at most 35 mW | 2.58 |  |  | lock | met |
+| supply power at 3.25 GHz in lock (power) | at most 35 mW | 4.09 |  |  | lock | met |
 | loop locks on transistors at the corner (lock_corners) | 1 | 1 | 1 | 1 | loop | met |
 | model against transistors, peak deviation after a phase step (agree_peak) | at most 20% | 3.3 | 17.9 | 6.8 | loop | met |
 | model against transistors, settling after a phase step (agree_settle) | at most 20% | 12.4 | 14.3 | 1.8 | loop | met |
@@ -121,7 +121,7 @@ The osc bench of that run read band 0 at ss from a ring still starting (its firs
 | worst hold slack of the routed logic, slow and fast, 5% derate (flow_hold) | at least 0 ns | 0.020 |  |  | flow | met |
 | routing and rule violations of the routed logic (flow_violations) | 0 | 111 |  |  | flow | missed, in pending |
 
-The lock bench presets band 47 by the search's own rule, holds vc_preset for 30 ns of the top as the sequencer does, releases the divider, starts the reference from the first fb edges so that the first compared error is 100 ps (98.2 ps measured), and closes the loop at 42.76 ns with vc_preset, cp_en and pfd_rst together. The error then falls with the filter zero's slow tail. The run stopped settled at 342.8 ns, within 5 ps of its final value 231.5 ns after the close, with an offset of +10.3 ps between the fb and clk_ref pins, a spread of 2.28 ps over the last 40 ns, vctrl at 313.0 mV moving -0.03 mV/us and ph0 at 3.25021 GHz. It took 40.5 CPU minutes, over the 30 minutes that a bench may take, so `signoff/mpclk.toml` triples every time-out (patience = 3) and lock-run-time stays in `signoff/pending`. Kvco over all bands is 0.70 to 1.55 GHz/V at tt, 0.49 to 0.90 at ss and 1.06 to 2.52 at ff (osc bench), and the model bench takes the phase margin at the bands that the search picks.
+The lock bench presets band 44 by the search's own rule, holds vc_preset for 30 ns of the top as the sequencer does, releases the divider, starts the reference from the first fb edges so that the first compared error is 100 ps (98.1 ps measured), and closes the loop at 42.59 ns with vc_preset, cp_en and pfd_rst together. The error then falls with the filter zero's slow tail. In the clean-clone CI run of commit b9726c3 the run stopped settled at 362.6 ns, within 5 ps of its final value 251.5 ns after the close, with an offset of +7.57 ps between the fb and clk_ref pins, a spread of 2.45 ps over the last 40 ns and ph0 at 3.25022 GHz. vctrl sat at 313.30 mV, still moving by -3.9 mV/us. The run starts from the operating point by uic, which kicks the band gate by about 3 mV (the hold run at ss shows it), and the 30 ns preset hold settles the gate and its capacitor only partly before the filter's 0.4 us takes over. The sequencer's own preset lasts about 800 ns from a settled start (section Tail and the preset). The run took 59.5 CPU minutes, over the 30 minutes that a bench may take, so `signoff/mpclk.toml` triples every time-out (patience = 3) and lock-run-time stays in `signoff/pending`. Kvco over all bands is 0.70 to 1.55 GHz/V at tt, 0.49 to 0.90 at ss and 1.06 to 2.52 at ff (osc bench), and the model bench takes the phase margin at the bands that the search picks.
 
 The model and loop rows come from the model and loop benches of the same run. The model bench fits the oscillator at the bands that the search picks for N = 10 to 13 (Kvco 1.07 to 1.33 GHz/V at tt, 0.90 to 1.02 at ss, 1.18 to 1.46 at ff), the pump (199.6, 152.4 and 268.8 uA up), the detector and the divider from short transistor runs, then runs the linear model and the behavioural loop with the logic through d_cosim from reset release. The bound of the static phase offset from the fitted leakage and mismatch is 0.24, 1.35 and 0.07 ps, against flags that start at least 32.3, 41.1 and 27.4 ps away, so the offset in lock stays far inside the window that sets a flag. The loop bench starts ten cycles of the whole transistor top in lock with fb late (count and correction sign both right at every corner) and runs a hybrid of the transistor detector, pump, filter and bias with the fitted oscillator and divider through a 100 ps phase step, against the fitted behavioural loop. The bandwidth row is the open-loop unity-gain frequency at N = 12; the closed-loop -3 dB bandwidth of the phase transfer is higher. It is a row at tt only, and at ss and ff the model gives 5.90 and 9.64 MHz. The logic rows come from the Verilator bench around a behavioural plant generated by `make plant` from the model bench's fit at tt, with every band measured at five control voltages in the fit's own deck and from the Icarus reset test.
 
@@ -386,7 +386,7 @@ The tuning plot shows each band's range over the vctrl window at the three corne
 
 The lock plot shows vctrl and the phase error at the detector's input pins in the whole-loop run at tt (lock bench of the sign-off run of commit 7d8013d, transistor schematic). vc_preset holds vctrl at vmid until the loop closes at about 43 ns with a 100 ps error. The band preset by the search sits about 0.5% below 3.25 GHz at vmid, so vctrl rises by about 13 mV, and the error decays with the slow tail of the filter's zero. The ripple on vctrl is the pump current through R1. The phase noise plot above comes from the jitter bench of the sign-off run of commit 7d8013d.
 
-Power in lock is 2.58 mW at tt against 35 mW (lock bench of the sign-off run of commit 12c5b6f, transistor schematic, each block's supply metered over the last 40 ns): tail and ring 1.144 mW, eight phase buffers 0.956, pump 0.260, bias 0.185, divider and its dummies 0.030, detector 0.007, reference buffer 0.001, duty detector 0.001 and filter 0.000 mW. Ring and tail stay under the 1.5 mW of the revised plan. The loop closed at 42.79 ns with a 126 ps error and settled within 5 ps 275.5 ns later, at 3.25023 GHz (53.6 CPU minutes).
+Power in lock is 4.09 mW at tt against 35 mW (lock bench of the clean-clone CI run of commit b9726c3, transistor schematic, each block's supply metered over the last 40 ns): tail and ring 1.841 mW, eight phase buffers 1.738, pump 0.260, bias 0.185, duty detector 0.031, divider and its dummies 0.030, detector 0.007, reference buffer 0.001 and filter 0.000 mW. The band reference's 600 uA and the offset generator's 520 uA flow through the tail's diodes, so they count with the tail. Ring and tail draw more than the 1.5 mW of the revised plan (tail-power-budget in `signoff/pending`). The loop closed at 42.59 ns with a 98.1 ps error and settled within 5 ps 251.5 ns later, at 3.25022 GHz (59.5 CPU minutes).
 
 The plots are written by `python -m mpclk.plots` from the sign-off run's folders (build/signoff/mpclk/spec/osc, spec/lock and spec/jitter/tt).
 
